@@ -1,0 +1,639 @@
+#!/usr/bin/env python3
+"""Bench `lane`: one Ondrel data lane in transistors at one corner, PRBS7 through the channel.
+
+What it runs (every deck in this run's own folder, one ngspice thread):
+  1. the TX clock pre-run: ser8's dividers from the bench 8 GHz clock, to read the 2 GHz capture
+     edges on which the bench's parallel data must change;
+  2. the crossing run: TX, channel with both aggressors, forwarded clock, clk_rx and the bench
+     phase source, without PI and RX: the receive pad's data crossings against phase p0;
+  3. the PI table: the interpolator bench's 256-code sweep with this run's skew and the lane's load;
+  4. the code choice: the code whose CKS rising edge, plus the slicer's sampling delay, falls
+     midway between the measured data crossings (both eyes listed, the nearer one taken);
+  5. the lane run: everything at that code; the checker compares the demultiplexer outputs with
+     the known transmitted bits, its alignment found once on the first words and then fixed.
+
+Figures: errors, bits, ui_ps, aggressors, eye_width_ui, timing_margin_ps (and each side),
+energy_pj_per_bit (with its breakdown), setup/hold margins at each RX handoff (DR-1), the CKS
+odd/even spacing (DR-12), the chosen code, the skew and the divider start states.
+
+`--behav LIST` replaces blocks by behavioural stand-ins (tx, drv, fclk, clk_rx, pi, rx) for
+closing the lane step by step; the signed-off run (no option) has none: its only behavioural
+elements are the bench sources (8 GHz clock, data words, aggressor bit streams, phase source,
+bias current).
+"""
+import argparse
+import math
+import os
+import random
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import prbs  # noqa: E402
+import sim  # noqa: E402
+
+UI = 62.5e-12          # 16 Gb/s
+TCK = 2 * UI           # 8 GHz half-rate clock
+WORDS = 26             # 8-bit words sent to ser8: 208 bits (<= 300 bits a lane run)
+T0 = 100e-12           # first CK8T rising edge
+EDGE = 15e-12          # bench clock edges (10-90 %)
+RJ_RMS = 0.2e-12       # TX clock random jitter, seeded (architecture, timing budget)
+EYE_BAND = 0.050       # pad eye: +-50 mV about the reference
+MARGIN_BAND = 0.020    # timing margin: +-20 mV about the reference
+MULTIPHASE_PJ = 0.03   # stated model estimate of the multiphase generator the bench stands in for (DR-13)
+
+SEED_CLOCK_JITTER = 20261219   # the TX clock's jitter draws
+SEED_PHASE_SKEW = 8            # the unknown skew of the phase source against CKRX
+SEED_DIVIDER_START = 3         # start states of every divider (.ic)
+
+CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
+         "pi_subset", "pi_avg", "pi_c2c", "pi_bias"]
+BEHAV = {"tx", "drv", "fclk", "clk_rx", "pi", "rx"}
+
+
+# ---- facts of the blocks this bench drives (from their files and block benches) ---------------
+TX_DIVIDERS = ("xser.xdiv4", "xser.xdiv2")   # ser8's 8->4 and 4->2 GHz dividers
+RX_DIVIDERS = ("xrx.xdiv4", "xrx.xdiv2")     # rx_lane's CKS->4 and 4->2 GHz dividers
+SER8_CAPTURE_RISING = True   # ser8 captures d[7:0] on ck2 rising
+SER8_LATENCY = 646e-12       # ck2 rising (capture) to the word's first bit at ser8's q, typ (bench/tx.py)
+RX_Q_STABLE_RISING = False   # q0..q7 change on rx_lane's ck2 rising and are stable at ck2 falling
+RX_Q_SAMPLE_AFTER = 0.0      # sampled at that falling edge
+# DR-1: (name, data net, capturing clock net, capture on its rising edge?) at each RX handoff
+RX_HANDOFFS = [
+    ("even_retime", "v(xrx.se)", "v(cksb)", False),     # latch transparent while CKSB high
+    ("even_level1", "v(xrx.ser)", "v(xrx.ck4)", False),  # level 1 retimes on ck4 falling
+    ("odd_level1", "v(xrx.so)", "v(xrx.ck4)", False),
+    ("even_level2", "v(xrx.e0)", "v(ck2)", True),        # level 2 retimes on ck2 rising
+    ("odd_level2", "v(xrx.o0)", "v(ck2)", True),
+]
+PHASES = ["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"]
+PHASE_POWER_SAVES = [f"v(xph.x_{p})" for p in PHASES]   # the phase source's ideal generator nodes
+
+
+def div2_ic(inst, state, vdd, clock_high=False):
+    """.ic lines that start divider `inst` in state q = 0 or 1 (nets named in spice/div2.sp): the
+    master follows the slave while the divider's clock is low and holds its complement while high."""
+    m = state if not clock_high else 1 - state
+    v = lambda b: vdd if b else 0  # noqa: E731
+    return [f".ic v({inst}.slv)={v(state)} v({inst}.slvb)={v(1 - state)} "
+            f"v({inst}.mst)={v(m)} v({inst}.mstb)={v(1 - m)}"]
+
+
+def phase_power(col, integ):
+    """Energy drawn from the bench phase source: each ideal generator node x behind 100 ohm * rscale
+    delivers v(x) * (v(x) - v(pin)) / R (bench/phase_src.sp)."""
+    r = 100.0 * sim.corner_value("rscale")
+    return sum(integ(col[f"v(xph.x_{p})"] * (col[f"v(xph.x_{p})"] - col[f"v({p})"]) / r) for p in PHASES)
+
+
+def slicer_sampling_delay(lane):
+    """The slicer's sampling delay after its clock edge, measured in this run at this corner by
+    bench/rx.py's step scan (the input step time at which the decision flips, +-50 mV about ref)."""
+    if "rx" in lane.behav:
+        return 7.4e-12   # the behavioural RX samples this long after the CKS edge (rx bench, typ)
+    import rx as rxbench
+    return rxbench.slicer_aperture(lane.d, lane.pre, lane.vdd)["z"]
+
+
+def handoff_margins(lane, t, col, t_settle):
+    """Setup and hold at each RX handoff: data changes against the capturing edge."""
+    out = []
+    if "rx" in lane.behav:
+        return out
+    for name, dnet, cnet, rising in RX_HANDOFFS:
+        ce = sim.crossings(t, col[cnet], lane.vdd / 2, +1 if rising else -1)
+        de = sim.crossings(t, col[dnet], lane.vdd / 2)
+        ce = ce[ce > t_settle]
+        de = de[de > t_settle - TCK]
+        su, ho = [], []
+        for c in ce:
+            i = np.searchsorted(de, c)
+            if 0 < i < len(de):
+                su.append(c - de[i - 1])
+                ho.append(de[i] - c)
+        if su:
+            out.append((name, min(su), min(ho)))
+        else:
+            sim.fail(f"handoff {name}: no data changes around its capture edges")
+    return out
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")"
+
+
+def bits_pwl(bits, t_first, ui, hi, edge=20e-12, lo="0"):
+    """A bit stream as a PWL with linear edges of `edge` centred on the bit boundaries; bit k
+    occupies [t_first + k ui, t_first + (k+1) ui); edges before t = 0 are dropped."""
+    lvl = lambda b: hi if b else lo  # noqa: E731
+    k0 = max(0, int(math.floor((edge - t_first) / ui)) + 1)
+    pts = [(0.0, lvl(bits[max(k0 - 1, 0)]))]
+    for k in range(max(k0, 1), len(bits)):
+        if bits[k] != bits[k - 1]:
+            tb = t_first + k * ui
+            pts.append((tb - edge / 2, lvl(bits[k - 1])))
+            pts.append((tb + edge / 2, lvl(bits[k])))
+    return pwl(pts)
+
+
+class Lane:
+    def __init__(self, d, behav):
+        self.d = d
+        self.behav = behav
+        cells = CELLS if not behav else [c for c in CELLS if (sim.ROOT / "spice" / f"{c}.sp").exists()]
+        self.pre = sim.preamble(d, cells)
+        self.vdd = sim.corner_value("vdd")
+        rng = random.Random(SEED_CLOCK_JITTER)
+        n_edges = 2 * (WORDS + 8) * 4 + 8
+        self.jit = [rng.gauss(0.0, RJ_RMS) for _ in range(n_edges)]
+        self.skew = random.Random(SEED_PHASE_SKEW).uniform(0.0, 125e-12)
+        rs = random.Random(SEED_DIVIDER_START)
+        self.div_start = {name: rs.randint(0, 1) for name in ("tx4", "tx2", "rx4", "rx2")}
+        self.nbits = 8 * WORDS
+        self.victim = prbs.prbs(7, self.nbits, prbs.SEED_VICTIM_PRBS7)
+        self.agg1 = prbs.prbs(15, self.nbits + 64, prbs.SEED_NEIGHBOUR1_PRBS15)
+        self.agg2 = prbs.prbs(23, self.nbits + 64, prbs.SEED_NEIGHBOUR2_PRBS23)
+
+    # ---- sources -------------------------------------------------------------------------
+    def ck8_edges(self):
+        """CK8T rising and falling edge times (50 % points), jittered."""
+        n = len(self.jit) // 2
+        rise = [T0 + k * TCK + self.jit[2 * k] for k in range(n)]
+        fall = [T0 + k * TCK + TCK / 2 + self.jit[2 * k + 1] for k in range(n)]
+        return rise, fall
+
+    def clock_lines(self):
+        rise, fall = self.ck8_edges()
+        hi, tr = self.vdd, EDGE / 0.8
+        p, pb = [(0.0, 0.0)], [(0.0, hi)]
+        for r, f in zip(rise, fall):
+            p += [(r - tr / 2, 0.0), (r + tr / 2, hi), (f - tr / 2, hi), (f + tr / 2, 0.0)]
+            pb += [(r - tr / 2, hi), (r + tr / 2, 0.0), (f - tr / 2, 0.0), (f + tr / 2, hi)]
+        return [f"Vck8 ck8 0 {pwl(p)}", f"Vck8b ck8b 0 {pwl(pb)}"]
+
+    # ---- deck pieces -----------------------------------------------------------------------
+    def supplies(self):
+        names = ["tx", "drv", "agg", "fck", "ckr", "pi", "rx", "ctl"]
+        return [f"Vs_{n} vdd_{n} 0 {{vdd}}" for n in names]
+
+    def top_wire(self, nets):
+        return [f"Cw_top_{n} {n} 0 {{0.15f*wire*cscale}}" for n in nets]
+
+    def tx_lines(self, data_times, latency):
+        """Victim TX: ser8 + tx_drv in transistors, or behavioural stand-ins."""
+        L = []
+        t_first = latency
+        if "tx" in self.behav:
+            if "drv" in self.behav:
+                L.append(f"Vtxs txs 0 {bits_pwl(self.victim, t_first, UI, self.vdd)}")
+                L.append("Rtxs txs tv {40*rscale}")
+            else:
+                L.append(f"Vser ser_q 0 {bits_pwl(self.victim, t_first, UI, self.vdd)}")
+        else:
+            for j in range(8):
+                bj = [self.victim[8 * w + j] for w in range(WORDS)]
+                pts = [(0.0, self.vdd if bj[0] else 0.0)]
+                for w in range(1, WORDS):
+                    tc = data_times[w]
+                    pts += [(tc - 10e-12, self.vdd if bj[w - 1] else 0.0),
+                            (tc + 10e-12, self.vdd if bj[w] else 0.0)]
+                L.append(f"Vd{j} d{j} 0 {pwl(pts)}")
+            L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8")
+            L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
+        if "drv" not in self.behav:
+            L.append("Xdrv ser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tv vdd_drv 0 tx_drv")
+        if not ("tx" in self.behav and "drv" in self.behav):
+            L += self.top_wire(["ser_q"])
+        # aggressors: tx_drv copies on the neighbours, bit streams on the victim's TX clock
+        for k, bits in ((1, self.agg1), (2, self.agg2)):
+            L.append(f"Va{k} a{k}in 0 {bits_pwl(bits[:self.nbits + 32], t_first - 16 * UI, UI, self.vdd)}")
+            if "drv" in self.behav:
+                L.append(f"Ra{k} a{k}in ta{k} {{40*rscale}}")
+            else:
+                L.append(f"Xagg{k} a{k}in vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 ta{k} vdd_agg 0 tx_drv")
+            L += self.top_wire([f"a{k}in"])
+        return L
+
+    def fclk_lines(self):
+        """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy, the shielded line."""
+        L = []
+        if "fclk" in self.behav:
+            rise, fall = self.ck8_edges()
+            hi, tr = self.vdd, EDGE / 0.8
+            d = 20e-12   # about the delay of ser2 and tx_drv
+            p = [(0.0, 0.0)]
+            for r, f in zip(rise, fall):
+                p += [(r + d - tr / 2, 0.0), (r + d + tr / 2, hi), (f + d - tr / 2, hi), (f + d + tr / 2, 0.0)]
+            L.append(f"Vfck fcks 0 {pwl(p)}")
+            L.append("Rfck fcks tc {40*rscale}")
+        else:
+            L.append("Xfser vdd_ctl 0 ck8 ck8b fser_q vdd_fck 0 ser2")
+            L.append("Xfdrv fser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tc vdd_fck 0 tx_drv")
+            L += self.top_wire(["fser_q"])
+        if "clk_rx" in self.behav:
+            L.append("Bckr ckrx_i 0 V={vdd/2*(1+tanh(25*(v(rc)-v(vref))))}")
+            L.append("Rckr ckrx_i ckrx {100*rscale}")
+            L.append("Cckr rc 0 {2f*cscale}")
+            L += self.top_wire(["ckrx_i"])
+        else:
+            L.append("Xckr rc vref vdd_ctl ckrx vdd_ckr 0 clk_rx")
+        return L
+
+    def channel_lines(self):
+        return ["Xch tv ta1 ta2 tc rv ra1 ra2 rc 0 channel",
+                f"Xvref vref vdd_rx 0 rx_vref"] + self.top_wire(
+                    ["tv", "ta1", "ta2", "tc", "rv", "ra1", "ra2", "rc", "vref", "ck8", "ck8b", "ckrx"])
+
+    def phase_lines(self):
+        return [f"Xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd_ctl 0 phase_src skew={self.skew:.4e}"] + \
+            self.top_wire(["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"])
+
+    def pi_lines(self, code):
+        import pi_code
+        L = []
+        if "pi" in self.behav:
+            # an ideal interpolator: the phase source's own p0/n0, moved by the code's ideal delay
+            dly = self.skew + code * TCK / 256
+            L.append(f"Xpib ckrx cks pb1 pb2 pb3 cksb pb5 pb6 pb7 vdd_ctl 0 phase_src skew={dly:.4e}")
+            L += self.top_wire(["pb1", "pb2", "pb3", "pb5", "pb6", "pb7"])
+        else:
+            lines = pi_code.decode(code)
+            names = [f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"]
+            for n in names:
+                L.append(f"Vc_{n} {n} 0 {'{vdd}' if lines[n] else '0'}")
+            L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(names) + " iref vdd_ctl cks cksb vdd_pi 0 pi")
+            L += self.bias_lines()
+            L += self.top_wire(names + ["iref"])
+        L += self.top_wire(["cks", "cksb"])
+        return L
+
+    def bias_lines(self):
+        # bench bias current: 20 uA with 50 kohm output resistance (bench/phase_src.sp's bias_src)
+        return ["Xib iref vdd_ctl 0 bias_src ibias=20u rout=50k"]
+
+    def rx_lines(self):
+        if "rx" in self.behav:
+            return ["Crxb rv 0 {2f*cscale}"]
+        qs = " ".join(f"q{j}" for j in range(8))
+        L = ["Xrx rv vref cks cksb vdd_ctl 0 " + " ".join(["0"] * 14) + f" {qs} ck2 ck2b vdd_rx 0 rx_lane"]
+        L += self.top_wire([f"q{j}" for j in range(8)] + ["ck2", "ck2b"])
+        return L
+
+    def ic_lines(self, rx=True):
+        """Divider start states by .ic from the seed (nets named by the divider's file)."""
+        L = []
+        if "tx" not in self.behav:
+            # the first divider's clock (CK8T) starts low; the second's is the first's output
+            L += div2_ic(TX_DIVIDERS[0], self.div_start["tx4"], self.vdd)
+            L += div2_ic(TX_DIVIDERS[1], self.div_start["tx2"], self.vdd, self.div_start["tx4"] == 1)
+        if rx and "rx" not in self.behav:
+            L += div2_ic(RX_DIVIDERS[0], self.div_start["rx4"], self.vdd)
+            L += div2_ic(RX_DIVIDERS[1], self.div_start["rx2"], self.vdd, self.div_start["rx4"] == 1)
+        return L
+
+    def deck(self, title, body, tstop, saves, out):
+        return "\n".join([
+            f"* Ondrel lane bench: {title}", self.pre,
+            ".include " + str(sim.ROOT / "bench" / "channel.sp"),
+            ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),
+            *[".include " + str(sim.ROOT / "spice" / f) for f in ("ser8.sp", "pi.sp", "rx_lane.sp")
+              if (sim.ROOT / "spice" / f).exists()],
+            *self.supplies(), *self.clock_lines(), *body,
+            "* 10 Gohm from every node to ground: the OSDI devices add no gmin, and the nodes",
+            "* between two off switches (slicer trim stacks) would float",
+            ".option rshunt=1e10",
+            ".control", "set num_threads=1",
+            f"save {' '.join(saves)}",
+            # uic: the operating point of the whole lane does not converge (docs/failures.md);
+            # every divider starts from its seeded .ic and every other node from 0 V
+            f"tran 0.5p {tstop:.4e} 0 1p uic",
+            f"wrdata {out} {' '.join(saves)}",
+            f"echo {sim.DONE}", ".endc", ".end", ""])
+
+    # ---- runs ------------------------------------------------------------------------------
+    def clock_prerun(self):
+        """ser8's 2 GHz capture clock, from its own dividers; returns its rising edge times."""
+        if "tx" in self.behav:
+            return None
+        body = ["Xser 0 0 0 0 0 0 0 0 ck8 ck8b vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8",
+                "Cld ser_q 0 {2f*cscale}"] + self.top_wire(["ser_q", "ck2t", "ck2tb"]) + self.ic_lines(rx=False)
+        txt = self.deck("TX clock pre-run", body, 3e-9, ["v(ck2t)"], "ck2.dat")
+        sim.run(self.d, "ck2_prerun", txt)
+        t, v = sim.wrdata(self.d / "ck2.dat")
+        return sim.crossings(t, v[:, 0], self.vdd / 2, +1)
+
+    def tx_timing(self):
+        """Times at which the bench changes ser8's parallel words, and the first bit's time."""
+        if "tx" in self.behav:
+            return None, T0 + 4 * TCK
+        ck2r = self.clock_prerun()
+        if len(ck2r) < 3:
+            sim.fail("ser8's 2 GHz clock did not toggle in the pre-run")
+        # words change half a 2 GHz period away from the capturing edge; edges in the first
+        # 300 ps are the dividers' start from uic, not capture edges
+        ck2r = ck2r[ck2r > 300e-12]
+        t_cap0 = ck2r[0] + (0.0 if SER8_CAPTURE_RISING else TCK * 2)
+        times = [t_cap0 + (w - 0.5) * 4 * TCK for w in range(WORDS)]
+        t_first = t_cap0 + SER8_LATENCY
+        return times, t_first
+
+    def body(self, code, with_rx):
+        data_times, t_first = self.tx_timing_cached
+        lat = t_first if t_first is not None else 0.0
+        B = self.tx_lines(data_times, lat) + self.fclk_lines() + self.channel_lines() + self.phase_lines()
+        if with_rx:
+            B += self.pi_lines(code) + self.rx_lines()
+        else:
+            B += ["Crxa rv 0 {2f*cscale}", "Cpia cks 0 {1f*cscale}"]
+        B += self.ic_lines(rx=with_rx)
+        return B
+
+    def tstop(self):
+        return T0 + (WORDS + 3) * 8 * UI
+
+
+def lane_load(lane):
+    """The PI's load in the lane: an rx_lane on CKS/CKSB, its input held 100 mV above its reference."""
+    qs = " ".join(f"ql{j}" for j in range(8))
+    return "\n".join([f".include {sim.ROOT / 'spice' / 'rx_lane.sp'}",
+                      "Vlref lref 0 {vdd/2}", "Vlin lin 0 {vdd/2+0.1}", "Vlrx vdd_lrx 0 {vdd}",
+                      "Xrxl lin lref cks cksb vdd_lrx 0 " + " ".join(["0"] * 14) + f" {qs} lck2 lck2b vdd_lrx 0 rx_lane"]
+                     + [f"Cw_l{n} {n} 0 {{0.15f*wire*cscale}}" for n in qs.split() + ["lck2", "lck2b", "lin", "lref"]]
+                     + div2_ic("xrxl.xdiv4", 0, lane.vdd) + div2_ic("xrxl.xdiv2", 0, lane.vdd) + [".ic v(xrxl.se)=0 v(xrxl.so)=0", ".option rshunt=1e10"])
+
+
+def fold_phase(times, ref_edges, period):
+    """Phase of each time after the latest reference edge, modulo period."""
+    idx = np.searchsorted(ref_edges, times) - 1
+    ok = idx >= 0
+    return np.mod(times[ok] - ref_edges[idx[ok]], period)
+
+
+def circ_mean(ph, period):
+    a = np.exp(2j * np.pi * ph / period)
+    return np.mod(np.angle(a.mean()) * period / (2 * np.pi), period)
+
+
+def eye_width(t, v, vref, band, t_bits, ui):
+    """Horizontal eye opening at +-band about vref: folded at the UI on the bit grid t_bits."""
+    nb = 250
+    inside = np.zeros(nb, bool)
+    ph = np.mod(t - t_bits, ui)
+    bins = np.minimum((ph / ui * nb).astype(int), nb - 1)
+    inside[np.unique(bins[np.abs(v - vref) < band])] = True
+    if inside.all():
+        return 0.0
+    # longest circular run of bins with no trace inside the band
+    ok = np.concatenate([~inside, ~inside])
+    best = run = 0
+    for x in ok:
+        run = run + 1 if x else 0
+        best = max(best, run)
+    return min(best, nb) / nb
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--behav", default="", help="comma list of blocks as behavioural stand-ins")
+    ap.add_argument("--code", type=int, default=None, help="skip the code choice (for block debugging only)")
+    args = ap.parse_args()
+    behav = {b for b in args.behav.split(",") if b}
+    if behav - BEHAV:
+        sim.fail(f"unknown blocks in --behav: {behav - BEHAV}")
+    d = sim.run_dir(sim.ROOT / "build" / "lane" / sim.corner())
+    lane = Lane(d, behav)
+    run_lane(lane, args.code)
+
+
+def run_lane(lane, forced_code):
+    vdd = lane.vdd
+    lane.tx_timing_cached = lane.tx_timing()
+    tstop = lane.tstop()
+    # ---- 2. crossing run: pad crossings against p0 -----------------------------------------
+    sav = ["v(rv)", "v(vref)", "v(p0)", "v(ck8)", "v(ra1)", "v(ra2)", "v(ckrx)"]
+    sim.run(lane.d, "lane_crossings", lane.deck("crossing run", lane.body(0, False), tstop, sav, "cross.dat"))
+    t, V = sim.wrdata(lane.d / "cross.dat")
+    rv, vref, p0 = V[:, 0], V[:, 1], V[:, 2]
+    t_settle = T0 + 8 * TCK
+    w = t > t_settle
+    vr = float(vref[w].mean())
+    xs = sim.crossings(t[w], rv[w], vr)
+    p0r = sim.crossings(t, p0, vdd / 2, +1)
+    if len(xs) < 20 or len(p0r) < 10:
+        sim.fail(f"crossing run: {len(xs)} data crossings and {len(p0r)} p0 edges; the TX or the phase source is dead")
+    ph = fold_phase(xs, p0r, UI)
+    t_cross = circ_mean(ph, UI)            # data crossing phase after p0, modulo one UI
+    t_centre = np.mod(t_cross + UI / 2, UI)
+    # ---- 3. PI table at this skew with the lane's load --------------------------------------
+    if "pi" in lane.behav:
+        table = np.arange(256) * TCK / 256
+        table_src = "ideal (behavioural PI)"
+    else:
+        import pi as pibench
+        rise_ps, _, _ = pibench.table(lane.d, lane.pre, lane_load(lane), lane.skew, name="lane_pi_table")
+        table = np.asarray(rise_ps, float) * 1e-12
+        table_src = "measured in this run by bench/pi.py's sweep with rx_lane as the CKS load"
+    # ---- 4. code choice ----------------------------------------------------------------------
+    t_sd = slicer_sampling_delay(lane)
+    target = np.mod(t_centre - t_sd, UI)
+    dist = np.abs(np.mod(table - target + UI / 2, UI) - UI / 2)
+    if forced_code is None:
+        code = int(np.argmin(dist))
+    else:
+        code = forced_code
+    print(f"# code choice: data crossing {t_cross * 1e12:.2f} ps after p0 (mod UI), eye centre "
+          f"{t_centre * 1e12:.2f} ps, slicer sampling delay {t_sd * 1e12:.2f} ps, PI table {table_src}; "
+          f"code {code} (CKS rise {table[code] * 1e12:.2f} ps after p0)", file=sys.stderr)
+    # ---- 5. the lane --------------------------------------------------------------------------
+    qn = [f"v(q{j})" for j in range(8)]
+    sav = ["v(rv)", "v(vref)", "v(ck8)", "v(cks)", "v(cksb)", "v(ra1)", "v(ra2)", "v(p0)"]
+    if "rx" not in lane.behav:
+        sav += qn + ["v(ck2)"] + [n for h in RX_HANDOFFS for n in (h[1], h[2])]
+    cur = ["i(Vs_tx)", "i(Vs_drv)", "i(Vs_fck)", "i(Vs_ckr)", "i(Vs_pi)", "i(Vs_rx)", "i(Vck8)", "i(Vck8b)"]
+    sav = list(dict.fromkeys(sav + [f"v({p})" for p in PHASES])) + cur + PHASE_POWER_SAVES
+    sim.run(lane.d, "lane", lane.deck(f"lane at code {code}", lane.body(code, True), tstop, sav, "lane.dat"))
+    t, V = sim.wrdata(lane.d / "lane.dat")
+    col = {n: V[:, i] for i, n in enumerate(sav)}
+    measure(lane, t, col, code, t_sd, vr)
+
+
+def measure(lane, t, col, code, t_sd, vr_cross):
+    vdd = lane.vdd
+    f = sim.figure
+    ck8r = sim.crossings(t, col["v(ck8)"], vdd / 2, +1)
+    ui_ps = np.mean(np.diff(ck8r)) / 2 * 1e12
+    t_settle = T0 + 12 * TCK
+    w = t > t_settle
+    vr = float(col["v(vref)"][w].mean())
+    # ---- aggressors: neighbour far ends that switched with their patterns
+    aggs = sum(1 for n in ("v(ra1)", "v(ra2)") if len(sim.crossings(t[w], col[n][w], vdd / 2)) >= 10)
+    # ---- errors and bits: the demultiplexer outputs against the known transmitted bits
+    cks, cksb = col["v(cks)"], col["v(cksb)"]
+    cr = sim.crossings(t, cks, vdd / 2, +1)
+    cf = sim.crossings(t, cks, vdd / 2, -1)
+    if "rx" in lane.behav:
+        ts = np.sort(np.concatenate([cr, cf])) + t_sd
+        ts = ts[(ts > t_settle) & (ts < t[-1] - UI)]
+        rx_bits = [(ti, int(np.interp(ti, t, col["v(rv)"]) > vr)) for ti in ts]
+        errors, bits, align = check_serial(lane.victim, [b for _, b in rx_bits])
+    else:
+        errors, bits, align = check_parallel(lane, t, col, t_settle)
+    # ---- pad eye: fold the receive pad on the bit grid of its own crossings
+    xs = sim.crossings(t[w], col["v(rv)"][w], vr)
+    grid = xs[0] + circ_mean(np.mod(xs - xs[0], UI), UI) if len(xs) else 0.0
+    ew = eye_width(t[w], col["v(rv)"][w], vr, EYE_BAND, grid, UI)
+    # ---- timing margin: each slicer's input around its sampling instants
+    sides = []
+    for edges in (cr, cf):
+        ts = edges + t_sd
+        ts = ts[(ts > t_settle + UI) & (ts < t[-1] - UI)]
+        sides.append(sample_margins(t, col["v(rv)"], vr, ts))
+    left = min(s[0] for s in sides)
+    right = min(s[1] for s in sides)
+    # ---- CKS odd/even spacing (DR-12)
+    cr_w, cf_w = cr[cr > t_settle], cf[cf > t_settle]
+    n = min(len(cr_w), len(cf_w)) - 1
+    k = 0 if cf_w[0] > cr_w[0] else 1
+    high = cf_w[k:k + n] - cr_w[:n]
+    spacing = float(np.mean(high)) * 1e12
+    # ---- energy per bit
+    e = energy(lane, t, col, t_settle)
+    print("# alignment (output: bit offset): " + ", ".join(f"{a}" for a in align), file=sys.stderr)
+    f("errors", errors)
+    f("bits", bits)
+    f("ui_ps", ui_ps)
+    f("aggressors", aggs)
+    f("eye_width_ui", ew)
+    f("timing_margin_ps", min(left, right) * 1e12)
+    f("timing_margin_early_ps", left * 1e12)
+    f("timing_margin_late_ps", right * 1e12)
+    f("code", code)
+    f("skew_ps", lane.skew * 1e12)
+    f("sampling_delay_ps", t_sd * 1e12)
+    f("vref_mv", vr * 1e3)
+    f("cks_even_to_odd_ps", spacing)
+    f("cks_spacing_error_ps", spacing - UI * 1e12)
+    for k2, v2 in e.items():
+        f(k2, v2)
+    for name, setup, hold in handoff_margins(lane, t, col, t_settle):
+        f(f"setup_{name}_ps", setup * 1e12)
+        f(f"hold_{name}_ps", hold * 1e12)
+    for k2, v2 in lane.div_start.items():
+        f(f"divider_start_{k2}", v2)
+    f("sim_ns", t[-1] * 1e9)
+    if "rx" not in lane.behav and "pi" not in lane.behav:
+        plot_eye(lane, t[w], col["v(rv)"][w], vr, grid)
+
+
+def check_serial(sent, got):
+    """Align once on the first 24 received bits, then compare every received bit."""
+    n_al = 24
+    if len(got) < n_al + 16:
+        return len(got), len(got), ["none"]
+    for off in range(0, len(sent) - n_al):
+        if sent[off:off + n_al] == got[:n_al]:
+            m = min(len(got), len(sent) - off)
+            errs = sum(a != b for a, b in zip(sent[off:off + m], got[:m]))
+            return errs, m, [off]
+    return len(got), len(got), ["not found"]
+
+
+def check_parallel(lane, t, col, t_settle):
+    """q0..q7 sampled on ck2; each output's bit offset found once on its first 3 samples, then fixed."""
+    vdd = lane.vdd
+    ck = sim.crossings(t, col["v(ck2)"], vdd / 2, +1 if RX_Q_STABLE_RISING else -1)
+    ck = ck[(ck > t_settle) & (ck < t[-1] - 4 * TCK)] + RX_Q_SAMPLE_AFTER
+    S = np.array([[int(np.interp(tc, t, col[f"v(q{j})"]) > vdd / 2) for tc in ck] for j in range(8)])
+    sent = np.array(lane.victim)
+    n_al = 3
+    offs, errors, bits = [], 0, 0
+    for j in range(8):
+        found = None
+        for o in range(0, len(sent) - 8 * (n_al - 1)):
+            idx = o + 8 * np.arange(n_al)
+            if np.array_equal(sent[idx], S[j, :n_al]):
+                # alignment: the first matching offset whose word slot agrees with the others
+                found = o
+                break
+        offs.append(found)
+    if any(o is None for o in offs) or sorted(o % 8 for o in offs) != list(range(8)):
+        return 8 * S.shape[1], 8 * S.shape[1], offs
+    for j, o in enumerate(offs):
+        idx = o + 8 * np.arange(S.shape[1])
+        ok = idx < len(sent)
+        errors += int(np.sum(sent[idx[ok]] != S[j, ok]))
+        bits += int(ok.sum())
+    return errors, bits, offs
+
+
+def sample_margins(t, v, vr, ts):
+    """Smallest distance before and after each sampling instant to the +-20 mV band."""
+    inside = np.abs(v - vr) < MARGIN_BAND
+    tin = t[inside]
+    left, right = [], []
+    for s in ts:
+        i = np.searchsorted(tin, s)
+        if i == 0 or i >= len(tin):
+            continue
+        if abs(np.interp(s, t, v) - vr) < MARGIN_BAND:
+            left.append(0.0)
+            right.append(0.0)
+            continue
+        left.append(s - tin[i - 1])
+        right.append(tin[i] - s)
+    if not left:
+        sim.fail("no sampling instants to measure the timing margin at")
+    return min(left), min(right)
+
+
+def energy(lane, t, col, t_settle):
+    """Lane energy per bit over whole 2 GHz cycles after settling (DR-13 clock sources included)."""
+    vdd = lane.vdd
+    t1 = t_settle
+    t2 = t1 + 4 * TCK * int((t[-1] - t1 - TCK) / (4 * TCK))
+    m = (t >= t1) & (t <= t2)
+    tb = t[m]
+
+    def integ(y):
+        return float(np.trapezoid(y[m], tb)) if hasattr(np, "trapezoid") else float(np.trapz(y[m], tb))
+    bits = (t2 - t1) / UI
+    e = {}
+    for key, src in (("tx", "i(Vs_tx)"), ("driver", "i(Vs_drv)"), ("pi", "i(Vs_pi)"), ("rx", "i(Vs_rx)")):
+        e[key] = -vdd * integ(col[src]) / bits
+    e["clock_lane_share"] = -vdd * (integ(col["i(Vs_fck)"]) + integ(col["i(Vs_ckr)"])) / bits / 16
+    e["bench_ck8"] = -(integ(col["v(ck8)"] * col["i(Vck8)"]) + integ(col.get("v(ck8b)", vdd - col["v(ck8)"]) * col["i(Vck8b)"])) / bits
+    e["bench_phases"] = phase_power(col, integ) / bits
+    e["multiphase_estimate"] = MULTIPHASE_PJ * 1e-12
+    out = {f"energy_{k}_pj_per_bit": v * 1e12 for k, v in e.items()}
+    out["energy_pj_per_bit"] = sum(e.values()) * 1e12
+    return out
+
+
+def plot_eye(lane, t, v, vr, grid):
+    if sim.corner() != "typ" or os.environ.get("SIGNOFF_WIRE", "1") not in ("1", "1.0"):
+        return
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    ph = np.mod(t - grid + UI / 2, 2 * UI) - UI / 2
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    order = np.argsort(t)
+    tt, vv, pp = t[order], v[order], ph[order]
+    brk = np.nonzero(np.diff(pp) < 0)[0] + 1
+    for seg_t, seg_v in zip(np.split(pp, brk), np.split(vv, brk)):
+        ax.plot(seg_t * 1e12, seg_v * 1e3, lw=0.4, color="C0", alpha=0.5)
+    ax.axhspan((vr - EYE_BAND) * 1e3, (vr + EYE_BAND) * 1e3, color="C3", alpha=0.15, label="+-50 mV band")
+    ax.set_xlabel("time in two UI (ps)")
+    ax.set_ylabel("receive pad (mV)")
+    ax.set_title("Ondrel lane, typ, transistor lane run (bench/lane.py)", fontsize=8)
+    ax.legend(fontsize=7, loc="upper right")
+    fig.tight_layout()
+    out = sim.ROOT / "docs" / "plots" / "eye_typ.png"
+    fig.savefig(out)
+    print(f"# eye plot written to {out}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,321 @@
+"""Interpolator bench (signoff bench `pi`): INL, monotonicity and code count of the PI.
+
+The PI (spice/pi.sp) runs from the bench phase source (bench/phase_src.sp) fed by an ideal 8 GHz
+CKRX (15 ps linear edges, 50 % duty), with a seeded unknown skew, the bench bias current source
+(20 uA ideal plus 50 kohm output resistance) and CKS/CKSB loaded as in the lane by stated
+capacitances (cks: two slicer clock inputs and a div2 clock input, 4 fF; cksb: the div2 ckb input
+and the even slicer's retiming latch, 2 fF) until the lane's own cells are switched in.
+
+Run 1 (sweep): code 0..255, one code every 0.25 ns (settle one 8 GHz period, measure the next),
+the t lines moving at the step and se/so 20 ps later (t first, as rtl/pi_dec.sv), 10 ps edges.
+Per code, the CKS rising edge's phase after p0's rising edge, in degrees of the 8 GHz period.
+  inl_deg       max over codes of |phase(c) - (360/256 * c + phi0)|, phase unwrapped, the line of
+                fixed slope 360/256 deg per code with its offset phi0 fitted (least squares: the
+                mean residual)
+  min_step_deg  smallest phase(c + 1) - phase(c) over the 256 adjacent pairs, 255 -> 0 included
+                (circularly: phase(0) + 360 - phase(255))
+  duty_error_ps worst |CKS high time - 62.5 ps| over codes (one high pulse per code, inside its
+                measuring window)
+Run 2 (DR-5): each of the 8 boundary codes (subset A's 64k and subset B's 64k + 32), entered from
+the code below, once with se/so 20 ps before the t line and once 20 ps after; the shortest CKS high
+and low times seen around these 16 crossings: min_high_ps, min_low_ps.
+sim_ns: total transient simulated (both runs).
+
+Run by hand: python3 bench/pi.py (typical corner, run folder /tmp/ondrel_run/pi/bench); under
+signoff the corner header, netlist and folder come from the environment.
+"""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+from pi_code import decode, boundary_codes, N_CODES  # noqa: E402
+
+ROOT = sim.ROOT
+PERIOD = 125e-12          # 8 GHz
+T_CODE = 0.25e-9          # one code step: settle one period, measure the next
+T_START = 1.5e-9          # first code: pi_c2c's AC-coupled inputs settle from the operating point
+T_EDGE = 10e-12           # code-line edges
+T_SEL = 20e-12            # se/so move this long after the t lines in the sweep
+SEED = 20261219           # fixed seed of the unknown skew
+CELLS = ["pi_subset", "pi_avg", "pi_c2c", "pi_bias"]
+LINES = ([f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"])
+PHASES = ["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"]
+
+
+def skew_of_seed(seed=SEED):
+    return float(np.random.default_rng(seed).uniform(0.0, 125e-12))
+
+
+def pwl_sources(events, vdd):
+    """Voltage sources for the decoder lines. events: list of (time, code-dict or None, which),
+    applied in order; 'which' is 't' (t lines), 's' (se/so) or 'all'."""
+    level = {n: None for n in LINES}
+    pts = {n: [] for n in LINES}
+    for t, lv, which in events:
+        for n in LINES:
+            sel = n.startswith("se") or n.startswith("so")
+            if which == "t" and sel or which == "s" and not sel:
+                continue
+            v = lv[n]
+            if level[n] is None:
+                pts[n].append((0.0, v))
+            elif v != level[n]:
+                pts[n].append((t, level[n]))
+                pts[n].append((t + T_EDGE, v))
+            level[n] = v
+    out = []
+    for n in LINES:
+        p = " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in pts[n])
+        out.append(f"V{n} {n} vss PWL({p})")
+    return "\n".join(out)
+
+
+def deck_lines(skew, vdd, extra_lines, events, tstop, name, probes, include_hier=True):
+    """Deck body after the preamble."""
+    ta = " ".join(f"ta{i}" for i in range(64))
+    tb = " ".join(f"tb{i}" for i in range(64))
+    top = ["ckrx", "iref", "en", "cks", "cksb"] + PHASES + LINES
+    inc = ""
+    if include_hier:
+        inc = f".include {ROOT / 'spice' / 'pi.sp'}\n.include {ROOT / 'bench' / 'phase_src.sp'}\n"
+    wl = "\n".join(f"Cw_{n} {n} vss {{0.15f*wire*cscale}}" for n in top)
+    probe = " ".join(probes)
+    return f"""{inc}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+* ideal 8 GHz CKRX: 15 ps linear edges, 50 % duty (50 % crossing 7.5 ps after each period start)
+Vck ckrx vss PULSE(0 {{vdd}} 0 15p 15p 47.5p 125p)
+xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd vss phase_src skew={skew:.6g} tbase=20p
+xib iref vdd vss bias_src ibias=20u rout=50k
+Ven en vss {{vdd}}
+* the PI's supply through a 0 V probe: ngspice 45 replaces an X-line node named like a .param
+* (vdd) by the parameter's value beyond the line's 100th node, and pi has 147 ports
+Vpi vddpi vdd 0
+xpi p0 p45 p90 p135 n0 n45 n90 n135 {ta} sea soa {tb} seb sob iref en cks cksb vddpi vss pi
+{extra_lines}
+* wire loads of the deck's own nets
+{wl}
+* decoder lines
+{pwl_sources(events, vdd)}
+.control
+option numdgt=9
+tran 1p {tstop:.6g} 0 1p
+meas tran {name}_ipi avg i(vpi) from={T_START:.6g} to={tstop:.6g}
+wrdata {name}.dat {probe}
+echo ONDREL_RUN_FINISHED
+.endc
+.end
+"""
+
+
+DEFAULT_LOAD = """* CKS/CKSB load as in the lane: two slicer clock inputs and a div2 ck input on cks (4 fF),
+* the div2 ckb input and the even slicer's retiming latch on cksb (2 fF): stated capacitances
+Cl_cks cks vss {4f*cscale}
+Cl_cksb cksb vss {2f*cscale}"""
+
+SWEEP_PROBES = ["v(cks)", "v(p0)", "v(xpi.aop)-v(xpi.aon)", "v(xpi.bop)-v(xpi.bon)", "v(xpi.vop)-v(xpi.von)"]
+
+
+def sweep_events():
+    ev = []
+    for c in range(N_CODES):
+        t0 = 0.0 if c == 0 else T_START + c * T_CODE
+        ev.append((t0, decode(c), "t"))
+        ev.append((t0 + (T_SEL if c else 0.0), decode(c), "s"))
+    return ev, T_START + N_CODES * T_CODE
+
+
+def first_after(times, t0, t1):
+    sel = times[(times >= t0) & (times < t1)]
+    return sel[0] if len(sel) else np.nan
+
+
+def sweep_measure(path, vdd):
+    t, v = sim.wrdata(path)
+    cks, p0 = v[:, 0], v[:, 1]
+    r_cks = sim.crossings(t, cks, vdd / 2, +1)
+    f_cks = sim.crossings(t, cks, vdd / 2, -1)
+    r_p0 = sim.crossings(t, p0, vdd / 2, +1)
+    diffs = [sim.crossings(t, v[:, k], 0.0, +1) for k in (2, 3, 4)]
+    rise, high, sub = [], [], [[], [], []]
+    for c in range(N_CODES):
+        w0 = T_START + c * T_CODE + PERIOD
+        w1 = w0 + PERIOD
+        r = first_after(r_cks, w0, w1)
+        if np.isnan(r):
+            sim.fail(f"no CKS rising edge in the window of code {c}")
+        pr = r_p0[r_p0 <= r]
+        if not len(pr):
+            sim.fail(f"no p0 rising edge before code {c}'s CKS edge")
+        rise.append(r - pr[-1])
+        f = first_after(f_cks, r, r + PERIOD)
+        if not np.isfinite(f) or f > w1 + 1e-12:  # the pulse leaves the window: use the previous whole pulse
+            f = first_after(f_cks, w0, w1)
+            rp = r_cks[r_cks < f]
+            r = rp[-1]
+        high.append(f - r)
+        for k in range(3):
+            x = first_after(diffs[k], w0, w1)
+            pr = r_p0[r_p0 <= x]
+            sub[k].append(x - pr[-1] if len(pr) else np.nan)
+    return np.array(rise), np.array(high), [np.array(s) for s in sub]
+
+
+def phase_deg(t_rel):
+    """Unwrapped phase in degrees of the 8 GHz period, starting in [0, 360)."""
+    ph = (np.asarray(t_rel) / PERIOD * 360.0) % 360.0
+    return np.degrees(np.unwrap(np.radians(ph)))
+
+
+def inl_of(ph):
+    c = np.arange(len(ph))
+    res = ph - 360.0 / N_CODES * c
+    res = res - res.mean()
+    return res
+
+
+def table(d, pre, extra_lines=DEFAULT_LOAD, skew=None, name="pi_table", include_hier=True):
+    """Measure the 256-code table: returns (CKS rising-edge time per code in ps after p0's rising
+    edge, CKS high time per code in ps, sim_ns).  pre: the deck's preamble (sim.preamble(...));
+    extra_lines: the CKS/CKSB load (instances or capacitors on cks, cksb); skew in seconds."""
+    if skew is None:
+        skew = skew_of_seed()
+    vdd = sim.corner_value("vdd")
+    ev, tstop = sweep_events()
+    deck = f"* PI code sweep (bench/pi.py)\n{pre}" + deck_lines(skew, vdd, extra_lines, ev, tstop, name,
+                                                             SWEEP_PROBES, include_hier)
+    log = sim.run(d, name, deck)
+    rise, high, sub = sweep_measure(Path(d) / f"{name}.dat", vdd)
+    table.last_sub = sub
+    table.last_ipi = meas_value(log, f"{name}_ipi")
+    return rise * 1e12, high * 1e12, tstop * 1e9
+
+
+SEG = 0.625e-9    # one boundary crossing: 0.375 ns to settle at b - 1 after the jump, 0.25 ns at b
+T_SETTLE_X = 0.375e-9
+
+
+def meas_value(log, key):
+    """Value of a .meas result in an ngspice log ('key = value'); fails if it is missing."""
+    for line in log.splitlines():
+        tok = line.split()
+        if len(tok) >= 3 and tok[0].lower() == key.lower() and tok[1] == "=":
+            return float(tok[2])
+    sim.fail(f"measure {key} missing from the log")
+
+
+def crossing_events():
+    """16 crossings: each boundary code b entered from b - 1, se/so 20 ps before the t line
+    (sgn +1) and 20 ps after it (sgn -1).  Returns events, marks (b, sgn, t line time), tstop."""
+    ev, marks = [], []
+    t = T_START - T_SETTLE_X
+    for sgn in (+1, -1):
+        for b in boundary_codes():
+            lo, hi = decode((b - 1) % N_CODES), decode(b)
+            t0 = 0.0 if not ev else t
+            ev.append((t0, lo, "t"))
+            ev.append((t0, lo, "s"))
+            ts = t + T_SETTLE_X
+            tsel = ts - sgn * T_SEL
+            for tt, which in sorted([(ts, "t"), (tsel, "s")]):
+                ev.append((tt, hi, which))
+            marks.append((b, sgn, ts))
+            t += SEG
+    return ev, marks, t
+
+
+def crossing_measure(path, vdd, marks):
+    """Shortest CKS high and low time among the pulses lying wholly in [ts - 1 period, ts + 0.25 ns)
+    around each crossing (ts: the t line's move), i.e. before the next segment's jump."""
+    t, v = sim.wrdata(path)
+    cks = v[:, 0]
+    r = sim.crossings(t, cks, vdd / 2, +1)
+    f = sim.crossings(t, cks, vdd / 2, -1)
+    hi, lo = [], []
+    for b, sgn, ts in marks:
+        a0, a1 = ts - PERIOD, ts + SEG - T_SETTLE_X
+        for x in r[(r >= a0) & (r < a1)]:
+            nf = f[(f > x) & (f < a1)]
+            if len(nf):
+                hi.append(nf[0] - x)
+        for x in f[(f >= a0) & (f < a1)]:
+            nr = r[(r > x) & (r < a1)]
+            if len(nr):
+                lo.append(nr[0] - x)
+    if len(hi) < 2 * len(marks) or len(lo) < 2 * len(marks):
+        sim.fail("too few CKS pulses around the boundary crossings")
+    return min(hi), min(lo)
+
+
+def main():
+    d = sim.run_dir("/tmp/ondrel_run/pi/bench")
+    pre = sim.preamble(d, CELLS)
+    vdd = sim.corner_value("vdd")
+    skew = skew_of_seed()
+    print(f"# corner {sim.corner()}, skew seed {SEED}: skew {skew * 1e12:.3f} ps", file=sys.stderr)
+    ev2, marks, tstop2 = crossing_events()
+    deck2 = (f"* PI boundary crossings with skewed decoder lines (bench/pi.py)\n{pre}"
+             + deck_lines(skew, vdd, DEFAULT_LOAD, ev2, tstop2, "pi_cross", ["v(cks)"]))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fut = ex.submit(table, d, pre, DEFAULT_LOAD, skew)
+        fut2 = ex.submit(sim.run, d, "pi_cross", deck2)
+        rise_ps, high_ps, sim1 = fut.result()
+        fut2.result()
+    sub = table.last_sub
+    ph = phase_deg(rise_ps * 1e-12)
+    res = inl_of(ph)
+    steps = np.diff(np.append(ph, ph[0] + 360.0))
+    min_high, min_low = crossing_measure(d / "pi_cross.dat", vdd, marks)
+    np.savetxt(d / "pi_table.txt", np.column_stack([np.arange(N_CODES), rise_ps, ph, res, high_ps]),
+               header="code cks_rise_after_p0_ps phase_deg inl_deg high_ps")
+    sim.figure("skew_ps", skew * 1e12)
+    sim.figure("codes", int(np.sum(np.isfinite(rise_ps))))
+    sim.figure("inl_deg", float(np.max(np.abs(res))))
+    sim.figure("min_step_deg", float(np.min(steps)))
+    sim.figure("max_step_deg", float(np.max(steps)))
+    sim.figure("duty_error_ps", float(np.max(np.abs(high_ps - PERIOD / 2 * 1e12))))
+    sim.figure("min_high_ps", min_high * 1e12)
+    sim.figure("min_low_ps", min_low * 1e12)
+    sim.figure("sim_ns", sim1 + tstop2 * 1e9)
+    sim.figure("pi_supply_ua", -table.last_ipi * 1e6)
+    # per-subset phase errors (differential zero crossings), for the plot (typ only)
+    subres = []
+    for s in sub:
+        if np.all(np.isfinite(s)):
+            subres.append(inl_of(phase_deg(s)))
+        else:
+            subres.append(None)
+    for lab, r in zip(("inl_a_deg", "inl_b_deg", "inl_avg_deg"), subres):
+        if r is not None:
+            sim.figure(lab, float(np.max(np.abs(r))))
+    if sim.corner() == "typ" and not os.environ.get("SIGNOFF_DIR") and float(os.environ.get("SIGNOFF_WIRE", 1)) == 1:
+        plot(res, subres, ROOT / "docs" / "plots" / "pi_inl.png")
+
+
+def plot(res, subres, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    c = np.arange(N_CODES)
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for r, lab in zip(subres, ("subset A (0/90)", "subset B (45/135)", "pi_avg output")):
+        if r is not None:
+            ax.plot(c, r, lw=0.9, label=lab)
+    ax.plot(c, res, "k", lw=1.4, label="CKS (after pi_c2c)")
+    ax.set_xlabel("code")
+    ax.set_ylabel("phase error (deg of 8 GHz)")
+    ax.set_xlim(0, 255)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    ax.set_title("PI phase error vs code, typ (python3 bench/pi.py)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,446 @@
+#!/usr/bin/env python3
+"""Bench `rx`: the receiver data path (rx_vref, rx_slicer, rx_demux2, rx_lane with div2).
+
+Decks (each in this run's folder, one ngspice thread, at the corner of sim.py's header):
+  slicer_ckq    clock-to-SR output for |in - ref| = 5 to 350 mV, alternating sign each cycle;
+  slicer_aper   sampling delay and aperture: a +-A step moved across the clock edge in 0.5 ps
+                steps, with static biases of -0.8 A, 0 and +0.8 A (10, 50 and 90 % of the
+                sampling function's integral);
+  slicer_trim_c, slicer_trim_f  trip point (in - ref at which q flips) for trim codes -63..+63
+                by a slow input ramp, coarse then fine around the coarse result;
+  slicer_kick   kickback: two slicers (even on CKS, odd on CKSB) on one pad driven through 50 ohm
+                with 150 fF of pad capacitance, their ref from rx_vref;
+  lane          rx_lane with an ideal 16 Gb/s PRBS7 input, 300 mV swing about VDD/2, CKS/CKSB
+                sampling mid-eye, ref from rx_vref; the dividers' start states set by .ic from a
+                fixed seed.
+
+Figures (name = number): ck_to_q_20mv_ps, ck_to_q_5mv_ps, ck_to_q_350mv_ps, sampling_delay_ps,
+aperture_ps, kickback_mv, vref_kickback_mv, tg_on_ohm, trim_lsb_mv, trim_step_min_mv,
+trim_step_max_mv, trim_range_mv, errors, bits, setup_min_ps, hold_min_ps and the margin of each
+handoff, rx_div4_start, rx_div2_start.
+"""
+import random
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import prbs  # noqa: E402
+import sim  # noqa: E402
+
+CELLS = ["rx_vref", "rx_slicer", "rx_demux2", "div2"]
+TCK = 125e-12            # 8 GHz half-rate clock
+UI = TCK / 2             # 16 Gb/s
+CK_EDGE = 12.5e-12       # bench clock ramp 0-100 % (10 ps 10-90 %)
+SEED_DIVIDER_START = 3   # start states of the RX dividers (.ic), fixed seed
+WL = "{0.15f*wire*cscale}"
+DONE = f"echo {sim.DONE}"
+
+
+def pwl(points):
+    """PWL source text from (time, value) pairs, wrapped on continuation lines."""
+    out, line = [], "pwl("
+    for t, v in points:
+        item = f" {t:.5e} {v:.6f}"
+        if len(line) + len(item) > 200:
+            out.append(line)
+            line = "+"
+        line += item
+    out.append(line + " )")
+    return "\n".join(out)
+
+
+def clock(name, node, vdd, period, delay, high=None):
+    """Ideal clock: first 50 % rising crossing at delay + CK_EDGE / 2."""
+    pw = (high if high is not None else period / 2) - CK_EDGE
+    return f"V{name} {node} 0 pulse(0 {vdd} {delay:.4e} {CK_EDGE:.4e} {CK_EDGE:.4e} {pw:.4e} {period:.4e})"
+
+
+def trim_nodes(code):
+    """Trim bits t0..t6 (as supply node names) for a signed code -63..+63.
+    Positive code = t6 = 1 (adds current on the in side, trip point moves negative)."""
+    m = abs(code)
+    bits = ["vdd" if (m >> k) & 1 else "0" for k in range(6)]
+    bits.append("vdd" if code > 0 else "0")
+    return " ".join(bits)
+
+
+def supplies():
+    """Supply, and a 10 Gohm shunt on every node: the OSDI BSIM-CMG devices add no gmin, so the
+    nodes between two off trim switches have no DC path and the operating point fails without it
+    (10 Gohm draws 70 pA at 0.7 V: no effect on any figure)."""
+    return "Vdd vdd 0 {vdd}\n.option rshunt=1e10\n"
+
+
+def slicer_inst(name, inp, ref, ck, code=0, cal="0"):
+    """A slicer with its outputs loaded by a retime latch input each, as in rx_lane."""
+    return (f"X{name} {inp} {ref} {ck} {cal} {trim_nodes(code)} q{name} qb{name} vdd 0 rx_slicer\n"
+            f"XL{name} q{name} vdd 0 lq{name} vdd 0 rx_demux2_lat\n"
+            f"XLb{name} qb{name} vdd 0 lqb{name} vdd 0 rx_demux2_lat\n"
+            f"Cwq{name} q{name} 0 {WL}\nCwqb{name} qb{name} 0 {WL}\n"
+            f"Cwlq{name} lq{name} 0 {WL}\nCwlqb{name} lqb{name} 0 {WL}\n"
+            f".ic v(q{name})=0\n")   # the SR latch's start state (its DC point is bistable)
+
+
+# ------------------------------------------------------------------------------------------------
+# (a) slicer
+# ------------------------------------------------------------------------------------------------
+def slicer_ckq(d, pre, vdd):
+    amps = [5, 10, 20, 50, 100, 200, 350]
+    ncyc = 8
+    t0 = 100e-12
+    deck = ["* rx_slicer clock-to-q vs input", pre, supplies(), f"Vref ref 0 {vdd / 2:.6f}",
+            clock("ck", "ck", vdd, TCK, t0 - CK_EDGE / 2), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
+    for a in amps:
+        pts = [(0, vdd / 2 - a * 1e-3)]
+        for n in range(ncyc):
+            tc = t0 + n * TCK - TCK / 2          # input changes at ck falling, mid between samples
+            s = 1 if n % 2 == 0 else -1
+            pts += [(tc, vdd / 2 - s * a * 1e-3), (tc + 10e-12, vdd / 2 + s * a * 1e-3)]
+        deck.append(f"Vin{a} in{a} 0 {pwl(pts)}")
+        deck.append(f"Cwin{a} in{a} 0 {WL}")
+        deck.append(slicer_inst(f"a{a}", f"in{a}", "ref", "ck"))
+    tstop = t0 + ncyc * TCK
+    vecs = " ".join(["v(ck)"] + [f"v(qa{a}) v(qba{a})" for a in amps])
+    deck.append(f".tran 0.25p {tstop:.4e}\n.control\nrun\nwrdata ckq.txt {vecs}\n{DONE}\n.endc\n.end\n")
+    sim.run(d, "slicer_ckq", "\n".join(deck))
+    t, v = sim.wrdata(d / "ckq.txt")
+    res = {}
+    for i, a in enumerate(amps):
+        q, qb = v[:, 1 + 2 * i], v[:, 2 + 2 * i]
+        dl = []
+        for n in range(2, ncyc):
+            te = t0 + n * TCK
+            want = 1 if n % 2 == 0 else 0
+            w = (t > te) & (t < te + TCK * 0.9)
+            # each decision flips q and qb; the later of the two 50 % crossings is the SR output
+            cq = sim.crossings(t[w], q[w], vdd / 2, 1 if want else -1)
+            cqb = sim.crossings(t[w], qb[w], vdd / 2, -1 if want else 1)
+            if len(cq) == 0 or len(cqb) == 0:
+                sim.fail(f"slicer gave a wrong or no decision at {a} mV, cycle {n}")
+            dl.append(max(cq[0], cqb[0]) - te)
+        res[a] = max(dl)
+    return res
+
+
+def slicer_aperture(d, pre, vdd, amp=0.050):
+    """A step from -amp to +amp (about ref + bias) at the clock edge + offset, one offset a cycle;
+    returns the step times (50 %, from ck rising 50 %) where the decision flips for biases of
+    -0.8, 0 and +0.8 amp: the 10, 50 and 90 % points of the sampling function's integral.
+    Coarse scan in 1 ps steps, then 0.25 ps steps around each coarse flip."""
+    biases = {"m": -0.8, "z": 0.0, "p": 0.8}
+    coarse = {k: np.arange(-6e-12, 26e-12 + 1e-15, 1e-12) for k in biases}
+    fl = _aperture_scan(d, pre, vdd, amp, biases, coarse, "c")
+    fine = {k: np.arange(fl[k] - 1.25e-12, fl[k] + 1.25e-12 + 1e-15, 0.25e-12) for k in biases}
+    return _aperture_scan(d, pre, vdd, amp, biases, fine, "f")
+
+
+def _aperture_scan(d, pre, vdd, amp, biases, offsets, tag):
+    t0 = 100e-12
+    ncyc = max(len(o) for o in offsets.values())
+    deck = [f"* rx_slicer sampling delay and aperture ({tag})", pre, supplies(), f"Vref ref 0 {vdd / 2:.6f}",
+            clock("ck", "ck", vdd, TCK, t0 - CK_EDGE / 2), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
+    for key, b in biases.items():
+        lo, hi = vdd / 2 + b * amp - amp, vdd / 2 + b * amp + amp
+        pts = [(0, lo)]
+        offs = list(offsets[key]) + [offsets[key][-1]] * (ncyc - len(offsets[key]))
+        for n, o in enumerate(offs):
+            te = t0 + n * TCK
+            # 1 ps step at te + o (50 % at te + o); back to lo at te + 70 ps, during ck low
+            pts += [(te + o - 0.5e-12, lo), (te + o + 0.5e-12, hi), (te + 70e-12, hi), (te + 71e-12, lo)]
+        deck.append(f"Vin{key} in{key} 0 {pwl(pts)}")
+        deck.append(f"Cwin{key} in{key} 0 {WL}")
+        deck.append(slicer_inst(key, f"in{key}", "ref", "ck"))
+    tstop = t0 + ncyc * TCK
+    vecs = " ".join([f"v(q{k})" for k in biases])
+    deck.append(f".tran 0.25p {tstop:.4e}\n.control\nrun\nwrdata aper{tag}.txt {vecs}\n{DONE}\n.endc\n.end\n")
+    sim.run(d, f"slicer_aper_{tag}", "\n".join(deck))
+    t, v = sim.wrdata(d / f"aper{tag}.txt")
+    flips = {}
+    for i, key in enumerate(biases):
+        offs = offsets[key]
+        dec = np.array([v[np.searchsorted(t, t0 + n * TCK + 60e-12), i] > vdd / 2 for n in range(len(offs))])
+        # early step: +amp dominates (1); late step: -amp (0). One flip expected.
+        ch = np.nonzero(dec[:-1] != dec[1:])[0]
+        if len(ch) != 1 or not dec[0] or dec[-1]:
+            sim.fail(f"aperture scan {tag} for bias {key} did not flip once from 1 to 0: {dec.astype(int)}")
+        flips[key] = 0.5 * (offs[ch[0]] + offs[ch[0] + 1])
+    return flips
+
+
+def slicer_trim(d, pre, vdd, codes, centres=None, span=0.160, ncyc=160, tag="c"):
+    """Trip point of each trim code by an input ramp over ncyc cycles of 8 GHz."""
+    t0 = 100e-12
+    deck = [f"* rx_slicer trim trip points ({tag})", pre, supplies(), f"Vref ref 0 {vdd / 2:.6f}",
+            clock("ck", "ck", vdd, TCK, t0 - CK_EDGE / 2), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
+    names = []
+    for j, c in enumerate(codes):
+        ctr = 0.0 if centres is None else centres[j]
+        lo, hi = vdd / 2 + ctr - span, vdd / 2 + ctr + span
+        key = f"{tag}{j}"
+        names.append(key)
+        deck.append(f"Vin{key} in{key} 0 pwl(0 {lo:.6f} {t0 - TCK / 2:.5e} {lo:.6f} "
+                    f"{t0 + (ncyc - 0.5) * TCK:.5e} {hi:.6f})")
+        deck.append(f"Cwin{key} in{key} 0 {WL}")
+        deck.append(slicer_inst(key, f"in{key}", "ref", "ck", code=c))
+    tstop = t0 + ncyc * TCK
+    vecs = " ".join([f"v(q{k})" for k in names])
+    deck.append(f".tran 0.5p {tstop:.4e}\n.control\nrun\nwrdata trim{tag}.txt {vecs}\n{DONE}\n.endc\n.end\n")
+    sim.run(d, f"slicer_trim_{tag}", "\n".join(deck))
+    t, v = sim.wrdata(d / f"trim{tag}.txt")
+    trips = []
+    for j, c in enumerate(codes):
+        ctr = 0.0 if centres is None else centres[j]
+        dec = []
+        for n in range(ncyc):
+            k = np.searchsorted(t, t0 + n * TCK + 55e-12)
+            dec.append(v[k, j] > vdd / 2)
+        dec = np.array(dec)
+        if dec.all() or not dec.any():
+            # the trip point lies outside the ramp: recorded as the ramp's end, and flagged
+            trips.append(ctr + (-span if dec.all() else span))
+            print(f"# trim code {c:+d}: trip point beyond {trips[-1] * 1e3:+.0f} mV (no flip in the ramp)",
+                  file=sys.stderr)
+            continue
+        n = np.nonzero(dec)[0][0] - 1          # last 0 before the first 1
+        # input (in - ref) at the two sampling instants around the flip; trip midway
+        vin = lambda m: ctr - span + 2 * span * (m + 0.5) / ncyc  # noqa: E731
+        trips.append(0.5 * (vin(n) + vin(n + 1)))
+    return trips
+
+
+def slicer_kickback(d, pre, vdd):
+    """Two slicers on one pad (50 ohm source, 150 fF pad), ref from rx_vref; returns
+    (pad kickback, vref kickback) in volts, peak deviation from the settled value."""
+    t0 = 100e-12
+    ncyc = 16
+    lev = [0.005, 0.150]     # in - ref: a marginal and a full input
+    deck = ["* rx_slicer kickback on pad and vref", pre, supplies(),
+            "Xvref vref vdd 0 rx_vref", f"Cwvref vref 0 {WL}",
+            clock("ck", "cks", vdd, TCK, t0 - CK_EDGE / 2),
+            clock("ckb", "cksb", vdd, TCK, t0 - CK_EDGE / 2 + TCK / 2), f"Cwcks cks 0 {WL}", f"Cwcksb cksb 0 {WL}"]
+    for j, l in enumerate(lev):
+        deck += [f"Vsrc{j} src{j} 0 {vdd / 2 + l:.6f}", f"Rsrc{j} src{j} pad{j} 50",
+                 f"Cpad{j} pad{j} 0 150f", slicer_inst(f"e{j}", f"pad{j}", "vref", "cks"),
+                 slicer_inst(f"o{j}", f"pad{j}", "vref", "cksb")]
+    tstop = t0 + ncyc * TCK
+    vecs = " ".join([f"v(pad{j})" for j in range(len(lev))] + ["v(vref)"])
+    deck.append(f".tran 0.25p {tstop:.4e}\n.control\nrun\nwrdata kick.txt {vecs}\n{DONE}\n.endc\n.end\n")
+    sim.run(d, "slicer_kick", "\n".join(deck))
+    t, v = sim.wrdata(d / "kick.txt")
+    return kick_ripple(t, v, t0, ncyc, len(lev))
+
+
+def kick_ripple(t, v, t0, ncyc, npad):
+    """Kickback as the largest peak-to-peak excursion within one clock period over the last 8
+    periods.  vref also drifts slowly after the first decision (its 2.5 ns time constant
+    recovering from the slicers' start-up charge); that drift is not kickback and is excluded."""
+    def pp(col):
+        r = []
+        for k in range(ncyc - 8, ncyc):
+            w = (t >= t0 + k * TCK) & (t < t0 + (k + 1) * TCK)
+            r.append(np.ptp(v[w, col]))
+        return max(r)
+    return max(pp(j) for j in range(npad)), pp(npad)
+
+
+def tg_resistance(d, pre, vdd):
+    """On-resistance of the series input gate at mid-rail (cal = 0): a 1 mV DC source from the
+    pad to the pair's gate.  The gate net is reached by its flattened name x1.gp, which ngspice
+    joins to the subcircuit's internal net."""
+    deck = ["* rx_slicer input gate resistance", pre, supplies(),
+            f"Vref ref 0 {vdd / 2:.6f}", f"Vin in 0 {vdd / 2:.6f}", f"Vgp x1.gp 0 {vdd / 2 - 0.001:.6f}",
+            "X1 in ref 0 0 0 0 0 0 0 0 0 q qb vdd 0 rx_slicer", f"Cwq q 0 {WL}", f"Cwqb qb 0 {WL}",
+            ".control\nop\nlet rtg = 0.001/abs(i(vin))\nprint rtg\n" + DONE + "\n.endc\n.end\n"]
+    log = sim.run(d, "slicer_tg", "\n".join(deck))
+    for line in log.splitlines():
+        t = line.split("=")
+        if len(t) == 2 and t[0].strip() == "rtg":
+            return float(t[1])
+    sim.fail("input gate run printed no resistance")
+
+
+def part_slicer(d):
+    pre = sim.preamble(d, CELLS)
+    vdd = sim.corner_value("vdd")
+    ckq = slicer_ckq(d, pre, vdd)
+    for a in sorted(ckq):
+        print(f"# ck_to_q at {a} mV: {ckq[a] * 1e12:.2f} ps", file=sys.stderr)
+    sim.figure("ck_to_q_5mv_ps", ckq[5] * 1e12)
+    sim.figure("ck_to_q_20mv_ps", ckq[20] * 1e12)
+    sim.figure("ck_to_q_350mv_ps", ckq[350] * 1e12)
+    fl = slicer_aperture(d, pre, vdd)
+    sim.figure("sampling_delay_ps", fl["z"] * 1e12)
+    sim.figure("aperture_ps", abs(fl["p"] - fl["m"]) * 1e12)
+    kp, kr = slicer_kickback(d, pre, vdd)
+    sim.figure("kickback_mv", kp * 1e3)
+    sim.figure("vref_kickback_mv", kr * 1e3)
+    sim.figure("tg_on_ohm", tg_resistance(d, pre, vdd))
+    codes = [-63, -32, -1, 0, 1, 32, 63]
+    coarse = slicer_trim(d, pre, vdd, codes, span=0.300, ncyc=100, tag="c")
+    fine = slicer_trim(d, pre, vdd, codes, centres=coarse, span=0.004, ncyc=40, tag="f")
+    tr = dict(zip(codes, fine))
+    for c in codes:
+        print(f"# trim code {c:+d}: trip {tr[c] * 1e3:+.3f} mV", file=sys.stderr)
+    steps = [abs(tr[1] - tr[0]), abs(tr[0] - tr[-1]), abs(tr[32] - tr[1]) / 31, abs(tr[-1] - tr[-32]) / 31,
+             abs(tr[63] - tr[32]) / 31, abs(tr[-32] - tr[-63]) / 31]
+    sim.figure("trim_lsb_mv", 0.5 * (steps[0] + steps[1]) * 1e3)     # the step at the centre of the range
+    sim.figure("trim_step_min_mv", min(steps) * 1e3)
+    sim.figure("trim_step_max_mv", max(steps) * 1e3)
+    sim.figure("trim_range_mv", min(abs(tr[63] - tr[0]), abs(tr[-63] - tr[0])) * 1e3)
+    sim.figure("trim_range_pos_mv", (tr[-63] - tr[0]) * 1e3)
+    sim.figure("trim_range_neg_mv", (tr[63] - tr[0]) * 1e3)
+    sim.figure("slicer_offset_mv", tr[0] * 1e3)
+    return fl["z"]
+
+
+# ------------------------------------------------------------------------------------------------
+# (b) rx_lane with an ideal PRBS7 input
+# ------------------------------------------------------------------------------------------------
+LANE_BITS = 200          # 12.5 ns of input; the first words fill the pipeline
+LANE_SKIP_WORDS = 4      # words discarded while the dividers and demultiplexers fill
+SWING = 0.300            # input swing, peak to peak, about VDD/2
+DATA_EDGE = 12e-12       # input ramp 0-100 % (about 10 ps 10-90 %)
+DIVIDERS = ("xrx.xdiv4", "xrx.xdiv2")
+
+
+def divider_ic(path, q, ck_high):
+    """.ic of a div2 state (its file's nets): slv = q; the master follows the slave while its
+    clock is low (mst = slv) and holds the complement while it is high (mst = not slv)."""
+    v = lambda b: "{vdd}" if b else "0"  # noqa: E731
+    m = q if not ck_high else 1 - q
+    return (f".ic v({path}.slv)={v(q)} v({path}.slvb)={v(1 - q)} "
+            f"v({path}.mst)={v(m)} v({path}.mstb)={v(1 - m)}")
+
+
+def margins(data_t, cap_t):
+    """Smallest setup and hold of data transitions (times) against capture edges (times)."""
+    data_t = np.sort(data_t)
+    su, ho = [], []
+    for tc in cap_t:
+        k = np.searchsorted(data_t, tc)
+        if k > 0:
+            su.append(tc - data_t[k - 1])
+        if k < len(data_t):
+            ho.append(data_t[k] - tc)
+    if not su or not ho:
+        sim.fail("a handoff shows no data transitions around its capture edges")
+    return min(su), min(ho)
+
+
+def part_lane(d, sdelay=None):
+    pre = sim.preamble(d, CELLS)
+    vdd = sim.corner_value("vdd")
+    rng = random.Random(SEED_DIVIDER_START)
+    s4, s2 = rng.randint(0, 1), rng.randint(0, 1)
+    sd = 8e-12 if sdelay is None else sdelay   # slicer sampling delay (measured in part (a) if run)
+    tb0 = 200e-12                              # first bit starts here
+    bits = prbs.prbs(7, LANE_BITS, prbs.SEED_VICTIM_PRBS7)
+    lo, hi = vdd / 2 - SWING / 2, vdd / 2 + SWING / 2
+    pts = [(0, hi if bits[0] else lo)]
+    for i in range(1, LANE_BITS):
+        if bits[i] != bits[i - 1]:
+            tt = tb0 + i * UI
+            pts += [(tt - DATA_EDGE / 2, hi if bits[i - 1] else lo), (tt + DATA_EDGE / 2, hi if bits[i] else lo)]
+    # CKS rising 50 % so that the even slicer samples bit 0's centre (less its sampling delay)
+    tcks = tb0 + UI / 2 - sd
+    while tcks - CK_EDGE > 20e-12:
+        tcks -= TCK            # start the clock early, low at t = 0
+    tstop = tb0 + LANE_BITS * UI
+    deck = ["* rx_lane with an ideal 16 Gb/s PRBS7 input", pre, f".include {sim.ROOT / 'spice' / 'rx_lane.sp'}",
+            supplies(), "Xvref ref vdd 0 rx_vref", f"Cwref ref 0 {WL}",
+            f"Vin in 0 {pwl(pts)}", f"Cwin in 0 {WL}",
+            clock("cks", "cks", vdd, TCK, tcks - CK_EDGE / 2),
+            clock("cksb", "cksb", vdd, TCK, tcks - CK_EDGE / 2 + TCK / 2),
+            f"Cwcks cks 0 {WL}", f"Cwcksb cksb 0 {WL}",
+            "Ven en 0 {vdd}", "Vcal cal 0 0",
+            "Xrx in ref cks cksb en cal 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 q6 q7 ck2 ck2b vdd 0 rx_lane"]
+    for n in [f"q{k}" for k in range(8)] + ["ck2", "ck2b"]:
+        deck.append(f"Cw{n} {n} 0 {WL}\nCl{n} {n} 0 {{0.5f*cscale}}")   # wire and the logic's flop input
+    # start states; CKS is low at t = 0, ck4 is high if xdiv4 starts with q = 1
+    deck.append(divider_ic(DIVIDERS[0], s4, ck_high=False))
+    deck.append(divider_ic(DIVIDERS[1], s2, ck_high=bool(s4)))
+    deck.append(".ic v(xrx.se)=0 v(xrx.so)=0")
+    vecs = ("v(cks) v(cksb) v(xrx.se) v(xrx.ser) v(xrx.so) v(xrx.ck4) v(xrx.e0) v(xrx.e1) v(xrx.o0) "
+            "v(xrx.o1) v(ck2) " + " ".join(f"v(q{k})" for k in range(8)) + " v(ref)")
+    deck.append(f".tran 0.5p {tstop:.4e}\n.control\nrun\nwrdata lane.txt {vecs}\n{DONE}\n.endc\n.end\n")
+    print(f"# rx dividers start: {DIVIDERS[0]} q={s4}, {DIVIDERS[1]} q={s2} (seed {SEED_DIVIDER_START})",
+          file=sys.stderr)
+    sim.run(d, "lane", "\n".join(deck))
+    t, v = sim.wrdata(d / "lane.txt")
+    col = {n: v[:, i] for i, n in enumerate(["cks", "cksb", "se", "ser", "so", "ck4", "e0", "e1", "o0",
+                                              "o1", "ck2"] + [f"q{k}" for k in range(8)] + ["ref"])}
+    h = vdd / 2
+    cr = lambda n, dr=0: sim.crossings(t, col[n], h, dr)  # noqa: E731
+    tsettle = tb0 + 8 * TCK
+    live = lambda a: a[a > tsettle]  # noqa: E731
+    # DR-1 handoffs: data transitions against the capture (closing) edges
+    hand = {
+        "slicer_retime": (cr("se"), cr("cks", 1)),                        # retime latch closes at CKS rising
+        "demux1": (np.concatenate([cr("ser"), cr("so")]), cr("ck4")),     # level 1 samples on both ck4 edges
+        "demux2": (np.concatenate([cr(n) for n in ("e0", "e1", "o0", "o1")]), cr("ck2")),  # both ck2 edges
+        "gear_ck2_fall": (np.concatenate([cr(f"q{k}") for k in range(8)]), cr("ck2", -1)),  # logic capture
+    }
+    smin, hmin = [], []
+    for name, (dt, ct) in hand.items():
+        su, ho = margins(live(dt), live(ct))
+        sim.figure(f"setup_{name}_ps", su * 1e12)
+        sim.figure(f"hold_{name}_ps", ho * 1e12)
+        smin.append((su, name))
+        hmin.append((ho, name))
+    print(f"# smallest setup at {min(smin)[1]}, smallest hold at {min(hmin)[1]}", file=sys.stderr)
+    sim.figure("setup_min_ps", min(smin)[0] * 1e12)
+    sim.figure("hold_min_ps", min(hmin)[0] * 1e12)
+    # words: q0..q7 read at each ck2 falling edge
+    words = []
+    for tc in cr("ck2", -1):
+        k = np.searchsorted(t, tc)
+        words.append([int(col[f"q{j}"][k] > h) for j in range(8)])
+    words = np.array(words[LANE_SKIP_WORDS:])
+    nw = len(words)
+    if nw < 12:
+        sim.fail("too few words captured")
+    # alignment once, on the first 10 words: each q_j is bits[8 (w + skip) + s_j] for one shift s_j
+    shifts = []
+    for j in range(8):
+        best = None
+        for s in range(-8 * LANE_SKIP_WORDS - 64, 8):
+            idx = [8 * (w + LANE_SKIP_WORDS) + s for w in range(10)]
+            if min(idx) < 0:
+                continue
+            ok = sum(words[w, j] == bits[idx[w]] for w in range(10))
+            if best is None or ok > best[0]:
+                best = (ok, s)
+        shifts.append(best[1])
+    errors, checked = 0, 0
+    for w in range(nw):
+        for j in range(8):
+            b = 8 * (w + LANE_SKIP_WORDS) + shifts[j]
+            if 0 <= b < LANE_BITS:
+                checked += 1
+                errors += int(words[w, j] != bits[b])
+    order = sorted(range(8), key=lambda j: shifts[j])
+    print(f"# bit shifts of q0..q7 against the word count: {shifts} (time order q{order}); "
+          f"latency {-min(shifts)} bits before the word's ck2 falling edge", file=sys.stderr)
+    if max(shifts) - min(shifts) != 7 or len(set(shifts)) != 8:
+        print("# q0..q7 do not carry 8 consecutive bits: every bit counts as an error", file=sys.stderr)
+        errors = checked
+    sim.figure("errors", errors)
+    sim.figure("bits", checked)
+    sim.figure("rx_div4_start", s4)
+    sim.figure("rx_div2_start", s2)
+
+
+def main():
+    d = sim.run_dir("/tmp/ondrel_run/rx/" + sim.corner())
+    which = sys.argv[1:] or ["slicer", "lane"]
+    sd = None
+    if "slicer" in which:
+        sd = part_slicer(d)
+    if "lane" in which:
+        part_lane(d, sd)
+
+
+if __name__ == "__main__":
+    main()

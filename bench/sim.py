@@ -1,0 +1,145 @@
+"""Shared ngspice runner for Ondrel's benches.
+
+Every bench deck is written into its own run folder with a .spiceinit that loads the
+BSIM-CMG OSDI model, runs ngspice in batch with one thread, and is accepted only if the
+log shows the analysis finished (an aborted ngspice run can still exit 0).
+
+Under signoff the corner comes from $SIGNOFF_HEADER (models, .temp, vdd, rscale, cscale,
+wire) and the cells from $SIGNOFF_NETLIST.  Run by hand, the typical corner is written
+here in the same form and the cells are read from spice/{cell}.sp.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+DONE = "ONDREL_RUN_FINISHED"
+
+# The corners of signoff/ondrel.limits.toml, for runs by hand (signoff passes its own header).
+CORNERS = {
+    "typ": ("TT", 25, 0.700, 1.0, 1.0),
+    "slow": ("SS", 125, 0.665, 1.2, 1.2),
+    "fast": ("FF", -40, 0.735, 0.8, 0.8),
+}
+
+
+def fail(msg):
+    print(f"error: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_dir(default):
+    """The bench's working folder: $SIGNOFF_DIR under signoff, else the given folder."""
+    d = Path(os.environ.get("SIGNOFF_DIR", default))
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "typ")
+
+
+def header(d, wire=None):
+    """Path of the corner header: signoff's, or one written here for a run by hand."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    name = corner()
+    proc, temp, vdd, rs, cs = CORNERS[name]
+    w = wire if wire is not None else float(os.environ.get("SIGNOFF_WIRE", 1))
+    model = PDK / "models" / "ngspice" / f"7nm_{proc}.pm"
+    if not model.exists():
+        fail(f"ASAP7 model {model} is missing (is $PDK_ROOT set?)")
+    p = d / "header.spice"
+    p.write_text(f"* {name} (written by bench/sim.py for a run by hand)\n"
+                 f".include {model}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n"
+                 f".param rscale={rs}\n.param cscale={cs}\n.param wire={w}\n")
+    return p
+
+
+def netlist(d, cells):
+    """Path of the leaf cells' netlist: signoff's, or one gathered from spice/ by hand."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    p = d / "cells.spice"
+    parts = []
+    for c in cells:
+        f = ROOT / "spice" / f"{c}.sp"
+        if not f.exists():
+            fail(f"cell file {f} is missing")
+        parts.append(f.read_text())
+    p.write_text("* leaf cells gathered by bench/sim.py\n" + "\n".join(parts))
+    return p
+
+
+def corner_value(key):
+    """vdd, rscale, cscale or wire of this run's corner, read back from the header."""
+    txt = header_text()
+    for line in txt.splitlines():
+        t = line.split()
+        if len(t) >= 2 and t[0].lower() == ".param" and t[1].lower().startswith(key + "="):
+            return float(t[1].split("=", 1)[1])
+    fail(f"corner header has no .param {key}")
+
+
+_HDR = {}
+
+
+def header_text():
+    if "txt" not in _HDR:
+        raise RuntimeError("call preamble() first")
+    return _HDR["txt"]
+
+
+def preamble(d, cells, wire=None, mismatch_mv=0.0):
+    """Lines every deck starts with: corner header, leaf cells, and the mismatch sigma."""
+    h = header(d, wire)
+    _HDR["txt"] = h.read_text()
+    n = netlist(d, cells)
+    return (f".include {h}\n.include {n}\n"
+            f"* per-device threshold mismatch, sigma in volts (0 = off; the kit has no mismatch models)\n"
+            f".param mm={mismatch_mv * 1e-3}\n")
+
+
+def run(d, name, deck):
+    """Write deck NAME.sp in folder d, run ngspice, return the log text; fail loudly."""
+    d = Path(d)
+    (d / ".spiceinit").write_text(f"osdi {PDK / 'models' / 'osdi' / 'bsimcmg.osdi'}\nset num_threads=1\n")
+    if DONE not in deck:
+        fail(f"deck {name} does not echo {DONE} after its analyses")
+    (d / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, capture_output=True, text=True, env=env)
+    log = r.stdout + r.stderr
+    (d / f"{name}.log").write_text(log)
+    bad = [m for m in ("timestep too small", "simulation(s) aborted", "doAnalyses:", "no such vector",
+                       "could not be found", "unknown subckt", "Error on line", "fatal") if m in log]
+    if r.returncode != 0 or DONE not in log or bad:
+        tail = "\n".join(log.splitlines()[-15:])
+        fail(f"ngspice run {d / name}.sp did not finish (exit {r.returncode}):\n{tail}")
+    return log
+
+
+def wrdata(path):
+    """Read an ngspice wrdata file: column 0 time, then one (time, value) pair per vector."""
+    a = np.loadtxt(path)
+    if a.ndim == 1:
+        a = a[None, :]
+    return a[:, 0], a[:, 1::2]
+
+
+def crossings(t, v, level, direction=0):
+    """Interpolated times where v crosses level (direction +1 rising, -1 falling, 0 both)."""
+    s = v - level
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if direction > 0 else
+                   (s[:-1] > 0) & (s[1:] <= 0) if direction < 0 else
+                   (np.sign(s[:-1]) != np.sign(s[1:])) & (s[:-1] != 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def figure(name, value):
+    """Print a figure as signoff reads it: 'name = number'."""
+    print(f"{name} = {value:.6g}")
