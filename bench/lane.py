@@ -22,6 +22,7 @@ elements are the bench sources (8 GHz clock, data words, aggressor bit streams, 
 bias current).
 """
 import argparse
+import json
 import math
 import os
 import random
@@ -36,7 +37,7 @@ import sim  # noqa: E402
 
 UI = 62.5e-12          # 16 Gb/s
 TCK = 2 * UI           # 8 GHz half-rate clock
-WORDS = 26             # 8-bit words sent to ser8: 208 bits (<= 300 bits a lane run)
+WORDS = 23             # 8-bit words sent to ser8: 184 bits (<= 300 bits a lane run)
 T0 = 100e-12           # first CK8T rising edge
 EDGE = 15e-12          # bench clock edges (10-90 %)
 RJ_RMS = 0.2e-12       # TX clock random jitter, seeded (architecture, timing budget)
@@ -60,14 +61,18 @@ SER8_CAPTURE_RISING = True   # ser8 captures d[7:0] on ck2 rising
 SER8_LATENCY = 646e-12       # ck2 rising (capture) to the word's first bit at ser8's q, typ (bench/tx.py)
 RX_Q_STABLE_RISING = False   # q0..q7 change on rx_lane's ck2 rising and are stable at ck2 falling
 RX_Q_SAMPLE_AFTER = 0.0      # sampled at that falling edge
-# DR-1: (name, data net, capturing clock net, capture on its rising edge?) at each RX handoff
+# DR-1: (name, data net, capturing clock net, capturing edge) at each RX handoff. A 1:2
+# demultiplexer samples its input on both edges of its clock (rx_demux2.sp); the retime latch
+# closes when CKSB falls; the logic's 8:16 stage (to come) captures q0..q7 on ck2 falling.
 RX_HANDOFFS = [
-    ("even_retime", "v(xrx.se)", "v(cksb)", False),     # latch transparent while CKSB high
-    ("even_level1", "v(xrx.ser)", "v(xrx.ck4)", False),  # level 1 retimes on ck4 falling
-    ("odd_level1", "v(xrx.so)", "v(xrx.ck4)", False),
-    ("even_level2", "v(xrx.e0)", "v(ck2)", True),        # level 2 retimes on ck2 rising
-    ("odd_level2", "v(xrx.o0)", "v(ck2)", True),
-]
+    ("even_retime", "v(xrx.se)", "v(cksb)", "fall"),
+    ("even_level1", "v(xrx.ser)", "v(xrx.ck4)", "both"),
+    ("odd_level1", "v(xrx.so)", "v(xrx.ck4)", "both"),
+    ("even_level2a", "v(xrx.e0)", "v(ck2)", "both"),
+    ("even_level2b", "v(xrx.e1)", "v(ck2)", "both"),
+    ("odd_level2a", "v(xrx.o0)", "v(ck2)", "both"),
+    ("odd_level2b", "v(xrx.o1)", "v(ck2)", "both"),
+] + [(f"gear_q{j}", f"v(q{j})", "v(ck2)", "fall") for j in range(8)]
 PHASES = ["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"]
 PHASE_POWER_SAVES = [f"v(xph.x_{p})" for p in PHASES]   # the phase source's ideal generator nodes
 
@@ -102,8 +107,8 @@ def handoff_margins(lane, t, col, t_settle):
     out = []
     if "rx" in lane.behav:
         return out
-    for name, dnet, cnet, rising in RX_HANDOFFS:
-        ce = sim.crossings(t, col[cnet], lane.vdd / 2, +1 if rising else -1)
+    for name, dnet, cnet, edge in RX_HANDOFFS:
+        ce = sim.crossings(t, col[cnet], lane.vdd / 2, {"rise": +1, "fall": -1, "both": 0}[edge])
         de = sim.crossings(t, col[dnet], lane.vdd / 2)
         ce = ce[ce > t_settle]
         de = de[de > t_settle - TCK]
@@ -247,7 +252,10 @@ class Lane:
                     ["tv", "ta1", "ta2", "tc", "rv", "ra1", "ra2", "rc", "vref", "ck8", "ck8b", "ckrx"])
 
     def phase_lines(self):
-        return [f"Xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd_ctl 0 phase_src skew={self.skew:.4e}"] + \
+        return [f"Xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd_ctl 0 phase_src skew={self.skew:.4e}",
+                "* the multiphase generator's input that CKRX drives (a delay line's first stage):",
+                "* a stated estimate, 5 fF; the bench's phase source itself draws no current from ckrx",
+                "Cmpg ckrx 0 {5f*cscale}"] + \
             self.top_wire(["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"])
 
     def pi_lines(self, code):
@@ -260,12 +268,13 @@ class Lane:
             L += self.top_wire(["pb1", "pb2", "pb3", "pb5", "pb6", "pb7"])
         else:
             lines = pi_code.decode(code)
-            names = [f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"]
-            for n in names:
-                L.append(f"Vc_{n} {n} 0 {'{vdd}' if lines[n] else '0'}")
-            L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(names) + " iref vdd_ctl cks cksb vdd_pi 0 pi")
+            keys = [f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"]
+            nets = [f"pc_{k}" for k in keys]     # the code lines; "pc_" keeps them apart from the lines' nets
+            for k, n in zip(keys, nets):
+                L.append(f"Vc_{k} {n} 0 {'{vdd}' if lines[k] else '0'}")
+            L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(nets) + " iref vdd_ctl cks cksb vdd_pi 0 pi")
             L += self.bias_lines()
-            L += self.top_wire(names + ["iref"])
+            L += self.top_wire(nets + ["iref"])
         L += self.top_wire(["cks", "cksb"])
         return L
 
@@ -308,7 +317,9 @@ class Lane:
             f"save {' '.join(saves)}",
             # uic: the operating point of the whole lane does not converge (docs/failures.md);
             # every divider starts from its seeded .ic and every other node from 0 V
-            f"tran 0.5p {tstop:.4e} 0 1p uic",
+            # 2 ps largest step: ser8's edges moved by at most 0.09 ps against a 1 ps step
+            # (docs/failures.md, the lane's run time), at 40 % less cost
+            f"tran 1p {tstop:.4e} 0 2p uic",
             f"wrdata {out} {' '.join(saves)}",
             f"echo {sim.DONE}", ".endc", ".end", ""])
 
@@ -352,6 +363,35 @@ class Lane:
 
     def tstop(self):
         return T0 + (WORDS + 3) * 8 * UI
+
+
+def pi_table(lane, codes, name):
+    """CKS rising-edge time after p0's rising edge for each code in `codes`, measured with
+    bench/pi.py's sweep deck (one code every 0.25 ns, t lines first and se/so 20 ps later) at this
+    run's skew with the lane's load."""
+    import pi as pibench
+    from pi_code import decode
+    ev = []
+    for i, c in enumerate(codes):
+        t0 = 0.0 if i == 0 else pibench.T_START + i * pibench.T_CODE
+        ev.append((t0, decode(c), "t"))
+        ev.append((t0 + (pibench.T_SEL if i else 0.0), decode(c), "s"))
+    tstop = pibench.T_START + len(codes) * pibench.T_CODE
+    deck = f"* PI table for the lane's code choice (bench/lane.py)\n{lane.pre}" + pibench.deck_lines(
+        lane.skew, lane.vdd, lane_load(lane), ev, tstop, name, ["v(cks)", "v(p0)"])
+    sim.run(lane.d, name, deck)
+    t, v = sim.wrdata(lane.d / f"{name}.dat")
+    r_cks = sim.crossings(t, v[:, 0], lane.vdd / 2, +1)
+    r_p0 = sim.crossings(t, v[:, 1], lane.vdd / 2, +1)
+    out = []
+    for i, c in enumerate(codes):
+        w0 = pibench.T_START + i * pibench.T_CODE + TCK
+        r = r_cks[(r_cks >= w0) & (r_cks < w0 + TCK)]
+        pr = r_p0[r_p0 <= r[0]] if len(r) else []
+        if not len(r) or not len(pr):
+            sim.fail(f"PI table: no CKS or p0 edge in the window of code {c}")
+        out.append(r[0] - pr[-1])
+    return np.array(out)
 
 
 def lane_load(lane):
@@ -398,13 +438,17 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--behav", default="", help="comma list of blocks as behavioural stand-ins")
     ap.add_argument("--code", type=int, default=None, help="skip the code choice (for block debugging only)")
+    ap.add_argument("--measure-only", action="store_true", help="measure the lane run already in the run folder")
     args = ap.parse_args()
     behav = {b for b in args.behav.split(",") if b}
     if behav - BEHAV:
         sim.fail(f"unknown blocks in --behav: {behav - BEHAV}")
     d = sim.run_dir(sim.ROOT / "build" / "lane" / sim.corner())
     lane = Lane(d, behav)
-    run_lane(lane, args.code)
+    if args.measure_only:
+        measure_saved(lane)
+    else:
+        run_lane(lane, args.code)
 
 
 def run_lane(lane, forced_code):
@@ -413,39 +457,55 @@ def run_lane(lane, forced_code):
     tstop = lane.tstop()
     # ---- 2. crossing run: pad crossings against p0 -----------------------------------------
     sav = ["v(rv)", "v(vref)", "v(p0)", "v(ck8)", "v(ra1)", "v(ra2)", "v(ckrx)"]
-    sim.run(lane.d, "lane_crossings", lane.deck("crossing run", lane.body(0, False), tstop, sav, "cross.dat"))
+    # the crossing run stops 64 bits after the first bit reaches ser8's output (a third of the lane)
+    data_times, t_first = lane.tx_timing_cached
+    t_q = t_first
+    lane.t_first = t_first
+    t_cross_stop = min(tstop, t_q + 64 * UI + 200e-12)
+    sim.run(lane.d, "lane_crossings", lane.deck("crossing run", lane.body(0, False), t_cross_stop, sav, "cross.dat"))
     t, V = sim.wrdata(lane.d / "cross.dat")
     rv, vref, p0 = V[:, 0], V[:, 1], V[:, 2]
-    t_settle = T0 + 8 * TCK
+    t_settle = t_q + 8 * UI
     w = t > t_settle
     vr = float(vref[w].mean())
     xs = sim.crossings(t[w], rv[w], vr)
     p0r = sim.crossings(t, p0, vdd / 2, +1)
-    if len(xs) < 20 or len(p0r) < 10:
+    if len(xs) < 16 or len(p0r) < 10:
         sim.fail(f"crossing run: {len(xs)} data crossings and {len(p0r)} p0 edges; the TX or the phase source is dead")
     ph = fold_phase(xs, p0r, UI)
     t_cross = circ_mean(ph, UI)            # data crossing phase after p0, modulo one UI
     t_centre = np.mod(t_cross + UI / 2, UI)
-    # ---- 3. PI table at this skew with the lane's load --------------------------------------
-    if "pi" in lane.behav:
-        table = np.arange(256) * TCK / 256
-        table_src = "ideal (behavioural PI)"
-    else:
-        import pi as pibench
-        rise_ps, _, _ = pibench.table(lane.d, lane.pre, lane_load(lane), lane.skew, name="lane_pi_table")
-        table = np.asarray(rise_ps, float) * 1e-12
-        table_src = "measured in this run by bench/pi.py's sweep with rx_lane as the CKS load"
-    # ---- 4. code choice ----------------------------------------------------------------------
+    # ---- 3 and 4. PI table at this skew with the lane's load, and the code choice -----------
     t_sd = slicer_sampling_delay(lane)
     target = np.mod(t_centre - t_sd, UI)
-    dist = np.abs(np.mod(table - target + UI / 2, UI) - UI / 2)
+
+    def dist(rise):
+        return np.abs(np.mod(np.asarray(rise) - target + UI / 2, UI) - UI / 2)
+    if "pi" in lane.behav:
+        codes = np.arange(256)
+        table = codes * TCK / 256
+        table_src = "ideal (behavioural PI)"
+    else:
+        # coarse: every 4th code; fine: the 7 codes around the best coarse one (as the eye search)
+        coarse = list(range(0, 256, 4))
+        rc = pi_table(lane, coarse, "lane_pi_coarse")
+        c0 = coarse[int(np.argmin(dist(rc)))]
+        fine = [(c0 + k) % 256 for k in range(-3, 4)]
+        rf = pi_table(lane, fine, "lane_pi_fine")
+        codes = np.array(coarse + fine)
+        table = np.concatenate([rc, rf])
+        table_src = ("measured in this run: bench/pi.py's sweep with rx_lane as the CKS load, "
+                     f"64 coarse codes then 7 fine codes around {c0}")
+    d_all = dist(table)
     if forced_code is None:
-        code = int(np.argmin(dist))
+        code = int(codes[int(np.argmin(d_all))])
     else:
         code = forced_code
+    t_code = float(table[list(codes).index(code)]) if code in list(codes) else float("nan")
     print(f"# code choice: data crossing {t_cross * 1e12:.2f} ps after p0 (mod UI), eye centre "
           f"{t_centre * 1e12:.2f} ps, slicer sampling delay {t_sd * 1e12:.2f} ps, PI table {table_src}; "
-          f"code {code} (CKS rise {table[code] * 1e12:.2f} ps after p0)", file=sys.stderr)
+          f"code {code} (CKS rise {t_code * 1e12:.2f} ps after p0, target {target * 1e12:.2f} ps mod UI)",
+          file=sys.stderr)
     # ---- 5. the lane --------------------------------------------------------------------------
     qn = [f"v(q{j})" for j in range(8)]
     sav = ["v(rv)", "v(vref)", "v(ck8)", "v(cks)", "v(cksb)", "v(ra1)", "v(ra2)", "v(p0)"]
@@ -454,9 +514,18 @@ def run_lane(lane, forced_code):
     cur = ["i(Vs_tx)", "i(Vs_drv)", "i(Vs_fck)", "i(Vs_ckr)", "i(Vs_pi)", "i(Vs_rx)", "i(Vck8)", "i(Vck8b)"]
     sav = list(dict.fromkeys(sav + [f"v({p})" for p in PHASES])) + cur + PHASE_POWER_SAVES
     sim.run(lane.d, "lane", lane.deck(f"lane at code {code}", lane.body(code, True), tstop, sav, "lane.dat"))
+    (lane.d / "lane_choice.json").write_text(json.dumps(
+        {"code": code, "t_sd": t_sd, "vr": vr, "t_first": lane.t_first, "saves": sav}))
+    measure_saved(lane)
+
+
+def measure_saved(lane):
+    """Measure the lane run saved in the run folder (also used by --measure-only)."""
+    ch = json.loads((lane.d / "lane_choice.json").read_text())
+    lane.t_first = ch["t_first"]
     t, V = sim.wrdata(lane.d / "lane.dat")
-    col = {n: V[:, i] for i, n in enumerate(sav)}
-    measure(lane, t, col, code, t_sd, vr)
+    col = {n: V[:, i] for i, n in enumerate(ch["saves"])}
+    measure(lane, t, col, ch["code"], ch["t_sd"], ch["vr"])
 
 
 def measure(lane, t, col, code, t_sd, vr_cross):
@@ -464,7 +533,9 @@ def measure(lane, t, col, code, t_sd, vr_cross):
     f = sim.figure
     ck8r = sim.crossings(t, col["v(ck8)"], vdd / 2, +1)
     ui_ps = np.mean(np.diff(ck8r)) / 2 * 1e12
-    t_settle = T0 + 12 * TCK
+    # checking starts 20 bits after the first transmitted bit left ser8: the receiver's pipeline
+    # (slicer, retime latch, two demultiplexer levels) then holds only transmitted bits
+    t_settle = max(T0 + 12 * TCK, lane.t_first + 20 * UI)
     w = t > t_settle
     vr = float(col["v(vref)"][w].mean())
     # ---- aggressors: neighbour far ends that switched with their patterns

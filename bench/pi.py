@@ -16,10 +16,24 @@ Per code, the CKS rising edge's phase after p0's rising edge, in degrees of the 
                 (circularly: phase(0) + 360 - phase(255))
   duty_error_ps worst |CKS high time - 62.5 ps| over codes (one high pulse per code, inside its
                 measuring window)
+The first code holds 1.5 ns (pi_c2c's AC-coupled inputs settle from the operating point); no
+quadrant entry needed extra settling (the code after each entry steps normally).
 Run 2 (DR-5): each of the 8 boundary codes (subset A's 64k and subset B's 64k + 32), entered from
-the code below, once with se/so 20 ps before the t line and once 20 ps after; the shortest CKS high
-and low times seen around these 16 crossings: min_high_ps, min_low_ps.
-sim_ns: total transient simulated (both runs).
+the code below, once with se/so 20 ps before the t line and once 20 ps after (0.375 ns at b - 1,
+then 0.25 ns at b); the shortest CKS high and low times among the pulses lying wholly between one
+period before the t line's move and the next segment: min_high_ps, min_low_ps.
+sim_ns: total transient simulated (both runs, which run in parallel, one ngspice process each).
+Also printed: skew_ps (the seeded skew), max_step_deg, pi_supply_ua (mean current of the PI's
+supply over the sweep, through a 0 V probe), and inl_a_deg, inl_b_deg, inl_avg_deg (the same INL
+rule applied to the rising zero crossings of subset A's, subset B's and pi_avg's differential
+outputs: design information, not rows).
+
+For the lane bench: table(d, pre, extra_lines, skew) runs the sweep with the caller's preamble,
+CKS/CKSB load lines and skew (seconds) and returns (CKS rising-edge time per code in ps after p0's
+rising edge, CKS high time per code in ps, ns simulated).  Note for any deck that instantiates pi:
+ngspice 45 replaces an X-line node named like a .param (such as vdd) by the parameter's value when
+it stands beyond the line's 100th node, and pi has 147 ports; connect pi's supply port to a net of
+another name (here vddpi, through a 0 V source from vdd).
 
 Run by hand: python3 bench/pi.py (typical corner, run folder /tmp/ondrel_run/pi/bench); under
 signoff the corner header, netlist and folder come from the environment.
@@ -302,7 +316,7 @@ def plot(res, subres, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     c = np.arange(N_CODES)
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(5.5, 3), dpi=80)
     for r, lab in zip(subres, ("subset A (0/90)", "subset B (45/135)", "pi_avg output")):
         if r is not None:
             ax.plot(c, r, lw=0.9, label=lab)

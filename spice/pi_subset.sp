@@ -25,12 +25,18 @@
 *   held at vss, so it is off and no select switch sits in series with the current (the clocks are
 *   full-swing CMOS and leave only about 0.35 V below the pair's sources at 0.7 V).  Every clock sees
 *   one transmission gate in each path, so the four branches have matched delays.
-*   A keep-alive tail (about 1/16 unit, one rvt fin) on e and on o keeps a branch with few or no
-*   units from floating up to its gate level and commuting late (DR-10).
+*   A keep-alive tail (two rvt fins in series at nbias, 0.5 uA, about 1/8 unit) on e and on o gives a
+*   branch with no units a defined source level (DR-10); the bench shows no slow settling after a
+*   quadrant entry, and a larger keep-alive would itself jump by twice its weight when se/so move.
+*   Pair size: a selected pair with no unit current still moves charge between its gates, e and the
+*   outputs, and that signal flips sign with se/so; with 48-fin pairs it made a 3-LSB phase jump at
+*   every quadrant boundary of a subset, with 24 fins about 1 LSB.  24 fins still carry the full
+*   290 uA with e near 0.3 V.
 *
 * Sizes: unit tail 1 lvt fin at nbias, about 4.5 uA at typ (pi_bias mirrors 1:6 from iref); 64 units
-* about 290 uA.  Rl = 1000 ohm: about 0.3 V of single-ended swing for the pi_avg inputs.  The pairs'
-* drains (4 x 2 x 24 fins) with Cl and the pi_avg gates set the output time constant near 31 ps,
+* about 290 uA.  Rl = 1000 ohm: about 0.3 V of single-ended swing for the pi_avg inputs (a CML
+* stage on ASAP7 wants about 0.3 V).  The pairs' drains (4 x 2 x 24 fins) with Cl and the pi_avg
+* gates set the output time constant near 31 ps,
 * the spacing of the inputs (the output must integrate across both input edges to interpolate).
 
 .subckt pi_subset_unit t e o nbias vdd vss
@@ -128,7 +134,7 @@ Xg1b qb sob so g1b vdd vss pi_subset_gate
 Xg3a qb so sob g3a vdd vss pi_subset_gate
 Xg3b q so sob g3b vdd vss pi_subset_gate
 * branch pairs: the a device pulls on low, so op - on follows the a gate
-Nb0a on g0a e vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 0: 24 slvt fins carry 290 uA at about 0.3 V vgs, leaving the source near 0.35 V for pass and tail
+Nb0a on g0a e vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 0: 24 slvt fins switch 290 uA and leave e near 0.3 V for pass and tail; larger pairs inject more at quadrant boundaries
 Nb0b op g0b e vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 0 other half: matched
 Nb2a on g2a e vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 2 (ib): matched to branch 0
 Nb2b op g2b e vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 2 other half
@@ -137,7 +143,7 @@ Nb1b op g1b o vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 1 
 Nb3a on g3a o vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 3 (qb): matched to branch 0
 Nb3b op g3b o vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ branch 3 other half
 * keep-alive tails
-Nkae e nbias kae vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keep-alive of the even branches: two rvt fins in series at nbias, about 1/16 unit
+Nkae e nbias kae vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keep-alive of the even branches: two rvt fins in series at nbias, 0.5 uA or about 1/8 unit
 Nkae2 kae nbias vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keep-alive lower device: the stack cuts the current
 Nkao o nbias kao vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keep-alive of the odd branches: matched
 Nkao2 kao nbias vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keep-alive lower device: matched

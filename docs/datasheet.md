@@ -1,0 +1,50 @@
+# Ondrel datasheet (first cut: one lane and its clock path at the typical corner)
+
+Every figure names its corner, whether it comes from the transistor schematic ("schematic") or a
+model ("model"; none yet), the bits simulated where bits apply, and the run that made it. Runs by
+hand are `python3 bench/NAME.py` at typ (or with `SIGNOFF_CORNER=slow|fast`), from the commit
+named in the README's results table; sign-off figures come from `signoff run signoff/ondrel.toml`.
+No noise or jitter source other than the TX clock's seeded random jitter (0.2 ps rms) is
+simulated, and no error rate is estimated in this cut (the budget comes later).
+
+## The lane (bench `lane`, schematic)
+
+LANE_TABLE
+
+Energy per bit is integrated from the supply currents over whole 2 GHz cycles of the checked part
+of the lane run: TX serialiser and dividers, the victim's driver, the PI with its c2c, the RX
+(slicers, demultiplexers, dividers, rx_vref), a sixteenth of the forwarded clock's ser2, driver and
+clk_rx, the v*i of the bench's CK8T sources and of the eight phase outputs, and the multiphase
+generator the bench stands in for as a stated model estimate of 0.03 pJ/bit (DR-13). The
+aggressors' drivers are not charged to the lane.
+
+## Blocks
+
+| block | figure | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| channel | bare loss at 8 GHz, 50-ohm ports | 2.504 dB | 2.993 dB | 2.062 dB | `python3 bench/channel.py` |
+| channel | loss with pads | 3.329 dB | 4.123 dB | 2.584 dB | same |
+| channel | pulse against inverse FFT of S21, worst error | 0.014 % | 0.0098 % | 0.023 % | same |
+| channel | NEXT / FEXT at 8 GHz, with pads | -28.8 / -34.3 dB | -29.0 / -33.3 dB | -28.7 / -36.3 dB | same |
+| channel | phase delay, bare / with pads | 16.8 / 24.4 ps | 19.1 / 27.8 ps | 14.3 / 20.7 ps | same |
+| div2 | toggles at 10.4 GHz (30 % over 8 GHz) without error | yes | yes | yes | `python3 bench/tx.py` |
+| div2 | ck to q | 34.3 ps | 46.5 ps | 25.9 ps | same |
+| ser2 | output duty distortion as an 8 GHz clock | 0.17 ps | 0.33 ps | 0.66 ps | same |
+| ser8 + tx_drv | PRBS7 through the channel: errors / bits | 0 / 144 | 0 / 144 | 0 / 144 | same |
+| ser8 | latency, ck2 rising to the first bit at q | 646 ps | 631 ps | 656 ps | same |
+| tx_drv | output resistance, four segments on | 37.8 ohm | 55.0 ohm | 26.5 ohm (two on: 53.0) | same |
+| tx_drv | duty distortion at the receive pad (ser2 clock + tx_drv) | 1.17 ps | 3.75 ps | 2.02 ps | same |
+| ser8 / tx_drv | energy | 4.25 / 86.4 fJ/bit | 4.03 / 69.8 fJ/bit | 4.88 / 92.4 fJ/bit | same |
+| clk_rx | duty error at its output | 0.15 ps | 0.53 ps | 0.10 ps | `python3 bench/clk_rx.py` |
+| clk_rx | delay, source to output (channel included) | 49.2 ps | 61.7 ps | 39.0 ps | same |
+| clk_rx | input capacitance against two slicers | +2.0 % | +3.6 % | +2.0 % | same |
+| clk_rx | duty error with 8 mV mismatch, 12 seeds: sigma / worst | 1.42 / 2.95 ps | not run | not run | `python3 bench/clk_rx.py --mismatch 12` |
+| rx_slicer | clock to SR output at 20 mV | 29.3 ps | 37.6 ps | not run | `python3 bench/rx.py slicer` |
+| rx_slicer | sampling delay / aperture (10-90 %) | 7.4 / 10.5 ps | not run | not run | same |
+| rx_slicer | input transmission gate on-resistance | 194 ohm | 284 ohm | not run | same |
+| rx_slicer | kickback at the pad / on vref (peak to peak) | 0.56 / 0.81 mV | not run | not run | same |
+| rx_slicer | offset trim: LSB near zero / range | 1.3 mV / one-sided, see failures | not run | not run | same |
+| rx_lane | ideal PRBS7 input: errors / bits | 0 / 168 | 0 / 168 | not run | `python3 bench/rx.py lane` |
+| rx_lane | smallest setup / hold at the handoffs | 59.3 / 14.7 ps | 59.7 / 17.5 ps | not run | same |
+| rx_vref | VDD/2 divider current | 70 uA | | | from its resistors |
+PI_TABLE
