@@ -99,7 +99,13 @@ def slicer_sampling_delay(lane):
     if "rx" in lane.behav:
         return 7.4e-12   # the behavioural RX samples this long after the CKS edge (rx bench, typ)
     import rx as rxbench
-    return rxbench.slicer_aperture(lane.d, lane.pre, lane.vdd)["z"]
+    # the 50 % point only (no bias): a coarse scan in 1 ps steps, then 0.25 ps steps around the flip
+    z = {"z": 0.0}
+    fl = rxbench._aperture_scan(lane.d, lane.pre, lane.vdd, 0.050, z,
+                                {"z": np.arange(-6e-12, 26e-12 + 1e-15, 1e-12)}, "c")
+    fl = rxbench._aperture_scan(lane.d, lane.pre, lane.vdd, 0.050, z,
+                                {"z": np.arange(fl["z"] - 1.25e-12, fl["z"] + 1.25e-12 + 1e-15, 0.25e-12)}, "f")
+    return fl["z"]
 
 
 def handoff_margins(lane, t, col, t_settle):
@@ -486,16 +492,17 @@ def run_lane(lane, forced_code):
         table = codes * TCK / 256
         table_src = "ideal (behavioural PI)"
     else:
-        # coarse: every 4th code; fine: the 7 codes around the best coarse one (as the eye search)
-        coarse = list(range(0, 256, 4))
+        # coarse: every 8th code; fine: the 9 codes around the best coarse one. The PI's INL
+        # (under 3 degrees, about 2 codes, bench pi) keeps the best code within +-4 of it.
+        coarse = list(range(0, 256, 8))
         rc = pi_table(lane, coarse, "lane_pi_coarse")
         c0 = coarse[int(np.argmin(dist(rc)))]
-        fine = [(c0 + k) % 256 for k in range(-3, 4)]
+        fine = [(c0 + k) % 256 for k in range(-4, 5)]
         rf = pi_table(lane, fine, "lane_pi_fine")
         codes = np.array(coarse + fine)
         table = np.concatenate([rc, rf])
         table_src = ("measured in this run: bench/pi.py's sweep with rx_lane as the CKS load, "
-                     f"64 coarse codes then 7 fine codes around {c0}")
+                     f"32 coarse codes then 9 fine codes around {c0}")
     d_all = dist(table)
     if forced_code is None:
         code = int(codes[int(np.argmin(d_all))])
