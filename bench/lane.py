@@ -37,7 +37,7 @@ import sim  # noqa: E402
 
 UI = 62.5e-12          # 16 Gb/s
 TCK = 2 * UI           # 8 GHz half-rate clock
-WORDS = 23             # 8-bit words sent to ser8: 184 bits (<= 300 bits a lane run)
+WORDS = 22             # 8-bit words sent to ser8: 176 bits (<= 300 bits a lane run)
 T0 = 100e-12           # first CK8T rising edge
 EDGE = 15e-12          # bench clock edges (10-90 %)
 RJ_RMS = 0.2e-12       # TX clock random jitter, seeded (architecture, timing budget)
@@ -271,6 +271,7 @@ class Lane:
             # an ideal interpolator: the phase source's own p0/n0, moved by the code's ideal delay
             dly = self.skew + code * TCK / 256
             L.append(f"Xpib ckrx cks pb1 pb2 pb3 cksb pb5 pb6 pb7 vdd_ctl 0 phase_src skew={dly:.4e}")
+            L += [f"Cpib{k} pb{k} 0 {{5f*cscale}}" for k in (1, 2, 3, 5, 6, 7)]
             L += self.top_wire(["pb1", "pb2", "pb3", "pb5", "pb6", "pb7"])
         else:
             lines = pi_code.decode(code)
@@ -290,7 +291,8 @@ class Lane:
 
     def rx_lines(self):
         if "rx" in self.behav:
-            return ["Crxb rv 0 {2f*cscale}"]
+            # stated stand-ins for the receiver's loads: its input, and the clocks' slicer and divider pins
+            return ["Crxb rv 0 {2f*cscale}", "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
         qs = " ".join(f"q{j}" for j in range(8))
         L = ["Xrx rv vref cks cksb vdd_ctl 0 " + " ".join(["0"] * 14) + f" {qs} ck2 ck2b vdd_rx 0 rx_lane"]
         L += self.top_wire([f"q{j}" for j in range(8)] + ["ck2", "ck2b"])
@@ -336,7 +338,7 @@ class Lane:
             return None
         body = ["Xser 0 0 0 0 0 0 0 0 ck8 ck8b vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8",
                 "Cld ser_q 0 {2f*cscale}"] + self.top_wire(["ser_q", "ck2t", "ck2tb"]) + self.ic_lines(rx=False)
-        txt = self.deck("TX clock pre-run", body, 3e-9, ["v(ck2t)"], "ck2.dat")
+        txt = self.deck("TX clock pre-run", body, 2e-9, ["v(ck2t)"], "ck2.dat")
         sim.run(self.d, "ck2_prerun", txt)
         t, v = sim.wrdata(self.d / "ck2.dat")
         return sim.crossings(t, v[:, 0], self.vdd / 2, +1)
@@ -363,7 +365,9 @@ class Lane:
         if with_rx:
             B += self.pi_lines(code) + self.rx_lines()
         else:
-            B += ["Crxa rv 0 {2f*cscale}", "Cpia cks 0 {1f*cscale}"]
+            # the PI at code 0 loads the phases as in the lane run, so p0's edges are the lane's;
+            # CKS/CKSB carry stated capacitances for the receiver, and the pad one for its input
+            B += self.pi_lines(0) + ["Crxa rv 0 {2f*cscale}", "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
         B += self.ic_lines(rx=with_rx)
         return B
 
@@ -463,11 +467,11 @@ def run_lane(lane, forced_code):
     tstop = lane.tstop()
     # ---- 2. crossing run: pad crossings against p0 -----------------------------------------
     sav = ["v(rv)", "v(vref)", "v(p0)", "v(ck8)", "v(ra1)", "v(ra2)", "v(ckrx)"]
-    # the crossing run stops 64 bits after the first bit reaches ser8's output (a third of the lane)
+    # the crossing run stops 40 bits after the first bit reaches ser8's output (a fifth of the lane)
     data_times, t_first = lane.tx_timing_cached
     t_q = t_first
     lane.t_first = t_first
-    t_cross_stop = min(tstop, t_q + 64 * UI + 200e-12)
+    t_cross_stop = min(tstop, t_q + 40 * UI + 200e-12)
     sim.run(lane.d, "lane_crossings", lane.deck("crossing run", lane.body(0, False), t_cross_stop, sav, "cross.dat"))
     t, V = sim.wrdata(lane.d / "cross.dat")
     rv, vref, p0 = V[:, 0], V[:, 1], V[:, 2]
@@ -476,7 +480,7 @@ def run_lane(lane, forced_code):
     vr = float(vref[w].mean())
     xs = sim.crossings(t[w], rv[w], vr)
     p0r = sim.crossings(t, p0, vdd / 2, +1)
-    if len(xs) < 16 or len(p0r) < 10:
+    if len(xs) < 10 or len(p0r) < 10:
         sim.fail(f"crossing run: {len(xs)} data crossings and {len(p0r)} p0 edges; the TX or the phase source is dead")
     ph = fold_phase(xs, p0r, UI)
     t_cross = circ_mean(ph, UI)            # data crossing phase after p0, modulo one UI
@@ -492,17 +496,20 @@ def run_lane(lane, forced_code):
         table = codes * TCK / 256
         table_src = "ideal (behavioural PI)"
     else:
-        # coarse: every 8th code; fine: the 9 codes around the best coarse one. The PI's INL
-        # (under 3 degrees, about 2 codes, bench pi) keeps the best code within +-4 of it.
-        coarse = list(range(0, 256, 8))
+        # coarse: every 32nd code and a line through them (the PI's INL is under 3 degrees, about
+        # 2 codes, bench pi); fine: the 9 codes around the code the line predicts
+        coarse = list(range(0, 256, 32))
         rc = pi_table(lane, coarse, "lane_pi_coarse")
-        c0 = coarse[int(np.argmin(dist(rc)))]
+        slope = np.polyfit(coarse, np.unwrap(np.asarray(rc) * 2 * np.pi / TCK) * TCK / (2 * np.pi), 1)[0]
+        offs = np.unwrap(np.asarray(rc) * 2 * np.pi / TCK) * TCK / (2 * np.pi) - slope * np.asarray(coarse)
+        line = slope * np.arange(256) + offs.mean()
+        c0 = int(np.argmin(dist(line)))
         fine = [(c0 + k) % 256 for k in range(-4, 5)]
         rf = pi_table(lane, fine, "lane_pi_fine")
         codes = np.array(coarse + fine)
         table = np.concatenate([rc, rf])
         table_src = ("measured in this run: bench/pi.py's sweep with rx_lane as the CKS load, "
-                     f"32 coarse codes then 9 fine codes around {c0}")
+                     f"8 coarse codes, a line through them, then 9 fine codes around {c0}")
     d_all = dist(table)
     if forced_code is None:
         code = int(codes[int(np.argmin(d_all))])
