@@ -299,8 +299,9 @@ class Lane:
         return L
 
     def ic_lines(self, rx=True):
-        """Divider start states by .ic from the seed (nets named by the divider's file)."""
-        L = []
+        """Divider start states by .ic from the seed (nets named by the divider's file), and the
+        reference at its divider's value: from 0 V its 1 pF would take 2.5 ns per time constant."""
+        L = [f".ic v(vref)={self.vdd / 2:.4f}"]
         if "tx" not in self.behav:
             # the first divider's clock (CK8T) starts low; the second's is the first's output
             L += div2_ic(TX_DIVIDERS[0], self.div_start["tx4"], self.vdd)

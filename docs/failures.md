@@ -121,3 +121,7 @@ at the typical corner unless named.
   step (ser8's edges moved by at most 0.09 ps against 1 ps, 40 % less cost), a crossing run of 64
   bits instead of the whole run, a PI table of 32 coarse and 9 fine codes instead of 256, and the
   slicer's 50 % point alone. The remaining cost is stated with the results.
+- **The reference was still settling through the lane run** (`python3 bench/lane.py --behav rx`:
+  `vref_mv = 321` against 350). Cause: the lane starts with `uic`, so rx_vref's 1 pF decoupling
+  charged from 0 V through 2.5 kohm, a 2.5 ns time constant in a 13 ns run. Fix: `.ic` puts vref at
+  its divider's value, VDD/2.
