@@ -37,12 +37,13 @@ import sim  # noqa: E402
 
 UI = 62.5e-12          # 16 Gb/s
 TCK = 2 * UI           # 8 GHz half-rate clock
-WORDS = 22             # 8-bit words sent to ser8: 176 bits (<= 300 bits a lane run)
+WORDS = 23             # 8-bit words sent to ser8: 184 bits (<= 300 bits a lane run)
 T0 = 100e-12           # first CK8T rising edge
 EDGE = 15e-12          # bench clock edges (10-90 %)
 RJ_RMS = 0.2e-12       # TX clock random jitter, seeded (architecture, timing budget)
 EYE_BAND = 0.050       # pad eye: +-50 mV about the reference
 MARGIN_BAND = 0.020    # timing margin: +-20 mV about the reference
+N_ALIGN = 6            # samples of each demultiplexer output used once for the alignment
 MULTIPHASE_PJ = 0.03   # stated model estimate of the multiphase generator the bench stands in for (DR-13)
 
 SEED_CLOCK_JITTER = 20261219   # the TX clock's jitter draws
@@ -548,9 +549,15 @@ def measure(lane, t, col, code, t_sd, vr_cross):
     f = sim.figure
     ck8r = sim.crossings(t, col["v(ck8)"], vdd / 2, +1)
     ui_ps = np.mean(np.diff(ck8r)) / 2 * 1e12
-    # checking starts 20 bits after the first transmitted bit left ser8: the receiver's pipeline
-    # (slicer, retime latch, two demultiplexer levels) then holds only transmitted bits
-    t_settle = max(T0 + 12 * TCK, lane.t_first + 20 * UI)
+    # checking starts 24 bits after the first transmitted bit left ser8, when the receiver's
+    # pipeline (slicer, retime latch, two demultiplexer levels) holds only transmitted bits, and
+    # not before the RX dividers, started from uic with the PI, have run two regular cycles
+    t_settle = max(T0 + 12 * TCK, lane.t_first + 24 * UI)
+    if "rx" not in lane.behav:
+        f2 = sim.crossings(t, col["v(ck2)"], vdd / 2, -1)
+        irregular = np.nonzero(np.abs(np.diff(f2) - 8 * UI) > 20e-12)[0]
+        if len(irregular):
+            t_settle = max(t_settle, f2[min(irregular[-1] + 2, len(f2) - 1)])
     w = t > t_settle
     vr = float(col["v(vref)"][w].mean())
     # ---- aggressors: neighbour far ends that switched with their patterns
@@ -627,25 +634,31 @@ def check_serial(sent, got):
 
 
 def check_parallel(lane, t, col, t_settle):
-    """q0..q7 sampled on ck2; each output's bit offset found once on its first 3 samples, then fixed."""
+    """q0..q7 sampled on ck2 against the known transmitted bits (DR-4).
+
+    Alignment, found once on the first N_ALIGN samples and then fixed: each output j must carry
+    sent[B + k_j + 8 n] for one base offset B and eight distinct word positions k_j (0..7); the
+    smallest such B is taken. Every sample whose bit was transmitted is then compared; a lane with
+    no alignment counts every bit as an error."""
     vdd = lane.vdd
     ck = sim.crossings(t, col["v(ck2)"], vdd / 2, +1 if RX_Q_STABLE_RISING else -1)
     ck = ck[(ck > t_settle) & (ck < t[-1] - 4 * TCK)] + RX_Q_SAMPLE_AFTER
     S = np.array([[int(np.interp(tc, t, col[f"v(q{j})"]) > vdd / 2) for tc in ck] for j in range(8)])
     sent = np.array(lane.victim)
-    n_al = 3
-    offs, errors, bits = [], 0, 0
+    n_al = N_ALIGN
+    cand = []
     for j in range(8):
-        found = None
-        for o in range(0, len(sent) - 8 * (n_al - 1)):
-            idx = o + 8 * np.arange(n_al)
-            if np.array_equal(sent[idx], S[j, :n_al]):
-                # alignment: the first matching offset whose word slot agrees with the others
-                found = o
-                break
-        offs.append(found)
-    if any(o is None for o in offs) or sorted(o % 8 for o in offs) != list(range(8)):
-        return 8 * S.shape[1], 8 * S.shape[1], offs
+        cand.append({o for o in range(len(sent) - 8 * (n_al - 1))
+                     if np.array_equal(sent[o + 8 * np.arange(n_al)], S[j, :n_al])})
+    offs = None
+    for base in range(len(sent)):
+        pos = [sorted(o - base for o in cand[j] if 0 <= o - base < 8) for j in range(8)]
+        if all(pos) and len({p[0] for p in pos}) == 8:
+            offs = [base + p[0] for p in pos]
+            break
+    if offs is None:
+        return 8 * S.shape[1], 8 * S.shape[1], ["no alignment"]
+    errors = bits = 0
     for j, o in enumerate(offs):
         idx = o + 8 * np.arange(S.shape[1])
         ok = idx < len(sent)

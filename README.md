@@ -29,6 +29,24 @@ transistors at the typical corner.
 
 RESULTS_TABLE
 
+How the lane was closed: first on behavioural stand-ins, then block by block in transistors
+(`python3 bench/lane.py --behav LIST` at typ, run folders under /tmp, bench code between commits
+21a44ac and bd369d5; the early steps used a fixed 10 ps or 7.4 ps sampling delay and a longer
+crossing run, and the PI table then had 71 codes):
+
+| step | blocks still behavioural | errors / bits | pad eye | timing margin | code |
+|---|---|---|---|---|---|
+| 1 | TX, driver, forwarded clock, clk_rx, PI, RX | 0 / 192 | 0.86 UI | 28.0 ps | 161 (ideal table) |
+| 2 | forwarded clock, clk_rx, PI, RX | 0 / 204 | 0.724 UI | 19.3 ps | 126 (ideal table) |
+| 3 | PI, RX | not completed: the first attempt stopped at 11.3 ns on "timestep too small" (CKRX then had no load, see `docs/failures.md`); the second was stopped to free the cores | | | |
+| 4 | RX | 0 / 165 | 0.732 UI | 15.3 ps | 207 (measured table) |
+| 5 | none | STEP5 | | | |
+
+The behavioural stand-ins live in the bench (`bench/lane.py`): an ideal serialiser (a PWL bit
+stream), a 40-ohm source for the driver, a tanh comparator for clk_rx, a second phase source
+delayed by the code's ideal step for the PI, and sampling of the pad at CKS plus the sampling
+delay for the RX. The signed-off lane has none of them.
+
 ## Use
 
 Two commands do all set-up and use on a fresh machine with the tools below:
