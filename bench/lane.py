@@ -380,24 +380,41 @@ class Lane:
 def pi_table(lane, codes, name):
     """CKS rising-edge time after p0's rising edge for each code in `codes`, measured with
     bench/pi.py's sweep deck (one code every 0.25 ns, t lines first and se/so 20 ps later) at this
-    run's skew with the lane's load."""
+    run's skew with the lane's load.
+
+    Where the deck's operating point does not converge (seen at fast with rx_lane as the load),
+    the same sweep is rerun from uic, with the first code held three steps longer to settle; the
+    run says so on stderr."""
     import pi as pibench
     from pi_code import decode
-    ev = []
-    for i, c in enumerate(codes):
-        t0 = 0.0 if i == 0 else pibench.T_START + i * pibench.T_CODE
-        ev.append((t0, decode(c), "t"))
-        ev.append((t0 + (pibench.T_SEL if i else 0.0), decode(c), "s"))
-    tstop = pibench.T_START + len(codes) * pibench.T_CODE
-    deck = f"* PI table for the lane's code choice (bench/lane.py)\n{lane.pre}" + pibench.deck_lines(
-        lane.skew, lane.vdd, lane_load(lane), ev, tstop, name, ["v(cks)", "v(p0)"])
-    sim.run(lane.d, name, deck)
+
+    def deck_for(cs, uic):
+        ev = []
+        for i, c in enumerate(cs):
+            t0 = 0.0 if i == 0 else pibench.T_START + i * pibench.T_CODE
+            ev.append((t0, decode(c), "t"))
+            ev.append((t0 + (pibench.T_SEL if i else 0.0), decode(c), "s"))
+        tstop = pibench.T_START + len(cs) * pibench.T_CODE
+        body = pibench.deck_lines(lane.skew, lane.vdd, lane_load(lane), ev, tstop, name, ["v(cks)", "v(p0)"])
+        if uic:
+            tran = f"tran 1p {tstop:.6g} 0 1p"
+            if tran not in body:
+                sim.fail("PI table: the sweep deck's tran line was not found for the uic rerun")
+            body = body.replace(tran, tran + " uic")
+        return f"* PI table for the lane's code choice (bench/lane.py)\n{lane.pre}" + body
+    settle = 0
+    try:
+        sim.run(lane.d, name, deck_for(codes, False))
+    except SystemExit:
+        print(f"# {name}: no operating point; rerun from uic with three settling steps", file=sys.stderr)
+        settle = 3
+        sim.run(lane.d, name, deck_for([codes[0]] * settle + list(codes), True))
     t, v = sim.wrdata(lane.d / f"{name}.dat")
     r_cks = sim.crossings(t, v[:, 0], lane.vdd / 2, +1)
     r_p0 = sim.crossings(t, v[:, 1], lane.vdd / 2, +1)
     out = []
     for i, c in enumerate(codes):
-        w0 = pibench.T_START + i * pibench.T_CODE + TCK
+        w0 = pibench.T_START + (i + settle) * pibench.T_CODE + TCK
         r = r_cks[(r_cks >= w0) & (r_cks < w0 + TCK)]
         pr = r_p0[r_p0 <= r[0]] if len(r) else []
         if not len(r) or not len(pr):
