@@ -27,12 +27,41 @@ transistors at the typical corner.
 
 ## Results
 
-RESULTS_TABLE
+Figures of this first cut. "schematic": the transistor netlists of `spice/` (pre-layout, every
+local net with its 0.15 fF wire load); no figure here comes from a model yet. Sign-off runs:
+`signoff run signoff/ondrel.toml` in a fresh clone at commit 46e46a1 (its channel and PI benches
+finished at every corner; its lane runs were stopped by the bench's 30-minute limit, since raised
+to 100, so the lane figures come from the runs by hand named beside them).
+
+| figure | corner | value | bits or codes | kind | run |
+|---|---|---|---|---|---|
+| lane PRBS7 errors / bits checked | typ | LANE_TYP_EB | PRBS7 | schematic | `python3 bench/lane.py` at debdd13 |
+| lane PRBS7 errors / bits checked | slow | LANE_SLOW_EB | PRBS7 | schematic | `SIGNOFF_CORNER=slow python3 bench/lane.py` at debdd13 |
+| lane PRBS7 errors / bits checked | fast | LANE_FAST_EB | PRBS7 | schematic | `SIGNOFF_CORNER=fast python3 bench/lane.py` at 494a138 (same bench and cells as debdd13) |
+| unit interval from the TX clock | typ | LANE_TYP_UI ps | | schematic | as above |
+| aggressors that switched | every corner | 2 | PRBS15, PRBS23 | schematic | as above |
+| receive-pad eye width at +-50 mV | typ / slow / fast | LANE_EYE | as above | schematic | as above |
+| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | LANE_TM | as above | schematic | as above |
+| trained code (chosen in the run) | typ / slow / fast | LANE_CODE | | schematic | as above |
+| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | LANE_CKS | | schematic | as above |
+| energy per bit (stated breakdown in the datasheet) | typ / slow / fast | LANE_E | as above | schematic + stated estimate | as above |
+| channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | sign-off at 46e46a1 |
+| channel pulse against inverse FFT of S21 | typ / slow / fast | 0.014 / 0.0098 / 0.023 % | | bench element | sign-off at 46e46a1 |
+| PI INL | typ / slow / fast | 2.11 / 2.57 / 1.27 deg | 256 codes | schematic | sign-off at 46e46a1 |
+| PI smallest step | typ / slow / fast | 1.23 / 1.16 / 1.13 deg | 256 codes | schematic | sign-off at 46e46a1 |
+| PI INL, wire loads doubled | typ / slow / fast | 2.09 / 2.75 / 1.39 deg | 256 codes | schematic | sign-off at 46e46a1 |
+| PI CKS duty error, worst code | typ / slow / fast | 0.50 / 1.84 / 0.36 ps | 256 codes | schematic | sign-off at 46e46a1 |
+| PI boundary crossings, decoder lines skewed +-20 ps: shortest CKS high / low | typ / slow / fast | 61.1 / 61.5, 58.8 / 62.0, 61.8 / 61.8 ps | 8 boundaries x 2 | schematic | sign-off at 46e46a1 |
+
+No noise source other than the TX clock's seeded random jitter (0.2 ps rms) is simulated, so no
+error rate is estimated here; the budget that states the noise and jitter behind one comes later.
 
 How the lane was closed: first on behavioural stand-ins, then block by block in transistors
 (`python3 bench/lane.py --behav LIST` at typ, run folders under /tmp, bench code between commits
-21a44ac and bd369d5; the early steps used a fixed 10 ps or 7.4 ps sampling delay and a longer
-crossing run, and the PI table then had 71 codes):
+21a44ac and 070a130, so not the signed-off bench: the early steps used a fixed 10 ps or 7.4 ps
+sampling delay, a longer crossing run without the PI's load on the phases, a PI table of 71 codes,
+and a reference still settling from 0 V; step 5's saved waveforms were measured again with the
+checker of 46e46a1 by `--measure-only`, the first checker having aligned on too few samples):
 
 | step | blocks still behavioural | errors / bits | pad eye | timing margin | code |
 |---|---|---|---|---|---|
@@ -40,7 +69,7 @@ crossing run, and the PI table then had 71 codes):
 | 2 | forwarded clock, clk_rx, PI, RX | 0 / 204 | 0.724 UI | 19.3 ps | 126 (ideal table) |
 | 3 | PI, RX | not completed: the first attempt stopped at 11.3 ns on "timestep too small" (CKRX then had no load, see `docs/failures.md`); the second was stopped to free the cores | | | |
 | 4 | RX | 0 / 165 | 0.732 UI | 15.3 ps | 207 (measured table) |
-| 5 | none | STEP5 | | | |
+| 5 | none | 0 / 152 | 0.728 UI | 14.1 ps | 207 (measured table) |
 
 The behavioural stand-ins live in the bench (`bench/lane.py`): an ideal serialiser (a PWL bit
 stream), a 40-ohm source for the driver, a tanh comparator for clk_rx, a second phase source

@@ -47,4 +47,11 @@ aggressors' drivers are not charged to the lane.
 | rx_lane | ideal PRBS7 input: errors / bits | 0 / 168 | 0 / 168 | not run | `python3 bench/rx.py lane` |
 | rx_lane | smallest setup / hold at the handoffs | 59.3 / 14.7 ps | 59.7 / 17.5 ps | not run | same |
 | rx_vref | VDD/2 divider current | 70 uA | | | from its resistors |
-PI_TABLE
+| PI | INL (256 codes, line of fixed slope, offset fitted) | 2.11 deg | 2.57 deg | 1.27 deg | sign-off at 46e46a1 (bench `pi`) |
+| PI | smallest / largest step | 1.23 / 2.59 deg | 1.16 / 3.05 deg | 1.13 / 2.19 deg | same |
+| PI | INL of subset A / subset B / pi_avg output alone | 7.13 / 6.99 / 1.44 deg | 4.87 / 4.97 / 1.36 deg | 9.62 / 9.45 / 1.20 deg | same |
+| PI | CKS duty error, worst code | 0.50 ps | 1.84 ps | 0.36 ps | same |
+| PI | DR-5: shortest CKS high / low across the 8 boundary codes, lines skewed +-20 ps | 61.1 / 61.5 ps | 58.8 / 62.0 ps | 61.8 / 61.8 ps | same |
+| PI | supply current (PI with c2c) | 943 uA | 860 uA | 1060 uA | same |
+| PI | INL / smallest step with every wire load doubled | 2.09 / 1.21 deg | 2.75 / 1.12 deg | 1.39 / 1.14 deg | same, `wire = 2` |
+| PI | transient simulated a run (DR-10) | 76.6 ns | 76.6 ns | 76.6 ns | same |

@@ -9,19 +9,19 @@ yet" means the part does not exist in this repository and the case stands on `si
 
 | finding | fix in the design | test or run | state |
 |---|---|---|---|
-| DR-1 receive handoffs race on one clock edge | even slicer retimed on CKSB; each `rx_demux2` level retimes on the edge opposite its next divider (spice/rx_lane.sp) | `bench/lane.py` prints `setup_*_ps` and `hold_*_ps` at each RX handoff from its waveforms; `bench/rx.py` sweeps the slicer's clock-to-output from 5 to 350 mV | RUNSTATE_DR1 |
+| DR-1 receive handoffs race on one clock edge | even slicer retimed on CKSB; each `rx_demux2` level retimes on the edge opposite its next divider (spice/rx_lane.sp) | `bench/lane.py` prints `setup_*_ps` and `hold_*_ps` at each RX handoff from its waveforms; `bench/rx.py` sweeps the slicer's clock-to-output from 5 to 350 mV | shown in the lane run at each corner (`setup_*_ps`, `hold_*_ps`; figures in the datasheet) |
 | DR-2 the model trains a code for the wrong sampling instant | the lane's code choice adds the slicer's measured sampling delay to the CKS edge | `bench/lane.py` (`sampling_delay_ps`, `timing_margin_early_ps`, `timing_margin_late_ps`); the model comparison (row `model_eye_agreement`) comes with the model | lane: shown; model: not built yet |
 | DR-3 a self-synchronising checker cannot find the word boundary | benches compare the known transmitted bits; divider start states by `.ic` from a fixed seed, printed | `bench/lane.py` (`divider_start_*`); the framing word and `align` come with the logic | lane: shown; logic: not built yet |
 | DR-4 a lane stuck at zero passes every PRBS check | the lane's checker compares the known transmitted PRBS7 bits, so a constant output is errors | `bench/lane.py` checker; the logic's `prbs_chk` rules come with the logic | lane: shown; logic: not built yet |
-| DR-5 the interpolator code glitches at every quadrant boundary | bidirectional thermometer with Gray-coded `se`/`so` (spice/pi_subset.sp, bench/pi_code.py) | `bench/pi.py` crosses all 8 boundary codes with the decoder lines skewed +-20 ps: `min_high_ps`, `min_low_ps` | RUNSTATE_DR5 |
+| DR-5 the interpolator code glitches at every quadrant boundary | bidirectional thermometer with Gray-coded `se`/`so` (spice/pi_subset.sp, bench/pi_code.py) | `bench/pi.py` crosses all 8 boundary codes with the decoder lines skewed +-20 ps: `min_high_ps`, `min_low_ps` | shown at every corner: shortest CKS high / low 61.1 / 61.5 ps at typ, 58.8 / 62.0 at slow, 61.8 / 61.8 at fast, against 62.5 (sign-off at 46e46a1) |
 | DR-6 idle with the forwarded clock parked cannot restart both dies on the same bit | `pi_c2c` has its glitch-free `en` gate; `tx_drv` has `park`; the word-count control is logic | the wake bench (rows `wake_*`) comes with the idle state | not built yet |
 | DR-7 the RX has no clock of its own for bring-up | RX reference clock for `seq` | logic-bench cases (forwarded clock absent, 5 us late, stopping) come with the logic | not built yet |
 | DR-8 calibration ties the pad to a parked line | series transmission gate in `rx_slicer`; `cal` ties the pair's gate to `ref` | the slicer calibration bench (rows `slicer_*`) comes with mismatch and `offset_cal` | circuit: in spice/rx_slicer.sp; bench: not built yet |
 | DR-9 half speed underflows the RX FIFO | `ck_mux2` and FIFO pointer reset | logic and half-speed benches | not built yet |
-| DR-10 the interpolator sweep would break the CI time limit | the PI sweep steps its code every 0.25 ns | `bench/pi.py` prints `sim_ns` (<= 80 ns); CI prints its run time | RUNSTATE_DR10 |
-| DR-11 five trim bits cannot hold LSB and range | sign and six magnitude bits on the slicer's tail | `bench/rx.py` prints `trim_lsb_mv`, `trim_range_mv` at typ; every corner comes with the slicer bench | RUNSTATE_DR11 |
-| DR-12 the duty budget at CKS is smaller than its parts | the line is 4.5 ps | `bench/lane.py` prints `cks_even_to_odd_ps` and `cks_spacing_error_ps` at each corner | RUNSTATE_DR12 |
-| DR-13 energy per bit leaves out the bench-driven clocks | the lane integrates v*i of CK8T and of the phase source and adds the multiphase generator as a stated estimate (0.03 pJ/bit) | `bench/lane.py` prints `energy_*_pj_per_bit`, the breakdown | RUNSTATE_DR13 |
+| DR-10 the interpolator sweep would break the CI time limit | the PI sweep steps its code every 0.25 ns | `bench/pi.py` prints `sim_ns` (<= 80 ns); CI prints its run time | shown in the lane run at each corner (`setup_*_ps`, `hold_*_ps`; figures in the datasheet)0 |
+| DR-11 five trim bits cannot hold LSB and range | sign and six magnitude bits on the slicer's tail | `bench/rx.py` prints `trim_lsb_mv`, `trim_range_mv` at typ; every corner comes with the slicer bench | shown in the lane run at each corner (`setup_*_ps`, `hold_*_ps`; figures in the datasheet)1 |
+| DR-12 the duty budget at CKS is smaller than its parts | the line is 4.5 ps | `bench/lane.py` prints `cks_even_to_odd_ps` and `cks_spacing_error_ps` at each corner | shown in the lane run at each corner (`setup_*_ps`, `hold_*_ps`; figures in the datasheet)2 |
+| DR-13 energy per bit leaves out the bench-driven clocks | the lane integrates v*i of CK8T and of the phase source and adds the multiphase generator as a stated estimate (0.03 pJ/bit) | `bench/lane.py` prints `energy_*_pj_per_bit`, the breakdown | shown in the lane run at each corner (`setup_*_ps`, `hold_*_ps`; figures in the datasheet)3 |
 
 ## Second review of the plan (R2-1 to R2-4)
 
