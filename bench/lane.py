@@ -22,6 +22,7 @@ elements are the bench sources (8 GHz clock, data words, aggressor bit streams, 
 bias current).
 """
 import argparse
+import itertools
 import json
 import math
 import os
@@ -43,7 +44,7 @@ EDGE = 15e-12          # bench clock edges (10-90 %)
 RJ_RMS = 0.2e-12       # TX clock random jitter, seeded (architecture, timing budget)
 EYE_BAND = 0.050       # pad eye: +-50 mV about the reference
 MARGIN_BAND = 0.020    # timing margin: +-20 mV about the reference
-N_ALIGN = 6            # samples of each demultiplexer output used once for the alignment
+N_ALIGN = 10           # samples of each demultiplexer output used once for the alignment
 MULTIPHASE_PJ = 0.03   # stated model estimate of the multiphase generator the bench stands in for (DR-13)
 
 SEED_CLOCK_JITTER = 20261219   # the TX clock's jitter draws
@@ -670,8 +671,14 @@ def check_parallel(lane, t, col, t_settle):
     offs = None
     for base in range(len(sent)):
         pos = [sorted(o - base for o in cand[j] if 0 <= o - base < 8) for j in range(8)]
-        if all(pos) and len({p[0] for p in pos}) == 8:
-            offs = [base + p[0] for p in pos]
+        if not all(pos):
+            continue
+        # eight distinct word positions, one from each output's candidates
+        for pick in itertools.product(*pos):
+            if len(set(pick)) == 8:
+                offs = [base + k for k in pick]
+                break
+        if offs is not None:
             break
     if offs is None:
         return 8 * S.shape[1], 8 * S.shape[1], ["no alignment"]

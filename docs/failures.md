@@ -125,3 +125,9 @@ at the typical corner unless named.
   `vref_mv = 321` against 350). Cause: the lane starts with `uic`, so rx_vref's 1 pF decoupling
   charged from 0 V through 2.5 kohm, a 2.5 ns time constant in a 13 ns run. Fix: `.ic` puts vref at
   its divider's value, VDD/2.
+- **The lane's checker found no alignment in error-free runs** (step 5 at typ; the fast run at
+  494a138 printed `errors = 152`, `bits = 152` with an eye of 0.9 UI). Cause: the alignment
+  matched each output on too few samples (3, then 6), so false candidate offsets appeared, and the
+  search took only each output's first candidate in a word. Fix: 10 samples per output, and any
+  choice of one candidate per output that gives eight distinct word positions; the same saved
+  fast run then measures 0 errors in 152 bits (`--measure-only`).
