@@ -35,9 +35,9 @@ to 100, so the lane figures come from the runs by hand named beside them).
 
 | figure | corner | value | bits or codes | kind | run |
 |---|---|---|---|---|---|
-| lane PRBS7 errors / bits checked | typ | LANE_TYP_EB | PRBS7 | schematic | `python3 bench/lane.py` at debdd13 |
-| lane PRBS7 errors / bits checked | slow | LANE_SLOW_EB | PRBS7 | schematic | `SIGNOFF_CORNER=slow python3 bench/lane.py` at debdd13 |
-| lane PRBS7 errors / bits checked | fast | LANE_FAST_EB | PRBS7 | schematic | `SIGNOFF_CORNER=fast python3 bench/lane.py` at 494a138 (same bench and cells as debdd13) |
+| lane PRBS7 errors / bits checked | typ | LANE_TYP_EB | PRBS7 | schematic | `python3 bench/lane.py` simulated at debdd13, measured with the checker of e0a0b3d (`--measure-only`) |
+| lane PRBS7 errors / bits checked | slow | LANE_SLOW_EB | PRBS7 | schematic | `SIGNOFF_CORNER=slow python3 bench/lane.py`, the same way |
+| lane PRBS7 errors / bits checked | fast | LANE_FAST_EB | PRBS7 | schematic | `SIGNOFF_CORNER=fast python3 bench/lane.py` simulated at 494a138 (the bench and cells of debdd13), measured with the checker of e0a0b3d |
 | unit interval from the TX clock | typ | LANE_TYP_UI ps | | schematic | as above |
 | aggressors that switched | every corner | 2 | PRBS15, PRBS23 | schematic | as above |
 | receive-pad eye width at +-50 mV | typ / slow / fast | LANE_EYE | as above | schematic | as above |
