@@ -35,16 +35,16 @@ to 100, so the lane figures come from the runs by hand named beside them).
 
 | figure | corner | value | bits or codes | kind | run |
 |---|---|---|---|---|---|
-| lane PRBS7 errors / bits checked | typ | LANE_TYP_EB | PRBS7 | schematic | `python3 bench/lane.py` simulated at debdd13, measured with the checker of e0a0b3d (`--measure-only`) |
-| lane PRBS7 errors / bits checked | slow | LANE_SLOW_EB | PRBS7 | schematic | `SIGNOFF_CORNER=slow python3 bench/lane.py`, the same way |
-| lane PRBS7 errors / bits checked | fast | LANE_FAST_EB | PRBS7 | schematic | `SIGNOFF_CORNER=fast python3 bench/lane.py` simulated at 494a138 (the bench and cells of debdd13), measured with the checker of e0a0b3d |
-| unit interval from the TX clock | typ | LANE_TYP_UI ps | | schematic | as above |
+| lane PRBS7 errors / bits checked | typ | 0 / 152 | PRBS7 | schematic | `python3 bench/lane.py` simulated at debdd13, measured with the checker of e0a0b3d (`--measure-only`) |
+| lane PRBS7 errors / bits checked | slow | 0 / 136 | PRBS7 | schematic | `SIGNOFF_CORNER=slow python3 bench/lane.py`, the same way |
+| lane PRBS7 errors / bits checked | fast | 0 / 152 | PRBS7 | schematic | `SIGNOFF_CORNER=fast python3 bench/lane.py` simulated at 494a138 (the bench and cells of debdd13), measured with the checker of e0a0b3d |
+| unit interval from the TX clock | typ | 62.5016 ps | | schematic | as above |
 | aggressors that switched | every corner | 2 | PRBS15, PRBS23 | schematic | as above |
-| receive-pad eye width at +-50 mV | typ / slow / fast | LANE_EYE | as above | schematic | as above |
-| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | LANE_TM | as above | schematic | as above |
-| trained code (chosen in the run) | typ / slow / fast | LANE_CODE | | schematic | as above |
-| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | LANE_CKS | | schematic | as above |
-| energy per bit (stated breakdown in the datasheet) | typ / slow / fast | LANE_E | as above | schematic + stated estimate | as above |
+| receive-pad eye width at +-50 mV | typ / slow / fast | 0.788 / 0.360 / 0.900 UI | as above | schematic | as above |
+| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 21.8 (25.9 / 21.8) / 9.6 (17.1 / 9.6) / 28.8 (29.4 / 28.8) ps | as above | schematic | as above |
+| trained code (chosen in the run) | typ / slow / fast | 196 / 145 / 238 | | schematic | as above |
+| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | 62.79 / 63.60 / 62.69 ps | | schematic | as above |
+| energy per bit (stated breakdown in the datasheet) | typ / slow / fast | 0.186 / 0.156 / 0.207 pJ/bit | as above | schematic + stated estimate | as above |
 | channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | sign-off at 46e46a1 |
 | channel pulse against inverse FFT of S21 | typ / slow / fast | 0.014 / 0.0098 / 0.023 % | | bench element | sign-off at 46e46a1 |
 | PI INL | typ / slow / fast | 2.11 / 2.57 / 1.27 deg | 256 codes | schematic | sign-off at 46e46a1 |

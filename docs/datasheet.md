@@ -9,7 +9,68 @@ simulated, and no error rate is estimated in this cut (the budget comes later).
 
 ## The lane (bench `lane`, schematic)
 
-LANE_TABLE
+Runs: `python3 bench/lane.py` (typ), `SIGNOFF_CORNER=slow|fast python3 bench/lane.py`; typ and slow
+simulated at debdd13, fast at 494a138 (the same bench and cells), all three measured with the
+checker of e0a0b3d (`--measure-only` on the saved waveforms). 184 bits sent a run; `bits` are
+those checked. Handoffs (DR-1): the even slicer into its CKSB retime latch, each demultiplexer
+level on both edges of its clock, and q0..q7 at the 2 GHz falling edge where the logic captures.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| `errors` | 0 | 0 | 0 |
+| `bits` | 152 | 136 | 152 |
+| `ui_ps` | 62.5 | 62.5 | 62.5 |
+| `aggressors` | 2 | 2 | 2 |
+| `eye_width_ui` | 0.788 | 0.36 | 0.9 |
+| `timing_margin_ps` | 21.84 | 9.602 | 28.75 |
+| `timing_margin_early_ps` | 25.94 | 17.05 | 29.36 |
+| `timing_margin_late_ps` | 21.84 | 9.602 | 28.75 |
+| `code` | 196 | 145 | 238 |
+| `skew_ps` | 28.34 | 28.34 | 28.34 |
+| `sampling_delay_ps` | 7.375 | 7.625 | 6.375 |
+| `vref_mv` | 350 | 332.5 | 367.6 |
+| `cks_even_to_odd_ps` | 62.79 | 63.6 | 62.69 |
+| `cks_spacing_error_ps` | 0.2856 | 1.105 | 0.1913 |
+| `energy_tx_pj_per_bit` | 0.004222 | 0.003975 | 0.004851 |
+| `energy_driver_pj_per_bit` | 0.09118 | 0.07267 | 0.0984 |
+| `energy_pi_pj_per_bit` | 0.03942 | 0.03298 | 0.04832 |
+| `energy_rx_pj_per_bit` | 0.0103 | 0.008728 | 0.01287 |
+| `energy_clock_lane_share_pj_per_bit` | 0.01047 | 0.007265 | 0.01259 |
+| `energy_bench_ck8_pj_per_bit` | 4.055e-05 | 3.56e-05 | 4.385e-05 |
+| `energy_bench_phases_pj_per_bit` | 0.0002385 | 0.0003255 | 0.0002156 |
+| `energy_multiphase_estimate_pj_per_bit` | 0.03 | 0.03 | 0.03 |
+| `energy_pj_per_bit` | 0.1859 | 0.156 | 0.2073 |
+| `setup_even_retime_ps` | 93.56 | 84.73 | 101.4 |
+| `hold_even_retime_ps` | 14.86 | 18.9 | 13 |
+| `setup_even_level1_ps` | 71.65 | 72.48 | 70.04 |
+| `hold_even_level1_ps` | 46.17 | 41.56 | 50.76 |
+| `setup_odd_level1_ps` | 58.98 | 58.88 | 59.98 |
+| `hold_odd_level1_ps` | 48.41 | 42.86 | 53.37 |
+| `setup_even_level2a_ps` | 135.1 | 136.5 | 132 |
+| `hold_even_level2a_ps` | 102.7 | 92.66 | 108.4 |
+| `setup_even_level2b_ps` | 134.7 | 137.2 | 132.8 |
+| `hold_even_level2b_ps` | 101.5 | 92.86 | 108.3 |
+| `setup_odd_level2a_ps` | 135.3 | 136.4 | 131.6 |
+| `hold_odd_level2a_ps` | 101.5 | 96.89 | 108.4 |
+| `setup_odd_level2b_ps` | 134.6 | 137.5 | 132.5 |
+| `hold_odd_level2b_ps` | 102.9 | 92.78 | 108.4 |
+| `setup_gear_q0_ps` | 236 | 229.2 | 241 |
+| `hold_gear_q0_ps` | 260.5 | 264.9 | 255.8 |
+| `setup_gear_q1_ps` | 235.7 | 230.5 | 241 |
+| `hold_gear_q1_ps` | 259.8 | 265.4 | 255.8 |
+| `setup_gear_q2_ps` | 234.3 | 229.1 | 240.1 |
+| `hold_gear_q2_ps` | 258.5 | 264.5 | 255.8 |
+| `setup_gear_q3_ps` | 234.3 | 229.1 | 239.6 |
+| `hold_gear_q3_ps` | 259.7 | 264.5 | 255.8 |
+| `setup_gear_q4_ps` | 235.7 | 230 | 239.6 |
+| `hold_gear_q4_ps` | 260.1 | 265.5 | 255.8 |
+| `setup_gear_q5_ps` | 236.3 | 229.1 | 239.6 |
+| `hold_gear_q5_ps` | 259.8 | 264.5 | 256.4 |
+| `setup_gear_q6_ps` | 236 | 229.1 | 240.4 |
+| `hold_gear_q6_ps` | 259.7 | 265.5 | 255.8 |
+| `setup_gear_q7_ps` | 236 | 229.1 | 240.2 |
+| `hold_gear_q7_ps` | 259.9 | 264.9 | 256.7 |
+| `sim_ns` | 13.1 | 13.1 | 13.1 |
 
 Energy per bit is integrated from the supply currents over whole 2 GHz cycles of the checked part
 of the lane run: TX serialiser and dividers, the victim's driver, the PI with its c2c, the RX
