@@ -53,6 +53,11 @@ to 100, so the lane figures come from the runs by hand named beside them).
 | PI CKS duty error, worst code | typ / slow / fast | 0.50 / 1.84 / 0.36 ps | 256 codes | schematic | sign-off at 46e46a1 |
 | PI boundary crossings, decoder lines skewed +-20 ps: shortest CKS high / low | typ / slow / fast | 61.1 / 61.5, 58.8 / 62.0, 61.8 / 61.8 ps | 8 boundaries x 2 | schematic | sign-off at 46e46a1 |
 
+Open rows stand on `signoff/pending` with their reasons: the receive-pad eye at slow (0.36 UI
+against 0.55) and every row of the parts not built yet. No complete sign-off of the final commit
+finished in the session that built it; a whole run is estimated at 75 to 85 minutes on 8 cores
+(the lane bench costs 35 to 45 CPU-minutes a corner, two waves of lane runs).
+
 No noise source other than the TX clock's seeded random jitter (0.2 ps rms) is simulated, so no
 error rate is estimated here; the budget that states the noise and jitter behind one comes later.
 
