@@ -22,7 +22,6 @@ elements are the bench sources (8 GHz clock, data words, aggressor bit streams, 
 bias current).
 """
 import argparse
-import itertools
 import json
 import math
 import os
@@ -404,10 +403,13 @@ def pi_table(lane, codes, name):
             body = body.replace(tran, tran + " uic")
         return f"* PI table for the lane's code choice (bench/lane.py)\n{lane.pre}" + body
     settle = 0
-    try:
-        sim.run(lane.d, name, deck_for(codes, False))
-    except SystemExit:
-        print(f"# {name}: no operating point; rerun from uic with three settling steps", file=sys.stderr)
+    reason, log = sim.try_run(lane.d, name, deck_for(codes, False))
+    if reason:
+        if "operating point could not be simulated" not in log:
+            sim.fail(reason)
+        (lane.d / f"{name}_no_op.log").write_text(log)
+        print(f"# {name}: no operating point (log kept as {name}_no_op.log); rerun from uic with "
+              "three settling steps", file=sys.stderr)
         settle = 3
         sim.run(lane.d, name, deck_for([codes[0]] * settle + list(codes), True))
     t, v = sim.wrdata(lane.d / f"{name}.dat")
@@ -655,33 +657,30 @@ def check_parallel(lane, t, col, t_settle):
     """q0..q7 sampled on ck2 against the known transmitted bits (DR-4).
 
     Alignment, found once on the first N_ALIGN samples and then fixed: each output j must carry
-    sent[B + k_j + 8 n] for one base offset B and eight distinct word positions k_j (0..7); the
-    smallest such B is taken. Every sample whose bit was transmitted is then compared; a lane with
-    no alignment counts every bit as an error."""
+    sent[B + k_j + 8 n] for one base offset B and eight distinct word positions k_j (0..7). For
+    each B the positions are the assignment of outputs to positions with the fewest mismatches on
+    those samples (so that a bit error there does not void the alignment); the B with the fewest
+    mismatches is taken, the smallest B on a tie. Every sample whose bit was transmitted is then
+    compared, the alignment samples included."""
+    from scipy.optimize import linear_sum_assignment
     vdd = lane.vdd
     ck = sim.crossings(t, col["v(ck2)"], vdd / 2, +1 if RX_Q_STABLE_RISING else -1)
     ck = ck[(ck > t_settle) & (ck < t[-1] - 4 * TCK)] + RX_Q_SAMPLE_AFTER
     S = np.array([[int(np.interp(tc, t, col[f"v(q{j})"]) > vdd / 2) for tc in ck] for j in range(8)])
     sent = np.array(lane.victim)
     n_al = N_ALIGN
-    cand = []
-    for j in range(8):
-        cand.append({o for o in range(len(sent) - 8 * (n_al - 1))
-                     if np.array_equal(sent[o + 8 * np.arange(n_al)], S[j, :n_al])})
-    offs = None
-    for base in range(len(sent)):
-        pos = [sorted(o - base for o in cand[j] if 0 <= o - base < 8) for j in range(8)]
-        if not all(pos):
-            continue
-        # eight distinct word positions, one from each output's candidates
-        for pick in itertools.product(*pos):
-            if len(set(pick)) == 8:
-                offs = [base + k for k in pick]
-                break
-        if offs is not None:
-            break
-    if offs is None:
-        return 8 * S.shape[1], 8 * S.shape[1], ["no alignment"]
+    if S.shape[1] < n_al:
+        sim.fail(f"checker: {S.shape[1]} demultiplexer words after settling, fewer than the {n_al} the alignment needs")
+    best = None
+    for base in range(len(sent) - 8 * (n_al - 1) - 7):
+        cost = np.array([[int(np.sum(sent[base + k + 8 * np.arange(n_al)] != S[j, :n_al])) for k in range(8)]
+                         for j in range(8)])
+        rows, ks = linear_sum_assignment(cost)
+        c = int(cost[rows, ks].sum())
+        if best is None or c < best[0]:
+            best = (c, [base + int(k) for k in ks])
+    mism, offs = best
+    print(f"# alignment: {mism} mismatches on the {8 * n_al} alignment samples", file=sys.stderr)
     errors = bits = 0
     for j, o in enumerate(offs):
         idx = o + 8 * np.arange(S.shape[1])

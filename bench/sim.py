@@ -104,8 +104,10 @@ def preamble(d, cells, wire=None, mismatch_mv=0.0):
             f".param mm={mismatch_mv * 1e-3}\n")
 
 
-def run(d, name, deck):
-    """Write deck NAME.sp in folder d, run ngspice, return the log text; fail loudly."""
+def try_run(d, name, deck):
+    """Write deck NAME.sp in folder d and run ngspice; return (None, log) when it finished, or
+    (reason, log) when it did not. For a caller with a stated second way (a uic rerun); any
+    other caller uses run()."""
     d = Path(d)
     (d / ".spiceinit").write_text(f"osdi {PDK / 'models' / 'osdi' / 'bsimcmg.osdi'}\nset num_threads=1\n")
     if DONE not in deck:
@@ -119,7 +121,15 @@ def run(d, name, deck):
                        "could not be found", "unknown subckt", "Error on line", "fatal") if m in log]
     if r.returncode != 0 or DONE not in log or bad:
         tail = "\n".join(log.splitlines()[-15:])
-        fail(f"ngspice run {d / name}.sp did not finish (exit {r.returncode}):\n{tail}")
+        return f"ngspice run {d / name}.sp did not finish (exit {r.returncode}):\n{tail}", log
+    return None, log
+
+
+def run(d, name, deck):
+    """Write deck NAME.sp in folder d, run ngspice, return the log text; fail loudly."""
+    reason, log = try_run(d, name, deck)
+    if reason:
+        fail(reason)
     return log
 
 

@@ -28,35 +28,41 @@ transistors at the typical corner.
 ## Results
 
 Figures of this first cut. "schematic": the transistor netlists of `spice/` (pre-layout, every
-local net with its 0.15 fF wire load); no figure here comes from a model yet. Sign-off runs:
-`signoff run signoff/ondrel.toml` in a fresh clone at commit 46e46a1 (its channel and PI benches
-finished at every corner; its lane runs were stopped by the bench's 30-minute limit, since raised
-to 100, so the lane figures come from the runs by hand named beside them).
+local net with its 0.15 fF wire load); no figure here comes from a model yet. The run that made
+them: `bash .ci/run` (`signoff run signoff/ondrel.toml`) in a fresh clone at commit 3a0c219, every
+bench at every corner finished; its lane waveforms were measured again with this commit's checker
+(`python3 bench/lane.py --measure-only` on that run's saved `lane.dat`), which changed no figure
+but the slow, wire = 2 error count (see `docs/failures.md`). That run's verdict was SIGNOFF FAIL,
+because its fast lane runs printed an `error:` line on the way to their stated uic rerun (fixed
+since; the figures are those the runs printed). The same lane figures came from the runs by hand
+at debdd13 and 494a138.
 
 | figure | corner | value | bits or codes | kind | run |
 |---|---|---|---|---|---|
-| lane PRBS7 errors / bits checked | typ | 0 / 152 | PRBS7 | schematic | `python3 bench/lane.py` simulated at debdd13, measured with the checker of e0a0b3d (`--measure-only`) |
-| lane PRBS7 errors / bits checked | slow | 0 / 136 | PRBS7 | schematic | `SIGNOFF_CORNER=slow python3 bench/lane.py`, the same way |
-| lane PRBS7 errors / bits checked | fast | 0 / 152 | PRBS7 | schematic | `SIGNOFF_CORNER=fast python3 bench/lane.py` simulated at 494a138 (the bench and cells of debdd13), measured with the checker of e0a0b3d |
-| unit interval from the TX clock | typ | 62.5016 ps | | schematic | as above |
-| aggressors that switched | every corner | 2 | PRBS15, PRBS23 | schematic | as above |
-| receive-pad eye width at +-50 mV | typ / slow / fast | 0.788 / 0.360 / 0.900 UI | as above | schematic | as above |
-| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 21.8 (25.9 / 21.8) / 9.6 (17.1 / 9.6) / 28.8 (29.4 / 28.8) ps | as above | schematic | as above |
-| trained code (chosen in the run) | typ / slow / fast | 196 / 145 / 238 | | schematic | as above |
-| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | 62.79 / 63.60 / 62.69 ps | | schematic | as above |
-| energy per bit (stated breakdown in the datasheet) | typ / slow / fast | 0.186 / 0.156 / 0.207 pJ/bit | as above | schematic + stated estimate | as above |
-| channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | sign-off at 46e46a1 |
-| channel pulse against inverse FFT of S21 | typ / slow / fast | 0.014 / 0.0098 / 0.023 % | | bench element | sign-off at 46e46a1 |
-| PI INL | typ / slow / fast | 2.11 / 2.57 / 1.27 deg | 256 codes | schematic | sign-off at 46e46a1 |
-| PI smallest step | typ / slow / fast | 1.23 / 1.16 / 1.13 deg | 256 codes | schematic | sign-off at 46e46a1 |
-| PI INL, wire loads doubled | typ / slow / fast | 2.09 / 2.75 / 1.39 deg | 256 codes | schematic | sign-off at 46e46a1 |
-| PI CKS duty error, worst code | typ / slow / fast | 0.50 / 1.84 / 0.36 ps | 256 codes | schematic | sign-off at 46e46a1 |
-| PI boundary crossings, decoder lines skewed +-20 ps: shortest CKS high / low | typ / slow / fast | 61.1 / 61.5, 58.8 / 62.0, 61.8 / 61.8 ps | 8 boundaries x 2 | schematic | sign-off at 46e46a1 |
+| lane PRBS7 errors / bits checked | typ / slow / fast | 0 / 152, 0 / 136, 0 / 152 | PRBS7 | schematic | sign-off at 3a0c219 |
+| lane PRBS7 errors / bits checked, wire loads doubled | typ / slow / fast | 0 / 152, 3 / 136, 0 / 152 | PRBS7 | schematic | sign-off at 3a0c219, measured again with this commit's checker |
+| unit interval from the TX clock | every corner | 62.5016 ps | | schematic | sign-off at 3a0c219 |
+| aggressors that switched | every corner | 2 | PRBS15, PRBS23 | schematic | sign-off at 3a0c219 |
+| receive-pad eye width at +-50 mV | typ / slow / fast | 0.788 / 0.360 / 0.900 UI | as above | schematic | sign-off at 3a0c219 |
+| receive-pad eye width, wire loads doubled | typ / slow / fast | 0.772 / 0.308 / 0.892 UI | as above | schematic | sign-off at 3a0c219 |
+| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 21.8 (25.9 / 21.8) / 9.6 (17.1 / 9.6) / 28.8 (29.4 / 28.8) ps | as above | schematic | sign-off at 3a0c219 |
+| timing margin, wire loads doubled | typ / slow / fast | 23.9 / 8.8 / 28.4 ps | as above | schematic | sign-off at 3a0c219 |
+| trained code (chosen in the run) | typ / slow / fast | 196 / 145 / 238 (wire = 2: 180 / 123 / 230) | | schematic | sign-off at 3a0c219 |
+| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | 62.79 / 63.60 / 62.69 ps | | schematic | sign-off at 3a0c219 |
+| energy per bit (stated breakdown in the datasheet) | typ / slow / fast | 0.186 / 0.156 / 0.207 pJ/bit | as above | schematic + stated estimate | sign-off at 3a0c219 |
+| channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | sign-off at 3a0c219 |
+| channel pulse against inverse FFT of S21 | typ / slow / fast | 0.014 / 0.0098 / 0.023 % | | bench element | sign-off at 3a0c219 |
+| PI INL | typ / slow / fast | 2.11 / 2.57 / 1.27 deg | 256 codes | schematic | sign-off at 3a0c219 |
+| PI smallest step | typ / slow / fast | 1.23 / 1.16 / 1.13 deg | 256 codes | schematic | sign-off at 3a0c219 |
+| PI INL, wire loads doubled | typ / slow / fast | 2.09 / 2.75 / 1.39 deg | 256 codes | schematic | sign-off at 3a0c219 |
+| PI CKS duty error, worst code | typ / slow / fast | 0.50 / 1.84 / 0.36 ps | 256 codes | schematic | sign-off at 3a0c219 |
+| PI boundary crossings, decoder lines skewed +-20 ps: shortest CKS high / low | typ / slow / fast | 61.1 / 61.5, 58.8 / 62.0, 61.8 / 61.8 ps | 8 boundaries x 2 | schematic | sign-off at 3a0c219 |
 
 Open rows stand on `signoff/pending` with their reasons: the receive-pad eye at slow (0.36 UI
-against 0.55) and every row of the parts not built yet. No complete sign-off of the final commit
-finished in the session that built it; a whole run is estimated at 75 to 85 minutes on 8 cores
-(the lane bench costs 35 to 45 CPU-minutes a corner, two waves of lane runs).
+against 0.55), the three stretch rows not met at slow (pad eye at every corner, and errors and pad
+eye with wire loads doubled), and every row of the parts not built yet. The run at 3a0c219 took
+85 minutes on this machine's 8 cores (the project's CI ran the same commit in 65 minutes); the lane bench costs
+40 to 50 CPU-minutes a corner, and its wire = 2 runs start only when the PI runs end.
 
 No noise source other than the TX clock's seeded random jitter (0.2 ps rms) is simulated, so no
 error rate is estimated here; the budget that states the noise and jitter behind one comes later.

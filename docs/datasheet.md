@@ -9,9 +9,10 @@ simulated, and no error rate is estimated in this cut (the budget comes later).
 
 ## The lane (bench `lane`, schematic)
 
-Runs: `python3 bench/lane.py` (typ), `SIGNOFF_CORNER=slow|fast python3 bench/lane.py`; typ and slow
-simulated at debdd13, fast at 494a138 (the same bench and cells), all three measured with the
-checker of e0a0b3d (`--measure-only` on the saved waveforms). 184 bits sent a run; `bits` are
+Runs: the sign-off in a fresh clone at 3a0c219 (`bash .ci/run`), bench `lane` at each corner,
+the same figures as the runs by hand (`python3 bench/lane.py`, `SIGNOFF_CORNER=slow|fast`) at
+debdd13 and 494a138; its saved waveforms measured again with this commit's checker
+(`--measure-only`), which moved no figure in this table. 184 bits sent a run; `bits` are
 those checked. Handoffs (DR-1): the even slicer into its CKSB retime latch, each demultiplexer
 level on both edges of its clock, and q0..q7 at the 2 GHz falling edge where the logic captures.
 
@@ -108,7 +109,7 @@ aggressors' drivers are not charged to the lane.
 | rx_lane | ideal PRBS7 input: errors / bits | 0 / 168 | 0 / 168 | not run | `python3 bench/rx.py lane` |
 | rx_lane | smallest setup / hold at the handoffs | 59.3 / 14.7 ps | 59.7 / 17.5 ps | not run | same |
 | rx_vref | VDD/2 divider current | 70 uA | | | from its resistors |
-| PI | INL (256 codes, line of fixed slope, offset fitted) | 2.11 deg | 2.57 deg | 1.27 deg | sign-off at 46e46a1 (bench `pi`) |
+| PI | INL (256 codes, line of fixed slope, offset fitted) | 2.11 deg | 2.57 deg | 1.27 deg | sign-off at 3a0c219 (bench `pi`; the same figures at 46e46a1) |
 | PI | smallest / largest step | 1.23 / 2.59 deg | 1.16 / 3.05 deg | 1.13 / 2.19 deg | same |
 | PI | INL of subset A / subset B / pi_avg output alone | 7.13 / 6.99 / 1.44 deg | 4.87 / 4.97 / 1.36 deg | 9.62 / 9.45 / 1.20 deg | same |
 | PI | CKS duty error, worst code | 0.50 ps | 1.84 ps | 0.36 ps | same |

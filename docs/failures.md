@@ -131,3 +131,23 @@ at the typical corner unless named.
   search took only each output's first candidate in a word. Fix: 10 samples per output, and any
   choice of one candidate per output that gives eight distinct word positions; the same saved
   fast run then measures 0 errors in 152 bits (`--measure-only`).
+- **CI's sign-off voided the fast lane runs although they measured 0 errors** (`.ci/run` of 3a0c219
+  in a fresh clone: `lane_errors: 1 of 3 runs gave no value: at fast`, SIGNOFF FAIL; the same runs
+  printed `errors = 0`, `bits = 152`). Cause: at fast the PI-table deck has no operating point, and
+  its stated uic rerun was reached through the shared runner's failure path, which prints an
+  `error:` line before the bench goes on; signoff takes any such line as a failed run. Fix: the
+  PI table runs its first try through `sim.try_run`, which reports without an `error:` line, keeps
+  that log as `lane_pi_*_no_op.log` and reruns from uic only where the log shows the failed
+  operating point; any other failure still fails the bench.
+- **The checker reported every bit wrong where 3 were** (the slow, wire = 2 run of the same CI:
+  `errors = 136`, `bits = 136`, alignment "no alignment"). Cause: the alignment asked for an exact
+  match of each output on its first 10 samples, so one real bit error in them voided it. Fix: for
+  each base offset, the assignment of outputs to word positions with the fewest mismatches on those
+  samples (`scipy.optimize.linear_sum_assignment`), the base with the fewest taken; the saved run
+  then measures 3 errors in 136 bits with 2 mismatches in the 80 alignment samples, and the saved
+  typ, slow and fast runs still measure 0 (`--measure-only` on that CI's lane.dat files).
+- **Open: 3 errors in 136 bits at slow with every wire load doubled** (stretch row
+  `lane_errors_wire2x`, same CI run, code 123, timing margin at the pad 8.8 ps, pad eye 0.308 UI).
+  Every RX handoff keeps at least 20 ps of setup and hold there, so the errors come from the
+  slicers deciding on the slow, narrow eye (the same cause as the open `pad_eye_width` at slow);
+  it is left to the issue that closes the corners.

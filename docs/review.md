@@ -13,7 +13,7 @@ yet" means the part does not exist in this repository and the case stands on `si
 | DR-2 the model trains a code for the wrong sampling instant | the lane's code choice adds the slicer's measured sampling delay to the CKS edge | `bench/lane.py` (`sampling_delay_ps`, `timing_margin_early_ps`, `timing_margin_late_ps`); the model comparison (row `model_eye_agreement`) comes with the model | lane: shown; model: not built yet |
 | DR-3 a self-synchronising checker cannot find the word boundary | benches compare the known transmitted bits; divider start states by `.ic` from a fixed seed, printed | `bench/lane.py` (`divider_start_*`); the framing word and `align` come with the logic | lane: shown; logic: not built yet |
 | DR-4 a lane stuck at zero passes every PRBS check | the lane's checker compares the known transmitted PRBS7 bits, so a constant output is errors | `bench/lane.py` checker; the logic's `prbs_chk` rules come with the logic | lane: shown; logic: not built yet |
-| DR-5 the interpolator code glitches at every quadrant boundary | bidirectional thermometer with Gray-coded `se`/`so` (spice/pi_subset.sp, bench/pi_code.py) | `bench/pi.py` crosses all 8 boundary codes with the decoder lines skewed +-20 ps: `min_high_ps`, `min_low_ps` | shown at every corner: shortest CKS high / low 61.1 / 61.5 ps at typ, 58.8 / 62.0 at slow, 61.8 / 61.8 at fast, against 62.5 (sign-off at 46e46a1) |
+| DR-5 the interpolator code glitches at every quadrant boundary | bidirectional thermometer with Gray-coded `se`/`so` (spice/pi_subset.sp, bench/pi_code.py) | `bench/pi.py` crosses all 8 boundary codes with the decoder lines skewed +-20 ps: `min_high_ps`, `min_low_ps` | shown at every corner: shortest CKS high / low 61.1 / 61.5 ps at typ, 58.8 / 62.0 at slow, 61.8 / 61.8 at fast, against 62.5 (sign-offs at 46e46a1 and 3a0c219) |
 | DR-6 idle with the forwarded clock parked cannot restart both dies on the same bit | `pi_c2c` has its glitch-free `en` gate; `tx_drv` has `park`; the word-count control is logic | the wake bench (rows `wake_*`) comes with the idle state | not built yet |
 | DR-7 the RX has no clock of its own for bring-up | RX reference clock for `seq` | logic-bench cases (forwarded clock absent, 5 us late, stopping) come with the logic | not built yet |
 | DR-8 calibration ties the pad to a parked line | series transmission gate in `rx_slicer`; `cal` ties the pair's gate to `ref` | the slicer calibration bench (rows `slicer_*`) comes with mismatch and `offset_cal` | circuit: in spice/rx_slicer.sp; bench: not built yet |
