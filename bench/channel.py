@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Bench `channel`: loss, crosstalk and pulse check of the interposer channel."""
+import os
 import sys
 from pathlib import Path
 
@@ -46,7 +47,12 @@ def pulse_spectrum(f):
     return AMP * W * np.sinc(f * W) * np.sinc(f * TR) * np.exp(-2j * np.pi * f * tc)
 
 
+def plot_wanted():
+    return sim.corner() == "typ" and not os.environ.get("SIGNOFF_DIR")
+
+
 def main():
+    sim.check_tools(["numpy"] + (["matplotlib"] if plot_wanted() else []))
     d = sim.run_dir("/tmp/ondrel_run/channel")
     pre = sim.preamble(d, [])
     inst = []
@@ -137,7 +143,7 @@ echo {sim.DONE}
     sim.figure("pulse_peak_pads_mv", 1e3 * np.max(waves["p"][0]))
     sim.figure("source_fft_error_pct", src_err)
 
-    if sim.corner() == "typ":
+    if plot_wanted():
         plot(f, db, s21b, s21p, 2 * H["tv_xp"], 2 * H["rv_xp"], 2 * H["tv_xb"], 2 * H["rv_xb"],
              tg, waves)
 

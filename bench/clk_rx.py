@@ -101,6 +101,7 @@ echo {sim.DONE}
 
 
 def main():
+    sim.check_tools(["numpy"])
     d = sim.run_dir("/tmp/ondrel_run/clk_rx")
     figs = transient(d, "clk_rx")
     vdd = sim.corner_value("vdd")

@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `lane`: one Ondrel data lane in transistors at one corner, PRBS7 through the channel.
-
-What it runs (every deck in this run's own folder, one ngspice thread):
-  1. the TX clock pre-run: ser8's dividers from the bench 8 GHz clock, to read the 2 GHz capture
-     edges on which the bench's parallel data must change;
-  2. the crossing run: TX, channel with both aggressors, forwarded clock, clk_rx and the bench
-     phase source, without PI and RX: the receive pad's data crossings against phase p0;
-  3. the PI table: the interpolator bench's 256-code sweep with this run's skew and the lane's load;
-  4. the code choice: the code whose CKS rising edge, plus the slicer's sampling delay, falls
-     midway between the measured data crossings (both eyes listed, the nearer one taken);
-  5. the lane run: everything at that code; the checker compares the demultiplexer outputs with
-     the known transmitted bits, its alignment found once on the first words and then fixed.
-The crossing and lane runs start from uic with the dividers' seeded states, and with the phase
-source, the PI and its bias at their operating point for the run's code, which a small deck of
-those blocks computes first.
-
-Figures: errors, bits, ui_ps, aggressors, eye_width_ui, timing_margin_ps (and each side),
-energy_pj_per_bit (with its breakdown), setup/hold margins at each RX handoff (DR-1), the CKS
-odd/even spacing (DR-12), the chosen code, the skew and the divider start states; sim_ns and
-timepoints_per_ns of every deck the run simulated (with --measure-only, of the saved lane run).
-
-`--behav LIST` replaces blocks by behavioural stand-ins (tx, drv, fclk, clk_rx, pi, rx) for
-closing the lane step by step; the signed-off run (no option) has none: its only behavioural
-elements are the bench sources (8 GHz clock, data words, aggressor bit streams, phase source,
-bias current).
-"""
+"""Bench `lane`: one Ondrel data lane in transistors at the code the logic trains on the model."""
 import argparse
 import json
 import math
@@ -36,30 +11,37 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
+import model  # noqa: E402
 
 
 def eye_plot_wanted():
-    return sim.corner() == "typ" and os.environ.get("SIGNOFF_WIRE", "1") in ("1", "1.0")
+    return ("SIGNOFF_DIR" not in os.environ and sim.corner() == "typ"
+            and os.environ.get("SIGNOFF_WIRE", "1") in ("1", "1.0"))
 
 
 if __name__ == "__main__":
     # tools, kit files and modules before anything simulates: the checker needs scipy at the end
-    sim.check_tools(["numpy", "scipy"] + (["matplotlib"] if eye_plot_wanted() else []),
-                    simulator="--measure-only" not in sys.argv)
+    modules = ["numpy", "scipy"] + (["matplotlib"] if eye_plot_wanted() else [])
+    if "--measure-only" in sys.argv:
+        sim.check_tools(modules, simulator=False)
+    else:
+        model.check_tools(model.ROOT / "rtl", measuring=True, modules=modules)
 
 import numpy as np  # noqa: E402
 import prbs  # noqa: E402
 
 UI = 62.5e-12          # 16 Gb/s
 TCK = 2 * UI           # 8 GHz half-rate clock
-WORDS = 23             # 8-bit words sent to ser8: 184 bits (<= 300 bits a lane run)
+WORDS = 23             # 8-bit words sent to ser8: 184 bits
 T0 = 100e-12           # first CK8T rising edge
 EDGE = 15e-12          # bench clock edges (10-90 %)
-RJ_RMS = 0.2e-12       # TX clock random jitter, seeded (architecture, timing budget)
+RJ_RMS = 0.2e-12       # TX clock random jitter, seeded
 EYE_BAND = 0.050       # pad eye: +-50 mV about the reference
 MARGIN_BAND = 0.020    # timing margin: +-20 mV about the reference
+EYE_DT = 0.25e-12      # common grid of both eyes
 N_ALIGN = 10           # samples of each demultiplexer output used once for the alignment
-MULTIPHASE_PJ = 0.03   # stated model estimate of the multiphase generator the bench stands in for (DR-13)
+MULTIPHASE_PJ = 0.03   # stated estimate of the multiphase generator the bench stands in for (DR-13)
+CLOCK_LANE_SHARE = 1 / 17
 
 # Largest time step. The lane's decks post no breakpoints (bench sources as B-sources, phase
 # source without them), so this is their step almost everywhere. Against a 0.5 ps step the
@@ -73,19 +55,12 @@ SEED_DIVIDER_START = 3         # start states of every divider (.ic)
 
 CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
          "pi_subset", "pi_avg", "pi_c2c", "pi_bias"]
-BEHAV = {"tx", "drv", "fclk", "clk_rx", "pi", "rx"}
 
-
-# ---- facts of the blocks this bench drives (from their files and block benches) ---------------
 TX_DIVIDERS = ("xser.xdiv4", "xser.xdiv2")   # ser8's 8->4 and 4->2 GHz dividers
 RX_DIVIDERS = ("xrx.xdiv4", "xrx.xdiv2")     # rx_lane's CKS->4 and 4->2 GHz dividers
-SER8_CAPTURE_RISING = True   # ser8 captures d[7:0] on ck2 rising
-SER8_LATENCY = 646e-12       # ck2 rising (capture) to the word's first bit at ser8's q, typ (bench/tx.py)
-RX_Q_STABLE_RISING = False   # q0..q7 change on rx_lane's ck2 rising and are stable at ck2 falling
-RX_Q_SAMPLE_AFTER = 0.0      # sampled at that falling edge
 # DR-1: (name, data net, capturing clock net, capturing edge) at each RX handoff. A 1:2
 # demultiplexer samples its input on both edges of its clock (rx_demux2.sp); the retime latch
-# closes when CKSB falls; the logic's 8:16 stage (to come) captures q0..q7 on ck2 falling.
+# closes when CKSB falls; the logic's 8:16 stage captures q0..q7 on ck2 falling.
 RX_HANDOFFS = [
     ("even_retime", "v(xrx.se)", "v(cksb)", "fall"),
     ("even_level1", "v(xrx.ser)", "v(xrx.ck4)", "both"),
@@ -96,52 +71,7 @@ RX_HANDOFFS = [
     ("odd_level2b", "v(xrx.o1)", "v(ck2)", "both"),
 ] + [(f"gear_q{j}", f"v(q{j})", "v(ck2)", "fall") for j in range(8)]
 PHASES = ["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"]
-PHASE_POWER_SAVES = [f"v(xph.x_{p})" for p in PHASES]   # the phase source's ideal generator nodes
-
-
-def phase_power(col, integ):
-    """Energy drawn from the bench phase source: each ideal generator node x behind 100 ohm * rscale
-    delivers v(x) * (v(x) - v(pin)) / R (bench/phase_src.sp)."""
-    r = 100.0 * sim.corner_value("rscale")
-    return sum(integ(col[f"v(xph.x_{p})"] * (col[f"v(xph.x_{p})"] - col[f"v({p})"]) / r) for p in PHASES)
-
-
-def slicer_sampling_delay(lane):
-    """The slicer's sampling delay after its clock edge, measured in this run at this corner by
-    bench/rx.py's step scan (the input step time at which the decision flips, +-50 mV about ref)."""
-    if "rx" in lane.behav:
-        return 7.4e-12   # the behavioural RX samples this long after the CKS edge (rx bench, typ)
-    import rx as rxbench
-    # the 50 % point only (no bias): a coarse scan in 1 ps steps, then 0.25 ps steps around the flip
-    z = {"z": 0.0}
-    fl = rxbench._aperture_scan(lane.d, lane.pre, lane.vdd, 0.050, z,
-                                {"z": np.arange(-6e-12, 26e-12 + 1e-15, 1e-12)}, "c")
-    fl = rxbench._aperture_scan(lane.d, lane.pre, lane.vdd, 0.050, z,
-                                {"z": np.arange(fl["z"] - 1.25e-12, fl["z"] + 1.25e-12 + 1e-15, 0.25e-12)}, "f")
-    return fl["z"]
-
-
-def handoff_margins(lane, t, col, t_settle):
-    """Setup and hold at each RX handoff: data changes against the capturing edge."""
-    out = []
-    if "rx" in lane.behav:
-        return out
-    for name, dnet, cnet, edge in RX_HANDOFFS:
-        ce = sim.crossings(t, col[cnet], lane.vdd / 2, {"rise": +1, "fall": -1, "both": 0}[edge])
-        de = sim.crossings(t, col[dnet], lane.vdd / 2)
-        ce = ce[ce > t_settle]
-        de = de[de > t_settle - TCK]
-        su, ho = [], []
-        for c in ce:
-            i = np.searchsorted(de, c)
-            if 0 < i < len(de):
-                su.append(c - de[i - 1])
-                ho.append(de[i] - c)
-        if su:
-            out.append((name, min(su), min(ho)))
-        else:
-            sim.fail(f"handoff {name}: no data changes around its capture edges")
-    return out
+SUPPLIES = ["tx", "drv", "agg", "fck", "ckr", "pi", "rx", "ctl"]
 
 
 def pwl(points):
@@ -150,14 +80,19 @@ def pwl(points):
     Points start at t = 0. The pwl function extends its last segment past the last point (a PWL
     source holds the level), so a point 1 s later holds the final level."""
     points = list(points) + [(1.0, points[-1][1])]
-    return "V=pwl(time, " + ", ".join(f"{t:.4e}, {v}" for t, v in points) + ")"
+    return "V=pwl(time, " + ", ".join(f"{t:.12g}, {v}" for t, v in points) + ")"
+
+
+def first_kept_bit(t_first, ui, edge):
+    """Index of the first bit whose leading edge, centred on its boundary, starts at t >= 0."""
+    return max(0, int(math.ceil((edge / 2 - t_first) / ui - 1e-9)))
 
 
 def bits_pwl(bits, t_first, ui, hi, edge=20e-12, lo="0"):
     """A bit stream as a PWL with linear edges of `edge` centred on the bit boundaries; bit k
     occupies [t_first + k ui, t_first + (k+1) ui); edges before t = 0 are dropped."""
     lvl = lambda b: hi if b else lo  # noqa: E731
-    k0 = max(0, int(math.floor((edge - t_first) / ui)) + 1)
+    k0 = first_kept_bit(t_first, ui, edge)
     pts = [(0.0, lvl(bits[max(k0 - 1, 0)]))]
     for k in range(max(k0, 1), len(bits)):
         if bits[k] != bits[k - 1]:
@@ -168,11 +103,9 @@ def bits_pwl(bits, t_first, ui, hi, edge=20e-12, lo="0"):
 
 
 class Lane:
-    def __init__(self, d, behav):
+    def __init__(self, d):
         self.d = d
-        self.behav = behav
-        cells = CELLS if not behav else [c for c in CELLS if (sim.ROOT / "spice" / f"{c}.sp").exists()]
-        self.pre = sim.preamble(d, cells)
+        self.pre = sim.preamble(d, CELLS)
         self.vdd = sim.corner_value("vdd")
         rng = random.Random(SEED_CLOCK_JITTER)
         n_edges = 2 * (WORDS + 8) * 4 + 8
@@ -203,105 +136,71 @@ class Lane:
         # 0 V probes for the sources' currents (energy)
         return [f"Bck8 ck8_s 0 {pwl(p)}", "Vck8 ck8 ck8_s 0", f"Bck8b ck8b_s 0 {pwl(pb)}", "Vck8b ck8b ck8b_s 0"]
 
+    def agg_first(self, t_first):
+        """Time of the aggressors' bit 0: 16 bits ahead of the victim's first bit."""
+        return t_first - 16 * UI
+
+    def words(self):
+        """ser8's parallel words, d0 the least significant bit."""
+        return [sum(self.victim[8 * w + j] << j for j in range(8)) for w in range(WORDS)]
+
     # ---- deck pieces -----------------------------------------------------------------------
     def supplies(self):
-        names = ["tx", "drv", "agg", "fck", "ckr", "pi", "rx", "ctl"]
-        return [f"Vs_{n} vdd_{n} 0 {{vdd}}" for n in names]
+        return [f"Vs_{n} vdd_{n} 0 {{vdd}}" for n in SUPPLIES]
 
     def top_wire(self, nets):
         return [f"Cw_top_{n} {n} 0 {{0.15f*wire*cscale}}" for n in nets]
 
-    def tx_lines(self, data_times, latency):
-        """Victim TX: ser8 + tx_drv in transistors, or behavioural stand-ins."""
+    def tx_lines(self, data_times, t_first):
+        """Victim TX (ser8 and tx_drv) and both aggressors' tx_drv copies."""
         L = []
-        t_first = latency
-        if "tx" in self.behav:
-            if "drv" in self.behav:
-                L.append(f"Btxs txs 0 {bits_pwl(self.victim, t_first, UI, self.vdd)}")
-                L.append("Rtxs txs tv {40*rscale}")
-            else:
-                L.append(f"Bser ser_q 0 {bits_pwl(self.victim, t_first, UI, self.vdd)}")
-        else:
-            for j in range(8):
-                bj = [self.victim[8 * w + j] for w in range(WORDS)]
-                pts = [(0.0, self.vdd if bj[0] else 0.0)]
-                for w in range(1, WORDS):
-                    tc = data_times[w]
-                    pts += [(tc - 10e-12, self.vdd if bj[w - 1] else 0.0),
-                            (tc + 10e-12, self.vdd if bj[w] else 0.0)]
-                L.append(f"Bd{j} d{j} 0 {pwl(pts)}")
-            L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8")
-            L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
-        if "drv" not in self.behav:
-            L.append("Xdrv ser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tv vdd_drv 0 tx_drv")
-        if not ("tx" in self.behav and "drv" in self.behav):
-            L += self.top_wire(["ser_q"])
+        for j in range(8):
+            bj = [self.victim[8 * w + j] for w in range(WORDS)]
+            pts = [(0.0, self.vdd if bj[0] else 0.0)]
+            for w in range(1, WORDS):
+                tc = data_times[w]
+                pts += [(tc - 10e-12, self.vdd if bj[w - 1] else 0.0),
+                        (tc + 10e-12, self.vdd if bj[w] else 0.0)]
+            L.append(f"Bd{j} d{j} 0 {pwl(pts)}")
+        L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8")
+        L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
+        L.append("Xdrv ser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tv vdd_drv 0 tx_drv")
+        L += self.top_wire(["ser_q"])
         # aggressors: tx_drv copies on the neighbours, bit streams on the victim's TX clock
         for k, bits in ((1, self.agg1), (2, self.agg2)):
-            L.append(f"Ba{k} a{k}in 0 {bits_pwl(bits[:self.nbits + 32], t_first - 16 * UI, UI, self.vdd)}")
-            if "drv" in self.behav:
-                L.append(f"Ra{k} a{k}in ta{k} {{40*rscale}}")
-            else:
-                L.append(f"Xagg{k} a{k}in vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 ta{k} vdd_agg 0 tx_drv")
+            L.append(f"Ba{k} a{k}in 0 {bits_pwl(bits[:self.nbits + 32], self.agg_first(t_first), UI, self.vdd)}")
+            L.append(f"Xagg{k} a{k}in vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 ta{k} vdd_agg 0 tx_drv")
             L += self.top_wire([f"a{k}in"])
         return L
 
     def fclk_lines(self):
-        """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy, the shielded line."""
-        L = []
-        if "fclk" in self.behav:
-            rise, fall = self.ck8_edges()
-            hi, tr = self.vdd, EDGE / 0.8
-            d = 20e-12   # about the delay of ser2 and tx_drv
-            p = [(0.0, 0.0)]
-            for r, f in zip(rise, fall):
-                p += [(r + d - tr / 2, 0.0), (r + d + tr / 2, hi), (f + d - tr / 2, hi), (f + d + tr / 2, 0.0)]
-            L.append(f"Bfck fcks 0 {pwl(p)}")
-            L.append("Rfck fcks tc {40*rscale}")
-        else:
-            L.append("Xfser vdd_ctl 0 ck8 ck8b fser_q vdd_fck 0 ser2")
-            L.append("Xfdrv fser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tc vdd_fck 0 tx_drv")
-            L += self.top_wire(["fser_q"])
-        if "clk_rx" in self.behav:
-            L.append("Bckr ckrx_i 0 V={vdd/2*(1+tanh(25*(v(rc)-v(vref))))}")
-            L.append("Rckr ckrx_i ckrx {100*rscale}")
-            L.append("Cckr rc 0 {2f*cscale}")
-            L += self.top_wire(["ckrx_i"])
-        else:
-            L.append("Xckr rc vref vdd_ctl ckrx vdd_ckr 0 clk_rx")
-        return L
+        """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy, the shielded line, clk_rx."""
+        return ["Xfser vdd_ctl 0 ck8 ck8b fser_q vdd_fck 0 ser2",
+                "Xfdrv fser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tc vdd_fck 0 tx_drv",
+                "Xckr rc vref vdd_ctl ckrx vdd_ckr 0 clk_rx"] + self.top_wire(["fser_q"])
 
     def channel_lines(self):
         return ["Xch tv ta1 ta2 tc rv ra1 ra2 rc 0 channel",
-                f"Xvref vref vdd_rx 0 rx_vref"] + self.top_wire(
+                "Xvref vref vdd_rx 0 rx_vref"] + self.top_wire(
                     ["tv", "ta1", "ta2", "tc", "rv", "ra1", "ra2", "rc", "vref", "ck8", "ck8b", "ckrx"])
 
     def phase_lines(self):
         return [f"Xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd_ctl 0 phase_src skew={self.skew:.4e} rel=10 vcmp=20m",
                 "* the multiphase generator's input that CKRX drives (a delay line's first stage):",
                 "* a stated estimate, 5 fF; the bench's phase source itself draws no current from ckrx",
-                "Cmpg ckrx 0 {5f*cscale}"] + \
-            self.top_wire(["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"])
+                "Cmpg ckrx 0 {5f*cscale}"] + self.top_wire(PHASES)
 
     def pi_lines(self, code):
         import pi_code
         L = []
-        if "pi" in self.behav:
-            # an ideal interpolator: the phase source's own p0/n0, moved by the code's ideal delay
-            dly = self.skew + code * TCK / 256
-            L.append(f"Xpib ckrx cks pb1 pb2 pb3 cksb pb5 pb6 pb7 vdd_ctl 0 phase_src skew={dly:.4e} rel=10 vcmp=20m")
-            L += [f"Cpib{k} pb{k} 0 {{5f*cscale}}" for k in (1, 2, 3, 5, 6, 7)]
-            L += self.top_wire(["pb1", "pb2", "pb3", "pb5", "pb6", "pb7"])
-        else:
-            lines = pi_code.decode(code)
-            keys = [f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"]
-            nets = [f"pc_{k}" for k in keys]     # the code lines; "pc_" keeps them apart from the lines' nets
-            for k, n in zip(keys, nets):
-                L.append(f"Vc_{k} {n} 0 {'{vdd}' if lines[k] else '0'}")
-            L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(nets) + " iref vdd_ctl cks cksb vdd_pi 0 pi")
-            L += self.bias_lines()
-            L += self.top_wire(nets + ["iref"])
-        L += self.top_wire(["cks", "cksb"])
+        lines = pi_code.decode(code)
+        keys = [f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"]
+        nets = [f"pc_{k}" for k in keys]     # the code lines; "pc_" keeps them apart from the lines' nets
+        for k, n in zip(keys, nets):
+            L.append(f"Vc_{k} {n} 0 {'{vdd}' if lines[k] else '0'}")
+        L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(nets) + " iref vdd_ctl cks cksb vdd_pi 0 pi")
+        L += self.bias_lines()
+        L += self.top_wire(nets + ["iref", "cks", "cksb"])
         return L
 
     def bias_lines(self):
@@ -309,9 +208,6 @@ class Lane:
         return ["Xib iref vdd_ctl 0 bias_src ibias=20u rout=50k"]
 
     def rx_lines(self):
-        if "rx" in self.behav:
-            # stated stand-ins for the receiver's loads: its input, and the clocks' slicer and divider pins
-            return ["Crxb rv 0 {2f*cscale}", "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
         qs = " ".join(f"q{j}" for j in range(8))
         L = ["Xrx rv vref cks cksb vdd_ctl 0 " + " ".join(["0"] * 14) + f" {qs} ck2 ck2b vdd_rx 0 rx_lane"]
         L += self.top_wire([f"q{j}" for j in range(8)] + ["ck2", "ck2b"])
@@ -321,11 +217,10 @@ class Lane:
         """Divider start states by .ic from the seed (nets named by the divider's file), and the
         reference at its divider's value: from 0 V its 1 pF would take 2.5 ns per time constant."""
         L = [f".ic v(vref)={self.vdd / 2:.4f}"]
-        if "tx" not in self.behav:
-            # the first divider's clock (CK8T) starts low; the second's is the first's output
-            L.append(sim.div2_ic(TX_DIVIDERS[0], self.div_start["tx4"]))
-            L.append(sim.div2_ic(TX_DIVIDERS[1], self.div_start["tx2"], self.div_start["tx4"] == 1))
-        if rx and "rx" not in self.behav:
+        # the first divider's clock (CK8T) starts low; the second's is the first's output
+        L.append(sim.div2_ic(TX_DIVIDERS[0], self.div_start["tx4"]))
+        L.append(sim.div2_ic(TX_DIVIDERS[1], self.div_start["tx2"], self.div_start["tx4"] == 1))
+        if rx:
             L.append(sim.div2_ic(RX_DIVIDERS[0], self.div_start["rx4"]))
             L.append(sim.div2_ic(RX_DIVIDERS[1], self.div_start["rx2"], self.div_start["rx4"] == 1))
         return L
@@ -335,8 +230,6 @@ class Lane:
         as the lane stands at t = 0, computed here by a deck of those blocks alone at the same code.
         From 0 V the bias current takes about 4 ns to charge the PI's bias node, and CKS drifts
         until it has."""
-        if "pi" in self.behav:
-            return []
         name = f"lane_pi_start_{code}"
         body = ["Vckrx ckrx 0 0"] + self.phase_lines() + self.pi_lines(code) + [
             "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
@@ -360,8 +253,7 @@ class Lane:
             f"* Ondrel lane bench: {title}", self.pre,
             ".include " + str(sim.ROOT / "bench" / "channel.sp"),
             ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),
-            *[".include " + str(sim.ROOT / "spice" / f) for f in ("ser8.sp", "pi.sp", "rx_lane.sp")
-              if (sim.ROOT / "spice" / f).exists()],
+            *[".include " + str(sim.ROOT / "spice" / f) for f in ("ser8.sp", "pi.sp", "rx_lane.sp")],
             *self.supplies(), *self.clock_lines(), *body,
             "* 10 Gohm from every node to ground: the OSDI devices add no gmin, and the nodes",
             "* between two off switches (slicer trim stacks) would float",
@@ -369,7 +261,7 @@ class Lane:
             ".control", "set num_threads=1",
             f"save {' '.join(saves)}",
             # uic: the operating point of the whole lane does not converge (doc/failures.md);
-            # every divider starts from its seeded .ic and every other node from 0 V
+            # every divider starts from its seeded .ic and the PI from its operating point
             f"tran 1p {tstop:.4e} 0 {MAX_STEP} uic",
             f"wrdata {out} {' '.join(saves)}",
             f"echo {sim.DONE}", ".endc", ".end", ""])
@@ -377,8 +269,6 @@ class Lane:
     # ---- runs ------------------------------------------------------------------------------
     def clock_prerun(self):
         """ser8's 2 GHz capture clock, from its own dividers; returns its rising edge times."""
-        if "tx" in self.behav:
-            return None
         body = ["Xser 0 0 0 0 0 0 0 0 ck8 ck8b vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8",
                 "Cld ser_q 0 {2f*cscale}"] + self.top_wire(["ser_q", "ck2t", "ck2tb"]) + self.ic_lines(rx=False)
         txt = self.deck("TX clock pre-run", body, 2e-9, ["v(ck2t)"], "ck2.dat")
@@ -386,412 +276,512 @@ class Lane:
         t, v = sim.wrdata(self.d / "ck2.dat")
         return sim.crossings(t, v[:, 0], self.vdd / 2, +1)
 
-    def tx_timing(self):
-        """Times at which the bench changes ser8's parallel words, and the first bit's time."""
-        if "tx" in self.behav:
-            return None, T0 + 4 * TCK
+    def tx_timing(self, first_bit):
+        """Times at which the bench changes ser8's words, and the first bit's time at ser8's q
+        (`first_bit` after the capturing edge, measured in this run)."""
         ck2r = self.clock_prerun()
-        if len(ck2r) < 3:
-            sim.fail("ser8's 2 GHz clock did not toggle in the pre-run")
-        # words change half a 2 GHz period away from the capturing edge; edges in the first
-        # 300 ps are the dividers' start from uic, not capture edges
+        # edges in the first 300 ps are the dividers' start from uic, not capture edges
         ck2r = ck2r[ck2r > 300e-12]
-        t_cap0 = ck2r[0] + (0.0 if SER8_CAPTURE_RISING else TCK * 2)
+        if len(ck2r) < 2:
+            sim.fail("ser8's 2 GHz clock did not toggle in the pre-run")
+        # words change half a 2 GHz period away from the capturing (rising) edge
+        t_cap0 = ck2r[0]
         times = [t_cap0 + (w - 0.5) * 4 * TCK for w in range(WORDS)]
-        t_first = t_cap0 + SER8_LATENCY
-        return times, t_first
+        return times, t_cap0 + first_bit
 
-    def body(self, code, with_rx):
-        data_times, t_first = self.tx_timing_cached
-        lat = t_first if t_first is not None else 0.0
-        B = self.tx_lines(data_times, lat) + self.fclk_lines() + self.channel_lines() + self.phase_lines()
-        if with_rx:
-            B += self.pi_lines(code) + self.rx_lines()
-        else:
-            # the PI at code 0 loads the phases as in the lane run, so p0's edges are the lane's;
-            # CKS/CKSB carry stated capacitances for the receiver, and the pad one for its input
-            B += self.pi_lines(0) + ["Crxa rv 0 {2f*cscale}", "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
-        B += self.ic_lines(rx=with_rx) + self.pi_start_lines(code if with_rx else 0)
-        return B
+    def body(self, code, data_times, t_first):
+        return (self.tx_lines(data_times, t_first) + self.fclk_lines() + self.channel_lines()
+                + self.phase_lines() + self.pi_lines(code) + self.rx_lines()
+                + self.ic_lines() + self.pi_start_lines(code))
 
     def tstop(self):
         return T0 + (WORDS + 3) * 8 * UI
 
 
-def pi_table(lane, codes, name):
-    """CKS rising-edge time after p0's rising edge for each code in `codes`, measured with
-    bench/pi.py's sweep deck (one code every 0.25 ns, t lines first and se/so 20 ps later) at this
-    run's skew with the lane's load.
-
-    Where the deck's operating point does not converge (seen at fast with rx_lane as the load),
-    the same sweep is rerun from uic, with the first code held three steps longer to settle; the
-    run says so on stderr."""
-    import pi as pibench
-    from pi_code import decode
-
-    def deck_for(cs, uic):
-        ev = []
-        for i, c in enumerate(cs):
-            t0 = 0.0 if i == 0 else pibench.T_START + i * pibench.T_CODE
-            ev.append((t0, decode(c), "t"))
-            ev.append((t0 + (pibench.T_SEL if i else 0.0), decode(c), "s"))
-        tstop = pibench.T_START + len(cs) * pibench.T_CODE
-        body = pibench.deck_lines(lane.skew, lane.vdd, lane_load(lane), ev, tstop, name, ["v(cks)", "v(p0)"])
-        if uic:
-            tran = f"tran 1p {tstop:.6g} 0 1p"
-            if tran not in body:
-                sim.fail("PI table: the sweep deck's tran line was not found for the uic rerun")
-            body = body.replace(tran, tran + " uic")
-        return f"* PI table for the lane's code choice (bench/lane.py)\n{lane.pre}" + body
-    settle = 0
-    reason, log = sim.try_run(lane.d, name, deck_for(codes, False))
-    if reason:
-        if "operating point could not be simulated" not in log:
-            sim.fail(reason)
-        (lane.d / f"{name}_no_op.log").write_text(log)
-        print(f"# {name}: no operating point (log kept as {name}_no_op.log); rerun from uic with "
-              "three settling steps", file=sys.stderr)
-        settle = 3
-        sim.run(lane.d, name, deck_for([codes[0]] * settle + list(codes), True))
-    t, v = sim.wrdata(lane.d / f"{name}.dat")
-    r_cks = sim.crossings(t, v[:, 0], lane.vdd / 2, +1)
-    r_p0 = sim.crossings(t, v[:, 1], lane.vdd / 2, +1)
-    out = []
-    for i, c in enumerate(codes):
-        w0 = pibench.T_START + (i + settle) * pibench.T_CODE + TCK
-        r = r_cks[(r_cks >= w0) & (r_cks < w0 + TCK)]
-        pr = r_p0[r_p0 <= r[0]] if len(r) else []
-        if not len(r) or not len(pr):
-            sim.fail(f"PI table: no CKS or p0 edge in the window of code {c}")
-        out.append(r[0] - pr[-1])
-    return np.array(out)
+# ---- the model: training and the pad replay ----------------------------------------------------
+def lane0_setup(lane):
+    """Model lane 0 as the transistor lane: its skew, no slicer mismatch, its RX divider states."""
+    return {"skew_ps.0": round(lane.skew * 1e12, 4),
+            "slicer_mismatch_mv.0": 0.0, "slicer_mismatch_mv.1": 0.0,
+            "rx_div4_start.0": lane.div_start["rx4"], "rx_div2_start.0": lane.div_start["rx2"]}
 
 
-def lane_load(lane):
-    """The PI's load in the lane: an rx_lane on CKS/CKSB, its input held 100 mV above its reference."""
-    qs = " ".join(f"ql{j}" for j in range(8))
-    return "\n".join([f".include {sim.ROOT / 'spice' / 'rx_lane.sp'}",
-                      "Vlref lref 0 {vdd/2}", "Vlin lin 0 {vdd/2+0.1}", "Vlrx vdd_lrx 0 {vdd}",
-                      "Xrxl lin lref cks cksb vdd_lrx 0 " + " ".join(["0"] * 14) + f" {qs} lck2 lck2b vdd_lrx 0 rx_lane"]
-                     + [f"Cw_l{n} {n} 0 {{0.15f*wire*cscale}}" for n in qs.split() + ["lck2", "lck2b", "lin", "lref"]]
-                     + [sim.div2_ic("xrxl.xdiv4", 0), sim.div2_ic("xrxl.xdiv2", 0)] + [".ic v(xrxl.se)=0 v(xrxl.so)=0", ".option rshunt=1e10"])
+def train_model(lane, params_file, rtl):
+    """The logic's code for lane 0, trained on the model with lane 0 carrying this lane's skew."""
+    mdir = lane.d / "model"
+    mdir.mkdir(exist_ok=True)
+    params = model.read_values(params_file)
+    results, logs, walls, _ = model.run_cases(mdir, params_file, model.setup_values(params, lane0_setup(lane)),
+                                              ("train",), rtl)
+    fig, log = results["train"], logs["train"]
+    m = re.search(r"; remap (-?\d+)$", log, re.M)
+    if not m:
+        sim.fail("the model's train case printed no remap line")
+    if int(m.group(1)) == 0:
+        sim.fail("the model remapped lane 0 to the spare: lane 0 did not train")
+    if "code_lane0" not in fig or "window_lane0" not in fig:
+        sim.fail("the model's train case printed no code for lane 0")
+    print(f"# model: {fig['lanes_trained']:g} lanes trained, {fig['errors']:g} errors, lane 0 code "
+          f"{fig['code_lane0']:g} in a window of {fig['window_lane0']:g} codes, remap {m.group(1)}, "
+          f"{walls['train']:.0f} s", file=sys.stderr)
+    return int(fig["code_lane0"]), fig
 
 
-def fold_phase(times, ref_edges, period):
-    """Phase of each time after the latest reference edge, modulo period."""
-    idx = np.searchsorted(ref_edges, times) - 1
-    ok = idx >= 0
-    return np.mod(times[ok] - ref_edges[idx[ok]], period)
+def replay(lane, params_file, run, captures):
+    """The model's receive pad for this run's bits, aggressor streams and CK8T edges."""
+    rise, fall = lane.ck8_edges()
+    k0 = first_kept_bit(lane.agg_first(run["t_first"]), UI, 20e-12)
+    k0 = max(k0 - 1, 0)
+    t_agg = lane.agg_first(run["t_first"]) + k0 * UI
+    times = [0.0] + list(run["data_times"][1:])
+    t_start = run["t_first"] + 8 * UI
+    t_stop = lane.tstop() - UI
+    return model.pad_replay(lane.d / "replay", params_file, rise, fall, lane.words(), times, list(captures),
+                            lane.agg1[k0:lane.nbits + 32], lane.agg2[k0:lane.nbits + 32], (t_agg, t_agg),
+                            t_start, t_stop, dt=EYE_DT)
 
 
+# ---- measurements: small functions on arrays -----------------------------------------------------
+# uniform grid t0 + k dt up to t1, and v on it by linear interpolation
+def resample(t, v, t0, t1, dt):
+    n = int(math.floor((t1 - t0) / dt + 1e-6)) + 1
+    tg = t0 + dt * np.arange(n)
+    return tg, np.interp(tg, t, v)
+
+
+# circular mean of phases modulo period
 def circ_mean(ph, period):
+    ph = np.asarray(ph, float)
+    if ph.size == 0 or not np.all(np.isfinite(ph)):
+        sim.fail("a circular mean of no phases, or of a NaN phase")
     a = np.exp(2j * np.pi * ph / period)
-    return np.mod(np.angle(a.mean()) * period / (2 * np.pi), period)
+    return float(np.mod(np.angle(a.mean()) * period / (2 * np.pi), period))
 
 
-def eye_width(t, v, vref, band, t_bits, ui):
-    """Horizontal eye opening at +-band about vref: folded at the UI on the bit grid t_bits."""
-    nb = 250
+# wrap a time difference into [-period/2, period/2)
+def wrap(x, period):
+    return float(np.mod(x + period / 2, period) - period / 2)
+
+
+# eye opening of a uniform-grid waveform at +-band about vref, folded at ui from t_ref: (width, left, right), edges as phases after t_ref
+def eye_opening(tg, vg, vref, band, t_ref, ui):
+    if len(tg) < 2 or not np.all(np.isfinite(vg)):
+        sim.fail("the eye's waveform is empty or holds a NaN sample")
+    dt = tg[1] - tg[0]
+    nb = int(round(ui / dt))
+    if abs(nb * dt - ui) > 1e-3 * dt:
+        sim.fail(f"eye grid {dt * 1e12:g} ps does not divide the UI")
+    bins = np.mod(np.round((tg - t_ref) / dt).astype(int), nb)
     inside = np.zeros(nb, bool)
-    ph = np.mod(t - t_bits, ui)
-    bins = np.minimum((ph / ui * nb).astype(int), nb - 1)
-    inside[np.unique(bins[np.abs(v - vref) < band])] = True
+    inside[bins[np.abs(vg - vref) < band]] = True
+    if not inside.any():
+        sim.fail("the waveform never enters the eye band: no data edges to fold")
     if inside.all():
-        return 0.0
-    # longest circular run of bins with no trace inside the band
-    ok = np.concatenate([~inside, ~inside])
-    best = run = 0
-    for x in ok:
-        run = run + 1 if x else 0
-        best = max(best, run)
-    return min(best, nb) / nb
+        return 0.0, float("nan"), float("nan")
+    # longest circular run of clear bins, counted from an inside bin
+    k0 = int(np.argmax(inside))
+    clear = ~np.roll(inside, -k0)
+    best, start, run = 0, 0, 0
+    for i, c in enumerate(clear):
+        run = run + 1 if c else 0
+        if run > best:
+            best, start = run, i - run + 1
+    left = (k0 + start - 0.5) * dt
+    return best * dt, float(np.mod(left, ui)), float(np.mod(left + best * dt, ui))
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--behav", default="", help="comma list of blocks as behavioural stand-ins")
-    ap.add_argument("--code", type=int, default=None, help="skip the code choice (for block debugging only)")
-    ap.add_argument("--measure-only", action="store_true", help="measure the lane run already in the run folder")
-    args = ap.parse_args()
-    behav = {b for b in args.behav.split(",") if b}
-    if behav - BEHAV:
-        sim.fail(f"unknown blocks in --behav: {behav - BEHAV}")
-    d = sim.run_dir(sim.ROOT / "build" / "lane" / sim.corner())
-    lane = Lane(d, behav)
-    if args.measure_only:
-        measure_saved(lane)
-        sim.account_saved(d, "lane")
-    else:
-        run_lane(lane, args.code)
-    sim.cost_figures()
+# bit grid of a waveform: a time on it from the circular mean of its vref crossings
+def bit_grid(t, v, vref, ui):
+    xs = sim.crossings(t, v, vref)
+    if len(xs) < 4:
+        sim.fail(f"{len(xs)} crossings of the reference: no bit grid to fold on")
+    return float(xs[0] + circ_mean(np.mod(xs - xs[0], ui), ui))
 
 
-def run_lane(lane, forced_code):
-    vdd = lane.vdd
-    lane.tx_timing_cached = lane.tx_timing()
-    tstop = lane.tstop()
-    # ---- 2. crossing run: pad crossings against p0 -----------------------------------------
-    sav = ["v(rv)", "v(vref)", "v(p0)", "v(ck8)", "v(ra1)", "v(ra2)", "v(ckrx)"]
-    # the crossing run stops 40 bits after the first bit reaches ser8's output (a fifth of the lane)
-    data_times, t_first = lane.tx_timing_cached
-    t_q = t_first
-    lane.t_first = t_first
-    t_cross_stop = min(tstop, t_q + 40 * UI + 200e-12)
-    sim.run(lane.d, "lane_crossings", lane.deck("crossing run", lane.body(0, False), t_cross_stop, sav, "cross.dat"))
-    t, V = sim.wrdata(lane.d / "cross.dat")
-    rv, vref, p0 = V[:, 0], V[:, 1], V[:, 2]
-    t_settle = t_q + 8 * UI
-    w = t > t_settle
-    vr = float(vref[w].mean())
-    xs = sim.crossings(t[w], rv[w], vr)
-    p0r = sim.crossings(t, p0, vdd / 2, +1)
-    if len(xs) < 10 or len(p0r) < 10:
-        sim.fail(f"crossing run: {len(xs)} data crossings and {len(p0r)} p0 edges; the TX or the phase source is dead")
-    ph = fold_phase(xs, p0r, UI)
-    t_cross = circ_mean(ph, UI)            # data crossing phase after p0, modulo one UI
-    t_centre = np.mod(t_cross + UI / 2, UI)
-    # ---- 3 and 4. PI table at this skew with the lane's load, and the code choice -----------
-    t_sd = slicer_sampling_delay(lane)
-    target = np.mod(t_centre - t_sd, UI)
-
-    def dist(rise):
-        return np.abs(np.mod(np.asarray(rise) - target + UI / 2, UI) - UI / 2)
-    if "pi" in lane.behav:
-        codes = np.arange(256)
-        table = codes * TCK / 256
-        table_src = "ideal (behavioural PI)"
-    else:
-        # coarse: every 32nd code and a line through them (the PI's INL is under 3 degrees, about
-        # 2 codes, bench pi); fine: the 9 codes around the code the line predicts
-        coarse = list(range(0, 256, 32))
-        rc = pi_table(lane, coarse, "lane_pi_coarse")
-        slope = np.polyfit(coarse, np.unwrap(np.asarray(rc) * 2 * np.pi / TCK) * TCK / (2 * np.pi), 1)[0]
-        offs = np.unwrap(np.asarray(rc) * 2 * np.pi / TCK) * TCK / (2 * np.pi) - slope * np.asarray(coarse)
-        line = slope * np.arange(256) + offs.mean()
-        c0 = int(np.argmin(dist(line)))
-        fine = [(c0 + k) % 256 for k in range(-4, 5)]
-        rf = pi_table(lane, fine, "lane_pi_fine")
-        codes = np.array(coarse + fine)
-        table = np.concatenate([rc, rf])
-        table_src = ("measured in this run: bench/pi.py's sweep with rx_lane as the CKS load, "
-                     f"8 coarse codes, a line through them, then 9 fine codes around {c0}")
-    d_all = dist(table)
-    if forced_code is None:
-        code = int(codes[int(np.argmin(d_all))])
-    else:
-        code = forced_code
-    t_code = float(table[list(codes).index(code)]) if code in list(codes) else float("nan")
-    print(f"# code choice: data crossing {t_cross * 1e12:.2f} ps after p0 (mod UI), eye centre "
-          f"{t_centre * 1e12:.2f} ps, slicer sampling delay {t_sd * 1e12:.2f} ps, PI table {table_src}; "
-          f"code {code} (CKS rise {t_code * 1e12:.2f} ps after p0, target {target * 1e12:.2f} ps mod UI)",
-          file=sys.stderr)
-    # ---- 5. the lane --------------------------------------------------------------------------
-    qn = [f"v(q{j})" for j in range(8)]
-    sav = ["v(rv)", "v(vref)", "v(ck8)", "v(cks)", "v(cksb)", "v(ra1)", "v(ra2)", "v(p0)"]
-    if "rx" not in lane.behav:
-        sav += qn + ["v(ck2)"] + [n for h in RX_HANDOFFS for n in (h[1], h[2])]
-    cur = ["i(Vs_tx)", "i(Vs_drv)", "i(Vs_fck)", "i(Vs_ckr)", "i(Vs_pi)", "i(Vs_rx)", "i(Vck8)", "i(Vck8b)"]
-    sav = list(dict.fromkeys(sav + [f"v({p})" for p in PHASES])) + cur + PHASE_POWER_SAVES
-    sim.run(lane.d, "lane", lane.deck(f"lane at code {code}", lane.body(code, True), tstop, sav, "lane.dat"))
-    (lane.d / "lane_choice.json").write_text(json.dumps(
-        {"code": code, "t_sd": t_sd, "vr": vr, "t_first": lane.t_first, "saves": sav}))
-    measure_saved(lane)
+# time from each sampling instant back to the last and on to the next +-band crossing (0 inside the band): smallest of each side
+def band_margins(t, v, vref, band, ts):
+    edges = np.sort(np.concatenate([sim.crossings(t, v, vref + band), sim.crossings(t, v, vref - band)]))
+    left, right = [], []
+    for s in ts:
+        i = np.searchsorted(edges, s)
+        if i == 0 or i >= len(edges):
+            continue
+        if abs(np.interp(s, t, v) - vref) < band:
+            left.append(0.0)
+            right.append(0.0)
+        else:
+            left.append(s - edges[i - 1])
+            right.append(edges[i] - s)
+    if not left:
+        sim.fail("no sampling instants between band crossings to measure the timing margin at")
+    return min(left), min(right)
 
 
-def measure_saved(lane):
-    """Measure the lane run saved in the run folder (also used by --measure-only)."""
-    ch = json.loads((lane.d / "lane_choice.json").read_text())
-    lane.t_first = ch["t_first"]
-    t, V = sim.wrdata(lane.d / "lane.dat")
-    col = {n: V[:, i] for i, n in enumerate(ch["saves"])}
-    measure(lane, t, col, ch["code"], ch["t_sd"], ch["vr"])
+# setup and hold of a handoff: data changes before and after each capturing edge, smallest of each
+def setup_hold(capture, changes):
+    su, ho = [], []
+    for c in capture:
+        i = np.searchsorted(changes, c)
+        if 0 < i < len(changes):
+            su.append(c - changes[i - 1])
+            ho.append(changes[i] - c)
+    if not su:
+        return None
+    return min(su), min(ho)
 
 
-def measure(lane, t, col, code, t_sd, vr_cross):
-    vdd = lane.vdd
-    f = sim.figure
-    ck8r = sim.crossings(t, col["v(ck8)"], vdd / 2, +1)
-    ui_ps = np.mean(np.diff(ck8r)) / 2 * 1e12
-    # checking starts 24 bits after the first transmitted bit left ser8, when the receiver's
-    # pipeline (slicer, retime latch, two demultiplexer levels) holds only transmitted bits, and
-    # not before the RX dividers, started from uic with the PI, have run two regular cycles
-    t_settle = max(T0 + 12 * TCK, lane.t_first + 24 * UI)
-    if "rx" not in lane.behav:
-        f2 = sim.crossings(t, col["v(ck2)"], vdd / 2, -1)
-        irregular = np.nonzero(np.abs(np.diff(f2) - 8 * UI) > 20e-12)[0]
-        if len(irregular):
-            t_settle = max(t_settle, f2[min(irregular[-1] + 2, len(f2) - 1)])
-    w = t > t_settle
-    vr = float(col["v(vref)"][w].mean())
-    # ---- aggressors: neighbour far ends that switched with their patterns
-    aggs = sum(1 for n in ("v(ra1)", "v(ra2)") if len(sim.crossings(t[w], col[n][w], vdd / 2)) >= 10)
-    # ---- errors and bits: the demultiplexer outputs against the known transmitted bits
-    cks, cksb = col["v(cks)"], col["v(cksb)"]
-    cr = sim.crossings(t, cks, vdd / 2, +1)
-    cf = sim.crossings(t, cks, vdd / 2, -1)
-    if "rx" in lane.behav:
-        ts = np.sort(np.concatenate([cr, cf])) + t_sd
-        ts = ts[(ts > t_settle) & (ts < t[-1] - UI)]
-        rx_bits = [(ti, int(np.interp(ti, t, col["v(rv)"]) > vr)) for ti in ts]
-        errors, bits, align = check_serial(lane.victim, [b for _, b in rx_bits])
-    else:
-        errors, bits, align = check_parallel(lane, t, col, t_settle)
-    # ---- pad eye: fold the receive pad on the bit grid of its own crossings
-    xs = sim.crossings(t[w], col["v(rv)"][w], vr)
-    grid = xs[0] + circ_mean(np.mod(xs - xs[0], UI), UI) if len(xs) else 0.0
-    ew = eye_width(t[w], col["v(rv)"][w], vr, EYE_BAND, grid, UI)
-    # ---- timing margin: each slicer's input around its sampling instants
-    sides = []
-    for edges in (cr, cf):
-        ts = edges + t_sd
-        ts = ts[(ts > t_settle + UI) & (ts < t[-1] - UI)]
-        sides.append(sample_margins(t, col["v(rv)"], vr, ts))
-    left = min(s[0] for s in sides)
-    right = min(s[1] for s in sides)
-    # ---- CKS odd/even spacing (DR-12)
-    cr_w, cf_w = cr[cr > t_settle], cf[cf > t_settle]
-    n = min(len(cr_w), len(cf_w)) - 1
-    k = 0 if cf_w[0] > cr_w[0] else 1
-    high = cf_w[k:k + n] - cr_w[:n]
-    spacing = float(np.mean(high)) * 1e12
-    # ---- energy per bit
-    e = energy(lane, t, col, t_settle)
-    print("# alignment (output: bit offset): " + ", ".join(f"{a}" for a in align), file=sys.stderr)
-    f("errors", errors)
-    f("bits", bits)
-    f("ui_ps", ui_ps)
-    f("aggressors", aggs)
-    f("eye_width_ui", ew)
-    f("timing_margin_ps", min(left, right) * 1e12)
-    f("timing_margin_early_ps", left * 1e12)
-    f("timing_margin_late_ps", right * 1e12)
-    f("code", code)
-    f("skew_ps", lane.skew * 1e12)
-    f("sampling_delay_ps", t_sd * 1e12)
-    f("vref_mv", vr * 1e3)
-    f("cks_even_to_odd_ps", spacing)
-    f("cks_spacing_error_ps", spacing - UI * 1e12)
-    for k2, v2 in e.items():
-        f(k2, v2)
-    for name, setup, hold in handoff_margins(lane, t, col, t_settle):
-        f(f"setup_{name}_ps", setup * 1e12)
-        f(f"hold_{name}_ps", hold * 1e12)
-    for k2, v2 in lane.div_start.items():
-        f(f"divider_start_{k2}", v2)
-    if "rx" not in lane.behav and "pi" not in lane.behav:
-        plot_eye(lane, t[w], col["v(rv)"][w], vr, grid)
+# mean time from each edge to the next edge of another clock (odd sampling instant after the even one)
+def edge_spacing(first, second):
+    first, second = np.asarray(first, float), np.sort(np.asarray(second, float))
+    idx = np.searchsorted(second, first, side="right")
+    ok = idx < len(second)
+    if ok.sum() < 3:
+        sim.fail("too few clock edges after settling for the odd/even spacing")
+    return float(np.mean(second[idx[ok]] - first[ok]))
 
 
-def check_serial(sent, got):
-    """Align once on the first 24 received bits, then compare every received bit."""
-    n_al = 24
-    if len(got) < n_al + 16:
-        return len(got), len(got), ["none"]
-    for off in range(0, len(sent) - n_al):
-        if sent[off:off + n_al] == got[:n_al]:
-            m = min(len(got), len(sent) - off)
-            errs = sum(a != b for a, b in zip(sent[off:off + m], got[:m]))
-            return errs, m, [off]
-    return len(got), len(got), ["not found"]
+# logic levels of each output at the capture times: array [output, capture]
+def demux_samples(t, outputs, captures, threshold):
+    if any(not np.all(np.isfinite(q)) for q in outputs):
+        sim.fail("a demultiplexer output holds a NaN sample")
+    return np.array([(np.interp(captures, t, q) > threshold).astype(int) for q in outputs])
 
 
-def check_parallel(lane, t, col, t_settle):
-    """q0..q7 sampled on ck2 against the known transmitted bits (DR-4).
-
-    Alignment, found once on the first N_ALIGN samples and then fixed: each output j must carry
-    sent[B + k_j + 8 n] for one base offset B and eight distinct word positions k_j (0..7). For
-    each B the positions are the assignment of outputs to positions with the fewest mismatches on
-    those samples (so that a bit error there does not void the alignment); the B with the fewest
-    mismatches is taken, the smallest B on a tie. Every sample whose bit was transmitted is then
-    compared, the alignment samples included."""
+# the demultiplexer words against the transmitted bits: (errors, bits, offset of each output, mismatches in the alignment)
+def check_words(S, sent, n_align):
+    # Alignment, found once on the first n_align samples and then fixed: output j carries
+    # sent[B + k_j + 8 n] for one base offset B and eight distinct word positions k_j. For each B the
+    # positions are the assignment with the fewest mismatches on those samples, so that a bit error
+    # there does not void the alignment; the B with the fewest mismatches is taken, the smallest on a
+    # tie. Every sample whose bit was transmitted is then compared, the alignment samples included.
     from scipy.optimize import linear_sum_assignment
-    vdd = lane.vdd
-    ck = sim.crossings(t, col["v(ck2)"], vdd / 2, +1 if RX_Q_STABLE_RISING else -1)
-    ck = ck[(ck > t_settle) & (ck < t[-1] - 4 * TCK)] + RX_Q_SAMPLE_AFTER
-    S = np.array([[int(np.interp(tc, t, col[f"v(q{j})"]) > vdd / 2) for tc in ck] for j in range(8)])
-    sent = np.array(lane.victim)
-    n_al = N_ALIGN
-    if S.shape[1] < n_al:
-        sim.fail(f"checker: {S.shape[1]} demultiplexer words after settling, fewer than the {n_al} the alignment needs")
+    sent = np.asarray(sent)
+    if S.shape[0] != 8 or S.shape[1] < n_align:
+        sim.fail(f"checker: {S.shape[1]} demultiplexer words, fewer than the {n_align} the alignment needs")
     best = None
-    for base in range(len(sent) - 8 * (n_al - 1) - 7):
-        cost = np.array([[int(np.sum(sent[base + k + 8 * np.arange(n_al)] != S[j, :n_al])) for k in range(8)]
+    for base in range(len(sent) - 8 * (n_align - 1) - 7):
+        cost = np.array([[int(np.sum(sent[base + k + 8 * np.arange(n_align)] != S[j, :n_align])) for k in range(8)]
                          for j in range(8)])
         rows, ks = linear_sum_assignment(cost)
         c = int(cost[rows, ks].sum())
         if best is None or c < best[0]:
             best = (c, [base + int(k) for k in ks])
+    if best is None:
+        sim.fail("checker: too few transmitted bits for the alignment")
     mism, offs = best
-    print(f"# alignment: {mism} mismatches on the {8 * n_al} alignment samples", file=sys.stderr)
     errors = bits = 0
     for j, o in enumerate(offs):
         idx = o + 8 * np.arange(S.shape[1])
         ok = idx < len(sent)
         errors += int(np.sum(sent[idx[ok]] != S[j, ok]))
         bits += int(ok.sum())
-    return errors, bits, offs
+    return errors, bits, offs, mism
 
 
-def sample_margins(t, v, vr, ts):
-    """Smallest distance before and after each sampling instant to the +-20 mV band."""
-    inside = np.abs(v - vr) < MARGIN_BAND
-    tin = t[inside]
-    left, right = [], []
-    for s in ts:
-        i = np.searchsorted(tin, s)
-        if i == 0 or i >= len(tin):
-            continue
-        if abs(np.interp(s, t, v) - vr) < MARGIN_BAND:
-            left.append(0.0)
-            right.append(0.0)
-            continue
-        left.append(s - tin[i - 1])
-        right.append(tin[i] - s)
-    if not left:
-        sim.fail("no sampling instants to measure the timing margin at")
-    return min(left), min(right)
+# trapezoid integral of y over [t1, t2], the ends interpolated
+def integral(t, y, t1, t2):
+    if len(t) < 2 or not (t[0] <= t1 <= t2 <= t[-1]) or not np.all(np.isfinite(y)):
+        sim.fail(f"integral over [{t1:g}, {t2:g}] s: outside the samples, reversed, or a NaN sample")
+    m = (t > t1) & (t < t2)
+    tt = np.concatenate(([t1], t[m], [t2]))
+    yy = np.concatenate(([np.interp(t1, t, y)], y[m], [np.interp(t2, t, y)]))
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
 
 
-def energy(lane, t, col, t_settle):
-    """Lane energy per bit over whole 2 GHz cycles after settling (DR-13 clock sources included)."""
-    vdd = lane.vdd
-    t1 = t_settle
-    t2 = t1 + 4 * TCK * int((t[-1] - t1 - TCK) / (4 * TCK))
-    m = (t >= t1) & (t <= t2)
-    tb = t[m]
+# energy a CMOS driver from vdd spends to deliver a current into its load: vdd times the charge it pushes out
+def driver_energy(t, i_out, vdd, t1, t2):
+    return vdd * integral(t, np.maximum(i_out, 0.0), t1, t2)
 
-    def integ(y):
-        return float(np.trapezoid(y[m], tb)) if hasattr(np, "trapezoid") else float(np.trapz(y[m], tb))
-    bits = (t2 - t1) / UI
-    e = {}
-    for key, src in (("tx", "i(Vs_tx)"), ("driver", "i(Vs_drv)"), ("pi", "i(Vs_pi)"), ("rx", "i(Vs_rx)")):
-        e[key] = -vdd * integ(col[src]) / bits
-    e["clock_lane_share"] = -vdd * (integ(col["i(Vs_fck)"]) + integ(col["i(Vs_ckr)"])) / bits / 16
-    e["bench_ck8"] = -(integ(col["v(ck8)"] * col["i(Vck8)"]) + integ(col.get("v(ck8b)", vdd - col["v(ck8)"]) * col["i(Vck8b)"])) / bits
-    e["bench_phases"] = phase_power(col, integ) / bits
+
+# lane energy per bit by part over [t1, t2] (J); supply currents as the probes read them (negative when drawn)
+def energy_breakdown(t, supply, clock_out, vdd, t1, t2, bits):
+    e = {k: -vdd * integral(t, supply[k], t1, t2) / bits for k in ("tx", "drv", "pi", "rx")}
+    e["clock_lane_share"] = -vdd * (integral(t, supply["fck"], t1, t2) + integral(t, supply["ckr"], t1, t2)) \
+        / bits * CLOCK_LANE_SHARE
+    e["bench_ck8"] = sum(driver_energy(t, clock_out[k], vdd, t1, t2) for k in ("ck8", "ck8b")) / bits
+    e["bench_phases"] = sum(driver_energy(t, clock_out[p], vdd, t1, t2) for p in PHASES) / bits
     e["multiphase_estimate"] = MULTIPHASE_PJ * 1e-12
-    out = {f"energy_{k}_pj_per_bit": v * 1e12 for k, v in e.items()}
-    out["energy_pj_per_bit"] = sum(e.values()) * 1e12
-    return out
+    return e
 
 
-def plot_eye(lane, t, v, vr, grid):
-    if not eye_plot_wanted():
-        return
+# CKS rising edge after p0 at a code, from the model's table (linear between codes, circular)
+def pi_rise_at(codes, rise, code, period=TCK, n_codes=256):
+    if len(codes) < 2 or not np.all(np.isfinite(rise)) or not np.isfinite(code):
+        sim.fail("PI table with fewer than two codes, or a NaN entry")
+    order = np.argsort(codes)
+    c = np.asarray(codes, float)[order]
+    r = np.unwrap(np.asarray(rise, float)[order] * 2 * np.pi / period) * period / (2 * np.pi)
+    c = np.concatenate([c, [c[0] + n_codes]])
+    r = np.concatenate([r, [r[0] + period]])
+    x = c[0] + np.mod(code - c[0], n_codes)        # the code within one turn from the table's first
+    return float(np.mod(np.interp(x, c, r), period))
+
+
+# each crossing's delay after the latest launching edge, less the model's delay for its kind (launch rising or falling, q rising or falling)
+def launch_residuals(crossings, directions, launch_rise, launch_fall, delays):
+    launches = np.concatenate([launch_rise, launch_fall])
+    kinds = np.concatenate([np.ones(len(launch_rise), int), np.zeros(len(launch_fall), int)])
+    order = np.argsort(launches)
+    launches, kinds = launches[order], kinds[order]
+    out = []
+    for x, up in zip(crossings, directions):
+        k = np.searchsorted(launches, x) - 1
+        if k >= 0:
+            out.append(x - launches[k] - delays[(int(kinds[k]), int(up))])
+    if len(out) < 8:
+        sim.fail("too few serialiser output edges to compare with the model's delays")
+    return np.array(out)
+
+
+# phase of each event after the latest reference edge, modulo period: circular mean
+def phase_after(events, refs, period):
+    refs = np.asarray(refs)
+    idx = np.searchsorted(refs, events) - 1
+    ok = idx >= 0
+    if ok.sum() < 2:
+        sim.fail("too few edges to measure a clock phase")
+    return circ_mean(np.mod(np.asarray(events)[ok] - refs[idx[ok]], period), period)
+
+
+# ---- the bench ---------------------------------------------------------------------------------
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--measure-only", action="store_true", help="measure the lane run already in the run folder")
+    ap.add_argument("--rtl", default=str(sim.ROOT / "rtl"), help="folder of the lane logic (default rtl/)")
+    ap.add_argument("--run-dir", help="run folder by hand (default /tmp/ondrel_run/lane/CORNER)")
+    args = ap.parse_args()
+    if "SIGNOFF_DIR" in os.environ and args.run_dir:
+        sim.fail("under sign-off the run folder is $SIGNOFF_DIR")
+    d = sim.run_dir(Path(args.run_dir or f"/tmp/ondrel_run/lane/{sim.corner()}"))
+    lane = Lane(d)
+    if args.measure_only:
+        sim.account_saved(d, "lane")
+    else:
+        run_lane(lane, args.rtl)
+    measure_saved(lane)
+    lane_cost = [c for c in sim.COST if c[0] == "lane"]
+    if not lane_cost or lane_cost[-1][1] <= 0:
+        sim.fail("the lane deck's cost was not recorded")
+    sim.figure("lane_sim_ns", lane_cost[-1][1] * 1e9)
+    sim.figure("lane_timepoints_per_ns", lane_cost[-1][2] / (lane_cost[-1][1] * 1e9))
+    sim.cost_figures()
+
+
+def lane_saves():
+    """Vectors the lane run writes: waveforms, supply and clock-source currents, phase-source nodes."""
+    sav = ["v(rv)", "v(vref)", "v(ck8)", "v(ck2t)", "v(ser_q)", "v(ckrx)", "v(p0)", "v(cks)", "v(cksb)",
+           "v(ra1)", "v(ra2)", "v(ck2)"] + [f"v(q{j})" for j in range(8)] + [n for h in RX_HANDOFFS for n in (h[1], h[2])]
+    cur = [f"i(Vs_{n})" for n in SUPPLIES] + ["i(Vck8)", "i(Vck8b)"]
+    return list(dict.fromkeys(sav + [f"v({p})" for p in PHASES])) + cur + [f"v(xph.x_{p})" for p in PHASES]
+
+
+def run_lane(lane, rtl):
+    params_file = model.params_from_measure(lane.d)
+    params = model.read_values(params_file)
+    code, fig = train_model(lane, params_file, rtl)
+    data_times, t_first = lane.tx_timing(params["ser_first_bit_ps"] * 1e-12)
+    sav = lane_saves()
+    body = lane.body(code, data_times, t_first)
+    sim.run(lane.d, "lane", lane.deck(f"lane at code {code}", body, lane.tstop(), sav, "lane.dat"))
+    run = {"code": code, "t_first": t_first, "data_times": list(data_times), "saves": sav,
+           "params": str(params_file), "model": {k: fig[k] for k in ("errors", "lanes_trained", "window_lane0")}}
+    t, V = sim.wrdata(lane.d / "lane.dat")
+    ck2t = V[:, sav.index("v(ck2t)")]
+    captures = sim.crossings(t, ck2t, lane.vdd / 2, +1)
+    captures = captures[captures > data_times[0] + TCK]
+    replay(lane, params_file, run, captures)
+    (lane.d / "lane_run.json").write_text(json.dumps(run))
+
+
+def measure_saved(lane):
+    """Measure the lane run and the model's replay saved in the run folder."""
+    path = lane.d / "lane_run.json"
+    if not path.exists():
+        sim.fail(f"{path} is missing: no lane run to measure in {lane.d}")
+    run = json.loads(path.read_text())
+    params = model.read_values(run["params"])
+    t, V = sim.wrdata(lane.d / "lane.dat")
+    if V.shape[1] != len(run["saves"]):
+        sim.fail(f"lane.dat holds {V.shape[1]} vectors where the run saved {len(run['saves'])}")
+    col = {n: V[:, i] for i, n in enumerate(run["saves"])}
+    missing = [n for n in lane_saves() if n not in col]
+    if missing:
+        sim.fail(f"the saved lane run lacks {', '.join(missing[:4])}: it was written by another version of this bench")
+    rp = lane.d / "replay" / "replay_pad.txt"
+    if not rp.exists():
+        sim.fail(f"{rp} is missing: the model's pad replay did not run")
+    R = np.loadtxt(rp)
+    if R.ndim != 2 or R.shape[1] != 2 or len(R) < 100:
+        sim.fail(f"{rp} is not a list of time and voltage")
+    measure(lane, t, col, run, params, R[:, 0] * 1e-12, R[:, 1])
+
+
+def measure(lane, t, col, run, params, t_model, v_model):
+    vdd = lane.vdd
+    f = sim.figure
+    code = run["code"]
+    t_sd = params["slicer_delay_ps"] * 1e-12
+    ck8r = sim.crossings(t, col["v(ck8)"], vdd / 2, +1)
+    ck8f = sim.crossings(t, col["v(ck8)"], vdd / 2, -1)
+    ui_ps = np.mean(np.diff(ck8r)) / 2 * 1e12
+
+    # checking starts 24 bits after the first transmitted bit left ser8, when the receiver's
+    # pipeline holds only transmitted bits, and after the RX dividers' last irregular cycle
+    t_settle = max(T0 + 12 * TCK, run["t_first"] + 24 * UI)
+    f2 = sim.crossings(t, col["v(ck2)"], vdd / 2, -1)
+    irregular = np.nonzero(np.abs(np.diff(f2) - 8 * UI) > 20e-12)[0]
+    if len(irregular):
+        t_settle = max(t_settle, f2[min(irregular[-1] + 2, len(f2) - 1)])
+    t_end = min(t[-1], t_model[-1]) - UI
+    w = t > t_settle
+    vr = float(col["v(vref)"][w].mean())
+    vr_model = params["vref_v"]
+
+    # aggressors: neighbour far ends that switched with their patterns
+    aggs = sum(1 for n in ("v(ra1)", "v(ra2)") if len(sim.crossings(t[w], col[n][w], vdd / 2)) >= 10)
+
+    # errors and bits: q0..q7 at ck2 falling against the transmitted bits (DR-4)
+    ck = f2[(f2 > t_settle) & (f2 < t[-1] - 4 * TCK)]
+    S = demux_samples(t, [col[f"v(q{j})"] for j in range(8)], ck, vdd / 2)
+    errors, bits, offs, mism = check_words(S, lane.victim, N_ALIGN)
+    print(f"# alignment: {mism} mismatches on the {8 * N_ALIGN} alignment samples; bit offset of each "
+          f"output: {', '.join(str(o) for o in offs)}", file=sys.stderr)
+
+    # both eyes on one grid, folded on the transistors' bit grid
+    if t_model[0] > t_settle:
+        sim.fail("the model's replay starts after the lane settles")
+    tg, vt = resample(t, col["v(rv)"], t_settle, t_end, EYE_DT)
+    vm = np.interp(tg, t_model, v_model)
+    t_ref = bit_grid(tg, vt, vr, UI)
+    t_ref = tg[0] + EYE_DT * round((t_ref - tg[0]) / EYE_DT)
+    w_t, left_t, right_t = eye_opening(tg, vt, vr, EYE_BAND, t_ref, UI)
+    w_m, left_m, right_m = eye_opening(tg, vm, vr_model, EYE_BAND, t_ref, UI)
+    if w_t <= 0:
+        sim.fail("the transistors' pad eye is closed: no model agreement can be measured")
+
+    # timing margin: the pad around each slicer's sampling instants (CKS rising for the even
+    # slicer, CKSB rising for the odd one, each plus the measured sampling delay)
+    cr = sim.crossings(t, col["v(cks)"], vdd / 2, +1)
+    cf = sim.crossings(t, col["v(cks)"], vdd / 2, -1)
+    cbr = sim.crossings(t, col["v(cksb)"], vdd / 2, +1)
+    sides = {}
+    for name, edges in (("even", cr), ("odd", cbr)):
+        ts = edges + t_sd
+        sides[name] = band_margins(t, col["v(rv)"], vr, MARGIN_BAND, ts[(ts > t_settle + UI) & (ts < t_end)])
+    early = min(s[0] for s in sides.values())
+    late = min(s[1] for s in sides.values())
+
+    # the model's clock path against the transistors', each stage as a phase modulo TCK
+    ckrx_r = sim.crossings(t, col["v(ckrx)"], vdd / 2, +1)
+    p0_r = sim.crossings(t, col["v(p0)"], vdd / 2, +1)
+    win = lambda x: x[(x > t_settle) & (x < t_end)]  # noqa: E731
+    ckrx_ref = ck8r if params["ckrx_rise_from"] > 0 else ck8f
+    tr_ckrx = phase_after(win(ckrx_r), ckrx_ref, TCK)
+    tr_p0 = phase_after(win(p0_r), ckrx_r, TCK)
+    tr_cks = phase_after(win(cr), p0_r, TCK)
+    n_pi = int(params["pi_n"])
+    pi_codes = [params[f"pi_code.{i}"] for i in range(n_pi)]
+    md_ckrx = np.mod(params["ckrx_rise_delay_ps"] * 1e-12, TCK)
+    md_p0 = np.mod(params["p0_delay_ps"] * 1e-12 + lane.skew, TCK)
+    md_cks = pi_rise_at(pi_codes, [params[f"pi_rise_ps.{i}"] * 1e-12 for i in range(n_pi)], code)
+    md_high = np.interp(code, pi_codes, [params[f"pi_high_ps.{i}"] * 1e-12 for i in range(n_pi)])
+    err = {"ckrx": wrap(md_ckrx - tr_ckrx, TCK), "p0": wrap(md_p0 - tr_p0, TCK), "pi": wrap(md_cks - tr_cks, TCK)}
+    err_rise = sum(err.values())
+    err_fall = err_rise + wrap(md_high - phase_after(win(cbr), cr, TCK), TCK)
+    # the model's own margins: its pad at its own sampling instants
+    model_sides = []
+    for edges, e in ((cr, err_rise), (cbr, err_fall)):
+        ts = edges + t_sd + e
+        model_sides.append(band_margins(tg, vm, vr_model, MARGIN_BAND, ts[(ts > t_settle + UI) & (ts < t_end - UI)]))
+
+    # ser8's output edges against the model's mean delay of each kind (the model leaves out the
+    # dependence on earlier bits)
+    sq = col["v(ser_q)"]
+    up = sim.crossings(t, sq, vdd / 2, +1)
+    dn = sim.crossings(t, sq, vdd / 2, -1)
+    xs_q = np.concatenate([up, dn])
+    dir_q = np.concatenate([np.ones(len(up), int), np.zeros(len(dn), int)])
+    keep = (xs_q > t_settle) & (xs_q < t_end)
+    delays = {(1, 1): params["ser_ckrise_rise_ps"] * 1e-12, (1, 0): params["ser_ckrise_fall_ps"] * 1e-12,
+              (0, 1): params["ser_ckfall_rise_ps"] * 1e-12, (0, 0): params["ser_ckfall_fall_ps"] * 1e-12}
+    tx_res = launch_residuals(xs_q[keep], dir_q[keep], ck8r, ck8f, delays)
+
+    # odd/even spacing at the slicers' clock pins (DR-12): CKSB rising after CKS rising
+    spacing = edge_spacing(cr[cr > t_settle], cbr[cbr > t_settle])
+    cks_high = edge_spacing(cr[cr > t_settle], cf[cf > t_settle])
+
+    # energy per bit over whole 2 GHz cycles after settling
+    t2 = t_settle + 4 * TCK * int((t[-1] - t_settle - TCK) / (4 * TCK))
+    supply = {n: col[f"i(Vs_{n})"] for n in SUPPLIES}
+    r_src = 100.0 * sim.corner_value("rscale")
+    clock_out = {"ck8": -col["i(Vck8)"], "ck8b": -col["i(Vck8b)"]}
+    clock_out.update({p: (col[f"v(xph.x_{p})"] - col[f"v({p})"]) / r_src for p in PHASES})
+    e = energy_breakdown(t, supply, clock_out, vdd, t_settle, t2, (t2 - t_settle) / UI)
+
+    f("errors", errors)
+    f("bits", bits)
+    f("ui_ps", ui_ps)
+    f("aggressors", aggs)
+    f("eye_width_ui", w_t / UI)
+    f("model_eye_width_ui", w_m / UI)
+    f("model_eye_error_pct", 100 * abs(w_m - w_t) / w_t)
+    f("eye_left_shift_ps", wrap(left_m - left_t, UI) * 1e12)
+    f("eye_right_shift_ps", wrap(right_m - right_t, UI) * 1e12)
+    f("timing_margin_ps", min(early, late) * 1e12)
+    f("timing_margin_early_ps", early * 1e12)
+    f("timing_margin_late_ps", late * 1e12)
+    for name, (e_, l_) in sides.items():
+        f(f"timing_margin_{name}_early_ps", e_ * 1e12)
+        f(f"timing_margin_{name}_late_ps", l_ * 1e12)
+    f("model_timing_margin_early_ps", min(s[0] for s in model_sides) * 1e12)
+    f("model_timing_margin_late_ps", min(s[1] for s in model_sides) * 1e12)
+    f("model_ckrx_error_ps", err["ckrx"] * 1e12)
+    f("model_p0_error_ps", err["p0"] * 1e12)
+    f("model_pi_error_ps", err["pi"] * 1e12)
+    f("model_odd_sample_error_ps", (err_fall - err_rise) * 1e12)
+    f("model_tx_edge_error_mean_ps", float(np.mean(tx_res)) * 1e12)
+    f("model_tx_edge_error_spread_ps", float(np.ptp(tx_res)) * 1e12)
+    f("code", code)
+    for k in ("errors", "lanes_trained", "window_lane0"):
+        f(f"model_train_{k}", run["model"][k])
+    f("skew_ps", lane.skew * 1e12)
+    f("sampling_delay_ps", t_sd * 1e12)
+    f("vref_mv", vr * 1e3)
+    f("model_vref_mv", vr_model * 1e3)
+    f("cks_even_to_odd_ps", spacing * 1e12)
+    f("cks_spacing_error_ps", (spacing - UI) * 1e12)
+    f("cks_high_ps", cks_high * 1e12)
+    for k, v in e.items():
+        f(f"energy_{k}_pj_per_bit", v * 1e12)
+    f("energy_pj_per_bit", sum(e.values()) * 1e12)
+    for name, dnet, cnet, edge in RX_HANDOFFS:
+        ce = sim.crossings(t, col[cnet], vdd / 2, {"rise": +1, "fall": -1, "both": 0}[edge])
+        de = sim.crossings(t, col[dnet], vdd / 2)
+        sh = setup_hold(ce[ce > t_settle], de[de > t_settle - TCK])
+        if sh is None:
+            sim.fail(f"handoff {name}: no data changes around its capture edges")
+        f(f"setup_{name}_ps", sh[0] * 1e12)
+        f(f"hold_{name}_ps", sh[1] * 1e12)
+    for k, v in lane.div_start.items():
+        f(f"divider_start_{k}", v)
+    if eye_plot_wanted():
+        plot_eye(tg, vt, vm, vr, t_ref)
+
+
+def plot_eye(tg, vt, vm, vr, t_ref):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    ph = np.mod(t - grid + UI / 2, 2 * UI) - UI / 2
+    ph = np.mod(tg - t_ref + UI / 2, 2 * UI) - UI / 2
+    brk = np.nonzero(np.diff(ph) < 0)[0] + 1
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    order = np.argsort(t)
-    tt, vv, pp = t[order], v[order], ph[order]
-    brk = np.nonzero(np.diff(pp) < 0)[0] + 1
-    for seg_t, seg_v in zip(np.split(pp, brk), np.split(vv, brk)):
-        ax.plot(seg_t * 1e12, seg_v * 1e3, lw=0.4, color="C0", alpha=0.5)
+    for v, color, label in ((vt, "C0", "transistors"), (vm, "C1", "model")):
+        for k, (seg_t, seg_v) in enumerate(zip(np.split(ph, brk), np.split(v, brk))):
+            ax.plot(seg_t * 1e12, seg_v * 1e3, lw=0.4, color=color, alpha=0.5, label=label if k == 0 else None)
     ax.axhspan((vr - EYE_BAND) * 1e3, (vr + EYE_BAND) * 1e3, color="C3", alpha=0.15, label="+-50 mV band")
     ax.set_xlabel("time in two UI (ps)")
     ax.set_ylabel("receive pad (mV)")
-    ax.set_title("Ondrel lane, typ, transistor lane run (bench/lane.py)", fontsize=8)
+    ax.set_title("Ondrel lane, typ: transistor lane run and the model's replay (bench/lane.py)", fontsize=8)
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     out = sim.ROOT / "doc" / "plots" / "eye_typ.png"

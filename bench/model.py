@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Bench `model`: the real-number model of 16 lanes and the spare around the real lane logic.
-
-python3 bench/model.py [--params FILE]
-
-Writes the bench set-up (model_setup.txt), takes the block parameters (model_params.txt) from
-bench/measure.py at this run's corner, or from FILE, builds the model with Verilator and runs the
-cases `train` and `caltimeout`. Figures are printed as `name = number`; any build or run failure,
-assertion or missing figure ends the bench with no figure and a non-zero exit.
-"""
+"""Bench `model`: the real-number model of 16 lanes and the spare around the real lane logic."""
 import argparse
 import math
 import os
@@ -181,7 +173,11 @@ def write_nominal(path):
 
 
 # ---- tools, build and runs ---------------------------------------------------------------------
-def check_tools(rtl):
+def check_tools(rtl, measuring=True, modules=("numpy",)):
+    """Verilator, the model and RTL sources, and (when the block measurements run here) ngspice,
+    the kit and the Python modules, before anything simulates."""
+    import sim
+    sim.check_tools(list(modules), simulator=measuring)
     exe = shutil.which("verilator")
     if not exe:
         fail("verilator is not on PATH")
@@ -269,13 +265,32 @@ def finish_case(run_dir, case, started):
         m = re.match(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", line)
         if m:
             try:
-                figs[m.group(1)] = float(m.group(2))
+                val = float(m.group(2))
             except ValueError:
+                val = math.nan
+            if not math.isfinite(val):
                 fail(f"case {case}: unparsed figure line {line!r}")
+            figs[m.group(1)] = val
     for name in FIGURES[case]:
         if name not in figs:
             fail(f"case {case}: figure {name} is missing from the model's output")
     return figs, text
+
+
+def run_cases(run_dir, params_file, setup, cases, rtl):
+    """Write the set-up, build the model and run the cases side by side, one core each; returns
+    each case's figures and log, the wall times and the build time."""
+    setup_file = run_dir / "model_setup.txt"
+    write_values(setup_file, setup,
+                 f"Ondrel model bench set-up, written by bench/model.py (seed {SEED_SETUP}); "
+                 f"slicer mismatch sigma {MISMATCH_SIGMA_MV} mV is an estimate, not measured")
+    exe, t_build = build(run_dir, rtl)
+    started = {case: start_case(exe, run_dir, case, params_file, setup_file) for case in cases}
+    walls = wait_cases(started)
+    results, logs = {}, {}
+    for case in cases:
+        results[case], logs[case] = finish_case(run_dir, case, started[case])
+    return results, logs, walls, t_build
 
 
 # ---- the pad replay for the lane bench ----------------------------------------------------------
@@ -351,18 +366,6 @@ def params_from_measure(run_dir):
     if not path.exists():
         fail(f"bench/measure.py wrote no {path}")
     return path
-
-
-def deck_cost():
-    """Transient simulated by this run's measurement decks and their time points per ns."""
-    try:
-        import sim
-    except ImportError:
-        return {}
-    ns = sum(c[1] for c in sim.COST) * 1e9
-    if ns <= 0:
-        return {}
-    return {"sim_ns": ns, "timepoints_per_ns": sum(c[2] for c in sim.COST) / ns}
 
 
 def plot_training(log, params_file):
@@ -472,8 +475,9 @@ def self_test(run_dir):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--params", help="block parameters (model_params.txt) instead of bench/measure.py's")
+    ap.add_argument("--params", help="block parameters (model_params.txt) instead of bench/measure.py's; by hand only")
     ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the lane logic (default rtl/)")
+    ap.add_argument("--run-dir", help="run folder by hand (default /tmp/ondrel_run/model/bench)")
     ap.add_argument("--write-nominal", metavar="FILE", help="write the nominal parameter set and stop")
     ap.add_argument("--self-test", action="store_true", help="known answers and failing inputs, then stop")
     args = ap.parse_args()
@@ -481,33 +485,21 @@ def main():
         write_nominal(args.write_nominal)
         return
     if args.self_test:
-        sys.exit(0 if self_test(Path("/tmp/ondrel_run/model/self_test")) else 1)
+        sys.exit(0 if self_test(Path(args.run_dir or "/tmp/ondrel_run/model/self_test")) else 1)
     by_hand = "SIGNOFF_DIR" not in os.environ
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "/tmp/ondrel_run/model/bench")).resolve()
+    if not by_hand and (args.params or args.run_dir):
+        fail("under sign-off the model takes only the parameters measured in its own run: no --params or --run-dir")
+    plot = by_hand and os.environ.get("SIGNOFF_CORNER", "typ") == "typ"
+    check_tools(args.rtl, measuring=not args.params, modules=["numpy"] + (["matplotlib"] if plot else []))
+    import sim
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run_dir or "/tmp/ondrel_run/model/bench").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    check_tools(args.rtl)
-    if by_hand and os.environ.get("SIGNOFF_CORNER", "typ") == "typ":
-        try:
-            import matplotlib  # noqa: F401
-        except ImportError:
-            fail("matplotlib is needed for the training plot (make setup)")
 
     params_file = Path(args.params).resolve() if args.params else params_from_measure(run_dir)
     if not params_file.exists():
         fail(f"{params_file} is missing")
     params = read_values(params_file)
-    setup_file = run_dir / "model_setup.txt"
-    write_values(setup_file, setup_values(params),
-                 f"Ondrel model bench set-up, written by bench/model.py (seed {SEED_SETUP}); "
-                 f"slicer mismatch sigma {MISMATCH_SIGMA_MV} mV is an estimate, not measured")
-
-    exe, t_build = build(run_dir, args.rtl)
-    # the two cases run side by side, one core each
-    started = {case: start_case(exe, run_dir, case, params_file, setup_file) for case in CASES}
-    walls = wait_cases(started)
-    results, logs = {}, {}
-    for case in CASES:
-        results[case], logs[case] = finish_case(run_dir, case, started[case])
+    results, logs, walls, t_build = run_cases(run_dir, params_file, setup_values(params), CASES, args.rtl)
 
     def f(name, value):
         print(f"{name} = {value:g}")
@@ -530,10 +522,9 @@ def main():
     for k, v in params.items():
         if k.startswith("sim_ns."):
             f(k.replace(".", "_"), v)
-    for k, v in deck_cost().items():
-        f(k, v)
+    sim.cost_figures()
 
-    if by_hand and os.environ.get("SIGNOFF_CORNER", "typ") == "typ":
+    if plot and "code_lane0" in train:
         plot_training(logs["train"], params_file)
 
 

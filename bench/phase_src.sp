@@ -1,32 +1,4 @@
 * phase_src: bench element standing in for the RX multiphase generator (not a circuit of the design).
-*
-* .subckt phase_src ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd vss params: skew=0 tbase=20p rel=1 vcmp=5m
-*   ckrx      the received CMOS 8 GHz clock (vss to vdd)
-*   pK, nK    8 GHz phases at K = 0, 45, 90, 135 degrees and their complements (nK = pK + 180 deg)
-*   skew      the unknown skew, seeded by the bench in [0, 125) ps; tbase a fixed base delay (>= 14 ps)
-*   rel       the T lines' breakpoint tolerance: 1 (ngspice's default) or 10, no breakpoints
-*   vcmp      the comparator's input scale (tanh), 5 mV; 20 mV for decks without breakpoints (below)
-*
-* Timing: the 50 % crossing of each ideal phase x_pK lands tbase + skew + k * 15.625 ps (k = 0..3)
-* after the 50 % crossing of ckrx; nK is its inverse (same instant, opposite edge).
-* How: ckrx, centred on vdd/2, drives four lossless T lines with matched ends (ideal delays, exact
-* in transient); a comparator (tanh of the input over vcmp) at each far end restores a step between
-* vss and v(vdd); a two-pole filter of fixed time constant (7.8 ps each, made with a transconductance
-* and a capacitor so that it does not follow the corner's R and C spread) gives real edges of 17 ps
-* (20-80 %) at every corner, and its 50 % delay (1.678 x 7.8 ps = 13.09 ps) is taken off the line.
-* With rel = 1 each line posts a breakpoint one delay after every reversal of its input's slope,
-* ripple on the rails included, and in a lane deck these set most of the time points. With rel = 10
-* a line posts none, so use vcmp = 20 mV there: a 5 mV comparator switches within 0.4 ps, and a
-* time step that straddles the switch moves the phase by up to half the step. The wider comparator
-* delays the filtered edge by about 0.015 ps more at a 49 mV/ps CKRX edge.
-* The filtered edge is buffered to the ideal source node x_pK (x_nK), which drives the output pin
-* through a {100*rscale} source resistance.
-* Power drawn from a phase source: the ideal source at x_pK delivers
-*   P = v(x_pK) * (v(x_pK) - v(pK)) / (100*rscale)          (x_p0 ... x_n135 are nodes of the instance, e.g. v(xph.x_p0))
-* averaged over whole periods; the lane bench sums the eight outputs for the energy per bit (DR-13).
-* These internal nodes are ideal generator nodes, not wires, and carry no wire load; the output pins
-* are the deck's nets and the deck loads them.
-
 .subckt phase_src ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd vss params: skew=0 tbase=20p rel=1 vcmp=5m
 .param tfil=13.09p tau=7.8p
 Bc c vss v=v(ckrx,vss)-0.5*v(vdd,vss)

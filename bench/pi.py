@@ -228,7 +228,12 @@ def crossing_measure(path, vdd, marks):
     return min(hi), min(lo)
 
 
+def plot_wanted():
+    return sim.corner() == "typ" and not os.environ.get("SIGNOFF_DIR") and float(os.environ.get("SIGNOFF_WIRE", 1)) == 1
+
+
 def main():
+    sim.check_tools(["numpy"] + (["matplotlib"] if plot_wanted() else []))
     d = sim.run_dir("/tmp/ondrel_run/pi/bench")
     pre = sim.preamble(d, CELLS)
     vdd = sim.corner_value("vdd")
@@ -269,7 +274,7 @@ def main():
     for lab, r in zip(("inl_a_deg", "inl_b_deg", "inl_avg_deg"), subres):
         if r is not None:
             sim.figure(lab, float(np.max(np.abs(r))))
-    if sim.corner() == "typ" and not os.environ.get("SIGNOFF_DIR") and float(os.environ.get("SIGNOFF_WIRE", 1)) == 1:
+    if plot_wanted():
         plot(res, subres, ROOT / "doc" / "plots" / "pi_inl.png")
 
 

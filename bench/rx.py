@@ -6,21 +6,30 @@ Decks (each in this run's folder, one ngspice thread, at the corner of sim.py's 
   slicer_aper   sampling delay and aperture: a +-A step moved across the clock edge in 0.5 ps
                 steps, with static biases of -0.8 A, 0 and +0.8 A (10, 50 and 90 % of the
                 sampling function's integral);
-  slicer_trim_c, slicer_trim_f  trip point (in - ref at which q flips) for trim codes -63..+63
-                by a slow input ramp, coarse then fine around the coarse result;
-  slicer_kick   kickback: two slicers (even on CKS, odd on CKSB) on one pad driven through 50 ohm
-                with 150 fF of pad capacitance, their ref from rx_vref;
+  slicer_trip   trip point (in - ref at which q flips) of all 127 trim codes, two decks of
+                slicers run side by side: each slicer's input is moved by a successive
+                approximation, x(n+1) = x(n) -+ s(n) after decision n, s(n) = 150 mV * 0.6^n,
+                18 decisions; the trip is the middle of the narrowest bracket of a 0 and a 1;
+  slicer_mem    memory: the same search at codes -63, 0 and +63 with every trial decision
+                preceded by one at x + 10 mV (a 1) or at x - 10 mV (a 0); the difference of the
+                two trips is what the previous decision moves the next one by;
+  slicer_kick   kickback: two pads driven through 50 ohm with 150 fF of pad capacitance, each
+                with two slicers (even on CKS, odd on CKSB) and its own rx_vref, as in a lane;
+  slicer_ckload the slicer's clock pin capacitance at 8 GHz, small signal, clock low and high;
   lane          rx_lane with an ideal 16 Gb/s PRBS7 input, 300 mV swing about VDD/2, CKS/CKSB
                 sampling mid-eye, ref from rx_vref; the dividers' start states set by .ic from a
                 fixed seed.
 
 Figures (name = number): ck_to_q_20mv_ps, ck_to_q_5mv_ps, ck_to_q_350mv_ps, sampling_delay_ps,
-aperture_ps, kickback_mv, vref_kickback_mv, tg_on_ohm, trim_lsb_mv, trim_step_min_mv,
-trim_step_max_mv, trim_range_mv, errors, bits, setup_min_ps, hold_min_ps and the margin of each
-handoff, rx_div4_start, rx_div2_start.
+aperture_ps, kickback_mv, vref_kickback_mv, tg_on_ohm, ck_load_low_ff, ck_load_high_ff,
+slicer_offset_mv, trim_lsb_mv (mean step over the 126 steps), trim_step_min_mv,
+trim_step_max_mv, trim_range_pos_mv, trim_range_neg_mv, trim_range_mv, trim_nonmonotonic_steps,
+trim_resolution_mv, trim_memory_mv, errors, bits, setup_min_ps, hold_min_ps and the margin of
+each handoff, rx_div4_start, rx_div2_start.
 """
 import random
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -169,63 +178,131 @@ def _aperture_scan(d, pre, vdd, amp, biases, offsets, tag):
     return flips
 
 
-def slicer_trim(d, pre, vdd, codes, centres=None, span=0.160, ncyc=160, tag="c"):
-    """Trip point of each trim code by an input ramp over ncyc cycles of 8 GHz."""
-    t0 = 100e-12
-    deck = [f"* rx_slicer trim trip points ({tag})", pre, supplies(), f"Vref ref 0 {vdd / 2:.6f}",
-            clock("ck", "ck", vdd, TCK, t0 - CK_EDGE / 2), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
-    names = []
+TRIM_CODES = list(range(-63, 64))
+SEARCH_FIRST = 0.150     # first step of the search, V
+SEARCH_RATIO = 0.6       # step ratio: above 0.5, so an early wrong step is made good later
+SEARCH_STEPS = 18        # last step 3 uV; the bracket, not the step, gives the resolution
+SEARCH_DECKS = 2         # decks run side by side, one ngspice thread each
+MEM_CODES = [-63, 0, 63]
+MEM_PRESET = 0.010       # the forcing decision before each trial, V from the trial input
+
+
+def trip_search(d, pre, vdd, codes, tag, preset=0.0):
+    """Trip points of the given trim codes, one slicer each, by successive approximation.
+
+    Slicer j sees in = ref + x_j (+ the preset), x_j a node on 1 F moved after each trial by a
+    current pulse of known area: -s(n) when q = 1, +s(n) when q = 0. With a preset every trial
+    follows a cycle at x_j + preset. Returns [(trip, bracket width)], trip and width in V."""
+    # The deck starts from uic: an operating point of a hundred slicers costs more than their
+    # transient. The first decision (at t0 - TCK) only settles the latches and is not used.
+    t0 = 100e-12 + TCK
+    per = 2 if preset else 1
+    ncyc = per * SEARCH_STEPS + 2
+    rise, flat, late = 4e-12, 16e-12, 75e-12     # update window, from the trial's ck rising
+    area = rise + flat
+    deck = [f"* rx_slicer trip search ({tag})", pre, supplies(), f"Vref ref 0 {vdd / 2:.6f}",
+            clock("ck", "ck", vdd, TCK, t0 - TCK - CK_EDGE / 2), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
+    steps = []
+    for n in range(SEARCH_STEPS):
+        ts = t0 + (n * per + per - 1) * TCK
+        v = SEARCH_FIRST * SEARCH_RATIO ** n / area
+        steps += [(ts, v), (ts + per * TCK - 1e-13, v)]
+    deck.append(f"Vstep step 0 {pwl(steps)}")
+    tw = t0 + (per - 1) * TCK + late
+    deck.append(f"Vwin win 0 pulse(0 1 {tw:.4e} {rise:.4e} {rise:.4e} {flat - rise:.4e} {per * TCK:.4e})")
+    if preset:
+        # on from 45 ps before a preset cycle's edge until 47 ps before the trial's edge
+        deck.append(f"Vpre pre 0 pulse(0 {preset:.6f} {t0 - 45e-12:.4e} 2e-12 2e-12 {TCK - 2e-12:.4e} {2 * TCK:.4e})")
+    else:
+        deck.append("Vpre pre 0 0")
     for j, c in enumerate(codes):
-        ctr = 0.0 if centres is None else centres[j]
-        lo, hi = vdd / 2 + ctr - span, vdd / 2 + ctr + span
-        key = f"{tag}{j}"
-        names.append(key)
-        deck.append(f"Vin{key} in{key} 0 pwl(0 {lo:.6f} {t0 - TCK / 2:.5e} {lo:.6f} "
-                    f"{t0 + (ncyc - 0.5) * TCK:.5e} {hi:.6f})")
-        deck.append(f"Cwin{key} in{key} 0 {WL}")
-        deck.append(slicer_inst(key, f"in{key}", "ref", "ck", code=c))
-    tstop = t0 + ncyc * TCK
-    vecs = " ".join([f"v(q{k})" for k in names])
-    deck.append(f".tran 0.5p {tstop:.4e}\n.control\nrun\nwrdata trim{tag}.txt {vecs}\n{DONE}\n.endc\n.end\n")
-    sim.run(d, f"slicer_trim_{tag}", "\n".join(deck))
-    t, v = sim.wrdata(d / f"trim{tag}.txt")
-    trips = []
-    for j, c in enumerate(codes):
-        ctr = 0.0 if centres is None else centres[j]
-        dec = []
-        for n in range(ncyc):
-            k = np.searchsorted(t, t0 + n * TCK + 55e-12)
-            dec.append(v[k, j] > vdd / 2)
-        dec = np.array(dec)
-        if dec.all() or not dec.any():
-            # the trip point lies outside the ramp: recorded as the ramp's end, and flagged
-            trips.append(ctr + (-span if dec.all() else span))
-            print(f"# trim code {c:+d}: trip point beyond {trips[-1] * 1e3:+.0f} mV (no flip in the ramp)",
-                  file=sys.stderr)
-            continue
-        n = np.nonzero(dec)[0][0] - 1          # last 0 before the first 1
-        # input (in - ref) at the two sampling instants around the flip; trip midway
-        vin = lambda m: ctr - span + 2 * span * (m + 0.5) / ncyc  # noqa: E731
-        trips.append(0.5 * (vin(n) + vin(n + 1)))
-    return trips
+        k = f"{tag}{j}"
+        deck += [f"Cx{k} x{k} 0 1", f"Bx{k} 0 x{k} I=-v(win)*v(step)*(2*v(q{k})/v(vdd)-1)",
+                 f"Bin{k} in{k} ref V=v(x{k})+v(pre)", f"Cwin{k} in{k} 0 {WL}",
+                 f"X{k} in{k} ref ck 0 {trim_nodes(c)} q{k} qb{k} vdd 0 rx_slicer",
+                 f"Cwq{k} q{k} 0 {WL}", f"Cwqb{k} qb{k} 0 {WL}", f".ic v(q{k})=0 v(x{k})=0"]
+    vecs = " ".join(f"v(x{tag}{j}) v(q{tag}{j})" for j in range(len(codes)))
+    tstop = t0 + (ncyc - 1) * TCK
+    deck.append(f".tran 5p {tstop:.4e} 0 0.5p uic\n.control\nrun\nlinearize {vecs}\n"
+                f"wrdata trip{tag}.txt {vecs}\n{DONE}\n.endc\n.end\n")
+    sim.run(d, f"slicer_trip_{tag}", "\n".join(deck))
+    t, v = sim.wrdata(d / f"trip{tag}.txt")
+    out = []
+    for j in range(len(codes)):
+        xs, qs = [], []
+        for n in range(SEARCH_STEPS):
+            te = t0 + (n * per + per - 1) * TCK
+            xs.append(v[np.argmin(np.abs(t - (te - 5e-12))), 2 * j])
+            qs.append(v[np.argmin(np.abs(t - (te + 70e-12))), 2 * j + 1] > vdd / 2)
+        out.append(bracket(xs, qs))
+    return out
+
+
+def bracket(xs, qs):
+    """Trip from trial inputs and decisions: the middle of the highest input that gave 0 and the
+    lowest that gave 1. The width is negative when some 0 lies above some 1 (a decision that
+    the input alone does not explain); a search with only 0s or only 1s fails."""
+    if len(xs) != len(qs) or not np.all(np.isfinite(xs)):
+        sim.fail("a trip search's trial inputs are missing or hold a NaN")
+    ones = [x for x, q in zip(xs, qs) if q]
+    zeros = [x for x, q in zip(xs, qs) if not q]
+    if not ones or not zeros:
+        sim.fail("a trip search saw only one decision: its trip lies outside the searched range")
+    lo, hi = max(zeros), min(ones)
+    return 0.5 * (lo + hi), hi - lo
+
+
+def trip_points(d, pre, vdd, codes):
+    """All codes' trips, the slicers split over SEARCH_DECKS decks run side by side."""
+    parts = [codes[i::SEARCH_DECKS] for i in range(SEARCH_DECKS)]
+    with ThreadPoolExecutor(SEARCH_DECKS) as ex:
+        res = list(ex.map(lambda i: trip_search(d, pre, vdd, parts[i], f"t{i}"), range(SEARCH_DECKS)))
+    found = {}
+    for part, r in zip(parts, res):
+        found.update(zip(part, r))
+    return [found[c] for c in codes]
+
+
+def trim_stats(codes, trips):
+    """Step statistics of trip points (V) over consecutive codes -63..+63. A step is the trip's
+    fall from one code to the next, so every step of a monotonic trim is positive."""
+    if list(codes) != list(range(-63, 64)) or len(trips) != 127:
+        sim.fail("trim statistics need the trips of all 127 codes, -63 to +63 in order")
+    tr = np.asarray(trips, float)
+    if not np.all(np.isfinite(tr)):
+        sim.fail("a trim code's trip point is NaN")
+    steps = tr[:-1] - tr[1:]
+    zero = tr[63]
+    return {"lsb": (tr[0] - tr[-1]) / 126, "step_min": steps.min(), "step_max": steps.max(),
+            "range_pos": tr[0] - zero, "range_neg": tr[-1] - zero, "nonmonotonic": int((steps <= 0).sum()),
+            "offset": zero}
+
+
+def memory_check(d, pre, vdd):
+    """Trip after a 1 minus trip after a 0, at each code of MEM_CODES."""
+    with ThreadPoolExecutor(2) as ex:
+        after1, after0 = ex.map(lambda p: trip_search(d, pre, vdd, MEM_CODES, "m1" if p > 0 else "m0", preset=p),
+                                [MEM_PRESET, -MEM_PRESET])
+    return {c: (a[0] - b[0], max(abs(a[1]), abs(b[1]))) for c, a, b in zip(MEM_CODES, after1, after0)}
 
 
 def slicer_kickback(d, pre, vdd):
-    """Two slicers on one pad (50 ohm source, 150 fF pad), ref from rx_vref; returns
-    (pad kickback, vref kickback) in volts, peak deviation from the settled value."""
+    """Two pads (50 ohm source, 150 fF pad), each with an even and an odd slicer and its own
+    rx_vref, as in a lane; returns (pad kickback, vref kickback) in volts, the larger peak-to-peak
+    ripple within one clock period."""
     t0 = 100e-12
     ncyc = 16
     lev = [0.005, 0.150]     # in - ref: a marginal and a full input
     deck = ["* rx_slicer kickback on pad and vref", pre, supplies(),
-            "Xvref vref vdd 0 rx_vref", f"Cwvref vref 0 {WL}",
             clock("ck", "cks", vdd, TCK, t0 - CK_EDGE / 2),
             clock("ckb", "cksb", vdd, TCK, t0 - CK_EDGE / 2 + TCK / 2), f"Cwcks cks 0 {WL}", f"Cwcksb cksb 0 {WL}"]
     for j, l in enumerate(lev):
-        deck += [f"Vsrc{j} src{j} 0 {vdd / 2 + l:.6f}", f"Rsrc{j} src{j} pad{j} 50",
-                 f"Cpad{j} pad{j} 0 150f", slicer_inst(f"e{j}", f"pad{j}", "vref", "cks"),
-                 slicer_inst(f"o{j}", f"pad{j}", "vref", "cksb")]
+        deck += [f"Xvref{j} vref{j} vdd 0 rx_vref", f"Cwvref{j} vref{j} 0 {WL}",
+                 f"Vsrc{j} src{j} 0 {vdd / 2 + l:.6f}", f"Rsrc{j} src{j} pad{j} 50",
+                 f"Cpad{j} pad{j} 0 150f", slicer_inst(f"e{j}", f"pad{j}", f"vref{j}", "cks"),
+                 slicer_inst(f"o{j}", f"pad{j}", f"vref{j}", "cksb")]
     tstop = t0 + ncyc * TCK
-    vecs = " ".join([f"v(pad{j})" for j in range(len(lev))] + ["v(vref)"])
+    vecs = " ".join([f"v(pad{j})" for j in range(len(lev))] + [f"v(vref{j})" for j in range(len(lev))])
     deck.append(f".tran 0.25p {tstop:.4e}\n.control\nrun\nwrdata kick.txt {vecs}\n{DONE}\n.endc\n.end\n")
     sim.run(d, "slicer_kick", "\n".join(deck))
     t, v = sim.wrdata(d / "kick.txt")
@@ -234,15 +311,19 @@ def slicer_kickback(d, pre, vdd):
 
 def kick_ripple(t, v, t0, ncyc, npad):
     """Kickback as the largest peak-to-peak excursion within one clock period over the last 8
-    periods.  vref also drifts slowly after the first decision (its 2.5 ns time constant
-    recovering from the slicers' start-up charge); that drift is not kickback and is excluded."""
+    periods, over the pads (columns 0..npad-1) and over the references (the next npad columns).
+    vref also drifts slowly after the first decision (its 2.5 ns time constant recovering from
+    the slicers' start-up charge); that drift is not kickback and is excluded."""
+    if not np.all(np.isfinite(v[:, :2 * npad])):
+        sim.fail("the kickback run holds a NaN sample")
+
     def pp(col):
         r = []
         for k in range(ncyc - 8, ncyc):
             w = (t >= t0 + k * TCK) & (t < t0 + (k + 1) * TCK)
             r.append(np.ptp(v[w, col]))
         return max(r)
-    return max(pp(j) for j in range(npad)), pp(npad)
+    return max(pp(j) for j in range(npad)), max(pp(npad + j) for j in range(npad))
 
 
 def tg_resistance(d, pre, vdd):
@@ -261,6 +342,22 @@ def tg_resistance(d, pre, vdd):
     sim.fail("input gate run printed no resistance")
 
 
+def clock_load(d, pre, vdd):
+    """Capacitance at the slicer's ck pin at 8 GHz, small signal, with ck held low and high."""
+    out = []
+    for lev in (0.0, vdd):
+        deck = [f"* rx_slicer clock pin load, ck at {lev:.3f} V", pre, supplies(),
+                f"Vref ref 0 {vdd / 2:.6f}", f"Vin in 0 {vdd / 2 + 0.01:.6f}", f"Vck ck 0 dc {lev:.6f} ac 1",
+                "X1 in ref ck 0 0 0 0 0 0 0 0 q qb vdd 0 rx_slicer", f"Cwq q 0 {WL}", f"Cwqb qb 0 {WL}",
+                ".control\nac lin 1 8e9 8e9\nlet cck = -imag(i(vck))/(2*pi*8e9)\nprint cck\n" + DONE + "\n.endc\n.end\n"]
+        log = sim.run(d, f"slicer_ckload_{'high' if lev else 'low'}", "\n".join(deck))
+        val = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("cck") and "=" in line]
+        if not val:
+            sim.fail("clock load run printed no capacitance")
+        out.append(float(val[-1]))
+    return out
+
+
 def part_slicer(d):
     pre = sim.preamble(d, CELLS)
     vdd = sim.corner_value("vdd")
@@ -277,21 +374,29 @@ def part_slicer(d):
     sim.figure("kickback_mv", kp * 1e3)
     sim.figure("vref_kickback_mv", kr * 1e3)
     sim.figure("tg_on_ohm", tg_resistance(d, pre, vdd))
-    codes = [-63, -32, -1, 0, 1, 32, 63]
-    coarse = slicer_trim(d, pre, vdd, codes, span=0.300, ncyc=100, tag="c")
-    fine = slicer_trim(d, pre, vdd, codes, centres=coarse, span=0.004, ncyc=40, tag="f")
-    tr = dict(zip(codes, fine))
-    for c in codes:
-        print(f"# trim code {c:+d}: trip {tr[c] * 1e3:+.3f} mV", file=sys.stderr)
-    steps = [abs(tr[1] - tr[0]), abs(tr[0] - tr[-1]), abs(tr[32] - tr[1]) / 31, abs(tr[-1] - tr[-32]) / 31,
-             abs(tr[63] - tr[32]) / 31, abs(tr[-32] - tr[-63]) / 31]
-    sim.figure("trim_lsb_mv", 0.5 * (steps[0] + steps[1]) * 1e3)     # the step at the centre of the range
-    sim.figure("trim_step_min_mv", min(steps) * 1e3)
-    sim.figure("trim_step_max_mv", max(steps) * 1e3)
-    sim.figure("trim_range_mv", min(abs(tr[63] - tr[0]), abs(tr[-63] - tr[0])) * 1e3)
-    sim.figure("trim_range_pos_mv", (tr[-63] - tr[0]) * 1e3)
-    sim.figure("trim_range_neg_mv", (tr[63] - tr[0]) * 1e3)
-    sim.figure("slicer_offset_mv", tr[0] * 1e3)
+    cl = clock_load(d, pre, vdd)
+    sim.figure("ck_load_low_ff", cl[0] * 1e15)
+    sim.figure("ck_load_high_ff", cl[1] * 1e15)
+    found = trip_points(d, pre, vdd, TRIM_CODES)
+    trips = [f[0] for f in found]
+    for c, (tr, w) in zip(TRIM_CODES, found):
+        print(f"# trim code {c:+d}: trip {tr * 1e3:+.3f} mV (bracket {w * 1e3:.3f} mV)", file=sys.stderr)
+    st = trim_stats(TRIM_CODES, trips)
+    sim.figure("slicer_offset_mv", st["offset"] * 1e3)
+    sim.figure("trim_lsb_mv", st["lsb"] * 1e3)
+    sim.figure("trim_step_min_mv", st["step_min"] * 1e3)
+    sim.figure("trim_step_max_mv", st["step_max"] * 1e3)
+    sim.figure("trim_range_pos_mv", st["range_pos"] * 1e3)
+    sim.figure("trim_range_neg_mv", st["range_neg"] * 1e3)
+    sim.figure("trim_range_mv", min(st["range_pos"], -st["range_neg"]) * 1e3)
+    sim.figure("trim_nonmonotonic_steps", st["nonmonotonic"])
+    # a negative bracket means two decisions at one input disagreed: its size counts as error
+    sim.figure("trim_resolution_mv", max(abs(w) for _, w in found) * 1e3)
+    mem = memory_check(d, pre, vdd)
+    for c, (dm, w) in mem.items():
+        print(f"# memory at code {c:+d}: trip after a 1 minus after a 0 = {dm * 1e3:+.3f} mV "
+              f"(brackets within {w * 1e3:.3f} mV)", file=sys.stderr)
+    sim.figure("trim_memory_mv", max(abs(dm) for dm, _ in mem.values()) * 1e3)
     return fl["z"]
 
 
@@ -424,6 +529,7 @@ def part_lane(d, sdelay=None):
 
 
 def main():
+    sim.check_tools(["numpy"])
     d = sim.run_dir("/tmp/ondrel_run/rx/" + sim.corner())
     which = sys.argv[1:] or ["slicer", "lane"]
     sd = None

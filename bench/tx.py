@@ -344,6 +344,7 @@ def plots(d, t, v, vdd, ckr):
 
 
 def main():
+    sim.check_tools(["numpy"])
     d = sim.run_dir(f"/tmp/ondrel_run/tx/bench_{sim.corner()}")
     pre = sim.preamble(d, CELLS)
     vdd = sim.corner_value("vdd")

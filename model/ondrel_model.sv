@@ -264,12 +264,21 @@ module ondrel_model;
         $display("# lane %0d: status %08h, trims %08h", l, s, t);
       end
 
-    if (case_name == "train") begin
-      if (!up && seq_status != 0)
-        model_params::fail($sformatf("the bring-up failed: seq_state %0d, seq_status %0d, failing lane %0d",
-                                     seq_state, seq_status, status[21] ? int'(status[20:16]) : -1));
-      if (!up) model_params::fail($sformatf("no link_active within %0g us (seq_state %0d)",
-                                            model_params::s("run_limit_us"), seq_state));
+    if (case_name == "train" && !up) begin
+      // no link: every bit the run would have checked counts as an error, and the training time
+      // as the run's limit
+      trained = 0;
+      for (int l = 0; l < LANES; l++) begin
+        reg_read(REG_LANE + 16 * l, r);
+        trained += int'(lane_trained(r));
+      end
+      $display("# the bring-up failed: seq_state %0d, seq_status %0d, failing lane %0d", seq_state, seq_status,
+               status[21] ? int'(status[20:16]) : -1);
+      $display("errors = %0d", CHECK_BITS * (LANES - 1));
+      $display("bits_checked_per_lane = 0");
+      $display("lanes_trained = %0d", trained);
+      $display("train_time_us = %0.3f", model_params::s("run_limit_us"));
+    end else if (case_name == "train") begin
       // the bench's own comparison on every product lane, then the checkers over the same time
       recording = 1;
       for (int l = 0; l < LANES; l++)

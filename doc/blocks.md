@@ -453,6 +453,34 @@ diode-connected 6-fin lvt device, so one lvt fin at nbias carries iref/6, the su
 diode's gate reaches nbias through 2 kohm, and 200 fF decouples nbias. That 0.4 ns low-pass has no DC
 drop and holds nbias against the kick of about 200 tail fins whose drains switch at 8 GHz.
 
+### phase_src (bench element)
+
+`bench/phase_src.sp` stands in for the RX multiphase generator; it is not a circuit of the design.
+Its ports are `ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd vss`, with parameters `skew` (the unknown
+skew, seeded by the bench in [0, 125) ps), `tbase` (a fixed base delay, at least 14 ps), `rel` and
+`vcmp`.
+
+- **Timing.** The 50 % crossing of each ideal phase lands `tbase + skew + k * 15.625 ps` (k = 0..3)
+  after the 50 % crossing of CKRX; nK is pK's inverse (same instant, opposite edge).
+- **How.** CKRX, centred on VDD/2, drives four lossless T lines with matched ends (ideal delays,
+  exact in transient). A comparator (tanh of the input over `vcmp`) at each far end restores a step
+  between vss and VDD, and a two-pole filter of fixed time constant (7.8 ps each, a
+  transconductance and a capacitor, so it does not follow the corner's R and C spread) gives 17 ps
+  edges (20-80 %) at every corner. Its 50 % delay (1.678 x 7.8 ps = 13.09 ps) is taken off the line.
+  The filtered edge is buffered to the ideal source node x_pK (x_nK), which drives the output pin
+  through `{100*rscale}`.
+- **Breakpoints.** With `rel = 1` (ngspice's default) each line posts a breakpoint one delay after
+  every reversal of its input's slope, ripple on the rails included, and in a lane deck these set
+  most of the time points. The lane uses `rel = 10`, which posts none, with `vcmp = 20 mV`: a 5 mV
+  comparator switches within 0.4 ps, and a time step that straddles the switch moves the phase by
+  up to half the step. The wider comparator delays the filtered edge by about 0.015 ps more at a
+  49 mV/ps CKRX edge. The lane also starts the PI from its operating point, computed in the same
+  run, so that CKS does not drift while the PI bias charges (see Design failures, The lane).
+- **Power.** The ideal source at x_pK delivers `P = v(x_pK) * (v(x_pK) - v(pK)) / (100*rscale)`,
+  averaged over whole periods; the lane bench sums the eight outputs into the energy per bit
+  (DR-13). The internal nodes are ideal generator nodes and carry no wire load; the output pins are
+  the deck's nets and the deck loads them.
+
 ## Block benches
 
 Each bench is a Python script that writes ngspice decks into its run folder, runs them through

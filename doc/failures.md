@@ -151,3 +151,100 @@ at the typical corner unless named.
   Every RX handoff keeps at least 20 ps of setup and hold there, so the errors come from the
   slicers deciding on the slow, narrow eye (the same cause as the open `pad_eye_width` at slow);
   it is left to the work on the corners.
+- **The lane deck stopped at 11.93 ns** ("Timestep too small ... xser.xdiv4.enx", deck with B-source
+  PWL sources). Cause: a B-source PWL extrapolates past its last point, so the data-word sources
+  ramped to tens of volts after the last word change. Fix: a hold point 1 s after the last.
+- **Without breakpoints the step sits at the largest step everywhere**: at 2 ps the pad edges moved
+  0.27 ps against a 0.5 ps reference. Fix: a 1.25 ps largest step (0.12 ps).
+- **The phase source's 5 mV comparator quantised every phase edge to the step grid** (about
+  0.2 ps rms). Fix: a 20 mV comparator in the lane.
+- **The lane measured its first figures on a drifting CKS**: the PI bias charged from 0 V for about
+  4 ns (CKS 5.9 ps late at 2.83 ns, 2.6 ps at 3.3 ns, 0.5 ps at 4.1 ns). Fix: the PI starts from
+  its operating point, computed in the same run.
+- **Cost of the lane deck, attempts** (typ, time points per ns of the full lane): the deck as it was,
+  1796 (101.6 CPU-s per ns); B-source PWL sources, 1553; phase-source delay lines at rel = 10, 676;
+  both at a 2 ps step, 505 (pad edges 0.335 ps off); trtol = 1, 644; 1.5 ps, 671 (0.185 ps);
+  1.25 ps, 804 (0.124 ps); 1 ps, 1004 (0.114 ps); with the 20 mV comparator, 804 (0.137 ps); with
+  the PI started from its operating point, 804 and 1.33 ns of start-up (0.124 ps). Taken: the last.
+  Full typ run: 801 time points per ns, 50.6 CPU-s per ns, 0 errors in 160 bits.
+
+## Block measurements for the model
+
+- **A deck run side by side with others started with no device model**: sim.try_run rewrote
+  `.spiceinit` for every deck and the decks raced. Fix: one subfolder per deck in bench/measure.py,
+  and `.spiceinit` written whole by a rename, only when it differs.
+- **The slicer decks' operating point took 64 of 89 CPU-s** (gmin and source stepping). Fix: start
+  from uic with the clock-low node states; the decisions are identical.
+- **Slicer stage 1 took 646 CPU-s**: too many instances and staggered step edges. Fix: fewer
+  instances, steps without breakpoints (1625 to 1074 time points per ns), resets in two stages.
+- **Slicer timings moved 1.2 ps rms at a 2 ps largest step** (0.12 ps at 1 ps); the PI table moved
+  up to 0.78 ps. Fix: 1 ps in the measurement decks.
+- **Fine trim ramps flipped three times**: each instance's first decision depended on its start
+  state. Fix: a warm-up decision 20 mV below each ramp.
+- **Centring the aperture scan on the offset moved its 90 % point out of the bracket.** Fix: the
+  aperture scan starts at stage 2, centred on the offset found so far, with 1.5 ps of room.
+- **The forwarded-clock delay at slow was read on a runt pulse**: the path is 127 ps, longer than a
+  period, and a 20 ps marker made a runt; the path was still settling at 0.66 ns. Fix: the first
+  edge to move after a 12 ps marker names the cause; the delay is read on the last two regular
+  cycles, which must agree within 0.2 ps.
+- **The victim's step response at slow needed 352 ps to settle.** Fix: 480 ps segments for the
+  victim, 340 ps for aggressors.
+- **The PI window missed an edge at slow** (an edge on the window's border after a code step). Fix:
+  the edge is taken within 10 ps outside the window.
+- **Slow CKS edges (23 to 27 ps, 20-80 %) were longer than the shortest low times to test.** Fix:
+  overlapping ramps meet at their intersection; the reset scan starts at 4 ps.
+- **The CK4 delay depends on the CKS edge** (3 ps at slow). Fix: a separate 0.475 ns rx_div deck
+  after the PI, driven by the measured CKS edges.
+- **`.noise` at the metastable balance point gave 117 nV/rtHz** (the pair in triode). Fix: `.noise`
+  at the start of integration (clock high, pair drains at VDD), 5.1 nV/rtHz, weighted by a
+  Gaussian window from the measured aperture (53 GHz noise bandwidth at typ).
+- **measure() costs 13 to 14 CPU-minutes a corner against 8 planned** (open); the slicer scans take
+  more than half.
+
+## Logic
+
+- **pi_dec put a unit in the wrong branch for one cycle on a downward boundary crossing** (the
+  pi_dec bench: 23 failures, for example code 192 to 191). Cause: the thermometer moved before the
+  select. Fix: the select moves first going down and the thermometer first going up, so the select
+  always moves while the branch it changes carries no current.
+- **seq waited on failed lanes** (found in the code before a run showed it): a failed lane that
+  stopped answering held every later step to its time-out. Fix: seq waits only for lanes not yet
+  failed.
+- **rx_gear's barrel sat in the half-cycle path after the 2 GHz capture** (found in the code). Fix:
+  a register stage before the barrel, one word more latency.
+- **Icarus 13 refused constructs that Verilator and Yosys take**: a variable index into a packed
+  2-D array on the left of a procedural assignment, two variable indices into a 3-D packed array,
+  `matches` as a name, and function calls in always_comb ("sorry: constant selects"). Fix: generate
+  loops, flat `+:` selects, another name and continuous assigns.
+
+## Real-number model and logic bench
+
+- **The model took 7 to 9 minutes to build** (900 C++ files): each lane's index as a module
+  parameter made a copy of every module, and Verilator inlined the parameter-file reader at every
+  call. Fix: lane and slicer indices are input ports and the reader is a class; about 53 s.
+- **The model recorded no transmitted bits**: a loop over an array of queues in one always block
+  compiled to code that lost the pushes (Verilator 5.046; in the logic bench `q[l].push_back(x)`
+  with a loop index put 575,152 bits in lane 0's queue). Fix: one recording block per lane.
+- **Asynchronous resets never fired**: resets low at time 0 give no edge. Fix: they fall at 1 ns.
+- **A false PI assertion**: a thermometer-shape check fired on a downward boundary crossing. Fix:
+  the model decodes from the count of units in each branch.
+- **Two pad-replay check errors**: femtosecond rounding made a pad read look ahead of time, and
+  capture edges at the window's end were checked before the model's edge arrived. Fix: both
+  rounded and bounded.
+- **A model case took 77 s.** Fix: -O1, one TX root, shared aggressor sources and p0 passed as edge
+  times: 60 s.
+- **force is slow in Verilator**: a force on the generator's register cost a fifth of the logic
+  bench's run. Fix: a plain deposit.
+- **vvp (Icarus 13) crashed** on a for loop in an automatic task holding a local queue. Fix: a
+  function.
+- **Declarations with initialisers inside an initial block ran once at time 0.** Fix: separate
+  assignments.
+- **PRBS23 all-ones words at the wrong phases**: the run of 23 ones holds a whole all-ones word only
+  at word phases 0 and 9 to 15; the bench's self-test found the first placement wrong. Fix: those
+  phases only.
+- **The first CTRL write was lost**: it landed in the reset synchroniser's window. Fix: the bench
+  waits four reference cycles after reset (open as a property of the logic: writes in the first two
+  cycles after reset are lost).
+- **Two wrong expectations in the logic bench**: a timed-out trim is not saturated, and the training
+  time's tolerance was one-sided. Fix: the bench expects the trim where the time-out left it, and
+  +-3 cycles.
