@@ -517,17 +517,28 @@ def pi_rise_at(codes, rise, code, period=TCK, n_codes=256):
     return float(np.mod(np.interp(x, c, r), period))
 
 
-# each crossing's delay after the latest launching edge, less the model's delay for its kind (launch rising or falling, q rising or falling)
+# each crossing's delay after the latest launching edge, less the model's delay for its kind (launch rising or falling, q rising or falling,
+# and with three-part keys whether the crossing came one UI after the one before it)
 def launch_residuals(crossings, directions, launch_rise, launch_fall, delays):
+    if len(crossings) != len(directions):
+        sim.fail("serialiser crossings and their directions differ in number")
+    order = np.argsort(crossings)
+    crossings, directions = np.asarray(crossings)[order], np.asarray(directions)[order]
     launches = np.concatenate([launch_rise, launch_fall])
     kinds = np.concatenate([np.ones(len(launch_rise), int), np.zeros(len(launch_fall), int)])
     order = np.argsort(launches)
     launches, kinds = launches[order], kinds[order]
     out = []
-    for x, up in zip(crossings, directions):
+    split = len(next(iter(delays))) == 3
+    for i, (x, up) in enumerate(zip(crossings, directions)):
         k = np.searchsorted(launches, x) - 1
-        if k >= 0:
-            out.append(x - launches[k] - delays[(int(kinds[k]), int(up))])
+        if k < 0 or (split and i == 0):
+            continue
+        key = (int(kinds[k]), int(up))
+        if split:
+            # one UI after the crossing before it, within a quarter UI
+            key += (int(abs(x - crossings[i - 1] - UI) < UI / 4),)
+        out.append(x - launches[k] - delays[key])
     if len(out) < 8:
         sim.fail("too few serialiser output edges to compare with the model's delays")
     return np.array(out)
@@ -702,8 +713,8 @@ def measure(lane, t, col, run, params, t_model, v_model):
     xs_q = np.concatenate([up, dn])
     dir_q = np.concatenate([np.ones(len(up), int), np.zeros(len(dn), int)])
     keep = (xs_q > t_settle) & (xs_q < t_end)
-    delays = {(1, 1): params["ser_ckrise_rise_ps"] * 1e-12, (1, 0): params["ser_ckrise_fall_ps"] * 1e-12,
-              (0, 1): params["ser_ckfall_rise_ps"] * 1e-12, (0, 0): params["ser_ckfall_fall_ps"] * 1e-12}
+    delays = {(k, u, s): params[f"ser_ck{'rise' if k else 'fall'}_{'rise' if u else 'fall'}_{'short' if s else 'long'}_ps"]
+              * 1e-12 for k in (0, 1) for u in (0, 1) for s in (0, 1)}
     tx_res = launch_residuals(xs_q[keep], dir_q[keep], ck8r, ck8f, delays)
 
     # odd/even spacing at the slicers' clock pins (DR-12): CKSB rising after CKS rising

@@ -34,6 +34,8 @@ PI_SUBSET_SPAN = 32
 STEP_DT = 1e-12
 STEP_SEG = {"victim": 480e-12, "agg1": 340e-12, "agg2": 340e-12}
 STEP_SETTLE_TOL = 0.2e-3
+PULSE_WIDTHS = (1, 2, 3)      # victim pulses, in UI, whose second edge gets a correction table
+PULSE_END_TOL = 2e-3          # a correction must end within this of zero
 
 # slicer scans
 SLC_T0 = 60e-12               # first CKS rising 50 % in the slicer decks
@@ -366,7 +368,7 @@ def tran_ns(deck):
 
 class Run:
     def __init__(self, d):
-        self.d = Path(d)
+        self.d = Path(d).resolve()
         self.d.mkdir(parents=True, exist_ok=True)
         self.pre = sim.preamble(self.d, CELLS)
         self.vdd = sim.corner_value("vdd")
@@ -529,6 +531,24 @@ def pi_extract(t, v, vdd, codes, starts):
 # ---- ser8 with its tx_drv load ----------------------------------------------------------------
 SER_T0 = 100e-12
 SER_WORDS = ([1, 0, 0, 1, 0, 1, 1, 0], [1, 1, 0, 1, 0, 0, 1, 0], [0] * 8)
+VICTIM_SETTLE = 10            # bits after each victim step
+PULSE_GAP = 9                 # bits after each victim pulse
+
+
+def victim_words():
+    """Words after SER_WORDS that carry the victim's steps and pulses: a step up and down, pulses
+    of PULSE_WIDTHS UI high from low, a step up, then as many low pulses from high."""
+    bits = [0, 0] + [1] * VICTIM_SETTLE + [0] * VICTIM_SETTLE
+    for w in PULSE_WIDTHS:
+        bits += [1] * w + [0] * PULSE_GAP
+    bits += [1] * VICTIM_SETTLE
+    for w in PULSE_WIDTHS:
+        bits += [0] * w + [1] * PULSE_GAP
+    bits += [0] * (8 - len(bits) % 8)
+    return tuple(bits[k:k + 8] for k in range(0, len(bits), 8))
+
+
+VICTIM_WORDS = victim_words()
 
 
 def ck8_edges(n, t0=SER_T0, marks=()):
@@ -547,38 +567,46 @@ def ck8_sources(vdd, rises, falls):
 
 
 def deck_ser8(run):
+    """ser8 into its tx_drv and the channel, the aggressor drivers held low: ser8's delays from
+    SER_WORDS, then the victim's step responses and pulses from VICTIM_WORDS, every edge timed
+    from ser8's own q crossing."""
     vdd = run.vdd
-    rises, falls = ck8_edges(16)
+    words = SER_WORDS + VICTIM_WORDS
+    rises, falls = ck8_edges(16 + 4 * (len(VICTIM_WORDS) + 1))
     # the 2 GHz capture edges, estimated for the data changes only (measured below): xdiv4 and
     # xdiv2 start at q = 0, so ck2 rises one divider delay pair after the first CK8T rising edge
     cap_est = SER_T0 + 70e-12
-    changes = [cap_est + 2 * TCK + w * 4 * TCK for w in range(len(SER_WORDS) - 1)]
+    changes = [cap_est + 2 * TCK + w * 4 * TCK for w in range(len(words) - 1)]
     src = []
     for j in range(8):
-        lv = [w[j] * vdd for w in SER_WORDS]
+        lv = [w[j] * vdd for w in words]
         pts = [(0.0, lv[0])]
         for tc, a, b in zip(changes, lv[:-1], lv[1:]):
             if a != b:
                 pts += [(tc - DATA_RAMP / 2, a), (tc + DATA_RAMP / 2, b)]
         src.append(f"Vd{j} d{j} 0 {pwl(pts)}")
-    tstop = 1.8e-9
+    tstop = 1.8e-9 + (len(VICTIM_WORDS) + 1) * 8 * UI
     deck = "\n".join([
-        "* ser8 into its tx_drv: delays and edge (bench/measure.py)", run.pre,
+        "* ser8 into its tx_drv: delays, edge and the victim's responses (bench/measure.py)", run.pre,
         f".include {sim.ROOT / 'spice' / 'ser8.sp'}",
         "Vdd vdd 0 {vdd}", ck8_sources(vdd, rises, falls), *src,
         "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd ser_q ck2t ck2tb vdd 0 ser8",
         "Xdrv ser_q vdd vdd vdd vdd 0 tv vdd 0 tx_drv",
-        "Rq1 ta1 0 {40*rscale}", "Rq2 ta2 0 {40*rscale}", "Rqc tc 0 {40*rscale}",
+        "Xda1 0 vdd vdd vdd vdd 0 ta1 vdd 0 tx_drv", "Xda2 0 vdd vdd vdd vdd 0 ta2 vdd 0 tx_drv",
+        "Rqc tc 0 {40*rscale}",
         channel_block(),
         wires([f"d{j}" for j in range(8)] + ["ck8", "ck8b", "ser_q", "ck2t", "ck2tb"]),
         sim.div2_ic("xser.xdiv4", 0), sim.div2_ic("xser.xdiv2", 0),
-        tran_control(tstop, ["v(ck8)", "v(ck2t)", "v(xser.ck4)", "v(ser_q)"], "ser8.dat")])
+        tran_control(tstop, ["v(ck8)", "v(ck2t)", "v(xser.ck4)", "v(ser_q)", "v(rv)", "v(vref)"], "ser8.dat")])
     run.run("ser8", deck)
     t, v = run.data("ser8.dat")
-    return ser8_extract(t, v, vdd, changes)
+    out = ser8_extract(t, v[:, :4], vdd, changes, words)
+    out["_victim"] = victim_extract(t, v[:, 4], v[:, 5], out["_times"], [b for w in words for b in w],
+                                    8 * len(SER_WORDS))
+    return out
 
 
-def ser8_extract(t, v, vdd, changes):
+def ser8_extract(t, v, vdd, changes, words=SER_WORDS):
     ck8, ck2, ck4, q = (v[:, k] for k in range(4))
     h = vdd / 2
     r8, f8 = sim.crossings(t, ck8, h, +1), sim.crossings(t, ck8, h, -1)
@@ -589,7 +617,7 @@ def ser8_extract(t, v, vdd, changes):
     d_48 = latest_before(r2 - d_24, r8, TCK / 2)
     caps = [e for e in r2 if changes[0] < e < changes[1]]
     need(len(caps) == 1, f"{len(caps)} ck2 rising edges capture the second word")
-    words = ser8_match(t, q, vdd, r8, f8)
+    words = ser8_match(t, q, vdd, r8, f8, words)
     ser = words["delays"]
     er, ef = edge_times(t, q, 0.0, vdd)
     return {"ser_ckfall_rise_ps": ser[("fall", 1)], "ser_ckfall_fall_ps": ser[("fall", -1)],
@@ -597,7 +625,9 @@ def ser8_extract(t, v, vdd, changes):
             "ser_first_bit_ps": (words["first"] - caps[0]) * 1e12,
             "ser_edge_ps": 0.5 * (np.mean(er) + np.mean(ef)) * 1e12,
             "tx_ck2_after_ck8_ps": float(np.mean(d_24 + d_48)) * 1e12,
-            "_ser_edge_rise_ps": float(np.mean(er)) * 1e12, "_ser_edge_fall_ps": float(np.mean(ef)) * 1e12}
+            "_ser_edge_rise_ps": float(np.mean(er)) * 1e12, "_ser_edge_fall_ps": float(np.mean(ef)) * 1e12,
+            "_times": words["times"],
+            **{f"ser_ck{a}_{'rise' if b > 0 else 'fall'}_{c}_ps": v for (a, b, c), v in words["split"].items()}}
 
 
 def ser8_match(t, q, vdd, r8, f8, words=SER_WORDS):
@@ -631,13 +661,18 @@ def ser8_match(t, q, vdd, r8, f8, words=SER_WORDS):
     n1 = len(words[0])
     need(bits[n1] != bits[n1 - 1], "the second word's d0 must differ from the first word's d7")
     delays = {(a, b): [] for a in ("rise", "fall") for b in (1, -1)}
+    split = {(a, b, c): [] for a in ("rise", "fall") for b in (1, -1) for c in ("short", "long")}
     for n, s in want.items():
         x, _, dl = seen[i0 + n]
         delays[(kind[float(edges[i0 + n])], s)].append(dl)
-    for key, dl in delays.items():
+        # short: the bit before this one was itself a change (a run of one UI), q low before bit 0
+        short = bits[n - 1] != (bits[n - 2] if n >= 2 else 0)
+        split[(kind[float(edges[i0 + n])], s, "short" if short else "long")].append(dl)
+    for key, dl in split.items():
         need(len(dl) > 0, f"no q transition of kind {key} in the words sent")
     return {"delays": {k: float(np.mean(dl)) * 1e12 for k, dl in delays.items()},
-            "first": seen[i0 + n1][0]}
+            "first": seen[i0 + n1][0], "times": {n: seen[i0 + n][0] for n in want},
+            "split": {k: float(np.mean(dl)) * 1e12 for k, dl in split.items()}}
 
 
 # ---- driver and channel step responses at the victim's receive pad -------------------------
@@ -687,6 +722,71 @@ def step_extract(t, pad, inp, vref, vdd):
     out["before"] = float(np.interp(tr[0] - 5e-12, t, pad))
     out["between"] = float(np.interp(tf[0] - 5e-12, t, pad))
     out["vref"] = float(np.interp(tr[0] - 5e-12, t, vref))
+    return out
+
+
+def victim_extract(t, pad, vref, times, bits, start):
+    """The victim's step responses and pulses from the pattern's bits from index start on, each
+    transition at its ser8 q crossing (times: bit index -> time). Returns the step dict of
+    step_extract and "pulses": [(first edge, rising, second edge, rising, next edge)]."""
+    ns = [n for n in range(start, len(bits)) if bits[n] != bits[n - 1]]
+    nw = len(PULSE_WIDTHS)
+    need(len(ns) >= 4 * nw + 3 and all(n in times for n in ns), "ser8's output lacks the victim's pattern")
+    ev = [(times[n], bool(bits[n])) for n in ns]
+    need(ev[0][1] and not ev[1][1], "the victim's pattern must start with a step up, then down")
+    out = {}
+    for key, k in (("rise", 0), ("fall", 1)):
+        n_k = int(round((ev[k + 1][0] - ev[k][0]) / STEP_DT)) - 1
+        resp = step_samples(t, pad, ev[k][0], STEP_DT, n_k)
+        j = settle_index(resp, STEP_SETTLE_TOL)
+        need(j < 0.85 * n_k, f"the receive pad has not settled {n_k * STEP_DT * 1e12:.0f} ps after a {key} step "
+             f"(within {STEP_SETTLE_TOL * 1e3:.1f} mV only from {j * STEP_DT * 1e12:.0f} ps)")
+        out[key] = resp
+        out[f"{key}_settle"] = j
+    out["before"] = float(np.interp(ev[0][0] - 5e-12, t, pad))
+    out["between"] = float(np.interp(ev[1][0] - 5e-12, t, pad))
+    out["vref"] = float(np.interp(ev[0][0] - 5e-12, t, vref))
+    # high pulses from index 2, the step up, then low pulses
+    firsts = [2 + 2 * i for i in range(nw)] + [3 + 2 * nw + 2 * i for i in range(nw)]
+    out["pulses"] = [(ev[i][0], ev[i][1], ev[i + 1][0], ev[i + 1][1], ev[i + 2][0]) for i in firsts]
+    out["_t"], out["_pad"] = t, pad
+    return out
+
+
+def superposed(t, v0, edges, rise, fall, dt):
+    """The pad as its level before the first edge plus each edge's measured step response;
+    edges are (time, rising) pairs, a response held at its last sample past its table."""
+    out = np.full(len(t), float(v0))
+    grid = dt * np.arange(len(rise))
+    for te, up in edges:
+        tab = rise if up else fall
+        tau = t - te
+        out += np.where(tau > 0, np.interp(tau, grid, tab), 0.0)
+    return out
+
+
+def pulse_extract(t, pad, pulses, rise, fall, n, dt=STEP_DT):
+    """Correction tables of the pulses' second edges: the pad minus the superposed step responses,
+    from the second edge on (n samples every dt). pulses: [(first edge, rising, second edge,
+    rising, next edge)]. Returns {("fall" | "rise", width in UI): table}, keyed by the second
+    edge's direction."""
+    out = {}
+    for ta, up_a, tb, up_b, t_next in pulses:
+        need(up_a != up_b, "a pulse's two edges must go opposite ways")
+        w = int(round((tb - ta) / UI))
+        need(w in PULSE_WIDTHS and abs(tb - ta - w * UI) < 0.1 * UI, f"a pulse of {(tb - ta) * 1e12:.1f} ps is not one of the widths")
+        need(tb + n * dt < t_next, "a pulse's correction table reaches the next edge")
+        v0 = np.interp(ta - 0.5 * dt, t, pad)
+        tt = tb + dt * np.arange(n)
+        corr = np.interp(tt, t, pad) - superposed(tt, v0, [(ta, up_a), (tb, up_b)], rise, fall, dt)
+        pre = tb - 0.5 * dt
+        corr -= np.interp(pre, t, pad) - superposed(np.array([pre]), v0, [(ta, up_a)], rise, fall, dt)[0]
+        need(np.all(np.isfinite(corr)), "a pulse correction holds a NaN")
+        need(abs(corr[-1]) < PULSE_END_TOL, f"the correction after a {w} UI pulse ends {corr[-1] * 1e3:.2f} mV from zero")
+        key = ("rise" if up_b else "fall", w)
+        need(key not in out, f"two pulses of {w} UI with the same second edge")
+        out[key] = corr - corr[-1]
+    need(len(out) == 2 * len(PULSE_WIDTHS), "the pulses do not cover every width both ways")
     return out
 
 
@@ -1110,10 +1210,9 @@ def measure(run_dir):
         f_agg = [ex.submit(deck_steps, run, w) for w in ("agg1", "agg2")]
         f_noise = ex.submit(deck_noise, run)
         ser = f_ser.result()
-        f_vic = ex.submit(deck_steps, run, "victim", ser["ser_edge_ps"] * 1e-12)
         clk, noise = f_clk.result(), f_noise.result()
         agg = [f.result() for f in f_agg]
-        vic = f_vic.result()
+        vic = ser["_victim"]
         pi = f_pi.result()
         ramps = (pi["cks_rise_2080"] / 0.6, pi["cks_fall_2080"] / 0.6)
         f_div = ex.submit(lambda: rx_div_extract(*deck_rx_lane(run, "rx_div", 3, ramps), run.vdd))
@@ -1133,12 +1232,19 @@ def measure(run_dir):
     p = {"vdd": run.vdd, "ui_ps": UI * 1e12}
     p.update({k: ser[k] for k in ("ser_ckfall_rise_ps", "ser_ckfall_fall_ps", "ser_ckrise_rise_ps",
                                   "ser_ckrise_fall_ps", "ser_first_bit_ps", "ser_edge_ps", "tx_ck2_after_ck8_ps")})
+    p.update({k: v for k, v in ser.items() if k.endswith(("_short_ps", "_long_ps"))})
     p["step_dt_ps"] = STEP_DT * 1e12
     p["step_n"] = n
     for w, r in steps.items():
         for k in ("rise", "fall"):
             p[f"step_{w}_{k}"] = list(hold_to(r[k], n))
     p["pad_low_v"], p["pad_high_v"], p["vref_v"] = vic["before"], vic["between"], vic["vref"]
+    try:
+        corr = pulse_extract(vic["_t"], vic["_pad"], vic["pulses"], p["step_victim_rise"], p["step_victim_fall"], n)
+    except MeasureError as e:
+        sim.fail(f"bench/measure.py at {sim.corner()}: {e}")
+    for (k, w), c in sorted(corr.items()):
+        p[f"pulse_{k}_w{w}"] = list(c)
     p.update(clk)
     p["p0_delay_ps"] = pi["p0_delay"] * 1e12
     p["pi_n"] = len(pi["codes"])

@@ -124,6 +124,9 @@ def nominal_params():
              ser_ckrise_fall_ps=36.5, ser_edge_ps=18.0, tx_ck2_after_ck8_ps=68.0)
     # d0 leaves after the CK8T falling edge 5.5 periods after the one that raised tx_ck2
     p["ser_first_bit_ps"] = 5.5 * 2 * UI_PS + 0.5 * (37.0 + 36.0) - 68.0
+    for k in ("ckfall_rise", "ckfall_fall", "ckrise_rise", "ckrise_fall"):
+        # no pattern dependence
+        p[f"ser_{k}_short_ps"] = p[f"ser_{k}_long_ps"] = p[f"ser_{k}_ps"]
     dt, n = 1.0, 400
     p.update(step_dt_ps=dt, step_n=n, pad_low_v=0.0, pad_high_v=0.7, vref_v=0.35)
     swing = p["pad_high_v"] - p["pad_low_v"]
@@ -148,6 +151,10 @@ def nominal_params():
         p[f"step_agg1_fall.{j}"] = bump(t, 22.0, 8.0, -0.0175)
         p[f"step_agg2_rise.{j}"] = bump(t, 22.5, 9.0, 0.015)
         p[f"step_agg2_fall.{j}"] = bump(t, 22.5, 9.0, -0.0145)
+        for w in (1, 2, 3):
+            # no correction: a linear driver
+            p[f"pulse_rise_w{w}.{j}"] = 0.0
+            p[f"pulse_fall_w{w}.{j}"] = 0.0
     p.update(ckrx_rise_delay_ps=86.0, ckrx_fall_delay_ps=86.6, ckrx_rise_from=-1, p0_delay_ps=20.0)
     codes = sorted(set(range(0, 256, 4)) | {(32 * k + d) % 256 for k in range(8) for d in (-1, 1)})
     p["pi_n"] = len(codes)

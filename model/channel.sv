@@ -4,22 +4,26 @@
 // The victim's receive pad, readable at any past instant: its settled level plus the step
 // responses of every edge still ringing, the victim's and both aggressors'.
 interface pad_if;
-  real victim_t[$], agg1_t[$], agg2_t[$];
+  real victim_t[$], victim_gap[$], agg1_t[$], agg2_t[$];
   bit victim_up[$], agg1_up[$], agg2_up[$];
   real base;      // settled level of the victim before its oldest listed edge
   real keep;      // edges older than this (ps) have settled and are dropped
   real dropped;   // the latest dropped edge
   real step_end;  // length of the step responses' table
+  real last_victim; // the latest victim edge
 
   function automatic void add(int source, bit up, real t);
     real oldest = t - keep;
     case (source)
       0: begin
         victim_t.push_back(t);
+        victim_gap.push_back(t - last_victim);
         victim_up.push_back(up);
+        last_victim = t;
         while (victim_t[0] < oldest) begin
           base = model_params::pad_level(victim_up[0]);
           dropped = victim_t.pop_front();
+          void'(victim_gap.pop_front());
           void'(victim_up.pop_front());
         end
       end
@@ -48,7 +52,9 @@ interface pad_if;
     if (t > $realtime + 0.001) model_params::fail("pad voltage asked for ahead of time");
     if (t < dropped + step_end)
       model_params::fail("pad voltage asked for before the edges still listed");
-    foreach (victim_t[i]) sum += model_params::step(victim_up[i] ? 0 : 1, t - victim_t[i]);
+    foreach (victim_t[i])
+      sum += model_params::step(victim_up[i] ? 0 : 1, t - victim_t[i])
+           + model_params::pulse(victim_up[i], victim_gap[i], t - victim_t[i]);
     foreach (agg1_t[i]) sum += model_params::step(agg1_up[i] ? 2 : 3, t - agg1_t[i]);
     foreach (agg2_t[i]) sum += model_params::step(agg2_up[i] ? 4 : 5, t - agg2_t[i]);
     return sum;
@@ -70,6 +76,7 @@ module channel (
     pad.step_end = model_params::step_end();
     pad.keep = pad.step_end + 300.0;
     pad.dropped = -1.0e9;
+    pad.last_victim = -1.0e9;
     drive_last = 1'b0;
     agg1_last = 1'b0;
     agg2_last = 1'b0;

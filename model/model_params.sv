@@ -13,6 +13,7 @@ package model_params;
 
     static real step_dt, step_end;
     static real step_table[6][];   // victim rise, fall, aggressor 1 rise, fall, aggressor 2 rise, fall
+    static real pulse_table[2][3][]; // victim second-edge corrections: [rise, fall][pulse of 1, 2, 3 UI]
     static real pi_code[], pi_rise[], pi_high[];
     static real trim_neg[6], trim_pos[6];
     static real pad_low, pad_high;
@@ -130,6 +131,9 @@ package model_params;
 
       scalars = '{"vdd", "ui_ps", "ser_ckfall_rise_ps", "ser_ckfall_fall_ps", "ser_ckrise_rise_ps",
                   "ser_ckrise_fall_ps", "ser_first_bit_ps", "ser_edge_ps", "tx_ck2_after_ck8_ps",
+                  "ser_ckfall_rise_short_ps", "ser_ckfall_fall_short_ps", "ser_ckrise_rise_short_ps",
+                  "ser_ckrise_fall_short_ps", "ser_ckfall_rise_long_ps", "ser_ckfall_fall_long_ps",
+                  "ser_ckrise_rise_long_ps", "ser_ckrise_fall_long_ps",
                   "step_dt_ps", "step_n", "pad_low_v", "pad_high_v", "vref_v",
                   "ckrx_rise_delay_ps", "ckrx_fall_delay_ps", "ckrx_rise_from", "p0_delay_ps", "pi_n",
                   "cks_load_ff", "cksb_load_ff", "slicer_delay_ps", "slicer_aperture_ps",
@@ -145,6 +149,10 @@ package model_params;
       names = '{"step_victim_rise", "step_victim_fall", "step_agg1_rise", "step_agg1_fall",
                 "step_agg2_rise", "step_agg2_fall"};
       foreach (names[k]) read_table(names[k], n, step_table[k]);
+      for (int w = 1; w <= 3; w++) begin
+        read_table($sformatf("pulse_rise_w%0d", w), n, pulse_table[0][w-1]);
+        read_table($sformatf("pulse_fall_w%0d", w), n, pulse_table[1][w-1]);
+      end
       pad_low = p("pad_low_v");
       pad_high = p("pad_high_v");
       swing = pad_high - pad_low;
@@ -188,6 +196,25 @@ package model_params;
       j = $rtoi(x);
       f = x - j;
       return step_table[which][j] + f * (step_table[which][j+1] - step_table[which][j]);
+    endfunction
+
+    // correction to a victim edge that follows the previous one by gap ps: the pulse tables,
+    // linear in the gap between 1, 2 and 3 UI and zero from 4 UI on
+    static function real pulse(bit up, real gap, real tau);
+      real x, f, a, b;
+      int w, j;
+      if (tau <= 0.0 || tau >= step_end) return 0.0;
+      x = gap / p("ui_ps");
+      if (x >= 4.0) return 0.0;
+      if (x < 1.0) x = 1.0;
+      w = $rtoi(x);
+      f = x - w;
+      j = $rtoi(tau / step_dt);
+      a = pulse_table[up ? 0 : 1][w-1][j] + (tau / step_dt - j) * (pulse_table[up ? 0 : 1][w-1][j+1] - pulse_table[up ? 0 : 1][w-1][j]);
+      b = 0.0;
+      if (w < 3)
+        b = pulse_table[up ? 0 : 1][w][j] + (tau / step_dt - j) * (pulse_table[up ? 0 : 1][w][j+1] - pulse_table[up ? 0 : 1][w][j]);
+      return (1.0 - f) * a + f * b;
     endfunction
 
     // ---- seeded draws (xorshift64*, Box-Muller) ---------------------------------------------
@@ -246,6 +273,10 @@ package model_params;
 
   function automatic real step(int which, real tau);
     return store::step(which, tau);
+  endfunction
+
+  function automatic real pulse(bit up, real gap, real tau);
+    return store::pulse(up, gap, tau);
   endfunction
 
   function automatic void split(string line, ref string tok[$]);

@@ -13,12 +13,15 @@ module ser8 #(
   output logic [LANES-1:0]      q,
   output logic                  ck2
 );
-  real ui, first_bit, fall_rise, fall_fall, rise_rise, rise_fall;
+  real ui, first_bit, fall_rise, fall_fall;
+  real dly[2][2][2];   // [launch rising][q rising][after a one-UI run]
+  string edge_name[2] = '{"fall", "rise"};
+  string run_name[2] = '{"long", "short"};
   logic gck, ck4;
   longint n_edge;
   real t_edge, t_last_out;
   logic last_rising;
-  logic [LANES-1:0] q_next;
+  logic [LANES-1:0] q_next, changed;
   logic [LANES-1:0] slot_bits[64];
   bit slot_full[64];
 
@@ -27,11 +30,12 @@ module ser8 #(
     first_bit = model_params::p("ser_first_bit_ps");
     fall_rise = model_params::p("ser_ckfall_rise_ps");
     fall_fall = model_params::p("ser_ckfall_fall_ps");
-    rise_rise = model_params::p("ser_ckrise_rise_ps");
-    rise_fall = model_params::p("ser_ckrise_fall_ps");
+    foreach (dly[a, b, c])
+      dly[a][b][c] = model_params::p($sformatf("ser_ck%s_%s_%s_ps", edge_name[a], edge_name[b], run_name[c]));
     gck = 1'b0;
     q = '0;
     q_next = '0;
+    changed = '0;
     n_edge = 0;
     t_edge = 0.0;
     t_last_out = 0.0;
@@ -75,37 +79,34 @@ module ser8 #(
     last_rising = gck;
     slot = int'(n_edge % 64);
     if (slot_full[slot]) begin
-      logic [LANES-1:0] v, up, down;
-      real delay_up, delay_down;
+      logic [LANES-1:0] v, up, down, m;
+      real d, t_prev;
       v = slot_bits[slot];
       slot_full[slot] = 0;
       up = v & ~q_next;
       down = ~v & q_next;
       q_next = v;
-      delay_up = gck ? rise_rise : fall_rise;
-      delay_down = gck ? rise_fall : fall_fall;
-      if ((up != 0 && $realtime + delay_up <= t_last_out) || (down != 0 && $realtime + delay_down <= t_last_out))
-        model_params::fail("ser8: its delays reorder two bits");
-      if (up != 0) t_last_out = $realtime + delay_up;
-      if (down != 0 && $realtime + delay_down > t_last_out) t_last_out = $realtime + delay_down;
-      if (up != 0)
-        fork
-          automatic logic [LANES-1:0] mask = up;
-          automatic real dd = delay_up;
-          begin
-            #(dd);
-            q = q | mask;
-          end
-        join_none
-      if (down != 0)
-        fork
-          automatic logic [LANES-1:0] mask = down;
-          automatic real dd = delay_down;
-          begin
-            #(dd);
-            q = q & ~mask;
-          end
-        join_none
+      // a change right after a change leaves sooner: four groups, each with its own delay
+      t_prev = t_last_out;
+      for (int g = 0; g < 4; g++) begin
+        m = (g[1] ? up : down) & (g[0] ? changed : ~changed);
+        d = dly[gck][g[1]][g[0]];
+        if (m != 0) begin
+          if ($realtime + d <= t_prev) model_params::fail("ser8: its delays reorder two bits");
+          if ($realtime + d > t_last_out) t_last_out = $realtime + d;
+          fork
+            automatic logic [LANES-1:0] mask = m;
+            automatic real dd = d;
+            automatic bit rising = g[1];
+            begin
+              #(dd);
+              if (rising) q = q | mask;
+              else q = q & ~mask;
+            end
+          join_none
+        end
+      end
+      changed = up | down;
     end
   end
 endmodule

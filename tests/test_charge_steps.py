@@ -251,5 +251,124 @@ class StepExtract(unittest.TestCase):
             measure.step_extract(t, pad, VDD - inp, vref, VDD)
 
 
+UI = 62.5 * PS
+
+
+def victim_run(kick=0.0, tau=15 * PS, delay=20 * PS, swing=0.68, base=0.01):
+    """The victim part of a ser8 deck: the pattern's bits at their q crossings (bit n at
+    1 ns + n UI), the pad a single-pole response delay after each edge, plus `kick` volts times a
+    unit bump 30 ps after the second edge of each pulse (a known correction)."""
+    bits = [b for w in measure.SER_WORDS + measure.VICTIM_WORDS for b in w]
+    start = 8 * len(measure.SER_WORDS)
+    times = {n: 1e-9 + n * UI for n in range(1, len(bits)) if bits[n] != bits[n - 1]}
+    t = np.arange(0, 1e-9 + (len(bits) + 2) * UI, 0.25 * PS)
+    pad = np.full_like(t, base + swing * bits[start - 1])
+    for n in sorted(times):
+        if n < start:
+            continue
+        x = np.clip(t - times[n] - delay, 0, None)
+        pad += (swing if bits[n] else -swing) * (1 - np.exp(-x / tau))
+    ns = [n for n in sorted(times) if n >= start]
+    nw = len(measure.PULSE_WIDTHS)
+    seconds = [ns[3 + 2 * i] for i in range(nw)] + [ns[4 + 2 * nw + 2 * i] for i in range(nw)]
+    for n in seconds:
+        x = t - times[n] - 30 * PS
+        pad += kick * np.exp(-(x / (10 * PS)) ** 2) * (1 if bits[n] else -1)
+    return t, pad, np.full_like(t, 0.35), times, bits, start
+
+
+class VictimPattern(unittest.TestCase):
+    def test_words_and_settling(self):
+        bits = [b for w in measure.VICTIM_WORDS for b in w]
+        self.assertTrue(all(len(w) == 8 for w in measure.VICTIM_WORDS))
+        runs, level, n = [], bits[0], 0
+        for b in bits:
+            if b == level:
+                n += 1
+            else:
+                runs.append((level, n))
+                level, n = b, 1
+        # two zeros, a step up and down of 10 UI, pulses of 1, 2, 3 UI each followed by 9 UI
+        self.assertEqual(runs[:8], [(0, 2), (1, 10), (0, 10), (1, 1), (0, 9), (1, 2), (0, 9), (1, 3)])
+        self.assertEqual(runs[8:15], [(0, 9), (1, 10), (0, 1), (1, 9), (0, 2), (1, 9), (0, 3)])
+
+
+class VictimExtract(unittest.TestCase):
+    def test_steps_from_the_q_crossings(self):
+        t, pad, vref, times, bits, start = victim_run()
+        out = measure.victim_extract(t, pad, vref, times, bits, start)
+        self.assertEqual(len(out["rise"]), 624)
+        self.assertAlmostEqual(out["rise"][35], 0.68 * (1 - np.exp(-1)), delta=2e-4)
+        self.assertAlmostEqual(out["fall"][35], -0.68 * (1 - np.exp(-1)), delta=2e-4)
+        self.assertAlmostEqual(out["rise"][19], 0.0, places=9)
+        self.assertIn(out["rise_settle"], (142, 143))
+        self.assertAlmostEqual(out["before"], 0.01, places=6)
+        self.assertAlmostEqual(out["between"], 0.69, places=4)
+        widths = [round((tb - ta) / UI) for ta, _, tb, _, _ in out["pulses"]]
+        self.assertEqual(widths, [1, 2, 3, 1, 2, 3])
+        self.assertEqual([(a, b) for _, a, _, b, _ in out["pulses"]], [(True, False)] * 3 + [(False, True)] * 3)
+
+    def test_missing_transition_fails(self):
+        t, pad, vref, times, bits, start = victim_run()
+        del times[max(times)]
+        with self.assertRaises(measure.MeasureError):
+            measure.victim_extract(t, pad, vref, times, bits, start)
+
+    def test_unsettled_step_fails(self):
+        t, pad, vref, times, bits, start = victim_run(tau=150 * PS)
+        with self.assertRaises(measure.MeasureError):
+            measure.victim_extract(t, pad, vref, times, bits, start)
+
+
+class PulseExtract(unittest.TestCase):
+    def corrections(self, kick, n=300):
+        t, pad, vref, times, bits, start = victim_run(kick=kick)
+        v = measure.victim_extract(t, pad, vref, times, bits, start)
+        rise, fall = measure.hold_to(v["rise"], n), measure.hold_to(v["fall"], n)
+        return measure.pulse_extract(t, pad, v["pulses"], rise, fall, n)
+
+    def test_linear_pad_needs_no_correction(self):
+        corr = self.corrections(0.0)
+        self.assertEqual(sorted(corr), [(k, w) for k in ("fall", "rise") for w in (1, 2, 3)])
+        for c in corr.values():
+            self.assertLess(np.abs(c).max(), 1e-4)
+
+    def test_known_bump_is_found_with_its_sign(self):
+        corr = self.corrections(0.05)
+        for (k, w), c in corr.items():
+            j = int(np.argmax(np.abs(c)))
+            self.assertIn(j, (29, 30, 31), (k, w))
+            self.assertAlmostEqual(c[j], 0.05 if k == "rise" else -0.05, delta=2e-3, msg=(k, w))
+
+    def test_table_past_the_next_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.corrections(0.0, n=700)
+
+    def test_pulse_of_no_width_fails(self):
+        t, pad, vref, times, bits, start = victim_run()
+        v = measure.victim_extract(t, pad, vref, times, bits, start)
+        bad = [(ta, a, ta + 1.5 * UI, b, tn) for ta, a, tb, b, tn in v["pulses"]]
+        with self.assertRaises(measure.MeasureError):
+            measure.pulse_extract(t, pad, bad, v["rise"][:300], v["fall"][:300], 300)
+
+    def test_nan_pad_fails(self):
+        t, pad, vref, times, bits, start = victim_run()
+        v = measure.victim_extract(t, pad, vref, times, bits, start)
+        pad = pad.copy()
+        pad[len(pad) // 2:] = np.nan
+        with self.assertRaises(measure.MeasureError):
+            measure.pulse_extract(t, pad, v["pulses"], v["rise"][:300], v["fall"][:300], 300)
+
+
+class Superposed(unittest.TestCase):
+    def test_sum_of_steps(self):
+        rise = np.linspace(0, 0.5, 11)
+        fall = -rise
+        t = np.array([0.0, 5e-12, 12e-12, 30e-12])
+        out = measure.superposed(t, 0.1, [(2e-12, True), (8e-12, False)], rise, fall, 1e-12)
+        # before 2 ps: 0.1; at 5 ps 0.1 + 0.15; at 12 ps 0.1 + 0.5 - 0.2; later held: 0.1
+        np.testing.assert_allclose(out, [0.1, 0.25, 0.4, 0.1], atol=1e-12)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -30,7 +30,10 @@ NAMES = {
     "p0_delay_ps", "pi_n", "pi_code", "pi_rise_ps", "pi_high_ps", "cks_load_ff", "cksb_load_ff",
     "slicer_delay_ps", "slicer_aperture_ps", "slicer_offset_mv", "slicer_trim_neg_mv", "slicer_trim_pos_mv",
     "slicer_noise_mv", "slicer_ckq_ps", "slicer_reset_ps", "rx_ck4_after_cks_ps", "rx_ck2_after_ck4_ps",
-    "rx_q_after_ck2_ps",
+    "rx_q_after_ck2_ps", "pulse_rise_w1", "pulse_rise_w2", "pulse_rise_w3", "pulse_fall_w1", "pulse_fall_w2",
+    "pulse_fall_w3", "ser_ckfall_rise_short_ps", "ser_ckfall_fall_short_ps", "ser_ckrise_rise_short_ps",
+    "ser_ckrise_fall_short_ps", "ser_ckfall_rise_long_ps", "ser_ckfall_fall_long_ps", "ser_ckrise_rise_long_ps",
+    "ser_ckrise_fall_long_ps",
 }
 
 
@@ -106,6 +109,8 @@ def stand_in_decks(settle, calls):
     ser = {"ser_ckfall_rise_ps": 16.38, "ser_ckfall_fall_ps": 15.90, "ser_ckrise_rise_ps": 16.08,
            "ser_ckrise_fall_ps": 16.43, "ser_first_bit_ps": 646.0, "ser_edge_ps": 2.94, "tx_ck2_after_ck8_ps": 56.37,
            "_ser_edge_rise_ps": 2.9, "_ser_edge_fall_ps": 2.98}
+    ser.update({f"ser_ck{a}_{b}_{c}_ps": 16.0 + (0.0 if c == "long" else -2.5) for a in ("fall", "rise")
+                for b in ("rise", "fall") for c in ("short", "long")})
     clock = {"ckrx_rise_delay_ps": 95.28, "ckrx_fall_delay_ps": 95.32, "ckrx_rise_from": -1}
     codes = measure.pi_codes()
     pi = {"codes": codes, "rise": (51.75 + np.array(codes) * 125 / 256) % 125 * PS,
@@ -122,6 +127,17 @@ def stand_in_decks(settle, calls):
                 "rise_settle": settle[k], "fall_settle": settle[k + 1],
                 "before": 0.0 if which == "victim" else 0.01, "between": 0.7, "vref": 0.35}
 
+    def victim():
+        # the victim's steps come from the ser8 deck, timed from its q crossings
+        v = steps(None, "victim")
+        v.update(pulses=[], _t=None, _pad=None)
+        return v
+
+    def pulses(t, pad, pulses, rise, fall, n):
+        calls["pulse_n"] = n
+        calls["pulse_rise_30"] = rise[30]
+        return {(k, w): np.full(n, 0.001 * w if k == "rise" else -0.001 * w) for k in ("rise", "fall") for w in (1, 2, 3)}
+
     def pi_deck(run, c_cks, c_cksb, **kw):
         calls["pi"] = (c_cks, c_cksb)
         return pi
@@ -135,7 +151,8 @@ def stand_in_decks(settle, calls):
         "rx_load_extract": lambda t, v, vdd: {"cks_load_ff": 4.66, "cksb_load_ff": 4.69, "rx_ck2_after_ck4_ps": 24.94,
                                               "rx_q_after_ck2_ps": 9.79, "_rx_q_rise_ps": 11.5, "_rx_q_fall_ps": 8.1},
         "rx_div_extract": rx_div,
-        "deck_ser8": lambda run: ser,
+        "deck_ser8": lambda run: dict(ser, _victim=victim()),
+        "pulse_extract": pulses,
         "deck_clock": lambda run: clock,
         "deck_pi": pi_deck,
         "deck_steps": steps,
@@ -195,7 +212,12 @@ class Measure(unittest.TestCase):
     def test_decks_get_the_results_they_need(self):
         p, calls = self.measure((400, 380, 300, 290, 310, 320))
         self.assertEqual(calls["pi"], (4.66, 4.69))
-        self.assertAlmostEqual(calls["step_victim"] / PS, 2.94, places=9)
+        self.assertIsNone(calls["step_victim"])       # no ideal input edge: the victim is ser8's
+        # the pulse corrections get the victim's rise table held to the step tables' length
+        self.assertEqual(calls["pulse_n"], p["step_n"])
+        self.assertAlmostEqual(calls["pulse_rise_30"], 0.7 * (1 - math.exp(-1)), places=6)
+        self.assertAlmostEqual(p["pulse_rise_w2.0"], 0.002, places=9)
+        self.assertAlmostEqual(p["pulse_fall_w3.0"], -0.003, places=9)
         ramps = calls["rx_div_ramps"]
         self.assertAlmostEqual(ramps[0] / PS, 17.11 / 0.6, places=9)
         self.assertAlmostEqual(ramps[1] / PS, 17.03 / 0.6, places=9)

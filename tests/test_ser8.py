@@ -12,7 +12,7 @@ DELAYS = {("fall", 1): 16.4, ("fall", -1): 15.9, ("rise", 1): 16.1, ("rise", -1)
 
 
 def ser8_deck(delays=DELAYS, first_fall=5, q_ramps=(5 * PS, 7 * PS), d48=30 * PS, d24=26 * PS, words=None,
-              drop_bit=None):
+              drop_bit=None, short_shift=0.0):
     """The ser8 deck's vectors (ck8, ck2, ck4, q): CK8T from 100 ps, ck4 toggling d48 after every
     CK8T rising edge, ck2 d24 after every ck4 rising edge, and q carrying the words' bits, d0 of
     the first word launched by CK8T falling edge number first_fall."""
@@ -26,12 +26,13 @@ def ser8_deck(delays=DELAYS, first_fall=5, q_ramps=(5 * PS, 7 * PS), d48=30 * PS
     edges = sorted([(r, "rise") for r in rises] + [(f, "fall") for f in falls])
     i0 = [k for k, (x, kind) in enumerate(edges) if kind == "fall"][first_fall]
     bits = [b for w in words for b in w]
-    up, down, level = [], [], 0
+    up, down, level, before = [], [], 0, 0
     for n, b in enumerate(bits):
         if b != level and n != drop_bit:
             x, kind = edges[i0 + n]
-            (up if b else down).append(x + delays[(kind, 1 if b else -1)] * PS)
-        level = b
+            shift = short_shift if level != before else 0.0
+            (up if b else down).append(x + (delays[(kind, 1 if b else -1)] + shift) * PS)
+        before, level = level, b
     sig = [clock_pts(rises, falls, 15 * PS / 0.8, 15 * PS / 0.8),
            clock_pts(e2[0::2], e2[1::2], 8 * PS, 8 * PS),
            clock_pts(e4[0::2], e4[1::2], 8 * PS, 8 * PS),
@@ -58,6 +59,18 @@ class Ser8Extract(unittest.TestCase):
         self.assertAlmostEqual(out["_ser_edge_fall_ps"], 4.2, places=6)
         self.assertAlmostEqual(out["ser_edge_ps"], 3.6, places=6)
 
+
+    def test_short_runs_split_from_long(self):
+        # a change one UI after a change leaves 2.5 ps sooner; the split recovers it both ways
+        t, v, changes, _ = ser8_deck(short_shift=-2.5)
+        out = measure.ser8_extract(t, v, VDD, changes)
+        for (kind, d), dl in DELAYS.items():
+            name = f"ser_ck{kind}_{'rise' if d > 0 else 'fall'}"
+            self.assertAlmostEqual(out[f"{name}_long_ps"], dl, places=6)
+            self.assertAlmostEqual(out[f"{name}_short_ps"], dl - 2.5, places=6)
+        t, v, changes, _ = ser8_deck(short_shift=+1.0)
+        out = measure.ser8_extract(t, v, VDD, changes)
+        self.assertAlmostEqual(out["ser_ckfall_rise_short_ps"] - out["ser_ckfall_rise_long_ps"], 1.0, places=6)
     def test_delays_swapped(self):
         swapped = {("fall", 1): 16.6, ("fall", -1): 16.1, ("rise", 1): 15.9, ("rise", -1): 16.4}
         t, v, changes, d0_edge = ser8_deck(delays=swapped, q_ramps=(7 * PS, 5 * PS))
