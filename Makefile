@@ -1,6 +1,5 @@
 # Ondrel: set-up, benches, tests and the sign-off.
 PYTHON ?= python3
-CORNERS ?= typ slow fast
 export PYTHONDONTWRITEBYTECODE = 1
 
 .PHONY: setup lane model measure logic tests test wire2x pi channel tx rx clk_rx clean
@@ -28,13 +27,13 @@ test: tests
 	echo; echo "verdict: $$last"; \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "make test: the sign-off failed (exit $$rc)"; exit 1;; esac
 
-# sweep outside CI: the pi and lane benches with every wire load doubled, at every corner
+# sweep outside CI: the pi and lane benches with every wire load doubled, at every corner; rows not
+# met (and the half-speed rows, not built) make signoff's exit non-zero, which is printed, not fatal
+WIRE2X_CORNERS ?= typ,slow,fast
 wire2x: setup
-	@mkdir -p build/wire2x; rm -f build/wire2x/status
-	@pids=""; for c in $(CORNERS); do for b in pi lane; do \
-	  (signoff sim signoff/ondrel.toml $$b --corner $$c --at wire=2 > build/wire2x/$${b}_$$c.log 2>&1; \
-	   echo "$$b $$c: exit $$?" >> build/wire2x/status) & pids="$$pids $$!"; \
-	done; done; wait $$pids; cat build/wire2x/status; grep -h "^pi \|^lane " build/wire2x/*.log
+	@mkdir -p build/wire2x
+	@signoff sim signoff/ondrel.toml pi lane --corner $(WIRE2X_CORNERS) --at wire=2 --out build/wire2x \
+	  > build/wire2x.log 2>&1; rc=$$?; cat build/wire2x.log; echo "wire2x: signoff sim exit $$rc"
 
 clean:
 	rm -rf build

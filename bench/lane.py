@@ -705,8 +705,7 @@ def measure(lane, t, col, run, params, t_model, v_model):
         ts = edges + t_sd + e
         model_sides.append(band_margins(tg, vm, vr_model, MARGIN_BAND, ts[(ts > t_settle + UI) & (ts < t_end - UI)]))
 
-    # ser8's output edges against the model's mean delay of each kind (the model leaves out the
-    # dependence on earlier bits)
+    # ser8's output edges against the model's delay of each kind, after a one-UI run or a longer one
     sq = col["v(ser_q)"]
     up = sim.crossings(t, sq, vdd / 2, +1)
     dn = sim.crossings(t, sq, vdd / 2, -1)

@@ -6,11 +6,12 @@ carries, the test or run that covers it and what has been shown so far. DR-1 to 
 first review and DR-14 to DR-22 from the second, held on the first lane's measured figures. R2-1 to
 R2-4 were found by reading the design before the parts they concern existed.
 
-A state names the run that showed it. Every lane figure is schematic (pre-layout transistor
-netlists), from the lane bench at each corner in the sign-off at 3a0c219, which sent 184 bits of
-PRBS7 and checked 152 at typ and fast and 136 at slow. "Not built yet" names the part that will
-carry the fix or its test. The rows and parts still open stand on ``signoff/pending`` with their
-reasons.
+A state names the run that showed it. Lane figures are schematic (pre-layout transistor
+netlists), from the lane bench run by hand at each corner at e217cf5 (184 bits of PRBS7 sent, 160
+checked); model figures come from the same runs and from the model bench on the parameters they
+measured; logic figures from the logic bench at e217cf5, on its nominal parameter set. "Not built
+yet" names the part that will carry the fix or its test. The rows and parts still open stand on
+``signoff/pending`` with their reasons.
 
 Severity is graded on three steps:
 
@@ -41,8 +42,9 @@ Severity is graded on three steps:
        (``spice/rx_lane.sp``), and ``rx_gear`` captures on the 2 GHz falling edge.
      - ``bench/lane.py`` prints ``setup_*_ps`` and ``hold_*_ps`` at every RX handoff.
        ``bench/rx.py`` sweeps the slicer's clock-to-output from 5 to 350 mV.
-     - Shown in the lane at every corner. The smallest margin is the retime latch's hold, 14.86,
-       18.9 and 13 ps at typ, slow and fast. ``rx_gear`` is not built yet.
+     - Shown in the lane at every corner (datasheet). The smallest margin is the retime latch's hold,
+       18.7, 26.4 and 13.7 ps at typ, slow and fast. ``rx_gear`` is built and captures on the 2 GHz
+       falling edge, where the lane measures q0..q7 at least 229 ps from their changes.
 
    * - DR-2 The model trains a code for the wrong sampling instant
      - The model decides at the clock edge, but a StrongARM samples 5 to 15 ps later at slow. The
@@ -54,8 +56,12 @@ Severity is graded on three steps:
        with the lane's load, and the two are compared on identical bits with one eye routine.
      - ``bench/lane.py`` prints ``sampling_delay_ps``, ``timing_margin_early_ps`` and
        ``timing_margin_late_ps``. Rows ``lane_timing_margin`` and ``model_eye_agreement``.
-     - Lane shown at every corner, with 21.8, 9.6 and 28.8 ps on the smaller side at typ, slow and
-       fast. The model and its comparison are not built yet.
+     - Shown at every corner: the lane runs at the code the logic trained on the model (63, 3 and
+       108 at typ, slow and fast), the model replays the lane's own bits and edges, and its eye
+       agrees within 2.6, 10.9 and 0 % (row ``model_eye_agreement``, at most 20). The timing margins
+       on the smaller side are 22.7, 10.0 and 27.3 ps. At slow the model's eye was first 71 % wide
+       of the transistors'; three changes to the model closed it (Design failures, Real-number
+       model).
 
    * - DR-3 A self-synchronising checker cannot find the word boundary
      - Divider start states and the choice of eye give 16 possible bit offsets, and a checker that
@@ -65,10 +71,13 @@ Severity is graded on three steps:
      - The lane's checker compares the known transmitted bits, and every divider starts from a seeded
        ``.ic`` state that the bench prints. In the logic, ``align`` slips ``rx_gear`` until four
        framing words (16'h00FF) match, and the checker then seeds once and runs free.
-     - ``bench/lane.py`` prints ``divider_start_*``. Row ``half_speed_start_states``, and a
-       logic-bench assertion of word equality for every start state at both speeds.
+     - ``bench/lane.py`` prints ``divider_start_*``. Every logic-bench case that ends ACTIVE checks the
+       slip, the marker at an even received bit and every word against its transmitted word at the
+       aligned latency, over divider start states that the cases cover between them
+       (``bench/logic.py``). Row ``half_speed_start_states``.
      - Shown for the lane at every corner, whose checker aligns on the known bits and prints its
-       divider start states. ``align``, the half-speed mode and the logic bench are not built yet.
+       divider start states. ``align`` (four framing words, then the marker) is built and passes the
+       logic bench's eight cases that end ACTIVE. The half-speed mode is not built yet.
 
    * - DR-4 A lane stuck at zero passes every PRBS check
      - All zeros satisfies every LFSR recurrence, so a parked driver, a dead line or a stuck slicer
@@ -78,9 +87,11 @@ Severity is graded on three steps:
        ``prbs_chk`` takes a constant word as an error, locks only after 14 correct predictions
        holding at least 7 ones, and reports errors equal to bits if it never locked. An eye sweep
        with no failing code fails the lane.
-     - The lane's checker. A logic-bench case with a dead lane, which must end remapped to the spare.
-     - The lane's checker runs in every lane run, but no run has fed it a stuck lane.
-       ``prbs_chk``, ``eye_search`` and the logic bench are not built yet.
+     - The lane's checker. Logic-bench cases ``dead_lane`` and ``dead_at_check`` (a lane's slicers
+       reading a pad held at 0 V from the start, or from 100 ns into CHECK), which must end with the
+       lane remapped to the spare; the planted fault ``tests/faults/prbs_chk_single_constant_word.patch``.
+     - Shown in the logic bench: both cases end with the dead lane remapped and the link ACTIVE. No
+       transistor run has fed the checker a stuck lane.
 
    * - DR-5 The interpolator code glitches at every quadrant boundary
      - With a one-hot quadrant select and a thermometer relative to the quadrant, code 63 to 64
@@ -94,9 +105,11 @@ Severity is graded on three steps:
        later.
      - ``bench/pi.py`` crosses all 8 boundary codes with the selects 20 ps before and after the t
        line and prints ``min_high_ps`` and ``min_low_ps``.
-     - Shown at every corner over the 8 boundaries in both orders. The shortest CKS high and low
-       times against 62.5 ps are 61.1 and 61.5 ps at typ, 58.8 and 62.0 at slow, and 61.8 and 61.8
-       at fast (sign-off at 3a0c219, the same at 46e46a1). ``pi_dec`` is not built yet.
+     - Shown at every corner over the 8 boundaries in both orders (bench ``pi``, figures in the
+       datasheet). ``pi_dec`` is built: the select moves first going down and the thermometer first
+       going up, so the select always moves while the branch it changes carries no current (the
+       first order tried put a unit in the wrong branch for a cycle; Design failures, Logic). No
+       bench drives the transistor PI from ``pi_dec``.
 
    * - DR-6 Idle with the forwarded clock parked cannot restart both dies on the same bit
      - If the RX gates on a synchronised command, each forwarded cycle of mismatch moves the word
@@ -119,7 +132,9 @@ Severity is graded on three steps:
        The failing lane reaches the TX through an explicit sideband port.
      - Logic-bench cases with the forwarded clock absent, 5 us late and stopping during training,
        each ending in a stated status.
-     - Not built yet (``seq`` and the logic bench).
+     - Shown in the logic bench: ``clock_absent`` ends at the 10 us time-out, ``clock_6g4`` and
+       ``clock_4g8`` fail clock detect, ``clock_stop`` fails within two windows of the stop, each with
+       status 1 or 2 in the registers, and ``clock_late`` trains once the clock starts.
 
    * - DR-8 Calibration ties the pad, and so the reference, to a parked line
      - With ``cal`` tying the pad to ``ref`` while the TX is parked low, the line pulls ``ref`` to
@@ -129,8 +144,10 @@ Severity is graded on three steps:
        ``cal`` opens it and ties the pair's gate, not the pad, to ``ref`` (``spice/rx_slicer.sp``).
      - The slicer calibration bench (rows ``slicer_*``), with ``in`` driven by a 50-ohm source
        parked at 0 V and then by full-swing PRBS.
-     - The gate is in the circuit, 194 ohm at typ and 284 ohm at slow against 300 ohm
-       (``bench/rx.py``). The calibration bench and ``offset_cal`` are not built yet.
+     - The gate is in the circuit, 194 ohm at typ, 284 ohm at slow and 132 ohm at fast against
+       300 ohm (``bench/rx.py``). ``offset_cal`` is built and calibrates every slicer of the model
+       in each model and logic-bench run; the slicer calibration bench with the parked line is not
+       built yet.
 
    * - DR-9 Half speed underflows the RX FIFO
      - In half speed the common word clock stays at CKRX/8 while the lane writes words at 0.5 GHz,
@@ -161,9 +178,11 @@ Severity is graded on three steps:
        step tracks gm, with an LSB of 1.0 to 2.0 mV at every corner.
      - ``bench/rx.py`` prints ``trim_lsb_mv`` and ``trim_range_mv`` at typ. The slicer bench prints
        them at every corner.
-     - Not met yet. At typ (``bench/rx.py``) the steps next to code 0 are 1.2 and 1.4 mV, but the
-       range is one-sided, with code -63 at +92 mV and codes +32 and +63 not flipping within
-       -300 mV (Design failures, Receiver). Its fix comes with calibration.
+     - Partly met (``bench/rx.py slicer`` at every corner, datasheet). The redesigned trim is
+       monotonic over all 127 codes at every corner, with mean steps of 1.34, 1.75 and 1.09 mV at
+       typ, slow and fast and ranges of +79/-89, +102/-119 and +67/-71 mV. Single steps still span
+       0.91 to 2.50 mV at typ, 1.14 to 3.94 mV at slow and 0.83 to 1.70 mV at fast, outside 1 to
+       2 mV (Design failures, Receiver).
 
    * - DR-12 The duty budget at CKS is smaller than its parts
      - ``clk_rx``'s 2 ps, the PI's 0.5 ps and ``pi_c2c``'s 2 ps add up to 4.5 ps against a 2 ps
@@ -171,10 +190,12 @@ Severity is graded on three steps:
      - low
      - The line is the sum of its parts, 4.5 ps, and the timing budget was summed again.
      - ``bench/lane.py`` prints ``cks_even_to_odd_ps`` and ``cks_spacing_error_ps`` at every corner.
-     - Shown without mismatch at 62.79, 63.60 and 62.69 ps at typ, slow and fast, within 1.1 ps of
-       62.5. Still open are ``clk_rx``'s duty error with 8 mV of mismatch, 2.95 ps worst over 12 seeds
-       at typ (``bench/clk_rx.py --mismatch 12``), and the forwarded clock's duty distortion at the
-       receive pad, 3.75 ps at slow (``bench/tx.py``), which has no line in the budget.
+     - The lane prints the CKSB-after-CKS spacing at 60.41, 58.98 and 60.96 ps at typ, slow and fast,
+       2.1, 3.5 and 1.5 ps short of 62.5, without mismatch: larger than the 1.1 ps of the first
+       lane, with the heavier clock load of the redesigned slicer. Still open as well are
+       ``clk_rx``'s duty error with 8 mV of mismatch, 2.95 ps worst over 12 seeds at typ
+       (``bench/clk_rx.py --mismatch 12``), and the forwarded clock's duty distortion at the receive
+       pad, 3.75 ps at slow (``bench/tx.py``), which has no line in the budget.
 
    * - DR-13 Energy per bit leaves out the bench-driven clocks
      - CK8T and the eight PI phases come from bench sources, so their C V^2 f (about 0.01 to
@@ -183,9 +204,9 @@ Severity is graded on three steps:
      - low
      - The lane integrates v*i of the CK8T sources and of the phase source's eight outputs into the
        lane's energy, and adds the multiphase generator as a stated model estimate of 0.03 pJ/bit.
-     - ``bench/lane.py`` prints ``energy_*_pj_per_bit``, the breakdown.
-     - Shown at every corner. The lane prints the bench clock sources apart (0.0003 pJ/bit at typ)
-       and the 0.03 pJ/bit estimate, 0.186, 0.156 and 0.207 pJ/bit in all at typ, slow and fast.
+     - ``bench/lane.py`` prints ``energy_*_pj_per_bit``, the breakdown; row ``energy_per_bit_typ``.
+     - Shown at every corner: the bench clock sources (0.008 pJ/bit at typ) and the 0.03 pJ/bit
+       estimate are charged, 0.210, 0.178 and 0.246 pJ/bit in all at typ, slow and fast.
 
    * - DR-14 A 100-word idle in transistors breaks the CI time limit
      - In idle the clock path and the PI keep running at 8 GHz, about 35 CPU-s per ns, so 100 idle
@@ -204,8 +225,10 @@ Severity is graded on three steps:
      - The lane calibrates its own slicers inside its own deck through the logic's ``offset_cal``
        (d_cosim) on a 4-decision majority. The slicer bench calibrates its own seeds.
      - The lane prints its slicers' offsets before and after calibration, measured in that deck.
-     - Not built yet (``offset_cal`` and its co-simulation). Every bench so far runs with mismatch
-       off.
+     - Not built yet: the lane deck's own calibration through ``offset_cal`` in co-simulation
+       (pending key ``lane_slicer_calibration``). The lane runs without mismatch. The model draws
+       slicer mismatch for every slicer and calibrates it through the real ``offset_cal`` in every
+       model run (rows ``model_lanes_trained`` and ``model_cal_timeout_*``).
 
    * - DR-16 The interpolator table is measured five times a corner
      - The ``pi``, ``model`` and ``lane`` benches each measure the PI at three corners, and ``pi``
@@ -215,7 +238,10 @@ Severity is graded on three steps:
        interpolated between. The block measurements live in one module that the ``model`` and
        ``lane`` benches both call.
      - Each bench prints its simulated nanoseconds, and CI prints its time.
-     - Not built yet (the block measurements and the model bench).
+     - Built: ``bench/measure.py`` measures every block for the model in one module, with a PI table
+       of 72 codes within 0.2 ps of the full sweep; the ``model`` and ``lane`` benches each call it
+       once a corner, about 15 CPU-minutes, above the 8 planned (Design failures, Block
+       measurements). The ``pi`` bench sweeps its 256 codes apart.
 
    * - DR-17 The locked rows lacked part of the binding list
      - The half-speed duty at slow, the 32-word wake after drift, the 20 us training with a
@@ -225,8 +251,8 @@ Severity is graded on three steps:
      - Each is a locked row, binding or stretch, and the energy share is 1/17. The slicer row stays
        at 5 mV because the budget spends 5 mV on residual offset.
      - The rows themselves.
-     - The rows are in ``signoff/ondrel.limits.toml``. The lane bench still charges a sixteenth of
-       the clock lane (datasheet, energy), so its energy figure does not follow the 1/17 rule yet.
+     - The rows are in ``signoff/ondrel.limits.toml``, and the lane charges a seventeenth of the
+       clock lane (``CLOCK_LANE_SHARE`` in ``bench/lane.py``).
 
    * - DR-18 A wake in the second eye loses a bit
      - The TX stops on a whole CK8T cycle and ``pi_c2c`` stops CKS on a whole cycle. In the other
@@ -235,9 +261,10 @@ Severity is graded on three steps:
      - medium
      - The eye search ends in the eye where the even slicer takes the even TX bits. An odd bit slip at
        alignment sends the lane to the other eye's centre, about 128 codes away, and it aligns again.
-     - A logic-bench case that trains a lane into the second eye first, and the transistor wake run
-       at that lane's code.
-     - Not built yet (``eye_search``, ``align`` and the wake bench).
+     - Logic-bench case ``second_eye``, which trains every lane with skews that put the odd eye first
+       in the code scan; the transistor wake run at that lane's code.
+     - Shown in the logic bench: in ``second_eye`` lanes find the odd eye first and every lane ends in
+       the even eye with an even slip. The wake run is not built yet.
 
    * - DR-19 Clock detect counts an alias
      - The 100 MHz reference sampling CKRX/64 (125 MHz) reads 25 edges a microsecond instead of 125.
@@ -248,7 +275,8 @@ Severity is graded on three steps:
        must advance by 125 +- 2 in every microsecond.
      - Logic-bench cases with the forwarded clock at 8 GHz, at a wrong rate, absent, late and
        stopping.
-     - Not built yet (``seq`` and the logic bench).
+     - Shown in the logic bench: the Gray counter reads 123 to 127 a window at 8 GHz, and the cases at
+       6.4 and 4.8 GHz read 100 and 75 and end in FAIL with status 1.
 
    * - DR-20 The revised budgets still did not fit CI
      - With the half-speed and wake runs, model measurements rerun in every bench, the faults at
@@ -261,9 +289,9 @@ Severity is graded on three steps:
        1.5 ns of start-up, so that CI stays within 75 minutes.
      - Each bench prints its simulated nanoseconds and time points per ns, and ``.ci/run`` prints
        its time.
-     - Not met yet. The sign-off at 3a0c219 took 85 minutes on this machine (65 in the project's CI),
-       the lane bench 40 to 50 CPU-minutes a corner. The cheaper lane deck and the block
-       measurements are not built yet.
+     - Partly met. The lane deck runs at 801 time points per ns with 1.33 ns of start-up, 13.1 ns a
+       run; the lane bench costs about 29 CPU-minutes a corner and the model bench about 17. CI's
+       time is printed by ``.ci/run``.
 
    * - DR-21 The drift line hid the wake margin
      - The wake must survive 5 ps of one-sided skew drift and 20 mV of reference drift. The
@@ -275,9 +303,9 @@ Severity is graded on three steps:
        ``clk_rx`` takes its threshold from the clock itself, or the model carries the reference drift
        into ``clk_rx``.
      - The model's wake run with both drifts, and the lane's timing margin at every corner.
-     - The lane's smaller side is 9.6 ps at slow, and 8.8 ps with wire loads doubled (same sign-off).
-       ``clk_rx`` still compares against ``rx_vref``, so the model must carry the drift. The
-       model's wake run is not built yet.
+     - The lane's smaller side is 10.0 ps at slow (runs at e217cf5). ``clk_rx`` still compares
+       against ``rx_vref``, so the model must carry the drift. The model's wake run is not built
+       yet.
 
    * - DR-22 The constant-word rule flags correct PRBS23 and PRBS31
      - PRBS31's run of 31 ones delivers an all-ones 16-bit word once a period, and PRBS23's run of
@@ -286,8 +314,11 @@ Severity is graded on three steps:
      - medium
      - Two constant words in a row are an error, since no PRBS up to 31 holds 32 equal bits, and a
        constant word before lock blocks the lock.
-     - A logic-bench case that runs PRBS23 and PRBS31 through a clean link past their longest runs.
-     - Not built yet (``prbs_chk`` and the logic bench).
+     - Logic-bench cases ``prbs23`` and ``prbs31``, which send each pattern's longest run through a
+       clean link to the locked checkers; the planted fault
+       ``tests/faults/prbs_chk_single_constant_word.patch``, which must fail the bench.
+     - Shown in the logic bench: both cases read no error, and the planted fault fails the bench in
+       the sign-off.
 
    * - R2-1 The FIFO read pointer runs on in idle
      - The write clock, from CKS, stops in idle while the read side (CKRX/8) keeps counting, so an
@@ -296,7 +327,8 @@ Severity is graded on three steps:
      - ``rx_fifo`` holds its read pointer for exactly as many words as its write clock is stopped,
        both gated on the agreed word counts.
      - The model's idle and wake run over idle lengths of 100, 101, 102 and 103 words.
-     - Not built yet (``rx_fifo`` and the wake run).
+     - ``rx_fifo`` is built with its read-pointer hold input (``rd_hold``), tied low until the idle
+       state drives it (pending key ``rtl_rx_fifo_read_hold``). The wake run is not built yet.
 
    * - R2-2 A repeated framing word cannot find the lane latency
      - 16'h00FF fixes the bit position within a word but not which word, so the latency is
@@ -305,8 +337,9 @@ Severity is graded on three steps:
      - The framing ends with one unique marker word. Both dies start their word counters from it,
        each lane records its latency, and early lanes are delayed so that all deliver the marker
        together.
-     - No case defined yet. It comes with ``align``.
-     - Not built yet (``align``).
+     - Every logic-bench case that ends ACTIVE: both markers sent and received, latency plus deskew
+       delay equal on every lane, and the second marker at every lane's checker in the same word.
+     - Shown in the logic bench.
 
    * - R2-3 The idle gate's enable has no safe timing against CKS
      - The enable comes from CKRX logic and can change near the closing edge of the CKS gate's
@@ -323,5 +356,6 @@ Severity is graded on three steps:
      - medium
      - In half speed the checker keeps its seed from code to code, so the one-bit slip marks the data
        edge. The edge is refined in single codes and the code is set 128 away.
-     - No case defined yet. It comes with ``eye_search`` and the half-speed mode.
-     - Not built yet (``eye_search`` and the half-speed mode).
+     - A logic-bench case at half speed, with the mode.
+     - ``eye_search`` is built without the half-speed rule, which comes with the half-speed mode
+       (pending key ``rtl_eye_search_half_speed``).

@@ -488,6 +488,30 @@ class LaunchResiduals(Case):
         xs, ups, _ = self.crossings()
         self.assertFails(lane.launch_residuals, xs[:7], ups[:7], self.RISE, self.FALL, self.DELAYS)
 
+    def test_one_ui_runs_take_their_own_delay(self):
+        # bits 1 1 0 1 0 0 1 ...: a change one UI after a change leaves 2.5 ps sooner
+        bits = [1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 0]
+        launches = sorted([(r, 1) for r in self.RISE] + [(f, 0) for f in self.FALL])
+        delays = {(k, u, s): (self.DELAYS[(k, u)] - (2.5 * PS if s else 0.0)) for k in (0, 1) for u in (0, 1)
+                  for s in (0, 1)}
+        xs, ups, want, last = [], [], [], None
+        for n in range(1, len(bits)):
+            if bits[n] != bits[n - 1]:
+                t0, kind = launches[n]
+                short = int(last == n - 1)
+                xs.append(t0 + delays[(kind, bits[n], short)] + 0.01 * n * PS)
+                ups.append(bits[n])
+                want.append(0.01 * n * PS)
+                last = n
+        # given out of order, as rising then falling crossings
+        order = np.argsort(ups, kind="stable")
+        got = lane.launch_residuals(np.array(xs)[order], np.array(ups)[order], self.RISE, self.FALL, delays)
+        np.testing.assert_allclose(got, want[1:], rtol=0, atol=1e-6 * PS)
+
+    def test_crossings_and_directions_of_unequal_length_fail(self):
+        xs, ups, _ = self.crossings()
+        self.assertFails(lane.launch_residuals, xs, ups[:-1], self.RISE, self.FALL, self.DELAYS)
+
 
 class PhaseAfter(Case):
     REFS = np.arange(10) * TCK + 3 * PS

@@ -4,9 +4,13 @@ Ondrel is a die-to-die PHY slice in the style of UCIe, for chiplets on a silicon
 single-ended data lanes and a spare at 16 Gb/s NRZ with a forwarded 8 GHz half-rate clock, a
 per-lane deskew phase interpolator with phase averaging, a half-speed mode at 8 Gb/s and an idle
 state that keeps its trained codes. It is designed pre-layout on the ASAP7 0.7 V FinFET predictive
-models (0.7 V +-5 %, -40 to 125 C), as hand-written SPICE for ngspice, with SystemVerilog logic and
-models and a short Python budget to come. This first cut builds one data lane and its clock path in
-transistors at the typical corner.
+models (0.7 V +-5 %, -40 to 125 C), as hand-written SPICE for ngspice, with SystemVerilog logic
+and real-number models. This cut builds one data lane and its clock path in transistors, the lane
+logic for 16 lanes and the spare (`rtl/`), and a real-number model of every block (`model/`) whose
+parameters are measured from the transistor blocks in the same run. The logic trains all 17 lanes
+on the model at each corner, and the transistor lane then runs at the code the logic found. The
+half-speed mode, the idle state, the OpenROAD flow of the logic and the budget are not built yet
+(`signoff/pending`).
 
 ```
  TX die                                   interposer 2 mm                  RX die
@@ -25,47 +29,50 @@ transistors at the typical corner.
                   (pi_bias from the bench bias current; code[7:0] by the decoder rule)
 ```
 
+The lane logic (`rtl/lane_logic.sv` and its modules: `seq` on the 100 MHz RX reference clock,
+`offset_cal`, `eye_search`, `align`, `prbs_gen`, `prbs_chk`, `tx_gear`, `rx_gear`, `rx_fifo`,
+`pi_dec`, `regs`, `remap`) is described in `doc/logic.md`; the models in `doc/model.md`; the block
+measurements that feed them in `doc/measurements.md`; each circuit block in `doc/blocks.md`.
+
 ## Results
 
-Figures of this first cut. "schematic": the transistor netlists of `spice/` (pre-layout, every
-local net with its 0.15 fF wire load); no figure here comes from a model yet. The run that made
-them: `bash .ci/run` (`signoff run signoff/ondrel.toml`) in a fresh clone at commit 3a0c219, every
-bench at every corner finished; its lane waveforms were measured again with this commit's checker
-(`python3 bench/lane.py --measure-only` on that run's saved `lane.dat`), which changed no figure
-but the slow, wire = 2 error count (see `doc/failures.md`). That run's verdict was SIGNOFF FAIL,
-because its fast lane runs printed an `error:` line on the way to their stated uic rerun (fixed
-since; the figures are those the runs printed). The same lane figures came from the runs by hand
-at debdd13 and 494a138.
+"schematic": the transistor netlists of `spice/` (pre-layout, every local net with its 0.15 fF
+wire load). "model": the real-number model, its parameters measured at the same corner in the
+same run. The runs: `SIGNOFF_CORNER=C python3 bench/lane.py`, `python3 bench/model.py --params`
+(on the parameters that lane run measured) and `python3 bench/logic.py`, by hand at e217cf5 in a
+fresh clone; the PI and channel figures from the sign-off at 3a0c219, which the sign-off run of
+c134e76 repeated before it was stopped (its lane runs preceded the last model changes). The
+datasheet (`doc/datasheet.md`) holds every figure with its run.
 
 | figure | corner | value | bits or codes | kind | run |
 |---|---|---|---|---|---|
-| lane PRBS7 errors / bits checked | typ / slow / fast | 0 / 152, 0 / 136, 0 / 152 | PRBS7 | schematic | sign-off at 3a0c219 |
-| lane PRBS7 errors / bits checked, wire loads doubled | typ / slow / fast | 0 / 152, 3 / 136, 0 / 152 | PRBS7 | schematic | sign-off at 3a0c219, measured again with this commit's checker |
-| unit interval from the TX clock | every corner | 62.5016 ps | | schematic | sign-off at 3a0c219 |
-| aggressors that switched | every corner | 2 | PRBS15, PRBS23 | schematic | sign-off at 3a0c219 |
-| receive-pad eye width at +-50 mV | typ / slow / fast | 0.788 / 0.360 / 0.900 UI | as above | schematic | sign-off at 3a0c219 |
-| receive-pad eye width, wire loads doubled | typ / slow / fast | 0.772 / 0.308 / 0.892 UI | as above | schematic | sign-off at 3a0c219 |
-| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 21.8 (25.9 / 21.8) / 9.6 (17.1 / 9.6) / 28.8 (29.4 / 28.8) ps | as above | schematic | sign-off at 3a0c219 |
-| timing margin, wire loads doubled | typ / slow / fast | 23.9 / 8.8 / 28.4 ps | as above | schematic | sign-off at 3a0c219 |
-| trained code (chosen in the run) | typ / slow / fast | 196 / 145 / 238 (wire = 2: 180 / 123 / 230) | | schematic | sign-off at 3a0c219 |
-| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | 62.79 / 63.60 / 62.69 ps | | schematic | sign-off at 3a0c219 |
-| energy per bit (stated breakdown in the datasheet) | typ / slow / fast | 0.186 / 0.156 / 0.207 pJ/bit | as above | schematic + stated estimate | sign-off at 3a0c219 |
-| channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | sign-off at 3a0c219 |
-| channel pulse against inverse FFT of S21 | typ / slow / fast | 0.014 / 0.0098 / 0.023 % | | bench element | sign-off at 3a0c219 |
-| PI INL | typ / slow / fast | 2.11 / 2.57 / 1.27 deg | 256 codes | schematic | sign-off at 3a0c219 |
-| PI smallest step | typ / slow / fast | 1.23 / 1.16 / 1.13 deg | 256 codes | schematic | sign-off at 3a0c219 |
-| PI INL, wire loads doubled | typ / slow / fast | 2.09 / 2.75 / 1.39 deg | 256 codes | schematic | sign-off at 3a0c219 |
-| PI CKS duty error, worst code | typ / slow / fast | 0.50 / 1.84 / 0.36 ps | 256 codes | schematic | sign-off at 3a0c219 |
-| PI boundary crossings, decoder lines skewed +-20 ps: shortest CKS high / low | typ / slow / fast | 61.1 / 61.5, 58.8 / 62.0, 61.8 / 61.8 ps | 8 boundaries x 2 | schematic | sign-off at 3a0c219 |
+| lane PRBS7 errors / bits checked, at the code the logic trained on the model | typ / slow / fast | 0 / 160 each | PRBS7, 184 sent | schematic | lane by hand at e217cf5 |
+| code the logic chose for lane 0 (window found by the search) | typ / slow / fast | 63 (113) / 3 (69) / 108 (121) | 256 codes | model | same |
+| receive-pad eye width at +-50 mV, transistors / model | typ / slow / fast | 0.776 / 0.796, 0.368 / 0.408, 0.904 / 0.904 UI | as above | schematic / model | same |
+| model against transistors: eye width error (row at most 20 %) | typ / slow / fast | 2.6 / 10.9 / 0 % | as above | both | same |
+| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 22.7 (22.7 / 27.8) / 10.0 (10.0 / 17.1) / 27.3 (27.3 / 30.1) ps | as above | schematic | same |
+| energy per bit (breakdown in the datasheet) | typ / slow / fast | 0.210 / 0.178 / 0.246 pJ/bit | as above | schematic + stated estimate | same |
+| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | 60.41 / 58.98 / 60.96 ps | | schematic | same |
+| model of 16 lanes and the spare: errors / lanes trained | typ / slow / fast | 0 / 17 at each | 256 bits a lane | model | model by hand at e217cf5 |
+| model: training time, reset release to every lane active | typ / slow / fast | 7.84 / 7.42 / 7.93 us | | model | same |
+| model: calibration time-outs caught / missed | typ / slow / fast | 1 / 0 at each | | model | same |
+| logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 1609; 0 / 29122 | 12 cases | model + RTL | logic by hand at e217cf5 |
+| slicer trim: mean step / range at code -63 and +63 (DR-11) | typ / slow / fast | 1.34 mV +79/-89, 1.75 mV +102/-119, 1.09 mV +67/-71 mV | 127 codes | schematic | `bench/rx.py slicer` at c134e76 |
+| slicer sampling delay / aperture | typ / slow / fast | 3.9 / 5.5, 4.9 / 7.0, 2.9 / 4.5 ps | | schematic | same |
+| PI INL / smallest step | typ / slow / fast | 2.11 / 1.23, 2.57 / 1.16, 1.27 / 1.13 deg | 256 codes | schematic | sign-off at 3a0c219 and at c134e76 |
+| channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | same |
+| lane with every wire load doubled: errors / bits, pad eye, model eye error | typ / slow / fast | 0 / 160, 0.752 UI, 3.2 %; no run (ser8 fails, see failures); 0 / 160, 0.892 UI, 0 % | PRBS7 | schematic / model | `make wire2x` at e217cf5 and its reruns (datasheet) |
 
-Open rows stand on `signoff/pending` with their reasons: the receive-pad eye at slow (0.36 UI
-against 0.55), the three stretch rows not met at slow (pad eye at every corner, and errors and pad
-eye with wire loads doubled), and every row of the parts not built yet. The run at 3a0c219 took
-85 minutes on this machine's 8 cores (the project's CI ran the same commit in 65 minutes); the lane bench costs
-40 to 50 CPU-minutes a corner, and its wire = 2 runs start only when the PI runs end.
+Open rows stand on `signoff/pending` with their reasons: the receive-pad eye at slow (0.368 UI
+against 0.55, and the stretch row of the pad eye at every corner), and every row of the parts not
+built yet (half speed, idle and wake, the slicer calibration bench over mismatch seeds, the flow).
+The lane bench costs about 29 CPU-minutes a corner (block measurements 15, the 13.1 ns lane deck
+at 801 time points per ns about 11, the model's training and replay the rest), the model bench
+about 17.
 
-No noise source other than the TX clock's seeded random jitter (0.2 ps rms) is simulated, so no
-error rate is estimated here; the budget that states the noise and jitter behind one comes later.
+No noise source other than the TX clock's seeded random jitter (0.2 ps rms) is simulated in the
+transistor lane, so no error rate is estimated here; the budget that states the noise and jitter
+behind one comes later.
 
 How the lane was closed: first on behavioural stand-ins, then block by block in transistors
 (`python3 bench/lane.py --behav LIST` at typ, run folders under /tmp, bench code between commits
@@ -82,23 +89,29 @@ checker of 46e46a1 by `--measure-only`, the first checker having aligned on too 
 | 4 | RX | 0 / 165 | 0.732 UI | 15.3 ps | 207 (measured table) |
 | 5 | none | 0 / 152 | 0.728 UI | 14.1 ps | 207 (measured table) |
 
-The behavioural stand-ins live in the bench (`bench/lane.py`): an ideal serialiser (a PWL bit
-stream), a 40-ohm source for the driver, a tanh comparator for clk_rx, a second phase source
-delayed by the code's ideal step for the PI, and sampling of the pad at CKS plus the sampling
-delay for the RX. The signed-off lane has none of them.
+The behavioural stand-ins were an ideal serialiser (a PWL bit stream), a 40-ohm source for the
+driver, a tanh comparator for clk_rx, a second phase source delayed by the code's ideal step for
+the PI, and sampling of the pad at CKS plus the sampling delay for the RX; the bench has since
+dropped them, and the signed-off lane has none of them.
 
 ## Use
 
 Two commands do all set-up and use on a fresh machine with the tools below:
 
-- `make lane`: the main job, the transistor lane at the typical corner. It prints the errors, the
-  bits checked, the eye width at the receive pad, the timing margin, the energy per bit and their
-  breakdowns, and writes `doc/plots/eye_typ.png`. Its run folder is `build/lane/typ`.
-- `make test`: what CI runs (`.ci/run` installs numpy, scipy and matplotlib with pip first): the
-  sign-off `signoff run signoff/ondrel.toml`, then the pending list `signoff/pending`. It fails on
-  SIGNOFF FAIL or ERROR.
+- `make lane`: the main job. It measures every block at the typical corner, trains the 17-lane
+  model with the real lane logic, runs the transistor lane at the code the logic found for lane 0,
+  and compares the two receive pads. It prints the errors, the bits checked, the eye width at the
+  receive pad, the model's eye and its error, the timing margin, the energy per bit and their
+  breakdowns, and writes `doc/plots/eye_typ.png`. Its run folder is `/tmp/ondrel_run/lane/typ`.
+- `make test`: what CI runs (`.ci/run` installs numpy, scipy and matplotlib with pip first, and
+  make, Verilator and Icarus with apt where they are missing): the measurement tests
+  (`tests/run.py`), the sign-off `signoff run signoff/ondrel.toml`, then the pending list
+  `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
-One block bench at the typical corner: `make pi`, `make channel`, `make tx`, `make rx`,
+Other targets: `make model` (the model bench at typ), `make logic` (the logic bench), `make tests`
+(the measurement tests alone), `make measure` (the block measurements alone), `make wire2x` (the
+pi and lane benches at every corner with every wire load doubled, outside CI; see the datasheet),
+and one block bench at the typical corner: `make pi`, `make channel`, `make tx`, `make rx`,
 `make clk_rx`. Any bench at another corner by hand: `SIGNOFF_CORNER=slow python3 bench/pi.py`.
 Under the sign-off, one bench at one corner: `signoff sim signoff/ondrel.toml lane --corner typ`.
 
@@ -109,6 +122,7 @@ Under the sign-off, one bench at one corner: `signoff sim signoff/ondrel.toml la
   `signoff/pending` with its reason.
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT/asap7` (models/ngspice and
   models/osdi/bsimcmg.osdi).
+- Verilator 5.046 (the model, the logic bench), Icarus Verilog 13 (the logic's reset test).
 - Python 3 with numpy, scipy and matplotlib.
 
 ## Layout of the repository
@@ -116,11 +130,15 @@ Under the sign-off, one bench at one corner: `signoff sim signoff/ondrel.toml la
 | folder | what |
 |---|---|
 | `spice/` | one block a file (leaf cells) and the hierarchy files `ser8.sp`, `pi.sp`, `rx_lane.sp` |
-| `bench/` | the channel (`channel.sp`), the bench phase source (`phase_src.sp`), the bench scripts and the shared runner `sim.py` |
-| `signoff/` | `ondrel.toml` (cells, benches), `ondrel.limits.toml` (the locked specification, a byte copy), `pending` |
-| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures, cause and fix), `plots/` |
-| `rtl/`, `model/`, `budget/`, `flow/`, `tests/faults/` | the logic, models, budget, flow and planted faults: not built yet (see `signoff/pending`) |
+| `bench/` | the channel (`channel.sp`), the bench phase source (`phase_src.sp`), the bench scripts, the block measurements for the model (`measure.py`), the model and logic benches, and the shared runner `sim.py` |
+| `rtl/` | the lane logic, synthesisable SystemVerilog, top `lane_logic` |
+| `model/` | the real-number models, one a block, the model's top `ondrel_model.sv`, the pad replay and the logic bench's testbenches |
+| `tests/` | the tests of the measurement code (`run.py`, listed misses in `misses`), planted faults (`faults/`), inputs the project writes (`cases/`) |
+| `signoff/` | `ondrel.toml` (cells, benches, faults), `ondrel.limits.toml` (the locked specification, a byte copy), `pending` |
+| `doc/` | `datasheet.md`, `blocks.md`, `logic.md`, `logic_bench.md`, `model.md`, `measurements.md`, `design_review.rst` (the review table), `failures.md` (design failures, cause and fix), `plots/` |
+| `budget/`, `flow/` | the budget and the flow of the logic: not built yet (see `signoff/pending`) |
 
 Conventions: every resistor is `{R*rscale}`, every capacitor `{C*cscale}`, each local net carries
 one wire load `{0.15f*wire*cscale}`, and every device carries `delvtrand={agauss(0,mm,1)}` with the
-mismatch sigma `mm` set to zero by every bench of this cut.
+mismatch sigma `mm` set to zero by every transistor bench of this cut (the model draws slicer
+mismatch itself).

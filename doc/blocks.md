@@ -244,9 +244,10 @@ path.
 | `vdd`, `vss` | supply | |
 
 Two equal 5 kohm resistors give VDD/2 at every corner and draw 70 uA at 0.7 V (about 0.003 pJ/bit at
-16 Gb/s). A 1 pF capacitor absorbs the slicers' kickback, about 0.5 fC each, which moves vref well
-under 2 mV. The Thevenin resistance is 2.5 kohm and the time constant 2.5 ns, so a deck that starts
-from `uic` sets vref by `.ic`, or the reference is still settling through a 13 ns lane run.
+16 Gb/s). A 1 pF capacitor absorbs the slicers' kickback, about 0.5 fC each, which moves vref by
+under 2 mV (1.85 mV peak to peak at fast, `bench/rx.py slicer`). The Thevenin resistance is
+2.5 kohm and the time constant 2.5 ns, so a deck that starts from `uic` sets vref by `.ic`, or the
+reference is still settling through a 13 ns lane run.
 
 ### rx_slicer
 
@@ -261,13 +262,89 @@ from `uic` sets vref by `.ic`, or the reference is still settling through a 13 n
 | `vdd`, `vss` | supply | |
 
 The slicer is a StrongARM comparator with a NAND SR latch. While ck is low the StrongARM's nodes are
-precharged and the SR latch holds the last decision, and ck rising starts the next one. `in` reaches
-the input pair through a series transmission gate of at most 300 ohm, matched by an always-on dummy
-gate on `ref`. With cal = 1 the series gate opens and the pair's gate, not the pad, is tied to ref,
-so calibration never pulls the reference toward a parked line (DR-8). The trim is a current imbalance
-on the slicer's own tail, so its step tracks gm. t6 = 1 moves the trip point (the in - ref at which q
-flips) negative, t6 = 0 moves it positive, and magnitude 0 is no trim. The trim does not yet reach
-its range in both directions, as told under Receiver in [Design failures](failures.md).
+precharged (xa and xb by 3 fins, the pair's drains dp and dn by 5 fins, which restore them fully in
+reset at slow) and the SR latch holds the last decision. ck rising turns on the 24-fin tail and
+starts the next decision. `in` reaches the 16-fin input pair through a series transmission gate of
+at most 300 ohm, matched by an always-on dummy gate on `ref`. With cal = 1 the series gate opens and
+the pair's gate, not the pad, is tied to ref, so calibration never pulls the reference toward a
+parked line (DR-8).
+
+Two inverters on each side carry xa and xb to the latch. The first is skewed to switch early as its
+node falls, and the second drives the NAND input. They keep the latch's state-dependent load off the
+integrating nodes, which set the aperture. An input above ref pulls xa down first, so za falls and
+sets q.
+
+The offset trim has a current of its own, which the code steers between one side of the StrongARM
+and a dump. The trim sink `Ntt` (18 fins, on ck like the tail) pulls node ts. Magnitude bit k has
+three units of 2^k slvt fins with their gates on ref: one on dp (the in side), one on dn (the ref
+side) and a dump unit on vdd. A set bit switches its in-side and ref-side units to the sign rails ra
+and rb, and a clear bit switches its dump unit to ts. Only one rail reaches ts, ra while t6 = 1 and
+rb while t6 = 0. So every code keeps exactly 63 unit fins on the sink, and the total trim current is
+the same at every code. Extra current on the in side acts as a higher input, so t6 = 1 moves the
+trip point (the input less ref at which q flips) negative and t6 = 0 moves it positive. Magnitude 0
+puts every unit in the dump and loads neither side. The units are slvt like the pair, so the step
+tracks gm over the corners.
+
+A few details hold the trim steady from one decision to the next:
+
+- Every unit that is not in use has its source switched to the park rail `pk`, which a 6-fin pmos
+  precharges to vdd in every reset. With its gate at ref and its source near vdd, such a unit is
+  deep off and gathers no charge. The unused sign rail is parked the same way.
+- The keeper (`Nkpe`, enabled by the inverted clock, and `Nkp`, its gate on ref) lifts ts to the
+  units' threshold early in reset, so the units stop drawing on dp and dn while those precharge.
+- The sign rails are 128 fins each, because their drop at full scale would weaken the small bits
+  most. Two inverters in series give t6b and t6p, so both rails see the same driver.
+- The in side's trip point runs away sooner than the ref side's. While t6 = 1 an extra 24-fin dump
+  unit (`Nbu`, switched by `Nbs`) shares the sink, so the in-side units get less current and the
+  two ranges come out alike over the corners.
+
+Why the trim is built this way, and what the earlier ones did, is told under Receiver in
+[Design failures](failures.md).
+
+Bench `rx` (`python3 bench/rx.py slicer`) measures the slicer from an ideal 8 GHz clock with 10 ps
+(10-90 %) edges, each output loaded by a retime latch's input as in `rx_lane`:
+
+- Trim. All 127 codes are found by a successive approximation, each code one slicer, split over two
+  decks run side by side. A positive code sets t6. After decision n the slicer's input moves down
+  after a 1 and up after a 0 by 150 mV x 0.6^n, for 18 decisions. A ratio above 0.5 lets a later
+  step make good an early wrong one. The trip is the middle of the bracket between the highest input
+  that gave a 0 and the lowest that gave a 1. A 0 above a 1 gives a negative width, a decision that
+  the input does not explain, and the largest width counts as the trim's resolution.
+- Memory. The same search at codes -63, 0 and +63, with every trial preceded by a decision 10 mV
+  above it (a 1) or 10 mV below it (a 0). The difference of the two trips is how far the last
+  decision moves the next one.
+- Kickback. Two pads, each driven through 50 ohm with 150 fF of pad capacitance and each with an
+  even slicer on CKS, an odd one on CKSB and an `rx_vref` of its own. One pad sits 5 mV above VDD/2
+  and the other 150 mV. The figure is the largest peak-to-peak ripple within one clock period over
+  the last eight periods, on the pads and on the references.
+- Clock load. The capacitance of the ck pin at 8 GHz, small signal, with ck held low and held high.
+- Clock to SR output for inputs of 5 to 350 mV, the sampling delay and the 10-90 % aperture (a step
+  moved across the clock edge in 0.25 ps steps), and the input gate's resistance at DC.
+
+Schematic results without mismatch, from runs by hand of `python3 bench/rx.py slicer` at each corner
+on commit c134e76, whose slicer netlist is the one described here:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| clock to SR output at 5, 20 and 350 mV | 33.3, 29.8, 28.4 ps | 46.1, 41.0, 38.5 ps | 24.6, 22.1, 21.2 ps |
+| sampling delay, aperture (10-90 %) | 3.9, 5.5 ps | 4.9, 7.0 ps | 2.9, 4.5 ps |
+| input gate on-resistance | 194 ohm | 284 ohm | 132 ohm |
+| kickback at the pad, on vref (peak to peak) | 1.27, 1.04 mV | 0.97, 0.54 mV | 1.70, 1.85 mV |
+| clock pin load, ck low and high | 2.42, 3.41 fF | 2.11, 2.87 fF | 2.86, 4.19 fF |
+| trip point at code 0 | -0.03 mV | -0.03 mV | -0.02 mV |
+| trim step: mean over the 126 steps, smallest, largest | 1.34, 0.91, 2.50 mV | 1.75, 1.14, 3.94 mV | 1.09, 0.83, 1.70 mV |
+| trip point at code -63 and +63, from code 0 | +79.4, -88.9 mV | +101.8, -118.5 mV | +67.0, -70.8 mV |
+| non-monotonic steps | 0 | 0 | 0 |
+| resolution (largest bracket width) | 0.58 mV | 0.73 mV | 0.23 mV |
+| memory, largest over codes -63, 0, +63 | 0.46 mV (code -63) | 1.02 mV (code -63) | 0.30 mV (code -63) |
+
+The trim is monotonic over all 127 codes at every corner. Its largest step is the one from code 47 to
+48 at every corner, on the in side, where the in side's current runs away. The ranges differ by 6 to
+16 % between the two signs, the negative one larger. At full scale the trim is not additive: with
+t6 = 1 the single bits add up to -75.9 mV at typ against -88.9 mV at code +63 (slow -93.0 against
+-118.5, fast -64.2 against -70.8), while with t6 = 0 they come within 6 % of code -63. The sampling
+aperture at slow, 7.0 ps with this bench's 10 ps clock edges, lies above the 6 ps that the timing
+budget gives the aperture and the setup and hold window together.
 
 ### rx_demux2
 

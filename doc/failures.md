@@ -59,17 +59,36 @@ at the typical corner unless named.
   reads P as another element. Fix: every device name starts with N.
 - **An ac estimate of the input gate's resistance gave 32 ohm**, wrong: the gate is not a series
   RC. Fix: measured at DC on the gate's inner node; 194 ohm at typ, 284 ohm at slow.
-- **The offset trim does not meet DR-11** (open; `python3 bench/rx.py slicer`). Code 0 trips at
-  +4.0 mV, the steps at +-1 are 1.2 and 1.4 mV, code -63 reaches +92 mV, but codes +32 and +63 do
-  not flip within -300 mV, and near code -63 the decisions alternate from memory in trim-stack
-  nodes that are never reset. Cause: current added to one branch gives an offset near
-  n Vt ln(ratio), compressive one way and runaway the other; the units are about five times too
-  strong. Fix to come with calibration: complementary banks (sign side 63 + m units, other side
-  63 - m), much weaker units, and the stack nodes precharged.
-- **The slicer's aperture is 10.5 ps against the 6 ps budget** (open; `python3 bench/rx.py slicer`).
-  Moving the trim gates from the input node to `ref` left it unchanged. Likely cause: slow
-  integration with 63 fins of trim-switch drain on each side and a 10 ps clock edge. Fix to try:
-  smaller trim devices on the integrating nodes and a stronger tail.
+- **The offset trim did not meet DR-11** (`python3 bench/rx.py slicer` before the redesign): code 0
+  tripped at +4.0 mV and the steps at +-1 were 1.2 and 1.4 mV, but code -63 reached +92 mV, codes
+  +32 and +63 did not flip within -300 mV, and near code -63 the decisions alternated from memory
+  in trim-stack nodes that were never reset. Cause: current added to one branch gives an offset
+  near n Vt ln(ratio), compressive one way and runaway the other, and the units were about five
+  times too strong. Fix: complementary banks on the slicer's own clocked trim sink (`Ntt`): every
+  code keeps 63 unit fins on the sink, split between the in side, the ref side and a dump to VDD,
+  so the total trim current is the same at every code; a keeper lifts the sink early in reset, a
+  park rail holds every unused unit deep off, and the sign rails are 128 fins each. Now (same
+  bench, every corner, see the datasheet) the trim is monotonic over all 127 codes with a mean
+  step of 1.09 to 1.75 mV; single steps still range from 0.83 mV (fast) to 3.94 mV (slow, at
+  the in side's high codes, where the units' current grows fastest), which DR-11's 1 to 2 mV
+  does not allow (open).
+- **The trim's two ranges were unequal** (first cut of the complementary banks): the in side's trip
+  point runs away sooner than the ref side's. Fix: an extra dump unit of 24 fins (`Nbu`) that
+  conducts while t6 = 1, giving the in-side units less current.
+- **A trim ramp cannot measure a trim with memory.** Cause: the old bench moved the input slowly
+  through the trip point, so a slicer that remembers its last decision flips late one way. Fix: the
+  bench finds each code's trip by a successive approximation over 18 decisions, and checks memory
+  by preceding every trial with a decision 10 mV the other way.
+- **The slicer's aperture was 10.5 ps against the 6 ps budget** (`python3 bench/rx.py slicer` before
+  the redesign). Cause: slow integration with 63 fins of trim-switch drain on each side. Fix: the
+  trim units moved to their own sink, the tail grew from 12 to 24 fins and buffers separate the
+  StrongARM from the SR latch, so the latch's state-dependent load no longer reaches the
+  integrating nodes. Aperture now 5.5 ps at typ and 4.5 ps at fast, but 7.0 ps at slow (9.4 ps with the
+  lane's slower CKS edges in bench/measure.py), still over the budget there (open).
+- **The slicer's clock load rose** (bench/measure.py, CKS pin with the lane's load: 1.68 fF before,
+  3.91, 3.44 and 4.67 fF at typ, slow and fast at e217cf5) with the stronger tail, the trim sink
+  and the keeper's clock inverter. Left as it is: the
+  PI drives it with CKS edges of 17 ps (20-80 %) at typ, and the lane closes at every corner.
 
 ## Interpolator
 
@@ -167,6 +186,31 @@ at the typical corner unless named.
   1.25 ps, 804 (0.124 ps); 1 ps, 1004 (0.114 ps); with the 20 mV comparator, 804 (0.137 ps); with
   the PI started from its operating point, 804 and 1.33 ns of start-up (0.124 ps). Taken: the last.
   Full typ run: 801 time points per ns, 50.6 CPU-s per ns, 0 errors in 160 bits.
+- **The lane's bench sources rounded their edge times to 1 ps after 10 ns** (found by the tests of
+  `bench/lane.py`: times written with five digits). CK8T's edges late in the run carried up to
+  0.5 ps of rounding, more than the 0.2 ps of injected jitter. Fix: twelve digits.
+- **The first aggressor bit kept in a stream starting before t = 0 was off by one** (same tests):
+  the whole edge width was used where half is meant. Fix: an edge is kept when its start, half an
+  edge before the boundary, lies at or after 0. The model's replay takes the same bit, so the two
+  runs still agree.
+- **Several lane measurements returned a number from bad input** (same tests): a NaN sample counted
+  as outside the eye band, a missing odd clock edge paired the wrong edges, an integral past the
+  samples held the last one, and a PI code below the table's first code was clamped rather than
+  wrapped. Fix: each refuses the input or reads the next edge, and the PI table wraps.
+- **`make wire2x` lost four of its six runs** (at e217cf5: "another run is using
+  build/signoff/ondrel.sim.lane; give another --out"). Cause: the target started one `signoff sim`
+  per bench and corner side by side, and runs of one bench share signoff's output folder. Fix: one
+  `signoff sim` for both benches and every corner, with its own `--out`; the four lost runs were
+  made again by hand with their own folders.
+- **Open: ser8 keeps the old value of d4 and d5 when they fall from 1 to 0, at slow with every wire
+  load doubled** (`signoff sim signoff/ondrel.toml lane --corner slow --at wire=2` at e217cf5: the
+  block measurements stop on "ser8's output does not carry the words sent"). In that run's
+  serialiser deck bit 13 (d5 of the second word) and bits 36 and 37 (d4 and d5 of the fifth word)
+  came out as the previous word's 1s; d6 and d7 falling in the same words came out right, and the
+  same deck passes at slow with single wire loads. Moving the word changes 125 ps later, midway to
+  the next capture edge, changed nothing, so the bench's timing is not the cause. The 3 errors of
+  the wire = 2 lane at slow in the sign-off at 3a0c219 may share it. Left to the work on the
+  corners.
 
 ## Block measurements for the model
 
@@ -199,7 +243,11 @@ at the typical corner unless named.
   at the start of integration (clock high, pair drains at VDD), 5.1 nV/rtHz, weighted by a
   Gaussian window from the measured aperture (53 GHz noise bandwidth at typ).
 - **measure() costs 13 to 14 CPU-minutes a corner against 8 planned** (open); the slicer scans take
-  more than half.
+  more than half, and the serialiser deck grew from 1.8 to 8.8 ns with the victim's steps and
+  pulses (DR-2 above; the 1 ns victim step deck went).
+- **measure.Run took a relative run folder as given**, so every deck named its corner header by a
+  path that ngspice, started in the deck's own folder, could not find. Fix: the folder is resolved
+  first.
 
 ## Logic
 
@@ -218,6 +266,26 @@ at the typical corner unless named.
   loops, flat `+:` selects, another name and continuous assigns.
 
 ## Real-number model and logic bench
+
+- **The model's eye at slow was 71 % wider than the transistors'** (lane bench at slow, 0.616 against
+  0.36 UI at +-50 mV; typ 9.3 %, fast 1.8 %). The model's crossing after a one-UI run came 10.4 ps
+  late and after runs of 3 to 7 UI 1.7 to 3 ps early. Three attempts, each measured on the same
+  saved slow lane run by replaying the model with new block measurements:
+  1. Cause: tx_drv and the channel at slow are not linear; an isolated one-UI pulse through them
+     crosses 12.4 ps earlier than the sum of the measured rising and falling steps says (a deck of
+     the driver and channel alone with an ideal input). Fix: the measurement deck also sends pulses
+     of 1, 2 and 3 UI each way, and the model adds each edge's correction, the pulse minus the
+     summed steps, chosen by the time since the previous edge (linear between 1, 2 and 3 UI, none
+     from 4 UI). Slow 71 % to 30 %; typ 6.7 %, fast 0.9 %.
+  2. Cause: the steps were driven from an ideal source, while in the lane ser8 drives tx_drv; the
+     lane's pad crossed 1 to 3 ps later after long runs than the step deck's. Fix: the victim's
+     steps and pulses come from ser8 itself, timed from its own output crossings, in the
+     serialiser deck. Slow 30 % to 28 %.
+  3. Cause: ser8's output crossing comes 2.4 to 2.8 ps sooner when the bit before it was itself a
+     change (one-UI run) than after a longer run (lane at slow: 20.0 to 20.2 ps against 22.6 to
+     22.9 ps, each within 0.12 ps), while the model used one mean delay per edge kind. Fix: the
+     serialiser deck measures the delay for both cases and the model's ser8 uses them. Slow 28 % to
+     13 %.
 
 - **The model took 7 to 9 minutes to build** (900 C++ files): each lane's index as a module
   parameter made a copy of every module, and Verilator inlined the parameter-file reader at every

@@ -5,10 +5,10 @@ transistor netlists at the run's corner and read none from a datasheet. `bench/m
 for both benches that need it: `model` and `lane` call `measure(run_dir)`, which runs every deck in
 that folder through the corner header and cell netlist of the run (`$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST` under sign-off, the typical header and `spice/` by hand), writes
-`model_params.txt` there and returns the same values. The two benches share no results: each
-measures in its own run folder (review finding DR-16 of the design review of the plan). By hand,
-`python3 bench/measure.py` runs at typ in `/tmp/ondrel_run/measure/typ`, and `SIGNOFF_CORNER=slow`
-or `fast` selects the other corners.
+`model_params.txt` there and returns the same values. Both benches give it the folder `measure/` of
+their own run folder. The two benches share no results: each measures in its own run folder (review
+finding DR-16 of the design review of the plan). By hand, `python3 bench/measure.py` runs at typ in
+`/tmp/ondrel_run/measure/typ`, and `SIGNOFF_CORNER=slow` or `fast` selects the other corners.
 
 ## How a run works
 
@@ -18,6 +18,7 @@ the corner's `rscale`, `cscale` and `wire`, and every block is loaded as it is i
 | block | load in the decks | where it comes from |
 |---|---|---|
 | ser8's q | a `tx_drv` with all four segments on, driving the victim line | the lane's victim driver |
+| neighbour lines | `tx_drv` copies with their inputs held low (driven only in the aggressor decks) | the lane's aggressor drivers |
 | `tx_drv` pads | the channel of `bench/channel.sp` with 150 fF pads at both ends | the lane |
 | receive pad | the even and odd slicers' inputs, one clock high and one low, `ref` from `rx_vref` | `rx_lane`: at any instant one slicer decides and the other resets |
 | CKRX | `clk_rx`'s output with 5 fF for the multiphase generator's input | the lane's stated estimate |
@@ -28,16 +29,17 @@ the corner's `rscale`, `cscale` and `wire`, and every block is loaded as it is i
 
 Up to three ngspice runs go at once, one thread each, and each deck runs in its own subfolder of the
 run folder. A deck that needs another's result waits for it: the PI table takes its clock load from
-the `rx_lane` deck, the victim's step takes ser8's edge, and the slicer scans and the `rx_div` deck
-take CKS's edges from the PI table. The largest time step is 1 ps everywhere. At 2 ps the PI table
-moves by 0.25 ps on average and up to 0.78 ps against the interpolator bench's sweep, and a slicer's
-decision times move by 1.2 ps rms against a 0.5 ps step (0.12 ps rms at 1 ps).
+the `rx_lane` deck, and the slicer scans and the `rx_div` deck take CKS's edges from the PI table.
+The largest time step is 1 ps everywhere. At 2 ps the PI table moves by 0.25 ps on average and up to
+0.78 ps against the interpolator bench's sweep, and a slicer's decision times move by 1.2 ps rms
+against a 0.5 ps step (0.12 ps rms at 1 ps).
 
 A measurement that cannot be made stops the run with its reason and leaves no parameter file: a deck
 that does not finish, a missing edge, a scan whose decision does not flip exactly once inside its
 range (a trip point outside its ramp, say), a PI table that does not rise with the code in time
-order, a step response that has not settled, a forwarded clock that has not settled before its
-markers. The file of an earlier run in the same folder is removed first, so nothing stale is ever
+order, a step response that has not settled, a pulse correction that does not return to zero, a
+serialiser output that does not carry the bits sent, a forwarded clock that has not settled before
+its markers. The file of an earlier run in the same folder is removed first, so nothing stale is ever
 read.
 
 ## The measurements
@@ -86,40 +88,77 @@ decks.
 The model interpolates the table linearly between its codes. The check against the full sweep is
 below.
 
-### Serialiser (deck `ser8`)
+### Serialiser, victim steps and pulses (deck `ser8`)
 
 ser8 runs from CK8T as the lane drives it (8 GHz, 15 ps 10-90 % linear edges, no jitter), its
 dividers started so that `ck2` rises soon after the first CK8T edge, and its parallel inputs change
-halfway between capture edges. It sends two words, 10010110 and 11010010 (d0 first), then zeros,
-into a `tx_drv` and the channel. Together they hold every kind of transition at least twice: rising
-and falling, launched by a CK8T falling edge (d0, d2, d4, d6) and by a rising one (d1, d3, d5, d7).
+halfway between capture edges. Its q drives a `tx_drv` and the channel, with both neighbours' drivers
+in place and held low, so the victim's driver is driven by ser8 itself, as in the lane. The deck
+simulates 8.8 ns.
 
-Each crossing of q is assigned to the latest CK8T edge before it, and the crossings must carry
-exactly the bits sent, with the even bits on falling edges; otherwise the run stops. The four delays
-are the means per kind. `ser_first_bit_ps` runs from the `ck2` rising edge that captures the second
-word to that word's d0 at q (its d0 differs from the first word's d7, so it crosses). `ser_edge_ps`
-is q's mean 20-80 % time. `tx_ck2_after_ck8_ps` adds the `ck2` rising edge's delay after the `ck4`
-rising edge that toggles it and that edge's delay after its CK8T rising edge.
+It sends two words, 10010110 and 11010010 (d0 first), then a word of zeros. Together they hold every
+kind of transition at least twice: rising and falling, launched by a CK8T falling edge (d0, d2, d4,
+d6) and by a rising one (d1, d3, d5, d7). Thirteen more words carry the victim's pattern, from low:
 
-The delays depend on the bits before them, by up to 2 ps at typ (15.1 ps after a single bit, up to
-17.3 ps after longer runs); the model takes the mean of each kind.
+| part | bits |
+|---|---|
+| step up, step down | 10 UI high, 10 UI low |
+| pulses high from low | 1 UI high then 9 UI low, 2 UI then 9, 3 UI then 9 |
+| step up | 10 UI high |
+| pulses low from high | 1 UI low then 9 UI high, 2 UI then 9, 3 UI then 9 |
 
-### Driver and channel steps (decks `step_victim`, `step_agg1`, `step_agg2`)
+and zeros to the end of the last word.
 
-Three `tx_drv`s drive the victim and both neighbours, all four segments on; the clock line is quiet.
-In each deck one input steps up and, later, down while the others stay low: the victim's input with
-ser8's edge (a linear ramp with the measured `ser_edge_ps` as its 20-80 % time), an aggressor's with
-the lane's 20 ps linear edge. The steps are 480 ps apart for the victim and 340 ps for an aggressor;
-the receive pad must have settled within 0.2 mV for the last 15 % of each step, or the run stops.
+Each crossing of q is assigned to the latest CK8T edge before it, and the crossings must carry exactly
+the bits sent, with the even bits on falling edges; otherwise the run stops. A transition is short
+when the bit before it was itself a change (it ends a one-UI run; q counts as low before the first
+bit) and long otherwise. `ser_ck{fall,rise}_{rise,fall}_{short,long}_ps` are the mean delays of the
+eight kinds (launching edge, direction of q, short or long), and each kind must occur at least once.
+The four `ser_ck{fall,rise}_{rise,fall}_ps` are the means over all transitions of a kind, short and
+long together, the victim's pattern included. The model takes them for the aggressors and for
+placing each word's first bit, and the logic bench for its eye geometry. `ser_first_bit_ps` runs
+from the `ck2` rising edge that captures the second word to that word's d0 at q (its d0 differs from
+the first word's d7, so it crosses). `ser_edge_ps` is q's mean 20-80 % time. `tx_ck2_after_ck8_ps`
+adds the `ck2` rising edge's delay after the `ck4` rising edge that toggles it and that edge's delay
+after its CK8T rising edge.
 
-Each response is the receive pad's voltage at 1 ps spacing from the input's 50 % crossing, less its
-value just before. `step_n` is the longest settling (within 0.2 mV of the end) over the six
-responses, plus one sample; a shorter, settled response is held at its last value up to `step_n`, as
-the model holds every response beyond its table. `pad_low_v` and `pad_high_v` are the pad's settled
-levels before the victim's rising and falling steps, and `vref_v` is `rx_vref`'s output before the
-first step. The model adds the responses of every edge, so it assumes superposition; the driver is
-nonlinear, which is why rising and falling steps are measured apart, and the aggressors' responses
-are taken with the victim held low.
+### Driver and channel steps (decks `ser8`, `step_agg1`, `step_agg2`)
+
+The victim's step responses come from the step up and the step down of the `ser8` deck. Each is the
+receive pad's voltage at 1 ps spacing from ser8's own q crossing of that edge, less its value just
+before, over the 10 UI until the next edge. Timing the steps from q, not from an ideal source, keeps
+the driver's response to ser8's real edge in the table, and the model adds the same step at the same
+q crossing.
+
+In each aggressor deck three `tx_drv`s drive the victim and both neighbours, all four segments on,
+and the clock line is quiet. One aggressor's input steps up and, 340 ps later, down with the lane's
+20 ps linear edge, while the others stay low.
+
+The receive pad must have settled within 0.2 mV for the last 15 % of each step, or the run stops.
+`step_n` is the longest settling (within 0.2 mV of the end) over the six responses, plus one sample.
+Every response is cut to `step_n` samples, or held at its last value up to `step_n` if it is
+shorter, as the model holds every response beyond its table. `pad_low_v` and `pad_high_v` are the
+pad's levels 5 ps before the victim's rising and falling steps, and `vref_v` is `rx_vref`'s output
+before the step up. The aggressors' responses are taken with the victim held low, and rising and
+falling steps are measured apart because the driver is not linear.
+
+### Pulse corrections (deck `ser8`)
+
+The model adds the step responses of every edge, so it assumes superposition. The driver and channel
+are not linear enough for that at slow: there, an isolated one-UI pulse crossed 12.4 ps earlier than
+the sum of its two steps says (see Real-number model and logic bench in
+[Design failures](failures.md)). Each victim edge therefore carries a correction, measured on the six
+pulses of the pattern.
+
+For a pulse whose edges cross q at t_a and t_b, the correction is the pad less the sum of the level
+before t_a and the two measured steps (each from its own q crossing), from t_b on, `step_n` samples
+at 1 ps. The same difference just before t_b (the pad less the first step alone) is subtracted, so
+the table holds only what the second edge adds beyond its own step. Each pulse must last its width
+within 0.1 UI, the table must end before the pattern's next edge, and it must end within 2 mV of zero,
+because the model drops it after its table; it is then shifted by its last value so that it ends at
+zero. The tables are named by the second edge's direction and the pulse's width:
+`pulse_fall_w{1,2,3}` after a high pulse, `pulse_rise_w{1,2,3}` after a low one. How the model
+chooses and blends them is told under The transmitter in [Ondrel real-number model](model.md).
 
 ### Forwarded clock (deck `clock`)
 
@@ -138,9 +177,11 @@ agree within 0.2 ps (the path settles from its operating point in about five cyc
 The slicer decks hold many slicers side by side, each with its own input source, so that a scan
 costs instances rather than nanoseconds. Every slicer carries the even slicer's load in the lane,
 and the shared clock has CKS's measured 20-80 % rise and fall times as linear edges. The decks start
-with `uic` from the clock-low state (SR output low, precharged nodes at `vdd`, on whichever of those
-nets the slicer netlist has); without it, the operating point of 26 slicers needed gmin and source
-stepping and took 64 of the run's 89 CPU-s, and the decisions came out the same.
+with `uic` from the clock-low state (q low and qb high, xa, xb, dp, dn and calb at `vdd`, t6b as
+the sign sets it, the pair's gates at VDD/2, on whichever of those nets the slicer netlist has; every
+other node starts at 0 V, and each instance's first cycle is a preset decision that is checked but
+not scanned). Without it, the operating point of 26 slicers needed gmin and source stepping and took
+64 of the run's 89 CPU-s, and the decisions came out the same.
 
 Each quantity is a scan: a level (an input voltage, a step's time or a clock's low time) at which a
 decision flips. Stage 1 covers a wide range, and stages 2 and 3 place their levels inside the
@@ -157,9 +198,10 @@ mV. The decisions across all levels of a stage must flip exactly once.
 | clock-to-q at 20 mV | +-20 mV, alternating | | stage 1 |
 
 Trip points. A slicer's staircase changes level while its clock is low. Its first cycle decides 20
-mV below the scan, so every level is decided after a 0, as it would be in one rising ramp: a slicer
-can carry a few tenths of a millivolt from one decision to the next, and without this the first
-decision of an instance near the trip point depended on its start state. The trip point is the
+mV below the scan, so every level is decided after a 0, as it would be in one rising ramp. A slicer
+can carry a few tenths of a millivolt from one decision to the next (0.3 to 1.0 mV at code -63 in
+the slicer bench's memory check), and without this the first decision of an instance near the trip
+point depended on its start state. The trip point is the
 midpoint of the last bracket, `slicer_offset_mv` the trip point at trim 0, and each trim step the
 trip point with one magnitude bit and the sign set, less the offset. No mismatch is drawn.
 
@@ -182,7 +224,7 @@ clock's edges are clock pulses that do not reach the rail, the two ramps meeting
 with the 50 % crossings where asked.
 
 Clock-to-q. `slicer_ckq_ps` is CKS's rising 50 % crossing to the later of q's and qb's crossings at
-+-20 mV, the worst of three decisions, as the `rx` bench defines its figure.
++-20 mV, the worst of the five decisions after the first, as the `rx` bench defines its figure.
 
 Noise. ngspice's `.noise` is a small-signal analysis about an operating point, and a clocked
 comparator has none that lasts. We take the one at which the noise is sampled: the clock high, `in`
@@ -193,81 +235,105 @@ metastable balance point instead, the pair sits in triode and the latch's noise 
 nV/rtHz against 5.1 nV/rtHz here (the first slicer at typ). The input-referred density is then
 weighted by the sampling function's spectrum, taken as a Gaussian with the measured 10-90 % width:
 `slicer_noise_mv` = sqrt(integral of S(f) exp(-(2 pi f sigma)^2) df) from 1 MHz to 1 THz. That
-window's equivalent noise bandwidth, 1/(4 sigma sqrt(pi)), is 53 GHz in the typ run below (a 6.8 ps
-aperture). The latch's own noise during regeneration is left out. KLU is not used (it breaks
-`.noise`).
+window's equivalent noise bandwidth, 1/(4 sigma sqrt(pi)), is 56.9 GHz in the typ run below (a
+6.36 ps aperture), where the density at 1 GHz is 5.08 nV/rtHz. The latch's own noise during
+regeneration is left out. KLU is not used (it breaks `.noise`).
 
 ## Results
 
-Runs by hand, schematic, no mismatch, the bench clock without jitter: `python3 bench/measure.py`
-and `SIGNOFF_CORNER=slow|fast python3 bench/measure.py`, with this revision of `bench/measure.py`
-on commit cbfc269 and the slicer of the trim redesign (sign and six magnitude bits on a trim tail
-of its own) in `spice/rx_slicer.sp`.
+Schematic, no mismatch, the bench clock without jitter. The figures are those of `measure()` as the
+lane bench calls it, `SIGNOFF_CORNER=C python3 bench/lane.py --run-dir /tmp/ondrel_run/s7/hand/lane_C`
+for C = typ, slow and fast, on commit e217cf5. Each corner's parameter file is
+`measure/model_params.txt` in its run folder, and the rows not named as parameters are read from
+its tables or from the notes in its header.
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
-| `ser_ckfall_rise_ps`, `ser_ckfall_fall_ps` | 16.38, 15.90 | 21.44, 21.04 | 13.04, 12.40 |
-| `ser_ckrise_rise_ps`, `ser_ckrise_fall_ps` | 16.08, 16.43 | 20.97, 21.82 | 12.85, 12.76 |
+| `ser_ckfall_rise_ps`, `ser_ckfall_fall_ps` | 16.65, 16.56 | 21.86, 22.02 | 13.21, 12.85 |
+| `ser_ckrise_rise_ps`, `ser_ckrise_fall_ps` | 16.76, 16.41 | 22.05, 21.79 | 13.28, 12.75 |
+| `ser_ckfall_rise_short_ps`, `_long_ps` | 15.42, 17.26 | 19.88, 22.85 | 12.43, 13.60 |
+| `ser_ckfall_fall_short_ps`, `_long_ps` | 15.36, 16.96 | 20.25, 22.61 | 12.05, 13.11 |
+| `ser_ckrise_rise_short_ps`, `_long_ps` | 15.49, 17.27 | 20.03, 22.85 | 12.48, 13.60 |
+| `ser_ckrise_fall_short_ps`, `_long_ps` | 15.85, 16.96 | 20.96, 22.61 | 12.38, 13.11 |
 | `ser_first_bit_ps` | 646.0 | 629.9 | 656.4 |
 | `ser_edge_ps` | 2.94 | 4.33 | 2.26 |
-| `tx_ck2_after_ck8_ps` | 56.37 | 77.17 | 43.16 |
-| `step_n` (1 ps apart) | 324 | 372 | 319 |
+| `tx_ck2_after_ck8_ps` | 56.83 | 77.54 | 43.52 |
+| `step_n` (1 ps apart) | 326 | 377 | 324 |
+| victim step at the pad, 50 % after ser8's q, rising and falling | 55.6, 57.2 ps | 79.3, 80.4 ps | 42.0, 43.3 ps |
 | `pad_low_v`, `pad_high_v` | 0.000, 0.700 | 0.000, 0.665 | 0.000, 0.735 |
-| `vref_v` | 0.350 | 0.3325 | 0.3675 |
-| aggressor step, peak at the victim's pad | 17.5 mV | 14.2 mV | 20.6 mV |
+| `vref_v` | 0.3497 | 0.3322 | 0.3672 |
+| aggressor step, peak at the victim's pad, rising and falling | 17.5, -17.5 mV | 13.7, -14.2 mV | 20.6, -20.2 mV |
+| `pulse_rise_w1`, `pulse_fall_w1`, peak | +65.9, -77.6 mV | +128.0, -132.0 mV | -11.1, +16.9 mV |
+| `pulse_rise_w2`, `pulse_fall_w2`, peak | -3.2, +2.8 mV | +18.9, -30.6 mV | +0.7, -1.1 mV |
+| `pulse_rise_w3`, `pulse_fall_w3`, peak | -0.5, +0.8 mV | -0.4, -2.9 mV | -0.3, +0.4 mV |
 | `ckrx_rise_delay_ps`, `ckrx_fall_delay_ps` | 95.28, 95.32 | 126.78, 123.52 | 72.40, 73.38 |
 | `ckrx_rise_from` | -1 | -1 | -1 |
 | `p0_delay_ps` | 19.97 | 20.00 | 19.94 |
-| `cks_load_ff`, `cksb_load_ff` | 4.66, 4.69 | 4.08, 4.11 | 5.58, 5.61 |
-| CKS 20-80 % rise, fall (ps) | 17.11, 17.03 | 23.40, 21.52 | 13.73, 14.47 |
-| `pi_rise_ps` at codes 0 and 255 | 51.75, 50.84 | 70.06, 69.00 | 36.74, 35.99 |
-| `pi_high_ps`, lowest and highest | 62.01, 62.94 | 61.03, 62.08 | 62.48, 63.37 |
+| `cks_load_ff`, `cksb_load_ff` | 3.91, 3.94 | 3.44, 3.46 | 4.67, 4.70 |
+| CKS 20-80 % rise, fall (ps) | 14.80, 14.81 | 20.34, 18.85 | 11.82, 12.51 |
+| `pi_rise_ps` at codes 0 and 255 | 50.13, 49.22 | 68.10, 67.04 | 35.39, 34.65 |
+| `pi_high_ps`, lowest and highest | 62.04, 62.97 | 61.40, 62.43 | 62.40, 63.28 |
 | `slicer_offset_mv` | 0.00 | 0.00 | 0.00 |
-| `slicer_trim_neg_mv.0` to `.5` | -1.49, -3.31, -6.78, -13.55, -26.12, -48.43 | -1.65, -3.64, -7.77, -15.37, -30.08, -57.52 | -1.49, -3.14, -6.28, -12.23, -23.14, -41.32 |
-| `slicer_trim_pos_mv.0` to `.5` | 1.82, 3.97, 8.10, 15.70, 29.09, 51.24 | 1.98, 4.46, 9.09, 17.69, 33.39, 60.66 | 1.82, 3.64, 7.44, 14.38, 26.45, 45.95 |
-| `slicer_delay_ps` | 3.68 | 4.19 | 2.36 |
-| `slicer_aperture_ps` | 6.80 | 9.87 | 5.41 |
-| `slicer_ckq_ps` | 29.15 | 40.24 | 21.50 |
-| `slicer_reset_ps` | 22.39 | 30.74 | 17.37 |
-| `slicer_noise_mv` | 1.19 | 1.36 | 1.01 |
-| `rx_ck4_after_cks_ps` | 28.20 | 37.88 | 21.68 |
-| `rx_ck2_after_ck4_ps` | 24.94 | 34.44 | 18.99 |
+| `slicer_trim_neg_mv.0` to `.5` | -1.16, -1.98, -4.30, -8.60, -17.69, -36.20 | -1.16, -2.31, -4.79, -10.08, -20.66, -42.98 | -0.99, -1.82, -3.80, -7.77, -15.54, -31.57 |
+| `slicer_trim_pos_mv.0` to `.5` | 1.16, 2.31, 4.63, 9.42, 18.84, 37.69 | 1.49, 2.64, 5.62, 11.24, 22.64, 45.79 | 1.16, 1.98, 4.13, 8.43, 16.69, 32.73 |
+| `slicer_delay_ps` | 3.68 | 4.63 | 2.80 |
+| `slicer_aperture_ps` | 6.36 | 9.43 | 4.97 |
+| `slicer_ckq_ps` | 29.12 | 40.18 | 21.51 |
+| `slicer_reset_ps` | 20.71 | 29.07 | 17.37 |
+| `slicer_noise_mv` | 1.23 | 1.39 | 1.05 |
+| `rx_ck4_after_cks_ps` | 28.09 | 37.93 | 21.56 |
+| `rx_ck2_after_ck4_ps` | 24.70 | 34.02 | 18.85 |
 | `rx_q_after_ck2_ps` | 9.79 | 14.35 | 6.86 |
+
+A peak of a pulse correction is its largest excursion. The one-UI corrections peak 53 to 55 ps after
+the second edge at typ and 74 to 76 ps at slow, a few ps before the pad's 50 % crossing, and 52 to 56
+ps at fast, about 10 ps after it, so they move the crossing. They matter at every corner and change
+sign between slow and fast; from 3 UI on the corrections are under 3 mV. A transition after a one-UI run leaves ser8 1.1 to 1.8 ps
+sooner than one after a longer run at typ, 1.6 to 3.0 ps at slow and 0.7 to 1.2 ps at fast, and the
+four mean delays lie nearer the long ones because the victim's pattern holds mostly long runs.
 
 The offset is zero to within the scan's resolution because nothing in the netlist is unmatched
 without mismatch draws; the trim steps are quoted from it. A few figures are worth knowing before
-reading the model's results. The forwarded clock's path is longer than a period at slow, and its
-two edges differ there by 3.3 ps, so CKRX's high time is 59.2 ps, the transmit side's duty
-distortion included. CKS's edges follow the slicers' clock pins: with the first slicer's pins
-(1.68 fF) CKS rose in 7.9 ps at typ, with these (4.66 fF) in 17.1 ps. The slicer's sampling delay
-is measured with those edges, which is why it is read from the PI's CKS and not from an ideal
-clock. The first slicer's trim could not be measured at all: its scan stopped with
-`slicer trim ('neg', 5), stage 1: decides 1 at -170.0 mV, below its ramp, so its trip point lies
-beyond the ramp's lower end`, and no parameter file was written.
+reading the model's results. The forwarded clock's path is longer than a period at slow, and its two
+edges differ there by 3.3 ps, so CKRX's high time is 59.2 ps, the transmit side's duty distortion
+included. CKS's edges depend on the slicers' clock pins: with the 3.91 fF measured at typ, CKS rises
+in 14.8 ps (20-80 %). The slicer's sampling delay and aperture are measured with those edges, which
+is why they are read from the PI's CKS and not from an ideal clock. The aperture here (6.36 ps at
+typ, 9.43 ps at slow) is wider than the slicer bench's with its 10 ps clock edges (5.5 and 7.0 ps,
+see rx_slicer in [Ondrel blocks](blocks.md)).
+
+The model's trim adds the steps of the bits that are set, each measured with that bit alone. The
+slicer's trim is not additive at full scale. In the slicer bench at typ (same section), the single
+bits with t6 = 1 add up to -75.9 mV while code +63 trips at -88.9 mV, and with t6 = 0 they add up to
++77.6 mV against +79.4 mV at code -63. The in side's extra current runs away as it grows, so a sum of
+single bits understates the negative range, by 13 mV at typ in the slicer bench. The model's sums
+from the table above are -69.9 and +74.1 mV at typ.
 
 ## Cost
 
-Each deck's transient, its time points per ns and its ngspice CPU seconds in the runs above (one
-thread each; the CPU seconds move by tens of percent with the machine's load, which was higher for
-fast):
+Each deck's transient, its time points per ns and ngspice's own analysis time in the runs above (one
+thread each). The three corners ran side by side, each with up to three decks at once, beside other
+runs, so the machine carried more runs than its 8 cores. Under that load ngspice's analysis times
+count waiting as well: their sums (1198, 1214 and 1240 s) exceed the CPU time that the operating
+system charged to all ngspice runs of each measurement (885, 880 and 919 CPU-s), which the parameter
+file's header gives as `cpu_s`.
 
-| deck | ns | time points per ns | CPU-s typ | slow | fast |
+| deck | ns | time points per ns | analysis s typ | slow | fast |
 |---|---|---|---|---|---|
-| `rx_lane` | 1.225 | 1102 | 20.7 | 23.3 | 24.8 |
-| `ser8` | 1.800 | 1112 | 39.7 | 47.3 | 50.3 |
-| `clock` | 1.535 | 1105 | 5.2 | 5.9 | 7.0 |
-| `step_victim` | 1.000 | 1021 | 8.1 | 8.3 | 10.8 |
-| `step_agg1`, `step_agg2` | 0.720 each | 1028 | 6.0, 6.3 | 7.8, 6.7 | 7.6, 5.9 |
-| `noise` | 0 (`.noise`) | | 0.2 | 0.3 | 0.4 |
-| `pi_table` | 19.500 | 1101 | 225.1 | 228.9 | 253.2 |
-| `rx_div` | 0.475 | 1116 | 11.9 | 9.4 | 11.9 |
-| `slicer_s1`, `slicer_s2`, `slicer_s3` | 0.830 each | 1282, 1265, 1145 | 146.1, 161.1, 137.7 | 138.1, 174.5, 122.7 | 154.3, 190.5, 135.1 |
-| all | 29.465 (PI 19.5, others 9.965) | 1107 | 769 | 774 | 853 |
+| `rx_lane` | 1.225 | 1102 | 29.9 | 34.1 | 38.0 |
+| `ser8` | 8.800 | 1115 | 355.1 | 352.5 | 353.9 |
+| `clock` | 1.535 | 1105 | 8.9 | 11.8 | 9.5 |
+| `step_agg1`, `step_agg2` | 0.720 each | 1028 | 13.7, 11.6 | 13.0, 12.6 | 12.9, 12.2 |
+| `noise` | 0 (`.noise`) | | 0.7 | 0.4 | 0.6 |
+| `pi_table` | 19.500 | 1101 | 336.2 | 358.2 | 362.7 |
+| `rx_div` | 0.475 | 1105 to 1114 | 12.6 | 11.2 | 11.2 |
+| `slicer_s1`, `slicer_s2`, `slicer_s3` | 0.830 each | 1276 to 1288, 1278 to 1425, 1137 to 1149 | 156.5, 157.3, 115.7 | 143.7, 163.7, 112.9 | 152.1, 171.5, 115.7 |
+| all | 35.465 (PI 19.5, ser8 8.8, others 7.165) | 1111 to 1115 | 1198 | 1214 | 1240 |
 
-A whole `measure()` took 692, 689 and 759 s of wall time with three ngspice runs at once. The
-slicer scans cost more than the PI table: each stage holds about 40 slicers of 117 devices for
-0.83 ns. With the first slicer (67 devices, its trim devices lengthened so that every bit's trip
-point lies inside its ramp) the three stages took 284 CPU-s at typ.
+A whole `measure()` took 797, 814 and 841 s of wall time. The serialiser deck costs about as much as
+the PI table, because it carries the victim's steps and pulses (8.8 ns, where the delays alone took
+1.8 ns); it takes the place of a 1 ns victim step deck. The slicer scans cost as much again, 35 to
+41 slicers of 131 devices a stage for 0.83 ns.
 
 ## The PI table against the full sweep
 
@@ -285,8 +351,14 @@ follow the same histories.
 
 ## Limits and open points
 
-- The model takes one delay per kind of ser8 transition; the measured ones depend on the bits
-  before them by up to 2 ps at typ.
+- The serialiser's delay is split only by whether the bit before was a change. A dependence on
+  bits further back is left out; the lane bench's `model_tx_edge_error_spread_ps` shows what
+  remains (see Results in [Ondrel real-number model](model.md)).
+- A victim edge's pulse correction depends only on the time since the edge before it. Runs of one or
+  two UI in a row (0101, 0110) are corrected edge by edge, from pulses measured after 9 UI of rest,
+  and the aggressors' edges carry no correction.
+- The trim bits are measured one at a time and the model adds them; at full scale the slicer's trim
+  is not additive (Results above).
 - p0's delay moves with the code by up to 0.26 ps (fast) over the table; the model takes its mean.
 - The noise figure rests on one operating point (the start of integration) and leaves out the
   latch's noise during regeneration; a transient-noise run with seeded sources would check it.
@@ -294,5 +366,5 @@ follow the same histories.
   symmetric, and aggressor 1 and aggressor 2 come out equal within 0.001 mV, as the channel is built.
 - The phase source in the table deck is the interpolator bench's (5 mV comparator, delay-line
   breakpoints kept); the lane's 20 mV comparator adds about 0.015 ps to p0's delay.
-- A run costs 13 to 14 core-minutes a corner, above the 8 planned for the model measurements,
-  more than half of it in the slicer scans.
+- A run costs 15 core-minutes a corner (880 to 919 CPU-s), above the 8 planned for the model
+  measurements, about a third each in the serialiser deck, the PI table and the slicer scans.

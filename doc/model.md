@@ -9,10 +9,13 @@ as they are, and the receive pad is a real-valued function of time that a slicer
 sampling instant. Every number comes from the parameter file that `bench/measure.py` writes at the
 run's corner; none is typed into a model.
 
-The model bench is `python3 bench/model.py [--params FILE]`. It writes the bench set-up, builds
-`model/ondrel_model.sv` with the RTL in `rtl/` (Verilator 5.046, `--binary --timing`, one build in
-the run folder) and runs two cases side by side, `train` and `caltimeout`. Until `measure()` in
-`bench/measure.py` is written, `--params` must name a parameter file.
+The model bench is `python3 bench/model.py`. It first runs `measure()` of `bench/measure.py` in its
+own run folder at the run's corner (see [Block measurements for the model](measurements.md)), then
+writes the bench set-up, builds `model/ondrel_model.sv` with the RTL in `rtl/` (Verilator 5.046,
+`--binary --timing`, one build in the run folder) and runs two cases side by side, `train` and
+`caltimeout`. By hand, `--params FILE` takes a parameter file instead of measuring, and `--run-dir`
+names the run folder. Under the sign-off both are refused, so a signed-off model always runs on
+the parameters measured in its own run.
 
 ## Parameters and set-up
 
@@ -23,22 +26,26 @@ trim steps in mV), and each feeds one model:
 | parameters | model |
 |---|---|
 | `ui_ps` | CK8T period (2 UI), the PI's period, the tolerances below |
-| `ser_first_bit_ps`, `ser_ckfall_rise_ps`, `ser_ckfall_fall_ps`, `ser_ckrise_rise_ps`, `ser_ckrise_fall_ps`, `tx_ck2_after_ck8_ps` | `ser8` and its dividers; the aggressors' delays |
-| `step_dt_ps`, `step_n`, `step_victim_{rise,fall}.j`, `step_agg{1,2}_{rise,fall}.j`, `pad_low_v`, `pad_high_v` | `channel` |
+| `ser_ck{fall,rise}_{rise,fall}_{short,long}_ps` | `ser8`: each bit's delay after its CK8T edge |
+| `ser_first_bit_ps`, `ser_ckfall_rise_ps`, `ser_ckfall_fall_ps`, `tx_ck2_after_ck8_ps` | `ser8`: the first bit's CK8T edge, the dividers |
+| `ser_ck{fall,rise}_{rise,fall}_ps` | the aggressors' delays |
+| `step_dt_ps`, `step_n`, `step_victim_{rise,fall}.j`, `step_agg{1,2}_{rise,fall}.j`, `pulse_{rise,fall}_w{1,2,3}.j`, `pad_low_v`, `pad_high_v` | `channel` |
 | `ckrx_rise_delay_ps`, `ckrx_fall_delay_ps`, `ckrx_rise_from` | `clk_rx` |
 | `p0_delay_ps` | `phase_src` |
 | `pi_n`, `pi_code.i`, `pi_rise_ps.i`, `pi_high_ps.i` | `pi` |
 | `slicer_delay_ps`, `slicer_aperture_ps`, `slicer_offset_mv`, `slicer_trim_{neg,pos}_mv.k`, `slicer_noise_mv`, `slicer_ckq_ps`, `slicer_reset_ps` | `rx_slicer` |
 | `rx_ck4_after_cks_ps`, `rx_ck2_after_ck4_ps`, `rx_q_after_ck2_ps` | `rx_lane`'s dividers, `rx_demux2`, the retime latch, `wck_div` |
 | `vref_v` | `rx_vref` |
-| `vdd`, `ser_edge_ps`, `cks_load_ff`, `cksb_load_ff`, `sim_ns.DECK` | checked present; information for the measurement decks |
+| `vdd`, `ser_edge_ps`, `cks_load_ff`, `cksb_load_ff` | checked present; information from the measurement decks |
+| `sim_ns.DECK` | not read by the model; the bench prints them as `sim_ns_DECK` |
 
-`model_setup.txt` holds the bench's own draws and is written by `bench/model.py`. `model/model_params.sv` reads both once, on first use, from the
-plusargs `+params=` and `+setup=`. It fails the run on a line that is not exactly a name and a plain
-number, on a repeated name, on any missing name of the agreed list, and on tables that contradict
-themselves: a victim step that has not settled to the pad levels by the end of its table (2 % of
-the swing), an aggressor step that has not returned to zero, PI codes out of order, a trim bit with
-the wrong sign. Its functions are class methods so that Verilator compiles the reader once.
+`model_setup.txt` holds the bench's own draws and is written by `bench/model.py`.
+`model/model_params.sv` reads both once, on first use, from the plusargs `+params=` and `+setup=`.
+It fails the run on a line that is not exactly a name and a plain number, on a repeated name, on any
+missing name of the agreed list, and on tables that contradict themselves: a victim step that has
+not settled to the pad levels by the end of its table (2 % of the swing), an aggressor step that has
+not returned to zero, PI codes out of order, a trim bit with the wrong sign. Its functions are class
+methods so that Verilator compiles the reader once.
 
 | set-up name | what | value in the bench |
 |---|---|---|
@@ -60,14 +67,16 @@ the wrong sign. Its functions are class methods so that Verilator compiles the r
 Every draw comes from one Python generator seeded with 20261221, so a set-up is the same in every
 run; the time-out case's slicer comes from seed 5 and lies on a product lane. The 13 mV mismatch
 sigma is an estimate from the design review of the plan, until the slicer bench measures the offset
-over its seeds. `setup_values()` takes overrides for lane 0, so that the lane bench can give the
-model lane the transistor lane's skew and seeds. The model draws its jitter and noise with its own
-generator (xorshift64* and Box-Muller), seeded from these values.
+over its seeds. `setup_values()` takes overrides for lane 0, so that the lane bench can give model
+lane 0 the transistor lane's skew and RX divider start states, and its two slicers no mismatch. The
+model draws its jitter and noise with its own generator (xorshift64* and Box-Muller), seeded from
+these values.
 
 `tests/cases/model_params_nominal.txt` is a stated nominal set for development and for the logic
 bench, written by `python3 bench/model.py --write-nominal FILE`. It has step responses of a
 plausible shape (24 ps of line delay, a 15 ps edge with a little ringing, 15 to 18 mV of crosstalk)
-and round numbers elsewhere. None of its values is measured.
+and round numbers elsewhere. It describes a linear driver without pattern dependence: every pulse
+correction is zero and each short delay equals its long one. None of its values is measured.
 
 ## The transmitter
 
@@ -86,14 +95,20 @@ yet. The first bit leaves on the falling edge nearest to
 
 and bit k on the k-th edge after it, which puts d0, d2, d4, d6 on falling edges and the odd bits on
 rising ones. The bench asserts that this edge is a falling edge and lies within a quarter UI of the
-expected time. A bit that changes `q` does so at its own edge's time plus `ser_ck{fall,rise}_{rise,
-fall}_ps`, so each bit carries the jitter of the CK8T edge that launched it.
+expected time. A bit that changes `q` does so at its own edge's time plus a delay chosen by three
+things: the launching edge (fall or rise), the direction of `q`, and whether the lane's previous
+bit also changed `q` (short, after a one-UI run) or not (long). That is
+`ser_ck{fall,rise}_{rise,fall}_{short,long}_ps`, so each bit carries the jitter of the CK8T edge that
+launched it. In the transistors a change right after a change leaves sooner, by 0.7 to 3.0 ps over
+the corners (see Results in [Block measurements for the model](measurements.md)), which is why the
+two cases are kept apart. Two bits whose delays would put them out of order are an assertion.
 
 `channel` is `tx_drv`, the interposer line and both pads, seen at the victim's receive pad. It
 records every edge of the victim's driver input (`q`, or low while `park` is high) and of the two
 aggressor inputs, at its 50 % time t_e. The pad voltage at any past time t is
 
-    v(t) = V_base + sum over victim edges s_v,dir(t - t_e) + sum over aggressor edges s_ak,dir(t - t_e)
+    v(t) = V_base + sum over victim edges [s_v,dir(t - t_e) + c_dir(g_e, t - t_e)]
+                  + sum over aggressor edges s_ak,dir(t - t_e)
 
 where s is the measured step response of that source and direction, linear between its samples
 `step_dt_ps` apart, zero before t_e and settled after its table: `pad_high_v - pad_low_v` (victim
@@ -104,9 +119,28 @@ slicers call; it refuses a time ahead of the simulation or before its dropped ed
 sent while the driver strength `tx_drv_en` is not all four segments is an assertion, because the
 step responses are measured at that strength only.
 
+The driver and the line are not linear, so an edge that closely follows another does not simply add
+its step. c is the victim edge's pulse correction, the measured difference between a pulse and the
+sum of its two steps (see [Block measurements for the model](measurements.md)). It is chosen by the
+edge's own direction (`pulse_rise_w*` for a rising edge) and by g_e, the time since the previous
+victim edge, in UI:
+
+| g_e | correction |
+|---|---|
+| below 1 UI | the 1 UI table |
+| 1 to 3 UI | linear between the tables of 1, 2 and 3 UI |
+| 3 to 4 UI | linear from the 3 UI table to zero |
+| 4 UI and more | none |
+
+The first victim edge has none. Like a step, a correction is zero before t_e and past its table, and
+the measurement makes it end at zero. For example, a falling edge 1.5 UI after a rising one adds
+half of `pulse_fall_w1` and half of `pulse_fall_w2`.
+
 The aggressors are bench sources (`agg_src` in `ondrel_model.sv`): each lane has a PRBS15 stream
 (x^15 + x^14 + 1) and a PRBS23 stream (x^23 + x^18 + 1) from its own seeds, one bit per CK8T edge
-with ser8's delays, so they run on the victim's TX clock and carry its jitter.
+with ser8's mean delay of each kind (`ser_ck{fall,rise}_{rise,fall}_ps`, without the short and long
+split), so they run on the victim's TX clock and carry its jitter. Their steps carry no pulse
+correction.
 
 ## The clock path
 
@@ -181,16 +215,24 @@ edge, `ref_ck`, the resets, the aggressors), the TX root and 17 lanes of models,
 `rtl/` with every port connected, and the sideband with its delay. The resets fall at 1 ns, so every
 asynchronous reset sees an edge, and rise at `reset_release_ps`.
 
-Case `train` waits for `link_active` (a time-out or a non-zero `seq_status` first is a failure).
-Then the bench compares at least 256 received bits of every product lane (lanes 0 to 15, or all but
-the remapped lane) with the bits that lane's `ser8` took: it records every word at capture and every
-`rx_q` word from `link_active` on, aligns the received stream on its first 64 bits against the last
-4096 transmitted ones, checks that the transmitted bits obey the PRBS7 recurrence, and counts every
-differing bit. It then takes a checker snapshot through the register port and reads each lane's
-checker bits and errors. `errors` is the sum of both counts. `lanes_trained` counts the lanes (spare
-included) whose status reads eye search and alignment both OK. `train_time_us` is the number of
-`ref_ck` periods from the reset release to `link_active`. Every lane's code and window width are
-printed, and lane 0's pass map goes to the plot `doc/plots/training_typ.png` (runs by hand at typ).
+Case `train` waits for `link_active`. Then the bench compares at least 256 received bits of every
+product lane (lanes 0 to 15, or all but the remapped lane) with the bits that lane's `ser8` took: it
+records every word at capture and every `rx_q` word from `link_active` on, aligns the received
+stream on its first 64 bits against the last 4096 transmitted ones, checks that the transmitted bits
+obey the PRBS7 recurrence, and counts every differing bit. It then takes a checker snapshot through
+the register port and reads each lane's checker bits and errors. `errors` is the sum of both counts.
+`lanes_trained` counts the lanes (spare included) whose status reads OK, with eye search and
+alignment both OK. `train_time_us` is the number of `ref_ck` periods from the reset release to
+`link_active`. Every lane's code and window width are printed, and in runs by hand at typ lane 0's
+pass map goes to the plot `doc/plots/training_typ.png`.
+
+When the bring-up fails (a non-zero `seq_status`, or no `link_active` within `run_limit_us`), the case
+still ends normally, so that the failure shows in its figures rather than as a broken run. It lists
+each lane's status and trims, and prints `errors` = 4096 (the 256 bits of each of the 16 product
+lanes that it would have checked), `bits_checked_per_lane` = 0, `lanes_trained` as the lanes whose
+status reads trained, and `train_time_us` = `run_limit_us`. It prints no codes or windows, and the
+bench then draws no training plot.
+
 Before a case starts, the bench checks its own comparison on two known answers, PRBS7 streams
 received 37 and 90 bits late with 3 and 5 flipped bits.
 
@@ -204,16 +246,48 @@ lane, `link_active`), the snapshot at 0x008, and each lane's bank at 0x100 + 16 
 window and code, checker bits and errors, the pass map). A change there must be followed in the
 bench's `REG_` constants.
 
+The bench prints `errors`, `lanes_trained` and `train_time_us` of case `train`, `cal_timeout_cases`
+and `cal_timeout_misses` of case `caltimeout`, each lane's `code_laneL` and `window_laneL` where the
+train case printed them, `errors_bench`, `errors_checker`, `bits_checked_per_lane`, the simulated
+time and wall time of each case, the build time, and the transient of every measurement deck. A
+failed build, an assertion, a missing or unparsed figure, or a case that runs past 30 minutes of wall
+time ends the bench with an error and no figures.
+
+The model bench is part of the sign-off at every corner, with all 11 transistor cells of the lane
+(the block measurements run on them) and 40 minutes a run. Its planted fault,
+`tests/faults/offset_cal_sign_inverted.patch`, makes `offset_cal` take the trim's sign from the
+majority of ones instead of its inverse. Every slicer whose offset lies more than an LSB from zero
+then runs its trim the wrong way and ends in its time-out, more lanes fail than the spare can
+replace, and `lanes_trained` must fall below its row.
+
 ## The pad replay
 
 `model/pad_replay.sv` gives the lane bench the model's receive pad for its own stimuli, so both eyes
 are measured by one routine on identical bits. `pad_replay()` in `bench/model.py` takes the CK8T
 edge times, ser8's words with the times the transistor bench applied them, the `tx_ck2` edges on
 which the transistor ser8 captured them, the two aggressor streams with the time of their first bit,
-and a window; it returns the pad voltage every 0.5 ps of the window. It chooses the TX divider start
-states that put the model's `tx_ck2` on the first capture edge, and the replay fails if any later
-capture edge lies more than a quarter UI from the model's. The aggressor edges are those of the lane
-bench's sources, on its bit grid.
+and a window; it returns the pad voltage on a grid over the window (0.5 ps unless asked otherwise;
+the lane bench asks for 0.25 ps). It chooses the TX divider start states that put the model's
+`tx_ck2` on the first capture edge, and the replay fails if any later capture edge lies more than a
+quarter UI from the model's. The aggressor edges are those of the lane bench's sources, on its bit
+grid.
+
+The lane bench uses the model twice. Before its transistor run it runs `measure()` in its own run
+folder and then case `train` alone, with model lane 0 given the transistor lane's skew and RX divider
+start states and no slicer mismatch. The transistor lane then runs at the code the logic trained
+lane 0 to. The bench fails if the model remapped lane 0 or printed no code for it. After the
+transistor run it replays the model's pad for the same bits and compares the two:
+
+| figure | comparison |
+|---|---|
+| `eye_width_ui`, `model_eye_width_ui` | pad eye at +-50 mV about each one's reference (the run's mean vref, the model's `vref_v`), both folded on the transistors' bit grid, 0.25 ps bins |
+| `model_eye_error_pct` | \|model eye - transistor eye\| / transistor eye |
+| `eye_left_shift_ps`, `eye_right_shift_ps` | the model eye's edges less the transistors' |
+| `model_timing_margin_early_ps`, `model_timing_margin_late_ps` | the model pad's margins at +-20 mV about the model's own sampling instants |
+| `model_ckrx_error_ps`, `model_p0_error_ps`, `model_pi_error_ps` | each clock stage's model delay less its phase in the run (CKRX after CK8T, p0 after CKRX, CKS after p0) |
+| `model_odd_sample_error_ps` | the model's CKS high time (its CKSB rises as CKS falls) less the run's CKSB rising after CKS rising |
+| `model_tx_edge_error_mean_ps`, `model_tx_edge_error_spread_ps` | ser8's delays in the run (q crossing after its CK8T edge) less the model's delay of their kind, short and long apart: mean and peak-to-peak |
+| `model_train_errors`, `model_train_lanes_trained`, `model_train_window_lane0` | the train case's figures |
 
 ## Checks
 
@@ -222,13 +296,63 @@ that must fail, using the small pad replay build: the parser against a garbled v
 name, the time-out slicer's offset, the replay's divider states for captures on four successive
 CK8T edges, a replay whose pad swings between the pad levels on a 0.5 ps grid, and failures of the
 model on a capture edge 30 ps off, a missing parameter, a garbled parameter and an unsettled victim
-step.
+step. It runs on the nominal set, whose pulse corrections are zero and whose short and long delays
+are equal, so the model's choice and blend of pulse corrections and its short and long delays have
+no known-answer check of their own. They are exercised only by the lane bench's comparison with the
+transistors (Results).
 
 ## Results
 
-Model runs with the nominal parameter set, so they show that the model and the logic work together
-and say nothing of the design's margins. Run by hand: `python3 bench/model.py --params
-tests/cases/model_params_nominal.txt`, with the `rtl/` of the working tree at that time.
+Model figures with measured parameters come from the lane bench, which runs case `train` on the
+parameters it has just measured at its corner:
+`SIGNOFF_CORNER=C python3 bench/lane.py --run-dir /tmp/ondrel_run/s7/hand/lane_C` for C = typ, slow
+and fast, on commit e217cf5, with model lane 0 set up as the transistor lane (skew 28.34 ps, RX
+dividers started at 1 and 1, no mismatch on its two slicers). The other lanes keep the bench's
+draws. Each run's parameters are in `measure/model_params.txt` of its folder (see Results in
+[Block measurements for the model](measurements.md)) and its model log in `model/run_train.log`.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| `errors` (bench comparison + checkers) | 0 + 0 | 0 + 0 | 0 + 0 |
+| bits compared on every product lane, by the bench and by each checker | 256, 10,016 to 10,032 | 256, 10,016 to 10,032 | 256, 10,016 to 10,032 |
+| `lanes_trained` (remapped lane) | 17 (none) | 17 (none) | 17 (none) |
+| `train_time_us` | 7.84 | 7.42 | 7.93 |
+| windows | 110 to 113 codes | 69 to 75 codes | 119 to 122 codes |
+| lane 0: code, window | 63, 113 | 3, 69 | 108, 121 |
+| simulated, wall time of the case | 9.49 us, 69 s | 9.07 us, 70 s | 9.58 us, 84 s |
+| Verilator build, wall time | 42.5 s | 39.7 s | 38.7 s |
+
+The same runs compared the model with the transistor lane (schematic) on the same bits, at the code
+above (the figures are those of the table under The pad replay; 160 bits checked in the transistor
+lane, 0 errors at every corner):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| `eye_width_ui`, `model_eye_width_ui` | 0.776, 0.796 | 0.368, 0.408 | 0.904, 0.904 |
+| `model_eye_error_pct` | 2.6 | 10.9 | 0.0 |
+| `eye_left_shift_ps`, `eye_right_shift_ps` | -0.75, +0.50 | -1.25, +1.25 | -0.25, -0.25 |
+| `timing_margin_early_ps`, `timing_margin_late_ps` (transistors) | 22.7, 27.8 | 10.0, 17.1 | 27.3, 30.1 |
+| `model_timing_margin_early_ps`, `model_timing_margin_late_ps` | 25.8, 27.0 | 16.5, 15.9 | 28.7, 29.6 |
+| `model_ckrx_error_ps`, `model_p0_error_ps`, `model_pi_error_ps` | -0.13, -0.22, +1.58 | -0.17, -0.29, +3.09 | -0.13, -0.18, +0.66 |
+| `model_odd_sample_error_ps` | +1.95 | +3.16 | +1.48 |
+| `model_tx_edge_error_mean_ps`, `model_tx_edge_error_spread_ps` | -0.04, 0.67 | -0.07, 1.05 | -0.01, 0.45 |
+| `vref_mv`, `model_vref_mv` | 350.5, 349.7 | 333.2, 332.2 | 367.7, 367.2 |
+
+The model's eye is within 11 % of the transistors' at every corner; with one delay per edge kind
+and no pulse corrections it was 71 % wider at slow (see Real-number model and logic bench in
+[Design failures](failures.md)). The largest remaining errors are in the clock path. The model's
+CKS comes 0.7 ps (fast) to 3.1 ps (slow) late against the lane's, from the PI table. The model's
+CKSB is the complement of CKS, while the lane's CKSB rises 59.0 to 61.0 ps after CKS
+(`cks_even_to_odd_ps` of the same runs), so the odd slicer's instant comes a further 1.5 to 3.2 ps
+late. The eye widths are read in 0.25 ps bins, so an edge shift of 0.25 ps is one bin.
+
+Case `caltimeout` has no figures on measured parameters here, because the lane bench runs only
+`train` (the model bench under the sign-off runs both). The one run of the whole model bench recorded
+here is on the nominal set (`python3 bench/model.py --params tests/cases/model_params_nominal.txt`,
+by hand on commit 93c9075, before the pulse corrections and the short and long delays). Those
+changes do not act on the nominal set, whose corrections are zero and whose short and long delays
+are equal, but the run has not been repeated on this commit. It shows that the model and the logic
+work together and says nothing of the design's margins:
 
 | figure | value | what was simulated |
 |---|---|---|
@@ -241,17 +365,25 @@ tests/cases/model_params_nominal.txt`, with the `rtl/` of the working tree at th
 
 ## What the model leaves out
 
-- The channel is linear: the pad is a superposition of step responses measured one edge at a time,
-  rising and falling apart. How the driver's nonlinearity makes one edge depend on the last is left
-  out, and so are driver strengths other than all four segments.
-- Every edge is the step response of a `ser_edge_ps` input edge, so the shape of the lane bench's
-  20 ps aggressor edges is not followed in the replay.
+- The pad is a superposition of step responses measured one edge at a time, rising and falling
+  apart, and each victim edge adds a correction chosen only by the time since the edge before it.
+  How earlier edges shape it is left out, the aggressors' edges carry no correction, and driver
+  strengths other than all four segments are not modelled.
+- ser8's delay depends on the bit before (short or long) and on nothing further back; in the lane
+  runs above what remains spreads its edges by 0.45 to 1.05 ps peak to peak. The aggressors take the
+  mean delays.
 - The only random jitter is the bench's, on CK8T. The clock path, the PI and the dividers add delay
   but no jitter, and the PI's CKS high time is its table's at every edge.
+- CKSB is the complement of CKS. In the lane CKSB rises 1.5 to 3.5 ps less than half a period after
+  CKS rises, so the model's odd slicer decides 1.5 to 3.2 ps later after its even one than the
+  lane's does (Results).
 - A PI code change takes effect whole at the next edge. The PI's own settling after a step is left
   out, and so is any glitch between line moves, which the DR-5 assertions guard instead.
 - The slicer has no memory of its last decision, no metastability and no kickback, and its reset
   time is only checked. Its noise is white, one draw a decision.
+- A trim code moves the trip point by the sum of its bits' steps, each measured alone. The slicer's
+  negative range is larger than that sum (by 13 mV at typ in the slicer bench), so the model's
+  calibration ends at other codes than the transistors' would near full scale.
 - `rx_vref` is ideal and does not drift; the wake run with the reference and skew drift is not built.
 - The retime latch and the first demultiplexer level take the second level's measured delay, and
   the word-clock dividers take the RX divider's.
