@@ -170,9 +170,12 @@ cancel.
 Rows `model_errors`, `model_lanes_trained`, `model_train_time` (at most 20 us) and
 `model_cal_timeout_*` are met at every corner. The model's part of each lane run above (lane 0
 with the lane's skew) also trained 17 lanes with no error. The planted fault
-`tests/faults/offset_cal_sign_inverted.patch` (a calibration that takes the wrong sign) must make
-the model bench read fewer than 17 trained lanes; applied to a copy and run by hand on the nominal
-parameter set, the bench read 0 trained lanes and 4096 errors.
+`tests/faults/rx_slicer_weak_trim_sink.patch` (the slicer's trim sink at 4 fins instead of 18)
+must make the model bench read fewer than 17 trained lanes. Checked by hand in parts: the
+measurement decks' slicer scans on the patched netlist at typ measured every trim bit with its
+sign, at 0.17 to 10.7 mV (about a quarter of the design's), and the model bench on the typ
+parameters of the lane run with every trim step scaled by 0.25 read 0 trained lanes and 4096
+errors.
 
 ## The logic (bench `logic`)
 

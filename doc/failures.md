@@ -287,6 +287,11 @@ at the typical corner unless named.
      serialiser deck measures the delay for both cases and the model's ser8 uses them. Slow 28 % to
      13 %.
 
+- **A planted slicer fault that the model rows did not see** (first try of the model bench's
+  circuit fault): bit 4's trim units drawn at bit 5's 32 fins. On the typ parameters of the lane
+  run with bit 4's steps set to 90 % of bit 5's, the model still trained 17 lanes with no error:
+  the calibration's search and its final check cope with most offsets under that trim. The planted
+  fault is instead the trim sink at a quarter of its size, which the calibration cannot cover.
 - **The model took 7 to 9 minutes to build** (900 C++ files): each lane's index as a module
   parameter made a copy of every module, and Verilator inlined the parameter-file reader at every
   call. Fix: lane and slicer indices are input ports and the reader is a class; about 53 s.

@@ -255,9 +255,9 @@ time ends the bench with an error and no figures.
 
 The model bench is part of the sign-off at every corner, with all 11 transistor cells of the lane
 (the block measurements run on them) and 40 minutes a run. Its planted fault,
-`tests/faults/offset_cal_sign_inverted.patch`, makes `offset_cal` take the trim's sign from the
-majority of ones instead of its inverse. Every slicer whose offset lies more than an LSB from zero
-then runs its trim the wrong way and ends in its time-out, more lanes fail than the spare can
+`tests/faults/rx_slicer_weak_trim_sink.patch`, draws the slicer's trim sink with 4 fins instead of
+18. The block measurements then measure every trim step at about a quarter of its size, the trim
+range no longer covers the drawn mismatch, more slicers end in their time-out than the spare can
 replace, and `lanes_trained` must fall below its row.
 
 ## The pad replay
