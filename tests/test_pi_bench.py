@@ -104,17 +104,21 @@ class PiBench(unittest.TestCase):
             high[c] += d
         return rise, high
 
-    def test_figures(self):
-        # code 255 lies 0.3 ps late: the step 255 -> 0 is the smallest, 254 -> 255 the largest
-        rise, high = self.table(+0.3, {100: 0.7, 200: -1.1})
-        f = self.bench(rise, high, {3: 40, 11: 50}, {5: 45, 13: 55})
-        self.assertEqual(f["codes"], 256)
+    def assert_worsts(self, f):
+        # the same worst figures whichever order the inputs come in
         self.assertAlmostEqual(f["inl_deg"], 0.3 * DEG_PER_PS * (1 - 1 / 256), places=5)
         self.assertAlmostEqual(f["min_step_deg"], (125 / 256 - 0.3) * DEG_PER_PS, places=5)
         self.assertAlmostEqual(f["max_step_deg"], (125 / 256 + 0.3) * DEG_PER_PS, places=5)
         self.assertAlmostEqual(f["duty_error_ps"], 1.1, places=5)
         self.assertAlmostEqual(f["min_high_ps"], 40.0, places=5)
         self.assertAlmostEqual(f["min_low_ps"], 45.0, places=5)
+
+    def test_figures(self):
+        # code 255 lies 0.3 ps late: the step 255 -> 0 is the smallest, 254 -> 255 the largest
+        rise, high = self.table(+0.3, {100: 0.7, 200: -1.1})
+        f = self.bench(rise, high, {3: 40, 11: 50}, {5: 45, 13: 55})
+        self.assertEqual(f["codes"], 256)
+        self.assert_worsts(f)
         self.assertAlmostEqual(f["pi_supply_ua"], 123.4, places=6)
         saved = np.loadtxt(self.d / "run" / "pi_table.txt")
         self.assertEqual(saved.shape, (256, 5))
@@ -126,12 +130,7 @@ class PiBench(unittest.TestCase):
         # shortest pulses come at the other codes and crossings
         rise, high = self.table(-0.3, {100: -1.1, 200: 0.7})
         f = self.bench(rise, high, {3: 50, 11: 40}, {5: 55, 13: 45})
-        self.assertAlmostEqual(f["inl_deg"], 0.3 * DEG_PER_PS * (1 - 1 / 256), places=5)
-        self.assertAlmostEqual(f["min_step_deg"], (125 / 256 - 0.3) * DEG_PER_PS, places=5)
-        self.assertAlmostEqual(f["max_step_deg"], (125 / 256 + 0.3) * DEG_PER_PS, places=5)
-        self.assertAlmostEqual(f["duty_error_ps"], 1.1, places=5)
-        self.assertAlmostEqual(f["min_high_ps"], 40.0, places=5)
-        self.assertAlmostEqual(f["min_low_ps"], 45.0, places=5)
+        self.assert_worsts(f)
 
     def test_table_across_the_period(self):
         # CKS rising 100 ps after p0 at code 0: the table wraps through 125 ps at code 51

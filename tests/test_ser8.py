@@ -59,7 +59,6 @@ class Ser8Extract(unittest.TestCase):
         self.assertAlmostEqual(out["_ser_edge_fall_ps"], 4.2, places=6)
         self.assertAlmostEqual(out["ser_edge_ps"], 3.6, places=6)
 
-
     def test_short_runs_split_from_long(self):
         # a change one UI after a change leaves 2.5 ps sooner; the split recovers it both ways
         t, v, changes, _ = ser8_deck(short_shift=-2.5)
@@ -71,6 +70,7 @@ class Ser8Extract(unittest.TestCase):
         t, v, changes, _ = ser8_deck(short_shift=+1.0)
         out = measure.ser8_extract(t, v, VDD, changes)
         self.assertAlmostEqual(out["ser_ckfall_rise_short_ps"] - out["ser_ckfall_rise_long_ps"], 1.0, places=6)
+
     def test_delays_swapped(self):
         swapped = {("fall", 1): 16.6, ("fall", -1): 16.1, ("rise", 1): 15.9, ("rise", -1): 16.4}
         t, v, changes, d0_edge = ser8_deck(delays=swapped, q_ramps=(7 * PS, 5 * PS))
