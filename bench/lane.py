@@ -177,7 +177,7 @@ class Lane:
         """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy, the shielded line, clk_rx."""
         return ["Xfser vdd_ctl 0 ck8 ck8b fser_q vdd_fck 0 ser2",
                 "Xfdrv fser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tc vdd_fck 0 tx_drv",
-                "Xckr rc vref vdd_ctl ckrx vdd_ckr 0 clk_rx"] + self.top_wire(["fser_q"])
+                "Xckr rc vdd_ctl ckrx vdd_ckr 0 clk_rx"] + self.top_wire(["fser_q"])
 
     def channel_lines(self):
         return ["Xch tv ta1 ta2 tc rv ra1 ra2 rc 0 channel",
