@@ -805,12 +805,10 @@ def deck_clock(run):
         f".include {sim.ROOT / 'bench' / 'channel.sp'}",
         "Xch tv ta1 ta2 tc rv ra1 ra2 rc 0 channel",
         "Rqv tv 0 {40*rscale}", "Rq1 ta1 0 {40*rscale}", "Rq2 ta2 0 {40*rscale}",
-        "Xvref vref vdd 0 rx_vref",
         "Xckr rc vdd ckrx vdd 0 clk_rx",
         "* the multiphase generator's input on CKRX, as in the lane (a stated 5 fF)",
         "Cmpg ckrx 0 {5f*cscale}",
-        wires(["ck8", "ck8b", "fser_q", "tv", "ta1", "ta2", "tc", "rv", "ra1", "ra2", "rc", "vref", "ckrx"]),
-        ".ic v(vref)={vdd/2}",
+        wires(["ck8", "ck8b", "fser_q", "tv", "ta1", "ta2", "tc", "rv", "ra1", "ra2", "rc", "ckrx"]),
         tran_control(tstop, ["v(ck8)", "v(ckrx)"], "clock.dat")])
     run.run("clock", deck)
     t, v = run.data("clock.dat")

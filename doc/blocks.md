@@ -203,36 +203,41 @@ the line has Z0 = 48 - j17 ohm and 8.4 ps/mm of phase delay at 8 GHz. A section'
 
 ## Forwarded-clock receiver (clk_rx)
 
-`clk_rx` turns the attenuated clock at the clock line's receive pad into CKRX.
+`clk_rx` turns the attenuated clock at the clock line's receive pad into CKRX. It takes its
+threshold from the clock itself, so a drift of the lane's reference cannot move the odd sample
+against the even one (DR-21).
 
 | port | direction | function |
 |---|---|---|
-| `in` | in | the clock line's receive pad, centred near VDD/2 |
-| `ref` | in | the lane's reference from `rx_vref` |
-| `en` | in | 1 = run, 0 = out held low and the bias current stopped |
-| `out` | out | CMOS clock, rising when in rises through ref |
+| `in` | in | the clock line's receive pad |
+| `en` | in | 1 = run, 0 = out held low and no current drawn |
+| `out` | out | CMOS clock, rising when in rises through its own mid-level |
 | `vdd`, `vss` | supply | |
 
-The amplifier is a fully complementary self-biased differential amplifier (a Bazes type). Two
-inverter-like branches share a pmos and an nmos tail. The ref branch's output `a` biases both tails,
-so the tails settle at the current that puts `a` at the stack's trip point, and the in branch's
-output `b` switches when in crosses ref at every corner. The trip point is thus set by ref and not
-by an inverter's threshold. `b` is inverted from in. The output stage is c = NOT b, d = NAND(c, en)
-and out = NOT d, so out follows in and en = 0 holds it low. en = 0 also opens a switch under the nmos
-tail and pulls `a` and `b` to vdd, so no bias current flows and no path remains through the pairs.
+The input gate feeds a 0.7 fF capacitor into node x, which drives a slvt inverter (7:4 fins). A
+200 kohm resistor from d, three inversions on (c = NOT b, d = NAND(c, en)), sets x's DC level.
+Because the resistor carries no DC current, the loop holds x's mean where d's mean equals it, so x
+rests at the trip point of the chain itself and the chain's offsets reach the output divided by the
+loop gain. The coupling blocks the clock's common level: a 20 mV step of that level moves the edges
+by about 0.01 ps once the loop has settled (about 0.3 ns). We chose slvt for the pair because its
+duty error stays within about 1 ps over the corners, where an lvt pair spread by 2 ps.
+
+With en = 0 an rvt pmos ties x to vdd and an 8-fin header opens the inverter's p side. The n device
+then holds b low, d and out are forced by the NAND, and only leakage flows (0.04 uA at typ). After
+en rises, x walks down to its trip point through the resistor and the duty has settled within 0.8 ns.
+clk_rx stays on through idle, so only bring-up sees this.
 
 The input load is matched to a data lane, so that the clock and the data see the same pad load and
 the same delay through the input gate. The data pad drives two slicer inputs, each a series
 transmission gate (28 + 28 slvt fins) into a node that holds the 16-fin input device and two 2-fin
 calibration ties. `clk_rx` puts the same two gates on its input. Gate 1 feeds a copy of the slicer's
-node (`clk_rx_gload`), and gate 2 feeds the amplifier, whose 4 + 4-fin input pair, with its Miller
-capacitance to `b`, stands in for the 16-fin device. Bench `clk_rx` measures the match within 2.0 %
-at typ and fast and 3.6 % at slow against the present slicer, and it must be measured again whenever
-the slicer's input changes.
-
-Because `clk_rx` compares against `rx_vref`, a drift of the reference moves the odd sample against the
-even one as well as the data crossings (DR-21), and the model has to carry that drift into the clock
-path.
+node (`clk_rx_gload`), and gate 2 feeds the coupling capacitor. At 8 GHz the loop holds x as a
+virtual ground, so gate 2's load is the capacitor itself, sized like the slicer's pair node. Bench
+`clk_rx` measures the match within 1.2 % at typ, 6.7 % at slow and -2.7 % at fast against the slicer
+of f44f7f0. The spread comes from the capacitor following the capacitance corner while the
+slicer's device capacitances move the other way, and the match must be measured again whenever the
+slicer's input changes. The coupling capacitor and the resistor are ideal and carry no mismatch;
+neither sets the DC balance.
 
 ## Receiver
 
@@ -240,7 +245,7 @@ path.
 
 | port | direction | function |
 |---|---|---|
-| `vref` | out | VDD/2 for the slicers and clk_rx |
+| `vref` | out | VDD/2 for the slicers |
 | `vdd`, `vss` | supply | |
 
 Two equal 5 kohm resistors give VDD/2 at every corner and draw 70 uA at 0.7 V (about 0.003 pJ/bit at
@@ -618,18 +623,22 @@ folder.
 
 `bench/clk_rx.py` drives the clock line of the channel (with pads) from a bench source of 0 to VDD at
 8 GHz with 15 ps edges behind 40 ohm, the driver's four-segment resistance. The other lines' transmit
-ends are held at 0 V through 40 ohm. clk_rx takes the receive pad and a reference from rx_vref, and
-its output drives 2 fF for the multiphase generator's input (a stated estimate) on a supply of its
-own. The deck runs to 3.0 ns with en = 1 and measures the last eight cycles, then holds en = 0 and
-checks the last four cycles up to 3.6 ns.
+ends are held at 0 V through 40 ohm. The output drives 2 fF for the multiphase generator's input (a
+stated estimate) on a supply of its own. The first deck runs to 3.0 ns with en = 1 and measures the
+last eight cycles, then holds en = 0 and checks the last four cycles up to 3.6 ns. It prints
+`duty_error_ps` (|mean high time - 62.5 ps| at out), `duty_error_worst_ps`, `delay_ps` and
+`delay_fall_ps` (from the source's 50 % crossing), `out_rise_2080_ps`, `out_fall_2080_ps`,
+`swing_in_mv`, `in_mean_mv`, `energy_fj_per_cycle`, and `off_out_max_mv` and `off_current_ua` with
+en = 0.
 
-It prints `duty_error_ps` (|mean high time - 62.5 ps| at out), `duty_error_worst_ps`, `delay_ps` and
-`delay_fall_ps` (from the source's 50 % crossing), `swing_in_mv`, `in_mean_mv`, `ref_mv`,
-`energy_fj_per_cycle`, and `off_out_max_mv` and `off_current_ua` with en = 0. A small-signal deck at
-8 GHz compares the input capacitance of clk_rx with that of a data pad's two slicers (cal = 0, trim
-0, clock high) as `cin_ff`, `cin_lane_ff` and `cin_mismatch_pct`. With `--mismatch N` it adds N runs
-with 8 mV of threshold mismatch a device, seeds 1 to N, and prints the worst, mean and standard
-deviation of the signed duty error (`mm_*`).
+A second deck raises en at 0.5 ns, steps the source's common level by 20 mV at 3.0 ns and runs to
+5.5 ns. It prints `start_ns` (en to the first cycle after which every high time is within 0.5 ps of
+its settled value) and the step's shifts of the rise, fall and high time, each averaged over eight
+cycles before the step and eight at the end (`step_*_shift_ps`), with `step_duty_peak_ps` the
+largest excursion on the way. A small-signal deck at 8 GHz compares the input capacitance of clk_rx
+with that of a data pad's two slicers (cal = 0, trim 0, clock high) as `cin_ff`, `cin_lane_ff` and
+`cin_mismatch_pct`. With `--mismatch N` it adds N runs with 8 mV of threshold mismatch a device,
+seeds 1 to N, and prints the worst, mean and standard deviation of the signed duty error (`mm_*`).
 
 ### pi
 

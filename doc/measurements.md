@@ -163,7 +163,7 @@ chooses and blends them is told under The transmitter in [Ondrel real-number mod
 ### Forwarded clock (deck `clock`)
 
 CK8T drives a `ser2` wired as a clock (d0 = 1, d1 = 0), a `tx_drv`, the shielded clock line and
-`clk_rx`, whose `ref` comes from `rx_vref` and whose output carries the multiphase generator's 5 fF.
+`clk_rx`, whose output carries the multiphase generator's 5 fF.
 The path's delay is long (about 95 ps at typ and 127 ps at slow, more than a period), so the nearest
 edge does not tell which CK8T edge causes a CKRX edge. Two markers settle it: one CK8T falling edge
 and, two cycles later, one rising edge arrive 12 ps late. The first CKRX edge in time to move by
