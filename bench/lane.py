@@ -164,19 +164,20 @@ class Lane:
             L.append(f"Bd{j} d{j} 0 {pwl(pts)}")
         L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8")
         L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
-        L.append("Xdrv ser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tv vdd_drv 0 tx_drv")
+        L.append(f"Xdrv ser_q {sim.driver_enables('vdd_ctl')} 0 tv vdd_drv 0 tx_drv")
         L += self.top_wire(["ser_q"])
         # aggressors: tx_drv copies on the neighbours, bit streams on the victim's TX clock
         for k, bits in ((1, self.agg1), (2, self.agg2)):
             L.append(f"Ba{k} a{k}in 0 {bits_pwl(bits[:self.nbits + 32], self.agg_first(t_first), UI, self.vdd)}")
-            L.append(f"Xagg{k} a{k}in vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 ta{k} vdd_agg 0 tx_drv")
+            L.append(f"Xagg{k} a{k}in {sim.driver_enables('vdd_ctl')} 0 ta{k} vdd_agg 0 tx_drv")
             L += self.top_wire([f"a{k}in"])
         return L
 
     def fclk_lines(self):
-        """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy, the shielded line, clk_rx."""
+        """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy at the data's strength, the
+        shielded line, clk_rx."""
         return ["Xfser vdd_ctl 0 ck8 ck8b fser_q vdd_fck 0 ser2",
-                "Xfdrv fser_q vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 tc vdd_fck 0 tx_drv",
+                f"Xfdrv fser_q {sim.driver_enables('vdd_ctl')} 0 tc vdd_fck 0 tx_drv",
                 "Xckr rc vdd_ctl ckrx vdd_ckr 0 clk_rx"] + self.top_wire(["fser_q"])
 
     def channel_lines(self):

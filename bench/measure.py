@@ -591,8 +591,8 @@ def deck_ser8(run):
         f".include {sim.ROOT / 'spice' / 'ser8.sp'}",
         "Vdd vdd 0 {vdd}", ck8_sources(vdd, rises, falls), *src,
         "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd ser_q ck2t ck2tb vdd 0 ser8",
-        "Xdrv ser_q vdd vdd vdd vdd 0 tv vdd 0 tx_drv",
-        "Xda1 0 vdd vdd vdd vdd 0 ta1 vdd 0 tx_drv", "Xda2 0 vdd vdd vdd vdd 0 ta2 vdd 0 tx_drv",
+        f"Xdrv ser_q {sim.driver_enables('vdd')} 0 tv vdd 0 tx_drv",
+        f"Xda1 0 {sim.driver_enables('vdd')} 0 ta1 vdd 0 tx_drv", f"Xda2 0 {sim.driver_enables('vdd')} 0 ta2 vdd 0 tx_drv",
         "Rqc tc 0 {40*rscale}",
         channel_block(),
         wires([f"d{j}" for j in range(8)] + ["ck8", "ck8b", "ser_q", "ck2t", "ck2tb"]),
@@ -693,9 +693,9 @@ def deck_steps(run, which, edge_2080=None):
         f"* tx_drv and channel: {which} input steps (bench/measure.py)", run.pre,
         "Vdd vdd 0 {vdd}",
         f"Vv vin 0 {src['victim']}", f"Va1 a1in 0 {src['agg1']}", f"Va2 a2in 0 {src['agg2']}",
-        "Xdv vin vdd vdd vdd vdd 0 tv vdd 0 tx_drv",
-        "Xda1 a1in vdd vdd vdd vdd 0 ta1 vdd 0 tx_drv",
-        "Xda2 a2in vdd vdd vdd vdd 0 ta2 vdd 0 tx_drv",
+        f"Xdv vin {sim.driver_enables('vdd')} 0 tv vdd 0 tx_drv",
+        f"Xda1 a1in {sim.driver_enables('vdd')} 0 ta1 vdd 0 tx_drv",
+        f"Xda2 a2in {sim.driver_enables('vdd')} 0 ta2 vdd 0 tx_drv",
         "Rqc tc 0 {40*rscale}",
         channel_block(), wires(["vin", "a1in", "a2in"]),
         tran_control(tstop, ["v(rv)", "v(vref)", "v(vin)", "v(a1in)", "v(a2in)"], f"{name}.dat")])
@@ -801,7 +801,7 @@ def deck_clock(run):
         "* forwarded clock path (bench/measure.py)", run.pre,
         "Vdd vdd 0 {vdd}", ck8_sources(vdd, rises, falls),
         "Xfser vdd 0 ck8 ck8b fser_q vdd 0 ser2",
-        "Xfdrv fser_q vdd vdd vdd vdd 0 tc vdd 0 tx_drv",
+        f"Xfdrv fser_q {sim.driver_enables('vdd')} 0 tc vdd 0 tx_drv",
         f".include {sim.ROOT / 'bench' / 'channel.sp'}",
         "Xch tv ta1 ta2 tc rv ra1 ra2 rc 0 channel",
         "Rqv tv 0 {40*rscale}", "Rq1 ta1 0 {40*rscale}", "Rq2 ta2 0 {40*rscale}",
@@ -1227,7 +1227,7 @@ def measure(run_dir):
     noise_mv = window_noise(noise["f"], noise["s"], sigma) * 1e3
     steps = {"victim": vic, "agg1": agg[0], "agg2": agg[1]}
     n = max(r[f"{k}_settle"] for r in steps.values() for k in ("rise", "fall")) + 1
-    p = {"vdd": run.vdd, "ui_ps": UI * 1e12}
+    p = {"vdd": run.vdd, "ui_ps": UI * 1e12, "drv_strength": sim.driver_strength()}
     p.update({k: ser[k] for k in ("ser_ckfall_rise_ps", "ser_ckfall_fall_ps", "ser_ckrise_rise_ps",
                                   "ser_ckrise_fall_ps", "ser_first_bit_ps", "ser_edge_ps", "tx_ck2_after_ck8_ps")})
     p.update({k: v for k, v in ser.items() if k.endswith(("_short_ps", "_long_ps"))})

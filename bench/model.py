@@ -90,6 +90,7 @@ def setup_values(params, lane0=None):
         "tx_div4_start": rng.randint(0, 1),
         "tx_div2_start": rng.randint(0, 1),
         "mismatch_sigma_mv": MISMATCH_SIGMA_MV,
+        "drv_en": int(params["drv_strength"]),
     }
     for k in range(3):
         s[f"wck_div_start.{k}"] = rng.randint(0, 1)
@@ -119,7 +120,7 @@ def write_values(path, values, title):
 # ---- the nominal parameter set (for development and the logic bench) ---------------------------
 def nominal_params():
     """A stated nominal parameter set of plausible shape; no value in it is measured."""
-    p = {"vdd": 0.7, "ui_ps": UI_PS}
+    p = {"vdd": 0.7, "ui_ps": UI_PS, "drv_strength": 15}
     p.update(ser_ckfall_rise_ps=37.0, ser_ckfall_fall_ps=36.0, ser_ckrise_rise_ps=37.5,
              ser_ckrise_fall_ps=36.5, ser_edge_ps=18.0, tx_ck2_after_ck8_ps=68.0)
     # d0 leaves after the CK8T falling edge 5.5 periods after the one that raised tx_ck2

@@ -27,6 +27,11 @@ CORNERS = {
     "fast": ("FF", -40, 0.735, 0.8, 0.8),
 }
 
+# tx_drv strength code (drv_en, bit k enables segment k) by corner: all four segments at slow,
+# fewer where the devices are faster, so that the launch stays near the line's impedance. The
+# benches and the model read it here; calibrating it against a reference resistor is later work.
+DRIVER_STRENGTH = {"typ": 0x7, "slow": 0xF, "fast": 0x3}
+
 
 def fail(msg):
     print(f"error: {msg}", file=sys.stderr)
@@ -74,6 +79,22 @@ def _model_files():
     if name not in CORNERS:
         fail(f"unknown corner {name} (known: {', '.join(CORNERS)})")
     return [PDK / "models" / "ngspice" / f"7nm_{CORNERS[name][0]}.pm"]
+
+
+def driver_strength():
+    """The strength code of this run's corner."""
+    name = corner()
+    if name not in DRIVER_STRENGTH:
+        fail(f"no driver strength for corner {name} (known: {', '.join(DRIVER_STRENGTH)})")
+    return DRIVER_STRENGTH[name]
+
+
+def driver_enables(on, off="0", code=None):
+    """tx_drv's en0..en3 nets for a strength code (this corner's by default)."""
+    code = driver_strength() if code is None else code
+    if not 0 < code < 16:
+        fail(f"driver strength {code} is not a code of one to four segments")
+    return " ".join(on if code >> k & 1 else off for k in range(4))
 
 
 def run_dir(default):

@@ -23,6 +23,7 @@ DIV_DELAY_EST = 35e-12     # nominal ck -> divider output delay, for placing the
 # matrix (node xdrv.xs2.pg) and every gmin/source stepping failed; 1 Tohm from every node to
 # ground (< 1 pA, far below the devices' own leakage) lets it converge.
 OPTIONS = ".option rshunt=1e12"
+Z0 = 40.0                  # the line's impedance, the driver's launch load
 
 
 def pwl(times, values, tr):
@@ -96,10 +97,21 @@ echo ONDREL_RUN_FINISHED
     sim.figure("div2_ck_to_q_ps", 1e12 * float(np.mean(dl)))
 
 
+def launch_resistance(v_pad, vdd, z0, up):
+    """Driver resistance from its pad voltage into z0 returned to the other rail (up: pulling up)."""
+    if not 0 < v_pad < vdd:
+        sim.fail(f"launch: pad at {v_pad:g} V lies outside (0, {vdd:g}) V")
+    return z0 * (vdd - v_pad) / v_pad if up else z0 * v_pad / (vdd - v_pad)
+
+
 def deck_rout(d, pre, vdd):
-    L = [f"* tx bench: tx_drv output resistance (chord at VDD/2)\n{pre}\n{OPTIONS}",
+    L = [f"* tx bench: tx_drv output resistance (chord at VDD/2) and launch into Z0\n{pre}\n{OPTIONS}",
          "vsup vdd 0 {vdd}", "vhi hi 0 {vdd}"]
     nets = ["hi"]
+    # launch: each edge starts from a rail into the line's Z0, at this corner's strength
+    en = sim.driver_enables("hi")
+    L += [f"Xlu hi {en} 0 plu vdd 0 tx_drv", f"Rlu plu 0 {Z0}", f"Xld 0 {en} 0 pld vdd 0 tx_drv", f"Rld pld hi {Z0}"]
+    nets += ["plu", "pld"]
     for k in range(1, 5):
         en = " ".join("hi" if i < k else "0" for i in range(4))
         L += [f"Xu{k} hi {en} 0 pu{k} vdd 0 tx_drv", f"vu{k} pu{k} 0 {{vdd/2}}",
@@ -108,17 +120,17 @@ def deck_rout(d, pre, vdd):
     L += ["Xpk hi hi hi hi hi hi ppk vdd 0 tx_drv", "vpk ppk 0 {vdd/2}",
           "Xoff hi 0 0 0 0 0 poff vdd 0 tx_drv", "voff poff 0 {vdd/2}", wire(nets + ["ppk", "poff"]),
           ".control", "op",
-          *[f"print i(vu{k}) i(vd{k})" for k in range(1, 5)], "print i(vpk) i(voff)",
+          *[f"print i(vu{k}) i(vd{k})" for k in range(1, 5)], "print i(vpk) i(voff)", "print v(plu) v(pld)",
           "echo ONDREL_RUN_FINISHED", ".endc", ".end"]
     log = sim.run(d, "tx_rout", "\n".join(L) + "\n")
     cur = {}
     for line in log.splitlines():
         p = line.split("=")
-        if len(p) == 2 and p[0].strip().startswith("i(v"):
+        if len(p) == 2 and p[0].strip().startswith(("i(v", "v(pl")):
             cur[p[0].strip()[2:-1]] = float(p[1])
-    need = [f"v{s}{k}" for k in range(1, 5) for s in "ud"] + ["vpk", "voff"]
+    need = [f"v{s}{k}" for k in range(1, 5) for s in "ud"] + ["vpk", "voff", "plu", "pld"]
     if any(n not in cur for n in need):
-        sim.fail("tx_rout: missing a current in the log")
+        sim.fail("tx_rout: missing a current or pad voltage in the log")
     for k in (4, 3, 2, 1):
         ru = (vdd / 2) / abs(cur[f"vu{k}"])
         rd = (vdd / 2) / abs(cur[f"vd{k}"])
@@ -130,6 +142,11 @@ def deck_rout(d, pre, vdd):
     # into the pad (ngspice's i(v) < 0); a pull-up would give i(v) > 0 and fails the figure (-1)
     sim.figure("park_rout_ohm", (vdd / 2) / -cur["vpk"] if cur["vpk"] < 0 else -1)
     sim.figure("off_leak_ua", 1e6 * abs(cur["voff"]))
+    code = sim.driver_strength()
+    sim.figure("drv_strength", code)
+    sim.figure("drv_segments", bin(code).count("1"))
+    sim.figure("rlaunch_up_ohm", launch_resistance(cur["plu"], vdd, Z0, True))
+    sim.figure("rlaunch_dn_ohm", launch_resistance(cur["pld"], vdd, Z0, False))
 
 
 def deck_dcd(d, pre, vdd, hdr_chan):
@@ -142,7 +159,7 @@ vsup vdd 0 {{vdd}}
 vdrv vdd_drv 0 {{vdd}}
 {clock_src("{vdd}")}
 Xs vdd 0 ck ckb q vdd 0 ser2
-Xdrv q vdd vdd vdd vdd 0 pad vdd_drv 0 tx_drv
+Xdrv q {sim.driver_enables("vdd")} 0 pad vdd_drv 0 tx_drv
 {channel_lines()}
 {wire(["ck", "ckb", "q", "pad"] + CHANNEL_NETS)}
 .tran 0.5p {tstop}
@@ -206,7 +223,7 @@ def deck_prbs(d, pre, vdd, hdr_chan):
         vals = [vdd * tx[8 * w + k] for w in range(WORDS)]
         L.append(f"vd{k} d{k} 0 pwl({pwl(change[:WORDS - 1], vals, TR_D)})")
     L += ["Xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb en q ck2 ck2b vdd_ser 0 ser8",
-          "Xdrv q hi hi hi hi 0 pad vdd_drv 0 tx_drv",
+          f"Xdrv q {sim.driver_enables('hi')} 0 pad vdd_drv 0 tx_drv",
           channel_lines(),
           wire([f"d{k}" for k in range(8)] + ["ck", "ckb", "en", "hi", "q", "ck2", "ck2b", "pad"]
                + CHANNEL_NETS),

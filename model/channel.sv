@@ -70,8 +70,14 @@ module channel (
   pad_if             pad
 );
   logic drive_last, agg1_last, agg2_last;
+  logic [3:0] strength;
 
   initial begin
+    real code;
+    code = model_params::p("drv_strength");
+    if (code != $rtoi(code) || code < 1 || code > 15)
+      model_params::fail($sformatf("drv_strength = %g is not a driver strength code", code));
+    strength = 4'($rtoi(code));
     pad.base = model_params::p("pad_low_v");
     pad.step_end = model_params::step_end();
     pad.keep = pad.step_end + 300.0;
@@ -82,12 +88,12 @@ module channel (
     agg2_last = 1'b0;
   end
 
-  // the driver's input is a, or low while parked; step responses are measured with all four
-  // segments on, so an edge at another strength has no model
+  // the driver's input is a, or low while parked; the step responses hold for the strength
+  // they were measured at, so an edge at any other strength has no model
   always @(a or park or agg1 or agg2) if ($realtime > 0) begin
     if ((a && !park) != drive_last) begin
-      if (!park && en != 4'hf)
-        model_params::fail($sformatf("channel: driver strength %b is not modelled (only all four segments on)", en));
+      if (!park && en != strength)
+        model_params::fail($sformatf("channel: driver strength %b is not modelled (measured at %b)", en, strength));
       drive_last = a && !park;
       pad.add(0, drive_last, $realtime);
     end

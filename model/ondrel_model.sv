@@ -11,6 +11,7 @@ module ondrel_model;
   localparam int CHECK_BITS = 256;   // bits compared on every product lane after link_active
 
   // register map of lane_logic (rtl/regs.sv)
+  localparam int REG_CTRL = 'h001;        // drv_en 7:4, hold 1, restart 0
   localparam int REG_STATUS = 'h002;      // remap valid 29, remap lane 28:24, link_active 8, status 7:4, state 3:0
   localparam int REG_TRAIN_TIME = 'h003;  // ref_ck cycles of the bring-up
   localparam int REG_SNAP = 'h008;        // write 1: snapshot the checkers; reads 1 once it is taken
@@ -247,6 +248,12 @@ module ondrel_model;
     #(t_release - $realtime);
     rst_n = 1'b1;
     tx_rst_n = 1'b1;
+
+    // driver strength for the whole bring-up: hold and restart, write it, release the hold; the
+    // register port leaves its reset two ref_ck cycles after the release
+    repeat (4) @(posedge ref_ck);
+    reg_write(REG_CTRL, {24'd0, 4'($rtoi(model_params::s("drv_en"))), 4'b0011});
+    reg_write(REG_CTRL, {24'd0, 4'($rtoi(model_params::s("drv_en"))), 4'b0000});
 
     wait_link(1.0e6 * model_params::s("run_limit_us"), up);
     link_edges = ref_edges;

@@ -23,10 +23,14 @@ module pad_replay;
 
   logic ck8, agg1, agg2, q, ck2;
   logic [7:0] d;
+  logic [3:0] strength;
+
+  // the driver at the strength its step responses were measured at
+  initial strength = 4'($rtoi(model_params::p("drv_strength")));
 
   pad_if pad ();
   ser8 #(.LANES(1)) u_ser8 (.ck(ck8), .en(1'b1), .d(d), .q(q), .ck2(ck2));
-  channel u_channel (.a(q), .en(4'hf), .park(1'b0), .agg1(agg1), .agg2(agg2), .pad(pad));
+  channel u_channel (.a(q), .en(strength), .park(1'b0), .agg1(agg1), .agg2(agg2), .pad(pad));
 
   function automatic real number(string text, int lineno);
     if (!model_params::is_number(text))

@@ -33,7 +33,7 @@ NAMES = {
     "rx_q_after_ck2_ps", "pulse_rise_w1", "pulse_rise_w2", "pulse_rise_w3", "pulse_fall_w1", "pulse_fall_w2",
     "pulse_fall_w3", "ser_ckfall_rise_short_ps", "ser_ckfall_fall_short_ps", "ser_ckrise_rise_short_ps",
     "ser_ckrise_fall_short_ps", "ser_ckfall_rise_long_ps", "ser_ckfall_fall_long_ps", "ser_ckrise_rise_long_ps",
-    "ser_ckrise_fall_long_ps",
+    "ser_ckrise_fall_long_ps", "drv_strength",
 }
 
 
@@ -197,6 +197,7 @@ class Measure(unittest.TestCase):
         p, calls = self.measure((400, 380, 300, 290, 310, 320))
         self.assertEqual(p["ui_ps"], 62.5)
         self.assertEqual(p["vdd"], 0.7)
+        self.assertEqual(p["drv_strength"], sim.DRIVER_STRENGTH["typ"])
         self.assertEqual(p["step_dt_ps"], 1.0)
         self.assertEqual(p["pi_n"], 72)
         self.assertEqual([p[f"pi_code.{i}"] for i in range(3)], [0, 4, 8])
