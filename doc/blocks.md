@@ -155,17 +155,42 @@ pad.
 | `pad` | out | the line's transmit end, non-inverting |
 | `vdd`, `vss` | supply | |
 
-The pre-driver forms ap = a AND NOT park (parkb = NOT park, apn = NAND(a, parkb), ap = NOT apn).
-Each segment drives its pmos from pg = NAND(ap, en) and its nmos from ng = NOR(ap, NOT en), so an
-enabled segment puts ap on the pad and a disabled one holds both output devices off.
+The input NAND of `a` with the park enable keeps ser8's load at 9 fins, and two inverters (17 and
+55 fins) drive `apn` into the segments. Each segment forms px = NOR(apn, NOT en) and
+nx = NAND(apn, en) and drives its output gates `pg` and `ng` through plain inverters at a fan-out of
+about 4, so an enabled segment puts the data on the pad and a disabled one holds both output devices
+off. An enabled gate is held by one on device of 14 to 18 fins. The earlier driver drove `pg` and
+`ng` straight from a NAND and a NOR, and the pad's swing coupled back through Cgd into those weakly
+held nodes, so the launch depended on the pad's history (10 ps of data-dependent timing on the
+segment gates at slow, against 0.8 ps before them).
 
-We define output resistance as the chord (VDD/2)/I with the pad held at VDD/2, averaged over pull-up
-and pull-down, because that is what the line sees at the launch and again when the far-end reflection
-returns. One segment (76 pmos fins, 62 nmos fins) is about 150 ohm at typ, so four are near the
-line's impedance and absorb the reflection from the unterminated far end. Bench `tx` measures
-37.8 ohm at typ, 55.0 at slow and 26.5 at fast, where two segments give 53.0. The NAND pull-down
-(14 fins) and NOR pull-up (11 fins) of each segment's gate drivers balance the turn-on of the
-pull-up against that of the pull-down, which sets the duty at the receive pad.
+The output devices (130 pmos and 106 nmos fins a segment) are sized on the launch as well as on the
+half-swing resistance. Every edge starts from a rail into the line's 40 ohm, far from the half-swing
+point, so a driver rated at 55 ohm at half swing launched like 89 ohm at slow and the far end waited
+for the line's round trips. We quote two resistances. The launch resistance is VDD over the current
+into a 40 ohm load from a rail; the output resistance is the chord (VDD/2)/I with the pad held at
+VDD/2, averaged over pull-up and pull-down, which is what the returning far-end reflection sees.
+
+The strength code `drv_en` (CTRL bits 7:4, reset 4'hF, one bit a segment) reaches the enables
+through the sideband and tx_ctrl. It is fixed by corner so that the launch stays between 25 and
+32 ohm: four segments at slow, three at typ and two at fast. This is tighter and lower than the
+architecture's first 35 to 60 ohm, because the pad eye at slow needs the launch current. The table is
+`DRIVER_STRENGTH` in `bench/sim.py`, and the lane, measurement, tx and model benches all read it
+there. The model bench writes the code into CTRL, the measured parameters carry it as
+`drv_strength`, and the channel model refuses an edge at any other strength. The forwarded clock's
+driver copy runs at the same code, so CKRX's delay tracks the data driver. Calibrating the code
+against a reference resistor is later work.
+
+| figure (bench `tx`, e8bf34e) | slow | typ | fast |
+|---|---|---|---|
+| strength code, segments on | F, 4 | 7, 3 | 3, 2 |
+| launch resistance up / down | 31.7 / 26.6 ohm | 26.5 / 24.8 ohm | 27.3 / 28.5 ohm |
+| output resistance at the code | 32.1 ohm | 29.5 ohm | 31.0 ohm |
+| duty distortion at the far end | 5.89 ps | 1.94 ps | 0.03 ps |
+
+The far-end duty distortion at slow (5.89 ps, 3.75 ps with the earlier driver) comes from a pull-up
+weaker than the pull-down at that corner. A pmos near 150 fins would balance it but was not tried in
+the lane; the lane's eye at slow (0.748 UI) already carries it.
 
 ## The channel (bench element)
 

@@ -42,10 +42,25 @@ at the typical corner unless named.
 - **The fast corner's operating point failed** (singular matrix at the driver's gate nodes and the
   divider's enable latch). Fix: `.option rshunt`, and the PRBS decks start from the dividers' `.ic`
   states with `uic`.
-- **At slow the receive-pad duty distortion of ser2 plus tx_drv is 3.75 ps** (not fixed; the pmos
-  is weaker at slow). The DR-12 duty budget has no line for the TX driver; it stays open.
-- **At fast all four driver segments give 26.5 ohm**, under the 35 to 60 ohm the strength code is meant to hold; two segments
-  give 53 ohm. The lane runs with all four on at every corner in this cut (open).
+- **At slow the receive-pad duty distortion of ser2 plus tx_drv was 3.75 ps**, and with the
+  resized driver below it is 5.89 ps (`bench/tx.py` at e8bf34e, slow). Cause: the pull-up is weaker
+  than the pull-down at slow (launch 31.7 against 26.6 ohm). Tried on the tx deck only: 150 pmos
+  fins (0.34 / 1.52 / 2.35 ps at slow / typ / fast), a wider NOR and pg pull-down (0.26 / 2.07 /
+  2.93 ps), 142 pmos fins (its fast operating point failed). Not fixed; the DR-12 duty budget has no
+  line for the TX driver, and the lane's eye at slow carries it.
+- **Receive-pad eye of 0.368 UI at slow against 0.55** (`SIGNOFF_CORNER=slow python3 bench/lane.py`
+  at e217cf5). Cause: the driver was rated at 55 ohm at half swing but launched from a rail like
+  about 89 ohm, and the pad's swing kicked back through Cgd onto the segment gates, which a NAND and
+  a NOR held weakly (10 ps of data-dependent timing on pg and ng at slow). Attempts on a reduced slow
+  deck (ser8, tx_drv, both aggressors, the channel, the lane's eye routine): as built 0.372 UI;
+  inverter gate drivers with output devices 1.5 times wider, 0.696 UI at slow but 0.896 at fast
+  (below the earlier 0.904, rejected); output devices of 130 pmos and 106 nmos fins with the gate
+  drivers scaled up, 0.752 at slow, 0.840 at typ on three segments and 0.904 at fast on two. Fix: the
+  last, with the strength code by corner (four segments at slow, three at typ, two at fast). The lane
+  at e8bf34e reads 0.748 / 0.872 / 0.912 UI at slow / typ / fast.
+- **At fast all four driver segments gave 26.5 ohm**, under the 35 to 60 ohm the strength code was
+  meant to hold, and the lane ran with all four on at every corner. Fix: the strength code by corner
+  above.
 
 ## Receiver
 
