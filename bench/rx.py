@@ -187,6 +187,42 @@ MEM_CODES = [-63, 0, 63]
 MEM_PRESET = 0.010       # the forcing decision before each trial, V from the trial input
 
 
+SEARCH_RISE = 4e-12      # update window: ramp, from SEARCH_LATE after the trial's ck rising
+SEARCH_FLAT = 16e-12
+SEARCH_LATE = 75e-12
+
+
+def search_steps(t_first, per=1, first=SEARCH_FIRST, steps=SEARCH_STEPS):
+    """Step-current points of one search whose trial n is at t_first + (n per + per - 1) TCK: the
+    update after trial n moves x by first * SEARCH_RATIO^n over the update window."""
+    area = SEARCH_RISE + SEARCH_FLAT
+    out = []
+    for n in range(steps):
+        ts = t_first + (n * per + per - 1) * TCK
+        v = first * SEARCH_RATIO ** n / area
+        out += [(ts, v), (ts + per * TCK - 1e-13, v)]
+    return out
+
+
+def search_node(k, q, step="step", win="win", hold=None):
+    """x{k} on 1 F, moved -step when q{k} = 1 and +step when 0 inside the update window; with
+    hold, a node pair (enable, target), x is pulled to the target within about 1 ps while the
+    enable is 1."""
+    pull = f"+v({hold[0]})*(v({hold[1]})-v(x{k}))*1e12" if hold else ""
+    return [f"Cx{k} x{k} 0 1", f"Bx{k} 0 x{k} I=-v({win})*v({step})*(2*v({q})/v(vdd)-1){pull}"]
+
+
+def search_result(t, x, q, t_first, vdd, per=1, steps=SEARCH_STEPS):
+    """(trip, bracket width) of one search from its waveforms: x 5 ps before each trial's clock
+    edge and q 70 ps after it."""
+    xs, qs = [], []
+    for n in range(steps):
+        te = t_first + (n * per + per - 1) * TCK
+        xs.append(x[np.argmin(np.abs(t - (te - 5e-12)))])
+        qs.append(q[np.argmin(np.abs(t - (te + 70e-12)))] > vdd / 2)
+    return bracket(xs, qs)
+
+
 def trip_search(d, pre, vdd, codes, tag, preset=0.0):
     """Trip points of the given trim codes, one slicer each, by successive approximation.
 
@@ -198,18 +234,12 @@ def trip_search(d, pre, vdd, codes, tag, preset=0.0):
     t0 = 100e-12 + TCK
     per = 2 if preset else 1
     ncyc = per * SEARCH_STEPS + 2
-    rise, flat, late = 4e-12, 16e-12, 75e-12     # update window, from the trial's ck rising
-    area = rise + flat
     deck = [f"* rx_slicer trip search ({tag})", pre, supplies(), f"Vref ref 0 {vdd / 2:.6f}",
             clock("ck", "ck", vdd, TCK, t0 - TCK - CK_EDGE / 2), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
-    steps = []
-    for n in range(SEARCH_STEPS):
-        ts = t0 + (n * per + per - 1) * TCK
-        v = SEARCH_FIRST * SEARCH_RATIO ** n / area
-        steps += [(ts, v), (ts + per * TCK - 1e-13, v)]
-    deck.append(f"Vstep step 0 {pwl(steps)}")
-    tw = t0 + (per - 1) * TCK + late
-    deck.append(f"Vwin win 0 pulse(0 1 {tw:.4e} {rise:.4e} {rise:.4e} {flat - rise:.4e} {per * TCK:.4e})")
+    deck.append(f"Vstep step 0 {pwl(search_steps(t0, per))}")
+    tw = t0 + (per - 1) * TCK + SEARCH_LATE
+    deck.append(f"Vwin win 0 pulse(0 1 {tw:.4e} {SEARCH_RISE:.4e} {SEARCH_RISE:.4e} "
+                f"{SEARCH_FLAT - SEARCH_RISE:.4e} {per * TCK:.4e})")
     if preset:
         # on from 45 ps before a preset cycle's edge until 47 ps before the trial's edge
         deck.append(f"Vpre pre 0 pulse(0 {preset:.6f} {t0 - 45e-12:.4e} 2e-12 2e-12 {TCK - 2e-12:.4e} {2 * TCK:.4e})")
@@ -217,8 +247,8 @@ def trip_search(d, pre, vdd, codes, tag, preset=0.0):
         deck.append("Vpre pre 0 0")
     for j, c in enumerate(codes):
         k = f"{tag}{j}"
-        deck += [f"Cx{k} x{k} 0 1", f"Bx{k} 0 x{k} I=-v(win)*v(step)*(2*v(q{k})/v(vdd)-1)",
-                 f"Bin{k} in{k} ref V=v(x{k})+v(pre)", f"Cwin{k} in{k} 0 {WL}",
+        deck += search_node(k, f"q{k}")
+        deck += [f"Bin{k} in{k} ref V=v(x{k})+v(pre)", f"Cwin{k} in{k} 0 {WL}",
                  f"X{k} in{k} ref ck 0 {trim_nodes(c)} q{k} qb{k} vdd 0 rx_slicer",
                  f"Cwq{k} q{k} 0 {WL}", f"Cwqb{k} qb{k} 0 {WL}", f".ic v(q{k})=0 v(x{k})=0"]
     vecs = " ".join(f"v(x{tag}{j}) v(q{tag}{j})" for j in range(len(codes)))
@@ -227,15 +257,7 @@ def trip_search(d, pre, vdd, codes, tag, preset=0.0):
                 f"wrdata trip{tag}.txt {vecs}\n{DONE}\n.endc\n.end\n")
     sim.run(d, f"slicer_trip_{tag}", "\n".join(deck))
     t, v = sim.wrdata(d / f"trip{tag}.txt")
-    out = []
-    for j in range(len(codes)):
-        xs, qs = [], []
-        for n in range(SEARCH_STEPS):
-            te = t0 + (n * per + per - 1) * TCK
-            xs.append(v[np.argmin(np.abs(t - (te - 5e-12))), 2 * j])
-            qs.append(v[np.argmin(np.abs(t - (te + 70e-12))), 2 * j + 1] > vdd / 2)
-        out.append(bracket(xs, qs))
-    return out
+    return [search_result(t, v[:, 2 * j], v[:, 2 * j + 1], t0, vdd, per) for j in range(len(codes))]
 
 
 def bracket(xs, qs):
