@@ -193,8 +193,9 @@ SEARCH_LATE = 75e-12
 
 
 def search_steps(t_first, per=1, first=SEARCH_FIRST, steps=SEARCH_STEPS):
-    """Step-current points of one search whose trial n is at t_first + (n per + per - 1) TCK: the
-    update after trial n moves x by first * SEARCH_RATIO^n over the update window."""
+    """Step-current points of one search whose trial n is at t_first + (n per + per - 1) TCK: after
+    trial n the current is first * SEARCH_RATIO^n / (SEARCH_RISE + SEARCH_FLAT). The update window
+    is a trapezoid of 16 ps area, so x moves by 0.8 of first * SEARCH_RATIO^n."""
     area = SEARCH_RISE + SEARCH_FLAT
     out = []
     for n in range(steps):

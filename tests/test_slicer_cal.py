@@ -186,6 +186,25 @@ class MeasureSeed(Case):
         self.assertFails(slicer.measure_seed, t, v, phases, VDD)
 
 
+class SearchParts(Case):
+    def test_step_points(self):
+        pts = rx.search_steps(1e-9, first=0.060, steps=3)
+        area = rx.SEARCH_RISE + rx.SEARCH_FLAT
+        self.assertEqual(len(pts), 6)
+        for n in range(3):
+            self.assertAlmostEqual(pts[2 * n][0], 1e-9 + n * rx.TCK, delta=1e-18)
+            self.assertAlmostEqual(pts[2 * n][1] * area / MV, 60 * 0.6 ** n, places=9)
+            self.assertEqual(pts[2 * n][1], pts[2 * n + 1][1])
+
+    def test_node_pulls_to_its_target_only_with_hold(self):
+        plain = rx.search_node("a", "qa")
+        held = rx.search_node("a", "qa", hold=("h", "x0"))
+        self.assertEqual(plain[0], "Cxa xa 0 1")
+        self.assertNotIn("v(h)", plain[1])
+        self.assertIn("+v(h)*(v(x0)-v(xa))", held[1])
+        self.assertIn("(2*v(qa)/v(vdd)-1)", held[1])
+
+
 class Waveforms(Case):
     def test_levels_known_points(self):
         pts = slicer.levels([(1.0, 2.0, 0.5), (2.0, 3.0, 0.7), (5.0, 6.0, 0.1)])
