@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: setup lane model measure logic tests test wire2x pi channel tx rx clk_rx slicer clean
+.PHONY: setup lane model measure logic tests test wire2x crossed pi channel tx rx clk_rx slicer clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
@@ -34,6 +34,14 @@ wire2x: setup
 	@mkdir -p build/wire2x
 	@signoff sim signoff/ondrel.toml pi lane --corner $(WIRE2X_CORNERS) --at wire=2 --out build/wire2x \
 	  > build/wire2x.log 2>&1; rc=$$?; cat build/wire2x.log; echo "wire2x: signoff sim exit $$rc"
+
+# sweep outside CI: one block bench at the crossed corners A-D (bench/crossed.py), e.g.
+# make crossed BENCH=pi CROSSINGS="A B"; output under $(CROSSED_ROOT)/BENCH_X
+BENCH ?=
+CROSSINGS ?= A B C D
+export CROSSED_ROOT ?= /tmp/ondrel_run/crossed
+crossed: setup
+	$(PYTHON) bench/crossed.py $(BENCH) $(CROSSINGS)
 
 clean:
 	rm -rf build
