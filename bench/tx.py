@@ -20,9 +20,10 @@ WORDS = 18                 # 8-bit words: 144 bits, every bit of PRBS7 at least 
 SEED = int(os.environ.get("SIGNOFF_SEED", "1"))
 DIV_DELAY_EST = 35e-12     # nominal ck -> divider output delay, for placing the data edges only
 # At the fast corner (-40 C) the initial operating point of the driver decks found a singular
-# matrix (node xdrv.xs2.pg) and every gmin/source stepping failed; 1 Tohm from every node to
-# ground (< 1 pA, far below the devices' own leakage) lets it converge.
-OPTIONS = ".option rshunt=1e12"
+# matrix (node xdrv.xs2.pg) and every gmin/source stepping failed, and at ss, -40 C the div2 deck's
+# point went NaN with 1 Tohm; 10 Gohm from every node to ground (70 pA, as the other benches use)
+# lets both converge.
+OPTIONS = ".option rshunt=1e10"
 Z0 = 40.0                  # the line's impedance, the driver's launch load
 
 
