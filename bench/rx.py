@@ -3,13 +3,14 @@
 
 Decks (each in this run's folder, one ngspice thread, at the corner of sim.py's header):
   slicer_ckq    clock-to-SR output for |in - ref| = 5 to 350 mV, alternating sign each cycle;
-  slicer_aper   sampling delay and aperture: a +-A step moved across the clock edge in 0.5 ps
+  slicer_aper   sampling delay and aperture: a +-A step moved across the clock edge in 0.25 ps
                 steps, with static biases of -0.8 A, 0 and +0.8 A (10, 50 and 90 % of the
-                sampling function's integral);
-  slicer_trip   trip point (in - ref at which q flips) of all 127 trim codes, two decks of
-                slicers run side by side: each slicer's input is moved by a successive
-                approximation, x(n+1) = x(n) -+ s(n) after decision n, s(n) = 150 mV * 0.6^n,
-                18 decisions; the trip is the middle of the narrowest bracket of a 0 and a 1;
+                sampling function's integral), with the bench's clock edges and again with 20 ps
+                (10-90 %) edges;
+  slicer_trip   trip point (in - ref at which q flips) of all 127 trim codes, eight slicers a
+                deck, $RX_JOBS decks (2 unless set) run side by side: each slicer's input is
+                moved by a successive approximation, x(n+1) = x(n) -+ s(n) after decision n,
+                s(n) = 150 mV * 0.6^n, 18 decisions; the trip is the middle of the narrowest bracket of a 0 and a 1;
   slicer_mem    memory: the same search at codes -63, 0 and +63 with every trial decision
                 preceded by one at x + 10 mV (a 1) or at x - 10 mV (a 0); the difference of the
                 two trips is what the previous decision moves the next one by;
@@ -21,12 +22,13 @@ Decks (each in this run's folder, one ngspice thread, at the corner of sim.py's 
                 fixed seed.
 
 Figures (name = number): ck_to_q_20mv_ps, ck_to_q_5mv_ps, ck_to_q_350mv_ps, sampling_delay_ps,
-aperture_ps, kickback_mv, vref_kickback_mv, tg_on_ohm, ck_load_low_ff, ck_load_high_ff,
+aperture_ps, sampling_delay_20ps_edges_ps, aperture_20ps_edges_ps, kickback_mv, vref_kickback_mv, tg_on_ohm, ck_load_low_ff, ck_load_high_ff,
 slicer_offset_mv, trim_lsb_mv (mean step over the 126 steps), trim_step_min_mv,
 trim_step_max_mv, trim_range_pos_mv, trim_range_neg_mv, trim_range_mv, trim_nonmonotonic_steps,
 trim_resolution_mv, trim_memory_mv, errors, bits, setup_min_ps, hold_min_ps and the margin of
 each handoff, rx_div4_start, rx_div2_start.
 """
+import os
 import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -42,6 +44,7 @@ CELLS = ["rx_vref", "rx_slicer", "rx_demux2", "div2"]
 TCK = 125e-12            # 8 GHz half-rate clock
 UI = TCK / 2             # 16 Gb/s
 CK_EDGE = 12.5e-12       # bench clock ramp 0-100 % (10 ps 10-90 %)
+SLOW_EDGE = 25e-12       # a slower clock for a second aperture figure (20 ps 10-90 %)
 SEED_DIVIDER_START = 3   # start states of the RX dividers (.ic), fixed seed
 WL = "{0.15f*wire*cscale}"
 DONE = f"echo {sim.DONE}"
@@ -60,10 +63,10 @@ def pwl(points):
     return "\n".join(out)
 
 
-def clock(name, node, vdd, period, delay, high=None):
-    """Ideal clock: first 50 % rising crossing at delay + CK_EDGE / 2."""
-    pw = (high if high is not None else period / 2) - CK_EDGE
-    return f"V{name} {node} 0 pulse(0 {vdd} {delay:.4e} {CK_EDGE:.4e} {CK_EDGE:.4e} {pw:.4e} {period:.4e})"
+def clock(name, node, vdd, period, delay, high=None, edge=CK_EDGE):
+    """Ideal clock with linear edges of 0-100 % time edge: first 50 % rising crossing at delay + edge / 2."""
+    pw = (high if high is not None else period / 2) - edge
+    return f"V{name} {node} 0 pulse(0 {vdd} {delay:.4e} {edge:.4e} {edge:.4e} {pw:.4e} {period:.4e})"
 
 
 def trim_nodes(code):
@@ -133,23 +136,24 @@ def slicer_ckq(d, pre, vdd):
     return res
 
 
-def slicer_aperture(d, pre, vdd, amp=0.050):
+def slicer_aperture(d, pre, vdd, amp=0.050, edge=CK_EDGE):
     """A step from -amp to +amp (about ref + bias) at the clock edge + offset, one offset a cycle;
     returns the step times (50 %, from ck rising 50 %) where the decision flips for biases of
     -0.8, 0 and +0.8 amp: the 10, 50 and 90 % points of the sampling function's integral.
     Coarse scan in 1 ps steps, then 0.25 ps steps around each coarse flip."""
     biases = {"m": -0.8, "z": 0.0, "p": 0.8}
     coarse = {k: np.arange(-6e-12, 26e-12 + 1e-15, 1e-12) for k in biases}
-    fl = _aperture_scan(d, pre, vdd, amp, biases, coarse, "c")
+    name = "" if edge == CK_EDGE else f"_{edge * 1e12:.0f}ps"
+    fl = _aperture_scan(d, pre, vdd, amp, biases, coarse, "c" + name, edge)
     fine = {k: np.arange(fl[k] - 1.25e-12, fl[k] + 1.25e-12 + 1e-15, 0.25e-12) for k in biases}
-    return _aperture_scan(d, pre, vdd, amp, biases, fine, "f")
+    return _aperture_scan(d, pre, vdd, amp, biases, fine, "f" + name, edge)
 
 
-def _aperture_scan(d, pre, vdd, amp, biases, offsets, tag):
+def _aperture_scan(d, pre, vdd, amp, biases, offsets, tag, edge):
     t0 = 100e-12
     ncyc = max(len(o) for o in offsets.values())
     deck = [f"* rx_slicer sampling delay and aperture ({tag})", pre, supplies(), f"Vref ref 0 {vdd / 2:.6f}",
-            clock("ck", "ck", vdd, TCK, t0 - CK_EDGE / 2), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
+            clock("ck", "ck", vdd, TCK, t0 - edge / 2, edge=edge), f"Cwck ck 0 {WL}", f"Cwref ref 0 {WL}"]
     for key, b in biases.items():
         lo, hi = vdd / 2 + b * amp - amp, vdd / 2 + b * amp + amp
         pts = [(0, lo)]
@@ -182,7 +186,8 @@ TRIM_CODES = list(range(-63, 64))
 SEARCH_FIRST = 0.150     # first step of the search, V
 SEARCH_RATIO = 0.6       # step ratio: above 0.5, so an early wrong step is made good later
 SEARCH_STEPS = 18        # last step 3 uV; the bracket, not the step, gives the resolution
-SEARCH_DECKS = 2         # decks run side by side, one ngspice thread each
+SEARCH_SLICERS = 8       # slicers a deck: a deck's cost grows faster than its slicer count
+JOBS_DEFAULT = 2         # decks run side by side, one ngspice thread each ($RX_JOBS)
 MEM_CODES = [-63, 0, 63]
 MEM_PRESET = 0.010       # the forcing decision before each trial, V from the trial input
 
@@ -275,11 +280,28 @@ def bracket(xs, qs):
     return 0.5 * (lo + hi), hi - lo
 
 
+def jobs():
+    """Decks run side by side: $RX_JOBS, else JOBS_DEFAULT."""
+    text = os.environ.get("RX_JOBS", str(JOBS_DEFAULT))
+    if not text.isdigit() or int(text) < 1:
+        sim.fail(f"RX_JOBS must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
+def deck_parts(codes, per):
+    """Codes split into decks of at most per slicers, interleaved so that the decks hold
+    codes from the whole range."""
+    if not codes or per < 1 or len(set(codes)) != len(codes):
+        sim.fail("a trip search needs distinct codes and at least one slicer a deck")
+    ndeck = -(-len(codes) // per)
+    return [list(codes[i::ndeck]) for i in range(ndeck)]
+
+
 def trip_points(d, pre, vdd, codes):
-    """All codes' trips, the slicers split over SEARCH_DECKS decks run side by side."""
-    parts = [codes[i::SEARCH_DECKS] for i in range(SEARCH_DECKS)]
-    with ThreadPoolExecutor(SEARCH_DECKS) as ex:
-        res = list(ex.map(lambda i: trip_search(d, pre, vdd, parts[i], f"t{i}"), range(SEARCH_DECKS)))
+    """All codes' trips, SEARCH_SLICERS slicers a deck, jobs() decks run side by side."""
+    parts = deck_parts(codes, SEARCH_SLICERS)
+    with ThreadPoolExecutor(jobs()) as ex:
+        res = list(ex.map(lambda i: trip_search(d, pre, vdd, parts[i], f"t{i}"), range(len(parts))))
     found = {}
     for part, r in zip(parts, res):
         found.update(zip(part, r))
@@ -303,7 +325,7 @@ def trim_stats(codes, trips):
 
 def memory_check(d, pre, vdd):
     """Trip after a 1 minus trip after a 0, at each code of MEM_CODES."""
-    with ThreadPoolExecutor(2) as ex:
+    with ThreadPoolExecutor(min(2, jobs())) as ex:
         after1, after0 = ex.map(lambda p: trip_search(d, pre, vdd, MEM_CODES, "m1" if p > 0 else "m0", preset=p),
                                 [MEM_PRESET, -MEM_PRESET])
     return {c: (a[0] - b[0], max(abs(a[1]), abs(b[1]))) for c, a, b in zip(MEM_CODES, after1, after0)}
@@ -393,6 +415,9 @@ def part_slicer(d):
     fl = slicer_aperture(d, pre, vdd)
     sim.figure("sampling_delay_ps", fl["z"] * 1e12)
     sim.figure("aperture_ps", abs(fl["p"] - fl["m"]) * 1e12)
+    slow = slicer_aperture(d, pre, vdd, edge=SLOW_EDGE)
+    sim.figure("sampling_delay_20ps_edges_ps", slow["z"] * 1e12)
+    sim.figure("aperture_20ps_edges_ps", abs(slow["p"] - slow["m"]) * 1e12)
     kp, kr = slicer_kickback(d, pre, vdd)
     sim.figure("kickback_mv", kp * 1e3)
     sim.figure("vref_kickback_mv", kr * 1e3)

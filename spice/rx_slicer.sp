@@ -59,8 +59,9 @@ Nra ra t6p ts vss nmos_lvt l=20n nfin=128 delvtrand={agauss(0,mm,1)} $ 128 fins:
 Npra ra t6p pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ parks ra while t6 = 0
 Nrb rb t6b ts vss nmos_lvt l=20n nfin=128 delvtrand={agauss(0,mm,1)} $ matched to Nra
 Nprb rb t6b pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ parks rb while t6 = 1
-Nbs vdd t6p bd vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ extra dump while t6 = 1: the in side's trip runs away sooner, so its units get less current
-Nbu bd ref ts vss nmos_slvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ 24 fins balance the two trim ranges over the corners
+Nfd vdd ref ts vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ fixed dump on the sink, lvt: it takes a larger share at slow than at fast, which keeps the slow trim short of runaway
+Nbs bd t6p ts vss nmos_lvt l=20n nfin=36 delvtrand={agauss(0,mm,1)} $ extra dump switch, on the ts side like the rails, so no floating node hangs on ts while t6 = 0
+Nbu vdd ref bd vss nmos_slvt l=20n nfin=36 delvtrand={agauss(0,mm,1)} $ extra dump while t6 = 1: the in side's trip runs away sooner, so its units get less current
 * trim banks, bit k: units of 2^k fins on dp (in side), dn (ref side) and vdd (dump), gates on ref;
 * a unit conducts when its source reaches ts through the rail, and sits deep off on pk otherwise
 Ntbi0 tb0 t0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 inverter, static
@@ -68,72 +69,72 @@ Nptbi0 tb0 t0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 i
 Ntpi0 tp0 tb0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 buffer: the switches see the slicer's own drive
 Nptpi0 tp0 tb0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 buffer
 Nua0 dp ref sa0 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 in-side unit; 1 fins, slvt like the pair so the step tracks gm
-Nsa0 sa0 tp0 ra vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 0 switch to ra, 2 fins: the wire load on sa0 slowed a 1-fin one
+Nsa0 sa0 tp0 ra vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ bit 0 switch to ra; 3 fins, above its unit's, so the node's wire load slows it no more than bit 5
 Npa0 sa0 tp0 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 park, small: only holds the source high
 Nub0 dn ref sb0 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 ref-side unit, matched
-Nsb0 sb0 tp0 rb vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 0 switch to rb
+Nsb0 sb0 tp0 rb vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ bit 0 switch to rb, as Nsa0
 Npb0 sb0 tp0 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 park
 Nud0 vdd ref sd0 vss nmos_slvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 dump unit: keeps 63 fins on ts at every code
-Nsd0 sd0 tb0 ts vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 0 dump switch
+Nsd0 sd0 tb0 ts vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ bit 0 dump switch, as Nsa0
 Npd0 sd0 tb0 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 0 dump park
 Ntbi1 tb1 t1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 1 inverter, static
 Nptbi1 tb1 t1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 1 inverter, static
 Ntpi1 tp1 tb1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 1 buffer: the switches see the slicer's own drive
 Nptpi1 tp1 tb1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 1 buffer
 Nua1 dp ref sa1 vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 1 in-side unit; 2 fins, slvt like the pair so the step tracks gm
-Nsa1 sa1 tp1 ra vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 1 switch to ra, scaled with its unit
+Nsa1 sa1 tp1 ra vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ bit 1 switch to ra; 3 fins, above its unit's, so the node's wire load slows it no more than bit 5
 Npa1 sa1 tp1 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 1 park, small: only holds the source high
 Nub1 dn ref sb1 vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 1 ref-side unit, matched
-Nsb1 sb1 tp1 rb vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 1 switch to rb
+Nsb1 sb1 tp1 rb vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ bit 1 switch to rb, as Nsa1
 Npb1 sb1 tp1 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 1 park
 Nud1 vdd ref sd1 vss nmos_slvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 1 dump unit: keeps 63 fins on ts at every code
-Nsd1 sd1 tb1 ts vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 1 dump switch
+Nsd1 sd1 tb1 ts vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ bit 1 dump switch, as Nsa1
 Npd1 sd1 tb1 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 1 dump park
 Ntbi2 tb2 t2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 2 inverter, static
 Nptbi2 tb2 t2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 2 inverter, static
 Ntpi2 tp2 tb2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 2 buffer: the switches see the slicer's own drive
 Nptpi2 tp2 tb2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 2 buffer
 Nua2 dp ref sa2 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 2 in-side unit; 4 fins, slvt like the pair so the step tracks gm
-Nsa2 sa2 tp2 ra vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 2 switch to ra, scaled with its unit
+Nsa2 sa2 tp2 ra vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,mm,1)} $ bit 2 switch to ra; 5 fins, above its unit's, so the node's wire load slows it no more than bit 5
 Npa2 sa2 tp2 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 2 park, small: only holds the source high
 Nub2 dn ref sb2 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 2 ref-side unit, matched
-Nsb2 sb2 tp2 rb vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 2 switch to rb
+Nsb2 sb2 tp2 rb vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,mm,1)} $ bit 2 switch to rb, as Nsa2
 Npb2 sb2 tp2 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 2 park
 Nud2 vdd ref sd2 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 2 dump unit: keeps 63 fins on ts at every code
-Nsd2 sd2 tb2 ts vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 2 dump switch
+Nsd2 sd2 tb2 ts vss nmos_lvt l=20n nfin=5 delvtrand={agauss(0,mm,1)} $ bit 2 dump switch, as Nsa2
 Npd2 sd2 tb2 pk vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 2 dump park
 Ntbi3 tb3 t3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 3 inverter, static
 Nptbi3 tb3 t3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 3 inverter, static
 Ntpi3 tp3 tb3 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 buffer: the switches see the slicer's own drive
 Nptpi3 tp3 tb3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 buffer
 Nua3 dp ref sa3 vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 in-side unit; 8 fins, slvt like the pair so the step tracks gm
-Nsa3 sa3 tp3 ra vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 switch to ra, scaled with its unit
+Nsa3 sa3 tp3 ra vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,mm,1)} $ bit 3 switch to ra; 9 fins, above its unit's, so the node's wire load slows it no more than bit 5
 Npa3 sa3 tp3 pk vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 park, small: only holds the source high
 Nub3 dn ref sb3 vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 ref-side unit, matched
-Nsb3 sb3 tp3 rb vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 switch to rb
+Nsb3 sb3 tp3 rb vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,mm,1)} $ bit 3 switch to rb, as Nsa3
 Npb3 sb3 tp3 pk vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 park
 Nud3 vdd ref sd3 vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 dump unit: keeps 63 fins on ts at every code
-Nsd3 sd3 tb3 ts vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 dump switch
+Nsd3 sd3 tb3 ts vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,mm,1)} $ bit 3 dump switch, as Nsa3
 Npd3 sd3 tb3 pk vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 dump park
 Ntbi4 tb4 t4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 4 inverter, static
 Nptbi4 tb4 t4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 4 inverter, static
 Ntpi4 tp4 tb4 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 4 buffer: the switches see the slicer's own drive
 Nptpi4 tp4 tb4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 4 buffer
 Nua4 dp ref sa4 vss nmos_slvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 in-side unit; 16 fins, slvt like the pair so the step tracks gm
-Nsa4 sa4 tp4 ra vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 switch to ra, scaled with its unit
+Nsa4 sa4 tp4 ra vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 switch to ra, as large as its unit
 Npa4 sa4 tp4 pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 park, small: only holds the source high
 Nub4 dn ref sb4 vss nmos_slvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 ref-side unit, matched
-Nsb4 sb4 tp4 rb vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 switch to rb
+Nsb4 sb4 tp4 rb vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 switch to rb, as Nsa4
 Npb4 sb4 tp4 pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 park
 Nud4 vdd ref sd4 vss nmos_slvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 dump unit: keeps 63 fins on ts at every code
-Nsd4 sd4 tb4 ts vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 dump switch
+Nsd4 sd4 tb4 ts vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 dump switch, as Nsa4
 Npd4 sd4 tb4 pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 dump park
 Ntbi5 tb5 t5 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 5 inverter, static
 Nptbi5 tb5 t5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 5 inverter, static
 Ntpi5 tp5 tb5 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 5 buffer: the switches see the slicer's own drive
 Nptpi5 tp5 tb5 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 5 buffer
 Nua5 dp ref sa5 vss nmos_slvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 in-side unit; 32 fins, slvt like the pair so the step tracks gm
-Nsa5 sa5 tp5 ra vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 switch to ra, scaled with its unit
+Nsa5 sa5 tp5 ra vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 switch to ra, as large as its unit
 Npa5 sa5 tp5 pk vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 5 park, small: only holds the source high
 Nub5 dn ref sb5 vss nmos_slvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 ref-side unit, matched
 Nsb5 sb5 tp5 rb vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 switch to rb

@@ -9,6 +9,7 @@ from unittest import mock
 import numpy as np
 
 import measure
+import rx
 from test_edges import PS, TCK, VDD, clock_pts
 
 MV = 1e-3
@@ -272,6 +273,61 @@ class CkqExtract(unittest.TestCase):
         q = np.where(t > 400 * PS, q[np.searchsorted(t, 400 * PS)], q)
         with self.assertRaises(measure.MeasureError):
             measure.ckq_extract(t, ck, q, qb, VDD, rises)
+
+
+def fails(fn, *args):
+    """True when the call exits or raises instead of returning."""
+    with contextlib.redirect_stderr(io.StringIO()):
+        try:
+            fn(*args)
+        except (SystemExit, Exception):
+            return True
+    return False
+
+
+class TripDecks(unittest.TestCase):
+    def test_every_code_once_in_decks_of_eight(self):
+        codes = list(range(-63, 64))
+        parts = rx.deck_parts(codes, 8)
+        self.assertEqual(len(parts), 16)
+        self.assertTrue(all(len(p) <= 8 for p in parts))
+        self.assertEqual(sorted(c for p in parts for c in p), codes)
+        self.assertEqual(parts[0][:3], [-63, -47, -31])
+
+    def test_trips_come_back_in_code_order(self):
+        # a stand-in search whose trip is -1.5 mV a code, so that any mix-up of decks shows
+        def search(d, pre, vdd, codes, tag, preset=0.0):
+            return [(-1.5 * MV * c, 0.1 * MV) for c in codes]
+        for codes in (list(range(-63, 64)), list(range(63, -64, -1)), [5, -2, 17]):
+            with mock.patch.object(rx, "trip_search", search):
+                found = rx.trip_points(None, "", VDD, codes)
+            self.assertEqual([f[0] for f in found], [-1.5 * MV * c for c in codes])
+
+    def test_bad_codes_or_jobs_fail(self):
+        self.assertTrue(fails(rx.deck_parts, [], 8))
+        self.assertTrue(fails(rx.deck_parts, [1, 2, 2], 8))
+        self.assertTrue(fails(rx.deck_parts, [1, 2], 0))
+        for text in ("0", "two", "-1", ""):
+            with mock.patch.dict("os.environ", {"RX_JOBS": text}):
+                self.assertTrue(fails(rx.jobs), text)
+        with mock.patch.dict("os.environ", {"RX_JOBS": "3"}):
+            self.assertEqual(rx.jobs(), 3)
+
+
+class BenchClock(unittest.TestCase):
+    def test_edges_and_midpoint(self):
+        # pulse(0 v delay edge edge width period): 10-90 % is 0.8 of the edge, 50 % at delay + edge / 2
+        for edge in (rx.CK_EDGE, rx.SLOW_EDGE):
+            tok = rx.clock("ck", "ck", VDD, TCK, 100 * PS, edge=edge).split("pulse(")[1].rstrip(")").split()
+            v1, delay, rise, fall, width, period = (float(x) for x in tok[1:])
+            self.assertAlmostEqual(v1, VDD)
+            self.assertAlmostEqual(rise, edge)
+            self.assertAlmostEqual(fall, edge)
+            self.assertAlmostEqual(delay + rise / 2, 100 * PS + edge / 2)
+            self.assertAlmostEqual(rise + width + fall / 2 - rise / 2, TCK / 2)
+            self.assertAlmostEqual(period, TCK)
+        self.assertAlmostEqual(0.8 * rx.SLOW_EDGE, 20 * PS)
+        self.assertAlmostEqual(0.8 * rx.CK_EDGE, 10 * PS)
 
 
 if __name__ == "__main__":
