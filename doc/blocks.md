@@ -324,9 +324,18 @@ A few details hold the trim steady from one decision to the next:
   units' threshold early in reset, so the units stop drawing on dp and dn while those precharge.
 - The sign rails are 128 fins each, because their drop at full scale would weaken the small bits
   most. Two inverters in series give t6b and t6p, so both rails see the same driver.
-- The in side's trip point runs away sooner than the ref side's. While t6 = 1 an extra 24-fin dump
-  unit (`Nbu`, switched by `Nbs`) shares the sink, so the in-side units get less current and the
-  two ranges come out alike over the corners.
+- Every switched source node carries the same 0.15 fF of wire, which slows a small bit more than a
+  large one as the sources follow ts down when ck rises. With switches as large as their units the
+  lower bits added up to about 6 % short of the next bit, and at slow the carries from 15, 31 and 47
+  stepped by up to 3.9 mV. The switches of bits 0 to 3 are therefore larger than their units (3, 3,
+  5 and 9 fins for units of 1, 2, 4 and 8). Going larger still evens the slow carries but
+  overshoots at fast, where every node is quick, so the sizes sit in between.
+- Near full scale the trip point runs away once in and ref are about 100 mV apart, because the
+  pair's differential current saturates. This happens first at slow and on the in side, where a
+  lower in also lowers the tail current. Two dumps keep the trim short of it. A fixed 32-fin lvt
+  dump (`Nfd`) always shares the sink, and because it is lvt it takes a larger share at slow than
+  at fast, which shortens the slow range most. A 36-fin dump (`Nbu`, switched on the ts side by
+  `Nbs`) joins the sink only while t6 = 1, so the two ranges come out within 9 % of each other.
 
 Why the trim is built this way, and what the earlier ones did, is told under Receiver in
 [Design failures](failures.md).
@@ -351,30 +360,33 @@ Bench `rx` (`python3 bench/rx.py slicer`) measures the slicer from an ideal 8 GH
 - Clock to SR output for inputs of 5 to 350 mV, the sampling delay and the 10-90 % aperture (a step
   moved across the clock edge in 0.25 ps steps), and the input gate's resistance at DC.
 
-Schematic results without mismatch, from runs by hand of `python3 bench/rx.py slicer` at each corner
-on commit c134e76, whose slicer netlist is the one described here:
+Schematic results without mismatch, from runs by hand of `RX_JOBS=1 python3 bench/rx.py slicer`
+at each corner on the trim of 7eb7f48 (the calibration-mode gates of the next section came later
+and leave these figures to the bench rerun listed in the datasheet):
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| clock to SR output at 5, 20 and 350 mV | 33.3, 29.8, 28.4 ps | 46.1, 41.0, 38.5 ps | 24.6, 22.1, 21.2 ps |
-| sampling delay, aperture (10-90 %) | 3.9, 5.5 ps | 4.9, 7.0 ps | 2.9, 4.5 ps |
+| clock to SR output at 5, 20 and 350 mV | 33.3, 29.8, 28.4 ps | 46.1, 41.1, 38.5 ps | 24.6, 22.1, 21.2 ps |
+| sampling delay, aperture (10-90 %), 10 ps clock edges | 3.9, 5.5 ps | 4.9, 7.0 ps | 2.9, 4.5 ps |
+| the same with 20 ps clock edges | 3.6, 6.5 ps | 4.6, 8.0 ps | 2.4, 5.0 ps |
 | input gate on-resistance | 194 ohm | 284 ohm | 132 ohm |
-| kickback at the pad, on vref (peak to peak) | 1.27, 1.04 mV | 0.97, 0.54 mV | 1.70, 1.85 mV |
-| clock pin load, ck low and high | 2.42, 3.41 fF | 2.11, 2.87 fF | 2.86, 4.19 fF |
-| trip point at code 0 | -0.03 mV | -0.03 mV | -0.02 mV |
-| trim step: mean over the 126 steps, smallest, largest | 1.34, 0.91, 2.50 mV | 1.75, 1.14, 3.94 mV | 1.09, 0.83, 1.70 mV |
-| trip point at code -63 and +63, from code 0 | +79.4, -88.9 mV | +101.8, -118.5 mV | +67.0, -70.8 mV |
+| kickback at the pad, on vref (peak to peak) | 1.27, 1.04 mV | 0.97, 0.54 mV | 1.70, 1.84 mV |
+| clock pin load, ck low and high | 2.42, 3.40 fF | 2.11, 2.87 fF | 2.87, 4.19 fF |
+| trip point at code 0 | -0.03 mV | -0.04 mV | -0.03 mV |
+| trim step: mean over the 126 steps, smallest, largest | 1.21, 0.94, 1.70 mV | 1.51, 1.16, 2.44 mV | 1.02, 0.73, 1.36 mV |
+| trip point at code -63 and +63, from code 0 | +74.4, -78.0 mV | +91.4, -99.2 mV | +64.4, -63.6 mV |
 | non-monotonic steps | 0 | 0 | 0 |
-| resolution (largest bracket width) | 0.58 mV | 0.73 mV | 0.23 mV |
-| memory, largest over codes -63, 0, +63 | 0.46 mV (code -63) | 1.02 mV (code -63) | 0.30 mV (code -63) |
+| resolution (largest bracket width) | 0.48 mV | 0.18 mV | 0.56 mV |
+| memory, largest over codes -63, 0, +63 | 0.25 mV | 0.48 mV | 0.19 mV |
 
-The trim is monotonic over all 127 codes at every corner. Its largest step is the one from code 47 to
-48 at every corner, on the in side, where the in side's current runs away. The ranges differ by 6 to
-16 % between the two signs, the negative one larger. At full scale the trim is not additive: with
-t6 = 1 the single bits add up to -75.9 mV at typ against -88.9 mV at code +63 (slow -93.0 against
--118.5, fast -64.2 against -70.8), while with t6 = 0 they come within 6 % of code -63. The sampling
-aperture at slow, 7.0 ps with this bench's 10 ps clock edges, lies above the 6 ps that the timing
-budget gives the aperture and the setup and hold window together.
+The trim is monotonic over all 127 codes at every corner, with the mean step inside 1.0 to 2.0 mV and
+the ranges beyond 63 steps on both signs (DR-11). The largest steps sit at the in side's top codes
+(+59 to +62). The fast mean step, 1.02 mV, has little room above 1.0 mV. The sampling aperture at
+slow, 7.0 ps with this bench's 10 ps clock edges and 8.0 ps with 20 ps edges, lies above the 6 ps
+that the timing budget gives the aperture and the setup and hold window together. It is set mostly
+by the 63 unit drains on each of dp and dn: without them it would be 4.5 ps. A 36-fin tail (6.5 ps),
+a 32-fin slvt tail (6.75 ps) and a halved bank (6.0 ps, but bit 0 weighed 0.3 of bit 1) did not
+close it.
 
 ### rx_demux2
 
