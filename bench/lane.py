@@ -6,6 +6,8 @@ import math
 import os
 import random
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,9 +28,13 @@ if __name__ == "__main__":
         sim.check_tools(modules, simulator=False)
     else:
         model.check_tools(model.ROOT / "rtl", measuring=True, modules=modules)
+        # the slicers' calibration runs the logic in Icarus, inside the lane deck
+        if shutil.which("iverilog") is None:
+            sim.fail("this bench cannot run: iverilog (Icarus 13, with libvvp for ngspice's d_cosim) is not on PATH")
 
 import numpy as np  # noqa: E402
 import prbs  # noqa: E402
+import rx  # noqa: E402
 
 UI = 62.5e-12          # 16 Gb/s
 TCK = 2 * UI           # 8 GHz half-rate clock
@@ -52,6 +58,32 @@ MAX_STEP = "1.25p"
 SEED_CLOCK_JITTER = 20261219   # the TX clock's jitter draws
 SEED_PHASE_SKEW = 8            # the unknown skew of the phase source against CKRX
 SEED_DIVIDER_START = 3         # start states of every divider (.ic)
+SEED_MISMATCH = 20261215       # threshold draws of the lane deck, in the order its devices are read
+MISMATCH_MV = 8.0              # threshold sigma of every device in the lane deck
+
+# Calibration and offset measurement, in the lane deck ahead of the PRBS. The logic calibrates both
+# slicers with the TX parked (sending zeros); then a bench switch forces the pad for a trip search
+# of each slicer at code 0 and again at the code found.
+PRE = 10e-9                    # the PRBS starts this much later; whole 2 GHz periods
+CAL_RESET = 0.3e-9             # the logic leaves reset
+CAL_START = 0.55e-9            # start request, once CKS runs steadily; 150 ps wide
+CAL_DECISIONS = 4              # majority of 4: the transient is noiseless
+CAL_DISCARD = 4                # the decisions counted come 1 to 4 slicer cycles after the trim changed
+CAL_TIMEOUT = 64               # slicer cycles; a search that passes its check takes 63
+SEARCH_RATIO = 0.55            # trial step ratio, above 0.5 so a wrong early step is made good
+SEARCH_BEFORE = 8              # trials at code 0
+SEARCH_BEFORE_STEP = 0.050     # first step at code 0 (range +-111 mV, the trim's)
+SEARCH_AFTER = 8               # least trials at the calibrated code (more when they fit)
+SEARCH_AFTER_STEP = 0.050      # first step at the calibrated code, so a wrong code is measured too
+SEARCH_SETTLE = 150e-12        # trim lines and pad settle between the phases
+SEARCH_WINDOW = 30e-12         # nominal update window of a trial (pad on the other slicer, its clock high)
+SEARCH_GUARD = 30e-12          # trials only this far from a phase boundary
+DECISION_READ = 110e-12        # a decision is read this long after its clock edge
+FORCE_SIEMENS = 10.0           # the bench switch on the pad
+RELEASE_LEAD = 60e-12          # the switch opens this long before the first PRBS bit leaves ser8
+# levels the calibration logic drives: trims t6..t0 of each slicer, then busy, done and status
+CAL_LINES = ([f"cal_te{k}" for k in range(6, -1, -1)] + [f"cal_to{k}" for k in range(6, -1, -1)]
+             + ["cal_be", "cal_de", "cal_se1", "cal_se0", "cal_bo", "cal_do", "cal_so1", "cal_so0"])
 
 CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
          "pi_subset", "pi_avg", "pi_c2c", "pi_bias"]
@@ -106,9 +138,11 @@ class Lane:
     def __init__(self, d):
         self.d = d
         self.pre = sim.preamble(d, CELLS)
+        # ngspice keeps the first .option seed it reads: the lane deck's goes before the corner header
+        self.pre_mismatch = f".option seed={SEED_MISMATCH}\n" + sim.preamble(d, CELLS, mismatch_mv=MISMATCH_MV)
         self.vdd = sim.corner_value("vdd")
         rng = random.Random(SEED_CLOCK_JITTER)
-        n_edges = 2 * (WORDS + 8) * 4 + 8
+        n_edges = 2 * (WORDS + 8) * 4 + 8 + 2 * round(PRE / TCK)
         self.jit = [rng.gauss(0.0, RJ_RMS) for _ in range(n_edges)]
         self.skew = random.Random(SEED_PHASE_SKEW).uniform(0.0, 125e-12)
         rs = random.Random(SEED_DIVIDER_START)
@@ -156,7 +190,8 @@ class Lane:
         L = []
         for j in range(8):
             bj = [self.victim[8 * w + j] for w in range(WORDS)]
-            pts = [(0.0, self.vdd if bj[0] else 0.0)]
+            # zero words until the first one: the pad is held low, as parked, through calibration
+            pts = [(0.0, 0.0), (data_times[0] - 10e-12, 0.0), (data_times[0] + 10e-12, self.vdd if bj[0] else 0.0)]
             for w in range(1, WORDS):
                 tc = data_times[w]
                 pts += [(tc - 10e-12, self.vdd if bj[w - 1] else 0.0),
@@ -210,7 +245,8 @@ class Lane:
 
     def rx_lines(self):
         qs = " ".join(f"q{j}" for j in range(8))
-        L = ["Xrx rv vref cks cksb vdd_ctl 0 " + " ".join(["0"] * 14) + f" {qs} ck2 ck2b vdd_rx 0 rx_lane"]
+        trims = " ".join(f"t{side}{k}" for side in "eo" for k in range(7))
+        L = [f"Xrx rv vref cks cksb vdd_ctl cal {trims} {qs} ck2 ck2b vdd_rx 0 rx_lane"]
         L += self.top_wire([f"q{j}" for j in range(8)] + ["ck2", "ck2b"])
         return L
 
@@ -249,9 +285,9 @@ class Lane:
         ics = [f"v({n})={v:.6g}" for n, v in op.items()]
         return [".ic " + " ".join(ics[i:i + 8]) for i in range(0, len(ics), 8)]
 
-    def deck(self, title, body, tstop, saves, out):
+    def deck(self, title, body, tstop, saves, out, mismatch=False):
         return "\n".join([
-            f"* Ondrel lane bench: {title}", self.pre,
+            f"* Ondrel lane bench: {title}", self.pre_mismatch if mismatch else self.pre,
             ".include " + str(sim.ROOT / "bench" / "channel.sp"),
             ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),
             *[".include " + str(sim.ROOT / "spice" / f) for f in ("ser8.sp", "pi.sp", "rx_lane.sp")],
@@ -287,16 +323,92 @@ class Lane:
             sim.fail("ser8's 2 GHz clock did not toggle in the pre-run")
         # words change half a 2 GHz period away from the capturing (rising) edge
         t_cap0 = ck2r[0]
-        times = [t_cap0 + (w - 0.5) * 4 * TCK for w in range(WORDS)]
-        return times, t_cap0 + first_bit
+        times = [t_cap0 + PRE + (w - 0.5) * 4 * TCK for w in range(WORDS)]
+        return times, t_cap0 + PRE + first_bit
 
-    def body(self, code, data_times, t_first):
+    def body(self, code, data_times, t_first, phases, vvp):
         return (self.tx_lines(data_times, t_first) + self.fclk_lines() + self.channel_lines()
                 + self.phase_lines() + self.pi_lines(code) + self.rx_lines()
+                + self.cal_lines(phases, vvp) + self.search_lines(phases)
                 + self.ic_lines() + self.pi_start_lines(code))
 
     def tstop(self):
-        return T0 + (WORDS + 3) * 8 * UI
+        return T0 + PRE + (WORDS + 3) * 8 * UI
+
+    # ---- calibration and trip searches ahead of the PRBS -------------------------------------
+    def phases(self, t_first):
+        """Times of the deck's phases for a PRBS whose first bit leaves ser8 at t_first: the logic's
+        calibration from CAL_START, its status and trims read at `zero` (trims to code 0 there),
+        the search at code 0 in [b0, b1], the trims back at b1, the search at the calibrated code
+        in [a0, release], and the pad released."""
+        start_end = CAL_START + 150e-12
+        zero = start_end + CAL_TIMEOUT * TCK
+        b0 = zero + SEARCH_SETTLE
+        b1 = b0 + SEARCH_BEFORE * TCK
+        a0 = b1 + SEARCH_SETTLE
+        release = t_first - RELEASE_LEAD
+        if release - a0 < SEARCH_AFTER * TCK:
+            sim.fail(f"the search at the calibrated code gets {(release - a0) / TCK:.1f} trials, fewer than "
+                     f"{SEARCH_AFTER}: the PRBS starts too early")
+        return {"start_end": start_end, "zero": zero, "b0": b0, "b1": b1, "a0": a0, "release": release}
+
+    def cal_lines(self, ph, vvp):
+        """The logic's offset_cal for both slicers in one d_cosim (Icarus runs one design a process):
+        slicer clocks and decisions, reset and start in as events until `zero`, the trims and the
+        status out as levels. The trim lines carry code 0 from `zero` to `b1`."""
+        vdd = self.vdd
+        ins = ["cal_cke", "cal_cko", "cal_rstn", "cal_start", "cal_qe", "cal_qo"]
+        outs = CAL_LINES
+        win = pwl([(0.0, 1), (ph["zero"], 1), (ph["zero"] + EDGE, 0)])
+        rst = pwl([(0.0, 0.0), (CAL_RESET, 0.0), (CAL_RESET + EDGE, vdd)])
+        start = pwl([(0.0, 0.0), (CAL_START, 0.0), (CAL_START + EDGE, vdd), (ph["start_end"], vdd),
+                     (ph["start_end"] + EDGE, 0.0)])
+        sel = pwl([(0.0, 1), (ph["zero"], 1), (ph["zero"] + EDGE, 0), (ph["b1"], 0), (ph["b1"] + EDGE, 1)])
+        L = [f"Bcal_win cal_win 0 {win}", f"Bcal_rstn cal_rstn 0 {rst}", f"Bcal_start cal_start 0 {start}",
+             # past the window the logic sees no edges, so it adds no events to the PRBS
+             "Bcal_cke cal_cke 0 V=v(cks)*v(cal_win)", "Bcal_cko cal_cko 0 V=v(cksb)*v(cal_win)",
+             "Bcal_qe cal_qe 0 V=v(xrx.se)*v(cal_win)", "Bcal_qo cal_qo 0 V=v(xrx.so)*v(cal_win)",
+             # every bridge and the d_cosim itself default to 1 ns of delay
+             f".model cal_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
+             f".model cal_dac dac_bridge out_low=0 out_high={vdd:.6g} t_rise=5e-12 t_fall=5e-12",
+             f'.model cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+             f"Acal_in [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] cal_adc",
+             f"Acal [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in outs)}] cal_logic",
+             f"Acal_out [{' '.join('d_' + n for n in outs)}] [{' '.join(outs)}] cal_dac",
+             "Bcal cal 0 V=max(v(cal_be), v(cal_bo))",
+             f"Bcal_sel cal_sel 0 {sel}"]
+        L += [f"Bt{side}{k} t{side}{k} 0 V=v(cal_t{side}{k})*v(cal_sel)" for side in "eo" for k in range(7)]
+        L += self.top_wire(["cal"] + [f"t{side}{k}" for side in "eo" for k in range(7)])
+        return L
+
+    def search_lines(self, ph):
+        """Bench switch on the pad for both trip searches. Each slicer has its own successive
+        approximation: the pad shows the even slicer's trial around CKS rising and the odd one's
+        around CKSB rising, and swaps about a quarter period after each edge (CKS through a 200 ps
+        low-pass). A trial moves down after a 1 and up after a 0, by a step that falls by
+        SEARCH_RATIO a cycle, while the pad shows the other slicer and the other clock is high."""
+        vdd = self.vdd
+        on = pwl([(0.0, 0), (ph["zero"], 0), (ph["zero"] + EDGE, 1), (ph["release"], 1), (ph["release"] + EDGE, 0)])
+        tau = TCK / math.log(1 / SEARCH_RATIO)
+        L = [f"Bsr_on sr_on 0 {on}",
+             "Bsr_lp 0 sr_lp I=(v(cks)-v(sr_lp))*1m", "Csr_lp sr_lp 0 0.2p",
+             f"Bsr_sel sr_sel 0 V=0.5+0.5*tanh({100 / vdd:.6g}*(v(sr_lp)-{vdd / 2:.6g}))"]
+        even, odd = [], []
+        for k, (t0, t1, first) in enumerate(((ph["b0"], ph["b1"], SEARCH_BEFORE_STEP),
+                                             (ph["a0"], ph["release"], SEARCH_AFTER_STEP))):
+            act = pwl([(0.0, 0), (t0, 0), (t0 + EDGE, 1), (t1, 1), (t1 + EDGE, 0)])
+            L += [f"Bsr_a{k} sr_a{k} 0 {act}",
+                  f"Bsr_s{k} sr_s{k} 0 V=v(sr_a{k})*{first / SEARCH_WINDOW:.6g}*exp(-(time-{t0:.12g})/{tau:.6g})",
+                  f"Csr_xe{k} sr_xe{k} 0 1",
+                  f"Bsr_xe{k} 0 sr_xe{k} I=-v(sr_s{k})*v(sr_sel)*v(cksb)/{vdd:.6g}*(2*v(xrx.se)/{vdd:.6g}-1)",
+                  f"Csr_xo{k} sr_xo{k} 0 1",
+                  f"Bsr_xo{k} 0 sr_xo{k} I=-v(sr_s{k})*(1-v(sr_sel))*v(cks)/{vdd:.6g}*(2*v(xrx.so)/{vdd:.6g}-1)",
+                  f".ic v(sr_xe{k})=0 v(sr_xo{k})=0"]
+            even.append(f"v(sr_a{k})*v(sr_xe{k})")
+            odd.append(f"v(sr_a{k})*v(sr_xo{k})")
+        L.append(f"Bsr_pad 0 rv I={FORCE_SIEMENS:g}*v(sr_on)*(v(vref)+(1-v(sr_sel))*({'+'.join(even)})"
+                 f"+v(sr_sel)*({'+'.join(odd)})-v(rv))")
+        return L
 
 
 # ---- the model: training and the pad replay ----------------------------------------------------
@@ -505,6 +617,82 @@ def energy_breakdown(t, supply, clock_out, vdd, t1, t2, bits):
     return e
 
 
+# signed trim code from the levels of t6 (the sign) and t5..t0: positive with t6 set, as the slicer bench counts
+def trim_code(levels, vdd):
+    levels = np.asarray(levels, float)
+    if levels.shape != (7,) or not np.all(np.isfinite(levels)):
+        sim.fail("a trim code needs the levels of t6..t0")
+    if np.any(np.abs(levels - vdd / 2) < 0.3 * vdd):
+        sim.fail("a trim line sits between the rails")
+    bits = levels > vdd / 2
+    mag = sum(int(b) << (5 - i) for i, b in enumerate(bits[1:]))
+    return mag if bits[0] else -mag
+
+
+# outcome of one slicer's calibration from the levels of busy, done, status1 and status0: "ok" or the failure
+def cal_outcome(levels, vdd):
+    levels = np.asarray(levels, float)
+    if levels.shape != (4,) or not np.all(np.isfinite(levels)):
+        sim.fail("a calibration outcome needs the levels of busy, done and the two status lines")
+    if np.any(np.abs(levels - vdd / 2) < 0.3 * vdd):
+        sim.fail("a calibration status line sits between the rails")
+    busy, done, s1, s0 = levels > vdd / 2
+    if busy:
+        return "still busy"
+    if not done:
+        return "not done"
+    return {2: "ok", 3: "timed out"}.get(2 * int(s1) + int(s0), f"status {2 * int(s1) + int(s0)}")
+
+
+# trials of a trip search: the pad less the reference at each sampling instant (clock edge plus the
+# sampling delay) at least `guard` inside [t0, t1], and the slicer's decision `read` after its edge
+def search_trials(t, pad, ref, q, edges, t_sd, t0, t1, vdd, guard=SEARCH_GUARD, read=DECISION_READ):
+    t, pad, ref, q = (np.asarray(a, float) for a in (t, pad, ref, q))
+    if not (len(t) == len(pad) == len(ref) == len(q)) or len(t) < 2:
+        sim.fail("a trip search's waveforms are missing or differ in length")
+    if not all(np.all(np.isfinite(a)) for a in (t, pad, ref, q)):
+        sim.fail("a trip search's waveform holds a NaN sample")
+    edges = np.asarray(edges, float)
+    ts = edges + t_sd
+    keep = (ts >= t0 + guard) & (ts <= t1 - guard) & (edges + read <= t[-1])
+    if keep.sum() < 3:
+        sim.fail(f"a trip search in [{t0 * 1e9:.3f}, {t1 * 1e9:.3f}] ns has {int(keep.sum())} trials")
+    xs = np.interp(ts[keep], t, pad - ref)
+    qv = np.interp(edges[keep] + read, t, q)
+    if np.any(np.abs(qv - vdd / 2) < 0.3 * vdd):
+        sim.fail("a trip search's decision sits between the rails when it is read")
+    return xs, qv > vdd / 2
+
+
+# the logic's codes and each slicer's trip at code 0 and at its code, from the lane run: {side: {code, before, after}}
+def calibration(t, col, ph, cks_rise, cksb_rise, t_sd, vdd):
+    at = lambda name, x: float(np.interp(x, t, col[f"v({name})"]))  # noqa: E731
+    t_read = ph["zero"] - 20e-12
+    out = {}
+    for s, name, edges in (("e", "even", cks_rise), ("o", "odd", cksb_rise)):
+        outcome = cal_outcome([at(f"cal_{n}", t_read) for n in (f"b{s}", f"d{s}", f"s{s}1", f"s{s}0")], vdd)
+        if outcome != "ok":
+            sim.fail(f"the {name} slicer's calibration failed: {outcome} after {CAL_TIMEOUT} slicer cycles")
+        res = {"code": trim_code([at(f"cal_t{s}{k}", t_read) for k in range(6, -1, -1)], vdd)}
+        for tag, t0, t1 in (("before", ph["b0"], ph["b1"]), ("after", ph["a0"], ph["release"])):
+            xs, qs = search_trials(t, col["v(rv)"], col["v(vref)"], col[f"v(xrx.s{s})"], edges, t_sd, t0, t1, vdd)
+            res[tag] = rx.bracket(xs, qs)
+            print(f"# {name} slicer, trip search {tag} calibration: {len(xs)} trials, trip "
+                  f"{res[tag][0] * 1e3:.3f} mV, bracket {res[tag][1] * 1e3:.3f} mV", file=sys.stderr)
+        out[name] = res
+    return out
+
+
+# figures of calibration(): codes, offsets in mV, and the widest bracket (a negative width by its size)
+def calibration_figures(cal):
+    out = {f"cal_code_{n}": cal[n]["code"] for n in ("even", "odd")}
+    for tag in ("before", "after"):
+        for n in ("even", "odd"):
+            out[f"offset_{n}_{tag}_mv"] = cal[n][tag][0] * 1e3
+    out["offset_bracket_max_mv"] = max(abs(cal[n][g][1]) for n in ("even", "odd") for g in ("before", "after")) * 1e3
+    return out
+
+
 # CKS rising edge after p0 at a code, from the model's table (linear between codes, circular)
 def pi_rise_at(codes, rise, code, period=TCK, n_codes=256):
     if len(codes) < 2 or not np.all(np.isfinite(rise)) or not np.isfinite(code):
@@ -584,18 +772,46 @@ def lane_saves():
     sav = ["v(rv)", "v(vref)", "v(ck8)", "v(ck2t)", "v(ser_q)", "v(ckrx)", "v(p0)", "v(cks)", "v(cksb)",
            "v(ra1)", "v(ra2)", "v(ck2)"] + [f"v(q{j})" for j in range(8)] + [n for h in RX_HANDOFFS for n in (h[1], h[2])]
     cur = [f"i(Vs_{n})" for n in SUPPLIES] + ["i(Vck8)", "i(Vck8b)"]
-    return list(dict.fromkeys(sav + [f"v({p})" for p in PHASES])) + cur + [f"v(xph.x_{p})" for p in PHASES]
+    cal = ["v(xrx.se)", "v(xrx.so)"] + [f"v({n})" for n in CAL_LINES]
+    return (list(dict.fromkeys(sav + [f"v({p})" for p in PHASES] + cal)) + cur
+            + [f"v(xph.x_{p})" for p in PHASES])
+
+
+def cal_logic(d, rtl):
+    """Both slicers' offset_cal, compiled for d_cosim (Icarus) into the run folder."""
+    sources = [sim.ROOT / "bench" / "offset_cal_cosim_pair.sv", sim.ROOT / "bench" / "offset_cal_cosim.sv",
+               Path(rtl) / "offset_cal.sv"]
+    missing = [str(f) for f in sources if not f.exists()]
+    if missing:
+        sim.fail(f"the calibration logic's source {', '.join(missing)} is missing")
+    out = Path(d) / "offset_cal_pair.vvp"
+    out.unlink(missing_ok=True)
+    top = "offset_cal_cosim_pair"
+    cmd = (["iverilog", "-g2012", "-s", top, f"-P{top}.DECISIONS={CAL_DECISIONS}", f"-P{top}.DISCARD={CAL_DISCARD}",
+            f"-P{top}.TIMEOUT={CAL_TIMEOUT}", "-o", str(out)] + [str(f) for f in sources])
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0 or not out.exists():
+        sim.fail(f"iverilog could not compile the calibration logic:\n{r.stdout}{r.stderr}")
+    return out
 
 
 def run_lane(lane, rtl):
     params_file = model.params_from_measure(lane.d)
-    params = model.read_values(params_file)
     code, fig = train_model(lane, params_file, rtl)
+    run_deck(lane, rtl, params_file, code, fig)
+
+
+def run_deck(lane, rtl, params_file, code, fig):
+    """The transistor lane at the trained code, then the model's replay of its bits."""
+    params = model.read_values(params_file)
     data_times, t_first = lane.tx_timing(params["ser_first_bit_ps"] * 1e-12)
+    phases = lane.phases(t_first)
+    vvp = cal_logic(lane.d, rtl)
     sav = lane_saves()
-    body = lane.body(code, data_times, t_first)
-    sim.run(lane.d, "lane", lane.deck(f"lane at code {code}", body, lane.tstop(), sav, "lane.dat"))
-    run = {"code": code, "t_first": t_first, "data_times": list(data_times), "saves": sav,
+    body = lane.body(code, data_times, t_first, phases, vvp)
+    sim.run(lane.d, "lane", lane.deck(f"lane at code {code}, calibrated in this deck", body, lane.tstop(), sav,
+                                      "lane.dat", mismatch=True))
+    run = {"code": code, "t_first": t_first, "data_times": list(data_times), "saves": sav, "phases": phases,
            "params": str(params_file), "model": {k: fig[k] for k in ("errors", "lanes_trained", "window_lane0")}}
     t, V = sim.wrdata(lane.d / "lane.dat")
     ck2t = V[:, sav.index("v(ck2t)")]
@@ -753,6 +969,8 @@ def measure(lane, t, col, run, params, t_model, v_model):
     f("model_tx_edge_error_mean_ps", float(np.mean(tx_res)) * 1e12)
     f("model_tx_edge_error_spread_ps", float(np.ptp(tx_res)) * 1e12)
     f("code", code)
+    for k, v in calibration_figures(calibration(t, col, run["phases"], cr, cbr, t_sd, vdd)).items():
+        f(k, v)
     for k in ("errors", "lanes_trained", "window_lane0"):
         f(f"model_train_{k}", run["model"][k])
     f("skew_ps", lane.skew * 1e12)
