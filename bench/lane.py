@@ -79,7 +79,8 @@ SEARCH_SETTLE = 150e-12        # trim lines and pad settle between the phases
 SEARCH_WINDOW = 30e-12         # nominal update window of a trial (pad on the other slicer, its clock high)
 SEARCH_GUARD = 30e-12          # trials only this far from a phase boundary
 DECISION_READ = 110e-12        # a decision is read this long after its clock edge
-FORCE_SIEMENS = 10.0           # the bench switch on the pad
+FORCE_SIEMENS = 1.0            # the bench switch on the pad
+SEARCH_CAP = 10e-15            # trial integrators
 RELEASE_LEAD = 60e-12          # the switch opens this long before the first PRBS bit leaves ser8
 # levels the calibration logic drives: trims t6..t0 of each slicer, then busy, done and status
 CAL_LINES = ([f"cal_te{k}" for k in range(6, -1, -1)] + [f"cal_to{k}" for k in range(6, -1, -1)]
@@ -399,10 +400,10 @@ class Lane:
             act = pwl([(0.0, 0), (t0, 0), (t0 + EDGE, 1), (t1, 1), (t1 + EDGE, 0)])
             L += [f"Bsr_a{k} sr_a{k} 0 {act}",
                   f"Bsr_s{k} sr_s{k} 0 V=v(sr_a{k})*{first / SEARCH_WINDOW:.6g}*exp(-(time-{t0:.12g})/{tau:.6g})",
-                  f"Csr_xe{k} sr_xe{k} 0 1",
-                  f"Bsr_xe{k} 0 sr_xe{k} I=-v(sr_s{k})*v(sr_sel)*v(cksb)/{vdd:.6g}*(2*v(xrx.se)/{vdd:.6g}-1)",
-                  f"Csr_xo{k} sr_xo{k} 0 1",
-                  f"Bsr_xo{k} 0 sr_xo{k} I=-v(sr_s{k})*(1-v(sr_sel))*v(cks)/{vdd:.6g}*(2*v(xrx.so)/{vdd:.6g}-1)",
+                  f"Csr_xe{k} sr_xe{k} 0 {SEARCH_CAP:g}",
+                  f"Bsr_xe{k} 0 sr_xe{k} I=-{SEARCH_CAP:g}*v(sr_s{k})*v(sr_sel)*v(cksb)/{vdd:.6g}*(2*v(xrx.se)/{vdd:.6g}-1)",
+                  f"Csr_xo{k} sr_xo{k} 0 {SEARCH_CAP:g}",
+                  f"Bsr_xo{k} 0 sr_xo{k} I=-{SEARCH_CAP:g}*v(sr_s{k})*(1-v(sr_sel))*v(cks)/{vdd:.6g}*(2*v(xrx.so)/{vdd:.6g}-1)",
                   f".ic v(sr_xe{k})=0 v(sr_xo{k})=0"]
             even.append(f"v(sr_a{k})*v(sr_xe{k})")
             odd.append(f"v(sr_a{k})*v(sr_xo{k})")
