@@ -64,12 +64,12 @@ MISMATCH_MV = 8.0              # threshold sigma of every device in the lane dec
 # Calibration and offset measurement, in the lane deck ahead of the PRBS. The logic calibrates both
 # slicers with the TX parked (sending zeros); then a bench switch forces the pad for a trip search
 # of each slicer at code 0 and again at the code found.
-PRE = 10e-9                    # the PRBS starts this much later; whole 2 GHz periods
+PRE = 12e-9                    # the PRBS starts this much later; whole 2 GHz periods
 CAL_RESET = 0.3e-9             # the logic leaves reset
 CAL_START = 0.55e-9            # start request, once CKS runs steadily; 150 ps wide
 CAL_DECISIONS = 4              # majority of 4: the transient is noiseless
 CAL_DISCARD = 4                # the decisions counted come 1 to 4 slicer cycles after the trim changed
-CAL_TIMEOUT = 64               # slicer cycles; a search that passes its check takes 63
+CAL_TIMEOUT = 78               # slicer cycles; a search takes 63, and 77 with one walk of its check
 SEARCH_RATIO = 0.55            # trial step ratio, above 0.5 so a wrong early step is made good
 SEARCH_BEFORE = 8              # trials at code 0
 SEARCH_BEFORE_STEP = 0.050     # first step at code 0 (range +-111 mV, the trim's)

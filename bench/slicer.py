@@ -48,8 +48,8 @@ PRBS_EDGE = 12e-12             # PRBS ramps, 0-100 %
 # discarded cycles the oldest counted decision comes two cycles after the trim changed
 DECISIONS = 4
 DISCARD = 5
-CAL_CYCLES = 9 * (DISCARD + 3)   # sign, six bits and the two checks, settle + measure + decide each
-TIMEOUT = CAL_CYCLES + 1         # one pass: a search that restarts ends in a time-out
+CAL_CYCLES = 11 * (DISCARD + 3)  # sign, six bits, the two checks and one walk of the checks, settle + measure + decide each
+TIMEOUT = CAL_CYCLES + 1         # a search that needs a second walk ends in a time-out
 WRAPPER = ["bench/offset_cal_cosim.sv", "rtl/offset_cal.sv"]
 
 # searches: code (None: offset_cal's own trim), start of x, first step, trials. The update window

@@ -2,7 +2,8 @@
 // Offset calibration of one slicer with its input tied to the reference. The sign and then
 // magnitude bits t5..t0 are found by a binary search, each decided on a majority of N decisions
 // taken after the trim settles; a check at one LSB either side must then see ones below and
-// zeros above. A search that fails its check starts again until the time-out ends it.
+// zeros above. A failed check moves the result one code toward the side that failed and checks
+// again, until the check passes or the time-out ends it.
 module offset_cal (
   input  logic        clk,
   input  logic        rst_n,
@@ -128,7 +129,10 @@ module offset_cal (
                 done   <= 1'b1;
                 status <= ST_OK;
               end else begin
-                step <= '0;
+                // walk one code toward the side that failed and check again
+                {sign, mag} <= below_lo ? to_lines(value(sign, mag) + 8'sd1)
+                                        : to_lines(value(sign, mag) - 8'sd1);
+                step <= 4'd7;
               end
             end
             default:

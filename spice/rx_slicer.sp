@@ -1,7 +1,7 @@
 * rx_slicer: StrongARM comparator with NAND SR latch, series input gate and offset trim
 .subckt rx_slicer in ref ck cal t0 t1 t2 t3 t4 t5 t6 q qb vdd vss
 * control inverters
-Ncali calb cal vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ drives the 28-fin gates of the input gate; static
+Ncali calb cal vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ drives the 28-fin gates of the input gate, the dummy and the ties; static
 Npcali calb cal vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ as above
 Nsgni t6b t6 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ sign inverter; 4 fins hold the 128-fin rail gate against coupling from ts
 Npsgni t6b t6 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ as above
@@ -12,13 +12,13 @@ Npckbi ckb ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ as abov
 * series input gate and its dummy on ref
 Nsin in calb gp vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ input gate n half; 28 fins for <= 300 ohm at slow, mid-rail
 Npsin in cal gp vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ input gate p half; 28 fins, as above
-Nsrf ref vdd gn vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ dummy gate on ref, always on, matches the input gate's R and C
-Npsrf ref vss gn vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ dummy gate p half, matched
+Nsrf ref calb gn vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ dummy gate on ref, open in cal like the input gate; matches its R and C
+Npsrf ref cal gn vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ dummy gate p half, matched
 * calibration tie of the pair's gate to ref, and its matched copy on the ref side
-Nscl ref cal gp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ cal tie, DC only: small
-Npscl ref calb gp vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ cal tie p half, small
-Nscr ref cal gn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ copy on gn so both gates see the same load
-Npscr ref calb gn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ copy p half
+Nscl ref cal gp vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ cal tie: 28 fins like the input gate, so kickback moves gp as in use
+Npscl ref calb gp vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ cal tie p half, as above
+Nscr ref cal gn vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ gn's tie in cal, matched to gp's, while the dummy is open
+Npscr ref calb gn vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy p half
 * StrongARM
 Ntail tl ck vss vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,mm,1)} $ tail switch: 24 fins for clock-to-q at slow and a pair in strong inversion
 N1 dp gp tl vss nmos_slvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ input pair, slvt for gm at a 0.35 V common mode; 16 fins match clk_rx's input load
@@ -107,39 +107,72 @@ Ntbi3 tb3 t3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 3 in
 Nptbi3 tb3 t3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 3 inverter, static
 Ntpi3 tp3 tb3 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 buffer: the switches see the slicer's own drive
 Nptpi3 tp3 tb3 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 buffer
-Nua3 dp ref sa3 vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 in-side unit; 8 fins, slvt like the pair so the step tracks gm
+Nua3a dp ref sa3 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 3 in-side unit, cell 1 of 2: 4-fin cells average the mismatch like a unit-element array
+Nua3b dp ref sa3 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 2, as above
 Nsa3 sa3 tp3 ra vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,mm,1)} $ bit 3 switch to ra; 9 fins, above its unit's, so the node's wire load slows it no more than bit 5
 Npa3 sa3 tp3 pk vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 park, small: only holds the source high
-Nub3 dn ref sb3 vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 ref-side unit, matched
+Nub3a dn ref sb3 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 3 ref-side unit, cell 1 of 2: 4-fin cells average the mismatch like a unit-element array
+Nub3b dn ref sb3 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 2, as above
 Nsb3 sb3 tp3 rb vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,mm,1)} $ bit 3 switch to rb, as Nsa3
 Npb3 sb3 tp3 pk vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 park
-Nud3 vdd ref sd3 vss nmos_slvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 3 dump unit: keeps 63 fins on ts at every code
+Nud3a vdd ref sd3 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 3 dump unit, cell 1 of 2: 4-fin cells average the mismatch like a unit-element array
+Nud3b vdd ref sd3 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 2, as above
 Nsd3 sd3 tb3 ts vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,mm,1)} $ bit 3 dump switch, as Nsa3
 Npd3 sd3 tb3 pk vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 3 dump park
 Ntbi4 tb4 t4 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 4 inverter, static
 Nptbi4 tb4 t4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ bit 4 inverter, static
 Ntpi4 tp4 tb4 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 4 buffer: the switches see the slicer's own drive
 Nptpi4 tp4 tb4 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 4 buffer
-Nua4 dp ref sa4 vss nmos_slvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 in-side unit; 16 fins, slvt like the pair so the step tracks gm
+Nua4a dp ref sa4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 in-side unit, cell 1 of 4: 4-fin cells average the mismatch like a unit-element array
+Nua4b dp ref sa4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 4, as above
+Nua4c dp ref sa4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 3 of 4, as above
+Nua4d dp ref sa4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 4 of 4, as above
 Nsa4 sa4 tp4 ra vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 switch to ra, as large as its unit
 Npa4 sa4 tp4 pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 park, small: only holds the source high
-Nub4 dn ref sb4 vss nmos_slvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 ref-side unit, matched
+Nub4a dn ref sb4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 ref-side unit, cell 1 of 4: 4-fin cells average the mismatch like a unit-element array
+Nub4b dn ref sb4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 4, as above
+Nub4c dn ref sb4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 3 of 4, as above
+Nub4d dn ref sb4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 4 of 4, as above
 Nsb4 sb4 tp4 rb vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 switch to rb, as Nsa4
 Npb4 sb4 tp4 pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 park
-Nud4 vdd ref sd4 vss nmos_slvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 dump unit: keeps 63 fins on ts at every code
+Nud4a vdd ref sd4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 dump unit, cell 1 of 4: 4-fin cells average the mismatch like a unit-element array
+Nud4b vdd ref sd4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 4, as above
+Nud4c vdd ref sd4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 3 of 4, as above
+Nud4d vdd ref sd4 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 4 of 4, as above
 Nsd4 sd4 tb4 ts vss nmos_lvt l=20n nfin=16 delvtrand={agauss(0,mm,1)} $ bit 4 dump switch, as Nsa4
 Npd4 sd4 tb4 pk vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 4 dump park
 Ntbi5 tb5 t5 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 5 inverter, static
 Nptbi5 tb5 t5 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ bit 5 inverter, static
 Ntpi5 tp5 tb5 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 5 buffer: the switches see the slicer's own drive
 Nptpi5 tp5 tb5 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 5 buffer
-Nua5 dp ref sa5 vss nmos_slvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 in-side unit; 32 fins, slvt like the pair so the step tracks gm
+Nua5a dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 5 in-side unit, cell 1 of 8: 4-fin cells average the mismatch like a unit-element array
+Nua5b dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 8, as above
+Nua5c dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 3 of 8, as above
+Nua5d dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 4 of 8, as above
+Nua5e dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 5 of 8, as above
+Nua5f dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 6 of 8, as above
+Nua5g dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 7 of 8, as above
+Nua5h dp ref sa5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 8 of 8, as above
 Nsa5 sa5 tp5 ra vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 switch to ra, as large as its unit
 Npa5 sa5 tp5 pk vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 5 park, small: only holds the source high
-Nub5 dn ref sb5 vss nmos_slvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 ref-side unit, matched
+Nub5a dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 5 ref-side unit, cell 1 of 8: 4-fin cells average the mismatch like a unit-element array
+Nub5b dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 8, as above
+Nub5c dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 3 of 8, as above
+Nub5d dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 4 of 8, as above
+Nub5e dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 5 of 8, as above
+Nub5f dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 6 of 8, as above
+Nub5g dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 7 of 8, as above
+Nub5h dn ref sb5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 8 of 8, as above
 Nsb5 sb5 tp5 rb vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 switch to rb
 Npb5 sb5 tp5 pk vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 5 park
-Nud5 vdd ref sd5 vss nmos_slvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 dump unit: keeps 63 fins on ts at every code
+Nud5a vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ bit 5 dump unit, cell 1 of 8: 4-fin cells average the mismatch like a unit-element array
+Nud5b vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 2 of 8, as above
+Nud5c vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 3 of 8, as above
+Nud5d vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 4 of 8, as above
+Nud5e vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 5 of 8, as above
+Nud5f vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 6 of 8, as above
+Nud5g vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 7 of 8, as above
+Nud5h vdd ref sd5 vss nmos_slvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ cell 8 of 8, as above
 Nsd5 sd5 tb5 ts vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,mm,1)} $ bit 5 dump switch
 Npd5 sd5 tb5 pk vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,mm,1)} $ bit 5 dump park
 * wire loads of the local nets
