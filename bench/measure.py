@@ -149,9 +149,16 @@ def settle_index(resp, tol):
     return int(off[-1] + 1) if len(off) else 0
 
 
+# a slicer decides the level after a 1 differently from the level after a 0 by its memory (up to
+# about 0.5 mV); finer scans see that as extra flips next to the trip
+FLIP_BAND_STEPS = 2
+
+
 def flip_point(levels, decisions, rising=True):
-    """The level at which a monotonic scan flips its decision once: decisions 0 then 1 for rising
-    levels (rising=True), or 1 then 0 (rising=False). Returns (midpoint, lower, upper)."""
+    """The level at which a scan flips its decision: decisions 0 then 1 for rising levels
+    (rising=True), or 1 then 0 (rising=False). Returns (midpoint, lower, upper). Extra flips are
+    taken as the slicer's memory only when they lie within FLIP_BAND_STEPS adjacent steps with at
+    least two clean levels on either side; the bracket then spans the band."""
     lv = np.asarray(levels, float)
     dec = np.asarray(decisions, bool)
     need(len(lv) == len(dec) and len(lv) >= 2, "a scan needs two or more decisions")
@@ -162,9 +169,11 @@ def flip_point(levels, decisions, rising=True):
     need(dec[-1], "the scan never flips: the flip lies beyond its upper end")
     need(not dec[0], "the scan starts flipped: the flip lies beyond its lower end")
     ch = np.nonzero(dec[1:] != dec[:-1])[0]
-    need(len(ch) == 1, f"the scan flips {len(ch)} times: {dec.astype(int)}")
-    k = ch[0]
-    return 0.5 * (lv[k] + lv[k + 1]), lv[k], lv[k + 1]
+    if len(ch) > 1:
+        need(ch[-1] - ch[0] <= FLIP_BAND_STEPS and ch[0] >= 1 and ch[-1] <= len(dec) - 3,
+             f"the scan flips {len(ch)} times: {dec.astype(int)}")
+    lo, hi = lv[ch[0]], lv[ch[-1] + 1]
+    return 0.5 * (lo + hi), lo, hi
 
 
 def unwrap_period(x, period):

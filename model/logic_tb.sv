@@ -326,6 +326,24 @@ module logic_tb;
     return -1;
   endfunction
 
+  // the first two markers a whole number of words apart: a chance match in the data, off the
+  // markers' word grid, must not stand in for either
+  function automatic void find_markers(ref bit q[$], input int to, output int first, output int second);
+    first = -1;
+    second = -1;
+    for (int i = find_marker(q, 0, to); i >= 0; i = find_marker(q, i + 1, to))
+      for (int k = i + 16; k + 16 <= q.size() && k < to; k += 16) begin
+        int j = 0;
+        while (j < 16 && q[k + j] == MARKER[j]) j++;
+        if (j == 16) begin
+          first = i;
+          second = k;
+          return;
+        end
+      end
+    first = find_marker(q, 0, to);
+  endfunction
+
   // differing bits between received bit j and transmitted bit j + offset, where both exist
   function automatic int count_errors(ref bit rx[$], ref bit tx[$], input int offset, output int bits);
     int errors = 0;
@@ -383,6 +401,12 @@ module logic_tb;
       check((at % 2 == 1) == (late[c] % 2 == 1), $sformatf("self-test: parity of a %0d-bit offset", late[c]));
     end
     check(find_marker(prbs, 0, prbs.size()) == -1, "self-test: a stream without the marker has none");
+    rx = tx;
+    for (int k = 0; k < 16; k++) rx[300 + k] = MARKER[k];
+    for (int k = 0; k < 16; k++) rx[736 + k] = MARKER[k];
+    find_markers(rx, rx.size(), at, pos);
+    check(at == 96 && pos == 736,
+          $sformatf("self-test: markers at %0d and %0d past a chance match at 300 (known 96 and 736)", at, pos));
     check(word_at(tx, 96) == MARKER, "self-test: the marker word reads back bit 0 first");
     rx = prbs;
     for (int k = 0; k < 23; k++) rx[400 + k] = 1'b1;
@@ -690,10 +714,8 @@ module logic_tb;
         tx = tx_bits[l];
         rx = rx_bits[l];
         words = rx_words[l];
-        t1 = find_marker(tx, 0, tx_at_check[l]);
-        t2 = t1 < 0 ? -1 : find_marker(tx, t1 + 1, tx_at_check[l]);
-        r1 = find_marker(rx, 0, rx_at_check[l]);
-        r2 = r1 < 0 ? -1 : find_marker(rx, r1 + 1, rx_at_check[l]);
+        find_markers(tx, tx_at_check[l], t1, t2);
+        find_markers(rx, rx_at_check[l], r1, r2);
         check(t1 >= 0 && t2 > t1 && (t2 - t1) % 16 == 0 && r1 >= 0 && r2 - r1 == t2 - t1,
               $sformatf("lane %0d: both markers sent (bits %0d, %0d) and received (bits %0d, %0d)", l, t1, t2, r1, r2));
         if (t1 < 0 || r1 < 0) continue;

@@ -37,6 +37,18 @@ class FlipPoint(unittest.TestCase):
             with self.assertRaises(measure.MeasureError, msg=f"{levels} {decisions}"):
                 measure.flip_point(levels, decisions)
 
+    def test_memory_band_spans_its_flips(self):
+        dec = [0, 0, 0, 0, 0, 1, 0, 1, 1, 1, 1, 1]
+        levels = list(range(1, 13))
+        self.assertEqual(measure.flip_point(levels, dec), (6.5, 5.0, 8.0))
+        self.assertEqual(measure.flip_point(levels[::-1], dec[::-1]), (6.5, 5.0, 8.0))
+        self.assertEqual(measure.flip_point(levels, [1 - d for d in dec], rising=False), (6.5, 5.0, 8.0))
+
+    def test_flips_apart_or_at_the_ends_fail(self):
+        for dec in ([0, 0, 1, 1, 1, 0, 0, 1, 1, 1], [0, 1, 0, 1, 1, 1, 1], [0, 0, 0, 0, 1, 0, 1]):
+            with self.assertRaises(measure.MeasureError, msg=f"{dec}"):
+                measure.flip_point(list(range(len(dec))), dec)
+
     def test_nan_level_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.flip_point([1, np.nan, 3, 4], [0, 0, 1, 1])

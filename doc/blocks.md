@@ -295,9 +295,13 @@ The slicer is a StrongARM comparator with a NAND SR latch. While ck is low the S
 precharged (xa and xb by 3 fins, the pair's drains dp and dn by 5 fins, which restore them fully in
 reset at slow) and the SR latch holds the last decision. ck rising turns on the 24-fin tail and
 starts the next decision. `in` reaches the 16-fin input pair through a series transmission gate of
-at most 300 ohm, matched by an always-on dummy gate on `ref`. With cal = 1 the series gate opens and
-the pair's gate, not the pad, is tied to ref, so calibration never pulls the reference toward a
-parked line (DR-8).
+at most 300 ohm, matched by a dummy gate from `ref` to the other input. With cal = 1 the series gate
+opens and the pair's gate, not the pad, is tied to ref, so calibration never pulls the reference
+toward a parked line (DR-8). The tie is a 28-fin gate like the input gate, and in calibration the
+dummy opens too while a matched tie holds the other input, so each input sees one 28-fin gate to its
+source in either mode. The evaluation's kickback then moves both inputs as it does in use, and
+calibration trims the offset that use has. With a 2-fin tie against the always-on dummy, kickback
+moved only the tied input and calibration trimmed about 41 mV that use does not have.
 
 Two inverters on each side carry xa and xb to the latch. The first is skewed to switch early as its
 node falls, and the second drives the NAND input. They keep the latch's state-dependent load off the
@@ -307,7 +311,11 @@ sets q.
 The offset trim has a current of its own, which the code steers between one side of the StrongARM
 and a dump. The trim sink `Ntt` (18 fins, on ck like the tail) pulls node ts. Magnitude bit k has
 three units of 2^k slvt fins with their gates on ref: one on dp (the in side), one on dn (the ref
-side) and a dump unit on vdd. A set bit switches its in-side and ref-side units to the sign rails ra
+side) and a dump unit on vdd. The units of bits 2 to 5 are built of 4-fin cells (one, two, four and
+eight cells) on the unit's nodes. Our mismatch model gives every device 8 mV whatever its size, so a
+single 32-fin unit would carry 32 times the current error of bit 0, and under mismatch the carry
+from code 31 to 32 stepped by up to 6 mV. With cells the errors add like the square root of their
+number, as in a unit-element array. A set bit switches its in-side and ref-side units to the sign rails ra
 and rb, and a clear bit switches its dump unit to ts. Only one rail reaches ts, ra while t6 = 1 and
 rb while t6 = 0. So every code keeps exactly 63 unit fins on the sink, and the total trim current is
 the same at every code. Extra current on the in side acts as a higher input, so t6 = 1 moves the

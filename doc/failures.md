@@ -105,6 +105,47 @@ at the typical corner unless named.
   and the keeper's clock inverter. Left as it is: the
   PI drives it with CKS edges of 17 ps (20-80 %) at typ, and the lane closes at every corner.
 
+- **Calibration trimmed an offset that use does not have** (bench `slicer` at c457105: 43 mV left
+  after calibration at every corner, some calibrations timed out; the lane deck's calibration at
+  fast ran the even slicer to full scale and the lane took 73 errors in 160 bits). With mm = 0 the
+  trip at code 0 was -0.06 mV, yet calibration chose code +33 and left -40.8 mV. Cause: with cal = 1
+  the pair's gate gp was held to ref only by the 2-fin cal tie while gn stayed on the 28-fin dummy
+  gate, so the evaluation's kickback moved gp and not gn. Attempts: the dummy opened by cal like the
+  input gate, 9.88 mV left at typ (both gates on weak ties follow kickback, so calibration saw about
+  0.7 of the offset); the dummy opened by cal and the ties made 28-fin slvt like the input gate,
+  1.54 mV at typ and 2.73 mV at slow on the earlier trim. Fix: the latter, so each gate sees one
+  28-fin gate to its source in either mode.
+- **Binary trim units do not match under the bench's mismatch** (bench `slicer` with the matched
+  calibration gates on the trim of 7eb7f48: 6.58 mV left at typ and 5.94 mV at slow, two and one
+  calibrations timed out). The mismatch is 8 mV a device whatever its size, so a 32-fin unit carries
+  32 times the current error of bit 0: at seeds 10 and 15 the carry from code 31 to 32 stepped by
+  about 6 mV (5.8 LSB), and offset_cal, which reports the code on one side of the crossing, left the
+  whole step. Fix: the units of bits 2 to 5 are built of 4-fin cells (one, two, four and eight
+  cells), whose errors add like the square root of their number, as in a unit-element array; the
+  cells share the nodes of the unit they replace, so the trim's nominal steps do not move. Left
+  after calibration: 1.71 / 1.30 / 2.66 mV at typ / slow / fast (bench `slicer` on the cells with
+  the earlier restart rule).
+- **Calibrations timed out with their code already within an LSB** (the same runs: seeds 4 and 8 at
+  typ, 20 at slow). Cause: offset_cal's binary search can end one code beside the best, where a
+  neighbour's trip lies within the slicer's memory (0.25 to 0.5 mV) of zero; a 4-decision majority
+  there comes out either way, the one-LSB check fails, and the search restarted from the top, met the
+  same decisions again and ran into its time-out, which would cost the lane its spare. Fix: a failed
+  check moves the result one code toward the side that failed and checks again
+  (`rtl/offset_cal.sv`); the slicer and lane benches allow one such walk inside their windows.
+- **d_cosim's own delay is 1 ns by default**: the trim lagged the decisions by eight slicer cycles
+  and stale decisions were counted (first slicer-bench deck). Fix: `delay=1e-12` on the d_cosim
+  model, as on the bridges.
+- **A second Icarus d_cosim instance in one ngspice process fails** ("This VVP simulation has
+  already run and can not be reused"; private copies of libvvp.so abort in codespace_init). Fix: one
+  d_cosim holding both slicers' calibrations (`bench/offset_cal_cosim_pair.sv`) in the lane deck.
+- **A mismatch seed written after the corner header was ignored** (ngspice keeps the first
+  `.option seed` it reads). Fix: the benches write their seed ahead of the header.
+- **The slicer aperture is 7.0 ps at slow and 7.5 ps at ss, 0.665 V, -40 C** (bench `rx` at
+  7eb7f48 and the slow and cold crossing), against the 6 ps the timing budget gives the aperture and
+  the setup and hold window together. The 63 unit drains on each of dp and dn set it (4.5 ps without
+  them). A 36-fin tail (6.5 ps), a 32-fin slvt tail (6.75 ps) and a halved bank (6.0 ps, but bit 0
+  weighed 0.3 of bit 1) did not close it (open).
+
 ## Interpolator
 
 - **The PI was unpowered, its outputs at 20 mV** (`python3 bench/pi.py`). Cause: ngspice 45
@@ -226,6 +267,28 @@ at the typical corner unless named.
   the next capture edge, changed nothing, so the bench's timing is not the cause. The 3 errors of
   the wire = 2 lane at slow in the sign-off at 3a0c219 may share it. Left to the work on the
   corners.
+
+## Crossed corners
+
+The block benches ran once at four crossings inside the specification's ranges (`make crossed`,
+`bench/crossed.py`): A ss, 0.665 V, -40 C, R and C x1.2; B ff, 0.665 V, 125 C, x0.8; C ss, 0.665 V,
+125 C, x0.8; D ff, 0.735 V, -40 C, x1.2.
+
+- **The tx bench found no operating point at A** (`python3 bench/crossed.py tx A` at a96fc20): every
+  node of the div2 deck went to NaN at node xd.enx under the deck's 1 Tohm shunt. div2 itself was
+  not at fault: with 10 Gohm, as the rx, lane and measurement decks use, the deck converges. Fix:
+  the tx decks use 10 Gohm; every tx figure is met at A to D with the resized driver (run at
+  6ad9408 on e8bf34e's driver).
+- **The interpolator's INL is 5.99 degrees at A** against 2.57 at slow (bench `pi`, a96fc20), inside
+  the 10-degree row. Almost all of it is one term with a 128-code (180-degree) period, 5.5 degrees,
+  which averaging the two subsets only halves; it fits a delay offset between the even (pmos pass)
+  and odd (nmos pass) branches that grows at ss and -40 C. That cause is read from the residual's
+  shape and was not tested (open, no row missed).
+- **The slicer's aperture is 7.5 ps at A** (7.0 ps at slow; see Receiver), over its budget (open).
+- **The driver's code by corner gives 40 ohm of launch at B** (bench `tx` at B): the table keys the
+  code by the nearer locked corner, so B gets fast's two segments, which at 0.665 V and 125 C launch
+  at 40.5 / 38.9 ohm against the 25 to 32 ohm aimed at. Every tx figure holds at B; a code calibrated
+  against a reference resistor, which is later work, would choose three segments there.
 
 ## Block measurements for the model
 

@@ -181,10 +181,13 @@ positive shift), then tries magnitude bits t5 to t0 in turn and keeps a bit whil
 the same way. Each decision takes the first N decisions after a settle of `discard` words, eight
 decisions a word (the even slicer's are word bits 0, 2, ... 14, the odd slicer's 1, 3, ... 15).
 A check follows at one LSB below and one LSB above the result, clamped at full scale, and it must
-see ones below and zeros above. A failed check starts the search again until the search time-out,
-which leaves the slicer at status 3 with the trim its search had reached and fails the lane. An
-offset beyond the trim range saturates the result, so the check at full scale sees the same
-majority on both sides and the search ends in its time-out.
+see ones below and zeros above. A failed check moves the result one code toward the side that
+failed (down when the code below gave zeros, up when the code above gave ones) and checks again.
+The binary search can end one code beside the best one when a neighbouring code's trip point lies
+within the slicer's memory of zero, and the walk settles it without a new search. The time-out
+leaves the slicer at status 3 with the trim the search had reached and fails the lane. An offset
+beyond the trim range saturates the result, so the walk stays at full scale, the check keeps
+failing and the search ends in its time-out.
 
 | slicer status | meaning |
 |---|---|

@@ -239,6 +239,40 @@ window's equivalent noise bandwidth, 1/(4 sigma sqrt(pi)), is 56.9 GHz in the ty
 6.36 ps aperture), where the density at 1 GHz is 5.08 nV/rtHz. The latch's own noise during
 regeneration is left out. KLU is not used (it breaks `.noise`).
 
+## The lane's mismatch and its own calibration
+
+The transistor lane runs with threshold mismatch on every device (8 mV sigma, one seed,
+`SEED_MISMATCH` in `bench/lane.py`, written ahead of the corner header because ngspice keeps the
+first seed it reads). The draws follow the order in which the devices are read, so a trim found in
+another deck would not fit these slicers (DR-15), and the lane calibrates its own two slicers inside
+its own deck before the PRBS. The block measurements behind the model, the serialiser clock pre-run
+and the PI start-state deck run without mismatch, and the model's lane 0 has no slicer offset, so
+the trained code is that of a nominal lane.
+
+The deck opens with the calibration while the TX sends zero words, which holds the pad low as a
+parked driver does. The logic's `offset_cal` runs in ngspice's d_cosim under Icarus, one instance
+for both slicers (`bench/offset_cal_cosim_pair.sv`) because Icarus runs one design per ngspice
+process. The even copy is clocked by CKS and the odd one by CKSB, and each takes its own slicer's
+output at the falling edge of its clock. A step discards four cycles after the trim changes and
+takes the majority of four decisions, which is enough because the transient has no noise. The sign,
+six bits and two checks take 63 slicer cycles and one walk of the check 14 more; the bench reads
+busy, done and status 78 cycles after the start request, and a slicer still busy, not done or timed
+out fails the bench.
+
+Then a bench switch (1 S) forces the pad and each slicer's trip point is found twice, with its trim
+lines held at code 0 (eight trials) and at the code found (the trials that fit, at least eight). The
+pad shows the even trial around each CKS rising edge and the odd trial around each CKSB rising
+edge, so both slicers are searched at once. After a 1 the trial moves down and after a 0 up, by
+50 mV at first and 0.55 times as much each cycle after. The trials are read back as the pad less
+the reference at each sampling instant (the clock edge plus the measured sampling delay) and the
+decisions 110 ps after the edge. As in the slicer bench, the trip is the middle of the bracket
+between the highest input that gave a 0 and the lowest that gave a 1, and a search with only 0s or
+only 1s fails the bench. The switch opens 60 ps before the first PRBS bit leaves the serialiser,
+and the PRBS part follows unchanged, 12 ns later than without the calibration (a 25.1 ns deck).
+The figures are `cal_code_even` and `cal_code_odd` (positive with t6 set), `offset_even_before_mv`,
+`offset_odd_before_mv`, `offset_even_after_mv` and `offset_odd_after_mv` (trip points at code 0
+and at the code found) and `offset_bracket_max_mv` (the widest bracket).
+
 ## Results
 
 Schematic, no mismatch, the bench clock without jitter. The figures are those of `measure()` as the
