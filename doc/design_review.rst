@@ -7,9 +7,10 @@ first review and DR-14 to DR-22 from the second, held on the first lane's measur
 R2-4 were found by reading the design before the parts they concern existed.
 
 A state names the run that showed it. Lane figures are schematic (pre-layout transistor
-netlists), from the lane bench run by hand at each corner at e217cf5 (184 bits of PRBS7 sent, 160
-checked); model figures come from the same runs and from the model bench on the parameters they
-measured; logic figures from the logic bench at e217cf5, on its nominal parameter set. "Not built
+netlists), from the lane bench in the sign-off of a90f51e at each corner (184 bits of PRBS7 sent,
+160 or 152 checked, 8 mV of mismatch on every device); model and slicer figures come from the same
+sign-off; logic figures from its logic bench, on the nominal parameter set. Rows whose state names
+an older commit were not rerun since. "Not built
 yet" names the part that will carry the fix or its test. The rows and parts still open stand on
 ``signoff/pending`` with their reasons.
 
@@ -144,10 +145,14 @@ Severity is graded on three steps:
        ``cal`` opens it and ties the pair's gate, not the pad, to ``ref`` (``spice/rx_slicer.sp``).
      - The slicer calibration bench (rows ``slicer_*``), with ``in`` driven by a 50-ohm source
        parked at 0 V and then by full-swing PRBS.
-     - The gate is in the circuit, 194 ohm at typ, 284 ohm at slow and 132 ohm at fast against
-       300 ohm (``bench/rx.py``). ``offset_cal`` is built and calibrates every slicer of the model
-       in each model and logic-bench run; the slicer calibration bench with the parked line is not
-       built yet.
+     - Met at slow and fast, open at typ. Bench ``slicer`` (1af7bee, 20 seeds, 8 mV a device)
+       calibrates each seed through ``offset_cal`` in d_cosim with the pad parked at 0 V through
+       50 ohm and then under full-swing PRBS: worst offset left 1.71 / 1.36 / 2.66 mV at typ / slow
+       / fast, the same code in both modes but for a few seeds one code apart. At typ seed 4 times out
+       in both calibrations (its code within 0.21 mV), so the bench fails there (pending). The first
+       build of the bench found calibration trimming about 41 mV that use does not have (weak
+       calibration tie against the always-on dummy); the tie and dummy are now matched to the input
+       gate (Design failures, Receiver). The gate is 194 / 284 / 132 ohm against 300 ohm.
 
    * - DR-9 Half speed underflows the RX FIFO
      - In half speed the common word clock stays at CKRX/8 while the lane writes words at 0.5 GHz,
@@ -178,11 +183,12 @@ Severity is graded on three steps:
        step tracks gm, with an LSB of 1.0 to 2.0 mV at every corner.
      - ``bench/rx.py`` prints ``trim_lsb_mv`` and ``trim_range_mv`` at typ. The slicer bench prints
        them at every corner.
-     - Partly met (``bench/rx.py slicer`` at every corner, datasheet). The redesigned trim is
-       monotonic over all 127 codes at every corner, with mean steps of 1.34, 1.75 and 1.09 mV at
-       typ, slow and fast and ranges of +79/-89, +102/-119 and +67/-71 mV. Single steps still span
-       0.91 to 2.50 mV at typ, 1.14 to 3.94 mV at slow and 0.83 to 1.70 mV at fast, outside 1 to
-       2 mV (Design failures, Receiver).
+     - Met on the nominal trim (``RX_JOBS=1 python3 bench/rx.py slicer`` at 7eb7f48, every
+       corner): monotonic over all 127 codes, mean step 1.21 / 1.51 / 1.02 mV at typ / slow / fast,
+       single steps 0.73 to 2.44 mV, ranges +74/-78, +91/-99 and +64/-64 mV, memory at most 0.48 mV.
+       Under mismatch (bench ``slicer``, 20 seeds) the mean LSB is 1.22 / 1.52 / 1.06 mV with single
+       seeds from 0.89 to 1.74 mV, and the worst seed's range at fast is 50.6 mV on one side. The
+       units of bits 2 to 5 are built of 4-fin cells so the carries keep their step under mismatch.
 
    * - DR-12 The duty budget at CKS is smaller than its parts
      - ``clk_rx``'s 2 ps, the PI's 0.5 ps and ``pi_c2c``'s 2 ps add up to 4.5 ps against a 2 ps
@@ -225,10 +231,13 @@ Severity is graded on three steps:
      - The lane calibrates its own slicers inside its own deck through the logic's ``offset_cal``
        (d_cosim) on a 4-decision majority. The slicer bench calibrates its own seeds.
      - The lane prints its slicers' offsets before and after calibration, measured in that deck.
-     - Not built yet: the lane deck's own calibration through ``offset_cal`` in co-simulation
-       (pending key ``lane_slicer_calibration``). The lane runs without mismatch. The model draws
-       slicer mismatch for every slicer and calibrates it through the real ``offset_cal`` in every
-       model run (rows ``model_lanes_trained`` and ``model_cal_timeout_*``).
+     - Built. The lane deck runs with 8 mV of mismatch on every device (one seed) and calibrates
+       its two slicers through ``offset_cal`` in one d_cosim before the PRBS, then measures each
+       slicer's trip at code 0 and at the code found in the same deck (``offset_*_mv``,
+       ``cal_code_*``): -2.6 / -5.0 mV before and -0.42 / -0.39 mV after (even / odd) at typ,
+       -3.4 / -6.3 and -0.14 / -0.72 mV at slow, -1.9 / -4.4 and -0.26 / -0.26 mV at fast, with
+       every lane row met (sign-off of a90f51e). The slicer bench calibrates its own 20 seeds in
+       each seed's deck.
 
    * - DR-16 The interpolator table is measured five times a corner
      - The ``pi``, ``model`` and ``lane`` benches each measure the PI at three corners, and ``pi``
@@ -289,9 +298,10 @@ Severity is graded on three steps:
        1.5 ns of start-up, so that CI stays within 75 minutes.
      - Each bench prints its simulated nanoseconds and time points per ns, and ``.ci/run`` prints
        its time.
-     - Partly met. The lane deck runs at 801 time points per ns with 1.33 ns of start-up, 13.1 ns a
-       run; the lane bench costs about 29 CPU-minutes a corner and the model bench about 17. CI's
-       time is printed by ``.ci/run``.
+     - Partly met. The lane deck runs at 817 to 1022 time points per ns, 25.1 ns a run with its
+       12 ns of slicer calibration and offset searches in front (sign-off of a90f51e); the lane
+       bench costs about 32 CPU-minutes a corner, the model bench about 17 and the slicer bench 13
+       to 16. CI's time is printed by ``.ci/run``.
 
    * - DR-21 The drift line hid the wake margin
      - The wake must survive 5 ps of one-sided skew drift and 20 mV of reference drift. The
@@ -303,9 +313,12 @@ Severity is graded on three steps:
        ``clk_rx`` takes its threshold from the clock itself, or the model carries the reference drift
        into ``clk_rx``.
      - The model's wake run with both drifts, and the lane's timing margin at every corner.
-     - The lane's smaller side is 10.0 ps at slow (runs at e217cf5). ``clk_rx`` still compares
-       against ``rx_vref``, so the model must carry the drift. The model's wake run is not built
-       yet.
+     - ``clk_rx`` takes its threshold from the clock itself (AC coupling into a self-biased
+       inverter, f44f7f0): a 20 mV step of the clock's level moves its edges by 0.01 ps once
+       settled, and rx_vref no longer reaches it; its duty error with mismatch is 1.13 / 1.99 /
+       1.37 ps worst over 12 seeds at typ / slow / fast (``python3 bench/clk_rx.py --mismatch 12``),
+       within 2 ps. The lane's smaller side with mismatch is 24.5 / 21.2 / 26.9 ps at typ / slow /
+       fast, over the 9 ps aimed at (sign-off of a90f51e). The model's wake run is not built yet.
 
    * - DR-22 The constant-word rule flags correct PRBS23 and PRBS31
      - PRBS31's run of 31 ones delivers an all-ones 16-bit word once a period, and PRBS23's run of

@@ -38,37 +38,34 @@ measurements that feed them in `doc/measurements.md`; each circuit block in `doc
 
 "schematic": the transistor netlists of `spice/` (pre-layout, every local net with its 0.15 fF
 wire load). "model": the real-number model, its parameters measured at the same corner in the
-same run. The runs: `SIGNOFF_CORNER=C python3 bench/lane.py`, `python3 bench/model.py --params`
-(on the parameters that lane run measured) and `python3 bench/logic.py`, by hand at e217cf5 in a
-fresh clone; the PI and channel figures from the sign-off at 3a0c219, which the sign-off run of
-c134e76 repeated before it was stopped (its lane runs preceded the last model changes). The
-datasheet (`doc/datasheet.md`) holds every figure with its run.
+same run. The lane, model, slicer and logic figures come from the sign-off run of a90f51e inside
+`bash .ci/run` in a fresh clone; block figures from the runs the datasheet names. The datasheet
+(`doc/datasheet.md`) holds every figure with its run.
 
-| figure | corner | value | bits or codes | kind | run |
+| figure | corner | value | bits, codes or seeds | kind | run |
 |---|---|---|---|---|---|
-| lane PRBS7 errors / bits checked, at the code the logic trained on the model | typ / slow / fast | 0 / 160 each | PRBS7, 184 sent | schematic | lane by hand at e217cf5 |
-| code the logic chose for lane 0 (window found by the search) | typ / slow / fast | 63 (113) / 3 (69) / 108 (121) | 256 codes | model | same |
-| receive-pad eye width at +-50 mV, transistors / model | typ / slow / fast | 0.776 / 0.796, 0.368 / 0.408, 0.904 / 0.904 UI | as above | schematic / model | same |
-| model against transistors: eye width error (row at most 20 %) | typ / slow / fast | 2.6 / 10.9 / 0 % | as above | both | same |
-| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 22.7 (22.7 / 27.8) / 10.0 (10.0 / 17.1) / 27.3 (27.3 / 30.1) ps | as above | schematic | same |
-| energy per bit (breakdown in the datasheet) | typ / slow / fast | 0.210 / 0.178 / 0.246 pJ/bit | as above | schematic + stated estimate | same |
-| CKS even-to-odd spacing (62.5 ps ideal) | typ / slow / fast | 60.41 / 58.98 / 60.96 ps | | schematic | same |
-| model of 16 lanes and the spare: errors / lanes trained | typ / slow / fast | 0 / 17 at each | 256 bits a lane | model | model by hand at e217cf5 |
-| model: training time, reset release to every lane active | typ / slow / fast | 7.84 / 7.42 / 7.93 us | | model | same |
-| model: calibration time-outs caught / missed | typ / slow / fast | 1 / 0 at each | | model | same |
-| logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 1609; 0 / 29122 | 12 cases | model + RTL | logic by hand at e217cf5 |
-| slicer trim: mean step / range at code -63 and +63 (DR-11) | typ / slow / fast | 1.34 mV +79/-89, 1.75 mV +102/-119, 1.09 mV +67/-71 mV | 127 codes | schematic | `bench/rx.py slicer` at c134e76 |
+| lane PRBS7 errors / bits checked, with 8 mV mismatch on every device and the slicers calibrated in the deck | typ / slow / fast | 0 / 160, 0 / 152, 0 / 152 | PRBS7, 184 sent | schematic | sign-off of a90f51e |
+| code the logic chose for lane 0 on the model (window found) | typ / slow / fast | 71 (120) / 12 (107) / 117 (123) | 256 codes | model | same |
+| receive-pad eye width at +-50 mV, transistors / model (row 0.55 UI at slow) | typ / slow / fast | 0.876 / 0.876, 0.760 / 0.756, 0.920 / 0.924 UI | as above | schematic / model | same |
+| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 24.5 (24.5 / 31.3) / 21.2 (21.2 / 27.1) / 26.9 (26.9 / 31.2) ps | as above | schematic | same |
+| lane slicers' offset before / after their calibration in the lane deck, even; odd | typ / slow / fast | -2.6 / -0.42, -5.0 / -0.39; -3.4 / -0.14, -6.3 / -0.72; -1.9 / -0.26, -4.4 / -0.26 mV | one mismatch seed | schematic | same |
+| energy per bit (breakdown in the datasheet) | typ / slow / fast | 0.261 / 0.211 / 0.272 pJ/bit | as above | schematic + stated estimate | same |
+| slicer offset left after calibration, worst of 20 seeds (row 5 mV) | typ / slow / fast | 1.71 (bench fails: seed 4 times out) / 1.36 / 2.66 mV | 20 seeds, 8 mV a device | schematic | same |
+| model of 16 lanes and the spare: errors / lanes trained / training time | typ / slow / fast | 0 / 17 / 7.99 us, 0 / 17 / 7.76 us, 0 / 17 / 7.92 us | 256 bits a lane | model | same |
+| logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 1621; 0 / 29122 | 12 cases | model + RTL | same |
+| slicer trim: mean step / range at code -63 and +63 (DR-11) | typ / slow / fast | 1.21 mV +74/-78, 1.51 mV +91/-99, 1.02 mV +64/-64 mV | 127 codes | schematic | `RX_JOBS=1 bench/rx.py slicer` at 7eb7f48 |
 | slicer sampling delay / aperture | typ / slow / fast | 3.9 / 5.5, 4.9 / 7.0, 2.9 / 4.5 ps | | schematic | same |
-| PI INL / smallest step | typ / slow / fast | 2.11 / 1.23, 2.57 / 1.16, 1.27 / 1.13 deg | 256 codes | schematic | sign-off at 3a0c219 and at c134e76 |
+| tx_drv launch resistance at its strength code | typ / slow / fast | 26.5 / 24.8 (3 segments), 31.7 / 26.6 (4), 27.3 / 28.5 (2) ohm | | schematic | `bench/tx.py` at e8bf34e |
+| clk_rx duty error with mismatch, worst of 12 seeds | typ / slow / fast | 1.13 / 1.99 / 1.37 ps | 12 seeds | schematic | `bench/clk_rx.py --mismatch 12` at f44f7f0 |
+| PI INL / smallest step | typ / slow / fast | 2.11 / 1.23, 2.57 / 1.16, 1.27 / 1.13 deg | 256 codes | schematic | sign-off of a90f51e |
 | channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | same |
-| lane with every wire load doubled: errors / bits, pad eye, model eye error | typ / slow / fast | 0 / 160, 0.752 UI, 3.2 %; no run (ser8 fails, see failures); 0 / 160, 0.892 UI, 0 % | PRBS7 | schematic / model | `make wire2x` at e217cf5 and its reruns (datasheet) |
 
-Open rows stand on `signoff/pending` with their reasons: the receive-pad eye at slow (0.368 UI
-against 0.55, and the stretch row of the pad eye at every corner), and every row of the parts not
-built yet (half speed, idle and wake, the slicer calibration bench over mismatch seeds, the flow).
-The lane bench costs about 29 CPU-minutes a corner (block measurements 15, the 13.1 ns lane deck
-at 801 time points per ns about 11, the model's training and replay the rest), the model bench
-about 17.
+Open rows stand on `signoff/pending` with their reasons: the slicer calibration rows at typ (one
+seed of 20 times out), and every row of the parts not built yet (half speed, idle and wake, the
+flow). The block benches also ran once at four crossed corners outside CI (`make crossed`;
+doc/failures.md, Crossed corners). The lane bench costs about 32 CPU-minutes a corner (block
+measurements 15, the 25.1 ns lane deck with its calibration about 16, the model's training and
+replay the rest), the model bench about 17 and the slicer bench 13 to 16.
 
 No noise source other than the TX clock's seeded random jitter (0.2 ps rms) is simulated in the
 transistor lane, so no error rate is estimated here; the budget that states the noise and jitter
@@ -111,8 +108,9 @@ Two commands do all set-up and use on a fresh machine with the tools below:
 Other targets: `make model` (the model bench at typ), `make logic` (the logic bench), `make tests`
 (the measurement tests alone), `make measure` (the block measurements alone), `make wire2x` (the
 pi and lane benches at every corner with every wire load doubled, outside CI; see the datasheet),
-and one block bench at the typical corner: `make pi`, `make channel`, `make tx`, `make rx`,
-`make clk_rx`. Any bench at another corner by hand: `SIGNOFF_CORNER=slow python3 bench/pi.py`.
+`make crossed BENCH=NAME CROSSINGS="A B C D"` (one block bench at the four crossed corners,
+outside CI), and one block bench at the typical corner: `make pi`, `make channel`, `make tx`,
+`make rx`, `make clk_rx`, `make slicer` (the slicer calibration over 20 mismatch seeds). Any bench at another corner by hand: `SIGNOFF_CORNER=slow python3 bench/pi.py`.
 Under the sign-off, one bench at one corner: `signoff sim signoff/ondrel.toml lane --corner typ`.
 
 ## Tools the project needs

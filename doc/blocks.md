@@ -685,6 +685,41 @@ with that of a data pad's two slicers (cal = 0, trim 0, clock high) as `cin_ff`,
 `cin_mismatch_pct`. With `--mismatch N` it adds N runs with 8 mV of threshold mismatch a device,
 seeds 1 to N, and prints the worst, mean and standard deviation of the signed duty error (`mm_*`).
 
+### slicer
+
+`bench/slicer.py` runs the logic's own offset calibration on 20 mismatched slicers and measures what
+it leaves (rows `slicer_offset_after_cal` and `slicer_seeds`). Each seed is one deck (`.option
+seed` 1 to 20, written ahead of the corner header) with one slicer, its own `rx_vref` and one
+`offset_cal`, which Icarus runs inside ngspice through d_cosim (`bench/offset_cal_cosim.sv`).
+Every device draws an 8 mV sigma threshold shift, and each trip is measured in the same transient as
+its calibration, so a code is judged on the draws that produced it. `offset_cal` runs on the
+slicer's 8 GHz clock with a 4-decision majority and 5 discarded cycles; a search with one walk of
+its check takes 88 cycles, and one that needs more ends in its time-out, which fails the bench.
+
+A deck measures the trips at codes 0, +63 and -63, then calibrates with the pad parked at 0 V
+through 50 ohm (150 fF of pad), then with full-swing 16 Gb/s PRBS7 through 50 ohm (DR-8), and
+measures the trip at each code found. The trips use the rx bench's successive approximation with a
+60 mV first step and 12 or 13 trials, and resolve to 0.1 to 0.4 mV. The LSB of a seed is
+(trip(-63) - trip(+63))/126. The bench prints `residual_offset_mv` (the worst |trip| at a code
+found, over seeds and both input modes), `untrimmed_offset_mv`, `trim_lsb_mv` with its smallest and
+largest seed, `trim_range_pos_mv` and `trim_range_neg_mv` (the worst seed's), `cal_codes`,
+`cal_timeouts` and `seeds`. A corner simulates 619.5 ns, 13 to 16 CPU-minutes on an idle machine.
+
+Schematic, 20 seeds a corner, `python3 bench/slicer.py` at 1af7bee (the netlist of this commit):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| worst offset left after calibration | 1.71 mV | 1.36 mV | 2.66 mV |
+| worst offset before calibration | 32.4 mV | 34.5 mV | 31.9 mV |
+| LSB, mean (smallest, largest seed) | 1.22 (1.03, 1.41) mV | 1.52 (1.31, 1.74) mV | 1.06 (0.89, 1.24) mV |
+| range of the worst seed, code -63 / +63 | +67.0 / -61.6 mV | +82.7 / -79.1 mV | +58.8 / -50.6 mV |
+| calibrations ending with a code, of 40 | 38 | 40 | 40 |
+
+At typ seed 4 times out in both calibrations: its trip at the code reached is 0.14 and 0.21 mV,
+but the one-LSB check keeps failing there and the walk does not settle it, so the bench fails at
+typ. At fast the mean LSB stays above 1.0 mV, but single seeds reach 0.89 mV and the worst seed's
+range is 50.6 mV on one side, under the 63 LSB that DR-11 asks of the nominal trim.
+
 ### pi
 
 `bench/pi.py` runs the interpolator from the phase source, fed by an ideal 8 GHz CKRX (15 ps edges,

@@ -2,107 +2,119 @@
 
 Every figure names its corner, whether it comes from the transistor schematic ("schematic") or
 the real-number model ("model"), the bits simulated where bits apply, and the run that made it.
-Runs by hand are `python3 bench/NAME.py` at typ, or with `SIGNOFF_CORNER=slow|fast`; the lane,
-model and logic runs below were made at commit e217cf5 (a fresh clone), whose benches and
-circuits are this commit's. No noise or jitter source other than the TX clock's seeded random
+The lane, model, slicer and logic figures below come from the sign-off run of commit a90f51e
+(`signoff run signoff/ondrel.toml` inside `bash .ci/run` in a fresh clone), whose benches and
+circuits are this commit's. Runs by hand are `python3 bench/NAME.py` at typ, or with
+`SIGNOFF_CORNER=slow|fast`. No noise or jitter source other than the TX clock's seeded random
 jitter (0.2 ps rms) is simulated in the transistor lane, and no error rate is estimated (the
 budget comes later).
 
 ## The lane (bench `lane`, schematic, with the model's replay)
 
-Runs: `SIGNOFF_CORNER=C python3 bench/lane.py` at e217cf5 for C = typ, slow, fast. Each run
-measures every block for the model at its corner (`bench/measure.py`), trains the model of 17
-lanes with the real lane logic (lane 0 carries this lane's skew), runs the transistor lane at the
-code the logic found for lane 0, and replays the same bits, aggressor streams and CK8T edges
-through the model to compare the two receive pads on one grid. 184 bits are sent a run; `bits`
-are those checked against the known PRBS7. Handoffs (DR-1): the even slicer into its CKSB retime
-latch, each demultiplexer level on both edges of its clock, and q0..q7 at the 2 GHz falling edge
-where `rx_gear` captures.
+Runs: bench `lane` in the sign-off of a90f51e at typ, slow and fast. Each run measures every
+block for the model at its corner without mismatch (`bench/measure.py`), trains the model of 17
+lanes with the real lane logic (lane 0 carries this lane's skew), and runs the transistor lane at
+the code the logic found for lane 0. The transistor lane carries 8 mV of threshold mismatch on every
+device (one seed), and calibrates its own two slicers through `offset_cal` in d_cosim before the
+PRBS, measuring each slicer's trip at code 0 and at the code found in the same deck (doc/
+measurements.md). The driver runs at the strength code of its corner (four segments at slow, three
+at typ, two at fast). The model then replays the same bits, aggressor streams and CK8T edges so the
+two receive pads are compared on one grid. 184 bits are sent a run; `bits` are those checked
+against the known PRBS7 (152 at slow, where the last capture edge falls just past the checked
+window). Handoffs (DR-1): the even slicer into its CKSB retime latch, each demultiplexer level on
+both edges of its clock, and q0..q7 at the 2 GHz falling edge where `rx_gear` captures.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | `errors` | 0 | 0 | 0 |
-| `bits` | 160 | 160 | 160 |
+| `bits` | 160 | 152 | 152 |
 | `ui_ps` | 62.5 | 62.5 | 62.5 |
 | `aggressors` | 2 | 2 | 2 |
-| `eye_width_ui` | 0.776 | 0.368 | 0.904 |
-| `model_eye_width_ui` | 0.796 | 0.408 | 0.904 |
-| `model_eye_error_pct` | 2.577 | 10.87 | 0 |
-| `eye_left_shift_ps` | -0.75 | -1.25 | -0.25 |
-| `eye_right_shift_ps` | 0.5 | 1.25 | -0.25 |
-| `timing_margin_ps` | 22.75 | 10.02 | 27.26 |
-| `timing_margin_early_ps` | 22.75 | 10.02 | 27.26 |
-| `timing_margin_late_ps` | 27.84 | 17.1 | 30.06 |
-| `timing_margin_even_early_ps` | 24 | 12.55 | 28.18 |
-| `timing_margin_even_late_ps` | 27.84 | 17.1 | 30.06 |
-| `timing_margin_odd_early_ps` | 22.75 | 10.02 | 27.26 |
-| `timing_margin_odd_late_ps` | 30.45 | 21.48 | 31.59 |
-| `model_timing_margin_early_ps` | 25.76 | 16.47 | 28.72 |
-| `model_timing_margin_late_ps` | 27.04 | 15.86 | 29.57 |
-| `model_ckrx_error_ps` | -0.1286 | -0.1674 | -0.135 |
-| `model_p0_error_ps` | -0.2183 | -0.2921 | -0.1788 |
-| `model_pi_error_ps` | 1.579 | 3.091 | 0.6617 |
-| `model_odd_sample_error_ps` | 1.953 | 3.158 | 1.479 |
-| `model_tx_edge_error_mean_ps` | -0.03877 | -0.06991 | -0.01302 |
-| `model_tx_edge_error_spread_ps` | 0.6666 | 1.046 | 0.4514 |
-| `code` | 63 | 3 | 108 |
+| `eye_width_ui` | 0.876 | 0.76 | 0.92 |
+| `model_eye_width_ui` | 0.876 | 0.756 | 0.924 |
+| `model_eye_error_pct` | 0 | 0.5263 | 0.4348 |
+| `eye_left_shift_ps` | -0.25 | 0 | -0.25 |
+| `eye_right_shift_ps` | -0.25 | -0.25 | 0 |
+| `timing_margin_ps` | 24.46 | 21.19 | 26.91 |
+| `timing_margin_early_ps` | 24.46 | 21.19 | 26.91 |
+| `timing_margin_late_ps` | 31.33 | 27.07 | 31.23 |
+| `timing_margin_even_early_ps` | 26.29 | 24.41 | 27.92 |
+| `timing_margin_even_late_ps` | 31.33 | 27.07 | 31.23 |
+| `timing_margin_odd_early_ps` | 24.46 | 21.19 | 26.91 |
+| `timing_margin_odd_late_ps` | 32.31 | 29.68 | 31.9 |
+| `model_timing_margin_early_ps` | 27.66 | 25.92 | 28.82 |
+| `model_timing_margin_late_ps` | 28.82 | 24.44 | 30.09 |
+| `model_ckrx_error_ps` | 0.05916 | 0.1608 | 0.06898 |
+| `model_p0_error_ps` | -0.2252 | -0.289 | -0.2019 |
+| `model_pi_error_ps` | 1.986 | 1.874 | 1.337 |
+| `model_odd_sample_error_ps` | 1.307 | 2.634 | 0.6792 |
+| `model_tx_edge_error_mean_ps` | -0.002066 | -0.03546 | 0.01388 |
+| `model_tx_edge_error_spread_ps` | 1.265 | 1.664 | 1.097 |
+| `code` | 71 | 12 | 117 |
+| `cal_code_even` | -2 | -3 | -2 |
+| `cal_code_odd` | -4 | -4 | -4 |
+| `offset_even_before_mv` | -2.594 | -3.387 | -1.875 |
+| `offset_odd_before_mv` | -4.988 | -6.279 | -4.42 |
+| `offset_even_after_mv` | -0.4189 | -0.1441 | -0.2581 |
+| `offset_odd_after_mv` | -0.3944 | -0.7196 | -0.2645 |
+| `offset_bracket_max_mv` | 1.083 | 1.045 | 0.7537 |
 | `model_train_errors` | 0 | 0 | 0 |
 | `model_train_lanes_trained` | 17 | 17 | 17 |
-| `model_train_window_lane0` | 113 | 69 | 121 |
+| `model_train_window_lane0` | 120 | 107 | 123 |
 | `skew_ps` | 28.34 | 28.34 | 28.34 |
-| `sampling_delay_ps` | 3.679 | 4.628 | 2.801 |
-| `vref_mv` | 350.5 | 333.2 | 367.7 |
-| `model_vref_mv` | 349.7 | 332.2 | 367.2 |
-| `cks_even_to_odd_ps` | 60.41 | 58.98 | 60.96 |
-| `cks_spacing_error_ps` | -2.09 | -3.516 | -1.537 |
-| `cks_high_ps` | 63.31 | 62.15 | 63.72 |
-| `energy_tx_pj_per_bit` | 0.004224 | 0.003994 | 0.00485 |
-| `energy_drv_pj_per_bit` | 0.09035 | 0.07212 | 0.09874 |
-| `energy_pi_pj_per_bit` | 0.04176 | 0.03535 | 0.05011 |
-| `energy_rx_pj_per_bit` | 0.02573 | 0.02005 | 0.03431 |
-| `energy_clock_lane_share_pj_per_bit` | 0.009853 | 0.006839 | 0.01185 |
-| `energy_bench_ck8_pj_per_bit` | 0.004921 | 0.006556 | 0.01247 |
-| `energy_bench_phases_pj_per_bit` | 0.00296 | 0.002636 | 0.003442 |
+| `sampling_delay_ps` | 3.24 | 4.189 | 2.362 |
+| `vref_mv` | 349.9 | 332.5 | 367.5 |
+| `model_vref_mv` | 349.6 | 332.1 | 367.2 |
+| `cks_even_to_odd_ps` | 61.05 | 59.73 | 61.78 |
+| `cks_spacing_error_ps` | -1.451 | -2.765 | -0.7225 |
+| `cks_high_ps` | 63.15 | 61.65 | 64 |
+| `energy_tx_pj_per_bit` | 0.004228 | 0.004004 | 0.004853 |
+| `energy_drv_pj_per_bit` | 0.1023 | 0.09915 | 0.09508 |
+| `energy_pi_pj_per_bit` | 0.04502 | 0.03735 | 0.05451 |
+| `energy_rx_pj_per_bit` | 0.02626 | 0.02032 | 0.03532 |
+| `energy_clock_lane_share_pj_per_bit` | 0.01169 | 0.01054 | 0.01115 |
+| `energy_bench_ck8_pj_per_bit` | 0.03847 | 0.007065 | 0.03756 |
+| `energy_bench_phases_pj_per_bit` | 0.003032 | 0.002641 | 0.003489 |
 | `energy_multiphase_estimate_pj_per_bit` | 0.03 | 0.03 | 0.03 |
-| `energy_pj_per_bit` | 0.2098 | 0.1775 | 0.2458 |
-| `setup_even_retime_ps` | 95.87 | 84.47 | 104 |
-| `hold_even_retime_ps` | 18.72 | 26.39 | 13.71 |
-| `setup_even_level1_ps` | 71.55 | 74.42 | 69.17 |
-| `hold_even_level1_ps` | 47.07 | 42.29 | 50.09 |
-| `setup_odd_level1_ps` | 62.05 | 61.72 | 63.25 |
-| `hold_odd_level1_ps` | 51.06 | 46.72 | 53.35 |
-| `setup_even_level2a_ps` | 134.2 | 137.4 | 132.2 |
-| `hold_even_level2a_ps` | 102.8 | 93.4 | 108.6 |
-| `setup_even_level2b_ps` | 134.3 | 136.4 | 132.3 |
-| `hold_even_level2b_ps` | 103.3 | 97.15 | 109.2 |
-| `setup_odd_level2a_ps` | 134.3 | 137.2 | 132.3 |
-| `hold_odd_level2a_ps` | 103 | 93.4 | 108.6 |
-| `setup_odd_level2b_ps` | 134 | 136.4 | 131.9 |
-| `hold_odd_level2b_ps` | 102.8 | 93.5 | 108.6 |
-| `setup_gear_q0_ps` | 236.6 | 229.8 | 240.6 |
-| `hold_gear_q0_ps` | 259.5 | 265 | 256.2 |
-| `setup_gear_q1_ps` | 236 | 229.5 | 240 |
-| `hold_gear_q1_ps` | 259 | 265.8 | 256 |
-| `setup_gear_q2_ps` | 236 | 229.5 | 240 |
-| `hold_gear_q2_ps` | 259.6 | 265.4 | 255.9 |
-| `setup_gear_q3_ps` | 237 | 229.5 | 241.2 |
-| `hold_gear_q3_ps` | 260.1 | 265 | 256.6 |
-| `setup_gear_q4_ps` | 236.9 | 230.2 | 241.1 |
-| `hold_gear_q4_ps` | 260.3 | 265.3 | 256.7 |
-| `setup_gear_q5_ps` | 236.1 | 229.4 | 240.5 |
-| `hold_gear_q5_ps` | 260.1 | 266.3 | 256.5 |
-| `setup_gear_q6_ps` | 236.1 | 228.7 | 240.5 |
-| `hold_gear_q6_ps` | 259.5 | 265.3 | 255.9 |
-| `setup_gear_q7_ps` | 236 | 228.7 | 240 |
-| `hold_gear_q7_ps` | 260.1 | 266.1 | 256.6 |
+| `energy_pj_per_bit` | 0.261 | 0.2111 | 0.272 |
+| `setup_even_retime_ps` | 95.39 | 84.34 | 103.7 |
+| `hold_even_retime_ps` | 18.83 | 26.49 | 13.51 |
+| `setup_even_level1_ps` | 71.19 | 73.61 | 68.99 |
+| `hold_even_level1_ps` | 46.97 | 41.87 | 50.78 |
+| `setup_odd_level1_ps` | 62.5 | 62.16 | 63.5 |
+| `hold_odd_level1_ps` | 50.4 | 45 | 53.02 |
+| `setup_even_level2a_ps` | 135.1 | 138.8 | 132.3 |
+| `hold_even_level2a_ps` | 101.6 | 91.09 | 108 |
+| `setup_even_level2b_ps` | 134.7 | 138.2 | 132.2 |
+| `hold_even_level2b_ps` | 102.7 | 96.06 | 108.3 |
+| `setup_odd_level2a_ps` | 134.9 | 138.8 | 132.6 |
+| `hold_odd_level2a_ps` | 102 | 91.27 | 108 |
+| `setup_odd_level2b_ps` | 134.2 | 137.8 | 132.1 |
+| `hold_odd_level2b_ps` | 101.5 | 90.88 | 107.5 |
+| `setup_gear_q0_ps` | 235.6 | 228.9 | 240.7 |
+| `hold_gear_q0_ps` | 259.7 | 264.8 | 256.1 |
+| `setup_gear_q1_ps` | 235.4 | 229.5 | 240.6 |
+| `hold_gear_q1_ps` | 259.4 | 265.4 | 255.9 |
+| `setup_gear_q2_ps` | 235.5 | 230.2 | 239.8 |
+| `hold_gear_q2_ps` | 260.2 | 266.6 | 256.3 |
+| `setup_gear_q3_ps` | 236 | 229.7 | 239.1 |
+| `hold_gear_q3_ps` | 260 | 264.2 | 255.6 |
+| `setup_gear_q4_ps` | 236.4 | 230.2 | 239.4 |
+| `hold_gear_q4_ps` | 259.7 | 265.1 | 256.2 |
+| `setup_gear_q5_ps` | 235.8 | 229.4 | 240.5 |
+| `hold_gear_q5_ps` | 259.8 | 265.2 | 256.3 |
+| `setup_gear_q6_ps` | 235.8 | 228.3 | 240.1 |
+| `hold_gear_q6_ps` | 260 | 265.6 | 256.3 |
+| `setup_gear_q7_ps` | 235.8 | 229.2 | 240.5 |
+| `hold_gear_q7_ps` | 260.5 | 266.1 | 256.3 |
 | `divider_start_tx4` | 0 | 0 | 0 |
 | `divider_start_tx2` | 0 | 0 | 0 |
 | `divider_start_rx4` | 1 | 1 | 1 |
 | `divider_start_rx2` | 1 | 1 | 1 |
-| `lane_sim_ns` | 13.1 | 13.1 | 13.1 |
-| `lane_timepoints_per_ns` | 801.2 | 801.1 | 801.7 |
-| `sim_ns` | 50.56 | 50.56 | 50.56 |
-| `timepoints_per_ns` | 1018.7 | 1021.3 | 1021.4 |
+| `lane_sim_ns` | 25.1 | 25.1 | 25.1 |
+| `lane_timepoints_per_ns` | 894.2 | 816.7 | 1022 |
+| `sim_ns` | 62.56 | 62.56 | 62.56 |
+| `timepoints_per_ns` | 1014 | 985.5 | 1067 |
 
 Eye widths are measured at +-50 mV about the reference on a 0.25 ps grid, the transistor pad
 resampled onto the replay's grid; `model_eye_error_pct` is the difference of the two widths over
@@ -117,9 +129,15 @@ demultiplexers, dividers, rx_vref), a seventeenth of the forwarded clock's ser2,
 (DR-17), the charge the bench's CK8T sources and the eight phase outputs deliver, and the
 multiphase generator the bench stands in for as a stated model estimate of 0.03 pJ/bit (DR-13).
 The aggressors' drivers are not charged to the lane. The rows: `energy_per_bit_typ` (at most
-1.2 pJ/bit) and the stretch row `energy_per_bit` (at most 0.5 at every corner) are met.
+1.2 pJ/bit) and the stretch row `energy_per_bit` (at most 0.5 at every corner) are met. The bench
+CK8T term rose from 0.005 to 0.038 pJ/bit at typ once the calibration phase was put in front of the
+PRBS; the ideal CK8T source shows current at flat clock levels in the earlier runs too, so this term
+is not trusted and is left in the total as an overestimate (open).
 
 ## The lane with every wire load doubled (`make wire2x`)
+
+The sweep below was run at e217cf5 and was not run again on the resized driver, the new slicer or
+the lane's calibration (pending key `wire2x_lane_slow`).
 
 Runs at e217cf5: `make wire2x` (`signoff sim ... pi|lane --corner C --at wire=2`, one process
 each), of which the pi run at typ and the lane run at fast finished; the other four stopped at once
@@ -149,9 +167,9 @@ is open; it is a failure of the transmitter at that corner, not of the bench.
 
 ## The model (bench `model`, model)
 
-Runs: `SIGNOFF_CORNER=C python3 bench/model.py --params F` at e217cf5, F being the block
-parameters the lane run above measured at corner C (`measure/model_params.txt` in its run
-folder); under the sign-off the model bench measures them itself, with the same decks and seeds.
+Runs: bench `model` in the sign-off of a90f51e at each corner; it measures the block parameters
+itself, with the same decks and seeds as the lane run above, and writes the driver's strength code
+of the corner into CTRL.
 Case `train` brings up 16 lanes and the spare with the real `lane_logic`, draws each lane's skew
 and each slicer's mismatch (13 mV sigma, an estimate) from fixed seeds, and checks every product
 lane's bits after `link_active`; case `caltimeout` gives one slicer an offset its trim cannot
@@ -162,10 +180,9 @@ cancel.
 | `errors` (the bench's comparison plus the logic's checkers, 16 product lanes) | 0 | 0 | 0 |
 | bits checked on every product lane after `link_active` | 256 | 256 | 256 |
 | `lanes_trained` (of 17) | 17 | 17 | 17 |
-| `train_time_us` (reset release to every lane active, on the 100 MHz reference) | 7.84 | 7.42 | 7.93 |
+| `train_time_us` (reset release to every lane active, on the 100 MHz reference) | 7.99 | 7.76 | 7.92 |
 | `cal_timeout_cases` / `cal_timeout_misses` | 1 / 0 | 1 / 0 | 1 / 0 |
-| eye window found by the search, narrowest / widest lane | 110 / 113 codes | 69 / 75 codes | 119 / 122 codes |
-| simulated time, case `train` / `caltimeout` | 9.49 / 8.40 us | 9.07 / 7.85 us | 9.58 / 8.45 us |
+| eye window found by the search for lane 0 | 119 codes | 109 codes | 123 codes |
 
 Rows `model_errors`, `model_lanes_trained`, `model_train_time` (at most 20 us) and
 `model_cal_timeout_*` are met at every corner. The model's part of each lane run above (lane 0
@@ -179,18 +196,17 @@ errors.
 
 ## The logic (bench `logic`)
 
-Run: `python3 bench/logic.py` at e217cf5, on the stated nominal parameter set
+Run: bench `logic` in the sign-off of a90f51e, on the stated nominal parameter set
 `tests/cases/model_params_nominal.txt` (no measured value; see the logic bench document).
 
 | figure | value |
 |---|---|
 | `failures` (failed checks, plus any case that could not run) | 0 |
-| `checks` | 1609 |
+| `checks` | 1621 |
 | `reset_unknown_outputs` / `reset_outputs_checked` (Icarus reset test) | 0 / 29122 |
 | cases ending ACTIVE, status 0: `train`, `cal_timeout`, `dead_lane` (lane 5 remapped), `dead_at_check` (lane 12 remapped), `clock_late`, `second_eye`, `prbs23`, `prbs31` (no checker error) | 8 of 8 |
 | cases ending FAIL as stated: `clock_absent` (status 1, count 0), `clock_6g4` (status 1, count 100), `clock_4g8` (status 1, count 75), `clock_stop` (status 2) | 4 of 4 |
 | clock detect count a 1 us window at 8 GHz | 125 |
-| simulator time, all cases (cores x s) / wall time | 1469 / 423 s |
 
 Rows `logic_failures`, `logic_checks`, `logic_reset_unknowns` and `logic_reset_outputs` are met.
 The planted fault `tests/faults/prbs_chk_single_constant_word.patch` must fail the bench.
@@ -209,23 +225,31 @@ The planted fault `tests/faults/prbs_chk_single_constant_word.patch` must fail t
 | ser2 | output duty distortion as an 8 GHz clock | 0.17 ps | 0.33 ps | 0.66 ps | same |
 | ser8 + tx_drv | PRBS7 through the channel: errors / bits | 0 / 144 | 0 / 144 | 0 / 144 | same |
 | ser8 | latency, ck2 rising to the first bit at q | 646 ps | 631 ps | 656 ps | same |
-| tx_drv | output resistance, four segments on | 37.8 ohm | 55.0 ohm | 26.5 ohm (two on: 53.0) | same |
-| tx_drv | duty distortion at the receive pad (ser2 clock + tx_drv) | 1.17 ps | 3.75 ps | 2.02 ps | same |
-| ser8 / tx_drv | energy | 4.25 / 86.4 fJ/bit | 4.03 / 69.8 fJ/bit | 4.88 / 92.4 fJ/bit | same |
-| clk_rx | duty error at its output | 0.15 ps | 0.53 ps | 0.10 ps | `python3 bench/clk_rx.py` |
-| clk_rx | delay, source to output (channel included) | 49.2 ps | 61.7 ps | 39.0 ps | same |
-| clk_rx | input capacitance against two slicers | +2.0 % | +3.6 % | +2.0 % | same |
-| clk_rx | duty error with 8 mV mismatch, 12 seeds: sigma / worst | 1.42 / 2.95 ps | not run | not run | `python3 bench/clk_rx.py --mismatch 12` |
-| rx_slicer | clock to SR output at 5 / 20 / 350 mV | 33.3 / 29.8 / 28.4 ps | 46.1 / 41.0 / 38.5 ps | 24.6 / 22.1 / 21.2 ps | `python3 bench/rx.py slicer` at c134e76 |
+| tx_drv | strength code (segments on) | 7 (3) | F (4) | 3 (2) | `bench/sim.py` DRIVER_STRENGTH |
+| tx_drv | launch resistance up / down at the code | 26.5 / 24.8 ohm | 31.7 / 26.6 ohm | 27.3 / 28.5 ohm | `python3 bench/tx.py` at e8bf34e |
+| tx_drv | output resistance at the code (half swing) | 29.5 ohm | 32.1 ohm | 31.0 ohm | same |
+| tx_drv | duty distortion at the receive pad (ser2 clock + tx_drv) | 1.94 ps | 5.89 ps | 0.03 ps | same |
+| tx_drv | energy at the code | 96.9 fJ/bit | 95.1 fJ/bit | not collected | same |
+| clk_rx | duty error at its output | 0.36 ps | 0.29 ps | 0.71 ps | `python3 bench/clk_rx.py --mismatch 12` at f44f7f0 |
+| clk_rx | delay, source to output (channel included), rise / fall | 44.2 / 44.5 ps | 58.6 / 58.3 ps | 32.5 / 33.2 ps | same |
+| clk_rx | input capacitance against two slicers | +1.2 % | +6.7 % | -2.7 % | same |
+| clk_rx | edge shift after a 20 mV step of the clock level, settled (rise / fall) | 0.010 / 0.007 ps | 0.015 / 0.013 ps | 0.007 / 0.003 ps | same |
+| clk_rx | start from en | 0.80 ns | 0.82 ns | 0.54 ns | same |
+| clk_rx | duty error with 8 mV mismatch, 12 seeds: sigma / worst | 0.64 / 1.13 ps | 0.79 / 1.99 ps | 0.53 / 1.37 ps | same |
+| rx_slicer | clock to SR output at 5 / 20 / 350 mV | 33.3 / 29.8 / 28.4 ps | 46.1 / 41.0 / 38.5 ps | 24.6 / 22.1 / 21.2 ps | `RX_JOBS=1 python3 bench/rx.py slicer` at 7eb7f48 (the trim before its 4-fin cells and the matched calibration gates) |
 | rx_slicer | sampling delay / aperture (10-90 %) | 3.9 / 5.5 ps | 4.9 / 7.0 ps | 2.9 / 4.5 ps | same |
+| rx_slicer | sampling delay / aperture with 20 ps clock edges | 3.6 / 6.5 ps | 4.6 / 8.0 ps | 2.4 / 5.0 ps | same |
 | rx_slicer | input transmission gate on-resistance | 194 ohm | 284 ohm | 132 ohm | same |
 | rx_slicer | kickback at the pad / on vref (peak to peak, two pads) | 1.27 / 1.04 mV | 0.97 / 0.54 mV | 1.70 / 1.85 mV | same |
-| rx_slicer | clock pin load, clock low / high (small signal, 8 GHz) | 2.42 / 3.41 fF | 2.11 / 2.87 fF | 2.86 / 4.19 fF | same |
-| rx_slicer | offset at code 0 | -0.03 mV | -0.03 mV | -0.02 mV | same |
-| rx_slicer | trim: mean step over 126 steps / smallest / largest (DR-11) | 1.34 / 0.91 / 2.50 mV | 1.75 / 1.14 / 3.94 mV | 1.09 / 0.83 / 1.70 mV | same |
-| rx_slicer | trim range, code -63 / +63 | +79.4 / -88.9 mV | +101.8 / -118.5 mV | +67.0 / -70.8 mV | same |
+| rx_slicer | clock pin load, clock low / high (small signal, 8 GHz) | 2.42 / 3.40 fF | 2.11 / 2.87 fF | 2.87 / 4.19 fF | same |
+| rx_slicer | offset at code 0 | -0.03 mV | -0.04 mV | -0.03 mV | same |
+| rx_slicer | trim: mean step over 126 steps / smallest / largest (DR-11) | 1.21 / 0.94 / 1.70 mV | 1.51 / 1.16 / 2.44 mV | 1.02 / 0.73 / 1.36 mV | same |
+| rx_slicer | trim range, code -63 / +63 | +74.4 / -78.0 mV | +91.4 / -99.2 mV | +64.4 / -63.6 mV | same |
 | rx_slicer | trim steps that do not move the trip the right way | 0 | 0 | 0 | same |
-| rx_slicer | memory: trip after a 1 minus after a 0, worst of codes -63, 0, +63 | 0.46 mV | 1.02 mV | 0.30 mV | same |
+| rx_slicer | memory: trip after a 1 minus after a 0, worst of codes -63, 0, +63 | 0.25 mV | 0.48 mV | 0.19 mV | same |
+| rx_slicer | offset left after calibration, worst of 20 seeds and both input modes | 1.71 mV (bench fails: seed 4 times out) | 1.36 mV | 2.66 mV | bench `slicer` in the sign-off of a90f51e |
+| rx_slicer | offset before calibration, worst of 20 seeds | 32.4 mV | 34.5 mV | 31.9 mV | same |
+| rx_slicer | LSB under mismatch: mean (smallest, largest seed) | 1.22 (1.03, 1.41) mV | 1.52 (1.31, 1.74) mV | 1.06 (0.89, 1.24) mV | same |
 | rx_lane | ideal PRBS7 input: errors / bits | 0 / 168 | 0 / 168 | not run | `python3 bench/rx.py lane` with the slicer before its trim redesign; not run since |
 | rx_lane | smallest setup / hold at the handoffs | 59.3 / 14.7 ps | 59.7 / 17.5 ps | not run | same |
 | rx_vref | VDD/2 divider current | 70 uA | | | from its resistors |

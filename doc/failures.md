@@ -268,6 +268,26 @@ at the typical corner unless named.
   the wire = 2 lane at slow in the sign-off at 3a0c219 may share it. Left to the work on the
   corners.
 
+- **The lane's calibration ran the even slicer to full scale at fast** (lane bench with mismatch at
+  8784217, fast: 73 errors in 160 bits, the calibration still busy when the PRBS began, so `cal`
+  stayed high). Cause: the slicer's calibration mode trimmed an offset that use does not have (see
+  Receiver). Fix: the matched calibration tie and dummy; a lane still busy, not done or timed out at
+  the end of its window now fails the bench.
+- **The lane's trip searches drifted on their 1 F integrators** (lane bench at 8784217): the bench
+  clock's current on a charged 1 F node lost precision. Fix: 10 fF integrators and a 1 S pad switch
+  (dc23313); the typ offsets moved by under 0.2 mV.
+- **The wrapper's discard of 5 left no room for the trip searches in a 10 ns budget.** Fix: the lane
+  discards 4 cycles, the fewest that count only decisions taken at the new trim (63 cycles a
+  search, 77 with one walk of the check, in a 12 ns calibration and search phase).
+- **With mismatch the model's eye at slow read 24.1 % wide of the transistors'** (lane bench at
+  dc23313 with the earlier driver, slow; row at most 20 %). Cause: the transistor lane's TX devices
+  now carry mismatch that the model's edges, measured without it, do not: the TX edge spread rose
+  from 1.05 to 1.66 ps and the transistor eye narrowed by 1.25 ps a side. The resized driver's
+  wider eye (0.748 UI at slow without mismatch) leaves the same picoseconds a smaller share; the
+  sign-off of a90f51e gives the figure now (datasheet).
+- **At slow with the calibration in front, the lane checks 152 bits, not 160**: the last 2 GHz
+  capture edge falls 1.6 ps past the checked window's end. Still above the 127 bits of its row.
+
 ## Crossed corners
 
 The block benches ran once at four crossings inside the specification's ranges (`make crossed`,
