@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Bench `logic`: the lane logic with the block models, case by case, and the Icarus reset test.
 
-python3 bench/logic.py [--self-test]
+python3 bench/logic.py [--self-test] [--case NAME]
+
+LOGIC_JOBS=N (1 to 4, default 4) sets the simulator processes at once.
 
 Builds model/logic_tb.sv with rtl/ and the block models (Verilator), runs every case on the stated
 nominal parameter set tests/cases/model_params_nominal.txt, up to four at a time, and runs the reset
@@ -13,7 +15,9 @@ crashes, asserts, prints no result or runs past its limit counts as a failure.
 import argparse
 import math
 import os
+import random
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -31,7 +35,7 @@ LANES = 17
 SPARE = 16
 VERILATOR_VERSION = "5.046"
 ICARUS_VERSION = "13."
-JOBS = 4                     # simulator processes at once
+JOBS = 4                     # simulator processes at once (LOGIC_JOBS lowers it)
 CASE_LIMIT_S = 900           # wall-clock guard on one case; reaching it is a failure
 RUN_LIMIT_US = 30.0          # simulated time from the start of bring-up to ACTIVE or FAIL
 
@@ -42,6 +46,10 @@ RUN_WORDS = 200              # TX words from the generator deposit to its longes
 WRONG_RATE_TIMEOUT = 400     # ref_ck cycles of clock detect in the wrong-rate cases (default 1000)
 SECOND_EYE_CODES = (188, 198)  # even-eye centre codes placed for the second-eye case
 CODE_TOLERANCE = 6           # predicted against trained even-eye centre, codes
+# more late-clock runs: start after reset release (ns) and the seed of their divider start states;
+# every one of these seeds starts the word clock's last divider at 0, so the first rx_wck rising
+# edge comes with the clock
+LATE_RUNS = (("clock_late_0u4", 400, 2), ("clock_late_2u0", 2000, 3), ("clock_late_8u0", 8000, 5))
 
 MODEL_BLOCKS = ["div2", "ser8", "channel", "clk_rx", "phase_src", "pi", "rx_slicer", "rx_demux2",
                 "rx_lane", "rx_vref", "wck_div"]
@@ -59,6 +67,7 @@ class Case:
     about: str
     values: dict = field(default_factory=dict)
     active: bool = True
+    divider_seed: int = 0        # 0: the divider plan; else seeded start states outside the plan
 
 
 def tb_defaults():
@@ -99,6 +108,8 @@ def case_list(params):
              {"tb_ckrx_bench": 1, "tb_ckrx_period_ps": round(1e6 / 4800, 6), "tb_clock_timeout": WRONG_RATE_TIMEOUT,
               "tb_expect_state": FAIL, "tb_expect_status": 1, "tb_expect_clock_count": 75}, active=False),
         Case("clock_late", "forwarded clock starting 5 us after reset release", {"tb_ckrx_late_ns": 5000}),
+        *[Case(name, f"forwarded clock starting {ns / 1000:g} us after reset release, divider start states of seed {seed}",
+               {"tb_ckrx_late_ns": ns}, divider_seed=seed) for name, ns, seed in LATE_RUNS],
         Case("clock_stop", "forwarded clock stopping 1 us into TRAIN",
              {"tb_ckrx_stop_state": S_TRAIN, "tb_ckrx_stop_after_ns": 1000, "tb_expect_state": FAIL,
               "tb_expect_status": 2}, active=False),
@@ -118,7 +129,7 @@ def divider_plan(cases):
     plan = {}
     k = 0
     for c in cases:
-        if not c.active:
+        if not c.active or c.divider_seed:
             continue
         d = {"tx_div4_start": k % 2, "tx_div2_start": (k // 2) % 2}
         for j in range(3):
@@ -130,6 +141,18 @@ def divider_plan(cases):
         plan[c.name] = d
         k += 1
     return plan
+
+
+def seeded_dividers(seed):
+    """Divider start states drawn from a seed: TX, word clock, then each lane's RX pair."""
+    rng = random.Random(seed)
+    d = {"tx_div4_start": rng.randint(0, 1), "tx_div2_start": rng.randint(0, 1)}
+    for j in range(3):
+        d[f"wck_div_start.{j}"] = rng.randint(0, 1)
+    for lane in range(LANES):
+        d[f"rx_div4_start.{lane}"] = rng.randint(0, 1)
+        d[f"rx_div2_start.{lane}"] = rng.randint(0, 1)
+    return d
 
 
 # ---- where the even eye lies (for the second-eye case) -----------------------------------------
@@ -259,7 +282,7 @@ def run_states(order):
 def case_setup(params, case, dividers):
     s = model_bench.setup_values(params)
     s.update(tb_defaults())
-    s.update(dividers.get(case.name, {}))
+    s.update(seeded_dividers(case.divider_seed) if case.divider_seed else dividers.get(case.name, {}))
     if case.name == "second_eye":
         s.update(second_eye_skews(params))
     if case.values.get("tb_long_run"):
@@ -484,6 +507,9 @@ def self_test(params):
     plan = divider_plan(cases)
     cover = coverage({c: {"words_ok": {lane: 1 for lane in range(LANES)}} for c in plan}, plan)
     check("the divider plan covers every start state", cover == {"tx": 4, "rx": 4, "wck": 8})
+    check("the plan leaves out the seeded late-clock runs", not any(name in plan for name, _, _ in LATE_RUNS))
+    check("every seeded late-clock run starts the word clock's last divider at 0",
+          all(seeded_dividers(seed)["wck_div_start.2"] == 0 for _, _, seed in LATE_RUNS))
     short = dict(list(plan.items())[:-1])
     cover = coverage({c: {"words_ok": {lane: 1 for lane in range(LANES)}} for c in short}, short)
     check("coverage sees a word-clock state that is missing", cover["wck"] == 7)
@@ -518,6 +544,11 @@ def main():
     ap.add_argument("--self-test", action="store_true", help="the bench's own known answers, then stop")
     ap.add_argument("--case", action="append", help="run only this case (repeatable; no figures of the whole bench)")
     args = ap.parse_args()
+    global JOBS
+    jobs_env = os.environ.get("LOGIC_JOBS", str(JOBS))
+    if not jobs_env.isdigit() or not 1 <= int(jobs_env) <= JOBS:
+        fail(f"LOGIC_JOBS must be 1 to {JOBS}, not {jobs_env!r}")
+    JOBS = int(jobs_env)
     params = model_bench.read_values(PARAMS)
     if args.self_test:
         n, bad = self_test(params)
@@ -554,7 +585,7 @@ def main():
         jobs.append(Job(c.name, [str(exe), f"+params={PARAMS}", f"+setup={run_dir / f'setup_{c.name}.txt'}",
                                  f"+case={c.name}"], run_dir / f"run_{c.name}.log", needed))
     # the longest cases first
-    order = {"clock_late": 0, "prbs23": 1, "prbs31": 2, "dead_at_check": 3, "cal_timeout": 4, "second_eye": 5,
+    order = {"clock_late_8u0": -3, "clock_late_2u0": -2, "clock_late_0u4": -1, "clock_late": 0, "prbs23": 1, "prbs31": 2, "dead_at_check": 3, "cal_timeout": 4, "second_eye": 5,
              "train": 6, "dead_lane": 7, "clock_6g4": 8, "clock_4g8": 9, "reset": 10, "clock_stop": 11,
              "clock_absent": 12, "reset_no_edge": 13}
     jobs.sort(key=lambda j: order.get(j.name, 99))
@@ -649,6 +680,8 @@ def main():
     f("build_s", round(build_s + reset_build_s, 1))
     f("sim_core_s", round(sum(j.wall for j in jobs), 1))
     f("wall_s", round(time.time() - t_bench, 1))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    f("core_minutes", round((used.ru_utime + used.ru_stime) / 60, 2))
     if crashed:
         sys.exit(1)
 

@@ -24,7 +24,7 @@ module pi (
   real p0_times[4];   // the latest p0 rising edges, oldest first
   bit pending;
 
-  // lines at the last CKS rising edge of a continuous run, for the DR-5 checks
+  // lines at the last CKS rising edge, or when en rose, for the DR-5 checks
   logic [63:0] ta_last, tb_last;
   logic [1:0] sa_last, sb_last;
   bit running;
@@ -76,16 +76,20 @@ module pi (
       model_params::fail($sformatf("pi lane %0d: subset %s's t lines moved with its selects", lane, name));
   endfunction
 
+  function automatic void keep_lines();
+    ta_last = ta;
+    tb_last = tb;
+    sa_last = {sea, soa};
+    sb_last = {seb, sob};
+  endfunction
+
   function automatic void apply_code();
     real ca, cb, d, c;
     if (running) begin
       check_step("A", ta, ta_last, {sea, soa}, sa_last);
       check_step("B", tb, tb_last, {seb, sob}, sb_last);
     end
-    ta_last = ta;
-    tb_last = tb;
-    sa_last = {sea, soa};
-    sb_last = {seb, sob};
+    keep_lines();
     ca = subset_code(ta, sea, soa);
     cb = subset_code(tb, seb, sob) + 32.0;
     d = cb - ca;
@@ -130,10 +134,20 @@ module pi (
         #(high);
         cks = 1'b0;
       end else begin
-        running = 0;
         apply_code();
         try_schedule();
       end
+    end
+  end
+
+  // The rule holds from the moment en rises, before the first edge it lets through: the lines
+  // then are the reference for that edge, whether the clock already runs or starts later.
+  always @(en) if ($realtime > 0) begin
+    if (en && !running) begin
+      keep_lines();
+      running = 1;
+    end else if (!en) begin
+      running = 0;
     end
   end
 

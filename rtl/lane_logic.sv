@@ -48,7 +48,6 @@ module lane_logic #(parameter int LANES = 17) (
   assign tx_ck_en = 1'b1;
   assign tx_half  = 1'b0;
   assign rx_half  = 1'b0;
-  assign cks_en   = '1;
 
   // TX die
   logic                   tx2_rst_n, txw_rst_n, tx_wck;
@@ -259,7 +258,7 @@ module lane_logic #(parameter int LANES = 17) (
     pi_dec u_pi (
       .clk(rx_wck), .rst_n(wck_rst_n), .code_req(code_req), .step_wait(run_pi_step),
       .ta(pi_ta[p]), .tb(pi_tb[p]), .sea(pi_sea[p]), .soa(pi_soa[p]), .seb(pi_seb[p]),
-      .sob(pi_sob[p]), .busy(pi_busy));
+      .sob(pi_sob[p]), .busy(pi_busy), .ready(cks_en[p]));
 
     assign lane_done[p] = (cmd == RX_CAL)   ? cal_done_e && cal_done_o :
                           (cmd == RX_TRAIN) ? eye_done :

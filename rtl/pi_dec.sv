@@ -3,7 +3,8 @@
 // Subset A takes code c and subset B code c - 32; each subset's thermometer and Gray branch
 // selects follow the decoder rule of the PI. A select may only move while its branch carries no
 // unit: stepping up across a quadrant boundary the t line moves first and the select one cycle
-// later, stepping down the select moves first and the t line one cycle later.
+// later, stepping down the select moves first and the t line one cycle later. The PI's output
+// gate opens (ready) only after the lines have taken their reset value on this clock.
 module pi_dec (
   input  logic        clk,
   input  logic        rst_n,
@@ -15,7 +16,8 @@ module pi_dec (
   output logic        soa,
   output logic        seb,
   output logic        sob,
-  output logic        busy
+  output logic        busy,
+  output logic        ready
 );
   localparam logic [7:0] B_OFFSET = 8'd32;
 
@@ -47,6 +49,11 @@ module pi_dec (
   assign target_b     = lines(target - B_OFFSET);
   assign same_selects = (next_a[65:64] == {sea, soa}) && (next_b[65:64] == {seb, sob});
   assign busy         = (code != code_req) || pending;
+
+  // output gate enable, one cycle after the reset's release
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) ready <= 1'b0;
+    else        ready <= 1'b1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

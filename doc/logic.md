@@ -214,6 +214,11 @@ Moving the t line first on the way down would put the unit for one cycle in the 
 (180 degrees away), a glitch of about two codes that the decoder rule is there to avoid. All lines
 are flop outputs; at reset they show code 0.
 
+The decoder also drives `cks_en`, the enable of the PI's output gate. It is a flop that is low in
+reset and rises one `rx_wck` cycle after the reset is released, so CKS starts only once the lines
+hold code 0, whether the forwarded clock runs from reset or starts later. A reset of the RX word
+domain while the clock runs closes the gate at once, and the lines then jump to code 0 behind it.
+
 ### Eye search
 
 Each lane sweeps its code in steps of 4 (codes 0, 4, ... 252). At each code it waits for the
@@ -391,7 +396,8 @@ of the 20 us. The figure that counts is the model bench's `train_time_us`.
   state in `eye_search` and is not entered. Switching `ck_mux2` with the clocks stopped and the FIFO
   pointer reset, and resolving the post-PI divider's start state at alignment, come with it.
 - Idle and wake. `seq_state` 10 is reserved and never entered, `CTRL[9]` is stored only, sideband
-  command 5 is reserved (the TX parks on it), `tx_ck_en` and `cks_en` are tied to 1. The FIFO's read
+  command 5 is reserved (the TX parks on it), `tx_ck_en` is tied to 1 and `cks_en` follows only the
+  decoder's reset. The FIFO's read
   pointer hold (`rd_hold`, second review case 1) exists and is tied low. Still to come are the stop
   and restart at the agreed word counts W and W' (TX) and W + L and W' + L (RX), the retiming of each
   lane's gate enable on its own CKS (second review case 3), the TX word counter started from the

@@ -168,7 +168,9 @@ edge for which it comes more than three quarters of a period after the last one,
 wraps from 255 to 0 moves the clock by half a picosecond and neither drops nor adds a cycle. The
 model asserts the rules of DR-5 at every rising edge: since the last one, no subset may have moved
 more than one t line, nor its t lines and its selects together. `en` (the logic's `cks_en` and
-`bias_en`) gates CKS low glitch-free, skipping whole pulses.
+`bias_en`) gates CKS low glitch-free, skipping whole pulses. For the first edge after `en` rises the
+lines as they stood when it rose stand in for the last edge, so the rule holds from the first edge
+the PI lets through, also when the forwarded clock starts long after `en`.
 
 ## The receiver
 
