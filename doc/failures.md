@@ -358,6 +358,21 @@ The block benches ran once at four crossings inside the specification's ranges (
   failed.
 - **rx_gear's barrel sat in the half-cycle path after the 2 GHz capture** (found in the code). Fix:
   a register stage before the barrel, one word more latency.
+- **A late forwarded clock moved 32 t lines of subset B in one CKS period** (DR-30; logic bench
+  at 584ee48, `clock_late`'s set-up with the clock at 2 us and the divider states of `train` or
+  `cal_timeout`: the PI model of lane 6 or 12 stopped the run 50 ns after the clock started). Cause:
+  Verilator starts every variable at 0, and the `rx_wck` reset synchroniser resets its output to
+  the 0 it already holds, so `pi_dec` saw no reset edge and kept all-zero lines, not code 0's
+  (subset B at code 224: 32 t lines and `sob` set). The first `rx_wck` edge then applied the reset.
+  With the clock running from reset that edge comes while `bias_en` is low; with a late clock the PI
+  already ran. A word clock whose last divider starts at 1 rises at time 0 and resets the decoder
+  then, which is why some divider states passed. In silicon the reset's level holds the lines, but
+  the PI still ran whenever its decoder's domain was in reset. Fix: `pi_dec` drives `cks_en`, low in
+  reset and high one `rx_wck` cycle after the release, so CKS starts only on settled lines. The PI
+  model's step rule now also checks the first edge after `en` rises against the lines when it rose;
+  on the logic of 584ee48 it stops `clock_late_0u4`, `clock_late_2u0` and `clock_late_8u0` at their
+  first CKS edges, and at 0a4d780 all four late-clock runs reach ACTIVE
+  (`LOGIC_JOBS=2 python3 bench/logic.py`).
 - **Icarus 13 refused constructs that Verilator and Yosys take**: a variable index into a packed
   2-D array on the left of a procedural assignment, two variable indices into a 3-D packed array,
   `matches` as a name, and function calls in always_comb ("sorry: constant selects"). Fix: generate

@@ -16,8 +16,8 @@ the logic and the models work together. It says nothing about the design's margi
 ## Running it
 
 `python3 bench/logic.py` builds `model/logic_tb.sv` with `rtl/*.sv` and the block models (Verilator
-5.046, `--binary --timing`, one build), runs the twelve cases and the reset test, at most four
-simulator processes at a time, and prints its figures as `name = number`. It works in `$SIGNOFF_DIR`,
+5.046, `--binary --timing`, one build), runs the fifteen cases and the reset test, at most four
+simulator processes at a time (`LOGIC_JOBS=2` for two), and prints its figures as `name = number`. It works in `$SIGNOFF_DIR`,
 or in `/tmp/ondrel_run/logicbench/bench` when run by hand. No corner bears on it.
 
 | figure | meaning |
@@ -30,6 +30,7 @@ or in `/tmp/ondrel_run/logicbench/bench` when run by hand. No corner bears on it
 | `CASE_bench_errors`, `CASE_bench_bits`, `CASE_word_errors`, `CASE_words` | the bench's own comparisons over the product lanes (information) |
 | `CASE_checker_errors`, `CASE_checker_bits` | the logic's checkers over the check window (information) |
 | `CASE_sim_us`, `CASE_wall_s` | simulated time and wall time of the case (information) |
+| `core_minutes` | CPU time of the bench's child processes, the builds included (information) |
 
 The bench checks its tools first (`verilator` 5.046, `iverilog` and `vvp` 13). A missing or wrong
 tool, or a build that fails, ends it with no figure and a non-zero exit. A case that asserts in a
@@ -97,6 +98,9 @@ is parked, that no lane is named for a clock failure, and when the failure came.
 | `clock_6g4` | forwarded clock at 6.4 GHz | FAIL, status 1, count 100 a window |
 | `clock_4g8` | forwarded clock at 4.8 GHz | FAIL, status 1, count 75 a window |
 | `clock_late` | forwarded clock starting 5 us after reset release | calibration within two windows of the clock's start, then ACTIVE |
+| `clock_late_0u4` | the same at 0.4 us, divider start states of seed 2 | the same |
+| `clock_late_2u0` | the same at 2.0 us, seed 3 | the same |
+| `clock_late_8u0` | the same at 8.0 us, seed 5 | the same |
 | `clock_stop` | forwarded clock stopping 1 us into TRAIN | FAIL, status 2, within two windows of the stop |
 | `second_eye` | skews that put the odd eye first in the code scan on every lane | at least one lane finds the odd eye first; every lane ends in the even eye with an even slip |
 | `prbs23` | PRBS23, TX generators set 200 words ahead of their run of 23 ones at the entry of CHECK | the run is sent and its all-ones word reaches the locked checker; ACTIVE, no error |
@@ -112,7 +116,7 @@ pad), and the lane fails the first step that uses data.
 the search saturates and its check at full scale fails every time. The bench checks slicer status 3,
 a trim with the sign the offset needs, and that CAL ended between 0.512 us (the 512-word search
 time-out) and 1.5 us, before the step's own 2 us time-out. The trim left behind is wherever the last
-search stood (0x3E in the run below), as the logic document says.
+search stood (0x3F in the run below), as the logic document says.
 
 **Clocks.** The forwarded clock is the model's `clk_rx` output, or a bench clock at the wrong rate,
 through a gate that changes only while the clock is low. The wrong-rate cases are the two aliases of
@@ -120,6 +124,16 @@ DR-19. Counting CKRX/64 edges in the reference domain would read 4.8 GHz as 25 a
 6.4 GHz as none, while the Gray counter must read 75 and 100. These two cases write TO_CLOCK = 400
 (4 us) before the bring-up, with the hold and restart of CTRL, to save 12 us of simulation. Three
 failing 1 us windows are then seen. `clock_absent` keeps the default 10 us time-out and checks it.
+
+**Late clock.** The forwarded clock starts inside the first clock-detect window (0.4 us), in the
+middle of a later one (2.0 us), between two windows in the middle of the time-out (5 us) and late in
+the 10 us time-out (8.0 us, passing in the window that ends at 9.26 us). The three added runs draw
+their divider start states from fixed seeds outside the plan below. Each of these seeds starts the
+word clock's last divider at 0, so `rx_wck` first rises only when the clock arrives, which is when
+the decoder's reset used to take effect (see the logic's failures, DR-30). The `clock_late` case's
+own word-clock state starts at 1, and its first value is an `rx_wck` edge at time 0. On the logic
+of 584ee48 with the present PI model, each of the three added runs stops at the first CKS edges
+after its clock starts.
 
 **The second eye.** Which eye a code falls in depends only on where the even slicer samples: dividers
 rotate the word by an even number of bits and do not change it. The bench predicts the even eye's
@@ -147,7 +161,8 @@ The k-th case that reaches ACTIVE (eight of them) takes word-clock divider state
 Over the eight cases every start state of the TX dividers (4), the RX lane dividers (4, spread over
 every lane) and the word-clock divider (8) runs with every product lane's words equal to the
 transmitted ones. A coverage check for each kind of divider counts only the states of cases in which every word
-of every product lane was equal.
+of every product lane was equal. The three seeded late-clock runs lie outside this plan and its
+coverage.
 
 ## Reset test
 
@@ -167,8 +182,8 @@ The read-back addresses every register (0x000 to 0x019 and 0x100 to 0x20F, 298 a
 reference cycle apart, and checks all 32 bits of each `reg_rdata`. All of these bits count in
 `reset_outputs_checked` (7 x 2,798 + 298 x 32 = 29,122). The test's counter is checked on a
 known vector (three X and two Z) and must read 5. A second run with `+no_edge` holds the resets low
-from time 0 without an edge and must find unknown outputs (2,778 of the 2,798, all but the constant
-outputs). That shows the test can see them.
+from time 0 without an edge and must find unknown outputs (2,795 of the 2,798, all but the three
+constant outputs). That shows the test can see them.
 
 ## Self-tests
 
@@ -185,37 +200,43 @@ is left out.
 
 ## Results
 
-Run by hand: `python3 bench/logic.py` with the `rtl/` and `model/` of the working tree at that time,
-on the nominal parameter set (models, not transistors). Bench bits are those compared by the bench
-over the 16 product lanes, and checker bits are those counted by the logic's checkers in the check
-window.
+Run by hand: `LOGIC_JOBS=2 python3 bench/logic.py` at 0a4d780, on the nominal parameter set
+(models, not transistors). Bench bits are those compared by the bench over the 16 product lanes,
+and checker bits are those counted by the logic's checkers in the check window.
 
 | case | state, status | remap | bench errors / bits | word errors / words | checker errors / bits | lanes hopped | sim us | wall s |
 |---|---|---|---|---|---|---|---|---|
-| `train` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,576 | 9 | 8.87 | 67 |
-| `cal_timeout` | 8, 0 | 11 | 0 / 480,276 | 0 / 27,008 | 0 / 142,544 | 7 | 9.32 | 72 |
-| `dead_lane` | 8, 0 | 5 | 0 / 477,720 | 0 / 26,848 | 0 / 142,576 | 9 | 9.10 | 72 |
-| `dead_at_check` | 8, 0 | 12 | 0 / 656,788 | 0 / 38,032 | 0 / 142,528 | 9 | 9.63 | 76 |
-| `clock_absent` | 15, 1 (count 0) | | | | | | 10.80 | 6 |
-| `clock_6g4` | 15, 1 (count 100) | | | | | | 4.87 | 30 |
-| `clock_4g8` | 15, 1 (count 75) | | | | | | 4.87 | 23 |
-| `clock_late` | 8, 0 | none | 0 / 477,584 | 0 / 26,848 | 0 / 142,576 | 8 | 13.90 | 75 |
-| `clock_stop` | 15, 2 (count 38) | | | | | | 3.81 | 20 |
-| `second_eye` | 8, 0 | none | 0 / 477,712 | 0 / 26,864 | 0 / 142,560 | 16 | 9.09 | 56 |
-| `prbs23` | 8, 0 | none | 0 / 477,716 | 0 / 26,848 | 0 / 142,336 | 10 | 9.10 | 71 |
-| `prbs31` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,240 | 9 | 8.89 | 72 |
+| `train` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,528 | 9 | 8.80 | 131 |
+| `cal_timeout` | 8, 0 | 11 | 0 / 480,276 | 0 / 27,008 | 0 / 142,544 | 7 | 9.32 | 118 |
+| `dead_lane` | 8, 0 | 5 | 0 / 477,720 | 0 / 26,848 | 0 / 142,528 | 9 | 8.93 | 140 |
+| `dead_at_check` | 8, 0 | 12 | 0 / 656,788 | 0 / 38,032 | 0 / 142,560 | 9 | 9.44 | 132 |
+| `clock_absent` | 15, 1 (count 0) | | | | | | 10.80 | 7 |
+| `clock_6g4` | 15, 1 (count 100) | | | | | | 4.87 | 33 |
+| `clock_4g8` | 15, 1 (count 75) | | | | | | 4.87 | 34 |
+| `clock_late` | 8, 0 | none | 0 / 477,582 | 0 / 26,832 | 0 / 142,528 | 9 | 13.88 | 118 |
+| `clock_late_0u4` | 8, 0 | none | 0 / 477,580 | 0 / 26,832 | 0 / 142,592 | 9 | 9.66 | 124 |
+| `clock_late_2u0` | 8, 0 | none | 0 / 477,586 | 0 / 26,832 | 0 / 142,576 | 9 | 10.91 | 134 |
+| `clock_late_8u0` | 8, 0 | none | 0 / 477,590 | 0 / 26,832 | 0 / 142,480 | 9 | 16.61 | 129 |
+| `clock_stop` | 15, 2 (count 26) | | | | | | 3.81 | 36 |
+| `second_eye` | 8, 0 | none | 0 / 477,712 | 0 / 26,864 | 0 / 142,544 | 16 | 8.84 | 120 |
+| `prbs23` | 8, 0 | none | 0 / 477,716 | 0 / 26,848 | 0 / 142,336 | 9 | 9.03 | 120 |
+| `prbs31` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,240 | 9 | 8.89 | 114 |
 
-The run made 1,609 checks with no failure, and the reset test found 0 unknown bits in 29,122. In
-every case that reached ACTIVE, between 7 and 10 of the 16 product lanes first centred in the odd eye
+The run made 2,169 checks with no failure, and the reset test found 0 unknown bits in 29,122. In
+every case that reached ACTIVE, between 7 and 9 of the 16 product lanes first centred in the odd eye
 and hopped, so the path of DR-18 runs in every training, and in `second_eye` all 16 did. The status 1
 failures came 10.01 us (and 4.01 us with TO_CLOCK = 400) after CLKDET. The stopped clock was seen
-0.73 us after the stop. The late clock passed clock detect 1.28 us after it started. The search that
-could not converge ended its CAL step after 0.63 us.
+0.82 us after the stop. Calibration started 1.88 us after the clock in `clock_late_0u4` and 1.28 us
+after it in the other three late-clock runs. The search that could not converge ended its CAL step
+after 0.63 us and left trim 0x3F.
 
-The whole bench took 206 s of wall time and 755 CPU-seconds (12.6 core-minutes) on a loaded
-machine, the build included (37 s of wall time with four compile jobs). Two earlier runs of the same
-cases on a quieter machine took 588 and 614 CPU-seconds (10 core-minutes). The Icarus reset test
-takes about 22 s of that.
+The whole bench took 853 s of wall time with two simulator processes and 27.9 core-minutes
+(`core_minutes`, the builds included), on a machine whose load average stood near 7 on its 8
+cores. Under that load a case costs about twice the CPU time it took in earlier runs: `train` took
+131 s here (and 142 s on the logic of 584ee48, run beside it) against 67 s before, when the twelve
+cases then in the bench took 12.6 core-minutes, or 10 on a quieter machine. The three added
+late-clock runs cost about one ACTIVE case each, so we expect about 13 core-minutes on a quiet
+machine.
 
 ## Planted fault
 
@@ -233,6 +254,9 @@ their coverage. The same copy without the patch gives `failures = 0`.
 - A `force` on a flop of the RTL makes Verilator evaluate the logic that depends on it at every NBA
   step of the whole model (a fifth of the run time in a profile here). The bench deposits the TX
   generators' state instead.
+- Verilator starts every variable at 0 and sees no edge in that start. The fall of the resets at
+  1 ns reaches the reset synchronisers, but each output is reset to the 0 it already holds, so the
+  flops behind it take their reset values only at their own clock's first edge.
 - Icarus 13's `vvp` crashes on a `for` loop in an automatic task that holds a local queue. The reset
   test builds its address list with a function.
 - The register port leaves its reset two `ref_ck` cycles after `rst_n` rises, and a write before
