@@ -206,7 +206,7 @@ module logic_tb;
   // one process a lane: Verilator 5.046 pushes onto the wrong queue of an array of queues when
   // the array index is a loop variable
   for (genvar l = 0; l < LANES; l++) begin : g_record
-    assign chk_locked[l] = u_logic.g_rx[l].locked;
+    assign chk_locked[l] = u_logic.g_rx[l].u_slice.locked;
 
     always @(posedge tx_ck2) if (recording)
       for (int k = 0; k < 8; k++) tx_bits[l].push_back(tx_d[l][k]);
@@ -215,8 +215,8 @@ module logic_tb;
       for (int k = 0; k < 8; k++) rx_bits[l].push_back(rx_q[l][k]);
 
     always @(negedge rx_wck) if (recording) begin
-      rx_words[l].push_back(u_logic.aligned_word[l]);
-      if (u_logic.aligned_word[l] == 16'hFFFF && chk_locked[l] && check_seen && !ffff_locked[l]) begin
+      rx_words[l].push_back(u_logic.g_rx[l].u_slice.aligned_word);
+      if (u_logic.g_rx[l].u_slice.aligned_word == 16'hFFFF && chk_locked[l] && check_seen && !ffff_locked[l]) begin
         ffff_locked[l] = 1;
         ffff_time[l] = $realtime;
       end
@@ -299,7 +299,7 @@ module logic_tb;
   // a plain deposit between two word clock edges: a force would make Verilator evaluate the
   // generators' next state at every NBA step of the whole model
   for (genvar l = 0; l < LANES; l++) begin : g_deposit
-    always @(posedge deposit) u_logic.g_tx[l].u_gen.hist = 31'(longint'(model_params::sk("tb_run_state", l)));
+    always @(posedge deposit) u_logic.u_tx.g_tx[l].u_gen.hist = 31'(longint'(model_params::sk("tb_run_state", l)));
   end
 
   initial begin
@@ -307,7 +307,7 @@ module logic_tb;
     t_deposit = -1.0;
     if (tb("tb_long_run") != 0) begin
       wait (seq_state == 4'(S_CHECK));
-      @(posedge u_logic.tx_wck);
+      @(posedge u_logic.u_tx.tx_wck);
       #(200.0);
       deposit = 1;
       t_deposit = $realtime;
@@ -623,15 +623,15 @@ module logic_tb;
         logic [LANES-1:0][15:0] stream_before;
         int wrong, product_lane;
         wrong = 0;
-        @(negedge u_logic.tx_wck);
-        stream_before = u_logic.tx_stream;
+        @(negedge u_logic.u_tx.tx_wck);
+        stream_before = u_logic.u_tx.tx_stream;
         repeat (32) begin
-          @(negedge u_logic.tx_wck);
+          @(negedge u_logic.u_tx.tx_wck);
           for (int p = 0; p < LANES; p++) begin
             product_lane = (remap_lane >= 0 && p > remap_lane) ? p - 1 : p;
-            if (used[p] && u_logic.tx_word[p] != stream_before[product_lane]) wrong++;
+            if (used[p] && u_logic.u_tx.tx_word[p] != stream_before[product_lane]) wrong++;
           end
-          stream_before = u_logic.tx_stream;
+          stream_before = u_logic.u_tx.tx_stream;
         end
         check(wrong == 0, $sformatf("TX: every product lane's generator on its physical lane, %0d wrong words in 32", wrong));
       end

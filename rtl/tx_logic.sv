@@ -1,0 +1,45 @@
+`timescale 1ps/1fs
+// TX die's lane logic: one PRBS generator per lane, the spare-lane scatter, the sideband end and
+// the 16:8 gear. It runs on tx_ck2 from the serialiser and the word clock made from it.
+module tx_logic #(
+  parameter int LANES = 17
+) (
+  input  logic                  tx_ck2,
+  input  logic                  tx_rst_n,
+  input  logic [15:0]           sb_from_rx,
+  output logic [LANES-1:0][7:0] tx_d,
+  output logic [LANES-1:0][3:0] tx_drv_en,
+  output logic [LANES-1:0]      tx_park,
+  output logic                  tx_ck_en,
+  output logic                  tx_half
+);
+  logic                   tx2_rst_n, txw_rst_n, tx_wck;
+  logic [1:0]             tx_order;
+  logic                   tx_remap_valid;
+  logic [4:0]             tx_remap_lane;
+  logic [LANES-1:0][15:0] tx_stream, tx_physical, tx_word;
+
+  // idle and half speed are not built: the clock runs, full rate
+  assign tx_ck_en = 1'b1;
+  assign tx_half  = 1'b0;
+
+  rst_sync u_tx2_rst (.clk(tx_ck2), .rst_n(tx_rst_n), .rst_n_out(tx2_rst_n));
+  rst_sync u_txw_rst (.clk(tx_wck), .rst_n(tx_rst_n), .rst_n_out(txw_rst_n));
+
+  // one generator per product lane, and one for the spare while it trains
+  for (genvar p = 0; p < LANES; p++) begin : g_tx
+    prbs_gen #(.SEED(31'h7F00_0000 ^ (31'(p + 1) * 31'h0123_4567))) u_gen (
+      .clk(tx_wck), .rst_n(txw_rst_n), .order(tx_order), .word(tx_stream[p]));
+  end
+
+  remap #(.LANES(LANES), .WIDTH(16), .SCATTER(1'b1)) u_tx_remap (
+    .valid(tx_remap_valid), .lane(tx_remap_lane), .din(tx_stream), .dout(tx_physical));
+
+  tx_ctrl #(.LANES(LANES)) u_tx_ctrl (
+    .clk(tx_wck), .rst_n(txw_rst_n), .sb_from_rx(sb_from_rx), .prbs_word(tx_physical),
+    .order(tx_order), .remap_valid(tx_remap_valid), .remap_lane(tx_remap_lane),
+    .word(tx_word), .park(tx_park), .drv_en(tx_drv_en));
+
+  tx_gear #(.LANES(LANES)) u_tx_gear (
+    .tx_ck2(tx_ck2), .rst_n(tx2_rst_n), .word(tx_word), .wck(tx_wck), .tx_d(tx_d));
+endmodule
