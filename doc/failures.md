@@ -431,6 +431,13 @@ The block benches ran once at four crossings inside the specification's ranges (
 - **The first CTRL write was lost**: it landed in the reset synchroniser's window. Fix: the bench
   waits four reference cycles after reset (open as a property of the logic: writes in the first two
   cycles after reset are lost).
+- **The logic bench spent 27.9 core-minutes against its budget of 15** (not met;
+  `LOGIC_JOBS=2 python3 bench/logic.py` at 0a4d780, and 28.0 at aaae4df). Cause: the machine ran
+  near a load of 7 on 8 cores, and each case took about twice its earlier CPU time (`train` 131 s
+  against 67 s; 142 s for the logic of 584ee48 beside it), while DR-30's three late-clock runs
+  added about one case each. On a quiet machine we expect about 13. A profile of `train` (perf)
+  puts 24 % of a case in Verilator's trigger evaluation, 11 % in memory allocation and 9 % in the
+  model's step-response sums, so a cheaper case needs work on the model.
 - **Two wrong expectations in the logic bench**: a timed-out trim is not saturated, and the training
   time's tolerance was one-sided. Fix: the bench expects the trim where the time-out left it, and
   +-3 cycles.

@@ -16,7 +16,10 @@ aligned with the others, the move needs no second pass.
 
 | file | what it holds |
 |---|---|
-| `lane_logic.sv` | top: the TX path, the RX lanes, the command and result crossings |
+| `lane_logic.sv` | wrapper for the model and the logic bench: `tx_logic`, `rx_common` and 17 `rx_slice` |
+| `tx_logic.sv` | the TX die's logic: generators, scatter, sideband end, gear |
+| `rx_common.sv` | the RX die's common part: `seq`, `regs`, `clk_det`, `rx_cmd`, `align_common` |
+| `rx_slice.sv` | the RX die's logic of one lane, beside its analog |
 | `tx_gear.sv` | word clock from `tx_ck2` by a toggle flop, 16 bits to 8 on `tx_ck2` falling |
 | `prbs_gen.sv` | PRBS7/15/23/31 generator, 16 bits a word |
 | `tx_ctrl.sv` | TX end of the sideband: synchroniser, filter, word choice, park |
@@ -27,7 +30,8 @@ aligned with the others, the move needs no second pass.
 | `offset_cal.sv` | one slicer's offset calibration |
 | `eye_search.sv` | one lane's code sweep, window search and eye hop |
 | `pi_dec.sv` | code to interpolator lines, one step at a time |
-| `align.sv` | slip search, marker latency, deskew delay lines and the RX word counter, all lanes |
+| `align.sv` | one lane's slip search, marker latency and deskew delay line |
+| `align_common.sv` | marker word count, largest latency, first arrival and the RX word counter |
 | `rx_cmd.sv` | `rx_wck` end of the step handshake and of the counter snapshot |
 | `clk_det.sv` | clock detect: Gray counter on `rx_wck`, windows on `ref_ck` |
 | `seq.sv` | bring-up sequencer |
@@ -35,6 +39,56 @@ aligned with the others, the move needs no second pass.
 | `sync2.sv`, `rst_sync.sv` | two-flop synchroniser, reset synchroniser |
 
 Every file uses `` `timescale 1ps/1fs ``.
+
+## Parts
+
+The logic is split as it is placed (DR-32), and each part is hardened on its own. `tx_logic` is the
+TX die's logic. On the RX die, `rx_slice` is hardened once and placed beside each of the 17 lanes,
+and `rx_common` holds everything the lanes share. `lane_logic` only wires these together for the
+model and the logic bench, with the same ports as before the split.
+
+| part | module | instances | what it holds |
+|---|---|---|---|
+| TX die | `tx_logic` | 1 | `tx_gear`, 17 `prbs_gen`, `remap` (scatter), `tx_ctrl`, its reset synchronisers |
+| RX lane slice | `rx_slice` | 17 | `rx_gear`, `rx_fifo`, two `offset_cal`, `eye_search`, `pi_dec`, `align`, `prbs_chk` |
+| RX common | `rx_common` | 1 | `seq`, `regs` (with the gather `remap`), `clk_det`, `rx_cmd`, `align_common`, the reset and result synchronisers |
+
+`rx_common` sends each slice the `rx_wck` reset and each step as `go` with the command and its
+settings, all on `rx_wck`. A slice returns `lane_done` and keeps its results, which `regs` reads
+while the lane has answered. Two paths cross from the slices to `rx_common` and back within one
+`rx_wck` cycle, and the flow's constraints must carry them. The second marker's arrival (`mark_hit`)
+is ORed over the lanes into `mark_first`, which each slice's VERIFY state registers. The largest
+latency `lat_max` comes from every slice's `latency` and `marked`, but it is only read at the
+VERIFY command, well after those settle.
+
+Cell counts come from yosys 0.69, each part as its own top (`rtl/` at aaae4df). The generic count
+is `yosys -p 'read_slang --top X rtl/*.sv; synth -top X; stat'`. The ASAP7 count maps the same
+netlist onto the RVT cells of the slow corner, at which the flow synthesises, without the cells
+the platform marks as not to use:
+
+```
+L=$FLOW_HOME/platforms/asap7/lib/NLDM
+SEQ=$L/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
+LIBS="-liberty $L/asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz -liberty $L/asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz"
+LIBS="$LIBS -liberty $L/asap7sc7p5t_OA_RVT_SS_nldm_211120.lib.gz -liberty $L/asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz -liberty $SEQ"
+DU="-dont_use *x1p*_ASAP7* -dont_use *xp*_ASAP7* -dont_use SDF* -dont_use ICG*"
+yosys -p "read_slang --top X rtl/*.sv; synth -top X -flatten; dfflibmap -liberty $SEQ $DU; abc $LIBS $DU; opt_clean; stat $LIBS"
+```
+
+Keep the yosys script on one line. With line breaks inside `-p` the `abc` step failed here.
+
+| part | generic cells | generic flops | ASAP7 cells | ASAP7 flops | ASAP7 area um^2 | yosys CPU s (ASAP7) |
+|---|---|---|---|---|---|---|
+| `tx_logic` | 7,190 | 1,185 | 5,772 | 1,185 | 910 | 9 |
+| `rx_slice` | 8,325 | 1,225 | 7,877 | 1,225 | 1,091 | 19 |
+| `rx_common` | 20,373 | 759 | 10,123 | 759 | 1,321 | 29 |
+
+Every flop has an asynchronous reset and maps onto `DFFASRHQNx1`, the ones on a falling clock edge
+included (16 in the slice, 136 in `tx_logic`). The whole logic is one `tx_logic`, one `rx_common`
+and 17 `rx_slice`, 169,088 generic cells and 22,769 flops, about the size DR-32 found for the
+unsplit `lane_logic`. The largest part to harden is now 10,123 ASAP7 cells. About half of the slice
+is `eye_search` (4,003 generic cells), and four fifths of `rx_common` is `regs` with its read-back
+of 17 lanes' results (16,760).
 
 ## Bring-up
 

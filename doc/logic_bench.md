@@ -53,7 +53,7 @@ From the entry of DESKEW on, the bench records three things for every lane:
 - the bits each serialiser took from `tx_d` at `tx_ck2` rising, bit 0 first;
 - the bits the demultiplexers gave on `rx_q` at each `rx_ck2` falling edge, `rx_q[0]` first, so
   even positions are always even-slicer decisions;
-- the word at each checker's input (`aligned_word` inside `lane_logic`, read hierarchically because
+- the word at each checker's input (`aligned_word` inside each `rx_slice`, read hierarchically because
   the logic has no data port yet) at each `rx_wck` falling edge.
 
 The marker word 16'h5A3C is sent twice in DESKEW and occurs nowhere else before CHECK. Its first
@@ -238,6 +238,10 @@ cases then in the bench took 12.6 core-minutes, or 10 on a quieter machine. The 
 late-clock runs cost about one ACTIVE case each, so we expect about 13 core-minutes on a quiet
 machine.
 
+The same command at aaae4df, where the logic is split into `tx_logic`, `rx_common` and 17
+`rx_slice`, gave every figure above unchanged and case logs equal line by line apart from their
+run times (851 s of wall time, 28.0 core-minutes, under the same load).
+
 ## Planted fault
 
 `tests/faults/prbs_chk_single_constant_word.patch` makes the checker count every constant word it
@@ -270,5 +274,5 @@ their coverage. The same copy without the patch gives `failures = 0`.
   is checked only with the clock absent.
 - A dead lane is modelled at the slicer inputs by the second receiver. The driver, the line and the
   pads of that lane run on as usual.
-- The received words are read inside `lane_logic`, because it has no data port. The checker counts,
-  the lane results and the status are read through the register port.
+- The received words are read inside the lane slices, because the logic has no data port. The
+  checker counts, the lane results and the status are read through the register port.
