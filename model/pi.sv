@@ -140,8 +140,8 @@ module pi (
     end
   end
 
-  // The rule holds from the moment en rises, before the first edge it lets through: the lines
-  // then are the reference for that edge, whether the clock already runs or starts later.
+  // The lines when en rises stand in for the last edge, so the step rule holds from the first edge
+  // that en lets through, also when the clock starts later.
   always @(en) if ($realtime > 0) begin
     if (en && !running) begin
       keep_lines();

@@ -90,6 +90,11 @@ unsplit `lane_logic`. The largest part to harden is now 10,123 ASAP7 cells. Abou
 is `eye_search` (4,003 generic cells), and four fifths of `rx_common` is `regs` with its read-back
 of 17 lanes' results (16,760).
 
+The split leaves the behaviour as it was. The logic bench gives the same figures and case logs
+before and after it (see the bench document), and the model's two cases, `train` and `caltimeout`
+(`run_cases` of `bench/model.py` on `tests/cases/model_params_nominal.txt`, the models of fad6ce5),
+wrote logs equal line by line with the logic of 584ee48 and of aaae4df, apart from run times.
+
 ## Bring-up
 
 After `rst_n` is released the sequencer walks through the states below. Each lane step (CAL to
