@@ -12,14 +12,14 @@ Cw_xd xd vss {0.15f*wire*cscale}
 * input gate 1 and the slicer-node copy (load only)
 Ng1_n in vdd g1 vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the slicer's input gate, n half (28 fins), always on
 Ng1_p in vss g1 vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the slicer's input gate, p half (28 fins), always on
-Nc1_n vss vss g1 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ copy of the slicer's cal tie (off in use), its drain load
-Nc1_p vdd vdd g1 vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ copy of the cal tie's p half (off in use)
+Nc1_n vdd vss g1 vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the slicer's cal tie, 28 slvt fins; far end on vdd, so it is off by VDD/2 like the tie
+Nc1_p vss vdd g1 vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the tie's p half, 28 slvt fins; far end on vss, off by VDD/2
 Xl1 g1 vdd vss clk_rx_gload $ the slicer pair-node copy behind gate 1
 * input gate 2 into the coupling capacitor
 Ng2_n in vdd g2 vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the slicer's input gate, n half: matched delay to the slicer
 Ng2_p in vss g2 vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the slicer's input gate, p half
-Nc2_n vss vss g2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ copy of the slicer's cal tie (off in use)
-Nc2_p vdd vdd g2 vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ copy of the cal tie's p half
+Nc2_n vdd vss g2 vss nmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the slicer's cal tie, as on g1
+Nc2_p vss vdd g2 vdd pmos_slvt l=20n nfin=28 delvtrand={agauss(0,mm,1)} $ copy of the tie's p half, as on g1
 * AC coupling and the self-biased input inverter
 Cc g2 x {0.7f*cscale} $ coupling: 0.7 fF loads g2 like the slicer's pair node; about 40 % of the swing reaches x
 Rf x d {200k*rscale} $ self-bias from d, three inversions on: high-pass corner near 0.4 GHz, settles within 1 ns
