@@ -15,20 +15,20 @@ Cw_kp kp vss {0.15f*wire*cscale}
 .ends ser2_lat
 
 .subckt ser2 d0 d1 ck ckb q vdd vss
-* d0 path: input inverter and flop, capture on ck rising
-Nd0_n d0n d0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ input inverter: light load on the previous stage
-Nd0_p d0n d0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ minimum, the data has half a period of slack
-Xm0 d0n ckb ck m0 m0b vdd vss ser2_lat
+* d0 path: flop, capture on ck rising, and an inverter behind it
+Xm0 d0 ckb ck m0 m0b vdd vss ser2_lat
 Xs0 m0b ck ckb s0 s0b vdd vss ser2_lat
+Nd0_n s0i s0b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ behind the flop, so a level-2 capture waits for no inverter; 2 fins drive the mux's 6
+Nd0_p s0i s0b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ balanced with the nmos, as the latch inverters
 * d1 path: flop and half-cycle latch, transparent while ck low
 Xm1 d1 ckb ck m1 m1b vdd vss ser2_lat
 Xs1 m1b ck ckb s1 s1b vdd vss ser2_lat
 Xl1 s1b ckb ck l1 l1b vdd vss ser2_lat
-* mux: s0b while ck low, l1b while ck high
-Nma_pd tap s0b vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ data device of the ck-low branch, 3 fins for a fast mx edge
+* mux: s0i while ck low, l1b while ck high
+Nma_pd tap s0i vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ data device of the ck-low branch, 3 fins for a fast mx edge
 Nma_pc mx ck tap vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ clock device next to mx, on while ck low; 4 fins set the duty (q rise = ck fall)
 Nma_nc mx ckb tan vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ clock device next to mx, on while ck low
-Nma_nd tan s0b vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ data device, stack matched to the pmos side
+Nma_nd tan s0i vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ data device, stack matched to the pmos side
 Nmb_pd tbp l1b vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ data device of the ck-high branch, same as the ck-low one
 Nmb_pc mx ckb tbp vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ clock device next to mx, on while ck high; 4 fins as its twin
 Nmb_nc mx ck tbn vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ clock device next to mx, on while ck high
@@ -39,7 +39,7 @@ Nb1_p mxb mx vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ ratio se
 Nb2_n q mxb vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,mm,1)} $ drives tx_drv's input or the next ser2 (a few fF)
 Nb2_p q mxb vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,mm,1)} $ ratio set for equal rise and fall at q (duty)
 * wire loads
-Cw_d0n d0n vss {0.15f*wire*cscale}
+Cw_s0i s0i vss {0.15f*wire*cscale}
 Cw_m0 m0 vss {0.15f*wire*cscale}
 Cw_m0b m0b vss {0.15f*wire*cscale}
 Cw_s0 s0 vss {0.15f*wire*cscale}
