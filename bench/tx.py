@@ -25,6 +25,8 @@ DIV_DELAY_EST = 35e-12     # nominal ck -> divider output delay, for placing the
 # lets both converge.
 OPTIONS = ".option rshunt=1e10"
 Z0 = 40.0                  # the line's impedance, the driver's launch load
+TR_A0 = 7e-12              # a0's edge in the window deck, as ser2's output at slow
+WINDOW_SETUPS = [(65 - 4 * k) * 1e-12 for k in range(21)]   # a0 before the estimated ck4 fall
 
 
 def pwl(times, values, tr):
@@ -192,6 +194,20 @@ echo ONDREL_RUN_FINISHED
     sim.figure("far_high_ps", 1e12 * out["far"][0])
 
 
+def handoff(edges, captures):
+    """Setup and hold of each data edge (s): the time to the first capture edge after it and from
+    the last one before it."""
+    edges, captures = np.asarray(edges, float), np.sort(np.asarray(captures, float))
+    if len(edges) == 0 or len(captures) == 0:
+        raise ValueError("handoff: no data edge or no capture edge")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(captures))):
+        raise ValueError("handoff: an edge time is not finite")
+    i = np.searchsorted(captures, edges, side="right")
+    if np.any(i == 0) or np.any(i == len(captures)):
+        raise ValueError("handoff: a data edge has no capture edge on one side")
+    return captures[i] - edges, edges - captures[i - 1]
+
+
 def ideal_ck2_rising(s4, s2, n_ck):
     """Rising times of ck2 (ideal, no delay) for divider start states s4, s2 (q = state)."""
     q4, q2, out = s4, s2, []
@@ -263,14 +279,21 @@ def deck_prbs(d, pre, vdd, hdr_chan):
     # handoff margins inside ser8: time from a data edge to the capture edge after it (setup)
     # and from the capture edge to the next data edge (hold); flop setup/hold not subtracted
     a0, b0, ck4 = v[:, 9], v[:, 10], v[:, 11]
+    setup = {}
     c4f = sim.crossings(t, ck4, vdd / 2, -1)
     for tag, data, edges in (("l2", a0, c4f), ("l3", b0, ckr)):
-        de = sim.crossings(t, data, vdd / 2, 0)
-        de = de[(de > capm[1]) & (de < capm[WORDS - 2])]
-        su = [edges[edges > x].min() - x for x in de]
-        ho = [x - edges[edges < x].max() for x in de]
-        sim.figure(f"{tag}_setup_ps", 1e12 * min(su))
-        sim.figure(f"{tag}_hold_ps", 1e12 * min(ho))
+        for name, way in (("", 0), ("_rise", 1), ("_fall", -1)):
+            de = sim.crossings(t, data, vdd / 2, way)
+            de = de[(de > capm[1]) & (de < capm[WORDS - 2])]
+            try:
+                su, ho = handoff(de, edges)
+            except ValueError as e:
+                sim.fail(f"tx_prbs {tag}: {e}")
+            sim.figure(f"{tag}_setup{name}_ps", 1e12 * su.min())
+            if tag == "l2" and name:
+                setup[name[1:]] = su.min()
+            if not name:
+                sim.figure(f"{tag}_hold_ps", 1e12 * ho.min())
 
     results = {}
     # bits are decided at ser8's q and at the receive pad; at the TX pad the launched step sits
@@ -324,7 +347,119 @@ def deck_prbs(d, pre, vdd, hdr_chan):
     # almost nothing; a CMOS clock buffer in their place draws VDD times the charge it sources
     e_ck = vdd * sum(np.trapezoid(np.maximum(-i, 0)[sel], t[sel]) for i in (i_ck, i_ckb))
     sim.figure("energy_ckin_fj_per_bit", 1e15 * e_ck / nb)
-    return t, v, ckr
+    return t, v, ckr, setup
+
+
+def window_slots(n):
+    """a0's value in each ck4 period of the window deck, and the tests: (slot, direction, index of
+    the edge time). Every tested edge follows two periods of the other value."""
+    vals = [1, 0, 1, 0]
+    for _ in range(n):
+        vals += [1, 1, 0, 0]
+    vals += [1, 1]
+    tests = []
+    for i in range(n):
+        tests.append((4 + 4 * i + 2, -1, i))
+        tests.append((4 + 4 * i + 4, 1, i))
+    return vals, tests
+
+
+def window_extract(t, ck4, a0, q, vdd, vals, tests):
+    """Each test's setup (s, a0's crossing to the ck4 falling edge that captures it) and whether
+    the ser2 under test sent the slot's value while ck4 was next high. Slot j starts at ck4's j-th
+    rising edge."""
+    h = vdd / 2
+    r4, f4 = sim.crossings(t, ck4, h, +1), sim.crossings(t, ck4, h, -1)
+    out = []
+    for j, way, _ in tests:
+        if j + 2 > len(r4):
+            raise ValueError(f"window: ck4 has no rising edge after slot {j}")
+        lo, hi = r4[j], r4[j + 1]
+        x = sim.crossings(t, a0, h, way)
+        x = x[(x > lo) & (x < hi)]
+        if len(x) != 1 or vals[j] != (way > 0) or vals[j - 1] == vals[j]:
+            raise ValueError(f"window: slot {j} has {len(x)} a0 edges of its direction")
+        cap = f4[(f4 > lo) & (f4 < hi)]
+        nxt = f4[f4 > hi]
+        if len(cap) != 1 or not len(nxt):
+            raise ValueError(f"window: slot {j} has no single capture edge")
+        sample = hi + 0.7 * (nxt[0] - hi)
+        got = int(np.interp(sample, t, q) > h)
+        out.append((way, cap[0] - x[0], got == vals[j]))
+    return out
+
+
+def window_need(setups, passed):
+    """The smallest setup that passed above every failed one, and the largest failed setup (s)."""
+    setups, passed = np.asarray(setups, float), np.asarray(passed, bool)
+    if len(setups) == 0 or len(setups) != len(passed) or not np.all(np.isfinite(setups)):
+        raise ValueError("window: setups and results do not pair up")
+    if passed.all() or not passed.any():
+        raise ValueError("window: the sweep does not bracket the capture's limit")
+    worst = setups[~passed].max()
+    above = setups[passed & (setups > worst)]
+    if not len(above):
+        raise ValueError("window: no setup above the largest failure passed")
+    return above.min(), worst
+
+
+def deck_l2_window(d, pre, vdd):
+    """A level-2 ser2 on a real xdiv4 (and xdiv2 as its other load), a0 from an ideal source whose
+    edges step one WINDOW_STEP later each test, d1 held low."""
+    n = len(WINDOW_SETUPS)
+    vals, tests = window_slots(n)
+    ck_rise = lambda k: T / 2 + k * T + TR_CK / 2  # noqa: E731
+    # an edge WINDOW_SETUPS[i] before the estimated ck4 fall, one CK8 period after slot j's start
+    pts = [(0.0, vals[0] * vdd)]
+    edge_of = {j: i for j, _, i in tests}
+    for j in range(1, len(vals)):
+        if vals[j] == vals[j - 1]:
+            continue
+        setup = WINDOW_SETUPS[edge_of[j]] if j in edge_of else WINDOW_SETUPS[0]
+        te = ck_rise(2 * j + 1) + DIV_DELAY_EST - setup
+        pts += [(te - TR_A0 / 2, vals[j - 1] * vdd), (te + TR_A0 / 2, vals[j] * vdd)]
+    tstop = ck_rise(2 * len(vals) + 1)
+    src = " ".join(f"{a:.6e} {b:.5g}" for a, b in pts)
+    deck = f"""* tx bench: level-2 capture window of ser2 on xdiv4
+{pre}
+{OPTIONS}
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vlo lo 0 0
+{clock_src("{vdd}")}
+va0 a0 0 pwl({src})
+Xdiv4 ck ckb en ck4 ck4b vdd 0 div2
+Xdiv2 ck4 ck4b en ck2 ck2b vdd 0 div2
+Xut a0 lo ck4b ck4 b0 vdd 0 ser2
+Xl2 lo lo ck4b ck4 b1 vdd 0 ser2
+Xl3 b0 b1 ck ckb q vdd 0 ser2
+Cck2 ck2 0 {{5f*cscale}}
+Cck2b ck2b 0 {{5f*cscale}}
+{wire(["ck", "ckb", "en", "lo", "a0", "ck4", "ck4b", "ck2", "ck2b", "b0", "b1", "q"])}
+{sim.div2_ic("xdiv4", 0)}
+{sim.div2_ic("xdiv2", 0)}
+.tran 0.5p {tstop:.6e} uic
+.control
+run
+wrdata {d}/tx_l2_window.txt v(ck4) v(a0) v(b0)
+echo ONDREL_RUN_FINISHED
+.endc
+.end
+"""
+    sim.run(d, "tx_l2_window", deck)
+    t, v = sim.wrdata(d / "tx_l2_window.txt")
+    try:
+        res = window_extract(t, v[:, 0], v[:, 1], v[:, 2], vdd, vals, tests)
+        need = {}
+        for way, name in ((-1, "fall"), (1, "rise")):
+            rows = [(su, ok) for w, su, ok in res if w == way]
+            need[name] = window_need([r[0] for r in rows], [r[1] for r in rows])
+    except ValueError as e:
+        sim.fail(f"tx_l2_window: {e}")
+    for name, (ok, bad) in need.items():
+        sim.figure(f"l2_need_{name}_ps", 1e12 * ok)
+        sim.figure(f"l2_fail_{name}_ps", 1e12 * bad)
+    return {name: ok for name, (ok, _) in need.items()}
 
 
 def plots(d, t, v, vdd, ckr):
@@ -373,8 +508,13 @@ def main():
     deck_div2(d, pre, vdd)
     deck_rout(d, pre, vdd)
     deck_dcd(d, pre, vdd, hdr_chan)
-    t, v, ckr = deck_prbs(d, pre, vdd, hdr_chan)
+    t, v, ckr, setup = deck_prbs(d, pre, vdd, hdr_chan)
     plots(d, t, v, vdd, ckr)
+    # level 2's spare setup: the tree's a0 edges against what a level-2 flop needs
+    if "--l2-window" in sys.argv[1:]:
+        need = deck_l2_window(d, pre, vdd)
+        for name in need:
+            sim.figure(f"l2_spare_{name}_ps", 1e12 * (setup[name] - need[name]))
 
 
 if __name__ == "__main__":
