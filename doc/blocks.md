@@ -106,9 +106,11 @@ For a capture edge at t0 and a clock period T, q carries d0 from t0 + T/2 to t0 
 t0 + T to t0 + 3T/2. The latency from the capture edge to the start of d0 is T/2 plus the mux delay.
 As a clock, q is high while ck is low, in phase with ckb.
 
-The d0 path is an input inverter (so that both mux inputs are buffered and of one polarity) and a
-master-slave flop. The d1 path is a master-slave flop and then a latch transparent while ck is low,
-the half-cycle latch. The mux is two clocked inverters onto node `mx`, passing d0's flop while ck is
+The d0 path is a master-slave flop and then an inverter, so that both mux inputs are buffered and
+of one polarity. The inverter sits behind the flop, where it has half a clock period before the mux
+selects its output, and not in front of it, where it delayed every capture at level 2 (see ser8).
+The d1 path is a master-slave flop and then a latch transparent while ck is low, the half-cycle
+latch. The mux is two clocked inverters onto node `mx`, passing d0's flop while ck is
 low and the half-cycle latch while ck is high. Each mux input changes one latch stage after the edge
 that deselects it, so the mux never passes the next bit early. The clock devices sit next to `mx`,
 and two inverters drive the output. The mux's pmos clock devices have 4 fins against 3 on the nmos
@@ -137,6 +139,24 @@ rising and sends one bit while ck is low and the next while it is high.
 The last level captures one whole 8 GHz period after the ck edge that launched its inputs, not half a
 period. From ck through `xdiv4` and the level-2 mux takes 45 ps at typ and 61 ps at slow (bench
 `tx`), too close to 62.5 ps. Its hold margin is that same delay, 27 ps at fast.
+
+Level 2 has the tightest capture. Its inputs change one xdiv2 delay and one level-1 mux delay after
+ck4 rises, and its flops capture when ck4 falls. A master closes on the earlier of ck4b rising and
+ck4 falling, and ck4b leads by about 12 ps at slow because xdiv4's qb comes one inverter ahead of q.
+Bench `tx` with `--l2-window` compares the time a0 gives a level-2 flop with the time the flop
+needs (the need lies within the sweep's 4 ps step above the largest setup that failed).
+
+| figure, ps (`python3 bench/tx.py --l2-window`, a95688b) | typ | slow | fast | slow, wire = 2 |
+|---|---|---|---|---|
+| a0 falling, settled before ck4 falls (`l2_setup_fall_ps`) | 78.1 | 58.5 | 90.2 | 44.4 |
+| a0 rising (`l2_setup_rise_ps`) | 78.7 | 62.4 | 89.5 | 49.4 |
+| need of a falling input (`l2_need_fall_ps`) | 9.8 | 10.2 | 8.0 | 17.1 |
+| need of a rising input (`l2_need_rise_ps`) | 14.4 | 19.1 | 12.4 | 25.6 |
+| spare, falling / rising | 68.3 / 64.4 | 48.3 / 43.3 | 82.2 / 77.1 | 27.3 / 23.8 |
+
+With the input inverter in front of the d0 path's flop (the ser2 of 584ee48 in the same window
+deck) a falling input needed 34.2 ps at slow and 48.7 ps at slow with wire = 2, where ser8 gave
+it 45 ps, and d4 and d5 were lost (see Design failures).
 
 The tree interleaves the word bit-reversed, so the first level pairs (d0, d4), (d2, d6), (d1, d5) and
 (d3, d7). The even bits d0, d2, d4 and d6 leave while ck is low, launched at ck falling, and the odd
@@ -253,16 +273,23 @@ en rises, x walks down to its trip point through the resistor and the duty has s
 clk_rx stays on through idle, so only bring-up sees this.
 
 The input load is matched to a data lane, so that the clock and the data see the same pad load and
-the same delay through the input gate. The data pad drives two slicer inputs, each a series
-transmission gate (28 + 28 slvt fins) into a node that holds the 16-fin input device and two 2-fin
-calibration ties. `clk_rx` puts the same two gates on its input. Gate 1 feeds a copy of the slicer's
-node (`clk_rx_gload`), and gate 2 feeds the coupling capacitor. At 8 GHz the loop holds x as a
-virtual ground, so gate 2's load is the capacitor itself, sized like the slicer's pair node. Bench
-`clk_rx` measures the match within 1.2 % at typ, 6.7 % at slow and -2.7 % at fast against the slicer
-of f44f7f0. The spread comes from the capacitor following the capacitance corner while the
-slicer's device capacitances move the other way, and the match must be measured again whenever the
-slicer's input changes. The coupling capacitor and the resistor are ideal and carry no mismatch;
-neither sets the DC balance.
+the same delay through the input gate (DR-29). The data pad drives two slicer inputs, each a series
+transmission gate (28 + 28 slvt fins) into a node that holds the 16-fin input device and the
+calibration tie, a 28 + 28-fin slvt pair to ref that is off in use. `clk_rx` puts the same two gates
+on its input, and each gate's node carries a copy of the tie. A copy's far end sits on the opposite
+rail (the n half on vdd, the p half on vss), so that like the tie, whose ends both rest near VDD/2,
+it is off by VDD/2 and leaks little. Gate 1 feeds a copy of the slicer's node (`clk_rx_gload`), and
+gate 2 feeds the coupling capacitor. At 8 GHz the loop holds x as a virtual ground, so gate 2's load
+is the capacitor itself, sized like the slicer's pair node.
+
+Bench `clk_rx` at ac09fe5 measures the input capacitance 5.0 % above two slicers at typ, 10.5 % at
+slow and 0.9 % at fast (the slicer of 1af7bee). The two tie copies add 1.26 fF at typ, and the two
+slicers' ties 1.04 fF (the copies' far ends sit on the rails, the ties' on ref). The rest comes from
+the capacitor and the node copy: with no tie on either side the same input-load deck reads clk_rx
+2.9 % above the slicers at typ, 8.3 % at slow and 1.1 % below at fast. The spread comes from the
+capacitor following the capacitance corner while the slicer's device capacitances move the other
+way, and the match must be measured again whenever the slicer's input changes. The coupling
+capacitor and the resistor are ideal and carry no mismatch; neither sets the DC balance.
 
 ## Receiver
 
@@ -656,12 +683,22 @@ resistance by 30 % in a copy of `bench/channel.sp`.
    and tx_drv into the victim line with pads, the neighbours and the clock line quiet behind 40 ohm.
    Every bit at ser8's q and at the receive pad is compared with the stream (`errors`, `bits`). It
    prints the latency, the setup and hold margins at each level of the tree (flop setup and hold not
-   subtracted), and the energy per bit from the supply currents over whole words. The clock sources
-   are charged only for the charge they deliver, because an ideal source takes back what it puts into
-   the gates.
+   subtracted; the setup also by the data's direction, as `l2_setup_rise_ps`, `l2_setup_fall_ps`
+   and the same for l3), and the energy per bit from the supply currents over whole words. The
+   clock sources are charged only for the charge they deliver, because an ideal source takes back
+   what it puts into the gates.
+
+With `--l2-window` the bench adds a fifth deck, `tx_l2_window`, which measures what a level-2 flop
+needs. A ser2 clocked like ser8's level 2 by a real xdiv4 (with xdiv2 and a second ser2 as its
+other loads) takes a0 from an ideal source with 7 ps edges. Each falling and each rising a0 edge
+follows two ck4 periods of the other value and comes 4 ps later against ck4 than the one before,
+over 21 steps. A test passes when the ser2 sends the new value while ck4 is next high. The bench
+prints, by direction, the smallest setup that passed above every failure (`l2_need_fall_ps`,
+`l2_need_rise_ps`) and the largest that failed (`l2_fail_*`), and the PRBS deck's setup less the
+need (`l2_spare_fall_ps`, `l2_spare_rise_ps`). A sweep that does not bracket the limit fails.
 
 The PRBS deck starts from the dividers' `.ic` states with `uic`, because at fast the tree has no
-operating point, and every tx deck uses `.option rshunt=1e12`. Eye and waveform plots go to the run
+operating point, and every tx deck uses `.option rshunt=1e10`. Eye and waveform plots go to the run
 folder.
 
 ### clk_rx

@@ -17,6 +17,14 @@ at the typical corner unless named.
   `cin_mismatch_pct`): 80 % above two slicers after rx_slicer's trim devices moved off the input
   gate node. Fix: the copies of those devices were removed and the amplifier's input pair shrank
   from 8 + 8 to 4 + 4 fins; the load now matches within 2 % at typ, 3.6 % at slow.
+- **clk_rx's copies of the calibration ties stayed 2-fin lvt devices** after the slicer's ties became
+  28-fin slvt pairs with its matched calibration mode (seen reading the netlists against DR-29).
+  Its input load then read 7.7 % below two slicers at typ, 3.6 % at slow and 10.2 % at fast
+  (bench `clk_rx`'s input-load deck at 584ee48). Fix: 28-fin slvt copies, their far ends on the
+  opposite rail, so that they are off by VDD/2 like the ties: +5.0 / +10.5 / +0.9 % at typ / slow /
+  fast (`python3 bench/clk_rx.py` at ac09fe5). Tried in the same deck: the far ends on their own
+  rails gave the same capacitance but 1.64 uA of off current at slow against 0.17 uA, and both ends
+  on the gate node read 18.7 % above at typ.
 - **clk_rx's duty error with mismatch is over its 2 ps budget** (not fixed;
   `python3 bench/clk_rx.py --mismatch 12`: sigma 1.42 ps, worst 2.95 ps over 12 seeds at 8 mV per
   device). Cause: an input offset of about 8 mV over an input slope of about 15 mV/ps moves both
@@ -39,6 +47,28 @@ at the typical corner unless named.
   Cause: from CK8T rising through xdiv4 and the level-2 mux takes 45 ps at typ and 61 ps at slow,
   against 62.5 ps. Fix: level 3 captures on the next CK8T rising edge, one whole period after
   launch; its hold margin is the divider-plus-mux delay, 27 ps at fast.
+- **ser8 lost d4 and d5 when they fell, at slow with every wire load doubled**
+  (`signoff sim signoff/ondrel.toml lane --corner slow --at wire=2` at e217cf5, whose block
+  measurements stopped on "ser8's output does not carry the words sent"; again at 584ee48 in
+  measure.py's serialiser deck alone, and in bench `tx` with `SIGNOFF_CORNER=slow SIGNOFF_WIRE=2`,
+  4 errors in 144 bits at q). d4 and d5 enter level 2 on the d0 path of its ser2, just after d0 and
+  d1 of the same word, and every failing slot carried that bit (a 1 each time, like the previous
+  word's d4 or d5, which first looked like the cause). Only a fall after two high periods of a0 or
+  a2 failed. Cause: the d0 path led through a 1-fin input inverter (17 ps at slow with wire = 2) into its
+  master,
+  and the master closes when ck4b rises, about 12 ps before ck4 falls, because xdiv4's qb comes one
+  inverter ahead of q. The new state had not settled when the keeper turned on, and the keeper
+  pulled it back. The level-2 window deck of bench `tx` (at a95688b, run on the ser2 of 584ee48)
+  finds that a falling a0 needed 48.7 ps before ck4 falls at slow with wire = 2 (34.2 ps with single
+  wire loads), and ser8 gave it 45 ps. `l2_setup_ps` had read 45 ps without alarm, because it does
+  not subtract the flop's own need. d6 and d7 enter level 2 on the d1 path, which has no inverter,
+  and moving the word changes later had changed nothing, because level 1 has 250 ps to spare. Fix:
+  the inverter moved behind the slave (2 fins, driving the mux), so the master takes its input
+  directly. At slow with wire = 2 a level-2 flop now needs 17.1 ps (falling) and 25.6 ps (rising),
+  which leaves 27.3 and 23.8 ps spare, and bench `tx` gives 0 errors in 144 bits at typ, slow, fast
+  and slow with wire = 2 (`python3 bench/tx.py --l2-window` at a95688b; figures in Blocks, ser8).
+  ser2's duty as a clock moved by 0.02 ps at most (0.18 / 0.33 / 0.68 ps at typ / slow / fast), and
+  measure.py's serialiser deck, called alone at 213788c, now passes at slow with wire = 2.
 - **The fast corner's operating point failed** (singular matrix at the driver's gate nodes and the
   divider's enable latch). Fix: `.option rshunt`, and the PRBS decks start from the dividers' `.ic`
   states with `uic`.
@@ -258,16 +288,6 @@ at the typical corner unless named.
   per bench and corner side by side, and runs of one bench share signoff's output folder. Fix: one
   `signoff sim` for both benches and every corner, with its own `--out`; the four lost runs were
   made again by hand with their own folders.
-- **Open: ser8 keeps the old value of d4 and d5 when they fall from 1 to 0, at slow with every wire
-  load doubled** (`signoff sim signoff/ondrel.toml lane --corner slow --at wire=2` at e217cf5: the
-  block measurements stop on "ser8's output does not carry the words sent"). In that run's
-  serialiser deck bit 13 (d5 of the second word) and bits 36 and 37 (d4 and d5 of the fifth word)
-  came out as the previous word's 1s; d6 and d7 falling in the same words came out right, and the
-  same deck passes at slow with single wire loads. Moving the word changes 125 ps later, midway to
-  the next capture edge, changed nothing, so the bench's timing is not the cause. The 3 errors of
-  the wire = 2 lane at slow in the sign-off at 3a0c219 may share it. Left to the work on the
-  corners.
-
 - **The lane's calibration ran the even slicer to full scale at fast** (lane bench with mismatch at
   8784217, fast: 73 errors in 160 bits, the calibration still busy when the PRBS began, so `cal`
   stayed high). Cause: the slicer's calibration mode trimmed an offset that use does not have (see
