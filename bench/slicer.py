@@ -14,9 +14,11 @@ Figures (name = number): residual_offset_mv (worst |trip| at the codes found, bo
 residual_offset_parked_mv, residual_offset_prbs_mv, untrimmed_offset_mv (worst |trip| at code 0),
 trim_lsb_mv (mean over seeds of (trip(-63) - trip(+63)) / 126), trim_lsb_min_mv, trim_lsb_max_mv,
 trim_range_pos_mv (smallest trip(-63) - trip(0)), trim_range_neg_mv (trip(+63) - trip(0) nearest
-zero), search_resolution_mv, cal_codes (calibrations that ended with a code), cal_timeouts, seeds,
-cpu_s, sim_ns, timepoints_per_ns.
+zero), search_resolution_mv, residual_resolution_mv (the widest bracket at the codes found),
+cal_codes (calibrations that ended with a code), cal_timeouts, seeds, cpu_s, core_minutes (CPU of
+ngspice and Icarus), sim_ns, timepoints_per_ns.
 """
+import resource
 import shutil
 import subprocess
 import sys
@@ -38,29 +40,38 @@ SEEDS = list(range(1, 21))     # .option seed of each deck
 MISMATCH_MV = 8.0              # delvtrand sigma on every device
 PARALLEL = 2                   # decks run side by side, one ngspice thread each
 TCK = rx.TCK                   # 8 GHz: slicer and offset_cal share the clock
-T0 = 100e-12                   # clock edge 0; its decision only settles the latches
+T0 = 100e-12                   # clock edge 0: the first search's guard decision, which also settles the latches
 MAX_STEP = "2p"
 PAD_C = "150f"                 # pad capacitance behind the 50 ohm source, as in rx.py's kickback deck
 SWITCH = 45e-12                # phase changes this long before a phase's first edge
 PRBS_EDGE = 12e-12             # PRBS ramps, 0-100 %
 
-# offset_cal in the wrapper: a 4-decision majority is enough in a noiseless transient; with 5
-# discarded cycles the oldest counted decision comes two cycles after the trim changed
-DECISIONS = 4
-DISCARD = 5
-CAL_CYCLES = 11 * (DISCARD + 3)  # sign, six bits, the two checks and one walk of the checks, settle + measure + decide each
-TIMEOUT = CAL_CYCLES + 1         # a search that needs a second walk ends in a time-out
+# offset_cal in the wrapper, clocked mid-cycle: its trim changes in the slicer's reset phase, the
+# decision right after is discarded (62 ps is too short for the trim to settle) and the next one,
+# 190 ps after the change, is counted. One decision a trial is enough in a noiseless transient.
+DECISIONS = 1
+DISCARD = 1
+TRIAL_EDGES = DISCARD + -(-DECISIONS // 8)   # edges from one trim change to the next
+WALK = 2                                     # codes the walk may take past its first step
+# sign, six bits and the walk's first step, plus the walk allowance; a calibration that needs more
+# ends in its time-out at the window's end
+CAL_CYCLES = (7 + 1 + WALK) * TRIAL_EDGES
+TIMEOUT = CAL_CYCLES
 WRAPPER = ["bench/offset_cal_cosim.sv", "rtl/offset_cal.sv"]
 
 # searches: code (None: offset_cal's own trim), start of x, first step, trials. The update window
-# moves x by 0.8 of each step (its area is 16 ps against rx.py's 20), so a first step of 60 mV
-# reaches about +-120 mV in 13 trials and ends on steps of 0.1 mV.
+# moves x by 0.8 of each step (its area is 16 ps against rx.py's 20), so a first step of 40 mV
+# reaches +-80 mV and its seventh trial comes 2.5 mV from the sixth (code +63 trips between -15 and
+# -140 mV over the seeds and corners, code -63 as far the other way), and a first step of 5 mV
+# reaches +-10 mV and its seventh trial comes 0.31 mV from the sixth. A code on a crossing leaves
+# at most one trim step (3.94 mV at most) and the slicer's memory, well inside the small reach; a
+# trip beyond it leaves the search one-sided, which fails the bench.
 SEARCHES = {
-    "untrimmed": (0, 0.0, 0.060, 13),
-    "pos63": (63, -0.110, 0.060, 12),
-    "neg63": (-63, 0.110, 0.060, 12),
-    "parked": (None, 0.0, 0.060, 13),
-    "prbs": (None, 0.0, 0.060, 13),
+    "untrimmed": (0, 0.0, 0.040, 7),
+    "pos63": (63, -0.080, 0.040, 7),
+    "neg63": (-63, 0.080, 0.040, 7),
+    "parked": (None, 0.0, 0.005, 7),
+    "prbs": (None, 0.0, 0.005, 7),
 }
 # phases in time order; a calibration is followed by the search of the same name
 PLAN = [("search", "untrimmed"), ("search", "pos63"), ("search", "neg63"),
@@ -75,7 +86,7 @@ def schedule():
     """(kind, name, first edge) of every phase, and the number of edges. A search spends its first
     edge on a guard decision, then one trial an edge; a calibration raises start at its first edge
     and runs CAL_CYCLES edges after it."""
-    out, k = [], 1
+    out, k = [], 0
     for kind, name in PLAN:
         out.append((kind, name, k))
         k += 1 + (SEARCHES[name][3] if kind == "search" else CAL_CYCLES)
@@ -107,7 +118,7 @@ def waveforms(vdd):
     """Bench control waveforms (name: points) and the search trial edges, from the schedule."""
     phases, n = schedule()
     stops = [edge(k) - SWITCH for _, _, k in phases[1:]] + [edge(n) - SWITCH]
-    search, force_mag, force_sign, hold, start, target = [], [], [], [], [], []
+    search, force_mag, force_sign, hold, start, target, cal_on = [], [], [], [], [], [], []
     cal_spans = []
     steps = [(0.0, 0.0)]
     for (kind, name, k), stop in zip(phases, stops):
@@ -124,14 +135,24 @@ def waveforms(vdd):
             pts = rx.search_steps(edge(k + 1), first=first, steps=trials)
             steps += [(pts[0][0] - 1e-13, 0.0)] + pts + [(pts[-1][0] + 5e-14, 0.0)]
         else:
-            start.append((begin, edge(k) + 60e-12, vdd))
+            # start covers the falling clock edge after edge k, where offset_cal samples it
+            start.append((begin, edge(k) + 100e-12, vdd))
             cal_spans.append((name, begin, stop))
+            # offset_cal sees the clock until the edge after its window, where its time-out acts
+            cal_on.append((begin, edge(k + CAL_CYCLES + 2) - SWITCH, 1.0))
     first_cal = min(b for _, b, _ in cal_spans)
+    win = [(0.0, 0.0)]
+    for kind, name, k in phases:
+        if kind == "search":
+            for j in range(k + 1, k + 1 + SEARCHES[name][3]):
+                t = edge(j) + rx.SEARCH_LATE
+                win += [(t, 0.0), (t + rx.SEARCH_RISE, 1.0), (t + rx.SEARCH_FLAT, 1.0),
+                        (t + rx.SEARCH_FLAT + rx.SEARCH_RISE, 0.0)]
     wave = {
         "srch": levels(search), "fmag": levels(force_mag), "fsign": levels(force_sign),
         "xhold": levels(hold), "xtarget": levels(target), "start": levels(start),
         "rstn": [(0.0, 0.0), (first_cal - 10e-12, 0.0), (first_cal - 8e-12, vdd)],
-        "step": steps, "drv": prbs_points(cal_spans, vdd),
+        "step": steps, "drv": prbs_points(cal_spans, vdd), "win": win, "calon": levels(cal_on),
     }
     return wave, phases, n
 
@@ -156,7 +177,7 @@ def prbs_points(cal_spans, vdd):
 
 def deck(seed, vdd, pre, vvp):
     wave, phases, n = waveforms(vdd)
-    tstop = edge(n)
+    tstop = edge(n - 1) + 90e-12   # the last trial's decision and offset_cal's outputs are read by then
     trims = " ".join(f"t{i}" for i in range(7))
     lines = [f"* slicer calibration, mismatch seed {seed}",
              # ngspice keeps the first seed it reads: this one, ahead of the corner header's
@@ -166,9 +187,7 @@ def deck(seed, vdd, pre, vvp):
     lines += [f"B{name} {name} 0 {bpwl(pts)}" for name, pts in wave.items()]
     lines += ["Bcal cal 0 V=v(vdd)*(1-v(srch))",
               "Bsrc src 0 V=v(srch)*(v(ref)+v(x))+(1-v(srch))*v(drv)", "Rsrc src in 50",
-              f"Cpad in 0 {PAD_C}",
-              f"Vwin win 0 pulse(0 1 {T0 + rx.SEARCH_LATE:.4e} {rx.SEARCH_RISE:.4e} {rx.SEARCH_RISE:.4e} "
-              f"{rx.SEARCH_FLAT - rx.SEARCH_RISE:.4e} {TCK:.4e})"]
+              f"Cpad in 0 {PAD_C}"]
     lines += rx.search_node("", "q", hold=("xhold", "xtarget"))
     # trim lines: offset_cal's, or forced high for the +-63 searches while offset_cal is in reset
     lines += [f"Bt{i} t{i} 0 V=max(v(c{i}),v(fmag))" for i in range(6)]
@@ -179,7 +198,9 @@ def deck(seed, vdd, pre, vvp):
               f".model toa dac_bridge out_low=0 out_high={vdd:.6f} t_rise=5e-12 t_fall=5e-12",
               # d_cosim's own output delay defaults to 1 ns, eight clock cycles
               f'.model ocal d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
-              "Ain [ck rstn start q] [dck drst dstart dq] tod",
+              # outside its windows offset_cal sees no clock or decision events
+              "Bgck gck 0 V=v(ck)*v(calon)", "Bgq gq 0 V=v(q)*v(calon)",
+              "Ain [gck rstn start gq] [dck drst dstart dq] tod",
               "Acal [dck drst dstart dq] [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy ddone ds1 ds0] ocal",
               "Aout [dc6 dc5 dc4 dc3 dc2 dc1 dc0 dbusy ddone ds1 ds0] [c6 c5 c4 c3 c2 c1 c0 busy done s1 s0] toa"]
     vecs = "v(x) v(q) " + " ".join(f"v(c{i})" for i in range(7)) + " v(busy) v(done) v(s1) v(s0)"
@@ -237,7 +258,8 @@ def seed_figures(trips):
     return {"untrimmed": tr["untrimmed"], "parked": tr["parked"], "prbs": tr["prbs"],
             "lsb": (tr["neg63"] - tr["pos63"]) / 126,
             "range_pos": tr["neg63"] - tr["untrimmed"], "range_neg": tr["pos63"] - tr["untrimmed"],
-            "resolution": max(abs(float(v[1])) for v in trips.values())}
+            "resolution": max(abs(float(v[1])) for v in trips.values()),
+            "residual_resolution": max(abs(float(trips[k][1])) for k in ("parked", "prbs"))}
 
 
 def summary(per_seed, cals):
@@ -258,6 +280,7 @@ def summary(per_seed, cals):
         "trim_range_pos_mv": 1e3 * col("range_pos").min(),
         "trim_range_neg_mv": 1e3 * col("range_neg").max(),
         "search_resolution_mv": 1e3 * col("resolution").max(),
+        "residual_resolution_mv": 1e3 * col("residual_resolution").max(),
         "cal_codes": sum(st == 2 for st in status),
         "cal_timeouts": sum(st != 2 for st in status),
         "seeds": len(per_seed),
@@ -269,7 +292,7 @@ def build_wrapper(d):
     out = (d / "offset_cal_cosim.vvp").resolve()
     cmd = ["iverilog", "-g2012", "-s", "offset_cal_cosim", "-o", str(out),
            f"-Poffset_cal_cosim.DECISIONS={DECISIONS}", f"-Poffset_cal_cosim.DISCARD={DISCARD}",
-           f"-Poffset_cal_cosim.TIMEOUT={TIMEOUT}"] + [str(sim.ROOT / f) for f in WRAPPER]
+           f"-Poffset_cal_cosim.TIMEOUT={TIMEOUT}", "-Poffset_cal_cosim.MID_CYCLE=1"] + [str(sim.ROOT / f) for f in WRAPPER]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or not out.exists():
         sim.fail(f"iverilog could not compile the offset_cal wrapper:\n{r.stdout}{r.stderr}")
@@ -306,6 +329,8 @@ def main():
     for name, value in figs.items():
         sim.figure(name, value)
     sim.figure("cpu_s", sum(sim.CPU.values()))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sim.figure("core_minutes", (used.ru_utime + used.ru_stime) / 60)
     sim.cost_figures()
     if figs["cal_timeouts"]:
         sim.fail(f"{figs['cal_timeouts']} calibrations ended without a code")

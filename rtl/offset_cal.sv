@@ -1,9 +1,10 @@
 `timescale 1ps/1fs
-// Offset calibration of one slicer with its input tied to the reference. The sign and then
-// magnitude bits t5..t0 are found by a binary search, each decided on a majority of N decisions
-// taken after the trim settles; a check at one LSB either side must then see ones below and
-// zeros above. A failed check moves the result one code toward the side that failed and checks
-// again, until the check passes or the time-out ends it.
+// Offset calibration of one slicer with its input tied to the reference. A binary search finds
+// the sign and then magnitude bits t5..t0, each trial decided on a majority of N decisions taken
+// after the trim settles. A walk then steps from the last trial one code at a time toward the
+// side its decision points to, and ends on the first code whose decision differs from the one
+// before it, so the result lies on a crossing. A walk that runs past full scale holds full scale
+// until the time-out ends it.
 module offset_cal (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,23 +21,23 @@ module offset_cal (
 );
   localparam logic [1:0] ST_IDLE = 2'd0, ST_BUSY = 2'd1, ST_OK = 2'd2, ST_TIMEOUT = 2'd3;
 
-  typedef enum logic [1:0] {SETTLE, MEASURE, DECIDE} phase_t;
-  phase_t phase;
-
-  // step 0 finds the sign, steps 1..6 the magnitude bits 5..0, steps 7 and 8 check v - 1 and v + 1
-  logic [3:0]  step;
+  // step 0 finds the sign, steps 1..6 the magnitude bits 5..0
+  logic [2:0]  step;
   logic        sign;
   logic [5:0]  mag;
-  logic        below_lo;
+  logic        walking, held;
+  logic signed [7:0] code;
+  logic        code_ones;
   logic [3:0]  wait_count;
   logic [4:0]  left, ones, n_used;
+  logic [5:0]  ones_total;
   logic [15:0] elapsed;
   logic        ones_major;
-  logic [6:0]  try_trim;
   logic [7:0]  take_mask;
-  logic [4:0]  take_ones;
+  logic [5:0]  bit_now, mag_kept;
+  logic signed [7:0] trial, next;
 
-  // signed trim value to sign-magnitude lines, saturating at full scale
+  // signed trim value to sign-magnitude lines, saturating at full scale; a negative value sets t6
   function automatic logic [6:0] to_lines(input logic signed [7:0] v);
     logic signed [7:0] c;
     c = (v > 8'sd63) ? 8'sd63 : (v < -8'sd63) ? -8'sd63 : v;
@@ -47,27 +48,27 @@ module offset_cal (
     return s ? -$signed({2'b00, m}) : $signed({2'b00, m});
   endfunction
 
-  always_comb begin
-    case (step)
-      4'd0:    try_trim = 7'd0;
-      4'd7:    try_trim = to_lines(value(sign, mag) - 8'sd1);
-      4'd8:    try_trim = to_lines(value(sign, mag) + 8'sd1);
-      default: try_trim = {sign, mag | (6'b100000 >> (step - 4'd1))};
-    endcase
-  end
-
+  // the decision being completed: a majority of ones puts the trip point below zero
   assign n_used     = (decisions == 5'd0) ? 5'd1 : decisions;
-  assign ones_major = {ones, 1'b0} > {1'b0, n_used};
   assign take_mask  = (left >= 5'd8) ? 8'hFF : 8'((9'd1 << left) - 9'd1);
-  assign take_ones  = 5'($countones(dec & take_mask));
+  assign ones_total = {1'b0, ones} + 6'($countones(dec & take_mask));
+  assign ones_major = {ones_total, 1'b0} > {2'b00, n_used};
+
+  // trial under test, and the next one after this decision
+  assign bit_now  = 6'b100000 >> (step - 3'd1);
+  assign mag_kept = (ones_major != sign) ? (mag | bit_now) : mag;
+  assign trial    = walking ? code + (code_ones ? 8'sd1 : -8'sd1) : value(sign, mag | bit_now);
+  assign next     = trial + (ones_major ? 8'sd1 : -8'sd1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase      <= SETTLE;
       step       <= '0;
       sign       <= 1'b0;
       mag        <= '0;
-      below_lo   <= 1'b0;
+      walking    <= 1'b0;
+      held       <= 1'b0;
+      code       <= '0;
+      code_ones  <= 1'b0;
       wait_count <= '0;
       left       <= '0;
       ones       <= '0;
@@ -77,69 +78,67 @@ module offset_cal (
       done       <= 1'b0;
       status     <= ST_IDLE;
     end else if (start) begin
-      phase      <= SETTLE;
       step       <= '0;
       sign       <= 1'b0;
       mag        <= '0;
-      wait_count <= '0;
+      walking    <= 1'b0;
+      held       <= 1'b0;
+      wait_count <= discard;
+      left       <= n_used;
+      ones       <= '0;
       elapsed    <= '0;
       trim       <= '0;
       busy       <= 1'b1;
       done       <= 1'b0;
       status     <= ST_BUSY;
     end else if (busy && (stop || elapsed >= timeout)) begin
-      trim   <= {sign, mag};
+      trim   <= walking ? to_lines(code) : {sign, mag};
       busy   <= 1'b0;
       done   <= 1'b1;
       status <= ST_TIMEOUT;
     end else if (busy) begin
       elapsed <= elapsed + 16'd1;
-      case (phase)
-        SETTLE: begin
-          trim <= try_trim;
-          if (wait_count >= discard) begin
-            phase <= MEASURE;
-            left  <= n_used;
-            ones  <= '0;
+      if (held) begin
+        // past full scale: wait for the time-out
+      end else if (wait_count != '0) begin
+        wait_count <= wait_count - 4'd1;
+      end else if (left > 5'd8) begin
+        ones <= ones_total[4:0];
+        left <= left - 5'd8;
+      end else begin
+        wait_count <= discard;
+        left       <= n_used;
+        ones       <= '0;
+        if (step == 3'd0) begin
+          // sign at code 0: ones give t6 = 0
+          sign <= !ones_major;
+          mag  <= '0;
+          step <= 3'd1;
+          trim <= {!ones_major, 6'b100000};
+        end else if (!walking) begin
+          mag <= mag_kept;
+          if (step == 3'd6) begin
+            // the walk starts from the last trial, toward the side its decision points to
+            walking   <= 1'b1;
+            code      <= trial;
+            code_ones <= ones_major;
+            held      <= (next > 8'sd63) || (next < -8'sd63);
+            trim      <= to_lines(next);
           end else begin
-            wait_count <= wait_count + 4'd1;
+            step <= step + 3'd1;
+            trim <= {sign, mag_kept | (bit_now >> 1)};
           end
+        end else if (ones_major != code_ones) begin
+          // a crossing: this trial's decision differs from the code before it
+          trim   <= to_lines(code);
+          busy   <= 1'b0;
+          done   <= 1'b1;
+          status <= ST_OK;
+        end else begin
+          code <= trial;
+          held <= (next > 8'sd63) || (next < -8'sd63);
+          trim <= to_lines(next);
         end
-        MEASURE: begin
-          ones <= ones + take_ones;
-          left <= (left >= 5'd8) ? left - 5'd8 : 5'd0;
-          if (left <= 5'd8)
-            phase <= DECIDE;
-        end
-        default: begin
-          // a majority of ones puts the trip point below zero
-          phase      <= SETTLE;
-          wait_count <= '0;
-          step       <= step + 4'd1;
-          case (step)
-            4'd0: begin
-              sign <= !ones_major;
-              mag  <= '0;
-            end
-            4'd7: below_lo <= ones_major;
-            4'd8: begin
-              if (below_lo && !ones_major) begin
-                trim   <= {sign, mag};
-                busy   <= 1'b0;
-                done   <= 1'b1;
-                status <= ST_OK;
-              end else begin
-                // walk one code toward the side that failed and check again
-                {sign, mag} <= below_lo ? to_lines(value(sign, mag) + 8'sd1)
-                                        : to_lines(value(sign, mag) - 8'sd1);
-                step <= 4'd7;
-              end
-            end
-            default:
-              if (ones_major != sign)
-                mag <= mag | (6'b100000 >> (step - 4'd1));
-          endcase
-        end
-      endcase
+      end
     end
 endmodule

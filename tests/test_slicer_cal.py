@@ -230,6 +230,36 @@ class Waveforms(Case):
         self.assertEqual(set(inside), {0.0, VDD})
         self.assertGreater(len(inside), 2 * slicer.CAL_CYCLES * 0.4)
 
+    def test_update_window_only_at_search_trials(self):
+        wave, phases, n = slicer.waveforms(VDD)
+        pts = np.array(wave["win"])
+        t = np.arange(0.0, slicer.edge(n), 0.05e-12)
+        w = np.interp(t, pts[:, 0], pts[:, 1])
+        trials = [j for kind, name, k in phases if kind == "search"
+                  for j in range(k + 1, k + 1 + slicer.SEARCHES[name][3])]
+        self.assertEqual(len(pts), 1 + 4 * len(trials))
+        for j in trials:
+            near = (t > slicer.edge(j)) & (t < slicer.edge(j + 1))
+            self.assertAlmostEqual(float(np.sum(w[near]) * 0.05e-12), rx.SEARCH_FLAT, delta=0.1e-12)
+        for kind, name, k in phases:
+            if kind == "cal":
+                inside = (t > slicer.edge(k)) & (t < slicer.edge(k + 1 + slicer.CAL_CYCLES))
+                self.assertEqual(w[inside].max(), 0.0)
+
+    def test_offset_cal_sees_the_clock_only_around_its_windows(self):
+        wave, phases, n = slicer.waveforms(VDD)
+        pts = np.array(wave["calon"])
+        on = lambda when: np.interp(when, pts[:, 0], pts[:, 1])  # noqa: E731
+        for kind, name, k in phases:
+            if kind == "cal":
+                # the start edge, the last edge of the window and the time-out edge after it
+                for j in (k, k + slicer.CAL_CYCLES, k + slicer.CAL_CYCLES + 1):
+                    self.assertEqual(on(slicer.edge(j) - 10e-12), 1.0, (name, j))
+                    self.assertEqual(on(slicer.edge(j) + 70e-12), 1.0, (name, j))
+            else:
+                last = slicer.edge(k + slicer.SEARCHES[name][3])
+                self.assertEqual(on(last - 10e-12), 0.0, name)
+
     def test_seed_option_comes_before_the_corner_header(self):
         text, _ = slicer.deck(7, VDD, ".include header.spice\n.include cells.spice\n", "/x/y.vvp")
         lines = text.splitlines()

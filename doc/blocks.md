@@ -692,33 +692,55 @@ it leaves (rows `slicer_offset_after_cal` and `slicer_seeds`). Each seed is one 
 seed` 1 to 20, written ahead of the corner header) with one slicer, its own `rx_vref` and one
 `offset_cal`, which Icarus runs inside ngspice through d_cosim (`bench/offset_cal_cosim.sv`).
 Every device draws an 8 mV sigma threshold shift, and each trip is measured in the same transient as
-its calibration, so a code is judged on the draws that produced it. `offset_cal` runs on the
-slicer's 8 GHz clock with a 4-decision majority and 5 discarded cycles; a search with one walk of
-its check takes 88 cycles, and one that needs more ends in its time-out, which fails the bench.
+its calibration, so a code is judged on the draws that produced it.
+
+`offset_cal` runs on the slicer's 8 GHz clock with one decision a trial. The wrapper clocks it on
+the falling edge, so each new trim arrives in the slicer's reset phase. The decision right after a
+trim change is discarded, because 62 ps is too short for a large change to settle at slow (and even
+at typ), and the next one, 190 ps after the change, is counted. A trial therefore takes two cycles.
+The sign, the six bits and the walk's first step take 16 cycles, and the window of 20 cycles leaves
+room for two more walk codes. A calibration that needs more ends in its time-out, which fails the
+bench. The gated clock keeps offset_cal's events out of the searches.
 
 A deck measures the trips at codes 0, +63 and -63, then calibrates with the pad parked at 0 V
 through 50 ohm (150 fF of pad), then with full-swing 16 Gb/s PRBS7 through 50 ohm (DR-8), and
-measures the trip at each code found. The trips use the rx bench's successive approximation with a
-60 mV first step and 12 or 13 trials, and resolve to 0.1 to 0.4 mV. The LSB of a seed is
+measures the trip at each code found. The trips use the rx bench's successive approximation in 8
+trials. At the fixed codes the first step is 40 mV (reach 80 mV, brackets of about 1.5 mV). At the
+codes found it is 6 mV (reach 12 mV, brackets of about 0.2 mV), which covers the one trim step and
+the memory a code on a crossing can leave, and a trip beyond it fails the bench. The LSB of a seed is
 (trip(-63) - trip(+63))/126. The bench prints `residual_offset_mv` (the worst |trip| at a code
 found, over seeds and both input modes), `untrimmed_offset_mv`, `trim_lsb_mv` with its smallest and
-largest seed, `trim_range_pos_mv` and `trim_range_neg_mv` (the worst seed's), `cal_codes`,
-`cal_timeouts` and `seeds`. A corner simulates 619.5 ns, 13 to 16 CPU-minutes on an idle machine.
+largest seed, `trim_range_pos_mv` and `trim_range_neg_mv` (the worst seed's), `search_resolution_mv`
+and `residual_resolution_mv` (the widest bracket of all searches and of those at the codes found),
+`cal_codes`, `cal_timeouts`, `seeds` and `core_minutes` (the CPU of ngspice and Icarus). A corner
+simulates 221 ns.
 
-Schematic, 20 seeds a corner, `python3 bench/slicer.py` at 1af7bee (the netlist of this commit):
+Schematic, 20 seeds a corner, `signoff sim signoff/ondrel.toml slicer --corner C` at COMMIT:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| worst offset left after calibration | 1.71 mV | 1.36 mV | 2.66 mV |
-| worst offset before calibration | 32.4 mV | 34.5 mV | 31.9 mV |
-| LSB, mean (smallest, largest seed) | 1.22 (1.03, 1.41) mV | 1.52 (1.31, 1.74) mV | 1.06 (0.89, 1.24) mV |
-| range of the worst seed, code -63 / +63 | +67.0 / -61.6 mV | +82.7 / -79.1 mV | +58.8 / -50.6 mV |
-| calibrations ending with a code, of 40 | 38 | 40 | 40 |
+| worst offset left after calibration | TYP_RES mV | 1.81 mV | FAST_RES mV |
+| worst offset before calibration | TYP_UNT mV | 34.6 mV | FAST_UNT mV |
+| LSB, mean (smallest, largest seed) | TYP_LSB mV | 1.52 (1.31, 1.75) mV | FAST_LSB mV |
+| range of the worst seed, code -63 / +63 | TYP_RANGE mV | +83.2 / -79.1 mV | FAST_RANGE mV |
+| calibrations ending with a code, of 40 | TYP_CODES | 40 | FAST_CODES |
+| CPU of ngspice and Icarus | TYP_CPU core-minutes | 10.7 core-minutes | FAST_CPU core-minutes |
 
-At typ seed 4 times out in both calibrations: its trip at the code reached is 0.14 and 0.21 mV,
-but the one-LSB check keeps failing there and the walk does not settle it, so the bench fails at
-typ. At fast the mean LSB stays above 1.0 mV, but single seeds reach 0.89 mV and the worst seed's
-range is 50.6 mV on one side, under the 63 LSB that DR-11 asks of the nominal trim.
+The trips at the fixed codes come from 8 trials, so the offset before calibration and the ranges are
+good to about 0.8 mV. A walk past its first step was needed in one or two calibrations of 40 at
+each corner, never more than one code.
+
+### trim_bits
+
+`bench/trim_bits.py` checks the order of the slicer's trim bits on one nominal slicer at typ. One
+deck holds 13 slicers on an ideal reference and one clock, at code 0 and at +-1, +-2, ... +-32, and
+finds each trip in 12 trials from a 40 mV first step (reach 80 mV). A bit's weight is
+(trip(-2^k) - trip(2^k)) / 2^(k+1), in mV a code. Every weight must lie within a factor of 2 of the
+median, and the trips must fall in code order, or the script fails with "trim bits not binary". It
+prints `bit0_weight_mv` to `bit5_weight_mv`, `weight_spread` (largest over smallest) and
+`codes_out_of_order`. It is the planted trim-bit fault's own test.
+
+TRIM_RESULT
 
 ### pi
 

@@ -132,6 +132,35 @@ at the typical corner unless named.
   same decisions again and ran into its time-out, which would cost the lane its spare. Fix: a failed
   check moves the result one code toward the side that failed and checks again
   (`rtl/offset_cal.sv`); the slicer and lane benches allow one such walk inside their windows.
+- **The walk of the check stepped for ever beside an uneven trim step (DR-23)** (bench `slicer` at
+  1af7bee, typ: seed 4 timed out in both calibrations, also with 240 cycles). Cause: the check wanted
+  ones one code below the result and zeros one code above. Beside a code whose trip lies within the
+  slicer's memory of zero, the two neighbours answered alike after each move, and the walk went back
+  and forth between them. Fix: `offset_cal` ends on a crossing. After the binary search a walk steps
+  one way from the last trial until a code's majority differs from the code before it, and keeps the
+  code before it. It never comes back to a code, and past full scale it holds full scale until its
+  time-out. The testbench `model/offset_cal_tb.sv` (`tests/test_offset_cal.py`) sweeps offsets over
+  even and uneven steps, memory of either sign and noise. Bench `slicer` at SLICER_COMMIT: every
+  calibration ends with a code at typ, slow and fast (worst left RESIDUALS mV).
+- **A trim set in the slicer's reset phase does not reach the next decision** (bench `slicer` at typ
+  with offset_cal clocked on the falling edge and the first decision counted: seeds 3 and 5 ran to
+  code +30 and timed out). With the trim set at the rising edge and the first decision counted, seeds
+  10 and 15 at slow still did, because the decision 119 ps after the change from 0 to +32 answered
+  for code 0. Fix: offset_cal on the falling edge with one decision discarded, so the decision
+  counted comes 190 ps after the change, for the same two cycles a trial.
+- **The slicer bench cost 48 core-minutes a corner** (bench `slicer` at 584ee48, typ, seed 4 alone:
+  143 CPU-s for 31 ns, 706 time points a ns; about 24 minutes with two decks side by side). Each
+  ASAP7 device costs about 11 us a Newton iteration and the 2 ps largest step sets most time points,
+  so the cost follows the simulated cycles. Cause: two calibration windows of 89 cycles (a majority
+  of 4 behind 5 discarded cycles, a decide cycle and room for two checks and a walk), five searches
+  of 12 or 13 trials, and a periodic update window whose breakpoints added 10 % of the time points.
+  Fix: one decision a trial and a decision that sets the next trim at once (20 cycles a
+  calibration), searches of 8 trials (6 mV first step at the codes found), the update window only at
+  the trials, and offset_cal's clock gated outside its windows. 88 cycles a seed, 11 ns, about 10.7
+  to 10.9 core-minutes a corner (signoff sim, typ and slow). A larger step or a clock without
+  breakpoints was not taken: against a 1 ps step the trip at code 0 of seeds 1 to 3 at typ moved up to
+  0.09 mV at 2 ps, 0.07 mV at 2.5 ps, 0.31 mV at 3 ps and 0.12 mV with a B-source clock at 2 ps, and
+  the trips at +-63 up to 1.0, 3.8, 1.0 and 2.8 mV, for 15 to 26 % fewer time points.
 - **d_cosim's own delay is 1 ns by default**: the trim lagged the decisions by eight slicer cycles
   and stale decisions were counted (first slicer-bench deck). Fix: `delay=1e-12` on the d_cosim
   model, as on the bridges.

@@ -176,18 +176,30 @@ For PRBS7 and PRBS15 the checker locks two words after a reseed, for PRBS23 and 
 
 Each slicer has its own `offset_cal`; both slicers of a lane calibrate together and `slc_cal`
 stays high until both are done. With the input tied to the reference, a majority of ones means the
-trip point lies below zero. The search first decides the sign at trim 0 (ones give t6 = 0, a
-positive shift), then tries magnitude bits t5 to t0 in turn and keeps a bit while the majority still points
-the same way. Each decision takes the first N decisions after a settle of `discard` words, eight
-decisions a word (the even slicer's are word bits 0, 2, ... 14, the odd slicer's 1, 3, ... 15).
-A check follows at one LSB below and one LSB above the result, clamped at full scale, and it must
-see ones below and zeros above. A failed check moves the result one code toward the side that
-failed (down when the code below gave zeros, up when the code above gave ones) and checks again.
-The binary search can end one code beside the best one when a neighbouring code's trip point lies
-within the slicer's memory of zero, and the walk settles it without a new search. The time-out
-leaves the slicer at status 3 with the trim the search had reached and fails the lane. An offset
-beyond the trim range saturates the result, so the walk stays at full scale, the check keeps
-failing and the search ends in its time-out.
+trip point lies below zero. Each trial sets a trim, waits `discard` words for it to settle and then
+takes the majority of the next N decisions, eight decisions a word (the even slicer's are word bits
+0, 2, ... 14, the odd slicer's 1, 3, ... 15). The decision word that completes a trial also sets
+the next trim, so a trial takes `discard` words plus one word for every eight decisions.
+
+The search first decides the sign at trim 0 (ones give t6 = 0, a positive shift), then tries
+magnitude bits t5 to t0 in turn and keeps a bit while the majority still points the same way. A
+walk then starts from the last trial. It tries the next code toward the side that trial's majority
+points to, and it keeps stepping that way while the decisions stay the same. The first code whose
+majority differs from the code before it ends the calibration, so the two codes form a crossing
+and the trip point lies between them. We take the code before the crossing (the walk's last code
+with the old majority), whose residual is within one trim step of the trip, plus the slicer's
+memory. The largest single step measured is 3.94 mV (slow, at the in side's high codes).
+
+The walk only moves one way, so it never comes back to a code it has already tried. Without noise
+it usually ends one code after the search. A code whose trip lies within the slicer's memory
+(0.25 to 0.5 mV) of zero can answer either way, and the walk then takes one more code. An earlier
+rule checked one code either side of the search's result and walked between neighbours until that
+check passed, and near such a code it never passed (DR-23).
+
+An offset beyond the trim range drives the search or the walk to full scale. A walk that would
+step past code 63 or -63 holds full scale, with the trim's sign as the offset needs, until the
+time-out ends it with status 3. The time-out, or a stop from the next step, leaves the trim on the
+code the search or the walk had reached.
 
 | slicer status | meaning |
 |---|---|
@@ -196,10 +208,11 @@ failing and the search ends in its time-out.
 | 2 | converged |
 | 3 | time-out (or stopped by the next step) |
 
-N is 16 by default (`CAL_CFG[4:0]`, any value from 1 to 31), and the noiseless transistor
-transient uses 4. With N = 16 and 8 words of settle, one search with its check takes 99 words.
-Noise can fail the check when the trip point sits close to a trim step, and the search then
-repeats.
+N is 16 by default (`CAL_CFG[4:0]`, any value from 1 to 31) and the settle is 8 words, so a trial
+takes 10 words. The search and the walk's first step take 8 trials, 80 words after the start, and
+every further walk code 10 more. The default time-out of 512 words leaves room for a wrong sign
+decision under noise and a long walk back. The noiseless transient benches use N = 1 (slicer
+bench) and N = 4 (lane bench).
 
 ### Interpolator decoder
 
