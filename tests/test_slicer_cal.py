@@ -82,6 +82,10 @@ class SeedFigures(Case):
         self.assertAlmostEqual(f["range_neg"] / MV, -126.0, places=9)
         self.assertAlmostEqual(f["untrimmed"] / MV, 3.0, places=9)
         self.assertAlmostEqual(f["resolution"] / MV, 0.4, places=9)
+        self.assertAlmostEqual(f["residual_resolution"] / MV, 0.2, places=9)
+        t = trips()
+        t["prbs"] = (t["prbs"][0], 0.3 * MV)
+        self.assertAlmostEqual(slicer.seed_figures(t)["residual_resolution"] / MV, 0.3, places=9)
 
     def test_missing_or_nan_search_fails(self):
         t = trips()
@@ -114,6 +118,7 @@ class Summary(Case):
             self.assertAlmostEqual(f["trim_range_pos_mv"], 88.0, places=9)
             self.assertAlmostEqual(f["trim_range_neg_mv"], -72.0, places=9)
             self.assertEqual(f["seeds"], 2)
+            self.assertAlmostEqual(f["residual_resolution_mv"], 0.2, places=9)
             self.assertEqual((f["cal_codes"], f["cal_timeouts"]), (4, 0))
 
     def test_lsb_spread(self):

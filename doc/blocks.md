@@ -696,39 +696,41 @@ its calibration, so a code is judged on the draws that produced it.
 
 `offset_cal` runs on the slicer's 8 GHz clock with one decision a trial. The wrapper clocks it on
 the falling edge, so each new trim arrives in the slicer's reset phase. The decision right after a
-trim change is discarded, because 62 ps is too short for a large change to settle at slow (and even
-at typ), and the next one, 190 ps after the change, is counted. A trial therefore takes two cycles.
+trim change is discarded, because a trim set 62 ps before a decision did not reach it even at typ,
+and the next one, 190 ps after the change, is counted. A trial therefore takes two cycles.
 The sign, the six bits and the walk's first step take 16 cycles, and the window of 20 cycles leaves
 room for two more walk codes. A calibration that needs more ends in its time-out, which fails the
 bench. The gated clock keeps offset_cal's events out of the searches.
 
 A deck measures the trips at codes 0, +63 and -63, then calibrates with the pad parked at 0 V
 through 50 ohm (150 fF of pad), then with full-swing 16 Gb/s PRBS7 through 50 ohm (DR-8), and
-measures the trip at each code found. The trips use the rx bench's successive approximation in 8
-trials. At the fixed codes the first step is 40 mV (reach 80 mV, brackets of about 1.5 mV). At the
-codes found it is 6 mV (reach 12 mV, brackets of about 0.2 mV), which covers the one trim step and
+measures the trip at each code found. The trips use the rx bench's successive approximation in 7
+trials. At the fixed codes the first step is 40 mV (reach 80 mV, brackets of about 2.5 mV). At the
+codes found it is 5 mV (reach 10 mV, brackets of about 0.3 mV), which covers the one trim step and
 the memory a code on a crossing can leave, and a trip beyond it fails the bench. The LSB of a seed is
 (trip(-63) - trip(+63))/126. The bench prints `residual_offset_mv` (the worst |trip| at a code
 found, over seeds and both input modes), `untrimmed_offset_mv`, `trim_lsb_mv` with its smallest and
 largest seed, `trim_range_pos_mv` and `trim_range_neg_mv` (the worst seed's), `search_resolution_mv`
 and `residual_resolution_mv` (the widest bracket of all searches and of those at the codes found),
 `cal_codes`, `cal_timeouts`, `seeds` and `core_minutes` (the CPU of ngspice and Icarus). A corner
-simulates 221 ns.
+simulates 206 ns (82 cycles a seed).
 
-Schematic, 20 seeds a corner, `signoff sim signoff/ondrel.toml slicer --corner C` at COMMIT:
+Schematic, 20 seeds a corner, `signoff sim signoff/ondrel.toml slicer --corner C` at 8915169:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| worst offset left after calibration | TYP_RES mV | 1.81 mV | FAST_RES mV |
-| worst offset before calibration | TYP_UNT mV | 34.6 mV | FAST_UNT mV |
-| LSB, mean (smallest, largest seed) | TYP_LSB mV | 1.52 (1.31, 1.75) mV | FAST_LSB mV |
-| range of the worst seed, code -63 / +63 | TYP_RANGE mV | +83.2 / -79.1 mV | FAST_RANGE mV |
-| calibrations ending with a code, of 40 | TYP_CODES | 40 | FAST_CODES |
-| CPU of ngspice and Icarus | TYP_CPU core-minutes | 10.7 core-minutes | FAST_CPU core-minutes |
+| worst offset left after calibration | 1.83 mV | 1.74 mV | 2.56 mV |
+| worst offset before calibration | 32.2 mV | 35.1 mV | 32.3 mV |
+| LSB, mean (smallest, largest seed) | 1.22 (1.02, 1.41) mV | 1.52 (1.31, 1.74) mV | 1.06 (0.88, 1.24) mV |
+| range of the worst seed, code -63 / +63 | +67.1 / -60.9 mV | +82.8 / -78.8 mV | +58.1 / -50.3 mV |
+| calibrations ending with a code, of 40 | 40 | 40 | 40 |
+| CPU of ngspice and Icarus | 13.9 core-minutes | 13.6 core-minutes | 11.2 core-minutes |
 
-The trips at the fixed codes come from 8 trials, so the offset before calibration and the ranges are
-good to about 0.8 mV. A walk past its first step was needed in one or two calibrations of 40 at
-each corner, never more than one code.
+The trips at the fixed codes come from 7 trials, so the offset before calibration and the ranges are
+good to about 1.3 mV. The same decks took 1.45 to 1.84 ms of CPU a Newton iteration (about 23,000
+iterations a seed) as the machine's load changed, and the CPU figure moves with it. A walk past its
+first step was needed in three calibrations of 40 at slow and none at typ and fast, never more than
+one code.
 
 ### trim_bits
 
@@ -740,7 +742,10 @@ median, and the trips must fall in code order, or the script fails with "trim bi
 prints `bit0_weight_mv` to `bit5_weight_mv`, `weight_spread` (largest over smallest) and
 `codes_out_of_order`. It is the planted trim-bit fault's own test.
 
-TRIM_RESULT
+Nominal slicer at typ, `python3 bench/trim_bits.py` at 8915169: bit weights 1.21, 1.15, 1.18,
+1.15, 1.13 and 1.14 mV a code for bits 0 to 5 (spread 1.07), no code out of order, 2.4 core-minutes.
+With bits 1 and 4 swapped (the planted fault) bit 1 weighs 9.03 mV and bit 4 0.14 mV a code, four
+codes fall out of order and the check fails.
 
 ### pi
 

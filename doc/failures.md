@@ -140,8 +140,8 @@ at the typical corner unless named.
   one way from the last trial until a code's majority differs from the code before it, and keeps the
   code before it. It never comes back to a code, and past full scale it holds full scale until its
   time-out. The testbench `model/offset_cal_tb.sv` (`tests/test_offset_cal.py`) sweeps offsets over
-  even and uneven steps, memory of either sign and noise. Bench `slicer` at SLICER_COMMIT: every
-  calibration ends with a code at typ, slow and fast (worst left RESIDUALS mV).
+  even and uneven steps, memory of either sign and noise. Bench `slicer` at 8915169: every
+  calibration ends with a code at typ, slow and fast (worst left 1.83 / 1.74 / 2.56 mV).
 - **A trim set in the slicer's reset phase does not reach the next decision** (bench `slicer` at typ
   with offset_cal clocked on the falling edge and the first decision counted: seeds 3 and 5 ran to
   code +30 and timed out). With the trim set at the rising edge and the first decision counted, seeds
@@ -155,11 +155,14 @@ at the typical corner unless named.
   of 4 behind 5 discarded cycles, a decide cycle and room for two checks and a walk), five searches
   of 12 or 13 trials, and a periodic update window whose breakpoints added 10 % of the time points.
   Fix: one decision a trial and a decision that sets the next trim at once (20 cycles a
-  calibration), searches of 8 trials (6 mV first step at the codes found), the update window only at
-  the trials, and offset_cal's clock gated outside its windows. 88 cycles a seed, 11 ns, about 10.7
-  to 10.9 core-minutes a corner (signoff sim, typ and slow). A larger step or a clock without
-  breakpoints was not taken: against a 1 ps step the trip at code 0 of seeds 1 to 3 at typ moved up to
-  0.09 mV at 2 ps, 0.07 mV at 2.5 ps, 0.31 mV at 3 ps and 0.12 mV with a B-source clock at 2 ps, and
+  calibration), searches of 7 trials (5 mV first step at the codes found), the update window only at
+  the trials, and offset_cal's clock gated outside its windows: 82 cycles and 23,000 Newton
+  iterations a seed against 247 and 74,000, 10.3 ns. `signoff sim` at 8915169 read 13.9 / 13.6 /
+  11.2 core-minutes at typ / slow / fast, at 1.45 to 1.84 ms of CPU a Newton iteration as the machine's load
+  changed (open: over the 12 core-minutes aimed at whenever an iteration costs more than 1.57 ms). A
+  larger step or a clock without breakpoints was not taken: against a 1 ps step the trip at code 0
+  of seeds 1 to 3 at typ moved up to 0.09 mV at 2 ps, 0.07 mV at 2.5 ps, 0.31 mV at 3 ps and 0.12 mV
+  with a B-source clock at 2 ps, and
   the trips at +-63 up to 1.0, 3.8, 1.0 and 2.8 mV, for 15 to 26 % fewer time points.
 - **d_cosim's own delay is 1 ns by default**: the trim lagged the decisions by eight slicer cycles
   and stale decisions were counted (first slicer-bench deck). Fix: `delay=1e-12` on the d_cosim
