@@ -82,6 +82,10 @@ class SeedFigures(Case):
         self.assertAlmostEqual(f["range_neg"] / MV, -126.0, places=9)
         self.assertAlmostEqual(f["untrimmed"] / MV, 3.0, places=9)
         self.assertAlmostEqual(f["resolution"] / MV, 0.4, places=9)
+        self.assertAlmostEqual(f["residual_resolution"] / MV, 0.2, places=9)
+        t = trips()
+        t["prbs"] = (t["prbs"][0], 0.3 * MV)
+        self.assertAlmostEqual(slicer.seed_figures(t)["residual_resolution"] / MV, 0.3, places=9)
 
     def test_missing_or_nan_search_fails(self):
         t = trips()
@@ -114,6 +118,7 @@ class Summary(Case):
             self.assertAlmostEqual(f["trim_range_pos_mv"], 88.0, places=9)
             self.assertAlmostEqual(f["trim_range_neg_mv"], -72.0, places=9)
             self.assertEqual(f["seeds"], 2)
+            self.assertAlmostEqual(f["residual_resolution_mv"], 0.2, places=9)
             self.assertEqual((f["cal_codes"], f["cal_timeouts"]), (4, 0))
 
     def test_lsb_spread(self):
@@ -229,6 +234,36 @@ class Waveforms(Case):
         inside = [p[1] for p in pts if begin < p[0] < end]
         self.assertEqual(set(inside), {0.0, VDD})
         self.assertGreater(len(inside), 2 * slicer.CAL_CYCLES * 0.4)
+
+    def test_update_window_only_at_search_trials(self):
+        wave, phases, n = slicer.waveforms(VDD)
+        pts = np.array(wave["win"])
+        t = np.arange(0.0, slicer.edge(n), 0.05e-12)
+        w = np.interp(t, pts[:, 0], pts[:, 1])
+        trials = [j for kind, name, k in phases if kind == "search"
+                  for j in range(k + 1, k + 1 + slicer.SEARCHES[name][3])]
+        self.assertEqual(len(pts), 1 + 4 * len(trials))
+        for j in trials:
+            near = (t > slicer.edge(j)) & (t < slicer.edge(j + 1))
+            self.assertAlmostEqual(float(np.sum(w[near]) * 0.05e-12), rx.SEARCH_FLAT, delta=0.1e-12)
+        for kind, name, k in phases:
+            if kind == "cal":
+                inside = (t > slicer.edge(k)) & (t < slicer.edge(k + 1 + slicer.CAL_CYCLES))
+                self.assertEqual(w[inside].max(), 0.0)
+
+    def test_offset_cal_sees_the_clock_only_around_its_windows(self):
+        wave, phases, n = slicer.waveforms(VDD)
+        pts = np.array(wave["calon"])
+        on = lambda when: np.interp(when, pts[:, 0], pts[:, 1])  # noqa: E731
+        for kind, name, k in phases:
+            if kind == "cal":
+                # the start edge, the last edge of the window and the time-out edge after it
+                for j in (k, k + slicer.CAL_CYCLES, k + slicer.CAL_CYCLES + 1):
+                    self.assertEqual(on(slicer.edge(j) - 10e-12), 1.0, (name, j))
+                    self.assertEqual(on(slicer.edge(j) + 70e-12), 1.0, (name, j))
+            else:
+                last = slicer.edge(k + slicer.SEARCHES[name][3])
+                self.assertEqual(on(last - 10e-12), 0.0, name)
 
     def test_seed_option_comes_before_the_corner_header(self):
         text, _ = slicer.deck(7, VDD, ".include header.spice\n.include cells.spice\n", "/x/y.vvp")
