@@ -17,10 +17,12 @@ logic:
 tests: setup
 	$(PYTHON) tests/run.py
 
-# what CI runs: the tests, the sign-off, then the pending list
+# what CI runs: the tests, the sign-off, the cost of each bench run, then the pending list
 test: tests
 	@mkdir -p build
 	@set -o pipefail; signoff run signoff/ondrel.toml 2>&1 | tee build/signoff.log; rc=$$?; \
+	echo; echo "== core-minutes (CPU of each bench's child processes) and wall time of every bench run =="; \
+	$(PYTHON) bench/cost_table.py build/signoff/ondrel || echo "cost table: the sign-off's output could not be read"; \
 	echo; echo "== signoff/pending: what is not met or not built yet, with its reason =="; \
 	cat signoff/pending; \
 	last=$$(grep -E '^SIGNOFF ' build/signoff.log | tail -n 1); \

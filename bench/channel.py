@@ -142,6 +142,7 @@ echo {sim.DONE}
     sim.figure("delay_pads_ps", delay_p * 1e12)
     sim.figure("pulse_peak_pads_mv", 1e3 * np.max(waves["p"][0]))
     sim.figure("source_fft_error_pct", src_err)
+    sim.cost_figures()
 
     if plot_wanted():
         plot(f, db, s21b, s21p, 2 * H["tv_xp"], 2 * H["rv_xp"], 2 * H["tv_xb"], 2 * H["rv_xb"],

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Block measurements for the model: every deck at the run's corner, written to model_params.txt."""
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -1204,7 +1203,7 @@ def measure(run_dir):
     values."""
     out = Path(run_dir) / "model_params.txt"
     out.unlink(missing_ok=True)
-    cpu0 = _child_cpu()
+    cpu0 = sim.child_cpu_s()
     wall0 = time.time()
     run = Run(run_dir)
     ex = ThreadPoolExecutor(WORKERS)
@@ -1266,7 +1265,7 @@ def measure(run_dir):
         p[k] = rx[k]
     for name, ns in run.ns.items():
         p[f"sim_ns.{name}"] = ns
-    cpu = _child_cpu() - cpu0
+    cpu = sim.child_cpu_s() - cpu0
     run.note(f"CKS edges 20-80 %: rise {pi['cks_rise_2080'] * 1e12:.2f} ps, fall {pi['cks_fall_2080'] * 1e12:.2f} ps; "
              f"p0 delay spread over the table {pi['p0_spread'] * 1e12:.3f} ps")
     run.note(f"ser8 q 20-80 %: rise {ser['_ser_edge_rise_ps']:.2f} ps, fall {ser['_ser_edge_fall_ps']:.2f} ps; "
@@ -1288,11 +1287,6 @@ def measure(run_dir):
     except MeasureError as e:
         sim.fail(f"bench/measure.py at {sim.corner()}: {e}")
     return Params(p, out)
-
-
-def _child_cpu():
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 def deck_costs(run):

@@ -245,7 +245,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as ex:
         fut = ex.submit(table, d, pre, DEFAULT_LOAD, skew)
         fut2 = ex.submit(sim.run, d, "pi_cross", deck2)
-        rise_ps, high_ps, sim1 = fut.result()
+        rise_ps, high_ps, _ = fut.result()
         fut2.result()
     sub = table.last_sub
     ph = phase_deg(rise_ps * 1e-12)
@@ -262,7 +262,6 @@ def main():
     sim.figure("duty_error_ps", float(np.max(np.abs(high_ps - PERIOD / 2 * 1e12))))
     sim.figure("min_high_ps", min_high * 1e12)
     sim.figure("min_low_ps", min_low * 1e12)
-    sim.figure("sim_ns", sim1 + tstop2 * 1e9)
     sim.figure("pi_supply_ua", -table.last_ipi * 1e6)
     # per-subset phase errors (differential zero crossings), for the plot (typ only)
     subres = []
@@ -274,6 +273,7 @@ def main():
     for lab, r in zip(("inl_a_deg", "inl_b_deg", "inl_avg_deg"), subres):
         if r is not None:
             sim.figure(lab, float(np.max(np.abs(r))))
+    sim.cost_figures()
     if plot_wanted():
         plot(res, subres, ROOT / "doc" / "plots" / "pi_inl.png")
 

@@ -10,6 +10,7 @@ here in the same form and the cells are read from spice/{cell}.sp.
 """
 import importlib.util
 import os
+import resource
 import shutil
 import subprocess
 import threading
@@ -240,6 +241,14 @@ def cost_figures():
     figure("sim_ns", ns)
     if ns > 0:
         figure("timepoints_per_ns", pts / ns)
+    figure("core_minutes", child_cpu_s() / 60)
+
+
+def child_cpu_s():
+    """CPU seconds of every child process the bench has waited for: ngspice, the model's builds
+    and runs, Icarus. The bench's own Python is not counted."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def run(d, name, deck):
