@@ -602,18 +602,40 @@ def integral(t, y, t1, t2):
     return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)))
 
 
-# energy a CMOS driver from vdd spends to deliver a current into its load: vdd times the charge it pushes out
-def driver_energy(t, i_out, vdd, t1, t2):
-    return vdd * integral(t, np.maximum(i_out, 0.0), t1, t2)
+# energy a CMOS driver from vdd spends on the clock it drives: vdd times the charge it delivers on each rising edge in [t1, t2),
+# from the sample nearest the middle of the low phase before the edge to the one nearest the middle of the high phase
+# after it. The trapezoidal rule's current into a capacitance alternates in sign from step to step at a flat level:
+# summed with its sign between two samples it gives exactly the charge (rectified, it read as a current drawn at flat
+# levels), and a window end between samples would take a part of one alternation.
+def driver_energy(t, i_out, v_out, vdd, t1, t2):
+    t, i_out, v_out = (np.asarray(a, float) for a in (t, i_out, v_out))
+    if not (len(t) == len(i_out) == len(v_out)) or not (np.all(np.isfinite(v_out)) and np.all(np.isfinite(i_out))):
+        sim.fail("a clock source's voltage and current differ in length or hold a NaN sample")
+    rises = sim.crossings(t, v_out, vdd / 2, +1)
+    falls = sim.crossings(t, v_out, vdd / 2, -1)
+    charge, edges = 0.0, 0
+    for r in rises[(rises >= t1) & (rises < t2)]:
+        before, after = falls[falls < r], falls[falls > r]
+        if not len(before) or not len(after):
+            sim.fail(f"the clock's rising edge at {r * 1e9:.4f} ns has no falling edge on both sides")
+        a, b = (int(np.argmin(np.abs(t - x))) for x in (0.5 * (before[-1] + r), 0.5 * (r + after[0])))
+        charge += float(np.sum(0.5 * (i_out[a:b] + i_out[a + 1:b + 1]) * np.diff(t[a:b + 1])))
+        edges += 1
+    if not edges:
+        sim.fail("no rising edge of the clock between the energy window's ends")
+    if charge <= 0:
+        sim.fail("a clock source delivers no charge on its rising edges: its current's sign is reversed")
+    return vdd * charge
 
 
-# lane energy per bit by part over [t1, t2] (J); supply currents as the probes read them (negative when drawn)
+# lane energy per bit by part over [t1, t2] (J); supply currents as the probes read them (negative when drawn), and each
+# bench clock source's (voltage, current delivered)
 def energy_breakdown(t, supply, clock_out, vdd, t1, t2, bits):
     e = {k: -vdd * integral(t, supply[k], t1, t2) / bits for k in ("tx", "drv", "pi", "rx")}
     e["clock_lane_share"] = -vdd * (integral(t, supply["fck"], t1, t2) + integral(t, supply["ckr"], t1, t2)) \
         / bits * CLOCK_LANE_SHARE
-    e["bench_ck8"] = sum(driver_energy(t, clock_out[k], vdd, t1, t2) for k in ("ck8", "ck8b")) / bits
-    e["bench_phases"] = sum(driver_energy(t, clock_out[p], vdd, t1, t2) for p in PHASES) / bits
+    e["bench_ck8"] = sum(driver_energy(t, clock_out[k][1], clock_out[k][0], vdd, t1, t2) for k in ("ck8", "ck8b")) / bits
+    e["bench_phases"] = sum(driver_energy(t, clock_out[p][1], clock_out[p][0], vdd, t1, t2) for p in PHASES) / bits
     e["multiphase_estimate"] = MULTIPHASE_PJ * 1e-12
     return e
 
@@ -770,7 +792,7 @@ def main():
 
 def lane_saves():
     """Vectors the lane run writes: waveforms, supply and clock-source currents, phase-source nodes."""
-    sav = ["v(rv)", "v(vref)", "v(ck8)", "v(ck2t)", "v(ser_q)", "v(ckrx)", "v(p0)", "v(cks)", "v(cksb)",
+    sav = ["v(rv)", "v(vref)", "v(ck8)", "v(ck8b)", "v(ck2t)", "v(ser_q)", "v(ckrx)", "v(p0)", "v(cks)", "v(cksb)",
            "v(ra1)", "v(ra2)", "v(ck2)"] + [f"v(q{j})" for j in range(8)] + [n for h in RX_HANDOFFS for n in (h[1], h[2])]
     cur = [f"i(Vs_{n})" for n in SUPPLIES] + ["i(Vck8)", "i(Vck8b)"]
     cal = ["v(xrx.se)", "v(xrx.so)"] + [f"v({n})" for n in CAL_LINES]
@@ -942,8 +964,8 @@ def measure(lane, t, col, run, params, t_model, v_model):
     t2 = t_settle + 4 * TCK * int((t[-1] - t_settle - TCK) / (4 * TCK))
     supply = {n: col[f"i(Vs_{n})"] for n in SUPPLIES}
     r_src = 100.0 * sim.corner_value("rscale")
-    clock_out = {"ck8": -col["i(Vck8)"], "ck8b": -col["i(Vck8b)"]}
-    clock_out.update({p: (col[f"v(xph.x_{p})"] - col[f"v({p})"]) / r_src for p in PHASES})
+    clock_out = {"ck8": (col["v(ck8)"], -col["i(Vck8)"]), "ck8b": (col["v(ck8b)"], -col["i(Vck8b)"])}
+    clock_out.update({p: (col[f"v(xph.x_{p})"], (col[f"v(xph.x_{p})"] - col[f"v({p})"]) / r_src) for p in PHASES})
     e = energy_breakdown(t, supply, clock_out, vdd, t_settle, t2, (t2 - t_settle) / UI)
 
     f("errors", errors)

@@ -382,41 +382,72 @@ class Integral(Case):
         self.assertFails(lane.integral, self.T, np.full(11, 2e-3), 50 * PS, 150 * PS)
 
 
+def clock_on_capacitor(t, c, rises, ramp=18.75 * PS, high=62.5 * PS):
+    """A clock of linear ramps and the current an ideal source delivers into a capacitance c, as
+    the trapezoidal rule gives it: i(n+1) = 2 c (v(n+1) - v(n)) / h - i(n), which alternates in sign
+    from step to step at a flat level after each corner."""
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r - ramp / 2, 0.0), (r + ramp / 2, VDD), (r + high - ramp / 2, VDD), (r + high + ramp / 2, 0.0)]
+    v = np.interp(t, *zip(*pts))
+    i = np.zeros_like(t)
+    for n in range(len(t) - 1):
+        i[n + 1] = 2 * c * (v[n + 1] - v[n]) / (t[n + 1] - t[n]) - i[n]
+    return v, i
+
+
 class DriverEnergy(Case):
-    def test_charge_counts_discharge_does_not(self):
-        # 10 fF to 0.7 V in 20 ps and back, three times: C V^2 each
-        i = 10e-15 * VDD / (20 * PS)
-        t, y = [0.0], [0.0]
-        for k in range(3):
-            t0 = k * 100 * PS
-            t += [t0 + 10 * PS, t0 + 12 * PS, t0 + 30 * PS, t0 + 32 * PS,
-                  t0 + 60 * PS, t0 + 62 * PS, t0 + 80 * PS, t0 + 82 * PS]
-            y += [0.0, i, i, 0.0, 0.0, -i, -i, 0.0]
-        t, y = np.array(t + [300 * PS]), np.array(y + [0.0])
-        self.assertAlmostEqual(lane.driver_energy(t, y, VDD, 0.0, 300 * PS) / (3 * 10e-15 * VDD ** 2), 1.0, places=9)
-        self.assertEqual(lane.driver_energy(t, -np.abs(y), VDD, 0.0, 300 * PS), 0.0)
+    # steps of 0.7 and 1.3 ps in turn, which do not meet the ramps' corners
+    T = np.cumsum(np.tile([0.7 * PS, 1.3 * PS], 1500)) - 0.7 * PS
+    RISES = [100 * PS + k * 125 * PS for k in range(20)]
+
+    def test_charge_on_rising_edges_with_the_ringing(self):
+        v, i = clock_on_capacitor(self.T, 10e-15, self.RISES)
+        flat = (v == VDD) & (self.T > 300 * PS)
+        self.assertGreater(np.mean(np.abs(i[flat])), 1e-5)          # the ringing is there
+        e = lane.driver_energy(self.T, i, v, VDD, 0.5e-9, 1.5e-9)      # rising edges 4 to 11
+        self.assertAlmostEqual(e / (8 * 10e-15 * VDD ** 2), 1.0, places=6)
+        rectified = VDD * lane.integral(self.T, np.maximum(i, 0), 0.5e-9, 1.5e-9)
+        self.assertGreater(rectified, 1.5 * e)
+
+    def test_reversed_current_fails(self):
+        v, i = clock_on_capacitor(self.T, 10e-15, self.RISES)
+        self.assertFails(lane.driver_energy, self.T, -i, v, VDD, 0.5e-9, 1.5e-9)
+
+    def test_garbled_or_edgeless_input_fails(self):
+        v, i = clock_on_capacitor(self.T, 10e-15, self.RISES)
+        bad = v.copy()
+        bad[700] = np.nan
+        self.assertFails(lane.driver_energy, self.T, i, bad, VDD, 0.5e-9, 1.5e-9)
+        self.assertFails(lane.driver_energy, self.T, i[:-5], v, VDD, 0.5e-9, 1.5e-9)
+        self.assertFails(lane.driver_energy, self.T, i, v, VDD, 2.6e-9, 2.9e-9)
+        self.assertFails(lane.driver_energy, self.T, i, np.zeros_like(v), VDD, 0.5e-9, 1.5e-9)
 
 
 class EnergyBreakdown(Case):
-    """Constant currents over 10 ns, 160 bits."""
-    T = np.linspace(0, 12e-9, 1201)
+    """Constant supply currents and clocks on capacitances over 10 ns, 160 bits."""
+    T = np.arange(0, 12e-9, 1 * PS)
     DRAWN = {"tx": 1, "drv": 2, "pi": 3, "rx": 4, "fck": 5, "ckr": 12, "agg": 50, "ctl": 70}
+    RISES = [20 * PS + k * 125 * PS for k in range(96)]
 
     def parts(self, drop=None):
         supply = {k: np.full_like(self.T, -a * 1e-3) for k, a in self.DRAWN.items() if k != drop}
-        clock_out = {"ck8": np.full_like(self.T, 2e-3), "ck8b": np.full_like(self.T, 1e-3)}
-        clock_out.update({p: np.full_like(self.T, 0.5e-3 * (i + 1)) for i, p in enumerate(lane.PHASES)})
+        clock_out = {"ck8": clock_on_capacitor(self.T, 2e-15, self.RISES),
+                     "ck8b": clock_on_capacitor(self.T, 1e-15, [r + 62.5 * PS for r in self.RISES])}
+        clock_out.update({p: clock_on_capacitor(self.T, 0.5e-15 * (i + 1), [r + 15.625 * PS * (i % 4) for r in self.RISES])
+                          for i, p in enumerate(lane.PHASES)})
         return supply, clock_out
 
     def test_each_part_per_bit(self):
         e = lane.energy_breakdown(self.T, *self.parts(), VDD, 1e-9, 11e-9, 160)
         per_ma = VDD * 1e-3 * 10e-9 / 160
+        per_ff = 80 * 1e-15 * VDD ** 2 / 160      # 80 rising edges in 10 ns
         want = {"tx": per_ma, "drv": 2 * per_ma, "pi": 3 * per_ma, "rx": 4 * per_ma,
-                "clock_lane_share": (5 + 12) * per_ma / 17, "bench_ck8": 3 * per_ma,
-                "bench_phases": 0.5 * 36 * per_ma, "multiphase_estimate": 0.03e-12}
+                "clock_lane_share": (5 + 12) * per_ma / 17, "bench_ck8": 3 * per_ff,
+                "bench_phases": 0.5 * 36 * per_ff, "multiphase_estimate": 0.03e-12}
         self.assertEqual(set(e), set(want))
         for k, w in want.items():
-            self.assertAlmostEqual(e[k] / w, 1.0, places=9, msg=k)
+            self.assertAlmostEqual(e[k] / w, 1.0, places=6, msg=k)
 
     def test_missing_supply_or_no_bits_fails(self):
         self.assertFails(lane.energy_breakdown, self.T, *self.parts(drop="ckr"), VDD, 1e-9, 11e-9, 160)
