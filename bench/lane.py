@@ -52,8 +52,9 @@ CLOCK_LANE_SHARE = 1 / 17
 # Largest time step. The lane's decks post no breakpoints (bench sources as B-sources, phase
 # source without them), so this is their step almost everywhere. Against a 0.5 ps step the
 # receive pad's crossings come 0.27 ps late at 2 ps (up to 0.15 ps of it at ser8's output, the
-# rest in the driver and the channel ladder) and 0.1 ps late at 1.25 ps.
-MAX_STEP = "1.25p"
+# rest in the driver and the channel ladder) and 0.1 ps late at 1.25 ps. Against 1.25 ps, 1.6 ps
+# moves the pad's crossings 0.09 ps and CKS's 0.17 ps later, with 14 % fewer time points.
+MAX_STEP = "1.6p"
 
 SEED_CLOCK_JITTER = 20261219   # the TX clock's jitter draws
 SEED_PHASE_SKEW = 8            # the unknown skew of the phase source against CKRX

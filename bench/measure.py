@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Block measurements for the model: every deck at the run's corner, written to model_params.txt."""
+import string
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,11 @@ CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2"
          "pi_subset", "pi_avg", "pi_c2c", "pi_bias"]
 WL = "{0.15f*wire*cscale}"
 WORKERS = 3
+# Largest time step, as the lane deck's (bench/lane.py). The PI table keeps 1 ps: at 1.25 ps its
+# CKS edges drift away from the 1 ps run by up to 0.08 ps over its first nine codes.
+MAX_STEP = 1.25e-12
+PI_MAX_STEP = 1e-12
+APER_MAX_STEP = 1e-12
 
 # bench sources as the lane drives them (bench/lane.py)
 CK8_RAMP = 15e-12 / 0.8       # CK8T: 15 ps 10-90 %, linear
@@ -28,6 +34,7 @@ CKS_RAMP = 12.5e-12           # ideal CKS/CKSB of the rx_lane deck (bench/rx.py'
 # the interpolator table
 PI_STEP = 4
 PI_SUBSET_SPAN = 32
+CKS_EDGE_PERIODS = 4          # CKS periods of the edges deck after the PI's start
 
 # step responses
 STEP_DT = 1e-12
@@ -48,7 +55,7 @@ RESET_WEAK = 0.020
 RESET_LOW_MIN = 4e-12
 CKQ_MV = 20.0
 TRIM_SPAN = {"zero": (-0.050, 0.050), "pos": (-0.030, 0.150), "neg": (-0.150, 0.030)}
-STAGES = 3
+STAGES = 4
 RESET_STAGES = 2
 FCLK_MARK = 12e-12
 
@@ -354,7 +361,7 @@ def channel_block(rx_ck=("vdd", "0")):
         ".ic v(vref)={vdd/2} v(se)=0 v(so)=0"])
 
 
-def tran_control(tstop, saves, out, tmax=1e-12, extra=""):
+def tran_control(tstop, saves, out, tmax=MAX_STEP, extra=""):
     return "\n".join([
         ".option rshunt=1e10",
         ".control",
@@ -500,7 +507,34 @@ def pi_codes():
     return sorted(c)
 
 
-def deck_pi(run, c_cks, c_cksb, codes=None, skew=0.0, load=None, name="pi_table", tmax=1e-12):
+def lane_clock_load(c_cks, c_cksb):
+    return (f"* the lane's clock load, measured in this run (rx_lane deck)\n"
+            f"Cl_cks cks vss {c_cks * 1e-15:.6e}\nCl_cksb cksb vss {c_cksb * 1e-15:.6e}")
+
+
+def deck_cks_edges(run, c_cks, c_cksb):
+    """CKS's 20-80 % rise and fall times (medians) at code 0 with the lane's clock load, from a
+    short PI deck, so that the slicer decks need not wait for the whole table."""
+    from pi_code import decode
+    vdd = run.vdd
+    ev = [(0.0, decode(0), "t"), (0.0, decode(0), "s")]
+    tstop = pibench.T_START + CKS_EDGE_PERIODS * TCK
+    body = pibench.deck_lines(0.0, vdd, lane_clock_load(c_cks, c_cksb), ev, tstop, "cks_edges", ["v(cks)"],
+                              tmax=PI_MAX_STEP)
+    run.run("cks_edges", f"* CKS edges at code 0 (bench/measure.py)\n{run.pre}" + body)
+    t, v = run.data("cks_edges.dat")
+    return cks_edge_extract(t, v[:, 0], vdd, pibench.T_START)
+
+
+def cks_edge_extract(t, cks, vdd, t_from):
+    """Medians of CKS's 20-80 % rise and fall times after t_from."""
+    m = t >= t_from
+    er, ef = edge_times(t[m], cks[m], 0.0, vdd)
+    need(len(er) >= 2 and len(ef) >= 2, "too few CKS edges to measure their 20-80 % times")
+    return float(np.median(er)), float(np.median(ef))
+
+
+def deck_pi(run, c_cks, c_cksb, codes=None, skew=0.0, load=None, name="pi_table", tmax=PI_MAX_STEP):
     from pi_code import decode
     codes = pi_codes() if codes is None else codes
     vdd = run.vdd
@@ -511,12 +545,8 @@ def deck_pi(run, c_cks, c_cksb, codes=None, skew=0.0, load=None, name="pi_table"
         ev.append((t0 + (pibench.T_SEL if i else 0.0), decode(c), "s"))
     tstop = pibench.T_START + len(codes) * pibench.T_CODE
     if load is None:
-        load = (f"* the lane's clock load, measured in this run (rx_lane deck)\n"
-                f"Cl_cks cks vss {c_cks * 1e-15:.6e}\nCl_cksb cksb vss {c_cksb * 1e-15:.6e}")
-    body = pibench.deck_lines(skew, vdd, load, ev, tstop, name, ["v(cks)", "v(p0)", "v(ckrx)"])
-    tran = f"tran 1p {tstop:.6g} 0 1p"
-    need(tran in body, "the PI deck's tran line was not found")
-    body = body.replace(tran, f"tran 1p {tstop:.6g} 0 {tmax:.3e}")
+        load = lane_clock_load(c_cks, c_cksb)
+    body = pibench.deck_lines(skew, vdd, load, ev, tstop, name, ["v(cks)", "v(p0)", "v(ckrx)"], tmax=tmax)
     run.run(name, f"* PI table (bench/measure.py)\n{run.pre}" + body)
     t, v = run.data(f"{name}.dat")
     starts = [pibench.T_START + i * pibench.T_CODE + TCK for i in range(len(codes))]
@@ -539,8 +569,8 @@ def pi_extract(t, v, vdd, codes, starts):
 # ---- ser8 with its tx_drv load ----------------------------------------------------------------
 SER_T0 = 100e-12
 SER_WORDS = ([1, 0, 0, 1, 0, 1, 1, 0], [1, 1, 0, 1, 0, 0, 1, 0], [0] * 8)
-VICTIM_SETTLE = 10            # bits after each victim step
-PULSE_GAP = 9                 # bits after each victim pulse
+VICTIM_SETTLE = 8             # bits after each victim step: settled within 0.2 mV by 6 UI at slow
+PULSE_GAP = 7                 # bits after each victim pulse: longer than a step's table at slow
 
 
 def victim_words():
@@ -909,7 +939,7 @@ def subckt_nets(path, name):
 
 
 class SlicerDeck:
-    def __init__(self, run, ramps, tag, cycles=SLC_CYCLES, tmax=1e-12):
+    def __init__(self, run, ramps, tag, cycles=SLC_CYCLES, tmax=MAX_STEP):
         self.run, self.vdd, self.tag = run, run.vdd, tag
         self.ramp_r, self.ramp_f = ramps
         self.cycles, self.tmax = cycles, tmax
@@ -1066,36 +1096,48 @@ def ckq_extract(t, ck, q, qb, vdd, rises):
     return float(np.max(out))
 
 
-def slicer_scans(run, ramps):
-    """The slicer's trims, offset, sampling function, reset time and clock-to-q at 20 mV."""
+def slicer_scans(run, ramps, pool=None, parts=1):
+    """The slicer's trims, offset, sampling function, reset time and clock-to-q at 20 mV. Each
+    stage's instances are dealt out to `parts` decks, run side by side in `pool` when given."""
     per = SLC_CYCLES - 1
-    trims = [Scan("offset", "trim", np.linspace(*TRIM_SPAN["zero"], 4 * per), per, neg=False, mag=0)]
+    # two instances a trim scan in stage 1, then one a stage: 180 mV resolved to 0.09 mV
+    trims = [Scan("offset", "trim", np.linspace(*TRIM_SPAN["zero"], 2 * per), per, neg=False, mag=0)]
     for k in range(6):
         for neg in (True, False):
             side = "neg" if neg else "pos"
             trims.append(Scan((side, k), "trim", np.linspace(*TRIM_SPAN[side], 2 * per), per, neg=neg, mag=1 << k))
-    apers = [Scan(key, "aper", np.linspace(-12e-12, 32e-12, 3 * per), per, bias=b)
+    apers = [Scan(key, "aper", np.linspace(-12e-12, 32e-12, 2 * per), per, bias=b)
              for key, b in APER_BIASES.items()]
     resets = [Scan(("reset", s), "reset", np.linspace(RESET_LOW_MIN, TCK / 2, 6), 2, sign=s) for s in (1, -1)]
     for stage in range(1, STAGES + 1):
-        sd = SlicerDeck(run, ramps, f"s{stage}")
+        # the sampling function's scans have a deck of their own, at the finer largest step
+        n = parts - 1 if stage > 1 and parts > 1 else parts
+        decks = [SlicerDeck(run, ramps, f"s{stage}" + (string.ascii_lowercase[k] if n > 1 else "")) for k in range(n)]
+        dealt = iter(range(10 ** 6))
+        deal = lambda: decks[next(dealt) % n]  # noqa: E731
         centre = 0.0 if stage == 1 else trims[0].result[0]
         for sc in trims:
             floor = (sc.result[1] if sc.result else sc.levels[0]) - 0.020
             for ch in sc.chunks():
-                sd.trim(sc, ch, floor)
+                deal().trim(sc, ch, floor)
         if stage > 1:
+            decks.append(SlicerDeck(run, ramps, f"s{stage}aper", tmax=APER_MAX_STEP))
             for sc in apers:
                 for ch in sc.chunks():
-                    sd.aperture(sc, ch, centre)
+                    decks[-1].aperture(sc, ch, centre)
         for sc in resets if stage <= RESET_STAGES else []:
             for ch in sc.chunks():
-                sd.reset(sc, ch)
+                deal().reset(sc, ch)
         if stage == 1:
-            sd.ckq()
-        t, col, got = sd.simulate()
+            decks[0].ckq()
+        runs = list(pool.map(SlicerDeck.simulate, decks)) if pool else [sd.simulate() for sd in decks]
+        got = {}
+        for _, _, g in runs:
+            for sc, pairs in g.items():
+                got.setdefault(sc, []).extend(pairs)
         if stage == 1:
-            ckq = ckq_extract(t, col["ck"], col["qckq"], col["qbckq"], run.vdd, sd.rises)
+            t, col, _ = runs[0]
+            ckq = ckq_extract(t, col["ck"], col["qckq"], col["qbckq"], run.vdd, decks[0].rises)
         for sc in trims + (resets if stage <= RESET_STAGES else []):
             pairs = sc.known + got[sc]
             try:
@@ -1115,14 +1157,14 @@ def slicer_scans(run, ramps):
                      f"{sc.result[1] * scale:.3f} .. {sc.result[2] * scale:.3f} {unit}")
         if stage < STAGES:
             for sc in trims:
-                sc.refine(2 * per)
+                sc.refine(per)
             for sc in resets:
                 sc.refine(6)
             # the sampling function is scanned about the trip point found so far (from stage 2
             # on), so the last stage spans the bracket with room for the centre's last move
             for sc in apers if stage > 1 else []:
                 _, lo, hi = sc.result
-                sc.levels = list(np.linspace(lo - APER_ROOM, hi + APER_ROOM, 3 * per))
+                sc.levels = list(np.linspace(lo - APER_ROOM, hi + APER_ROOM, 2 * per))
     tr = {sc.key: sc.result[0] for sc in trims}
     off = tr["offset"]
     out = {"slicer_offset_mv": off * 1e3,
@@ -1213,16 +1255,18 @@ def measure(run_dir):
         f_clk = ex.submit(deck_clock, run)
         rx = f_rx.result()
         f_pi = ex.submit(deck_pi, run, rx["cks_load_ff"], rx["cksb_load_ff"])
+        f_edges = ex.submit(deck_cks_edges, run, rx["cks_load_ff"], rx["cksb_load_ff"])
         f_agg = [ex.submit(deck_steps, run, w) for w in ("agg1", "agg2")]
         f_noise = ex.submit(deck_noise, run)
+        cks_edges = f_edges.result()
+        ramps = (cks_edges[0] / 0.6, cks_edges[1] / 0.6)
+        f_div = ex.submit(lambda: rx_div_extract(*deck_rx_lane(run, "rx_div", 3, ramps), run.vdd))
+        slc = slicer_scans(run, ramps, ex, WORKERS)
         ser = f_ser.result()
         clk, noise = f_clk.result(), f_noise.result()
         agg = [f.result() for f in f_agg]
         vic = ser["_victim"]
         pi = f_pi.result()
-        ramps = (pi["cks_rise_2080"] / 0.6, pi["cks_fall_2080"] / 0.6)
-        f_div = ex.submit(lambda: rx_div_extract(*deck_rx_lane(run, "rx_div", 3, ramps), run.vdd))
-        slc = slicer_scans(run, ramps)
         div = f_div.result()
     except BaseException as e:
         # decks not started yet are dropped; running ones finish before the process exits
@@ -1266,8 +1310,9 @@ def measure(run_dir):
     for name, ns in run.ns.items():
         p[f"sim_ns.{name}"] = ns
     cpu = sim.child_cpu_s() - cpu0
-    run.note(f"CKS edges 20-80 %: rise {pi['cks_rise_2080'] * 1e12:.2f} ps, fall {pi['cks_fall_2080'] * 1e12:.2f} ps; "
-             f"p0 delay spread over the table {pi['p0_spread'] * 1e12:.3f} ps")
+    run.note(f"CKS edges 20-80 % at code 0 (slicer decks): rise {cks_edges[0] * 1e12:.2f} ps, fall "
+             f"{cks_edges[1] * 1e12:.2f} ps; over the table: rise {pi['cks_rise_2080'] * 1e12:.2f} ps, fall "
+             f"{pi['cks_fall_2080'] * 1e12:.2f} ps; p0 delay spread over the table {pi['p0_spread'] * 1e12:.3f} ps")
     run.note(f"ser8 q 20-80 %: rise {ser['_ser_edge_rise_ps']:.2f} ps, fall {ser['_ser_edge_fall_ps']:.2f} ps; "
              f"demultiplexer outputs rise {rx['_rx_q_rise_ps']:.2f} ps, fall {rx['_rx_q_fall_ps']:.2f} ps after ck2")
     run.note(f"slicer noise: {noise['s'][np.searchsorted(noise['f'], 1e9)] * 1e9:.2f} nV/rtHz at 1 GHz, pair current "

@@ -288,16 +288,16 @@ class VictimPattern(unittest.TestCase):
             else:
                 runs.append((level, n))
                 level, n = b, 1
-        # two zeros, a step up and down of 10 UI, pulses of 1, 2, 3 UI each followed by 9 UI
-        self.assertEqual(runs[:8], [(0, 2), (1, 10), (0, 10), (1, 1), (0, 9), (1, 2), (0, 9), (1, 3)])
-        self.assertEqual(runs[8:15], [(0, 9), (1, 10), (0, 1), (1, 9), (0, 2), (1, 9), (0, 3)])
+        # two zeros, a step up and down of 8 UI, pulses of 1, 2, 3 UI each followed by 7 UI
+        self.assertEqual(runs[:8], [(0, 2), (1, 8), (0, 8), (1, 1), (0, 7), (1, 2), (0, 7), (1, 3)])
+        self.assertEqual(runs[8:15], [(0, 7), (1, 8), (0, 1), (1, 7), (0, 2), (1, 7), (0, 3)])
 
 
 class VictimExtract(unittest.TestCase):
     def test_steps_from_the_q_crossings(self):
         t, pad, vref, times, bits, start = victim_run()
         out = measure.victim_extract(t, pad, vref, times, bits, start)
-        self.assertEqual(len(out["rise"]), 624)
+        self.assertEqual(len(out["rise"]), round(measure.VICTIM_SETTLE * UI / PS) - 1)
         self.assertAlmostEqual(out["rise"][35], 0.68 * (1 - np.exp(-1)), delta=2e-4)
         self.assertAlmostEqual(out["fall"][35], -0.68 * (1 - np.exp(-1)), delta=2e-4)
         self.assertAlmostEqual(out["rise"][19], 0.0, places=9)

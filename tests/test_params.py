@@ -155,9 +155,10 @@ def stand_in_decks(settle, calls):
         "pulse_extract": pulses,
         "deck_clock": lambda run: clock,
         "deck_pi": pi_deck,
+        "deck_cks_edges": lambda run, c_cks, c_cksb: (17.21 * PS, 17.13 * PS),
         "deck_steps": steps,
         "deck_noise": lambda run: {"f": f, "s": np.full_like(f, 5e-9), "i_pair": 20e-6, "v_tail": 0.1},
-        "slicer_scans": lambda run, ramps: {
+        "slicer_scans": lambda run, ramps, *pool: calls.update(slicer_ramps=ramps) or {
             "slicer_offset_mv": 0.0, "slicer_trim_neg_mv": [-1.49, -3.31, -6.78, -13.55, -26.12, -48.43],
             "slicer_trim_pos_mv": [1.82, 3.97, 8.10, 15.70, 29.09, 51.24], "slicer_delay_ps": 3.68,
             "slicer_aperture_ps": 6.80, "slicer_ckq_ps": 29.15, "slicer_reset_ps": 22.39},
@@ -219,9 +220,11 @@ class Measure(unittest.TestCase):
         self.assertAlmostEqual(calls["pulse_rise_30"], 0.7 * (1 - math.exp(-1)), places=6)
         self.assertAlmostEqual(p["pulse_rise_w2.0"], 0.002, places=9)
         self.assertAlmostEqual(p["pulse_fall_w3.0"], -0.003, places=9)
+        # rx_div and the slicer decks take CKS's edges from the short deck at code 0, not the table
         ramps = calls["rx_div_ramps"]
-        self.assertAlmostEqual(ramps[0] / PS, 17.11 / 0.6, places=9)
-        self.assertAlmostEqual(ramps[1] / PS, 17.03 / 0.6, places=9)
+        self.assertAlmostEqual(ramps[0] / PS, 17.21 / 0.6, places=9)
+        self.assertAlmostEqual(ramps[1] / PS, 17.13 / 0.6, places=9)
+        self.assertEqual(calls["slicer_ramps"], ramps)
 
     def test_step_tables_are_cut_and_held_to_the_longest_settling(self):
         for settle, n in (((400, 380, 300, 290, 310, 320), 401), ((250, 240, 300, 290, 310, 320), 321)):

@@ -169,6 +169,23 @@ def pi_table_deck(codes, rise, high, p0_delay, t_start=1.5e-9, t_code=0.25e-9):
     return t, np.column_stack(v), starts
 
 
+class CksEdges(unittest.TestCase):
+    def test_known_edges_after_the_start(self):
+        # 20 ps rising and 30 ps falling ramps from 1.5 ns on; before it, 60 ps ramps that must not count
+        early = [(100 + 125 * k) * PS for k in range(11)]
+        late = [(1550 + 125 * k) * PS for k in range(4)]
+        t, v = on_grid([clock_pts(early, [r + 62.5 * PS for r in early], 60 * PS, 60 * PS) +
+                        clock_pts(late, [r + 62.5 * PS for r in late], 20 * PS, 30 * PS)[1:]], 2.1e-9)
+        rise, fall = measure.cks_edge_extract(t, v[0], VDD, 1.5e-9)
+        self.assertAlmostEqual(rise / PS, 12.0, places=6)
+        self.assertAlmostEqual(fall / PS, 18.0, places=6)
+
+    def test_too_few_edges_fail(self):
+        t = np.linspace(0, 2e-9, 2001)
+        with self.assertRaises(measure.MeasureError):
+            measure.cks_edge_extract(t, np.zeros_like(t), VDD, 1.5e-9)
+
+
 class PiExtract(unittest.TestCase):
     codes = [0, 4, 8, 12, 16, 20, 24, 28]
 

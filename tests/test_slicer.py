@@ -180,7 +180,7 @@ class FakeRun:
         self.notes.append(text)
 
 
-def scans(slicer):
+def scans(slicer, parts=1):
     run = FakeRun(slicer)
     original = measure.SlicerDeck.deck
 
@@ -188,7 +188,7 @@ def scans(slicer):
         run.current = self
         return original(self)
     with mock.patch.object(measure.SlicerDeck, "deck", deck), contextlib.redirect_stderr(io.StringIO()):
-        out = measure.slicer_scans(run, (17.11 * PS / 0.6, 17.03 * PS / 0.6))
+        out = measure.slicer_scans(run, (17.11 * PS / 0.6, 17.03 * PS / 0.6), parts=parts)
     return out, run
 
 
@@ -211,12 +211,21 @@ class SlicerScans(unittest.TestCase):
 
     def test_offset_and_trim_steps(self):
         out, run = scans(self.stand_in())
-        self.assertEqual(run.decks, ["slicer_s1", "slicer_s2", "slicer_s3"])
+        self.assertEqual(run.decks, ["slicer_s1", "slicer_s2", "slicer_s2aper", "slicer_s3", "slicer_s3aper",
+                                     "slicer_s4", "slicer_s4aper"])
         self.assertAlmostEqual(out["slicer_offset_mv"], 3.0, delta=0.05)
         steps = trim_steps()
         for k in range(6):
             self.assertAlmostEqual(out["slicer_trim_neg_mv"][k], steps[("neg", k)] / MV, delta=0.1)
             self.assertAlmostEqual(out["slicer_trim_pos_mv"][k], steps[("pos", k)] / MV, delta=0.1)
+
+    def test_scans_dealt_to_three_decks_a_stage(self):
+        one, _ = scans(self.stand_in())
+        three, run = scans(self.stand_in(), parts=3)
+        # stage 1 in three decks; from stage 2 two, and the sampling function's deck
+        self.assertEqual(run.decks, ["slicer_s1a", "slicer_s1b", "slicer_s1c"]
+                         + [f"slicer_s{k}{p}" for k in range(2, 5) for p in ("a", "b", "aper")])
+        self.assertEqual(one, three)
 
     def test_negative_offset(self):
         out, run = scans(self.stand_in(offset=-4.2 * MV))

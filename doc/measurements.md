@@ -28,11 +28,19 @@ the corner's `rscale`, `cscale` and `wire`, and every block is loaded as it is i
 | aggressor inputs | 20 ps linear edges | the lane's aggressor sources |
 
 Up to three ngspice runs go at once, one thread each, and each deck runs in its own subfolder of the
-run folder. A deck that needs another's result waits for it: the PI table takes its clock load from
-the `rx_lane` deck, and the slicer scans and the `rx_div` deck take CKS's edges from the PI table.
-The largest time step is 1 ps everywhere. At 2 ps the PI table moves by 0.25 ps on average and up to
-0.78 ps against the interpolator bench's sweep, and a slicer's decision times move by 1.2 ps rms
-against a 0.5 ps step (0.12 ps rms at 1 ps).
+run folder. A deck that needs another's result waits for it: the PI table and a short deck at code 0
+(`cks_edges`) take their clock load from the `rx_lane` deck, and the slicer scans and the `rx_div`
+deck take CKS's edges from `cks_edges`, so they run beside the table instead of after it. Each
+slicer stage is dealt out to three decks that run side by side.
+
+The largest time step is 1.25 ps, except in the PI decks and the slicer's sampling-function decks,
+which keep 1 ps. At 2 ps the PI table moves by 0.25 ps on average and up to 0.78 ps against the
+interpolator bench's sweep, and a slicer's decision times move by 1.2 ps rms against a 0.5 ps step
+(0.12 ps rms at 1 ps). At 1.25 ps the table's CKS edges drifted from the 1 ps run's by 0.005 ps at
+its first code to 0.08 ps at its ninth, and the sampling function's 10 and 90 % points by about
+0.3 ps, which is why those decks keep 1 ps. In the last trim stage of the slicer scans, 1 of 210
+decisions changed between 1 ps and 1.25 ps (6 of 210 at 2 ps), so the trip points move by less than
+that stage's 0.17 mV spacing.
 
 A measurement that cannot be made stops the run with its reason and leaves no parameter file: a deck
 that does not finish, a missing edge, a scan whose decision does not flip exactly once inside its
@@ -73,7 +81,9 @@ This is the interpolator bench's sweep deck (`bench/pi.py`) with three changes: 
 fourth code and both codes beside each subset boundary (32k - 1 and 32k), 72 codes; the skew is
 zero; and CKS and CKSB carry the capacitances just measured. Each code holds 0.25 ns (settle one
 period, measure the next), the t lines move first and se/so 20 ps later, and the first code holds
-1.5 ns while `pi_c2c`'s AC coupling settles, so the deck simulates 19.5 ns.
+1.5 ns while `pi_c2c`'s AC coupling settles, so the deck simulates 19.5 ns. Its CKRX is a B-source
+with the same linear edges, so that its corners post no breakpoints (1025 time points per ns
+against 1101 with a PULSE source).
 
 For each code we take CKS's rising edge in the second period of its step, less p0's latest rising
 edge before it, and the high time of that pulse (or of the previous whole pulse, when this one runs
@@ -82,8 +92,10 @@ edge within 10 ps after the window, which the next code cannot reach yet, is the
 one within 10 ps before it). The table must rise with the code in time order and span less than one
 period. `p0_delay_ps` is p0's rising edge after CKRX's in the same deck, the mean over the table;
 p0's load changes a little with the code, and its delay moves by 0.22 ps over the table at typ,
-which the model does not carry. CKS's 20-80 % rise and fall times are read here too, for the slicer
-decks.
+which the model does not carry. The slicer decks and `rx_div` take CKS's 20-80 % rise and fall
+times from `cks_edges`, which holds code 0 with the same load for 1.5 ns and four periods more (the
+medians of the edges after 1.5 ns); the table's own medians over all its codes are in the
+parameter file's notes.
 
 The model interpolates the table linearly between its codes. The check against the full sweep is
 below.
@@ -94,20 +106,25 @@ ser8 runs from CK8T as the lane drives it (8 GHz, 15 ps 10-90 % linear edges, no
 dividers started so that `ck2` rises soon after the first CK8T edge, and its parallel inputs change
 halfway between capture edges. Its q drives a `tx_drv` and the channel, with both neighbours' drivers
 in place and held low, so the victim's driver is driven by ser8 itself, as in the lane. The deck
-simulates 8.8 ns.
+simulates 7.8 ns.
 
 It sends two words, 10010110 and 11010010 (d0 first), then a word of zeros. Together they hold every
 kind of transition at least twice: rising and falling, launched by a CK8T falling edge (d0, d2, d4,
-d6) and by a rising one (d1, d3, d5, d7). Thirteen more words carry the victim's pattern, from low:
+d6) and by a rising one (d1, d3, d5, d7). Eleven more words carry the victim's pattern, from low:
 
 | part | bits |
 |---|---|
-| step up, step down | 10 UI high, 10 UI low |
-| pulses high from low | 1 UI high then 9 UI low, 2 UI then 9, 3 UI then 9 |
-| step up | 10 UI high |
-| pulses low from high | 1 UI low then 9 UI high, 2 UI then 9, 3 UI then 9 |
+| step up, step down | 8 UI high, 8 UI low |
+| pulses high from low | 1 UI high then 7 UI low, 2 UI then 7, 3 UI then 7 |
+| step up | 8 UI high |
+| pulses low from high | 1 UI low then 7 UI high, 2 UI then 7, 3 UI then 7 |
 
-and zeros to the end of the last word.
+and zeros to the end of the last word. The lengths follow from the slowest settling, at slow: a
+step settles within 0.2 mV in 376 ps there, inside the 85 % of 8 UI (424 ps) that the check asks
+for, and each correction table (`step_n` samples, 377 at slow) ends before the 7 UI after a pulse
+run out. Steps of 10 UI and gaps of 9 UI took 8.8 ns. Every length changed by an even number of
+bits, so each transition is launched by the same kind of CK8T edge as before and the means over all
+transitions of a kind keep their mixture of short and long ones.
 
 Each crossing of q is assigned to the latest CK8T edge before it, and the crossings must carry exactly
 the bits sent, with the even bits on falling edges; otherwise the run stops. A transition is short
@@ -126,7 +143,7 @@ after its CK8T rising edge.
 
 The victim's step responses come from the step up and the step down of the `ser8` deck. Each is the
 receive pad's voltage at 1 ps spacing from ser8's own q crossing of that edge, less its value just
-before, over the 10 UI until the next edge. Timing the steps from q, not from an ideal source, keeps
+before, over the 8 UI until the next edge. Timing the steps from q, not from an ideal source, keeps
 the driver's response to ser8's real edge in the table, and the model adds the same step at the same
 q crossing.
 
@@ -172,7 +189,7 @@ pulse). That gives the kind of CKRX edge each CK8T edge causes, `ckrx_rise_from`
 the delays themselves are read on the last two regular cycles before the first marker, which must
 agree within 0.2 ps (the path settles from its operating point in about five cycles at slow).
 
-### Slicer (decks `slicer_s1`, `slicer_s2`, `slicer_s3` and `noise`)
+### Slicer (decks `slicer_s1a` to `slicer_s4aper` and `noise`)
 
 The slicer decks hold many slicers side by side, each with its own input source, so that a scan
 costs instances rather than nanoseconds. Every slicer carries the even slicer's load in the lane,
@@ -184,16 +201,20 @@ not scanned). Without it, the operating point of 26 slicers needed gmin and sour
 64 of the run's 89 CPU-s, and the decisions came out the same.
 
 Each quantity is a scan: a level (an input voltage, a step's time or a clock's low time) at which a
-decision flips. Stage 1 covers a wide range, and stages 2 and 3 place their levels inside the
-bracket that the stage before found, so three stages of ten levels resolve a 180 mV range to 0.17
-mV. The decisions across all levels of a stage must flip exactly once.
+decision flips. Stage 1 covers a wide range, and each later stage places its levels inside the
+bracket that the stage before found. A trim scan takes ten levels (two instances) in stage 1 and
+five (one instance) in each of stages 2 to 4, which resolves a 180 mV range to 0.09 mV; three
+stages of ten levels resolved it to 0.17 mV with six instances a scan against five. The decisions across all levels
+of a stage must flip exactly once. Stage 1's instances go to three decks (`slicer_s1a` to `_s1c`),
+and each later stage's trims and resets to two, beside a deck of the sampling function's steps
+(`slicer_s2aper` and so on) at the 1 ps largest step.
 
 | quantity | stimulus | range of stage 1 | stages |
 |---|---|---|---|
-| offset (trim 0) | input staircase, one level a cycle | -50 to +50 mV | 3 |
-| trim bit k with t6 = 1 | the same, t6 and bit k set | -150 to +30 mV | 3 |
-| trim bit k with t6 = 0 | the same, bit k set | -30 to +150 mV | 3 |
-| sampling function (10, 50, 90 %) | a step from -A to +A moved across the clock edge | -12 to +32 ps | 2 (stages 2 and 3) |
+| offset (trim 0) | input staircase, one level a cycle | -50 to +50 mV | 4 |
+| trim bit k with t6 = 1 | the same, t6 and bit k set | -150 to +30 mV | 4 |
+| trim bit k with t6 = 0 | the same, bit k set | -30 to +150 mV | 4 |
+| sampling function (10, 50, 90 %) | a step from -A to +A moved across the clock edge, ten levels a stage | -12 to +32 ps | 3 (stages 2 to 4) |
 | reset time | a strong decision, a short low time, a weak decision | 4 to 62.5 ps, 1.7 ps at the end | 2 (stages 1 and 2) |
 | clock-to-q at 20 mV | +-20 mV, alternating | | stage 1 |
 
@@ -210,8 +231,8 @@ mV, 2 ps edge) at the clock's 50 % crossing plus an offset, returning to -A whil
 With a constant bias b A added, the decision flips where the part of the sampling function after the
 step holds (1 - b)/2 of its weight, so b = -0.8, 0 and +0.8 give its 10, 50 and 90 % points. The
 steps are centred on the trip point found so far, so the offset does not bias them, which is why
-this scan starts at stage 2; stage 3 spans the stage-2 bracket widened by 1.5 ps for the centre's
-last move. `slicer_delay_ps` is the 50 % point and `slicer_aperture_ps` the 90 % point less the 10 %
+this scan starts at stage 2; stages 3 and 4 span the bracket before widened by 1.5 ps for the
+centre's last move, which leaves 0.33 ps between levels at the end. `slicer_delay_ps` is the 50 % point and `slicer_aperture_ps` the 90 % point less the 10 %
 point. The steps are tanh edges without breakpoints; a stage-3 deck at typ took 1074 time points
 with them against 1625 with linear steps in an otherwise alike deck.
 
@@ -272,6 +293,30 @@ and the PRBS part follows unchanged, 12 ns later than without the calibration (a
 The figures are `cal_code_even` and `cal_code_odd` (positive with t6 set), `offset_even_before_mv`,
 `offset_odd_before_mv`, `offset_even_after_mv` and `offset_odd_after_mv` (trip points at code 0
 and at the code found) and `offset_bracket_max_mv` (the widest bracket).
+
+## The bench clocks' energy in the lane deck
+
+The lane's energy per bit charges it with what the bench's CK8T sources and the eight phase outputs
+deliver, as if CMOS drivers drove those nets (`energy_bench_ck8_pj_per_bit` and
+`energy_bench_phases_pj_per_bit`, `driver_energy()` in `bench/lane.py`). A driver spends vdd times
+the charge it delivers on each rising edge, and we take that charge from the source's current,
+summed with its sign, from the sample nearest the middle of the low phase before the edge to the
+one nearest the middle of the high phase after it.
+
+The sum has to be signed and has to end on samples. An ideal voltage source that drives a
+capacitance reads, under the trapezoidal rule, a current that alternates in sign from one time step
+to the next once its voltage goes flat after a corner, and that ringing does not die out. Its
+signed trapezoidal sum between two samples is exactly C times the voltage step, but rectified it
+looks like a current drawn at flat levels. The earlier figure summed only the positive current, and
+in the lane run at typ (commit 584ee48, code 71, schematic) it read 0.0388 pJ/bit for CK8T, against
+0.0011 pJ/bit from the charge on the rising edges (2.2 fF a source, ser8's divider and last stage and
+the forwarded clock's ser2). In that run the current at flat CK8T levels changed sign at 5874 of its
+5924 samples over the checked part, with a mean of -1.2 uA and a mean magnitude of 875 uA. The
+phase outputs drive their loads through the phase source's 100-ohm resistors and show no ringing;
+their term moves from 0.00303 to 0.00288 pJ/bit, because the new window stops at the middle of the
+high phase. The whole-lane total falls by about 0.038 pJ/bit at typ, and the datasheet's energy
+table (runs of a90f51e) still carries the old term. The known-answer test drives a capacitance
+with a clock through the trapezoidal rule, ringing included (`tests/test_lane.py`, DriverEnergy).
 
 ## Results
 

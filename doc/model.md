@@ -249,7 +249,9 @@ bench's `REG_` constants.
 The bench prints `errors`, `lanes_trained` and `train_time_us` of case `train`, `cal_timeout_cases`
 and `cal_timeout_misses` of case `caltimeout`, each lane's `code_laneL` and `window_laneL` where the
 train case printed them, `errors_bench`, `errors_checker`, `bits_checked_per_lane`, the simulated
-time and wall time of each case, the build time, and the transient of every measurement deck. A
+time and wall time of each case, the build time, the transient of every measurement deck, and
+`core_minutes`, the CPU time of every process the bench started (ngspice, the Verilator build and the
+two model runs; `bench/sim.py`). A
 failed build, an assertion, a missing or unparsed figure, or a case that runs past 30 minutes of wall
 time ends the bench with an error and no figures.
 
