@@ -8,15 +8,17 @@ FIGURE = re.compile(r"^core_minutes = (\S+)\s*$")
 
 
 def bench_runs(root):
-    """(run, bench, corner, folder) of every spec/BENCH/CORNER/command.log under root; run is the
-    path before `spec` (empty for the sign-off's own benches, a fault's copy otherwise)."""
+    """(run, bench, corner, folder) of every spec/BENCH/CORNER/command.log under root, and of
+    spec/BENCH/command.log for a bench without corners (corner `-`); run is the path before `spec`
+    (empty for the sign-off's own benches, a fault's copy otherwise)."""
     root = Path(root)
     out = []
     for log in sorted(root.rglob("command.log")):
         parts = log.relative_to(root).parts
-        if len(parts) < 4 or parts[-4] != "spec":
-            continue
-        out.append(("/".join(parts[:-4]), parts[-3], parts[-2], log.parent))
+        if len(parts) >= 4 and parts[-4] == "spec":
+            out.append(("/".join(parts[:-4]), parts[-3], parts[-2], log.parent))
+        elif len(parts) >= 3 and parts[-3] == "spec":
+            out.append(("/".join(parts[:-3]), parts[-2], "-", log.parent))
     return out
 
 

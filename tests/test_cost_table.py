@@ -66,6 +66,15 @@ class Table(unittest.TestCase):
         self.assertIn("1 of 2", lines[-1])
         self.assertIn("1.5", lines[-1])
 
+    def test_a_bench_without_corners_is_listed(self):
+        with tempfile.TemporaryDirectory() as root:
+            d = Path(root, "spec", "logic")
+            d.mkdir(parents=True)
+            (d / "command.log.cmd").write_text("python3 bench/logic.py\n")
+            (d / "command.log").write_text("failures = 0\n")
+            lines = cost_table.table(root)
+        self.assertIn("| sign-off | logic | - | missing |", lines[2])
+
     def test_a_garbled_figure_reads_missing(self):
         for text in ("core_minutes = 2.5.1\n", "core_minutes = nan\n", "core_minutes = -3\n"):
             with self.subTest(text=text):

@@ -324,7 +324,9 @@ Schematic, no mismatch, the bench clock without jitter. The figures are those of
 lane bench calls it, `SIGNOFF_CORNER=C python3 bench/lane.py --run-dir /tmp/ondrel_run/s7/hand/lane_C`
 for C = typ, slow and fast, on commit e217cf5. Each corner's parameter file is
 `measure/model_params.txt` in its run folder, and the rows not named as parameters are read from
-its tables or from the notes in its header.
+its tables or from the notes in its header. These runs predate the cheaper decks (the 1.25 ps step,
+the shorter victim pattern, four slicer stages); how far that moved each parameter at typ is given
+under Cost below.
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
@@ -390,29 +392,59 @@ from the table above are -69.9 and +74.1 mV at typ.
 
 ## Cost
 
-Each deck's transient, its time points per ns and ngspice's own analysis time in the runs above (one
-thread each). The three corners ran side by side, each with up to three decks at once, beside other
-runs, so the machine carried more runs than its 8 cores. Under that load ngspice's analysis times
-count waiting as well: their sums (1198, 1214 and 1240 s) exceed the CPU time that the operating
-system charged to all ngspice runs of each measurement (885, 880 and 919 CPU-s), which the parameter
-file's header gives as `cpu_s`.
+The machine these figures come from was shared with other runs, so ngspice's CPU time swings with the
+load (up to about twice the unloaded figure). The count that does not depend on it is the number of
+device evaluations: each deck's transient Newton iterations times its transistors. The run before is
+`signoff sim signoff/ondrel.toml model --corner typ` at 584ee48, the run after the block measurements
+of `signoff sim signoff/ondrel.toml lane --corner typ` at d3b1eb9, both schematic, no mismatch.
 
-| deck | ns | time points per ns | analysis s typ | slow | fast |
+| deck | ns before / after | time points per ns | transistors | device evaluations (M) | CPU-s, loaded |
 |---|---|---|---|---|---|
-| `rx_lane` | 1.225 | 1102 | 29.9 | 34.1 | 38.0 |
-| `ser8` | 8.800 | 1115 | 355.1 | 352.5 | 353.9 |
-| `clock` | 1.535 | 1105 | 8.9 | 11.8 | 9.5 |
-| `step_agg1`, `step_agg2` | 0.720 each | 1028 | 13.7, 11.6 | 13.0, 12.6 | 12.9, 12.2 |
-| `noise` | 0 (`.noise`) | | 0.7 | 0.4 | 0.6 |
-| `pi_table` | 19.500 | 1101 | 336.2 | 358.2 | 362.7 |
-| `rx_div` | 0.475 | 1105 to 1114 | 12.6 | 11.2 | 11.2 |
-| `slicer_s1`, `slicer_s2`, `slicer_s3` | 0.830 each | 1276 to 1288, 1278 to 1425, 1137 to 1149 | 156.5, 157.3, 115.7 | 143.7, 163.7, 112.9 | 152.1, 171.5, 115.7 |
-| all | 35.465 (PI 19.5, ser8 8.8, others 7.165) | 1111 to 1115 | 1198 | 1214 | 1240 |
+| `rx_lane` | 1.225 / 1.225 | 1102 / 909 | 716 | 3.15 / 2.71 | 46.5 / 44.7 |
+| `ser8` | 8.8 / 7.8 | 1115 / 903 | 1006 | 31.58 / 23.7 | 433 / 392 |
+| `clock` | 1.535 / 1.535 | 1105 / 897 | 151 | 0.78 / 0.67 | 17.2 / 12.1 |
+| `step_agg1`, `step_agg2` | 0.72 each | 1028 / 828 | 552 | 0.94 / 0.78 each | 20.0 / 18.0, 16.0 |
+| `pi_table` | 19.5 / 19.5 | 1101 / 1025 | 499 | 33.07 / 31.05 | 383 / 448 |
+| `cks_edges` | - / 2.0 | - / 1012 | 499 | - / 3.19 | - / 47.2 |
+| `rx_div` | 0.475 / 0.475 | 1114 / 907 | 716 | 1.21 / 1.03 | 17.2 / 21.1 |
+| slicer decks | 3 x 0.83 / 12 x 0.83 | 1137 to 1280 / 937 to 1107 | 6125 to 7175 a stage / 1050 to 2100 a deck | 66.1 / 46.0 | 855 / 688 |
+| all | 35.47 / 43.93 | | | 137.8 / 109.9 | 1792 / 1670 |
 
-A whole `measure()` took 797, 814 and 841 s of wall time. The serialiser deck costs about as much as
-the PI table, because it carries the victim's steps and pulses (8.8 ns, where the delays alone took
-1.8 ns); it takes the place of a 1 ns victim step deck. The slicer scans cost as much again, 35 to
-41 slicers of 131 devices a stage for 0.83 ns.
+A whole `measure()` took 1290 s of wall time before and 598 s after: the slicer stages run as three
+decks side by side, and they no longer wait for the PI table. The device evaluations fell by a fifth.
+The table is now the largest single deck, and its 1 ps step and two periods a code stay (see below);
+the slicer scans are next. Unloaded, the run before cost about 15 CPU-minutes (885 CPU-s in the
+e217cf5 runs above), so the measurements now come to about 12, against the 8 that the design review's
+budget (DR-31) asks for.
+
+The parameters moved little between the two runs at typ. The largest moves: `slicer_delay_ps` 3.24 to
+3.36 ps and `slicer_aperture_ps` 6.72 to 6.64 ps (both within the last stage's spacing of either
+run), the trim steps by up to 0.13 mV (bit 5, positive; the old 0.17 mV spacing), `ckrx_*_delay_ps`
+by +0.10 ps and `ser_edge_ps` by +0.08 ps (the 1.25 ps step), `p0_delay_ps` by +0.08 ps and the PI
+table's CKS edges by -0.02 ps on average and 0.16 ps at most (the breakpoint-free CKRX), the
+serialiser's delays by up to 0.03 ps, the step responses and pulse corrections by up to 1.4 mV, and
+`step_n` from 318 to 317.
+
+What did not pay, all at typ on the interpolator bench's sweep (`bench/pi.py`):
+
+- A largest step of 1.25 ps with the breakpoint-free CKRX cut the sweep's time points by a quarter,
+  but moved the smallest step from 1.23 to 0.82 degrees and the largest from 2.59 to 3.06.
+- One period a code instead of two, each code moved 20 ps after the CKS rising edge of the code
+  before (from a short deck that finds where CKS rises), halved the sweep, but moved the smallest step
+  to 0.21 degrees (the subset boundary 31 to 32, whose se/so lines then settle 85 ps before the edge)
+  and single codes by up to 0.34 ps. In the 1 ps sweep, a CKS edge that comes 50 ps or less after its
+  code's t line moved still shows the old code, at 75 to 87 ps a fifth of the step is left and at 100
+  to 125 ps about 5 %, so a code needs most of a period before the edge that is measured.
+- Taking the eight crossings that the sweep passes through itself (se/so after the t line) from the
+  sweep instead of the crossing deck: the shortest pulses around them differ by up to 1 ps between
+  the two decks, because the crossing deck reaches each boundary from a jump.
+
+In the lane deck at typ, with 8 mV mismatch, the 25.1 ns run took 862 time points per ns at the
+1.25 ps largest step (3.8 Newton iterations a point), so the step and not the bench sources set its
+cost. Bench sources with rounded corners saved no time points. Over 5 ns of a lane deck whose PRBS
+starts after 2 ns, 1.6 ps gave 14 % fewer time points than 1.25 ps and moved the pad's crossings by
++0.09 ps, CKS's by +0.17 ps and CKRX's by +0.14 ps, with the same decisions; 2 ps gave 22 % fewer and
+moved them by +0.23, +0.41 and +0.34 ps. The lane deck runs at 1.6 ps.
 
 ## The PI table against the full sweep
 
