@@ -307,16 +307,18 @@ The sum has to be signed and has to end on samples. An ideal voltage source that
 capacitance reads, under the trapezoidal rule, a current that alternates in sign from one time step
 to the next once its voltage goes flat after a corner, and that ringing does not die out. Its
 signed trapezoidal sum between two samples is exactly C times the voltage step, but rectified it
-looks like a current drawn at flat levels. The earlier figure summed only the positive current, and
-in the lane run at typ (commit 584ee48, code 71, schematic) it read 0.0388 pJ/bit for CK8T, against
-0.0011 pJ/bit from the charge on the rising edges (2.2 fF a source, ser8's divider and last stage and
-the forwarded clock's ser2). In that run the current at flat CK8T levels changed sign at 5874 of its
-5924 samples over the checked part, with a mean of -1.2 uA and a mean magnitude of 875 uA. The
-phase outputs drive their loads through the phase source's 100-ohm resistors and show no ringing;
-their term moves from 0.00303 to 0.00288 pJ/bit, because the new window stops at the middle of the
-high phase. The whole-lane total falls by about 0.038 pJ/bit at typ, and the datasheet's energy
-table (runs of a90f51e) still carries the old term. The known-answer test drives a capacitance
-with a clock through the trapezoidal rule, ringing included (`tests/test_lane.py`, DriverEnergy).
+looks like a current drawn at flat levels. The earlier figure summed only the positive current:
+0.03847 pJ/bit for CK8T at typ in the sign-off of a90f51e, against 0.00104 pJ/bit from the charge on
+the rising edges in `signoff sim signoff/ondrel.toml lane --corner typ` at d3b1eb9 (schematic, code
+71, 160 bits; 2.2 fF a source: ser8's dividers and last stage and the forwarded clock's ser2). In the
+lane bench's deck at 584ee48 (code 71) the current at flat CK8T levels changed sign at 5874 of its
+5924 samples over the checked part, with a mean of -1.2 uA and a mean magnitude of 875 uA. The phase
+outputs drive their loads through the phase source's 100-ohm resistors and show no ringing; their
+term went from 0.00303 to 0.00288 pJ/bit on that deck's waveforms, because the window stops at the
+middle of the high phase. The lane's total at typ is 0.2234 pJ/bit in the run of d3b1eb9 (0.261 in
+the sign-off of a90f51e); the datasheet's energy table still carries the old CK8T term. The
+known-answer test drives a capacitance with a clock through the trapezoidal rule, ringing included
+(`tests/test_lane.py`, DriverEnergy).
 
 ## Results
 
@@ -425,6 +427,17 @@ table's CKS edges by -0.02 ps on average and 0.16 ps at most (the breakpoint-fre
 serialiser's delays by up to 0.03 ps, the step responses and pulse corrections by up to 1.4 mV, and
 `step_n` from 318 to 317.
 
+The interpolator bench (`bench/pi.py`, 256 codes) now drives CKRX from the same breakpoint-free
+B-source as the table. In `signoff sim signoff/ondrel.toml pi --corner typ` at d3b1eb9 against
+`python3 bench/pi.py` at 584ee48 (both schematic, 76.6 ns), its sweep took 67098 time points against
+72080 (7 % fewer) and the whole bench 20.0 core-minutes against 19.8 under different loads, 16.2 and
+17.4 minutes of wall time. The figures moved by the time grid alone: `inl_deg` 2.113 to 2.003,
+`min_step_deg` 1.234 to 1.235, `max_step_deg` 2.592 to 2.575, `duty_error_ps` 0.496 to 0.489,
+`min_high_ps` and `min_low_ps` by +0.08 ps; single codes moved by up to 0.08 ps (0.25 degrees of
+their INL), which is about what a 1 ps step resolves. The bench still costs more than the 15
+core-minutes of its budget: its 65.5 ns sweep and 11.1 ns of crossings at 1 ps are what the
+figures need, as the attempts below show.
+
 What did not pay, all at typ on the interpolator bench's sweep (`bench/pi.py`):
 
 - A largest step of 1.25 ps with the breakpoint-free CKRX cut the sweep's time points by a quarter,
@@ -445,6 +458,19 @@ cost. Bench sources with rounded corners saved no time points. Over 5 ns of a la
 starts after 2 ns, 1.6 ps gave 14 % fewer time points than 1.25 ps and moved the pad's crossings by
 +0.09 ps, CKS's by +0.17 ps and CKRX's by +0.14 ps, with the same decisions; 2 ps gave 22 % fewer and
 moved them by +0.23, +0.41 and +0.34 ps. The lane deck runs at 1.6 ps.
+
+The whole lane bench at typ, `signoff sim signoff/ondrel.toml lane --corner typ` at d3b1eb9 against
+the sign-off of a90f51e (the lane's bench code and netlists are those of 584ee48 there): 0 errors in
+160 bits (0 in 160), pad eye 0.880 UI (0.876), model eye 0.876 UI (0.876), timing margin 24.68 ps,
+24.68 early and 31.13 late (24.5, 24.5 and 31.3), offsets before and after the calibration -2.54 and
+-0.46 mV even, -5.00 and -0.28 mV odd (-2.6 / -0.42 and -5.0 / -0.14), code 71 in a window of 119
+(71, 120), energy 0.2234 pJ/bit (0.261, see above). The lane deck took 20073 time points (800 a ns)
+and 77719 Newton iterations, against 22444 and 85627 at 1.25 ps in the same deck at 584ee48: 159 M
+device evaluations against 175 M. The bench printed 62.8 core-minutes and took 43.6 minutes of wall
+time on the shared machine, where one device evaluation cost 10.9 us of CPU in the deck and 15.2 us
+in the measurements, against 6.4 us in the unloaded runs of e217cf5 above. At 6.4 us that is about
+12 core-minutes of measurements and 17 for the deck (40 CPU-s a simulated ns, within the 50 of the
+budget), besides the model's build, training and replay.
 
 ## The PI table against the full sweep
 
