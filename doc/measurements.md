@@ -438,6 +438,16 @@ their INL), which is about what a 1 ps step resolves. The bench still costs more
 core-minutes of its budget: its 65.5 ns sweep and 11.1 ns of crossings at 1 ps are what the
 figures need, as the attempts below show.
 
+At slow and fast the cheaper measurements ran through as well, `signoff sim signoff/ondrel.toml
+model --corner C` at d3b1eb9: 17 lanes trained with 0 errors, training 7.70 and 7.96 us, one
+calibration time-out case and no miss, 43.93 ns of measurement decks in 369 and 461 s of wall time;
+the steps settled within 0.2 mV in 321 and 325 ps, well inside the 8 UI, and the CKS edges from the
+deck at code 0 equal the table's medians (20.31 / 18.83 ps at slow, 11.81 / 12.50 ps at fast; 14.78
+/ 14.79 against 14.78 / 14.80 ps at typ). The model bench printed 23.6 and 28.1 core-minutes and took
+9.4 and 11.6 minutes there; at typ before, it took 35.3 core-minutes and 24.8 minutes. The
+interpolator bench at slow gave `inl_deg` 2.479 and `min_step_deg` 1.055 (2.57 and 1.16 in the
+sign-off of a90f51e), 18.4 core-minutes and 16.0 minutes.
+
 What did not pay, all at typ on the interpolator bench's sweep (`bench/pi.py`):
 
 - A largest step of 1.25 ps with the breakpoint-free CKRX cut the sweep's time points by a quarter,
