@@ -11,7 +11,6 @@ import sim  # noqa: E402
 from pi_code import decode, boundary_codes, N_CODES  # noqa: E402
 
 ROOT = sim.ROOT
-CKRX_IN = "(time-125p*floor(time/125p))"   # time within the CKRX period
 PERIOD = 125e-12          # 8 GHz
 T_CODE = 0.25e-9          # one code step: settle one period, measure the next
 T_START = 1.5e-9          # first code: pi_c2c's AC-coupled inputs settle from the operating point
@@ -64,9 +63,8 @@ def deck_lines(skew, vdd, extra_lines, events, tstop, name, probes, include_hier
     return f"""{inc}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* ideal 8 GHz CKRX: 15 ps linear edges, 50 % duty (50 % crossing 7.5 ps after each period start), as a
-* B-source so that its corners post no breakpoints
-Bck ckrx vss V={{vdd}}*min(1,max(0,min({CKRX_IN}/15p,(77.5p-{CKRX_IN})/15p)))
+* ideal 8 GHz CKRX: 15 ps linear edges, 50 % duty (50 % crossing 7.5 ps after each period start)
+Vck ckrx vss PULSE(0 {{vdd}} 0 15p 15p 47.5p 125p)
 xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd vss phase_src skew={skew:.6g} tbase=20p
 xib iref vdd vss bias_src ibias=20u rout=50k
 Ven en vss {{vdd}}

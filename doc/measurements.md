@@ -81,9 +81,7 @@ This is the interpolator bench's sweep deck (`bench/pi.py`) with three changes: 
 fourth code and both codes beside each subset boundary (32k - 1 and 32k), 72 codes; the skew is
 zero; and CKS and CKSB carry the capacitances just measured. Each code holds 0.25 ns (settle one
 period, measure the next), the t lines move first and se/so 20 ps later, and the first code holds
-1.5 ns while `pi_c2c`'s AC coupling settles, so the deck simulates 19.5 ns. Its CKRX is a B-source
-with the same linear edges, so that its corners post no breakpoints (1025 time points per ns
-against 1101 with a PULSE source).
+1.5 ns while `pi_c2c`'s AC coupling settles, so the deck simulates 19.5 ns.
 
 For each code we take CKS's rising edge in the second period of its step, less p0's latest rising
 edge before it, and the high time of that pulse (or of the previous whole pulse, when this one runs
@@ -413,7 +411,8 @@ of `signoff sim signoff/ondrel.toml lane --corner typ` at d3b1eb9, both schemati
 | all | 35.47 / 43.93 | | | 137.8 / 109.9 | 1792 / 1670 |
 
 A whole `measure()` took 1290 s of wall time before and 598 s after: the slicer stages run as three
-decks side by side, and they no longer wait for the PI table. The device evaluations fell by a fifth.
+decks side by side, and they no longer wait for the PI table. The device evaluations fell by a fifth
+(by about 2 M less with the PULSE CKRX that the PI decks use again, see below).
 The table is now the largest single deck, and its 1 ps step and two periods a code stay (see below);
 the slicer scans are next. Unloaded, the run before cost about 15 CPU-minutes (885 CPU-s in the
 e217cf5 runs above), so the measurements now come to about 12, against the 8 that the design review's
@@ -423,20 +422,22 @@ The parameters moved little between the two runs at typ. The largest moves: `sli
 3.36 ps and `slicer_aperture_ps` 6.72 to 6.64 ps (both within the last stage's spacing of either
 run), the trim steps by up to 0.13 mV (bit 5, positive; the old 0.17 mV spacing), `ckrx_*_delay_ps`
 by +0.10 ps and `ser_edge_ps` by +0.08 ps (the 1.25 ps step), `p0_delay_ps` by +0.08 ps and the PI
-table's CKS edges by -0.02 ps on average and 0.16 ps at most (the breakpoint-free CKRX), the
-serialiser's delays by up to 0.03 ps, the step responses and pulse corrections by up to 1.4 mV, and
-`step_n` from 318 to 317.
+table's CKS edges by -0.02 ps on average and 0.16 ps at most (a breakpoint-free CKRX in that run,
+since dropped, see below), the serialiser's delays by up to 0.03 ps, the step responses and pulse
+corrections by up to 1.4 mV, and `step_n` from 318 to 317. The PI decks of the runs of d3b1eb9 drove
+CKRX from a B-source with the same linear edges, whose corners post no breakpoints (1025 time points
+per ns against 1101); the benches now use the PULSE source again, for the reason below.
 
-The interpolator bench (`bench/pi.py`, 256 codes) now drives CKRX from the same breakpoint-free
-B-source as the table. In `signoff sim signoff/ondrel.toml pi --corner typ` at d3b1eb9 against
-`python3 bench/pi.py` at 584ee48 (both schematic, 76.6 ns), its sweep took 67098 time points against
-72080 (7 % fewer) and the whole bench 20.0 core-minutes against 19.8 under different loads, 16.2 and
-17.4 minutes of wall time. The figures moved by the time grid alone: `inl_deg` 2.113 to 2.003,
-`min_step_deg` 1.234 to 1.235, `max_step_deg` 2.592 to 2.575, `duty_error_ps` 0.496 to 0.489,
-`min_high_ps` and `min_low_ps` by +0.08 ps; single codes moved by up to 0.08 ps (0.25 degrees of
-their INL), which is about what a 1 ps step resolves. The bench still costs more than the 15
-core-minutes of its budget: its 65.5 ns sweep and 11.1 ns of crossings at 1 ps are what the
-figures need, as the attempts below show.
+The interpolator bench (`bench/pi.py`, 256 codes, 76.6 ns at 1 ps) took 19.8 core-minutes and 17.4
+minutes at typ at 584ee48 (`python3 bench/pi.py`, 130.5 M device evaluations), over the 15
+core-minutes of its budget, and it is unchanged but for its cost figures: its sweep and crossing
+decks at 1 ps and two periods a code are what its figures need, as the attempts below show. With
+the breakpoint-free CKRX of d3b1eb9 (`signoff sim signoff/ondrel.toml pi --corner C`) the sweep took
+7 % fewer time points, but the figures moved with the time grid: at typ `inl_deg` 2.113 to 2.003 and
+`min_step_deg` 1.234 to 1.235, single codes by up to 0.08 ps (0.25 degrees of their INL); at slow
+2.479 and 1.055, at fast 1.156 and 0.856 (2.57 / 1.16 and 1.27 / 1.13 in the sign-off of a90f51e).
+A smallest step that moves by 0.27 degrees at fast is more than such a change may move it, so the
+PULSE source stays.
 
 At slow and fast the cheaper measurements ran through as well, `signoff sim signoff/ondrel.toml
 model --corner C` at d3b1eb9: 17 lanes trained with 0 errors, training 7.70 and 7.96 us, one
@@ -444,9 +445,7 @@ calibration time-out case and no miss, 43.93 ns of measurement decks in 369 and 
 the steps settled within 0.2 mV in 321 and 325 ps, well inside the 8 UI, and the CKS edges from the
 deck at code 0 equal the table's medians (20.31 / 18.83 ps at slow, 11.81 / 12.50 ps at fast; 14.78
 / 14.79 against 14.78 / 14.80 ps at typ). The model bench printed 23.6 and 28.1 core-minutes and took
-9.4 and 11.6 minutes there; at typ before, it took 35.3 core-minutes and 24.8 minutes. The
-interpolator bench at slow gave `inl_deg` 2.479 and `min_step_deg` 1.055 (2.57 and 1.16 in the
-sign-off of a90f51e), 18.4 core-minutes and 16.0 minutes.
+9.4 and 11.6 minutes there; at typ before, it took 35.3 core-minutes and 24.8 minutes.
 
 What did not pay, all at typ on the interpolator bench's sweep (`bench/pi.py`):
 
