@@ -37,8 +37,8 @@ The largest time step is 1.25 ps, except in the PI decks and the slicer's sampli
 which keep 1 ps. At 2 ps the PI table moves by 0.25 ps on average and up to 0.78 ps against the
 interpolator bench's sweep, and a slicer's decision times move by 1.2 ps rms against a 0.5 ps step
 (0.12 ps rms at 1 ps). At 1.25 ps the table's CKS edges drifted from the 1 ps run's by 0.005 ps at
-its first code to 0.08 ps at its ninth, and the sampling function's 10 and 90 % points by about
-0.3 ps, which is why those decks keep 1 ps. In the last trim stage of the slicer scans, 1 of 210
+its first code to 0.08 ps at its ninth, and the sampling function's 10 and 90 % points moved by
+0.24 and 0.26 ps at typ (with a last stage of 0.5 ps spacing), which is why those decks keep 1 ps. In the last trim stage of the slicer scans, 1 of 210
 decisions changed between 1 ps and 1.25 ps (6 of 210 at 2 ps), so the trip points move by less than
 that stage's 0.17 mV spacing.
 
