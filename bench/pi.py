@@ -50,7 +50,7 @@ def pwl_sources(events, vdd):
     return "\n".join(out)
 
 
-def deck_lines(skew, vdd, extra_lines, events, tstop, name, probes, include_hier=True):
+def deck_lines(skew, vdd, extra_lines, events, tstop, name, probes, include_hier=True, tmax=1e-12):
     """Deck body after the preamble."""
     ta = " ".join(f"ta{i}" for i in range(64))
     tb = " ".join(f"tb{i}" for i in range(64))
@@ -79,7 +79,7 @@ xpi p0 p45 p90 p135 n0 n45 n90 n135 {ta} sea soa {tb} seb sob iref en cks cksb v
 {pwl_sources(events, vdd)}
 .control
 option numdgt=9
-tran 1p {tstop:.6g} 0 1p
+tran 1p {tstop:.6g} 0 {tmax:.3e}
 meas tran {name}_ipi avg i(vpi) from={T_START:.6g} to={tstop:.6g}
 wrdata {name}.dat {probe}
 echo ONDREL_RUN_FINISHED
@@ -245,7 +245,7 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as ex:
         fut = ex.submit(table, d, pre, DEFAULT_LOAD, skew)
         fut2 = ex.submit(sim.run, d, "pi_cross", deck2)
-        rise_ps, high_ps, sim1 = fut.result()
+        rise_ps, high_ps, _ = fut.result()
         fut2.result()
     sub = table.last_sub
     ph = phase_deg(rise_ps * 1e-12)
@@ -262,7 +262,6 @@ def main():
     sim.figure("duty_error_ps", float(np.max(np.abs(high_ps - PERIOD / 2 * 1e12))))
     sim.figure("min_high_ps", min_high * 1e12)
     sim.figure("min_low_ps", min_low * 1e12)
-    sim.figure("sim_ns", sim1 + tstop2 * 1e9)
     sim.figure("pi_supply_ua", -table.last_ipi * 1e6)
     # per-subset phase errors (differential zero crossings), for the plot (typ only)
     subres = []
@@ -274,6 +273,7 @@ def main():
     for lab, r in zip(("inl_a_deg", "inl_b_deg", "inl_avg_deg"), subres):
         if r is not None:
             sim.figure(lab, float(np.max(np.abs(r))))
+    sim.cost_figures()
     if plot_wanted():
         plot(res, subres, ROOT / "doc" / "plots" / "pi_inl.png")
 

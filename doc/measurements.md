@@ -28,11 +28,19 @@ the corner's `rscale`, `cscale` and `wire`, and every block is loaded as it is i
 | aggressor inputs | 20 ps linear edges | the lane's aggressor sources |
 
 Up to three ngspice runs go at once, one thread each, and each deck runs in its own subfolder of the
-run folder. A deck that needs another's result waits for it: the PI table takes its clock load from
-the `rx_lane` deck, and the slicer scans and the `rx_div` deck take CKS's edges from the PI table.
-The largest time step is 1 ps everywhere. At 2 ps the PI table moves by 0.25 ps on average and up to
-0.78 ps against the interpolator bench's sweep, and a slicer's decision times move by 1.2 ps rms
-against a 0.5 ps step (0.12 ps rms at 1 ps).
+run folder. A deck that needs another's result waits for it: the PI table and a short deck at code 0
+(`cks_edges`) take their clock load from the `rx_lane` deck, and the slicer scans and the `rx_div`
+deck take CKS's edges from `cks_edges`, so they run beside the table instead of after it. Each
+slicer stage is dealt out to three decks that run side by side.
+
+The largest time step is 1.25 ps, except in the PI decks and the slicer's sampling-function decks,
+which keep 1 ps. At 2 ps the PI table moves by 0.25 ps on average and up to 0.78 ps against the
+interpolator bench's sweep, and a slicer's decision times move by 1.2 ps rms against a 0.5 ps step
+(0.12 ps rms at 1 ps). At 1.25 ps the table's CKS edges drifted from the 1 ps run's by 0.005 ps at
+its first code to 0.08 ps at its ninth, and the sampling function's 10 and 90 % points moved by
+0.24 and 0.26 ps at typ (with a last stage of 0.5 ps spacing), which is why those decks keep 1 ps. In the last trim stage of the slicer scans, 1 of 210
+decisions changed between 1 ps and 1.25 ps (6 of 210 at 2 ps), so the trip points move by less than
+that stage's 0.17 mV spacing.
 
 A measurement that cannot be made stops the run with its reason and leaves no parameter file: a deck
 that does not finish, a missing edge, a scan whose decision does not flip exactly once inside its
@@ -82,8 +90,10 @@ edge within 10 ps after the window, which the next code cannot reach yet, is the
 one within 10 ps before it). The table must rise with the code in time order and span less than one
 period. `p0_delay_ps` is p0's rising edge after CKRX's in the same deck, the mean over the table;
 p0's load changes a little with the code, and its delay moves by 0.22 ps over the table at typ,
-which the model does not carry. CKS's 20-80 % rise and fall times are read here too, for the slicer
-decks.
+which the model does not carry. The slicer decks and `rx_div` take CKS's 20-80 % rise and fall
+times from `cks_edges`, which holds code 0 with the same load for 1.5 ns and four periods more (the
+medians of the edges after 1.5 ns); the table's own medians over all its codes are in the
+parameter file's notes.
 
 The model interpolates the table linearly between its codes. The check against the full sweep is
 below.
@@ -94,20 +104,25 @@ ser8 runs from CK8T as the lane drives it (8 GHz, 15 ps 10-90 % linear edges, no
 dividers started so that `ck2` rises soon after the first CK8T edge, and its parallel inputs change
 halfway between capture edges. Its q drives a `tx_drv` and the channel, with both neighbours' drivers
 in place and held low, so the victim's driver is driven by ser8 itself, as in the lane. The deck
-simulates 8.8 ns.
+simulates 7.8 ns.
 
 It sends two words, 10010110 and 11010010 (d0 first), then a word of zeros. Together they hold every
 kind of transition at least twice: rising and falling, launched by a CK8T falling edge (d0, d2, d4,
-d6) and by a rising one (d1, d3, d5, d7). Thirteen more words carry the victim's pattern, from low:
+d6) and by a rising one (d1, d3, d5, d7). Eleven more words carry the victim's pattern, from low:
 
 | part | bits |
 |---|---|
-| step up, step down | 10 UI high, 10 UI low |
-| pulses high from low | 1 UI high then 9 UI low, 2 UI then 9, 3 UI then 9 |
-| step up | 10 UI high |
-| pulses low from high | 1 UI low then 9 UI high, 2 UI then 9, 3 UI then 9 |
+| step up, step down | 8 UI high, 8 UI low |
+| pulses high from low | 1 UI high then 7 UI low, 2 UI then 7, 3 UI then 7 |
+| step up | 8 UI high |
+| pulses low from high | 1 UI low then 7 UI high, 2 UI then 7, 3 UI then 7 |
 
-and zeros to the end of the last word.
+and zeros to the end of the last word. The lengths follow from the slowest settling, at slow: a
+step settles within 0.2 mV in 376 ps there, inside the 85 % of 8 UI (424 ps) that the check asks
+for, and each correction table (`step_n` samples, 377 at slow) ends before the 7 UI after a pulse
+run out. Steps of 10 UI and gaps of 9 UI took 8.8 ns. Every length changed by an even number of
+bits, so each transition is launched by the same kind of CK8T edge as before and the means over all
+transitions of a kind keep their mixture of short and long ones.
 
 Each crossing of q is assigned to the latest CK8T edge before it, and the crossings must carry exactly
 the bits sent, with the even bits on falling edges; otherwise the run stops. A transition is short
@@ -126,7 +141,7 @@ after its CK8T rising edge.
 
 The victim's step responses come from the step up and the step down of the `ser8` deck. Each is the
 receive pad's voltage at 1 ps spacing from ser8's own q crossing of that edge, less its value just
-before, over the 10 UI until the next edge. Timing the steps from q, not from an ideal source, keeps
+before, over the 8 UI until the next edge. Timing the steps from q, not from an ideal source, keeps
 the driver's response to ser8's real edge in the table, and the model adds the same step at the same
 q crossing.
 
@@ -172,7 +187,7 @@ pulse). That gives the kind of CKRX edge each CK8T edge causes, `ckrx_rise_from`
 the delays themselves are read on the last two regular cycles before the first marker, which must
 agree within 0.2 ps (the path settles from its operating point in about five cycles at slow).
 
-### Slicer (decks `slicer_s1`, `slicer_s2`, `slicer_s3` and `noise`)
+### Slicer (decks `slicer_s1a` to `slicer_s4aper` and `noise`)
 
 The slicer decks hold many slicers side by side, each with its own input source, so that a scan
 costs instances rather than nanoseconds. Every slicer carries the even slicer's load in the lane,
@@ -184,16 +199,20 @@ not scanned). Without it, the operating point of 26 slicers needed gmin and sour
 64 of the run's 89 CPU-s, and the decisions came out the same.
 
 Each quantity is a scan: a level (an input voltage, a step's time or a clock's low time) at which a
-decision flips. Stage 1 covers a wide range, and stages 2 and 3 place their levels inside the
-bracket that the stage before found, so three stages of ten levels resolve a 180 mV range to 0.17
-mV. The decisions across all levels of a stage must flip exactly once.
+decision flips. Stage 1 covers a wide range, and each later stage places its levels inside the
+bracket that the stage before found. A trim scan takes ten levels (two instances) in stage 1 and
+five (one instance) in each of stages 2 to 4, which resolves a 180 mV range to 0.09 mV; three
+stages of ten levels resolved it to 0.17 mV with six instances a scan against five. The decisions across all levels
+of a stage must flip exactly once. Stage 1's instances go to three decks (`slicer_s1a` to `_s1c`),
+and each later stage's trims and resets to two, beside a deck of the sampling function's steps
+(`slicer_s2aper` and so on) at the 1 ps largest step.
 
 | quantity | stimulus | range of stage 1 | stages |
 |---|---|---|---|
-| offset (trim 0) | input staircase, one level a cycle | -50 to +50 mV | 3 |
-| trim bit k with t6 = 1 | the same, t6 and bit k set | -150 to +30 mV | 3 |
-| trim bit k with t6 = 0 | the same, bit k set | -30 to +150 mV | 3 |
-| sampling function (10, 50, 90 %) | a step from -A to +A moved across the clock edge | -12 to +32 ps | 2 (stages 2 and 3) |
+| offset (trim 0) | input staircase, one level a cycle | -50 to +50 mV | 4 |
+| trim bit k with t6 = 1 | the same, t6 and bit k set | -150 to +30 mV | 4 |
+| trim bit k with t6 = 0 | the same, bit k set | -30 to +150 mV | 4 |
+| sampling function (10, 50, 90 %) | a step from -A to +A moved across the clock edge, ten levels a stage | -12 to +32 ps | 3 (stages 2 to 4) |
 | reset time | a strong decision, a short low time, a weak decision | 4 to 62.5 ps, 1.7 ps at the end | 2 (stages 1 and 2) |
 | clock-to-q at 20 mV | +-20 mV, alternating | | stage 1 |
 
@@ -210,8 +229,8 @@ mV, 2 ps edge) at the clock's 50 % crossing plus an offset, returning to -A whil
 With a constant bias b A added, the decision flips where the part of the sampling function after the
 step holds (1 - b)/2 of its weight, so b = -0.8, 0 and +0.8 give its 10, 50 and 90 % points. The
 steps are centred on the trip point found so far, so the offset does not bias them, which is why
-this scan starts at stage 2; stage 3 spans the stage-2 bracket widened by 1.5 ps for the centre's
-last move. `slicer_delay_ps` is the 50 % point and `slicer_aperture_ps` the 90 % point less the 10 %
+this scan starts at stage 2; stages 3 and 4 span the bracket before widened by 1.5 ps for the
+centre's last move, which leaves 0.33 ps between levels at the end. `slicer_delay_ps` is the 50 % point and `slicer_aperture_ps` the 90 % point less the 10 %
 point. The steps are tanh edges without breakpoints; a stage-3 deck at typ took 1074 time points
 with them against 1625 with linear steps in an otherwise alike deck.
 
@@ -273,13 +292,41 @@ The figures are `cal_code_even` and `cal_code_odd` (positive with t6 set), `offs
 `offset_odd_before_mv`, `offset_even_after_mv` and `offset_odd_after_mv` (trip points at code 0
 and at the code found) and `offset_bracket_max_mv` (the widest bracket).
 
+## The bench clocks' energy in the lane deck
+
+The lane's energy per bit charges it with what the bench's CK8T sources and the eight phase outputs
+deliver, as if CMOS drivers drove those nets (`energy_bench_ck8_pj_per_bit` and
+`energy_bench_phases_pj_per_bit`, `driver_energy()` in `bench/lane.py`). A driver spends vdd times
+the charge it delivers on each rising edge, and we take that charge from the source's current,
+summed with its sign, from the sample nearest the middle of the low phase before the edge to the
+one nearest the middle of the high phase after it.
+
+The sum has to be signed and has to end on samples. An ideal voltage source that drives a
+capacitance reads, under the trapezoidal rule, a current that alternates in sign from one time step
+to the next once its voltage goes flat after a corner, and that ringing does not die out. Its
+signed trapezoidal sum between two samples is exactly C times the voltage step, but rectified it
+looks like a current drawn at flat levels. The earlier figure summed only the positive current:
+0.03847 pJ/bit for CK8T at typ in the sign-off of a90f51e, against 0.00104 pJ/bit from the charge on
+the rising edges in `signoff sim signoff/ondrel.toml lane --corner typ` at d3b1eb9 (schematic, code
+71, 160 bits; 2.2 fF a source: ser8's dividers and last stage and the forwarded clock's ser2). In the
+lane bench's deck at 584ee48 (code 71) the current at flat CK8T levels changed sign at 5874 of its
+5924 samples over the checked part, with a mean of -1.2 uA and a mean magnitude of 875 uA. The phase
+outputs drive their loads through the phase source's 100-ohm resistors and show no ringing; their
+term went from 0.00303 to 0.00288 pJ/bit on that deck's waveforms, because the window stops at the
+middle of the high phase. The lane's total at typ is 0.2234 pJ/bit in the run of d3b1eb9 (0.261 in
+the sign-off of a90f51e); the datasheet's energy table still carries the old CK8T term. The
+known-answer test drives a capacitance with a clock through the trapezoidal rule, ringing included
+(`tests/test_lane.py`, DriverEnergy).
+
 ## Results
 
 Schematic, no mismatch, the bench clock without jitter. The figures are those of `measure()` as the
 lane bench calls it, `SIGNOFF_CORNER=C python3 bench/lane.py --run-dir /tmp/ondrel_run/s7/hand/lane_C`
 for C = typ, slow and fast, on commit e217cf5. Each corner's parameter file is
 `measure/model_params.txt` in its run folder, and the rows not named as parameters are read from
-its tables or from the notes in its header.
+its tables or from the notes in its header. These runs predate the cheaper decks (the 1.25 ps step,
+the shorter victim pattern, four slicer stages); how far that moved each parameter at typ is given
+under Cost below.
 
 | parameter | typ | slow | fast |
 |---|---|---|---|
@@ -345,29 +392,94 @@ from the table above are -69.9 and +74.1 mV at typ.
 
 ## Cost
 
-Each deck's transient, its time points per ns and ngspice's own analysis time in the runs above (one
-thread each). The three corners ran side by side, each with up to three decks at once, beside other
-runs, so the machine carried more runs than its 8 cores. Under that load ngspice's analysis times
-count waiting as well: their sums (1198, 1214 and 1240 s) exceed the CPU time that the operating
-system charged to all ngspice runs of each measurement (885, 880 and 919 CPU-s), which the parameter
-file's header gives as `cpu_s`.
+The machine these figures come from was shared with other runs, so ngspice's CPU time swings with the
+load (up to about twice the unloaded figure). The count that does not depend on it is the number of
+device evaluations: each deck's transient Newton iterations times its transistors. The run before is
+`signoff sim signoff/ondrel.toml model --corner typ` at 584ee48, the run after the block measurements
+of `signoff sim signoff/ondrel.toml lane --corner typ` at d3b1eb9, both schematic, no mismatch.
 
-| deck | ns | time points per ns | analysis s typ | slow | fast |
+| deck | ns before / after | time points per ns | transistors | device evaluations (M) | CPU-s, loaded |
 |---|---|---|---|---|---|
-| `rx_lane` | 1.225 | 1102 | 29.9 | 34.1 | 38.0 |
-| `ser8` | 8.800 | 1115 | 355.1 | 352.5 | 353.9 |
-| `clock` | 1.535 | 1105 | 8.9 | 11.8 | 9.5 |
-| `step_agg1`, `step_agg2` | 0.720 each | 1028 | 13.7, 11.6 | 13.0, 12.6 | 12.9, 12.2 |
-| `noise` | 0 (`.noise`) | | 0.7 | 0.4 | 0.6 |
-| `pi_table` | 19.500 | 1101 | 336.2 | 358.2 | 362.7 |
-| `rx_div` | 0.475 | 1105 to 1114 | 12.6 | 11.2 | 11.2 |
-| `slicer_s1`, `slicer_s2`, `slicer_s3` | 0.830 each | 1276 to 1288, 1278 to 1425, 1137 to 1149 | 156.5, 157.3, 115.7 | 143.7, 163.7, 112.9 | 152.1, 171.5, 115.7 |
-| all | 35.465 (PI 19.5, ser8 8.8, others 7.165) | 1111 to 1115 | 1198 | 1214 | 1240 |
+| `rx_lane` | 1.225 / 1.225 | 1102 / 909 | 716 | 3.15 / 2.71 | 46.5 / 44.7 |
+| `ser8` | 8.8 / 7.8 | 1115 / 903 | 1006 | 31.58 / 23.7 | 433 / 392 |
+| `clock` | 1.535 / 1.535 | 1105 / 897 | 151 | 0.78 / 0.67 | 17.2 / 12.1 |
+| `step_agg1`, `step_agg2` | 0.72 each | 1028 / 828 | 552 | 0.94 / 0.78 each | 20.0 / 18.0, 16.0 |
+| `pi_table` | 19.5 / 19.5 | 1101 / 1025 | 499 | 33.07 / 31.05 | 383 / 448 |
+| `cks_edges` | - / 2.0 | - / 1012 | 499 | - / 3.19 | - / 47.2 |
+| `rx_div` | 0.475 / 0.475 | 1114 / 907 | 716 | 1.21 / 1.03 | 17.2 / 21.1 |
+| slicer decks | 3 x 0.83 / 12 x 0.83 | 1137 to 1280 / 937 to 1107 | 6125 to 7175 a stage / 1050 to 2100 a deck | 66.1 / 46.0 | 855 / 688 |
+| all | 35.47 / 43.93 | | | 137.8 / 109.9 | 1792 / 1670 |
 
-A whole `measure()` took 797, 814 and 841 s of wall time. The serialiser deck costs about as much as
-the PI table, because it carries the victim's steps and pulses (8.8 ns, where the delays alone took
-1.8 ns); it takes the place of a 1 ns victim step deck. The slicer scans cost as much again, 35 to
-41 slicers of 131 devices a stage for 0.83 ns.
+A whole `measure()` took 1290 s of wall time before and 598 s after: the slicer stages run as three
+decks side by side, and they no longer wait for the PI table. The device evaluations fell by a fifth
+(by about 2 M less with the PULSE CKRX that the PI decks use again, see below).
+The table is now the largest single deck, and its 1 ps step and two periods a code stay (see below);
+the slicer scans are next. Unloaded, the run before cost about 15 CPU-minutes (885 CPU-s in the
+e217cf5 runs above), so the measurements now come to about 12, against the 8 that the design review's
+budget (DR-31) asks for.
+
+The parameters moved little between the two runs at typ. The largest moves: `slicer_delay_ps` 3.24 to
+3.36 ps and `slicer_aperture_ps` 6.72 to 6.64 ps (both within the last stage's spacing of either
+run), the trim steps by up to 0.13 mV (bit 5, positive; the old 0.17 mV spacing), `ckrx_*_delay_ps`
+by +0.10 ps and `ser_edge_ps` by +0.08 ps (the 1.25 ps step), `p0_delay_ps` by +0.08 ps and the PI
+table's CKS edges by -0.02 ps on average and 0.16 ps at most (a breakpoint-free CKRX in that run,
+since dropped, see below), the serialiser's delays by up to 0.03 ps, the step responses and pulse
+corrections by up to 1.4 mV, and `step_n` from 318 to 317. The PI decks of the runs of d3b1eb9 drove
+CKRX from a B-source with the same linear edges, whose corners post no breakpoints (1025 time points
+per ns against 1101); the benches now use the PULSE source again, for the reason below.
+
+The interpolator bench (`bench/pi.py`, 256 codes, 76.6 ns at 1 ps) took 19.8 core-minutes and 17.4
+minutes at typ at 584ee48 (`python3 bench/pi.py`, 130.5 M device evaluations), over the 15
+core-minutes of its budget, and it is unchanged but for its cost figures: its sweep and crossing
+decks at 1 ps and two periods a code are what its figures need, as the attempts below show. With
+the breakpoint-free CKRX of d3b1eb9 (`signoff sim signoff/ondrel.toml pi --corner C`) the sweep took
+7 % fewer time points, but the figures moved with the time grid: at typ `inl_deg` 2.113 to 2.003 and
+`min_step_deg` 1.234 to 1.235, single codes by up to 0.08 ps (0.25 degrees of their INL); at slow
+2.479 and 1.055, at fast 1.156 and 0.856 (2.57 / 1.16 and 1.27 / 1.13 in the sign-off of a90f51e).
+A smallest step that moves by 0.27 degrees at fast is more than such a change may move it, so the
+PULSE source stays.
+
+At slow and fast the cheaper measurements ran through as well, `signoff sim signoff/ondrel.toml
+model --corner C` at d3b1eb9: 17 lanes trained with 0 errors, training 7.70 and 7.96 us, one
+calibration time-out case and no miss, 43.93 ns of measurement decks in 369 and 461 s of wall time;
+the steps settled within 0.2 mV in 321 and 325 ps, well inside the 8 UI, and the CKS edges from the
+deck at code 0 equal the table's medians (20.31 / 18.83 ps at slow, 11.81 / 12.50 ps at fast; 14.78
+/ 14.79 against 14.78 / 14.80 ps at typ). The model bench printed 23.6 and 28.1 core-minutes and took
+9.4 and 11.6 minutes there; at typ before, it took 35.3 core-minutes and 24.8 minutes.
+
+What did not pay, all at typ on the interpolator bench's sweep (`bench/pi.py`):
+
+- A largest step of 1.25 ps with the breakpoint-free CKRX cut the sweep's time points by a quarter,
+  but moved the smallest step from 1.23 to 0.82 degrees and the largest from 2.59 to 3.06.
+- One period a code instead of two, each code moved 20 ps after the CKS rising edge of the code
+  before (from a short deck that finds where CKS rises), halved the sweep, but moved the smallest step
+  to 0.21 degrees (the subset boundary 31 to 32, whose se/so lines then settle 85 ps before the edge)
+  and single codes by up to 0.34 ps. In the 1 ps sweep, a CKS edge that comes 50 ps or less after its
+  code's t line moved still shows the old code, at 75 to 87 ps a fifth of the step is left and at 100
+  to 125 ps about 5 %, so a code needs most of a period before the edge that is measured.
+- Taking the eight crossings that the sweep passes through itself (se/so after the t line) from the
+  sweep instead of the crossing deck: the shortest pulses around them differ by up to 1 ps between
+  the two decks, because the crossing deck reaches each boundary from a jump.
+
+In the lane deck at typ, with 8 mV mismatch, the 25.1 ns run took 862 time points per ns at the
+1.25 ps largest step (3.8 Newton iterations a point), so the step and not the bench sources set its
+cost. Bench sources with rounded corners saved no time points. Over 5 ns of a lane deck whose PRBS
+starts after 2 ns, 1.6 ps gave 14 % fewer time points than 1.25 ps and moved the pad's crossings by
++0.09 ps, CKS's by +0.17 ps and CKRX's by +0.14 ps, with the same decisions; 2 ps gave 22 % fewer and
+moved them by +0.23, +0.41 and +0.34 ps. The lane deck runs at 1.6 ps.
+
+The whole lane bench at typ, `signoff sim signoff/ondrel.toml lane --corner typ` at d3b1eb9 against
+the sign-off of a90f51e (the lane's bench code and netlists are those of 584ee48 there): 0 errors in
+160 bits (0 in 160), pad eye 0.880 UI (0.876), model eye 0.876 UI (0.876), timing margin 24.68 ps,
+24.68 early and 31.13 late (24.5, 24.5 and 31.3), offsets before and after the calibration -2.54 and
+-0.46 mV even, -5.00 and -0.28 mV odd (-2.6 / -0.42 and -5.0 / -0.14), code 71 in a window of 119
+(71, 120), energy 0.2234 pJ/bit (0.261, see above). The lane deck took 20073 time points (800 a ns)
+and 77719 Newton iterations, against 22444 and 85627 at 1.25 ps in the same deck at 584ee48: 159 M
+device evaluations against 175 M. The bench printed 62.8 core-minutes and took 43.6 minutes of wall
+time on the shared machine, where one device evaluation cost 10.9 us of CPU in the deck and 15.2 us
+in the measurements, against 6.4 us in the unloaded runs of e217cf5 above. At 6.4 us that is about
+12 core-minutes of measurements and 17 for the deck (40 CPU-s a simulated ns, within the 50 of the
+budget), besides the model's build, training and replay.
 
 ## The PI table against the full sweep
 
