@@ -70,7 +70,8 @@ def problems(weights, disorder):
 
 
 def main():
-    d = sim.run_dir("/tmp/ondrel_run/trim_bits/" + sim.corner())
+    # inside the project copy it checks, so a clean and a patched copy never share a folder
+    d = sim.run_dir(sim.ROOT / "build" / "trim_bits" / sim.corner())
     pre = sim.preamble(d, CELLS)
     vdd = sim.corner_value("vdd")
     text, t0 = deck(pre, vdd)
