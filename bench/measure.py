@@ -361,9 +361,9 @@ def channel_block(rx_ck=("vdd", "0")):
         ".ic v(vref)={vdd/2} v(se)=0 v(so)=0"])
 
 
-def tran_control(tstop, saves, out, tmax=MAX_STEP, extra=""):
+def tran_control(tstop, saves, out, tmax=MAX_STEP, extra="", shunt=1e10):
     return "\n".join([
-        ".option rshunt=1e10",
+        f".option rshunt={shunt:.0e}".replace("e+", "e"),
         ".control",
         f"tran 1p {tstop:.6e} 0 {tmax:.3e}{extra}",
         f"wrdata {out} {' '.join(saves)}",
@@ -635,7 +635,9 @@ def deck_ser8(run):
         channel_block(),
         wires([f"d{j}" for j in range(8)] + ["ck8", "ck8b", "ser_q", "ck2t", "ck2tb"]),
         sim.div2_ic("xser.xdiv4", 0), sim.div2_ic("xser.xdiv2", 0),
-        tran_control(tstop, ["v(ck8)", "v(ck2t)", "v(xser.ck4)", "v(ser_q)", "v(rv)", "v(vref)"], "ser8.dat")])
+        # the tree's operating point at fast needs the shunt at 1 Gohm (0.7 nA a node)
+        tran_control(tstop, ["v(ck8)", "v(ck2t)", "v(xser.ck4)", "v(ser_q)", "v(rv)", "v(vref)"], "ser8.dat",
+                     shunt=1e9)])
     run.run("ser8", deck)
     t, v = run.data("ser8.dat")
     out = ser8_extract(t, v[:, :4], vdd, changes, words)

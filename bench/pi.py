@@ -16,6 +16,8 @@ T_CODE = 0.25e-9          # one code step: settle one period, measure the next
 T_START = 1.5e-9          # first code: pi_c2c's AC-coupled inputs settle from the operating point
 T_EDGE = 10e-12           # code-line edges
 T_SEL = 20e-12            # se/so move this long after the t lines in the sweep
+CHUNKS = 4                # sweep decks side by side, 64 codes each
+CHUNK_FIRST = 16          # first code of the first deck: 16 codes from either subset's boundary
 SEED = 20261219           # fixed seed of the unknown skew
 CELLS = ["pi_subset", "pi_avg", "pi_c2c", "pi_bias"]
 LINES = ([f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"])
@@ -96,13 +98,21 @@ Cl_cksb cksb vss {2f*cscale}"""
 SWEEP_PROBES = ["v(cks)", "v(p0)", "v(xpi.aop)-v(xpi.aon)", "v(xpi.bop)-v(xpi.bon)", "v(xpi.vop)-v(xpi.von)"]
 
 
-def sweep_events():
+def chunk_codes():
+    """The codes of each sweep deck, in the order applied: CHUNKS runs of consecutive codes (mod
+    256), each starting at CHUNK_FIRST plus a multiple of the run's length, where neither subset
+    crosses a boundary."""
+    n = N_CODES // CHUNKS
+    return [[(CHUNK_FIRST + k * n + i) % N_CODES for i in range(n)] for k in range(CHUNKS)]
+
+
+def sweep_events(codes):
     ev = []
-    for c in range(N_CODES):
-        t0 = 0.0 if c == 0 else T_START + c * T_CODE
+    for i, c in enumerate(codes):
+        t0 = 0.0 if i == 0 else T_START + i * T_CODE
         ev.append((t0, decode(c), "t"))
-        ev.append((t0 + (T_SEL if c else 0.0), decode(c), "s"))
-    return ev, T_START + N_CODES * T_CODE
+        ev.append((t0 + (T_SEL if i else 0.0), decode(c), "s"))
+    return ev, T_START + len(codes) * T_CODE
 
 
 def first_after(times, t0, t1):
@@ -110,7 +120,9 @@ def first_after(times, t0, t1):
     return sel[0] if len(sel) else np.nan
 
 
-def sweep_measure(path, vdd):
+def sweep_measure(path, vdd, n_codes):
+    """CKS rising after p0, CKS high time and the three subset outputs' crossings after p0, for
+    each of the deck's n_codes codes in the order applied."""
     t, v = sim.wrdata(path)
     cks, p0 = v[:, 0], v[:, 1]
     r_cks = sim.crossings(t, cks, vdd / 2, +1)
@@ -118,7 +130,7 @@ def sweep_measure(path, vdd):
     r_p0 = sim.crossings(t, p0, vdd / 2, +1)
     diffs = [sim.crossings(t, v[:, k], 0.0, +1) for k in (2, 3, 4)]
     rise, high, sub = [], [], [[], [], []]
-    for c in range(N_CODES):
+    for c in range(n_codes):
         w0 = T_START + c * T_CODE + PERIOD
         w1 = w0 + PERIOD
         r = first_after(r_cks, w0, w1)
@@ -162,14 +174,34 @@ def table(d, pre, extra_lines=DEFAULT_LOAD, skew=None, name="pi_table", include_
     if skew is None:
         skew = skew_of_seed()
     vdd = sim.corner_value("vdd")
-    ev, tstop = sweep_events()
-    deck = f"* PI code sweep (bench/pi.py)\n{pre}" + deck_lines(skew, vdd, extra_lines, ev, tstop, name,
-                                                             SWEEP_PROBES, include_hier)
-    log = sim.run(d, name, deck)
-    rise, high, sub = sweep_measure(Path(d) / f"{name}.dat", vdd)
+    rise, high = np.full(N_CODES, np.nan), np.full(N_CODES, np.nan)
+    sub = [np.full(N_CODES, np.nan) for _ in range(3)]
+    ipi, ns = [], 0.0
+
+    def one(k, codes):
+        ev, tstop = sweep_events(codes)
+        deck = (f"* PI code sweep, codes {codes[0]} to {codes[-1]} (bench/pi.py)\n{pre}"
+                + deck_lines(skew, vdd, extra_lines, ev, tstop, f"{name}_{k}", SWEEP_PROBES, include_hier))
+        log = sim.run(d, f"{name}_{k}", deck)
+        return codes, sweep_measure(Path(d) / f"{name}_{k}.dat", vdd, len(codes)), \
+            meas_value(log, f"{name}_{k}_ipi"), tstop
+
+    # the sweep's decks side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=CHUNKS) as ex:
+        done = [ex.submit(one, k, codes) for k, codes in enumerate(chunk_codes())]
+        for f in done:
+            codes, (r, h, s), i, tstop = f.result()
+            rise[codes], high[codes] = r, h
+            for k in range(3):
+                sub[k][codes] = s[k]
+            ipi.append(i)
+            ns += tstop * 1e9
+    if not np.all(np.isfinite(rise)) or not np.all(np.isfinite(high)):
+        sim.fail("the sweep decks left a code without a CKS edge")
     table.last_sub = sub
-    table.last_ipi = meas_value(log, f"{name}_ipi")
-    return rise * 1e12, high * 1e12, tstop * 1e9
+    # every deck holds the same number of codes, so the mean of the decks' averages is the sweep's
+    table.last_ipi = float(np.mean(ipi))
+    return rise * 1e12, high * 1e12, ns
 
 
 SEG = 0.625e-9    # one boundary crossing: 0.375 ns to settle at b - 1 after the jump, 0.25 ns at b

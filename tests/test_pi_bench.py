@@ -20,15 +20,18 @@ def wrdata_text(t, cols):
                      for ti, row in zip(t, cols)) + "\n"
 
 
-def sweep_file(rise_ps, high_ps):
-    """The sweep deck's vectors (cks, p0, three subset differences) for CKS rising rise_ps[c]
-    after p0 (unwrapped) and high high_ps[c] while code c is applied."""
-    tstop = pibench.T_START + 256 * pibench.T_CODE
+def sweep_file(rise_ps, high_ps, codes=range(256)):
+    """One sweep deck's vectors (cks, p0, three subset differences) for CKS rising rise_ps[c]
+    after p0 (unwrapped) and high high_ps[c] while code c is applied, the deck applying `codes`
+    in order."""
+    codes = list(codes)
+    tstop = pibench.T_START + len(codes) * pibench.T_CODE
     ck_r = [7.5 * PS + k * TCK for k in range(int(round(tstop / TCK)) + 1)]
     p0_r = [r + 20 * PS for r in ck_r]
 
     def code(t):
-        return 0 if t < pibench.T_START + pibench.T_CODE else min(255, int((t - pibench.T_START) // pibench.T_CODE))
+        i = 0 if t < pibench.T_START + pibench.T_CODE else int((t - pibench.T_START) // pibench.T_CODE)
+        return codes[min(len(codes) - 1, i)]
     # each CKS edge follows the code applied 20 ps before it
     cks_r, cks_f = [], []
     for p in p0_r:
@@ -81,11 +84,13 @@ class PiBench(unittest.TestCase):
                     "SIGNOFF_NETLIST": str(self.d / "cells.spice"), "SIGNOFF_CORNER": "typ"}
 
     def bench(self, rise_ps, high_ps, short_high, short_low, ipi="-1.234000e-04"):
-        files = {"pi_table": sweep_file(rise_ps, high_ps), "pi_cross": cross_file(short_high, short_low)}
+        files = {f"pi_table_{k}": sweep_file(rise_ps, high_ps, codes)
+                 for k, codes in enumerate(pibench.chunk_codes())}
+        files["pi_cross"] = cross_file(short_high, short_low)
 
         def run(d, name, deck):
             (d / f"{name}.dat").write_text(files[name])
-            return f"Transient analysis\n{name}_ipi            =  {ipi} from= 1.5e-09 to= 6.55e-08\n" if ipi else ""
+            return f"Transient analysis\n{name}_ipi            =  {ipi} from= 1.5e-09 to= 1.75e-08\n" if ipi else ""
 
         def no_plot(*args):
             raise AssertionError("the test run must not plot into doc/")
@@ -147,6 +152,30 @@ class PiBench(unittest.TestCase):
         self.assertNotEqual(e.exception.code, 0)
 
 
+class ChunkCodes(unittest.TestCase):
+    def test_every_code_once_and_no_deck_starts_at_a_boundary(self):
+        chunks = pibench.chunk_codes()
+        self.assertEqual(sorted(c for ch in chunks for c in ch), list(range(256)))
+        for ch in chunks:
+            self.assertEqual(len(ch), 64)
+            self.assertTrue(all((b - a) % 256 == 1 for a, b in zip(ch, ch[1:])))
+            # subset A's boundaries lie at multiples of 64, subset B's 32 codes on
+            self.assertEqual(ch[0] % 32, 16)
+
+    def test_a_deck_that_loses_its_edges_fails(self):
+        d = run_folder(self)
+        rise = 30 + np.arange(256) * 125 / 256
+        codes = pibench.chunk_codes()[3]
+        text = sweep_file(rise, np.full(256, 62.5), codes)
+        # CKS of the deck ending at code 15 stops at 12 ns
+        rows = [ln.split() for ln in text.splitlines()]
+        cut = [" ".join(r[:1] + (["0.0"] if float(r[0]) >= 12e-9 else r[1:2]) + r[2:]) for r in rows]
+        (d / "pi_table_3.dat").write_text("\n".join(cut) + "\n")
+        with self.assertRaises(SystemExit) as e, contextlib.redirect_stderr(io.StringIO()):
+            pibench.sweep_measure(d / "pi_table_3.dat", VDD, len(codes))
+        self.assertNotEqual(e.exception.code, 0)
+
+
 class CrossingMeasure(unittest.TestCase):
     def test_quiet_clock_fails(self):
         d = run_folder(self)
@@ -170,7 +199,7 @@ class SweepMeasure(unittest.TestCase):
         low = [" ".join(row[:1] + ["0.0"] + row[2:]) for row in rest]
         (d / "pi_table.dat").write_text("\n".join(cut + low) + "\n")
         with self.assertRaises(SystemExit) as e, contextlib.redirect_stderr(io.StringIO()):
-            pibench.sweep_measure(d / "pi_table.dat", VDD)
+            pibench.sweep_measure(d / "pi_table.dat", VDD, 256)
         self.assertNotEqual(e.exception.code, 0)
 
 

@@ -395,6 +395,14 @@ The block benches ran once at four crossings inside the specification's ranges (
 - **measure() costs 13 to 14 CPU-minutes a corner against 8 planned** (open); the slicer scans take
   more than half, and the serialiser deck grew from 1.8 to 8.8 ns with the victim's steps and
   pulses (DR-2 above; the 1 ns victim step deck went).
+- **The serialiser deck found no operating point at fast** once ser2's d0 inverter moved behind
+  its flop (the lane bench at fast with every wire load doubled, `make wire2x` at e8cdd2b, and the
+  deck alone at fast with single wire loads): gmin and source stepping failed, trouble at node
+  `xser.xdiv4.enx`. The tree's start is the same problem `bench/tx.py` meets at fast, where it runs
+  from uic; this deck measures from its first words and needs the operating point. Fix: the deck's
+  shunt at 1 Gohm in place of 10 Gohm (0.7 nA a node). At fast the deck then runs, and at typ its
+  delays move by at most 0.26 ps on the mean and 0.52 ps on the class of one-UI falls launched by
+  a rising edge (ser8's deck alone, both shunts side by side).
 - **measure.Run took a relative run folder as given**, so every deck named its corner header by a
   path that ngspice, started in the deck's own folder, could not find. Fix: the folder is resolved
   first.

@@ -447,6 +447,15 @@ deck at code 0 equal the table's medians (20.31 / 18.83 ps at slow, 11.81 / 12.5
 / 14.79 against 14.78 / 14.80 ps at typ). The model bench printed 23.6 and 28.1 core-minutes and took
 9.4 and 11.6 minutes there; at typ before, it took 35.3 core-minutes and 24.8 minutes.
 
+The sweep now runs as four decks side by side, each of 64 consecutive codes from its own 1.5 ns
+start (codes 16 to 79, 80 to 143, 144 to 207, and 208 to 15 across the wrap), so the bench's wall
+time is about a quarter of the sweep's plus the crossing deck, for 70 ns of sweep in place of 65.5.
+Each deck starts 16 codes from either subset's boundary. At typ (`python3 bench/pi.py` at this
+change, schematic, 256 codes) the figures equal the single deck's to the digits printed: `inl_deg`
+2.113, `min_step_deg` 1.234, `max_step_deg` 2.586, `duty_error_ps` 0.496, `min_high_ps` /
+`min_low_ps` 61.06 / 61.48 and 943 uA of supply, against 2.113, 1.234, 2.59, 0.50, 61.1 / 61.5 and
+943 uA from one deck. The run printed 20.9 core-minutes on a loaded machine and took about 10 minutes.
+
 What did not pay, all at typ on the interpolator bench's sweep (`bench/pi.py`):
 
 - A largest step of 1.25 ps with the breakpoint-free CKRX cut the sweep's time points by a quarter,
