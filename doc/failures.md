@@ -25,11 +25,13 @@ at the typical corner unless named.
   fast (`python3 bench/clk_rx.py` at ac09fe5). Tried in the same deck: the far ends on their own
   rails gave the same capacitance but 1.64 uA of off current at slow against 0.17 uA, and both ends
   on the gate node read 18.7 % above at typ.
-- **clk_rx's duty error with mismatch is over its 2 ps budget** (not fixed;
-  `python3 bench/clk_rx.py --mismatch 12`: sigma 1.42 ps, worst 2.95 ps over 12 seeds at 8 mV per
+- **clk_rx's duty error with mismatch was over its 2 ps budget** (`python3 bench/clk_rx.py --mismatch 12`
+  on the comparator clk_rx of the first cut: sigma 1.42 ps, worst 2.95 ps over 12 seeds at 8 mV per
   device). Cause: an input offset of about 8 mV over an input slope of about 15 mV/ps moves both
-  edges. Larger devices do not help under a per-device mismatch model of fixed sigma. A duty-cycle
-  correction is still to come, with the runs that carry mismatch; without mismatch the duty error is 0.15 ps at typ.
+  edges, and larger devices do not help under a per-device mismatch model of fixed sigma. Fix: the
+  threshold comes from the clock itself (AC coupling into a self-biased inverter, f44f7f0, DR-21), so
+  an offset no longer shifts the two edges apart. The same bench at ac09fe5, with the input copy
+  following the slicer's ties (DR-29), reads sigma 0.64 ps and worst 1.13 ps at typ.
 
 ## Transmitter
 
