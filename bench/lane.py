@@ -65,7 +65,7 @@ MISMATCH_MV = 8.0              # threshold sigma of every device in the lane dec
 # Calibration and offset measurement, in the lane deck ahead of the PRBS. The logic calibrates both
 # slicers with the TX parked (sending zeros); then a bench switch forces the pad for a trip search
 # of each slicer at code 0 and again at the code found.
-PRE = 12e-9                    # the PRBS starts this much later; whole 2 GHz periods
+PRE = 9e-9                     # the PRBS starts this much later; whole 2 GHz periods
 CAL_RESET = 0.3e-9             # the logic leaves reset
 CAL_START = 0.55e-9            # start request, once CKS runs steadily; 150 ps wide
 CAL_DECISIONS = 4              # majority of 4: the transient is noiseless

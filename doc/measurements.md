@@ -272,11 +272,11 @@ The deck opens with the calibration while the TX sends zero words, which holds t
 parked driver does. The logic's `offset_cal` runs in ngspice's d_cosim under Icarus, one instance
 for both slicers (`bench/offset_cal_cosim_pair.sv`) because Icarus runs one design per ngspice
 process. The even copy is clocked by CKS and the odd one by CKSB, and each takes its own slicer's
-output at the falling edge of its clock. A step discards four cycles after the trim changes and
-takes the majority of four decisions, which is enough because the transient has no noise. The sign,
-six bits and two checks take 63 slicer cycles and one walk of the check 14 more; the bench reads
-busy, done and status 78 cycles after the start request, and a slicer still busy, not done or timed
-out fails the bench.
+output at the falling edge of its clock. A trial takes the majority of four decisions, counted one
+to four cycles after the trim changed (five cycles a trial), which is enough because the transient
+has no noise. The sign, six bits and the walk's first step take 40 slicer cycles and two more walk
+codes 50; the bench reads busy, done and status 50 cycles after the start request, and a slicer
+still busy, not done or timed out fails the bench.
 
 Then a bench switch (1 S) forces the pad and each slicer's trip point is found twice, with its trim
 lines held at code 0 (eight trials) and at the code found (the trials that fit, at least eight). The
@@ -287,7 +287,11 @@ the reference at each sampling instant (the clock edge plus the measured samplin
 decisions 110 ps after the edge. As in the slicer bench, the trip is the middle of the bracket
 between the highest input that gave a 0 and the lowest that gave a 1, and a search with only 0s or
 only 1s fails the bench. The switch opens 60 ps before the first PRBS bit leaves the serialiser,
-and the PRBS part follows unchanged, 12 ns later than without the calibration (a 25.1 ns deck).
+and the PRBS part follows unchanged, 9 ns later than without the calibration (a 22.1 ns deck).
+The search at the code found then gets 11 trials. With the PRBS 12 ns in (before the calibration
+window went from 78 to 50 cycles) it got 35, and the lane at typ with 9 ns (`python3 bench/lane.py`
+at 4f6a9d7 with the PRBS at 9 ns, schematic, 160 bits) read 0 errors, a pad eye of 0.868 UI, a timing
+margin of 24.38 ps and offsets after calibration of +0.71 and +0.86 mV.
 The figures are `cal_code_even` and `cal_code_odd` (positive with t6 set), `offset_even_before_mv`,
 `offset_odd_before_mv`, `offset_even_after_mv` and `offset_odd_after_mv` (trip points at code 0
 and at the code found) and `offset_bracket_max_mv` (the widest bracket).
