@@ -23,7 +23,9 @@ WORKERS = 3
 # CKS edges drift away from the 1 ps run by up to 0.08 ps over its first nine codes.
 MAX_STEP = 1.25e-12
 PI_MAX_STEP = 1e-12
-APER_MAX_STEP = 1e-12
+# the sampling function's and the reset time's scans decide on strong inputs: at 2 ps they made the
+# same decisions as at 1 and 1.25 ps (doc/measurements.md, Cost); the trims' near-trip ones do not
+COARSE_MAX_STEP = 2e-12
 
 # bench sources as the lane drives them (bench/lane.py)
 CK8_RAMP = 15e-12 / 0.8       # CK8T: 15 ps 10-90 %, linear
@@ -57,6 +59,7 @@ CKQ_MV = 20.0
 TRIM_SPAN = {"zero": (-0.050, 0.050), "pos": (-0.030, 0.150), "neg": (-0.150, 0.030)}
 STAGES = 4
 RESET_STAGES = 2
+RESET_PER = 3                 # low times an instance tests
 FCLK_MARK = 12e-12
 
 
@@ -623,7 +626,9 @@ def deck_ser8(run):
             if a != b:
                 pts += [(tc - DATA_RAMP / 2, a), (tc + DATA_RAMP / 2, b)]
         src.append(f"Vd{j} d{j} 0 {pwl(pts)}")
-    tstop = 1.8e-9 + (len(VICTIM_WORDS) + 1) * 8 * UI
+    # ends about 130 ps after the last word's first bit leaves q (the fall after the last pulse's
+    # gap), past the CK8T edge that follows it; nothing later is read
+    tstop = 1.8e-9 + len(VICTIM_WORDS) * 8 * UI + 150e-12
     deck = "\n".join([
         "* ser8 into its tx_drv: delays, edge and the victim's responses (bench/measure.py)", run.pre,
         f".include {sim.ROOT / 'spice' / 'ser8.sp'}",
@@ -949,11 +954,14 @@ class SlicerDeck:
         self.rises = [SLC_T0 + k * TCK for k in range(cycles)]
         self.falls = [r + TCK / 2 for r in self.rises]
         self.lines, self.saves, self.reads = [], [], []
-        self.tstop = SLC_T0 + cycles * TCK + 20e-12
+        self.tstop = 0.0
         self.n = 0
 
-    def inst(self):
+    def inst(self, end=None):
+        """A new instance's name; the deck runs until its last decision is read (0.85 of a period
+        after its clock edge) and clock-to-q's window has closed (0.9), or until `end`."""
         self.n += 1
+        self.tstop = max(self.tstop, (self.rises[-1] if end is None else end) + 0.9 * TCK + 2e-12)
         return f"{self.tag}{self.n}"
 
     def level_source(self, name, pts):
@@ -1009,12 +1017,12 @@ class SlicerDeck:
     def reset(self, scan, lows):
         """Own clock: a strong decision, then CKS low for the time under test, then a weak decision
         of the other sign; the weak one must come out right."""
-        name = self.inst()
         s = scan.opts["sign"]
         rises, t = [], SLC_T0
         for low in lows:
             rises += [t, t + TCK / 2 + low]
             t = rises[-1] + TCK
+        name = self.inst(end=rises[-1])
         falls = [r + TCK / 2 for r in rises]
         strong, weak = s * RESET_STRONG, -s * RESET_WEAK
         steps = []
@@ -1032,11 +1040,11 @@ class SlicerDeck:
         for k, low in enumerate(lows):
             self.reads.append((scan, low, f"q{name}", rises[2 * k] + 60e-12, want, "preset"))
             self.reads.append((scan, low, f"q{name}", rises[2 * k + 1] + 0.85 * TCK, 1 - want, "test"))
-        self.tstop = max(self.tstop, rises[-1] + TCK)
 
     def ckq(self):
         """Alternating +-20 mV, changed as the clock falls."""
         name = "ckq"
+        self.tstop = max(self.tstop, self.rises[-1] + 0.9 * TCK + 2e-12)
         a = CKQ_MV * 1e-3
         lv = [a if k % 2 == 0 else -a for k in range(self.cycles)]
         pts = [(0.0, lv[0])]
@@ -1110,9 +1118,11 @@ def slicer_scans(run, ramps, pool=None, parts=1):
             trims.append(Scan((side, k), "trim", np.linspace(*TRIM_SPAN[side], 2 * per), per, neg=neg, mag=1 << k))
     apers = [Scan(key, "aper", np.linspace(-12e-12, 32e-12, 2 * per), per, bias=b)
              for key, b in APER_BIASES.items()]
-    resets = [Scan(("reset", s), "reset", np.linspace(RESET_LOW_MIN, TCK / 2, 6), 2, sign=s) for s in (1, -1)]
+    resets = [Scan(("reset", s), "reset", np.linspace(RESET_LOW_MIN, TCK / 2, 2 * RESET_PER), RESET_PER, sign=s)
+              for s in (1, -1)]
     for stage in range(1, STAGES + 1):
-        # the sampling function's scans have a deck of their own, at the finer largest step
+        # the trims' decks at the fine step; the sampling function's and the reset time's scans
+        # share a deck of their own at the coarse step
         n = parts - 1 if stage > 1 and parts > 1 else parts
         decks = [SlicerDeck(run, ramps, f"s{stage}" + (string.ascii_lowercase[k] if n > 1 else "")) for k in range(n)]
         dealt = iter(range(10 ** 6))
@@ -1122,14 +1132,16 @@ def slicer_scans(run, ramps, pool=None, parts=1):
             floor = (sc.result[1] if sc.result else sc.levels[0]) - 0.020
             for ch in sc.chunks():
                 deal().trim(sc, ch, floor)
+        coarse = SlicerDeck(run, ramps, f"s{stage}" + ("aper" if stage > 1 else "reset"), tmax=COARSE_MAX_STEP)
         if stage > 1:
-            decks.append(SlicerDeck(run, ramps, f"s{stage}aper", tmax=APER_MAX_STEP))
             for sc in apers:
                 for ch in sc.chunks():
-                    decks[-1].aperture(sc, ch, centre)
+                    coarse.aperture(sc, ch, centre)
         for sc in resets if stage <= RESET_STAGES else []:
             for ch in sc.chunks():
-                deal().reset(sc, ch)
+                coarse.reset(sc, ch)
+        if coarse.n:
+            decks.append(coarse)
         if stage == 1:
             decks[0].ckq()
         runs = list(pool.map(SlicerDeck.simulate, decks)) if pool else [sd.simulate() for sd in decks]

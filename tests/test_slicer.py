@@ -166,10 +166,12 @@ class FakeRun:
         self.pre = "* no simulator\n"
         self.slicer_nets = {"xa", "xb", "dp", "dn", "calb", "t6b"}
         self.decks = []
+        self.texts = []
         self.notes = []
 
     def run(self, name, deck_text):
         self.decks.append(name)
+        self.texts.append((name, deck_text))
         self.pending = name
         return ""
 
@@ -211,8 +213,8 @@ class SlicerScans(unittest.TestCase):
 
     def test_offset_and_trim_steps(self):
         out, run = scans(self.stand_in())
-        self.assertEqual(run.decks, ["slicer_s1", "slicer_s2", "slicer_s2aper", "slicer_s3", "slicer_s3aper",
-                                     "slicer_s4", "slicer_s4aper"])
+        self.assertEqual(run.decks, ["slicer_s1", "slicer_s1reset", "slicer_s2", "slicer_s2aper", "slicer_s3",
+                                     "slicer_s3aper", "slicer_s4", "slicer_s4aper"])
         self.assertAlmostEqual(out["slicer_offset_mv"], 3.0, delta=0.05)
         steps = trim_steps()
         for k in range(6):
@@ -222,10 +224,26 @@ class SlicerScans(unittest.TestCase):
     def test_scans_dealt_to_three_decks_a_stage(self):
         one, _ = scans(self.stand_in())
         three, run = scans(self.stand_in(), parts=3)
-        # stage 1 in three decks; from stage 2 two, and the sampling function's deck
-        self.assertEqual(run.decks, ["slicer_s1a", "slicer_s1b", "slicer_s1c"]
+        # the trims in three decks in stage 1 and two from stage 2; the reset time's and the
+        # sampling function's scans in a deck of their own
+        self.assertEqual(run.decks, ["slicer_s1a", "slicer_s1b", "slicer_s1c", "slicer_s1reset"]
                          + [f"slicer_s{k}{p}" for k in range(2, 5) for p in ("a", "b", "aper")])
         self.assertEqual(one, three)
+
+    def test_steps_and_stop_times_of_the_decks(self):
+        out, run = scans(self.stand_in(), parts=3)
+        for d in run.texts:
+            tran = [line.split() for line in d[1].splitlines() if line.startswith("tran ")]
+            self.assertEqual(len(tran), 1)
+            coarse = d[0].endswith(("aper", "reset"))
+            self.assertEqual(float(tran[0][4]), 2e-12 if coarse else 1.25e-12, d[0])
+            stop = float(tran[0][2])
+            if coarse and d[0].endswith("reset"):
+                # three low times of up to 62.5 ps an instance, each after a whole period
+                self.assertLess(stop, measure.SLC_T0 + 3 * (TCK + TCK / 2 + TCK / 2) + TCK)
+            else:
+                # the last decision is read 0.85 of a period after the sixth clock edge
+                self.assertAlmostEqual(stop, measure.SLC_T0 + 5.9 * TCK + 2 * PS, delta=1e-15)
 
     def test_negative_offset(self):
         out, run = scans(self.stand_in(offset=-4.2 * MV))

@@ -403,6 +403,33 @@ The block benches ran once at four crossings inside the specification's ranges (
   shunt at 1 Gohm in place of 10 Gohm (0.7 nA a node). At fast the deck then runs, and at typ its
   delays move by at most 0.26 ps on the mean and 0.52 ps on the class of one-UI falls launched by
   a rising edge (ser8's deck alone, both shunts side by side).
+- **A PI table of five codes a subset (0, 4, 16, 28 and 31; 40 codes, 11.5 ns) moved the table**
+  (the table deck alone at typ at 8c1bb9a, against the 72-code table of the same commit at the
+  codes both hold): after its 12-code jumps the CKS edges moved by up to 0.29 ps and the high times
+  by up to 1.1 ps, against 0.04 and 0.31 ps for the interpolation of the 72-code table between
+  every eighth code. Cause: two periods after a code step do not settle a 12-code jump; the error
+  grows with the jump. Not done: the table keeps every fourth code (its 4-code jumps leave, by the
+  same rate, about 0.1 ps of the same error, part of what the check against the full sweep sees).
+- **The serialiser deck from `uic` moved `vref_v` by +2.8 mV** (ser8's deck alone at typ at
+  8c1bb9a, with and without `uic`; steps, pulses and delays equal within 1 uV and 0.001 ps, and
+  `ser_edge_ps` by +0.02 ps through q's edges before the first word). Cause: rx_vref's 2.5 ns time
+  constant, and the pad slicers' start from 0 V kick it. `.ic` on all 35 ser2 latches' stored
+  nodes did not shorten the operating point either (3046 iterations with and without; dynamic and
+  true gmin stepping fail, source stepping ends it). Not done: the deck keeps its operating point,
+  about 3000 iterations of 1006 devices (11 % of its cost).
+- **CKS's edges written from the PI table deck at a stop moved the table** (`measure()` at typ on
+  this branch, the table deck with `stop when time > 1.325 ns`, a `wrdata` of CKS, `resume`, and
+  the first code held 1.2 ns in place of 1.5): from code 4 on the CKS edges moved by +0.15 to
+  +0.18 ps and the high times by up to 1.07 ps against the table of 8c1bb9a, and ngspice printed
+  `doAnalyses: Too many iterations without convergence` at the stop, which the run rightly treats
+  as a failed deck. The cause is not separated (the stop, or the shorter first code). Not done: the
+  `cks_edges` deck and the 1.5 ns first code stay.
+- **The trim scans at a 2 ps largest step moved the trims** (the slicer scans alone at typ at
+  8c1bb9a, every deck at 2 ps): trim steps by up to one 0.093 mV spacing and bit 5 with t6 = 0 by
+  three (0.28 mV), `slicer_ckq_ps` by +0.12 ps, while the sampling function and the reset time came
+  out the same. Fix: the trims and clock-to-q stay at 1.25 ps and the other scans went to 2 ps. A
+  coarse first stage alone would save under 5 %, since the next stage at 1.25 ps must measure its
+  bracket's ends again.
 - **measure.Run took a relative run folder as given**, so every deck named its corner header by a
   path that ngspice, started in the deck's own folder, could not find. Fix: the folder is resolved
   first.

@@ -33,12 +33,16 @@ run folder. A deck that needs another's result waits for it: the PI table and a 
 deck take CKS's edges from `cks_edges`, so they run beside the table instead of after it. Each
 slicer stage is dealt out to three decks that run side by side.
 
-The largest time step is 1.25 ps, except in the PI decks and the slicer's sampling-function decks,
-which keep 1 ps. At 2 ps the PI table moves by 0.25 ps on average and up to 0.78 ps against the
+The largest time step is 1.25 ps, except in the PI decks, which keep 1 ps, and the slicer decks of
+the sampling function and the reset time, which run at 2 ps (see Cost). At 2 ps the PI table moves by 0.25 ps on average and up to 0.78 ps against the
 interpolator bench's sweep, and a slicer's decision times move by 1.2 ps rms against a 0.5 ps step
 (0.12 ps rms at 1 ps). At 1.25 ps the table's CKS edges drifted from the 1 ps run's by 0.005 ps at
 its first code to 0.08 ps at its ninth, and the sampling function's 10 and 90 % points moved by
-0.24 and 0.26 ps at typ (with a last stage of 0.5 ps spacing), which is why those decks keep 1 ps. In the last trim stage of the slicer scans, 1 of 210
+0.24 and 0.26 ps at typ (with a last stage of 0.5 ps spacing), which is why those decks kept 1 ps. At
+8c1bb9a, with 0.43 ps brackets in the last stage, the three stages of the sampling function and
+both of the reset time at 2 ps gave the same brackets as at 1 and 1.25 ps (the slicer scans alone at
+typ), and a stage-4 deck of the sampling function made the same 36 decisions; the trims' decisions
+lie near their trip points and do move at 2 ps (see Design failures), so they keep 1.25 ps. In the last trim stage of the slicer scans, 1 of 210
 decisions changed between 1 ps and 1.25 ps (6 of 210 at 2 ps), so the trip points move by less than
 that stage's 0.17 mV spacing.
 
@@ -104,7 +108,8 @@ ser8 runs from CK8T as the lane drives it (8 GHz, 15 ps 10-90 % linear edges, no
 dividers started so that `ck2` rises soon after the first CK8T edge, and its parallel inputs change
 halfway between capture edges. Its q drives a `tx_drv` and the channel, with both neighbours' drivers
 in place and held low, so the victim's driver is driven by ser8 itself, as in the lane. The deck
-simulates 7.8 ns.
+simulates 7.45 ns: it stops about 130 ps after the last word's first bit leaves q (the fall that
+ends the last pulse's gap), past the CK8T edge after it.
 
 It sends two words, 10010110 and 11010010 (d0 first), then a word of zeros. Together they hold every
 kind of transition at least twice: rising and falling, launched by a CK8T falling edge (d0, d2, d4,
@@ -203,9 +208,11 @@ decision flips. Stage 1 covers a wide range, and each later stage places its lev
 bracket that the stage before found. A trim scan takes ten levels (two instances) in stage 1 and
 five (one instance) in each of stages 2 to 4, which resolves a 180 mV range to 0.09 mV; three
 stages of ten levels resolved it to 0.17 mV with six instances a scan against five. The decisions across all levels
-of a stage must flip exactly once. Stage 1's instances go to three decks (`slicer_s1a` to `_s1c`),
-and each later stage's trims and resets to two, beside a deck of the sampling function's steps
-(`slicer_s2aper` and so on) at the 1 ps largest step.
+of a stage must flip exactly once. Stage 1's trims go to three decks (`slicer_s1a` to `_s1c`) and
+each later stage's to two, at the 1.25 ps largest step; the reset scans (stages 1 and 2, three low
+times an instance) and the sampling function's steps (stages 2 to 4) have a deck of their own in
+each stage (`slicer_s1reset`, `slicer_s2aper` and so on) at 2 ps. Each deck stops 2 ps after
+clock-to-q's window (0.9 of a period) after its last clock edge closes.
 
 | quantity | stimulus | range of stage 1 | stages |
 |---|---|---|---|
