@@ -394,7 +394,8 @@ The block benches ran once at four crossings inside the specification's ranges (
   Gaussian window from the measured aperture (53 GHz noise bandwidth at typ).
 - **measure() costs 13 to 14 CPU-minutes a corner against 8 planned** (open); the slicer scans take
   more than half, and the serialiser deck grew from 1.8 to 8.8 ns with the victim's steps and
-  pulses (DR-2 above; the 1 ns victim step deck went).
+  pulses (DR-2 above; the 1 ns victim step deck went). At 2b9be53 about 14 (device evaluations
+  108 to 98 M at typ, see Cost in [Block measurements for the model](measurements.md)); still open.
 - **The serialiser deck found no operating point at fast** once ser2's d0 inverter moved behind
   its flop (the lane bench at fast with every wire load doubled, `make wire2x` at e8cdd2b, and the
   deck alone at fast with single wire loads): gmin and source stepping failed, trouble at node

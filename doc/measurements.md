@@ -497,6 +497,30 @@ in the measurements, against 6.4 us in the unloaded runs of e217cf5 above. At 6.
 12 core-minutes of measurements and 17 for the deck (40 CPU-s a simulated ns, within the 50 of the
 budget), besides the model's build, training and replay.
 
+At 2b9be53 the slicer's reset-time and sampling-function scans run at the 2 ps largest step in a
+deck of their own in each stage (`slicer_s1reset`, `slicer_s2aper` to `_s4aper`), with three low
+times a reset instance (four instances a stage in place of six), every slicer deck stops 2 ps after
+clock-to-q's window after its last clock edge (0.80 ns in place of 0.83), and the serialiser deck
+stops at 7.45 ns in place of 7.8. `SIGNOFF_CORNER=typ python3 bench/measure.py` with `SIGNOFF_DIR`
+in a folder of its own, at 8c1bb9a and at 2b9be53, schematic, on a machine loaded to 10 to 16
+runnable processes on 8 cores:
+
+| | 8c1bb9a | 2b9be53 |
+|---|---|---|
+| device evaluations (M, without `rx_lane` and `rx_div`) | 108.2 | 98.4 |
+| slicer decks (M) | 46.0 | 37.2 |
+| `ser8` (M) | 23.6 | 22.6 |
+| `core_minutes` (loaded) | 17.8 | 16.7 |
+| wall (loaded) | 426 s | 371 s |
+
+Every parameter came out equal to the digits written but two: `slicer_ckq_ps` by -0.017 ps (its
+deck no longer holds the reset instances) and `tx_ck2_after_ck8_ps` by +0.069 ps (the shorter deck
+leaves out its last `ck2` edges from the mean). At about 8.3 us a device evaluation (the 15.4
+core-minutes of 8c1bb9a on a quiet machine) the run comes to about 14 core-minutes, against the 8
+of the budget: the trims' scans (30 M, one 0.47 M instance-run for each 2.6 bits), the PI table
+(33 M) and the serialiser deck (23 M) remain, and the attempts to cut those are under Block
+measurements for the model in [Design failures](failures.md).
+
 ## The PI table against the full sweep
 
 `python3 bench/measure.py --pi-check DIR` runs only the table deck, with the interpolator bench's
@@ -528,5 +552,6 @@ follow the same histories.
   symmetric, and aggressor 1 and aggressor 2 come out equal within 0.001 mV, as the channel is built.
 - The phase source in the table deck is the interpolator bench's (5 mV comparator, delay-line
   breakpoints kept); the lane's 20 mV comparator adds about 0.015 ps to p0's delay.
-- A run costs 15 core-minutes a corner (880 to 919 CPU-s), above the 8 planned for the model
-  measurements, about a third each in the serialiser deck, the PI table and the slicer scans.
+- A run costs about 14 core-minutes a corner at 2b9be53 (15 at 8c1bb9a), above the 8 planned for
+  the model measurements, about a third each in the serialiser deck, the PI table and the slicer
+  scans (see Cost).
