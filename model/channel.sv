@@ -47,6 +47,7 @@ interface pad_if;
   endfunction
 
   // pad voltage at time t (V); t must not lie ahead of the simulation time
+  // (a settled aggressor edge adds exactly zero, so it is skipped)
   function automatic real v(real t);
     real sum = base;
     if (t > $realtime + 0.001) model_params::fail("pad voltage asked for ahead of time");
@@ -55,19 +56,24 @@ interface pad_if;
     foreach (victim_t[i])
       sum += model_params::step(victim_up[i] ? 0 : 1, t - victim_t[i])
            + model_params::pulse(victim_up[i], victim_gap[i], t - victim_t[i]);
-    foreach (agg1_t[i]) sum += model_params::step(agg1_up[i] ? 2 : 3, t - agg1_t[i]);
-    foreach (agg2_t[i]) sum += model_params::step(agg2_up[i] ? 4 : 5, t - agg2_t[i]);
+    foreach (agg1_t[i]) if (t - agg1_t[i] < step_end) sum += model_params::step(agg1_up[i] ? 2 : 3, t - agg1_t[i]);
+    foreach (agg2_t[i]) if (t - agg2_t[i] < step_end) sum += model_params::step(agg2_up[i] ? 4 : 5, t - agg2_t[i]);
     return sum;
   endfunction
 endinterface
 
-module channel (
-  input  logic       a,      // victim tx_drv input (ser8 q)
-  input  logic [3:0] en,     // driver segments
-  input  logic       park,   // driver parks the pad low
-  input  logic       agg1,   // aggressor tx_drv inputs
-  input  logic       agg2,
-  pad_if             pad
+// The TX inputs come as the vectors of every lane, so that the lanes share four simulator
+// triggers instead of having four each. Each channel reads its own lane's bits.
+module channel #(
+  parameter int LANES = 1
+) (
+  input  int               lane,
+  input  logic [LANES-1:0] a,      // victim tx_drv inputs (ser8 q)
+  input  logic [3:0]       en,     // this lane's driver segments
+  input  logic [LANES-1:0] park,   // drivers park their pads low
+  input  logic [LANES-1:0] agg1,   // aggressor tx_drv inputs
+  input  logic [LANES-1:0] agg2,
+  pad_if                   pad
 );
   logic drive_last, agg1_last, agg2_last;
   logic [3:0] strength;
@@ -91,19 +97,19 @@ module channel (
   // the driver's input is a, or low while parked; the step responses hold for the strength
   // they were measured at, so an edge at any other strength has no model
   always @(a or park or agg1 or agg2) if ($realtime > 0) begin
-    if ((a && !park) != drive_last) begin
-      if (!park && en != strength)
+    if ((a[lane] && !park[lane]) != drive_last) begin
+      if (!park[lane] && en != strength)
         model_params::fail($sformatf("channel: driver strength %b is not modelled (measured at %b)", en, strength));
-      drive_last = a && !park;
+      drive_last = a[lane] && !park[lane];
       pad.add(0, drive_last, $realtime);
     end
-    if (agg1 != agg1_last) begin
-      agg1_last = agg1;
-      pad.add(1, agg1, $realtime);
+    if (agg1[lane] != agg1_last) begin
+      agg1_last = agg1[lane];
+      pad.add(1, agg1_last, $realtime);
     end
-    if (agg2 != agg2_last) begin
-      agg2_last = agg2;
-      pad.add(2, agg2, $realtime);
+    if (agg2[lane] != agg2_last) begin
+      agg2_last = agg2[lane];
+      pad.add(2, agg2_last, $realtime);
     end
   end
 endmodule

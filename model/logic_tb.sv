@@ -157,8 +157,8 @@ module logic_tb;
   for (genvar l = 0; l < LANES; l++) begin : g_lane
     pad_if pad ();
 
-    channel u_channel (.a(tx_q[l]), .en(tx_drv_en[l]), .park(tx_park[l]), .agg1(agg1[l]),
-                       .agg2(agg2[l]), .pad(pad));
+    channel #(.LANES(LANES)) u_channel (.lane(l), .a(tx_q), .en(tx_drv_en[l]), .park(tx_park), .agg1(agg1),
+                                        .agg2(agg2), .pad(pad));
 
     phase_src u_phase (.lane(l), .ckrx(ckrx), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]));
     pi u_pi (.lane(l), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]), .ta(pi_ta[l]), .sea(pi_sea[l]),
@@ -211,7 +211,8 @@ module logic_tb;
     always @(posedge tx_ck2) if (recording)
       for (int k = 0; k < 8; k++) tx_bits[l].push_back(tx_d[l][k]);
 
-    always @(negedge rx_ck2[l]) if (recording)
+    // the lane's own divider output, whose trigger the logic's capture already has
+    always @(negedge g_lane[l].u_rx.ck2) if (recording)
       for (int k = 0; k < 8; k++) rx_bits[l].push_back(rx_q[l][k]);
 
     always @(negedge rx_wck) if (recording) begin

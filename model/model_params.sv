@@ -11,12 +11,15 @@ package model_params;
     static bit loaded;
     static string params_file, setup_file, case_name;
 
+    // The response tables are fixed arrays because the pad sums read them at every slicer
+    // decision, and Verilator indexes a dynamic array through a deque.
+    localparam int STEP_MAX = 4096;
     static real step_dt, step_end;
-    static real step_table[6][];   // victim rise, fall, aggressor 1 rise, fall, aggressor 2 rise, fall
-    static real pulse_table[2][3][]; // victim second-edge corrections: [rise, fall][pulse of 1, 2, 3 UI]
+    static real step_table[6][STEP_MAX];   // victim rise, fall, aggressor 1 rise, fall, aggressor 2 rise, fall
+    static real pulse_table[2][3][STEP_MAX]; // victim second-edge corrections: [rise, fall][pulse of 1, 2, 3 UI]
     static real pi_code[], pi_rise[], pi_high[];
     static real trim_neg[6], trim_pos[6];
-    static real pad_low, pad_high;
+    static real pad_low, pad_high, ui;
 
     static function void fail(string msg);
       $display("ASSERTION at %0.3f ps: %s", $realtime, msg);
@@ -117,11 +120,15 @@ package model_params;
     endfunction
 
     // ---- load and check --------------------------------------------------------------------
+    // init runs on every access, so it holds no locals: Verilator builds them at each call
     static function void init();
+      if (!loaded) load();
+    endfunction
+
+    static function void load();
       string scalars[$], names[6];
-      real swing;
+      real swing, row[];
       int n;
-      if (loaded) return;
       loaded = 1;
       if (!$value$plusargs("params=%s", params_file)) fail("no +params=FILE given");
       if (!$value$plusargs("setup=%s", setup_file)) fail("no +setup=FILE given");
@@ -143,16 +150,23 @@ package model_params;
 
       // step responses: past its table a response counts as settled, so the table must end so
       n = count("step_n");
+      if (n > STEP_MAX) fail($sformatf("step_n = %0d is longer than the model's tables (%0d)", n, STEP_MAX));
       step_dt = p("step_dt_ps");
       if (step_dt <= 0) fail("step_dt_ps must be positive");
       step_end = (n - 1) * step_dt;
       names = '{"step_victim_rise", "step_victim_fall", "step_agg1_rise", "step_agg1_fall",
                 "step_agg2_rise", "step_agg2_fall"};
-      foreach (names[k]) read_table(names[k], n, step_table[k]);
-      for (int w = 1; w <= 3; w++) begin
-        read_table($sformatf("pulse_rise_w%0d", w), n, pulse_table[0][w-1]);
-        read_table($sformatf("pulse_fall_w%0d", w), n, pulse_table[1][w-1]);
+      foreach (names[k]) begin
+        read_table(names[k], n, row);
+        foreach (row[j]) step_table[k][j] = row[j];
       end
+      for (int w = 1; w <= 3; w++) begin
+        read_table($sformatf("pulse_rise_w%0d", w), n, row);
+        foreach (row[j]) pulse_table[0][w-1][j] = row[j];
+        read_table($sformatf("pulse_fall_w%0d", w), n, row);
+        foreach (row[j]) pulse_table[1][w-1][j] = row[j];
+      end
+      ui = p("ui_ps");
       pad_low = p("pad_low_v");
       pad_high = p("pad_high_v");
       swing = pad_high - pad_low;
@@ -204,7 +218,7 @@ package model_params;
       real x, f, a, b;
       int w, j;
       if (tau <= 0.0 || tau >= step_end) return 0.0;
-      x = gap / p("ui_ps");
+      x = gap / ui;
       if (x >= 4.0) return 0.0;
       if (x < 1.0) x = 1.0;
       w = $rtoi(x);

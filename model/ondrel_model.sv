@@ -111,8 +111,8 @@ module ondrel_model;
   for (genvar l = 0; l < LANES; l++) begin : g_lane
     pad_if pad ();
 
-    channel u_channel (.a(tx_q[l]), .en(tx_drv_en[l]), .park(tx_park[l]), .agg1(agg1[l]),
-                       .agg2(agg2[l]), .pad(pad));
+    channel #(.LANES(LANES)) u_channel (.lane(l), .a(tx_q), .en(tx_drv_en[l]), .park(tx_park), .agg1(agg1),
+                                        .agg2(agg2), .pad(pad));
 
     phase_src u_phase (.lane(l), .ckrx(ckrx), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]));
     pi u_pi (.lane(l), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]), .ta(pi_ta[l]), .sea(pi_sea[l]),

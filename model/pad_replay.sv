@@ -30,7 +30,7 @@ module pad_replay;
 
   pad_if pad ();
   ser8 #(.LANES(1)) u_ser8 (.ck(ck8), .en(1'b1), .d(d), .q(q), .ck2(ck2));
-  channel u_channel (.a(q), .en(strength), .park(1'b0), .agg1(agg1), .agg2(agg2), .pad(pad));
+  channel u_channel (.lane(0), .a(q), .en(strength), .park(1'b0), .agg1(agg1), .agg2(agg2), .pad(pad));
 
   function automatic real number(string text, int lineno);
     if (!model_params::is_number(text))

@@ -22,7 +22,7 @@ module pi (
 );
   real period, rise, high, code, t_last_rise, t_next;
   real p0_times[4];   // the latest p0 rising edges, oldest first
-  bit pending;
+  bit pending, emitting;
 
   // lines at the last CKS rising edge, or when en rose, for the DR-5 checks
   logic [63:0] ta_last, tb_last;
@@ -120,9 +120,14 @@ module pi (
     pending = 0;
     cks = 1'b0;
     running = 0;
+    emitting = 0;
     apply_code();
-    forever begin
-      wait (pending);
+  end
+
+  // CKS edges while one is scheduled. It runs as a process forked when an edge is scheduled and
+  // none runs: a process waiting on `pending` would be polled by Verilator at every step.
+  task automatic emit_edges();
+    while (pending) begin
       #(t_next - $realtime);
       pending = 0;
       t_last_rise = $realtime;
@@ -138,7 +143,8 @@ module pi (
         try_schedule();
       end
     end
-  end
+    emitting = 0;
+  endtask
 
   // The lines when en rises stand in for the last edge, so the step rule holds from the first edge
   // that en lets through, also when the clock starts later.
@@ -155,6 +161,12 @@ module pi (
     for (int i = 0; i < 3; i++) p0_times[i] = p0_times[i+1];
     p0_times[3] = p0_rise;
     try_schedule();
+    if (pending && !emitting) begin
+      emitting = 1;
+      fork
+        emit_edges();
+      join_none
+    end
   end
 
 endmodule
