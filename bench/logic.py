@@ -10,7 +10,8 @@ nominal parameter set tests/cases/model_params_nominal.txt, up to four at a time
 test model/logic_reset_tb.sv in Icarus. Prints `failures`, `checks`, `reset_unknown_outputs` and
 `reset_outputs_checked` as `name = number`, and each case's outcome as information. A missing or
 wrong tool, or a build that fails, ends the bench with no figure and a non-zero exit; a case that
-crashes, asserts, prints no result or runs past its limit counts as a failure.
+crashes, asserts, prints no result or runs past its limit counts as a failure. With --case, any
+failed check also ends the run with `logic: N checks failed` and exit 1.
 """
 import argparse
 import math
@@ -538,6 +539,15 @@ def coverage(results, plan):
     return {"tx": len(tx), "rx": len(rx), "wck": len(wck)}
 
 
+def single_case_verdict(failures):
+    """Exit code and closing line of a run with --case, which fails on any failed check."""
+    if failures < 0 or failures != int(failures):
+        raise ValueError(f"not a count of failures: {failures!r}")
+    if failures:
+        return 1, f"logic: {int(failures)} checks failed"
+    return 0, ""
+
+
 # ---- main ------------------------------------------------------------------------------------------
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -682,6 +692,12 @@ def main():
     f("wall_s", round(time.time() - t_bench, 1))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     f("core_minutes", round((used.ru_utime + used.ru_stime) / 60, 2))
+    # a run of single cases judges itself; the whole bench leaves that to its `failures` row
+    if args.case:
+        code, line = single_case_verdict(failures)
+        if code:
+            print(line)
+            sys.exit(code)
     if crashed:
         sys.exit(1)
 

@@ -343,6 +343,14 @@ class LogicBench(unittest.TestCase):
         self.assertEqual(r.returncode, 0, r.stdout[-2000:] + r.stderr[-2000:])
         self.assertRegex(r.stdout, r"self-test: \d+ passed, 0 failed")
 
+    def test_single_case_verdict(self):
+        self.assertEqual(logic.single_case_verdict(0), (0, ""))
+        self.assertEqual(logic.single_case_verdict(3), (1, "logic: 3 checks failed"))
+        self.assertEqual(logic.single_case_verdict(1), (1, "logic: 1 checks failed"))
+        for bad in (-1, 2.5):
+            with self.assertRaises(ValueError, msg=bad):
+                logic.single_case_verdict(bad)
+
     def test_step_t50(self):
         p = {"step_n": 40, "step_dt_ps": 1.0, "pad_high_v": 0.7, "pad_low_v": 0.0}
         for j in range(40):
