@@ -452,7 +452,7 @@ def self_test(params):
     class Done:
         def __init__(self, rc):
             self.returncode = rc
-    tmp = Path(os.environ.get("SIGNOFF_DIR", "/tmp/ondrel_run/logicbench/bench")) / "self_test"
+    tmp = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logicbench")) / "self_test"
     tmp.mkdir(parents=True, exist_ok=True)
     good = "state = 8\nstatus = 0\nremap = -1\nsim_us = 9\nchecks = 5\nfailures = 0\n"
     needed = ["failures", "checks", "sim_us", "state", "status", "remap"]
@@ -566,7 +566,7 @@ def main():
         sys.exit(1 if bad else 0)
 
     t_bench = time.time()
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "/tmp/ondrel_run/logicbench/bench")).resolve()
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logicbench")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     check_tools()
     n_self, bad_self = self_test(params)

@@ -18,7 +18,7 @@ the logic and the models work together. It says nothing about the design's margi
 `python3 bench/logic.py` builds `model/logic_tb.sv` with `rtl/*.sv` and the block models (Verilator
 5.046, `--binary --timing`, one build), runs the fifteen cases and the reset test, at most four
 simulator processes at a time (`LOGIC_JOBS=2` for two), and prints its figures as `name = number`. It works in `$SIGNOFF_DIR`,
-or in `/tmp/ondrel_run/logicbench/bench` when run by hand. No corner bears on it.
+or in `build/logicbench` of the checkout it runs in when run by hand (a planted fault's copy too). No corner bears on it.
 
 | figure | meaning |
 |---|---|
