@@ -498,6 +498,33 @@ The block benches ran once at four crossings inside the specification's ranges (
   added about one case each. On a quiet machine we expect about 13. A profile of `train` (perf)
   puts 24 % of a case in Verilator's trigger evaluation, 11 % in memory allocation and 9 % in the
   model's step-response sums, so a cheaper case needs work on the model.
+- **The logic bench still cost 21.5 core-minutes at 8c1bb9a** (463 s of wall time
+  beside other jobs, `LOGIC_JOBS=4 python3 bench/logic.py`). Cause, from a profile (perf) of
+  `train`: a fifth of a case went to string-keyed lookups and allocation in the model's parameter
+  store (`pulse()` looked up `ui_ps` by name for every victim edge of every pad sum, and `init()`,
+  called at every access, built two local queues each time), and a third to Verilator's
+  scheduling, which evaluates every trigger and polls every waiting process at every round of about
+  a million time steps per simulated microsecond. Fix (d19868f): the store holds `ui` and its
+  `init()` has no locals, the response tables are fixed arrays, the pad sum skips settled aggressor
+  edges (they add exactly zero), the channel reads the lane vectors (four triggers instead of 68),
+  the PI forks its edge process instead of waiting on `pending` (17 polled processes fewer), and
+  the RX record waits on the divider's own edge. `train` went from 79 to 47 CPU-s side by side,
+  and every case log stayed equal line by line.
+- **Delays in blocking always blocks made the logic bench slower** (`train` 70 CPU-s against 61,
+  side by side). We replaced the forks of `rx_slicer`, `div2` and `rx_demux2` by
+  `always @(posedge ck) begin ... #d ... end`, to save each fork's allocations and its extra round.
+  Cause: each such block is a process waiting on an event, which Verilator polls at every round of
+  every time step, and there were a hundred more of them. Fix: the forks stay.
+- **A concatenated sensitivity kept every trigger**: `@({a, park, agg1, agg2})` in the channel still
+  gave four triggers a lane, because Verilator splits the concatenation. Fix: the channel takes the
+  vectors of all lanes and reads its own bits.
+- **Compiler and build options gained nothing** (CPU-s of `train`, each against `OPT_FAST=-O1` side
+  by side): `OPT_FAST=-O2` 69 against 69, no module inlining (`-fno-inline`) 66 against 61,
+  `--inline-mult 1` 62 against 61, `-Os` 66 against 52, `-O0` 265 against 52. A larger
+  `--output-split` and a serial build (`VM_PARALLEL_BUILDS=0`, 89 CPU-s) left the build within the
+  85 to 110 CPU-s of the parallel one. The logic bench keeps `-O3` with `OPT_FAST=-O1`.
+- **A comment failed the Verilator build**: a `//` line in `model/channel.sv` whose first word was
+  Verilator is read as a pragma (`BADVLTPRAGMA`). Fix: reworded.
 - **Two wrong expectations in the logic bench**: a timed-out trim is not saturated, and the training
   time's tolerance was one-sided. Fix: the bench expects the trim where the time-out left it, and
   +-3 cycles.

@@ -35,9 +35,12 @@ or in `/tmp/ondrel_run/logicbench/bench` when run by hand. No corner bears on it
 The bench checks its tools first (`verilator` 5.046, `iverilog` and `vvp` 13). A missing or wrong
 tool, or a build that fails, ends it with no figure and a non-zero exit. A case that asserts in a
 model, exits non-zero, prints no result or an unparsed one, or runs past 900 s of wall time counts
-as a failure, and the bench then exits non-zero after printing its figures.
-`python3 bench/logic.py --self-test` runs only the bench's own known answers, and `--case NAME`
-runs single cases while working.
+as a failure, and the bench then exits non-zero after printing its figures. Failed checks alone
+leave the exit at 0, because the sign-off judges the bench by its `failures` row.
+`python3 bench/logic.py --self-test` runs only the bench's own known answers. `--case NAME`
+(repeatable) runs single cases with the build and the reset test, and no coverage of divider states.
+Such a run judges itself: when any check fails it ends with the line `logic: N checks failed` and
+exit 1, and with exit 0 and no such line otherwise.
 
 ## The testbench
 
@@ -200,47 +203,59 @@ is left out.
 
 ## Results
 
-Run by hand: `LOGIC_JOBS=2 python3 bench/logic.py` at 0a4d780, on the nominal parameter set
+Run by hand: `LOGIC_JOBS=4 python3 bench/logic.py` at 263128e, on the nominal parameter set
 (models, not transistors). Bench bits are those compared by the bench over the 16 product lanes,
 and checker bits are those counted by the logic's checkers in the check window.
 
 | case | state, status | remap | bench errors / bits | word errors / words | checker errors / bits | lanes hopped | sim us | wall s |
 |---|---|---|---|---|---|---|---|---|
-| `train` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,528 | 9 | 8.80 | 131 |
-| `cal_timeout` | 8, 0 | 11 | 0 / 480,276 | 0 / 27,008 | 0 / 142,544 | 7 | 9.32 | 118 |
-| `dead_lane` | 8, 0 | 5 | 0 / 477,720 | 0 / 26,848 | 0 / 142,528 | 9 | 8.93 | 140 |
-| `dead_at_check` | 8, 0 | 12 | 0 / 656,788 | 0 / 38,032 | 0 / 142,560 | 9 | 9.44 | 132 |
-| `clock_absent` | 15, 1 (count 0) | | | | | | 10.80 | 7 |
-| `clock_6g4` | 15, 1 (count 100) | | | | | | 4.87 | 33 |
-| `clock_4g8` | 15, 1 (count 75) | | | | | | 4.87 | 34 |
-| `clock_late` | 8, 0 | none | 0 / 477,582 | 0 / 26,832 | 0 / 142,528 | 9 | 13.88 | 118 |
-| `clock_late_0u4` | 8, 0 | none | 0 / 477,580 | 0 / 26,832 | 0 / 142,592 | 9 | 9.66 | 124 |
-| `clock_late_2u0` | 8, 0 | none | 0 / 477,586 | 0 / 26,832 | 0 / 142,576 | 9 | 10.91 | 134 |
-| `clock_late_8u0` | 8, 0 | none | 0 / 477,590 | 0 / 26,832 | 0 / 142,480 | 9 | 16.61 | 129 |
-| `clock_stop` | 15, 2 (count 26) | | | | | | 3.81 | 36 |
-| `second_eye` | 8, 0 | none | 0 / 477,712 | 0 / 26,864 | 0 / 142,544 | 16 | 8.84 | 120 |
-| `prbs23` | 8, 0 | none | 0 / 477,716 | 0 / 26,848 | 0 / 142,336 | 9 | 9.03 | 120 |
-| `prbs31` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,240 | 9 | 8.89 | 114 |
+| `train` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,512 | 8 | 8.75 | 53.1 |
+| `cal_timeout` | 8, 0 | 11 | 0 / 480,276 | 0 / 27,008 | 0 / 142,544 | 7 | 9.32 | 53.3 |
+| `dead_lane` | 8, 0 | 5 | 0 / 477,720 | 0 / 26,848 | 0 / 142,560 | 9 | 8.92 | 53.3 |
+| `dead_at_check` | 8, 0 | 12 | 0 / 656,788 | 0 / 38,032 | 0 / 142,544 | 9 | 9.38 | 56.5 |
+| `clock_absent` | 15, 1 (count 0) | | | | | | 10.80 | 3.0 |
+| `clock_6g4` | 15, 1 (count 100) | | | | | | 4.87 | 18.8 |
+| `clock_4g8` | 15, 1 (count 75) | | | | | | 4.87 | 16.6 |
+| `clock_late` | 8, 0 | none | 0 / 477,582 | 0 / 26,832 | 0 / 142,496 | 9 | 13.84 | 52.1 |
+| `clock_late_0u4` | 8, 0 | none | 0 / 477,580 | 0 / 26,832 | 0 / 142,576 | 8 | 9.67 | 51.5 |
+| `clock_late_2u0` | 8, 0 | none | 0 / 477,586 | 0 / 26,832 | 0 / 142,512 | 9 | 10.84 | 52.9 |
+| `clock_late_8u0` | 8, 0 | none | 0 / 477,590 | 0 / 26,832 | 0 / 142,560 | 8 | 16.54 | 55.9 |
+| `clock_stop` | 15, 2 (count 21) | | | | | | 3.81 | 13.8 |
+| `second_eye` | 8, 0 | none | 0 / 477,712 | 0 / 26,864 | 0 / 142,544 | 16 | 8.84 | 45.7 |
+| `prbs23` | 8, 0 | none | 0 / 477,716 | 0 / 26,848 | 0 / 142,336 | 9 | 8.97 | 51.1 |
+| `prbs31` | 8, 0 | none | 0 / 477,588 | 0 / 26,832 | 0 / 142,240 | 8 | 8.80 | 48.5 |
 
 The run made 2,169 checks with no failure, and the reset test found 0 unknown bits in 29,122. In
 every case that reached ACTIVE, between 7 and 9 of the 16 product lanes first centred in the odd eye
 and hopped, so the path of DR-18 runs in every training, and in `second_eye` all 16 did. The status 1
 failures came 10.01 us (and 4.01 us with TO_CLOCK = 400) after CLKDET. The stopped clock was seen
-0.82 us after the stop. Calibration started 1.88 us after the clock in `clock_late_0u4` and 1.28 us
+0.86 us after the stop. Calibration started 1.88 us after the clock in `clock_late_0u4` and 1.28 us
 after it in the other three late-clock runs. The search that could not converge ended its CAL step
-after 0.63 us and left trim 0x3F.
+after 0.63 us and left trim 0x3F. The bench's prediction of the even eye lay within 2 codes of the
+trained centres.
 
-The whole bench took 853 s of wall time with two simulator processes and 27.9 core-minutes
-(`core_minutes`, the builds included), on a machine whose load average stood near 7 on its 8
-cores. Under that load a case costs about twice the CPU time it took in earlier runs: `train` took
-131 s here (and 142 s on the logic of 584ee48, run beside it) against 67 s before, when the twelve
-cases then in the bench took 12.6 core-minutes, or 10 on a quieter machine. The three added
-late-clock runs cost about one ACTIVE case each, so we expect about 13 core-minutes on a quiet
-machine.
+## Cost
 
-The same command at aaae4df, where the logic is split into `tx_logic`, `rx_common` and 17
-`rx_slice`, gave every figure above unchanged and case logs equal line by line apart from their
-run times (851 s of wall time, 28.0 core-minutes, under the same load).
+The run above took 221.5 s of wall time with four simulator processes and 12.86 core-minutes
+(`core_minutes`, the builds included). The Verilator build took 50.1 s of wall time, about 100 CPU
+seconds. The machine carried no other load before the run (load average near 1).
+
+The same command at 8c1bb9a, before the model changes listed in the failures document, gave every
+figure above except the times, and every case log equal line by line apart from the simulator's
+own run-time lines. It took 463.5 s and 21.51 core-minutes beside other jobs (load average 13 to
+17), and 336.6 s and 20.51 core-minutes while the load rose from 1 to 10. Run side by side, two
+simulator processes each (`LOGIC_JOBS=2`) under a load that rose to 30, 8c1bb9a took 552.5 s and
+17.88 core-minutes and 263128e took 346.7 s and 11.06 core-minutes. A case's CPU time depends on the
+machine's load. `train` on its own took 47 CPU-s at 263128e against 79 at 8c1bb9a, the two started
+together on a machine at a load of 5.
+
+A case steps through about a million time steps per simulated microsecond, because each lane's CKS
+edges, slicer decisions, retime latch and dividers fall at their own times (about 3.6 steps per UI
+and lane). At each step Verilator evaluates all of the model's and the logic's triggers (about 250)
+and checks the logic's clocked blocks (about 550) in three or four rounds. In a profile (perf) at
+263128e this took 40 % of a case, and the slicers' pad sums about 20 %. A much cheaper case would
+need fewer steps, that is, a receiver model that computes its internal edges only when its outputs
+are needed.
 
 ## Planted fault
 
@@ -249,6 +264,15 @@ sees while locked as 16 errors, as the constant-word rule first read before DR-2
 of the repository, the bench gives `failures = 3`. `prbs23` and `prbs31` end in FAIL with status 7,
 because every product lane's check window sees the all-ones word, and two word-clock states lose
 their coverage. The same copy without the patch gives `failures = 0`.
+
+The fault needs only those two cases:
+
+    python3 bench/logic.py --case prbs23 --case prbs31
+
+On a copy of 263128e with the patch applied (`patch -p1`), it printed `prbs23_failures = 1`,
+`prbs31_failures = 1` and `logic: 2 checks failed`, and exited 1 after 98 s of wall time and
+3.8 core-minutes (`LOGIC_JOBS=4`, the build included). On the same commit without the patch it
+exited 0 with `failures = 0` and no `logic:` line, after 91 s and 3.7 core-minutes.
 
 ## Simulator notes
 
@@ -265,6 +289,20 @@ their coverage. The same copy without the patch gives `failures = 0`.
   test builds its address list with a function.
 - The register port leaves its reset two `ref_ck` cycles after `rst_n` rises, and a write before
   then is lost. The bench waits four cycles before it writes.
+- Verilator evaluates every trigger of the model at every round of every time step, and polls
+  every process that waits on an event (a `wait` or an `@` inside a process) at every round as
+  well. The models therefore keep their triggers few and their waiting processes fewer: the channel
+  reads the lane vectors, so 17 channels share four triggers, the RX record waits on the divider's
+  own edge, whose trigger the logic already has, and the PI forks a process for its CKS edges
+  instead of keeping one that waits on `pending`. A block that waits inside (`always @(posedge ck)
+  begin ... #d ... end`) is such a waiting process, so the models keep `fork ... join_none` for
+  their delays.
+- A function's local variables are built at each call, queues and strings included. The model
+  store's `init()`, called at every access, holds none.
+- A dynamic array is indexed through a deque. The step and pulse tables are fixed arrays of 4,096
+  samples.
+- A `//` comment line whose first word is Verilator is read as a pragma, and an unknown one fails
+  the build.
 
 ## What the bench leaves out
 

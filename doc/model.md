@@ -44,8 +44,9 @@ trim steps in mV), and each feeds one model:
 It fails the run on a line that is not exactly a name and a plain number, on a repeated name, on any
 missing name of the agreed list, and on tables that contradict themselves: a victim step that has
 not settled to the pad levels by the end of its table (2 % of the swing), an aggressor step that has
-not returned to zero, PI codes out of order, a trim bit with the wrong sign. Its functions are class
-methods so that Verilator compiles the reader once.
+not returned to zero, PI codes out of order, a trim bit with the wrong sign, a `step_n` above 4,096
+(the size of its tables). Its functions are class methods so that Verilator compiles the reader
+once.
 
 | set-up name | what | value in the bench |
 |---|---|---|
