@@ -136,34 +136,40 @@ is not trusted and is left in the total as an overestimate (open).
 
 ## The lane with every wire load doubled (`make wire2x`)
 
-The sweep below was run at e217cf5 and was not run again on the resized driver, the new slicer or
-the lane's calibration (pending key `wire2x_lane_slow`).
+ASAP7 has no analog layout here, so the layout step is taken as every wire load doubled (`wire = 2`:
+each local net's 0.15 fF becomes 0.3 fF, and the hierarchy files' top-net loads double too). The
+wire = 1 columns are the sign-off figures above (XXW1RUN). The wire = 2 runs were made on the same
+circuits: `make wire2x` in a fresh clone of e8cdd2b (`signoff sim signoff/ondrel.toml pi lane
+--corner typ,slow,fast --at wire=2`), of which the lane at typ and slow finished; its lane at fast
+stopped in its block measurements on the serialiser deck's operating point, and its three PI runs
+met signoff's 30-minute time-out while other runs shared the machine. Those four were made again at
+8c1bb9a, one bench at one corner at a time (`signoff sim signoff/ondrel.toml lane --corner fast --at
+wire=2` and `signoff sim signoff/ondrel.toml pi --corner C --at wire=2`). Between e8cdd2b and
+8c1bb9a only the serialiser measurement deck's shunt and the PI bench's split into four decks
+changed, no circuit. The wire = 2 lane runs still had the PRBS 12 ns into the deck (25.1 ns), the
+sign-off's 9 ns (22.1 ns). Every `signoff sim` exits non-zero because the rows of the half-speed and
+wake modes, not built yet, have no figure. Schematic throughout; the lane sends 184 bits of PRBS7
+with 8 mV of mismatch on every device and calibrates its slicers in its own deck.
 
-Runs at e217cf5: `make wire2x` (`signoff sim ... pi|lane --corner C --at wire=2`, one process
-each), of which the pi run at typ and the lane run at fast finished; the other four stopped at once
-because runs of one bench shared signoff's output folder (Design failures, The lane; the target now
-runs one `signoff sim` for both benches). Those four were made again by hand:
-`signoff sim signoff/ondrel.toml lane --corner typ,slow --at wire=2 --out build/wire2x_lane` and
-`signoff sim signoff/ondrel.toml pi --corner slow,fast --at wire=2 --out build/wire2x_pi`. Each
-`signoff sim` exits non-zero because the half-speed rows of the pi bench have no figure yet, and
-the lane at slow fails.
-
-| figure | typ | slow | fast |
+| figure | typ, wire = 1 / 2 | slow, wire = 1 / 2 | fast, wire = 1 / 2 |
 |---|---|---|---|
-| lane `errors` / `bits` | 0 / 160 | no run: the block measurements stop (below) | 0 / 160 |
-| lane `eye_width_ui` / `model_eye_width_ui` | 0.752 / 0.776 | - | 0.892 / 0.892 |
-| lane `model_eye_error_pct` | 3.19 | - | 0 |
-| lane `timing_margin_ps` (early / late) | 23.29 (23.29 / 25.93) | - | 26.90 (26.90 / 29.79) |
-| lane `code` | 49 | - | 100 |
-| lane `energy_pj_per_bit` | 0.217 | - | 0.246 |
-| lane `cks_even_to_odd_ps` | 60.39 | - | 61.09 |
-| pi `inl_deg` / `min_step_deg` | 2.09 / 1.21 | 2.75 / 1.12 | 1.39 / 1.14 |
-| pi `duty_error_ps` | 0.72 | 1.49 | 0.58 |
-| pi `min_high_ps` / `min_low_ps` (DR-5) | 61.29 / 61.21 | 59.06 / 61.53 | 62.01 / 61.55 |
+| lane `errors` / `bits` | XXW1_ERR_T / 0 / 160 | XXW1_ERR_S / 0 / 152 | XXW1_ERR_F / 0 / 152 |
+| lane `eye_width_ui` (pad, +-50 mV) | XXW1_EYE_T / 0.864 | XXW1_EYE_S / 0.720 | XXW1_EYE_F / 0.904 |
+| lane `model_eye_error_pct` | XXW1_MEE_T / 1.39 | XXW1_MEE_S / 1.67 | XXW1_MEE_F / 0.88 |
+| lane `timing_margin_early_ps` / `timing_margin_late_ps` | XXW1_M_T / 24.45 / 30.20 | XXW1_M_S / 18.20 / 27.72 | XXW1_M_F / 26.87 / 30.61 |
+| lane `code` | XXW1_C_T / 56 | XXW1_C_S / 241 | XXW1_C_F / 108 |
+| lane `energy_pj_per_bit` | XXW1_E_T / 0.227 | XXW1_E_S / 0.209 | XXW1_E_F / 0.240 |
+| pi `inl_deg` | XXW1_INL_T / 2.09 | XXW1_INL_S / 2.75 | XXW1_INL_F / 1.39 |
+| pi `min_step_deg` (above 0: monotonic) / `max_step_deg` | XXW1_ST_T / 1.21 / 2.71 | XXW1_ST_S / 1.12 / 3.10 | XXW1_ST_F / 1.14 / 2.23 |
+| pi `duty_error_ps` | XXW1_D_T / 0.72 | XXW1_D_S / 1.49 | XXW1_D_F / 0.58 |
+| pi `min_high_ps` / `min_low_ps` (DR-5) | XXW1_HL_T / 61.29 / 61.21 | XXW1_HL_S / 59.06 / 61.53 | XXW1_HL_F / 62.01 / 61.55 |
 
-At slow with every wire load doubled the lane bench stops in its block measurements: ser8 keeps
-the old value of d4 and d5 when they fall from 1 to 0 (Design failures, The lane). That failure
-is open; it is a failure of the transmitter at that corner, not of the bench.
+Every lane and PI row holds at every corner with the wire loads doubled. XXW1_MOVES At e217cf5 the lane at
+slow with wire = 2 stopped in its block measurements because ser8 kept d4 and d5 high when they
+fell. The cause was a 1-fin input inverter in front of the level-2 flop of ser2's d0 path, which
+delayed each capture past the master's closing edge. The inverter now sits behind the flop
+(213788c, Design failures, Transmitter), and the level-2 spare at slow with wire = 2 is 27.3 ps
+falling and 23.8 ps rising (Blocks, ser8).
 
 ## The model (bench `model`, model)
 
@@ -222,20 +228,22 @@ The planted fault `tests/faults/prbs_chk_single_constant_word.patch` must fail t
 | channel | phase delay, bare / with pads | 16.8 / 24.4 ps | 19.1 / 27.8 ps | 14.3 / 20.7 ps | same |
 | div2 | toggles at 10.4 GHz (30 % over 8 GHz) without error | yes | yes | yes | `python3 bench/tx.py` |
 | div2 | ck to q | 34.3 ps | 46.5 ps | 25.9 ps | same |
-| ser2 | output duty distortion as an 8 GHz clock | 0.17 ps | 0.33 ps | 0.66 ps | same |
-| ser8 + tx_drv | PRBS7 through the channel: errors / bits | 0 / 144 | 0 / 144 | 0 / 144 | same |
+| ser2 | output duty distortion as an 8 GHz clock | 0.18 ps | 0.33 ps | 0.68 ps | `python3 bench/tx.py` at 213788c |
+| ser8 + tx_drv | PRBS7 through the channel: errors / bits | 0 / 144 | 0 / 144 | 0 / 144 | same; 0 / 144 also at slow with wire = 2 |
+| ser8 | level-2 spare, falling / rising input (what a0 gives less what the flop needs) | 68.3 / 64.4 ps | 48.3 / 43.3 ps | 82.2 / 77.1 ps | `python3 bench/tx.py --l2-window` at a95688b; 27.3 / 23.8 ps at slow with wire = 2 |
 | ser8 | latency, ck2 rising to the first bit at q | 646 ps | 631 ps | 656 ps | same |
 | tx_drv | strength code (segments on) | 7 (3) | F (4) | 3 (2) | `bench/sim.py` DRIVER_STRENGTH |
 | tx_drv | launch resistance up / down at the code | 26.5 / 24.8 ohm | 31.7 / 26.6 ohm | 27.3 / 28.5 ohm | `python3 bench/tx.py` at e8bf34e |
 | tx_drv | output resistance at the code (half swing) | 29.5 ohm | 32.1 ohm | 31.0 ohm | same |
 | tx_drv | duty distortion at the receive pad (ser2 clock + tx_drv) | 1.94 ps | 5.89 ps | 0.03 ps | same |
 | tx_drv | energy at the code | 96.9 fJ/bit | 95.1 fJ/bit | not collected | same |
-| clk_rx | duty error at its output | 0.36 ps | 0.29 ps | 0.71 ps | `python3 bench/clk_rx.py --mismatch 12` at f44f7f0 |
-| clk_rx | delay, source to output (channel included), rise / fall | 44.2 / 44.5 ps | 58.6 / 58.3 ps | 32.5 / 33.2 ps | same |
-| clk_rx | input capacitance against two slicers | +1.2 % | +6.7 % | -2.7 % | same |
-| clk_rx | edge shift after a 20 mV step of the clock level, settled (rise / fall) | 0.010 / 0.007 ps | 0.015 / 0.013 ps | 0.007 / 0.003 ps | same |
+| clk_rx | duty error at its output | 0.37 ps | 0.29 ps | 0.72 ps | `python3 bench/clk_rx.py` at ac09fe5 (input copy as the slicer's, DR-29) |
+| clk_rx | delay, source to output (channel included), rise / fall | 44.3 / 44.7 ps | 58.8 / 58.5 ps | 32.7 / 33.4 ps | same |
+| clk_rx | input capacitance against two slicers | +5.0 % | +10.5 % | +0.9 % | same |
 | clk_rx | start from en | 0.80 ns | 0.82 ns | 0.54 ns | same |
-| clk_rx | duty error with 8 mV mismatch, 12 seeds: sigma / worst | 0.64 / 1.13 ps | 0.79 / 1.99 ps | 0.53 / 1.37 ps | same |
+| clk_rx | duty error with 8 mV mismatch, 12 seeds: sigma / worst | 0.64 / 1.13 ps | not rerun | not rerun | `python3 bench/clk_rx.py --mismatch 12` at ac09fe5 |
+| clk_rx | edge shift after a 20 mV step of the clock level, settled (rise / fall) | 0.010 / 0.007 ps | 0.015 / 0.013 ps | 0.007 / 0.003 ps | `python3 bench/clk_rx.py --mismatch 12` at f44f7f0 (2-fin lvt tie copies) |
+| clk_rx | duty error with 8 mV mismatch, 12 seeds, before DR-29: sigma / worst | 0.64 / 1.13 ps | 0.79 / 1.99 ps | 0.53 / 1.37 ps | same |
 | rx_slicer | clock to SR output at 5 / 20 / 350 mV | 33.3 / 29.8 / 28.4 ps | 46.1 / 41.0 / 38.5 ps | 24.6 / 22.1 / 21.2 ps | `RX_JOBS=1 python3 bench/rx.py slicer` at 7eb7f48 (the trim before its 4-fin cells and the matched calibration gates) |
 | rx_slicer | sampling delay / aperture (10-90 %) | 3.9 / 5.5 ps | 4.9 / 7.0 ps | 2.9 / 4.5 ps | same |
 | rx_slicer | sampling delay / aperture with 20 ps clock edges | 3.6 / 6.5 ps | 4.6 / 8.0 ps | 2.4 / 5.0 ps | same |
