@@ -52,6 +52,7 @@ def plot_wanted():
 
 
 def main():
+    sim.background()
     sim.check_tools(["numpy"] + (["matplotlib"] if plot_wanted() else []))
     d = sim.run_dir("/tmp/ondrel_run/channel")
     pre = sim.preamble(d, [])

@@ -500,6 +500,7 @@ def main():
     plot = by_hand and os.environ.get("SIGNOFF_CORNER", "typ") == "typ"
     check_tools(args.rtl, measuring=not args.params, modules=["numpy"] + (["matplotlib"] if plot else []))
     import sim
+    sim.background()
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run_dir or "/tmp/ondrel_run/model/bench").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
 

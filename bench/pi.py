@@ -265,6 +265,7 @@ def plot_wanted():
 
 
 def main():
+    sim.background()
     sim.check_tools(["numpy"] + (["matplotlib"] if plot_wanted() else []))
     d = sim.run_dir("/tmp/ondrel_run/pi/bench")
     pre = sim.preamble(d, CELLS)

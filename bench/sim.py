@@ -98,6 +98,16 @@ def driver_enables(on, off="0", code=None):
     return " ".join(on if code >> k & 1 else off for k in range(4))
 
 
+BACKGROUND_NICE = 10   # the sign-off starts every bench at once and the lane's chain is the longest
+
+
+def background():
+    """Under the sign-off, lower this bench's CPU priority (its simulators inherit it), so the lane
+    bench's measurements, training and deck keep their cores."""
+    if "SIGNOFF_DIR" in os.environ:
+        os.nice(BACKGROUND_NICE)
+
+
 def run_dir(default):
     """The bench's working folder: $SIGNOFF_DIR under signoff, else the given folder."""
     d = Path(os.environ.get("SIGNOFF_DIR", default))

@@ -307,6 +307,7 @@ def run_seed(d, seed, vdd, pre, vvp):
 
 
 def main():
+    sim.background()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             sim.fail(f"{tool} (Icarus Verilog 13) is not on PATH")

@@ -329,9 +329,10 @@ Severity is graded on three steps:
        constant word before lock blocks the lock.
      - Logic-bench cases ``prbs23`` and ``prbs31``, which send each pattern's longest run through a
        clean link to the locked checkers; the planted fault
-       ``tests/faults/prbs_chk_single_constant_word.patch``, which must fail the bench.
-     - Shown in the logic bench: both cases read no error, and the planted fault fails the bench in
-       the sign-off.
+       ``tests/faults/prbs_chk_single_constant_word.patch``, which must fail those two cases
+       (``python3 bench/logic.py --case prbs23 --case prbs31``, the fault's command in the sign-off).
+     - Shown in the logic bench: both cases read no error, and the planted fault fails them in
+       the sign-off (XXCI_FAULTS).
 
    * - R2-1 The FIFO read pointer runs on in idle
      - The write clock, from CKS, stops in idle while the read side (CKRX/8) keeps counting, so an
