@@ -3,13 +3,14 @@ Design review findings
 
 Each row is one way the design could fail, as a design review found it, with the fix the design
 carries, the test or run that covers it and what has been shown so far. DR-1 to DR-13 come from the
-first review and DR-14 to DR-22 from the second, held on the first lane's measured figures. R2-1 to
-R2-4 were found by reading the design before the parts they concern existed.
+first review, DR-14 to DR-22 from the second, held on the first lane's measured figures, and DR-23
+to DR-32 from the third, held on the lane as built after the corners work against the modes still
+to come. R2-1 to R2-4 were found by reading the design before the parts they concern existed.
 
 A state names the run that showed it. Lane figures are schematic (pre-layout transistor
-netlists), from the lane bench in the sign-off of a90f51e at each corner (184 bits of PRBS7 sent,
-160 or 152 checked, 8 mV of mismatch on every device); model and slicer figures come from the same
-sign-off; logic figures from its logic bench, on the nominal parameter set. Rows whose state names
+netlists), from the lane bench in the sign-off of 4ea9353 at each corner (184 bits of PRBS7 sent,
+160 or 152 checked, 8 mV of mismatch on every device); model, slicer and PI figures come from the
+same sign-off; logic figures from its logic bench, on the nominal parameter set. Rows whose state names
 an older commit were not rerun since. "Not built
 yet" names the part that will carry the fix or its test. The rows and parts still open stand on
 ``signoff/pending`` with their reasons.
@@ -145,11 +146,11 @@ Severity is graded on three steps:
        ``cal`` opens it and ties the pair's gate, not the pad, to ``ref`` (``spice/rx_slicer.sp``).
      - The slicer calibration bench (rows ``slicer_*``), with ``in`` driven by a 50-ohm source
        parked at 0 V and then by full-swing PRBS.
-     - Met at slow and fast, open at typ. Bench ``slicer`` (1af7bee, 20 seeds, 8 mV a device)
-       calibrates each seed through ``offset_cal`` in d_cosim with the pad parked at 0 V through
-       50 ohm and then under full-swing PRBS: worst offset left 1.71 / 1.36 / 2.66 mV at typ / slow
-       / fast, the same code in both modes but for a few seeds one code apart. At typ seed 4 times out
-       in both calibrations (its code within 0.21 mV), so the bench fails there (pending). The first
+     - Met at every corner. Bench ``slicer`` (20 seeds, 8 mV a device) calibrates each seed through
+       ``offset_cal`` in d_cosim with the pad parked at 0 V through 50 ohm and then under full-swing
+       PRBS: worst offset left 1.83 / 1.74 / 2.56 mV at typ / slow / fast with no time-out in the 40
+       calibrations of each corner, 1.83 / 1.56 / 2.56 mV in the parked mode alone. At 1af7bee seed 4
+       timed out in both calibrations at typ, which DR-23's end on a crossing removed. The first
        build of the bench found calibration trimming about 41 mV that use does not have (weak
        calibration tie against the always-on dummy); the tie and dummy are now matched to the input
        gate (Design failures, Receiver). The gate is 194 / 284 / 132 ohm against 300 ohm.
@@ -187,7 +188,8 @@ Severity is graded on three steps:
        corner): monotonic over all 127 codes, mean step 1.21 / 1.51 / 1.02 mV at typ / slow / fast,
        single steps 0.73 to 2.44 mV, ranges +74/-78, +91/-99 and +64/-64 mV, memory at most 0.48 mV.
        Under mismatch (bench ``slicer``, 20 seeds) the mean LSB is 1.22 / 1.52 / 1.06 mV with single
-       seeds from 0.89 to 1.74 mV, and the worst seed's range at fast is 50.6 mV on one side. The
+       seeds from 0.88 to 1.74 mV, and the worst seed's range at fast is 50.3 mV on one side
+       (sign-off of 4ea9353). The
        units of bits 2 to 5 are built of 4-fin cells so the carries keep their step under mismatch.
 
    * - DR-12 The duty budget at CKS is smaller than its parts
@@ -234,10 +236,9 @@ Severity is graded on three steps:
      - Built. The lane deck runs with 8 mV of mismatch on every device (one seed) and calibrates
        its two slicers through ``offset_cal`` in one d_cosim before the PRBS, then measures each
        slicer's trip at code 0 and at the code found in the same deck (``offset_*_mv``,
-       ``cal_code_*``): -2.6 / -5.0 mV before and -0.42 / -0.39 mV after (even / odd) at typ,
-       -3.4 / -6.3 and -0.14 / -0.72 mV at slow, -1.9 / -4.4 and -0.26 / -0.26 mV at fast, with
-       every lane row met (sign-off of a90f51e). The slicer bench calibrates its own 20 seeds in
-       each seed's deck.
+       ``cal_code_*``): -2.3 / -5.0 mV before and +0.71 / +0.86 mV after (even / odd) at typ,
+       -3.5 / -6.4 and -0.05 / +0.68 mV at slow, -1.8 / -4.5 and +0.82 / +0.83 mV at fast, with
+       every lane row met. The slicer bench calibrates its own 20 seeds in each seed's deck.
 
    * - DR-16 The interpolator table is measured five times a corner
      - The ``pi``, ``model`` and ``lane`` benches each measure the PI at three corners, and ``pi``
@@ -249,8 +250,9 @@ Severity is graded on three steps:
      - Each bench prints its simulated nanoseconds, and CI prints its time.
      - Built: ``bench/measure.py`` measures every block for the model in one module, with a PI table
        of 72 codes within 0.2 ps of the full sweep; the ``model`` and ``lane`` benches each call it
-       once a corner, about 15 CPU-minutes, above the 8 planned (Design failures, Block
-       measurements). The ``pi`` bench sweeps its 256 codes apart.
+       once a corner, about 15 CPU-minutes in the sign-off (905 CPU-s of ngspice in the lane run
+       at typ), above the 8 planned (Design failures, Block measurements). The ``pi`` bench sweeps
+       its 256 codes apart.
 
    * - DR-17 The locked rows lacked part of the binding list
      - The half-speed duty at slow, the 32-word wake after drift, the 20 us training with a
@@ -298,10 +300,10 @@ Severity is graded on three steps:
        1.5 ns of start-up, so that CI stays within 75 minutes.
      - Each bench prints its simulated nanoseconds and time points per ns, and ``.ci/run`` prints
        its time.
-     - Partly met. The lane deck runs at 817 to 1022 time points per ns, 25.1 ns a run with its
-       12 ns of slicer calibration and offset searches in front (sign-off of a90f51e); the lane
-       bench costs about 32 CPU-minutes a corner, the model bench about 17 and the slicer bench 13
-       to 16. CI's time is printed by ``.ci/run``.
+     - Partly met, and carried on by DR-31. The lane deck runs at 691 to 913 time points per ns,
+       22.1 ns a run with its 9 ns of slicer calibration and offset searches in front; the lane
+       bench costs 34 to 41 core-minutes a corner, the model bench about 17 and the slicer bench
+       about 7. CI's time is printed by ``.ci/run`` (DR-31).
 
    * - DR-21 The drift line hid the wake margin
      - The wake must survive 5 ps of one-sided skew drift and 20 mV of reference drift. The
@@ -316,9 +318,10 @@ Severity is graded on three steps:
      - ``clk_rx`` takes its threshold from the clock itself (AC coupling into a self-biased
        inverter, f44f7f0): a 20 mV step of the clock's level moves its edges by 0.01 ps once
        settled, and rx_vref no longer reaches it; its duty error with mismatch is 1.13 / 1.99 /
-       1.37 ps worst over 12 seeds at typ / slow / fast (``python3 bench/clk_rx.py --mismatch 12``),
-       within 2 ps. The lane's smaller side with mismatch is 24.5 / 21.2 / 26.9 ps at typ / slow /
-       fast, over the 9 ps aimed at (sign-off of a90f51e). The model's wake run is not built yet.
+       1.37 ps worst over 12 seeds at typ / slow / fast (``python3 bench/clk_rx.py --mismatch 12``
+       at f44f7f0; 1.13 ps at typ after DR-29), within 2 ps. The lane's smaller side with mismatch
+       is 24.4 / 21.8 / 27.4 ps at typ / slow / fast, over the 9 ps aimed at. The model's wake run is
+       not built yet.
 
    * - DR-22 The constant-word rule flags correct PRBS23 and PRBS31
      - PRBS31's run of 31 ones delivers an all-ones 16-bit word once a period, and PRBS23's run of
@@ -332,7 +335,7 @@ Severity is graded on three steps:
        ``tests/faults/prbs_chk_single_constant_word.patch``, which must fail those two cases
        (``python3 bench/logic.py --case prbs23 --case prbs31``, the fault's command in the sign-off).
      - Shown in the logic bench: both cases read no error, and the planted fault fails them in
-       the sign-off (XXCI_FAULTS).
+       the sign-off of 4ea9353, where every planted fault is caught.
 
    * - R2-1 The FIFO read pointer runs on in idle
      - The write clock, from CKS, stops in idle while the read side (CKRX/8) keeps counting, so an
@@ -373,3 +376,135 @@ Severity is graded on three steps:
      - A logic-bench case at half speed, with the mode.
      - ``eye_search`` is built without the half-speed rule, which comes with the half-speed mode
        (pending key ``rtl_eye_search_half_speed``).
+
+   * - DR-23 Offset calibration walks for ever beside an uneven trim step
+     - Bench ``slicer`` at typ, mismatch seed 4: the binary search ends at code -7 (+0.32 mV), but the
+       check wants ones one code below and zeros one code above, so the walk moves between two
+       neighbours and never passes. Both calibrations of that seed time out, also with 240 cycles.
+     - medium
+     - ``offset_cal`` ends on a crossing. After the binary search a walk steps one way from the last
+       trial until a code's majority differs from the code before it and keeps the code before it,
+       so it never comes back to a code. Past full scale it holds full scale until its time-out.
+     - Bench ``slicer`` (rows ``slicer_offset_after_cal`` and ``slicer_seeds``, 20 seeds, two
+       calibrations each, at every corner) and the testbench ``model/offset_cal_tb.sv``
+       (``tests/test_offset_cal.py``, even and uneven steps, memory of either sign, noise).
+     - Met. Bench ``slicer`` in the sign-off of 4ea9353: each of the 40 calibrations a corner
+       ends with a code, none in its time-out, and the worst offset left is 1.83 / 1.74 / 2.56 mV at
+       typ / slow / fast. The testbench passes 2,166 cases. The planted swap of two trim bits is
+       caught by ``bench/trim_bits.py`` (``trim bits not binary``) in the same sign-off.
+
+   * - DR-24 The TX die's logic stops with the clock that it gates
+     - Idle gates ser8's root clock, and ``tx_ctrl``'s sideband filter, park and word registers and
+       its word count run on ``tx_ck2`` behind that gate, so nothing on the TX die can count to the
+       restart word or see the wake. ``tx_ctrl`` also loads zero words while parked.
+     - medium
+     - The TX die's control runs on a free-running divider beside the gate, and park acts at
+       ``tx_drv`` only, never on the word pipeline.
+     - The lane's wake in transistors and the model's wake, each checked from the first word.
+     - Not built yet. It comes with the idle state (pending key ``review3_tx_control_clock``). The
+       split of the logic (DR-32) already places the TX die's control in ``tx_logic``.
+
+   * - DR-25 Half speed trips the clock-loss detector
+     - ``clk_det`` counts the common ``rx_wck``, which becomes CKRX / 16 through ``ck_mux2`` at half
+       speed. Its window then reads about 62 against 125 +- 2, and it reads low while ``ck_mux2``
+       switches, so ``seq`` reports a lost clock within 1 us.
+     - medium
+     - ``clk_det`` counts an unswitched CKRX / 8 tap ahead of ``ck_mux2``.
+     - A logic-bench case that trains at half speed and stays ACTIVE over several detector windows,
+       and the model's half-speed run.
+     - Not built yet. It comes with the half-speed mode (pending key ``review3_clk_det_half_speed``).
+
+   * - DR-26 The odd-slip hop fails half the lanes at half speed
+     - At half speed the 256 codes span one 125 ps UI, so there is one eye, and the code 128 away
+       from it is the data edge. A lane that frames on an odd slip and hops to the other eye (DR-18)
+       ends without a window, and about half the lanes do so.
+     - medium
+     - No hop at half speed. Both dies stop and restart on single 8 GHz cycles, which are single bits
+       there, so an odd slip is kept.
+     - The model's half-speed training on every lane from both divider start states, and a
+       logic-bench case at half speed.
+     - Not built yet. It comes with the half-speed mode (pending key ``review3_half_speed_no_hop``).
+
+   * - DR-27 The gate enable's retime has no ungated CKS
+     - R2-3 retimes each lane's gate enable on its ungated CKS, but ``pi_c2c`` brings out only the
+       gated ``ck`` and ``ckb``. A flop on the gated clock can stop it and never restart it.
+     - medium
+     - ``pi_c2c`` brings out an ungated tap ahead of its gate, and the PI table is measured again with
+       that load.
+     - The lane's wake at its trained code in transistors, and the model's wake over codes in both
+       eyes.
+     - Not built yet. It comes with the idle state (pending key ``review3_ungated_cks_tap``).
+
+   * - DR-28 In-deck calibration does not fit separate half-speed and wake decks
+     - Each transistor deck calibrates its own slicers (DR-15), so the lane deck is 25.1 ns, 12 ns
+       of it calibration and searches. Separate half-speed and wake benches would each rerun the
+       block measurements and the training, about 75 core-minutes a corner more.
+     - low
+     - The lane bench carries every transistor deck of the lane on one set of block measurements and
+       one training. The full-rate deck runs on through idle and wake after its PRBS, and two
+       half-speed decks run beside it, with the same devices in the same order.
+     - ``.ci/run``'s time and each bench's core-minutes.
+     - Not built yet. It comes with the modes (pending key ``review3_lane_mode_decks``). Today's lane
+       bench already runs its deck on the block measurements and training of its own run.
+
+   * - DR-29 The clock receiver's input copy no longer matches the slicer
+     - ``clk_rx`` copies the slicer's input gate so that clock and data see the same input delay. Its
+       copies of the calibration ties were still 2-fin lvt devices after the slicer's ties became
+       28-fin slvt pairs.
+     - low
+     - The copy in ``spice/clk_rx.sp`` follows the slicer's 28-fin slvt ties (ac09fe5).
+     - Bench ``clk_rx`` and the lane's timing margin at every corner.
+     - Met. ``python3 bench/clk_rx.py`` at ac09fe5 (schematic): duty error 0.37 / 0.29 / 0.72 ps and
+       rise delay 44.3 / 58.8 / 32.7 ps at typ / slow / fast, input load 5.0 / 10.5 / 0.9 % above two
+       slicers' gates, worst duty error with mismatch 1.13 ps over 12 seeds at typ. The lane's
+       smaller timing side is 24.4 / 21.8 / 27.4 ps in the sign-off of 4ea9353.
+
+   * - DR-30 A late forwarded clock with some divider start states stops bring-up
+     - With the forwarded clock starting 1.3, 2.0 or 4.4 us after reset release and other divider
+       start states than ``clock_late``'s, the PI model of one lane reports 32 t lines of subset B
+       moving in one CKS period about 50 ns after the clock starts.
+     - high
+     - ``pi_dec`` never saw a reset edge in the simulation (the reset synchroniser's output starts at
+       the 0 it resets to), so its lines stayed all zero, which is subset B at code 224, until the
+       first ``rx_wck`` edge. ``pi_dec`` now drives the PI's output gate enable, low in reset and
+       high one ``rx_wck`` cycle after the release, so CKS starts only on settled lines. The PI
+       model checks the first edge after its enable rises against the lines when it rose.
+     - Logic-bench cases ``clock_late_0u4``, ``clock_late_2u0``, ``clock_late`` (5 us) and
+       ``clock_late_8u0``, each with its own divider start states.
+     - Met. In the sign-off of 4ea9353 the four late-clock runs end ACTIVE with status 0, and the
+       logic bench reads 0 failures in 2169 checks. On the logic before the fix the PI model stops
+       three of the four runs at their first CKS edges.
+
+   * - DR-31 CI spends most of its limit before the modes are built
+     - ``.ci/run`` in a fresh clone of the lane before this round took 98 minutes: 65 for the
+       benches and 33 for the planted faults, which reran the slicer bench and the model bench at
+       every corner.
+     - low
+     - Each bench prints its core-minutes, and ``make test`` prints them in a table after the
+       sign-off. The trim-bit fault and the logic fault are caught by short commands of the
+       project's own (``bench/trim_bits.py``, the logic bench's PRBS cases). The slicer bench makes
+       one decision a trial, the PI sweep runs in four decks side by side, the lane deck's
+       largest step is 1.6 ps and its PRBS starts 9 ns in, and the logic model's scheduling was
+       made cheaper. Under the sign-off the benches beside the lane run at a lower CPU priority,
+       so the lane's chain of measurements, training and deck keeps its cores.
+     - ``.ci/run``'s time and the cost table of ``make test``.
+     - Met for CI's time, open for three budgets. ``.ci/run`` in a fresh clone of 4ea9353 took
+       3334 s (56 minutes: 40 of benches, 15 of planted faults) with the sign-off OPEN; the run of
+       eb86723 before the lower priority took 3668 s. Core-minutes a corner in the sign-off of
+       4ea9353 (typ / slow / fast): slicer 9.1 / 8.8 / 9.4 (budget 12), PI 22.0 / 21.6 / 22.5 (15;
+       13 on a quiet machine), lane deck 69.5 / 56.3 / 75.7 CPU-s per ns (50; about 40 on a quiet
+       machine), block measurements about 17 in the lane runs (8; 14 on a quiet machine, with the
+       attempts in Design failures, Block measurements), the whole lane bench 44.5 / 39.2 / 47.6.
+
+   * - DR-32 The whole lane logic is too large for one flow run in CI
+     - ``lane_logic`` synthesises to about 168,000 cells and 22,000 flops in one module for two dies,
+       which no flow can place as built.
+     - low
+     - The logic is split as it is placed: ``tx_logic`` (TX die), ``rx_slice`` (RX die, one beside
+       each of the 17 lanes) and ``rx_common`` (``seq``, ``regs``, ``remap``, ``clk_det``), with
+       ``lane_logic`` only their wrapper.
+     - yosys cell counts of each part (Logic, the split), and the logic bench and reset test, which
+       pass unchanged.
+     - Split. ASAP7 cells 5,772 / 7,877 / 10,123 for ``tx_logic`` / ``rx_slice`` / ``rx_common``
+       (yosys 0.69 at aaae4df). The flow of each part is not built yet (pending key
+       ``flow_lane_logic``).

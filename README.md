@@ -29,43 +29,59 @@ half-speed mode, the idle state, the OpenROAD flow of the logic and the budget a
                   (pi_bias from the bench bias current; code[7:0] by the decoder rule)
 ```
 
-The lane logic (`rtl/lane_logic.sv` and its modules: `seq` on the 100 MHz RX reference clock,
-`offset_cal`, `eye_search`, `align`, `prbs_gen`, `prbs_chk`, `tx_gear`, `rx_gear`, `rx_fifo`,
-`pi_dec`, `regs`, `remap`) is described in `doc/logic.md`; the models in `doc/model.md`; the block
+The lane logic is split as it is placed: `rtl/tx_logic.sv` on the TX die (`tx_ctrl`, `tx_gear`,
+`prbs_gen`), `rtl/rx_slice.sv` beside each of the 17 RX lanes (`offset_cal`, `eye_search`, `align`,
+`prbs_chk`, `rx_gear`, `rx_fifo`, `pi_dec`) and `rtl/rx_common.sv` once on the RX die (`seq` on the
+100 MHz RX reference clock, `regs`, `remap`, `clk_det`), with `rtl/lane_logic.sv` only their
+wrapper for the model and the logic bench. It is described in `doc/logic.md`; the models in `doc/model.md`; the block
 measurements that feed them in `doc/measurements.md`; each circuit block in `doc/blocks.md`.
 
 ## Results
 
 "schematic": the transistor netlists of `spice/` (pre-layout, every local net with its 0.15 fF
 wire load). "model": the real-number model, its parameters measured at the same corner in the
-same run. The lane, model, slicer and logic figures come from the sign-off run of a90f51e inside
+same run. The lane, model, slicer, PI and logic figures come from the sign-off run of 4ea9353 inside
 `bash .ci/run` in a fresh clone; block figures from the runs the datasheet names. The datasheet
 (`doc/datasheet.md`) holds every figure with its run.
 
 | figure | corner | value | bits, codes or seeds | kind | run |
 |---|---|---|---|---|---|
-| lane PRBS7 errors / bits checked, with 8 mV mismatch on every device and the slicers calibrated in the deck | typ / slow / fast | 0 / 160, 0 / 152, 0 / 152 | PRBS7, 184 sent | schematic | sign-off of a90f51e |
-| code the logic chose for lane 0 on the model (window found) | typ / slow / fast | 71 (120) / 12 (107) / 117 (123) | 256 codes | model | same |
-| receive-pad eye width at +-50 mV, transistors / model (row 0.55 UI at slow) | typ / slow / fast | 0.876 / 0.876, 0.760 / 0.756, 0.920 / 0.924 UI | as above | schematic / model | same |
-| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 24.5 (24.5 / 31.3) / 21.2 (21.2 / 27.1) / 26.9 (26.9 / 31.2) ps | as above | schematic | same |
-| lane slicers' offset before / after their calibration in the lane deck, even; odd | typ / slow / fast | -2.6 / -0.42, -5.0 / -0.39; -3.4 / -0.14, -6.3 / -0.72; -1.9 / -0.26, -4.4 / -0.26 mV | one mismatch seed | schematic | same |
-| energy per bit (breakdown in the datasheet) | typ / slow / fast | 0.261 / 0.211 / 0.272 pJ/bit | as above | schematic + stated estimate | same |
-| slicer offset left after calibration, worst of 20 seeds (row 5 mV) | typ / slow / fast | 1.71 (bench fails: seed 4 times out) / 1.36 / 2.66 mV | 20 seeds, 8 mV a device | schematic | same |
-| model of 16 lanes and the spare: errors / lanes trained / training time | typ / slow / fast | 0 / 17 / 7.99 us, 0 / 17 / 7.76 us, 0 / 17 / 7.92 us | 256 bits a lane | model | same |
-| logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 1621; 0 / 29122 | 12 cases | model + RTL | same |
+| lane PRBS7 errors / bits checked, with 8 mV mismatch on every device and the slicers calibrated in the deck | typ / slow / fast | 0 / 160, 0 / 152, 0 / 152 | PRBS7, 184 sent | schematic | sign-off of 4ea9353 |
+| code the logic chose for lane 0 on the model (window found) | typ / slow / fast | 70 (120) / 13 (107) / 117 (123) | 256 codes | model | same |
+| receive-pad eye width at +-50 mV, transistors / model (row 0.55 UI at slow) | typ / slow / fast | 0.868 / 0.872, 0.744 / 0.748, 0.908 / 0.916 UI | as above | schematic / model | same |
+| timing margin at the trained code, smaller side (early / late) | typ / slow / fast | 24.4 (24.4 / 31.5) / 21.8 (21.8 / 26.2) / 27.4 (27.4 / 31.0) ps | as above | schematic | same |
+| lane slicers' offset before / after their calibration in the lane deck, even; odd | typ / slow / fast | -2.3 / +0.71, -5.0 / +0.86; -3.5 / -0.05, -6.4 / +0.68; -1.8 / +0.82, -4.5 / +0.83 mV | one mismatch seed | schematic | same |
+| energy per bit (breakdown in the datasheet) | typ / slow / fast | 0.223 / 0.205 / 0.235 pJ/bit | as above | schematic + stated estimate | same |
+| slicer offset left after calibration, worst of 20 seeds, two calibrations each (row 5 mV) | typ / slow / fast | 1.83 / 1.74 / 2.56 mV, no time-out | 20 seeds, 8 mV a device | schematic | same |
+| model of 16 lanes and the spare: errors / lanes trained / training time | typ / slow / fast | 0 / 17 / 7.84 us, 0 / 17 / 7.67 us, 0 / 17 / 7.88 us | 256 bits a lane | model | same |
+| logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 2169; 0 / 29122 | 15 cases | model + RTL | same |
+| PI INL / smallest step | typ / slow / fast | 2.11 / 1.23, 2.57 / 1.15, 1.27 / 1.13 deg | 256 codes | schematic | same |
+| channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | same |
+| lane with every wire load doubled: errors / bits, pad eye, smaller margin | typ / slow / fast | 0 / 160, 0.864 UI, 24.45 ps; 0 / 152, 0.720 UI, 18.20 ps; 0 / 152, 0.904 UI, 26.87 ps | as above | schematic | `make wire2x` at e8cdd2b and 8c1bb9a (datasheet) |
+| PI with every wire load doubled: INL / smallest step | typ / slow / fast | 2.09 / 1.21, 2.75 / 1.12, 1.39 / 1.14 deg | 256 codes | schematic | same |
 | slicer trim: mean step / range at code -63 and +63 (DR-11) | typ / slow / fast | 1.21 mV +74/-78, 1.51 mV +91/-99, 1.02 mV +64/-64 mV | 127 codes | schematic | `RX_JOBS=1 bench/rx.py slicer` at 7eb7f48 |
 | slicer sampling delay / aperture | typ / slow / fast | 3.9 / 5.5, 4.9 / 7.0, 2.9 / 4.5 ps | | schematic | same |
 | tx_drv launch resistance at its strength code | typ / slow / fast | 26.5 / 24.8 (3 segments), 31.7 / 26.6 (4), 27.3 / 28.5 (2) ohm | | schematic | `bench/tx.py` at e8bf34e |
-| clk_rx duty error with mismatch, worst of 12 seeds | typ / slow / fast | 1.13 / 1.99 / 1.37 ps | 12 seeds | schematic | `bench/clk_rx.py --mismatch 12` at f44f7f0 |
-| PI INL / smallest step | typ / slow / fast | 2.11 / 1.23, 2.57 / 1.16, 1.27 / 1.13 deg | 256 codes | schematic | sign-off of a90f51e |
-| channel bare loss at 8 GHz | typ / slow / fast | 2.504 / 2.993 / 2.062 dB | | bench element | same |
+| clk_rx duty error with mismatch, worst of 12 seeds | typ | 1.13 ps | 12 seeds | schematic | `bench/clk_rx.py --mismatch 12` at ac09fe5 |
 
-Open rows stand on `signoff/pending` with their reasons: the slicer calibration rows at typ (one
-seed of 20 times out), and every row of the parts not built yet (half speed, idle and wake, the
-flow). The block benches also ran once at four crossed corners outside CI (`make crossed`;
-doc/failures.md, Crossed corners). The lane bench costs about 32 CPU-minutes a corner (block
-measurements 15, the 25.1 ns lane deck with its calibration about 16, the model's training and
-replay the rest), the model bench about 17 and the slicer bench 13 to 16.
+Open rows stand on `signoff/pending` with their reasons: every row of the parts not built yet (half
+speed, idle and wake, the flow). The block benches also ran once at four crossed corners outside CI
+(`make crossed`; doc/failures.md, Crossed corners).
+
+CI's cost: `make test` prints a table of every bench run's core-minutes (the CPU of its simulators
+and builds) and wall time after the sign-off. The sign-off runs up to eight bench runs at once, so
+the benches share the 8 cores. Under it every bench but the lane lowers its CPU priority (nice 10),
+because the lane's chain of block measurements, model training and transistor deck is the longest.
+In the sign-off of 4ea9353 inside `.ci/run` (3334 s in all on 8 cores, 40 minutes of benches
+and 15 of planted faults) the benches printed these core-minutes a corner (typ / slow / fast): lane
+44.5 / 39.2 / 47.6, of which the block measurements about 17 and the 22.1 ns transistor deck 69.5 /
+56.3 / 75.7 CPU-s per simulated ns; model 21.3 / 20.8 / 21.4; PI 22.0 / 21.6 / 22.5; slicer 9.1 /
+8.8 / 9.4; channel 1.0; logic 11.9 (one run); 362 in all. On a quiet machine the same work costs
+less (the block measurements about 14 core-minutes, the PI bench 13, the lane deck about 40 CPU-s
+per ns), because the sign-off keeps every core busy and the simulators then share the caches
+and memory of the machine. Over their budgets are the block measurements (8 a corner), the PI bench (15) and the lane
+deck (50 CPU-s per ns); the slicer bench (12) is within. The run of eb86723 without the lower
+priority took 3668 s.
 
 No noise source other than the TX clock's seeded random jitter (0.2 ps rms) is simulated in the
 transistor lane, so no error rate is estimated here; the budget that states the noise and jitter
@@ -110,7 +126,9 @@ Other targets: `make model` (the model bench at typ), `make logic` (the logic be
 pi and lane benches at every corner with every wire load doubled, outside CI; see the datasheet),
 `make crossed BENCH=NAME CROSSINGS="A B C D"` (one block bench at the four crossed corners,
 outside CI), and one block bench at the typical corner: `make pi`, `make channel`, `make tx`,
-`make rx`, `make clk_rx`, `make slicer` (the slicer calibration over 20 mismatch seeds). Any bench at another corner by hand: `SIGNOFF_CORNER=slow python3 bench/pi.py`.
+`make rx`, `make clk_rx`, `make slicer` (the slicer calibration over 20 mismatch seeds),
+`make trim_bits` (the trim's binary weights on 13 slicers, the short check the trim-bit fault
+meets). Any bench at another corner by hand: `SIGNOFF_CORNER=slow python3 bench/pi.py`.
 Under the sign-off, one bench at one corner: `signoff sim signoff/ondrel.toml lane --corner typ`.
 
 ## Tools the project needs
@@ -129,7 +147,7 @@ Under the sign-off, one bench at one corner: `signoff sim signoff/ondrel.toml la
 |---|---|
 | `spice/` | one block a file (leaf cells) and the hierarchy files `ser8.sp`, `pi.sp`, `rx_lane.sp` |
 | `bench/` | the channel (`channel.sp`), the bench phase source (`phase_src.sp`), the bench scripts, the block measurements for the model (`measure.py`), the model and logic benches, and the shared runner `sim.py` |
-| `rtl/` | the lane logic, synthesisable SystemVerilog, top `lane_logic` |
+| `rtl/` | the lane logic, synthesisable SystemVerilog: `tx_logic`, `rx_slice` and `rx_common`, the parts the flow will harden, and their wrapper `lane_logic` |
 | `model/` | the real-number models, one a block, the model's top `ondrel_model.sv`, the pad replay and the logic bench's testbenches |
 | `tests/` | the tests of the measurement code (`run.py`, listed misses in `misses`), planted faults (`faults/`), inputs the project writes (`cases/`) |
 | `signoff/` | `ondrel.toml` (cells, benches, faults), `ondrel.limits.toml` (the locked specification, a byte copy), `pending` |

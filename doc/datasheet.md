@@ -2,7 +2,7 @@
 
 Every figure names its corner, whether it comes from the transistor schematic ("schematic") or
 the real-number model ("model"), the bits simulated where bits apply, and the run that made it.
-The lane, model, slicer and logic figures below come from the sign-off run of commit a90f51e
+The lane, model, slicer, PI and logic figures below come from the sign-off run of commit 4ea9353
 (`signoff run signoff/ondrel.toml` inside `bash .ci/run` in a fresh clone), whose benches and
 circuits are this commit's. Runs by hand are `python3 bench/NAME.py` at typ, or with
 `SIGNOFF_CORNER=slow|fast`. No noise or jitter source other than the TX clock's seeded random
@@ -11,7 +11,7 @@ budget comes later).
 
 ## The lane (bench `lane`, schematic, with the model's replay)
 
-Runs: bench `lane` in the sign-off of a90f51e at typ, slow and fast. Each run measures every
+Runs: bench `lane` in the sign-off of 4ea9353 at typ, slow and fast. Each run measures every
 block for the model at its corner without mismatch (`bench/measure.py`), trains the model of 17
 lanes with the real lane logic (lane 0 carries this lane's skew), and runs the transistor lane at
 the code the logic found for lane 0. The transistor lane carries 8 mV of threshold mismatch on every
@@ -20,8 +20,8 @@ PRBS, measuring each slicer's trip at code 0 and at the code found in the same d
 measurements.md). The driver runs at the strength code of its corner (four segments at slow, three
 at typ, two at fast). The model then replays the same bits, aggressor streams and CK8T edges so the
 two receive pads are compared on one grid. 184 bits are sent a run; `bits` are those checked
-against the known PRBS7 (152 at slow, where the last capture edge falls just past the checked
-window). Handoffs (DR-1): the even slicer into its CKSB retime latch, each demultiplexer level on
+against the known PRBS7 (152 at slow and fast, where the last capture edge falls just past the
+checked window). Handoffs (DR-1): the even slicer into its CKSB retime latch, each demultiplexer level on
 both edges of its clock, and q0..q7 at the 2 GHz falling edge where `rx_gear` captures.
 
 | figure | typ | slow | fast |
@@ -30,91 +30,92 @@ both edges of its clock, and q0..q7 at the 2 GHz falling edge where `rx_gear` ca
 | `bits` | 160 | 152 | 152 |
 | `ui_ps` | 62.5 | 62.5 | 62.5 |
 | `aggressors` | 2 | 2 | 2 |
-| `eye_width_ui` | 0.876 | 0.76 | 0.92 |
-| `model_eye_width_ui` | 0.876 | 0.756 | 0.924 |
-| `model_eye_error_pct` | 0 | 0.5263 | 0.4348 |
-| `eye_left_shift_ps` | -0.25 | 0 | -0.25 |
-| `eye_right_shift_ps` | -0.25 | -0.25 | 0 |
-| `timing_margin_ps` | 24.46 | 21.19 | 26.91 |
-| `timing_margin_early_ps` | 24.46 | 21.19 | 26.91 |
-| `timing_margin_late_ps` | 31.33 | 27.07 | 31.23 |
-| `timing_margin_even_early_ps` | 26.29 | 24.41 | 27.92 |
-| `timing_margin_even_late_ps` | 31.33 | 27.07 | 31.23 |
-| `timing_margin_odd_early_ps` | 24.46 | 21.19 | 26.91 |
-| `timing_margin_odd_late_ps` | 32.31 | 29.68 | 31.9 |
-| `model_timing_margin_early_ps` | 27.66 | 25.92 | 28.82 |
-| `model_timing_margin_late_ps` | 28.82 | 24.44 | 30.09 |
-| `model_ckrx_error_ps` | 0.05916 | 0.1608 | 0.06898 |
-| `model_p0_error_ps` | -0.2252 | -0.289 | -0.2019 |
-| `model_pi_error_ps` | 1.986 | 1.874 | 1.337 |
-| `model_odd_sample_error_ps` | 1.307 | 2.634 | 0.6792 |
-| `model_tx_edge_error_mean_ps` | -0.002066 | -0.03546 | 0.01388 |
-| `model_tx_edge_error_spread_ps` | 1.265 | 1.664 | 1.097 |
-| `code` | 71 | 12 | 117 |
-| `cal_code_even` | -2 | -3 | -2 |
-| `cal_code_odd` | -4 | -4 | -4 |
-| `offset_even_before_mv` | -2.594 | -3.387 | -1.875 |
-| `offset_odd_before_mv` | -4.988 | -6.279 | -4.42 |
-| `offset_even_after_mv` | -0.4189 | -0.1441 | -0.2581 |
-| `offset_odd_after_mv` | -0.3944 | -0.7196 | -0.2645 |
-| `offset_bracket_max_mv` | 1.083 | 1.045 | 0.7537 |
+| `eye_width_ui` | 0.868 | 0.744 | 0.908 |
+| `model_eye_width_ui` | 0.872 | 0.748 | 0.916 |
+| `model_eye_error_pct` | 0.4608 | 0.5376 | 0.8811 |
+| `eye_left_shift_ps` | -0.25 | -0.5 | -0.5 |
+| `eye_right_shift_ps` | 0 | -0.25 | 0 |
+| `timing_margin_ps` | 24.38 | 21.79 | 27.4 |
+| `timing_margin_early_ps` | 24.38 | 21.79 | 27.4 |
+| `timing_margin_late_ps` | 31.53 | 26.23 | 31.01 |
+| `timing_margin_even_early_ps` | 26.26 | 25.09 | 27.97 |
+| `timing_margin_even_late_ps` | 31.53 | 26.23 | 31.01 |
+| `timing_margin_odd_early_ps` | 24.38 | 21.79 | 27.4 |
+| `timing_margin_odd_late_ps` | 32.22 | 28.6 | 31.23 |
+| `model_timing_margin_early_ps` | 27.54 | 26.47 | 29.15 |
+| `model_timing_margin_late_ps` | 29.08 | 23.43 | 29.52 |
+| `model_ckrx_error_ps` | 0.006071 | 0.2027 | -0.0317 |
+| `model_p0_error_ps` | -0.2387 | -0.304 | -0.2077 |
+| `model_pi_error_ps` | 1.896 | 1.925 | 1.305 |
+| `model_odd_sample_error_ps` | 1.305 | 2.616 | 0.6797 |
+| `model_tx_edge_error_mean_ps` | 0.01701 | -0.03029 | 0.02092 |
+| `model_tx_edge_error_spread_ps` | 1.282 | 1.673 | 1.133 |
+| `code` | 70 | 13 | 117 |
+| `cal_code_even` | -3 | -3 | -3 |
+| `cal_code_odd` | -5 | -5 | -5 |
+| `offset_even_before_mv` | -2.253 | -3.5 | -1.788 |
+| `offset_odd_before_mv` | -4.996 | -6.387 | -4.473 |
+| `offset_even_after_mv` | 0.7122 | -0.04764 | 0.8203 |
+| `offset_odd_after_mv` | 0.8567 | 0.6812 | 0.8285 |
+| `offset_bracket_max_mv` | 1.086 | 1.069 | 0.7425 |
 | `model_train_errors` | 0 | 0 | 0 |
 | `model_train_lanes_trained` | 17 | 17 | 17 |
 | `model_train_window_lane0` | 120 | 107 | 123 |
 | `skew_ps` | 28.34 | 28.34 | 28.34 |
-| `sampling_delay_ps` | 3.24 | 4.189 | 2.362 |
-| `vref_mv` | 349.9 | 332.5 | 367.5 |
-| `model_vref_mv` | 349.6 | 332.1 | 367.2 |
-| `cks_even_to_odd_ps` | 61.05 | 59.73 | 61.78 |
-| `cks_spacing_error_ps` | -1.451 | -2.765 | -0.7225 |
-| `cks_high_ps` | 63.15 | 61.65 | 64 |
-| `energy_tx_pj_per_bit` | 0.004228 | 0.004004 | 0.004853 |
-| `energy_drv_pj_per_bit` | 0.1023 | 0.09915 | 0.09508 |
-| `energy_pi_pj_per_bit` | 0.04502 | 0.03735 | 0.05451 |
-| `energy_rx_pj_per_bit` | 0.02626 | 0.02032 | 0.03532 |
-| `energy_clock_lane_share_pj_per_bit` | 0.01169 | 0.01054 | 0.01115 |
-| `energy_bench_ck8_pj_per_bit` | 0.03847 | 0.007065 | 0.03756 |
-| `energy_bench_phases_pj_per_bit` | 0.003032 | 0.002641 | 0.003489 |
+| `sampling_delay_ps` | 3.358 | 4.235 | 2.421 |
+| `vref_mv` | 349.8 | 332.4 | 367.5 |
+| `model_vref_mv` | 349.8 | 332.4 | 367.3 |
+| `cks_even_to_odd_ps` | 61.05 | 59.74 | 61.77 |
+| `cks_spacing_error_ps` | -1.452 | -2.761 | -0.7298 |
+| `cks_high_ps` | 63.16 | 61.65 | 64 |
+| `energy_tx_pj_per_bit` | 0.004227 | 0.003997 | 0.00486 |
+| `energy_drv_pj_per_bit` | 0.1023 | 0.09909 | 0.09509 |
+| `energy_pi_pj_per_bit` | 0.045 | 0.03737 | 0.05452 |
+| `energy_rx_pj_per_bit` | 0.02614 | 0.02027 | 0.03521 |
+| `energy_clock_lane_share_pj_per_bit` | 0.0117 | 0.01054 | 0.01117 |
+| `energy_bench_ck8_pj_per_bit` | 0.001036 | 0.0008594 | 0.001294 |
+| `energy_bench_phases_pj_per_bit` | 0.002887 | 0.002475 | 0.003304 |
 | `energy_multiphase_estimate_pj_per_bit` | 0.03 | 0.03 | 0.03 |
-| `energy_pj_per_bit` | 0.261 | 0.2111 | 0.272 |
-| `setup_even_retime_ps` | 95.39 | 84.34 | 103.7 |
-| `hold_even_retime_ps` | 18.83 | 26.49 | 13.51 |
-| `setup_even_level1_ps` | 71.19 | 73.61 | 68.99 |
-| `hold_even_level1_ps` | 46.97 | 41.87 | 50.78 |
-| `setup_odd_level1_ps` | 62.5 | 62.16 | 63.5 |
-| `hold_odd_level1_ps` | 50.4 | 45 | 53.02 |
-| `setup_even_level2a_ps` | 135.1 | 138.8 | 132.3 |
-| `hold_even_level2a_ps` | 101.6 | 91.09 | 108 |
-| `setup_even_level2b_ps` | 134.7 | 138.2 | 132.2 |
-| `hold_even_level2b_ps` | 102.7 | 96.06 | 108.3 |
-| `setup_odd_level2a_ps` | 134.9 | 138.8 | 132.6 |
-| `hold_odd_level2a_ps` | 102 | 91.27 | 108 |
-| `setup_odd_level2b_ps` | 134.2 | 137.8 | 132.1 |
-| `hold_odd_level2b_ps` | 101.5 | 90.88 | 107.5 |
-| `setup_gear_q0_ps` | 235.6 | 228.9 | 240.7 |
-| `hold_gear_q0_ps` | 259.7 | 264.8 | 256.1 |
-| `setup_gear_q1_ps` | 235.4 | 229.5 | 240.6 |
-| `hold_gear_q1_ps` | 259.4 | 265.4 | 255.9 |
-| `setup_gear_q2_ps` | 235.5 | 230.2 | 239.8 |
-| `hold_gear_q2_ps` | 260.2 | 266.6 | 256.3 |
-| `setup_gear_q3_ps` | 236 | 229.7 | 239.1 |
-| `hold_gear_q3_ps` | 260 | 264.2 | 255.6 |
-| `setup_gear_q4_ps` | 236.4 | 230.2 | 239.4 |
-| `hold_gear_q4_ps` | 259.7 | 265.1 | 256.2 |
-| `setup_gear_q5_ps` | 235.8 | 229.4 | 240.5 |
-| `hold_gear_q5_ps` | 259.8 | 265.2 | 256.3 |
-| `setup_gear_q6_ps` | 235.8 | 228.3 | 240.1 |
-| `hold_gear_q6_ps` | 260 | 265.6 | 256.3 |
-| `setup_gear_q7_ps` | 235.8 | 229.2 | 240.5 |
-| `hold_gear_q7_ps` | 260.5 | 266.1 | 256.3 |
+| `energy_pj_per_bit` | 0.2233 | 0.2046 | 0.2354 |
+| `setup_even_retime_ps` | 95.45 | 84.3 | 103.6 |
+| `hold_even_retime_ps` | 18.81 | 26.55 | 13.48 |
+| `setup_even_level1_ps` | 71.21 | 73.77 | 69.04 |
+| `hold_even_level1_ps` | 46.67 | 42.06 | 50.91 |
+| `setup_odd_level1_ps` | 62.57 | 62.25 | 63.49 |
+| `hold_odd_level1_ps` | 50.32 | 44.92 | 53.16 |
+| `setup_even_level2a_ps` | 134.5 | 139 | 132.1 |
+| `hold_even_level2a_ps` | 101.7 | 91.07 | 108.1 |
+| `setup_even_level2b_ps` | 134.7 | 138.7 | 132.5 |
+| `hold_even_level2b_ps` | 102.4 | 95.84 | 108.3 |
+| `setup_odd_level2a_ps` | 134.7 | 138.9 | 132.9 |
+| `hold_odd_level2a_ps` | 101.9 | 91.28 | 108.2 |
+| `setup_odd_level2b_ps` | 134.4 | 137.9 | 132.4 |
+| `hold_odd_level2b_ps` | 102.2 | 91.08 | 107.8 |
+| `setup_gear_q0_ps` | 235.7 | 228.7 | 240.4 |
+| `hold_gear_q0_ps` | 259.3 | 264.3 | 255.9 |
+| `setup_gear_q1_ps` | 235.8 | 229.6 | 240.4 |
+| `hold_gear_q1_ps` | 259.1 | 265.4 | 255.7 |
+| `setup_gear_q2_ps` | 235.9 | 229.8 | 239.9 |
+| `hold_gear_q2_ps` | 260.3 | 265.7 | 255.7 |
+| `setup_gear_q3_ps` | 235.9 | 229.4 | 239.6 |
+| `hold_gear_q3_ps` | 259.4 | 263.7 | 255 |
+| `setup_gear_q4_ps` | 236.9 | 230.3 | 239.9 |
+| `hold_gear_q4_ps` | 260.4 | 265.3 | 256.2 |
+| `setup_gear_q5_ps` | 236.1 | 229.1 | 240 |
+| `hold_gear_q5_ps` | 259.8 | 265 | 256.2 |
+| `setup_gear_q6_ps` | 236 | 228.7 | 240.1 |
+| `hold_gear_q6_ps` | 259.7 | 265.9 | 256.2 |
+| `setup_gear_q7_ps` | 236.3 | 229.5 | 240.5 |
+| `hold_gear_q7_ps` | 260.2 | 266.2 | 256.7 |
 | `divider_start_tx4` | 0 | 0 | 0 |
 | `divider_start_tx2` | 0 | 0 | 0 |
 | `divider_start_rx4` | 1 | 1 | 1 |
 | `divider_start_rx2` | 1 | 1 | 1 |
-| `lane_sim_ns` | 25.1 | 25.1 | 25.1 |
-| `lane_timepoints_per_ns` | 894.2 | 816.7 | 1022 |
-| `sim_ns` | 62.56 | 62.56 | 62.56 |
-| `timepoints_per_ns` | 1014 | 985.5 | 1067 |
+| `lane_sim_ns` | 22.1 | 22.1 | 22.1 |
+| `lane_timepoints_per_ns` | 802.7 | 691.4 | 912.7 |
+| `sim_ns` | 68.08 | 68.08 | 68.08 |
+| `timepoints_per_ns` | 917.7 | 884.7 | 955.7 |
+| `core_minutes` | 37.57 | 34.16 | 41.11 |
 
 Eye widths are measured at +-50 mV about the reference on a 0.25 ps grid, the transistor pad
 resampled onto the replay's grid; `model_eye_error_pct` is the difference of the two widths over
@@ -129,17 +130,21 @@ demultiplexers, dividers, rx_vref), a seventeenth of the forwarded clock's ser2,
 (DR-17), the charge the bench's CK8T sources and the eight phase outputs deliver, and the
 multiphase generator the bench stands in for as a stated model estimate of 0.03 pJ/bit (DR-13).
 The aggressors' drivers are not charged to the lane. The rows: `energy_per_bit_typ` (at most
-1.2 pJ/bit) and the stretch row `energy_per_bit` (at most 0.5 at every corner) are met. The bench
-CK8T term rose from 0.005 to 0.038 pJ/bit at typ once the calibration phase was put in front of the
-PRBS; the ideal CK8T source shows current at flat clock levels in the earlier runs too, so this term
-is not trusted and is left in the total as an overestimate (open).
+1.2 pJ/bit) and the stretch row `energy_per_bit` (at most 0.5 at every corner) are met. The bench's
+CK8T sources are charged by the charge each rising edge delivers, summed with its sign. The
+earlier figure summed only the positive current, and an ideal source into a capacitance rings in
+sign from step to step at flat levels under the trapezoidal rule, so it read 0.038 pJ/bit at typ
+against 0.001 now (measurements document, the bench clocks' energy). The lane's
+`core_minutes` is the CPU of the bench's simulators and model builds while the sign-off ran every
+bench at once on 8 cores. The deck itself took 69.5 / 56.3 / 75.7 CPU-s per simulated ns at typ / slow / fast there, with
+every core busy, and about 40 on a quiet machine.
 
 ## The lane with every wire load doubled (`make wire2x`)
 
 ASAP7 has no analog layout here, so the layout step is taken as every wire load doubled (`wire = 2`:
 each local net's 0.15 fF becomes 0.3 fF, and the hierarchy files' top-net loads double too). The
-wire = 1 columns are the sign-off figures above (XXW1RUN). The wire = 2 runs were made on the same
-circuits: `make wire2x` in a fresh clone of e8cdd2b (`signoff sim signoff/ondrel.toml pi lane
+wire = 1 columns are the sign-off figures above (sign-off of 4ea9353). The wire = 2 runs were made
+on the same circuits: `make wire2x` in a fresh clone of e8cdd2b (`signoff sim signoff/ondrel.toml pi lane
 --corner typ,slow,fast --at wire=2`), of which the lane at typ and slow finished; its lane at fast
 stopped in its block measurements on the serialiser deck's operating point, and its three PI runs
 met signoff's 30-minute time-out while other runs shared the machine. Those four were made again at
@@ -151,20 +156,28 @@ sign-off's 9 ns (22.1 ns). Every `signoff sim` exits non-zero because the rows o
 wake modes, not built yet, have no figure. Schematic throughout; the lane sends 184 bits of PRBS7
 with 8 mV of mismatch on every device and calibrates its slicers in its own deck.
 
-| figure | typ, wire = 1 / 2 | slow, wire = 1 / 2 | fast, wire = 1 / 2 |
-|---|---|---|---|
-| lane `errors` / `bits` | XXW1_ERR_T / 0 / 160 | XXW1_ERR_S / 0 / 152 | XXW1_ERR_F / 0 / 152 |
-| lane `eye_width_ui` (pad, +-50 mV) | XXW1_EYE_T / 0.864 | XXW1_EYE_S / 0.720 | XXW1_EYE_F / 0.904 |
-| lane `model_eye_error_pct` | XXW1_MEE_T / 1.39 | XXW1_MEE_S / 1.67 | XXW1_MEE_F / 0.88 |
-| lane `timing_margin_early_ps` / `timing_margin_late_ps` | XXW1_M_T / 24.45 / 30.20 | XXW1_M_S / 18.20 / 27.72 | XXW1_M_F / 26.87 / 30.61 |
-| lane `code` | XXW1_C_T / 56 | XXW1_C_S / 241 | XXW1_C_F / 108 |
-| lane `energy_pj_per_bit` | XXW1_E_T / 0.227 | XXW1_E_S / 0.209 | XXW1_E_F / 0.240 |
-| pi `inl_deg` | XXW1_INL_T / 2.09 | XXW1_INL_S / 2.75 | XXW1_INL_F / 1.39 |
-| pi `min_step_deg` (above 0: monotonic) / `max_step_deg` | XXW1_ST_T / 1.21 / 2.71 | XXW1_ST_S / 1.12 / 3.10 | XXW1_ST_F / 1.14 / 2.23 |
-| pi `duty_error_ps` | XXW1_D_T / 0.72 | XXW1_D_S / 1.49 | XXW1_D_F / 0.58 |
-| pi `min_high_ps` / `min_low_ps` (DR-5) | XXW1_HL_T / 61.29 / 61.21 | XXW1_HL_S / 59.06 / 61.53 | XXW1_HL_F / 62.01 / 61.55 |
+| figure | typ, wire = 1 | typ, wire = 2 | slow, wire = 1 | slow, wire = 2 | fast, wire = 1 | fast, wire = 2 |
+|---|---|---|---|---|---|---|
+| lane `errors` / `bits` | 0 / 160 | 0 / 160 | 0 / 152 | 0 / 152 | 0 / 152 | 0 / 152 |
+| lane `eye_width_ui` (pad, +-50 mV) | 0.868 | 0.864 | 0.744 | 0.720 | 0.908 | 0.904 |
+| lane `model_eye_error_pct` | 0.46 | 1.39 | 0.54 | 1.67 | 0.88 | 0.88 |
+| lane `timing_margin_early_ps` | 24.38 | 24.45 | 21.79 | 18.20 | 27.40 | 26.87 |
+| lane `timing_margin_late_ps` | 31.53 | 30.20 | 26.23 | 27.72 | 31.01 | 30.61 |
+| lane `code` | 70 | 56 | 13 | 241 | 117 | 108 |
+| lane `energy_pj_per_bit` | 0.223 | 0.227 | 0.205 | 0.209 | 0.235 | 0.240 |
+| pi `inl_deg` | 2.11 | 2.09 | 2.57 | 2.75 | 1.27 | 1.39 |
+| pi `min_step_deg` (above 0: monotonic) | 1.23 | 1.21 | 1.15 | 1.12 | 1.13 | 1.14 |
+| pi `max_step_deg` | 2.59 | 2.71 | 2.95 | 3.10 | 2.19 | 2.23 |
+| pi `duty_error_ps` | 0.50 | 0.72 | 1.84 | 1.49 | 0.36 | 0.58 |
+| pi `min_high_ps` / `min_low_ps` (DR-5) | 61.06 / 61.48 | 61.29 / 61.21 | 58.82 / 61.99 | 59.06 / 61.53 | 61.83 / 61.77 | 62.01 / 61.55 |
 
-Every lane and PI row holds at every corner with the wire loads doubled. XXW1_MOVES At e217cf5 the lane at
+Every lane and PI row holds at every corner with the wire loads doubled. The pad eye narrows by
+0.004 UI at typ and fast and by 0.024 UI at slow, and the early timing margin at slow falls from
+21.79 to 18.20 ps, the largest move of a margin. The trained code moves by 14 codes at typ, 28 at
+slow (13 to 241, down through 0) and 9 at fast. The PI's INL moves by 0.18 deg or less and its
+smallest step by 0.03 deg or less, so it stays monotonic.
+
+At e217cf5 the lane at
 slow with wire = 2 stopped in its block measurements because ser8 kept d4 and d5 high when they
 fell. The cause was a 1-fin input inverter in front of the level-2 flop of ser2's d0 path, which
 delayed each capture past the master's closing edge. The inverter now sits behind the flop
@@ -173,7 +186,7 @@ falling and 23.8 ps rising (Blocks, ser8).
 
 ## The model (bench `model`, model)
 
-Runs: bench `model` in the sign-off of a90f51e at each corner; it measures the block parameters
+Runs: bench `model` in the sign-off of 4ea9353 at each corner; it measures the block parameters
 itself, with the same decks and seeds as the lane run above, and writes the driver's strength code
 of the corner into CTRL.
 Case `train` brings up 16 lanes and the spare with the real `lane_logic`, draws each lane's skew
@@ -186,15 +199,17 @@ cancel.
 | `errors` (the bench's comparison plus the logic's checkers, 16 product lanes) | 0 | 0 | 0 |
 | bits checked on every product lane after `link_active` | 256 | 256 | 256 |
 | `lanes_trained` (of 17) | 17 | 17 | 17 |
-| `train_time_us` (reset release to every lane active, on the 100 MHz reference) | 7.99 | 7.76 | 7.92 |
+| `train_time_us` (reset release to every lane active, on the 100 MHz reference) | 7.84 | 7.67 | 7.88 |
 | `cal_timeout_cases` / `cal_timeout_misses` | 1 / 0 | 1 / 0 | 1 / 0 |
-| eye window found by the search for lane 0 | 119 codes | 109 codes | 123 codes |
+| eye window found by the search for lane 0 | 119 codes | 108 codes | 123 codes |
+| `core_minutes` (with the block measurements) | 17.6 | 17.2 | 16.9 |
 
 Rows `model_errors`, `model_lanes_trained`, `model_train_time` (at most 20 us) and
 `model_cal_timeout_*` are met at every corner. The model's part of each lane run above (lane 0
 with the lane's skew) also trained 17 lanes with no error. The planted fault
 `tests/faults/rx_slicer_weak_trim_sink.patch` (the slicer's trim sink at 4 fins instead of 18)
-must make the model bench read fewer than 17 trained lanes. Checked by hand in parts: the
+must make the model bench read fewer than 17 trained lanes, and does so at every corner in the same
+sign-off. Checked by hand in parts before: the
 measurement decks' slicer scans on the patched netlist at typ measured every trim bit with its
 sign, at 0.17 to 10.7 mV (about a quarter of the design's), and the model bench on the typ
 parameters of the lane run with every trim step scaled by 0.25 read 0 trained lanes and 4096
@@ -202,20 +217,23 @@ errors.
 
 ## The logic (bench `logic`)
 
-Run: bench `logic` in the sign-off of a90f51e, on the stated nominal parameter set
+Run: bench `logic` in the sign-off of 4ea9353, on the stated nominal parameter set
 `tests/cases/model_params_nominal.txt` (no measured value; see the logic bench document).
 
 | figure | value |
 |---|---|
 | `failures` (failed checks, plus any case that could not run) | 0 |
-| `checks` | 1621 |
+| `checks` | 2169 |
 | `reset_unknown_outputs` / `reset_outputs_checked` (Icarus reset test) | 0 / 29122 |
-| cases ending ACTIVE, status 0: `train`, `cal_timeout`, `dead_lane` (lane 5 remapped), `dead_at_check` (lane 12 remapped), `clock_late`, `second_eye`, `prbs23`, `prbs31` (no checker error) | 8 of 8 |
+| cases ending ACTIVE, status 0: `train`, `cal_timeout` (lane 11 remapped), `dead_lane` (lane 5 remapped), `dead_at_check` (lane 12 remapped), `clock_late` (5 us), `clock_late_0u4`, `clock_late_2u0`, `clock_late_8u0` (DR-30), `second_eye`, `prbs23`, `prbs31` (no checker error) | 11 of 11 |
 | cases ending FAIL as stated: `clock_absent` (status 1, count 0), `clock_6g4` (status 1, count 100), `clock_4g8` (status 1, count 75), `clock_stop` (status 2) | 4 of 4 |
 | clock detect count a 1 us window at 8 GHz | 125 |
+| `core_minutes` / `wall_s` (four simulator processes at once) | 10.7 / 236 |
 
 Rows `logic_failures`, `logic_checks`, `logic_reset_unknowns` and `logic_reset_outputs` are met.
-The planted fault `tests/faults/prbs_chk_single_constant_word.patch` must fail the bench.
+The planted fault `tests/faults/prbs_chk_single_constant_word.patch` must fail the cases `prbs23`
+and `prbs31` (`python3 bench/logic.py --case prbs23 --case prbs31`, which prints `logic: 2 checks
+failed` and exits 1 under it), and does so in the same sign-off.
 
 ## Blocks
 
@@ -255,17 +273,19 @@ The planted fault `tests/faults/prbs_chk_single_constant_word.patch` must fail t
 | rx_slicer | trim range, code -63 / +63 | +74.4 / -78.0 mV | +91.4 / -99.2 mV | +64.4 / -63.6 mV | same |
 | rx_slicer | trim steps that do not move the trip the right way | 0 | 0 | 0 | same |
 | rx_slicer | memory: trip after a 1 minus after a 0, worst of codes -63, 0, +63 | 0.25 mV | 0.48 mV | 0.19 mV | same |
-| rx_slicer | offset left after calibration, worst of 20 seeds and both input modes | 1.71 mV (bench fails: seed 4 times out) | 1.36 mV | 2.66 mV | bench `slicer` in the sign-off of a90f51e |
-| rx_slicer | offset before calibration, worst of 20 seeds | 32.4 mV | 34.5 mV | 31.9 mV | same |
-| rx_slicer | LSB under mismatch: mean (smallest, largest seed) | 1.22 (1.03, 1.41) mV | 1.52 (1.31, 1.74) mV | 1.06 (0.89, 1.24) mV | same |
+| rx_slicer | offset left after calibration, worst of 20 seeds and both input modes (40 calibrations a corner, none timed out) | 1.83 mV | 1.74 mV | 2.56 mV | bench `slicer` in the sign-off of 4ea9353 |
+| rx_slicer | offset before calibration, worst of 20 seeds | 32.2 mV | 35.1 mV | 32.3 mV | same |
+| rx_slicer | trim range under mismatch, code +63 / -63, worst seed | +67.1 / -60.9 mV | +82.8 / -78.8 mV | +58.1 / -50.3 mV | same |
+| rx_slicer | LSB under mismatch: mean (smallest, largest seed) | 1.22 (1.02, 1.41) mV | 1.52 (1.31, 1.74) mV | 1.06 (0.88, 1.24) mV | same |
+| rx_slicer | slicer bench `core_minutes` | 6.9 | 6.9 | 7.2 | same |
 | rx_lane | ideal PRBS7 input: errors / bits | 0 / 168 | 0 / 168 | not run | `python3 bench/rx.py lane` with the slicer before its trim redesign; not run since |
 | rx_lane | smallest setup / hold at the handoffs | 59.3 / 14.7 ps | 59.7 / 17.5 ps | not run | same |
 | rx_vref | VDD/2 divider current | 70 uA | | | from its resistors |
-| PI | INL (256 codes, line of fixed slope, offset fitted) | 2.11 deg | 2.57 deg | 1.27 deg | sign-off at 3a0c219 (bench `pi`); the same figures from the sign-off run of c134e76, stopped after its pi, channel and logic benches |
-| PI | smallest / largest step | 1.23 / 2.59 deg | 1.16 / 3.05 deg | 1.13 / 2.19 deg | same |
-| PI | INL of subset A / subset B / pi_avg output alone | 7.13 / 6.99 / 1.44 deg | 4.87 / 4.97 / 1.36 deg | 9.62 / 9.45 / 1.20 deg | same |
+| PI | INL (256 codes, line of fixed slope, offset fitted) | 2.11 deg | 2.57 deg | 1.27 deg | bench `pi` in the sign-off of 4ea9353 (four decks of 64 codes side by side) |
+| PI | smallest / largest step | 1.23 / 2.59 deg | 1.15 / 2.95 deg | 1.13 / 2.19 deg | same |
+| PI | INL of subset A / subset B / pi_avg output alone | 7.13 / 7.00 / 1.44 deg | 4.87 / 4.98 / 1.36 deg | 9.62 / 9.46 / 1.20 deg | same |
 | PI | CKS duty error, worst code | 0.50 ps | 1.84 ps | 0.36 ps | same |
 | PI | DR-5: shortest CKS high / low across the 8 boundary codes, lines skewed +-20 ps | 61.1 / 61.5 ps | 58.8 / 62.0 ps | 61.8 / 61.8 ps | same |
 | PI | supply current (PI with c2c) | 943 uA | 860 uA | 1060 uA | same |
-| PI | INL / smallest step with every wire load doubled | 2.09 / 1.21 deg | 2.75 / 1.12 deg | 1.39 / 1.14 deg | same, `wire = 2` |
-| PI | transient simulated a run (DR-10) | 76.6 ns | 76.6 ns | 76.6 ns | same |
+| PI | INL / smallest step with every wire load doubled | 2.09 / 1.21 deg | 2.75 / 1.12 deg | 1.39 / 1.14 deg | `signoff sim ... pi --corner C --at wire=2` at 8c1bb9a |
+| PI | transient simulated a run (DR-10) / `core_minutes` | 81.1 ns / 19.5 | 81.1 ns / 19.2 | 81.1 ns / 18.7 | bench `pi` in the sign-off of 4ea9353 |

@@ -338,9 +338,17 @@ at the typical corner unless named.
   now carry mismatch that the model's edges, measured without it, do not: the TX edge spread rose
   from 1.05 to 1.66 ps and the transistor eye narrowed by 1.25 ps a side. The resized driver's
   wider eye (0.748 UI at slow without mismatch) leaves the same picoseconds a smaller share; the
-  sign-off of a90f51e gives the figure now (datasheet).
+  sign-off of 4ea9353 reads 0.54 % at slow (datasheet).
 - **At slow with the calibration in front, the lane checks 152 bits, not 160**: the last 2 GHz
   capture edge falls 1.6 ps past the checked window's end. Still above the 127 bits of its row.
+- **CI took 61 minutes against the 60 it must stay within** (`.ci/run` in a fresh clone of eb86723,
+  3668 s: 49 minutes of benches, 12 of planted faults). Cause: the sign-off runs up to eight bench
+  runs at once, and the PI sweep's four decks and the block measurements' three workers put about
+  27 simulators on the 8 cores. The lane's block measurements took 21 minutes of wall time for 15
+  CPU-minutes, so its deck started 24 minutes in, and the three decks then ran alone for 20
+  minutes. Fix: under the sign-off every bench but the lane runs at nice 10, so the lane's chain
+  takes the cores first and the other benches fill the rest (`.ci/run` of 4ea9353: 3334 s, the
+  lane's block measurements 7.7 minutes of wall time, the benches done 40 minutes in).
 
 ## Crossed corners
 

@@ -325,7 +325,8 @@ lane bench's deck at 584ee48 (code 71) the current at flat CK8T levels changed s
 outputs drive their loads through the phase source's 100-ohm resistors and show no ringing; their
 term went from 0.00303 to 0.00288 pJ/bit on that deck's waveforms, because the window stops at the
 middle of the high phase. The lane's total at typ is 0.2234 pJ/bit in the run of d3b1eb9 (0.261 in
-the sign-off of a90f51e); the datasheet's energy table still carries the old CK8T term. The
+the sign-off of a90f51e). The sign-off of 4ea9353 reads 0.00104 pJ/bit for CK8T and 0.2233 pJ/bit
+in all at typ, as the datasheet gives. The
 known-answer test drives a capacitance with a clock through the trapezoidal rule, ringing included
 (`tests/test_lane.py`, DriverEnergy).
 
