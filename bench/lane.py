@@ -246,7 +246,7 @@ class Lane:
         L.append(f"Bhalf_tx half_tx 0 V={self.vdd if mode['kind'] == 'half' else 0.0:.6g}")
         L.append("Xtxc ck8 ck8b txen half_tx rck rckb vdd_tx 0 tx_clk")
         L += self.top_wire(["txen", "half_tx", "rck", "rckb"])
-        L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8")
+        L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb vdd_ctl 0 ser_q ck2t ck2tb vdd_tx 0 ser8")
         L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
         gap = mode.get("park")
         if gap:
@@ -401,7 +401,7 @@ class Lane:
         tag = "_half" if half else ""
         body = [f"Vtxen txen 0 {self.vdd:.6g}", f"Vhalf_tx half_tx 0 {self.vdd if half else 0.0:.6g}",
                 "Xtxc ck8 ck8b txen half_tx rck rckb vdd_tx 0 tx_clk",
-                "Xser 0 0 0 0 0 0 0 0 rck rckb vdd_ctl ser_q ck2t ck2tb vdd_tx 0 ser8",
+                "Xser 0 0 0 0 0 0 0 0 rck rckb vdd_ctl 0 ser_q ck2t ck2tb vdd_tx 0 ser8",
                 "Cld ser_q 0 {2f*cscale}"] + self.top_wire(["ser_q", "ck2t", "ck2tb", "rck", "rckb"]) + self.ic_lines(rx=False)
         txt = self.deck("TX clock pre-run" + (" at half speed" if half else ""), body, 3e-9 if half else 2e-9,
                         ["v(ck2t)"], f"ck2{tag}.dat")

@@ -633,7 +633,7 @@ def deck_tx_clock(run):
     lines = []
     for k, half in ((0, "0"), (1, "vdd")):
         lines += [f"Xtc{k} ck8 ck8b vdd {half} rck{k} rckb{k} vdd 0 tx_clk",
-                  f"Xser{k} 0 0 0 0 0 0 0 0 rck{k} rckb{k} vdd q{k} c2{k} c2b{k} vdd 0 ser8",
+                  f"Xser{k} 0 0 0 0 0 0 0 0 rck{k} rckb{k} vdd 0 q{k} c2{k} c2b{k} vdd 0 ser8",
                   f"Cq{k} q{k} 0 {{2f*cscale}}",
                   sim.div2_ic(f"xtc{k}.xh", 0), sim.div2_ic(f"xser{k}.xdiv4", 0), sim.div2_ic(f"xser{k}.xdiv2", 0)]
     deck = "\n".join([
@@ -721,7 +721,7 @@ def deck_ser8(run):
         "* ser8 into its tx_drv: delays, edge and the victim's responses (bench/measure.py)", run.pre,
         f".include {sim.ROOT / 'spice' / 'ser8.sp'}",
         "Vdd vdd 0 {vdd}", ck8_sources(vdd, rises, falls), *src,
-        "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd ser_q ck2t ck2tb vdd 0 ser8",
+        "Xser d0 d1 d2 d3 d4 d5 d6 d7 ck8 ck8b vdd 0 ser_q ck2t ck2tb vdd 0 ser8",
         f"Xdrv ser_q {sim.driver_enables('vdd')} 0 tv vdd 0 tx_drv",
         f"Xda1 0 {sim.driver_enables('vdd')} 0 ta1 vdd 0 tx_drv", f"Xda2 0 {sim.driver_enables('vdd')} 0 ta2 vdd 0 tx_drv",
         "Rqc tc 0 {40*rscale}",

@@ -68,7 +68,7 @@ vsup vdd 0 {{vdd}}
 vck ck 0 pulse(0 {{vdd}} {tp/2} {TR_CK} {TR_CK} {tp/2-TR_CK} {tp})
 vckb ckb 0 pulse({{vdd}} 0 {tp/2} {TR_CK} {TR_CK} {tp/2-TR_CK} {tp})
 ven en 0 pwl(0 {{vdd}} {t_off} {{vdd}} {t_off+20e-12} 0 {t_on} 0 {t_on+20e-12} {{vdd}})
-Xd ck ckb en q qb vdd 0 div2
+Xd ck ckb en 0 q qb vdd 0 div2
 Cq q 0 {{5f*cscale}}
 Cqb qb 0 {{5f*cscale}}
 {wire(["ck", "ckb", "en", "q", "qb"])}
@@ -239,7 +239,7 @@ def deck_prbs(d, pre, vdd, hdr_chan):
     for k in range(8):
         vals = [vdd * tx[8 * w + k] for w in range(WORDS)]
         L.append(f"vd{k} d{k} 0 pwl({pwl(change[:WORDS - 1], vals, TR_D)})")
-    L += ["Xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb en q ck2 ck2b vdd_ser 0 ser8",
+    L += ["Xser d0 d1 d2 d3 d4 d5 d6 d7 ck ckb en 0 q ck2 ck2b vdd_ser 0 ser8",
           f"Xdrv q {sim.driver_enables('hi')} 0 pad vdd_drv 0 tx_drv",
           channel_lines(),
           wire([f"d{k}" for k in range(8)] + ["ck", "ckb", "en", "hi", "q", "ck2", "ck2b", "pad"]
@@ -428,8 +428,8 @@ ven en 0 {{vdd}}
 vlo lo 0 0
 {clock_src("{vdd}")}
 va0 a0 0 pwl({src})
-Xdiv4 ck ckb en ck4 ck4b vdd 0 div2
-Xdiv2 ck4 ck4b en ck2 ck2b vdd 0 div2
+Xdiv4 ck ckb en 0 ck4 ck4b vdd 0 div2
+Xdiv2 ck4 ck4b en 0 ck2 ck2b vdd 0 div2
 Xut a0 lo ck4b ck4 b0 vdd 0 ser2
 Xl2 lo lo ck4b ck4 b1 vdd 0 ser2
 Xl3 b0 b1 ck ckb q vdd 0 ser2

@@ -1,6 +1,6 @@
-* div2: static divide-by-two, true-complement outputs, glitch-free enable
+* div2: static divide-by-two, true-complement outputs, glitch-free enable, preset
 
-.subckt div2 ck ckb en q qb vdd vss
+.subckt div2 ck ckb en rst q qb vdd vss
 
 * enable latch, transparent while ck low
 Nen_tn en ckb enx vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ en is slow: a minimum input gate
@@ -43,6 +43,9 @@ Ns_kn1 slv gckb skn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keepe
 Ns_kn2 skn slvb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper data device
 Ns_kp1 slv gck skp vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper, on while gck low
 Ns_kp2 skp slvb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper data device
+
+* preset to q = 0 while en holds gck low: the master follows the slave
+Ns_rst slv rst vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ 2 fins beat the two 1-fin keeper pmos in series
 
 * output inverters
 Nq_n q slvb vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ drives a ser2 column plus the next divider (~5 fF)

@@ -11,7 +11,7 @@ XV aop aon bop bon vop von nbias vdd vss pi_avg
 XC vop von en ckp ckpb ckt vdd vss pi_c2c
 XI iref nbias vdd vss pi_bias
 * half-speed divider (hen low freezes it) and the mode muxes to the slicers' clocks
-XH ckp ckpb hen ckh ckhb vdd vss div2
+XH ckp ckpb hen vss ckh ckhb vdd vss div2
 XMA ckp ckh half cks vdd vss ck_mux2
 XMB ckpb ckhb half cksb vdd vss ck_mux2
 * wire loads

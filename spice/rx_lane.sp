@@ -7,8 +7,8 @@ Xse in ref cks cal te0 te1 te2 te3 te4 te5 te6 se seb vdd vss rx_slicer $ even s
 Xso in ref cksb cal to0 to1 to2 to3 to4 to5 to6 so sob vdd vss rx_slicer $ odd slicer, CKSB rising
 Xre se cksb cks ser vdd vss rx_demux2_lat $ retimes the even decision while CKSB is high
 * dividers, 8 to 4 to 2 GHz
-Xdiv4 cks cksb en ck4 ck4b vdd vss div2 $ 8 -> 4 GHz, toggles on CKS rising
-Xdiv2 ck4 ck4b en ck2 ck2b vdd vss div2 $ 4 -> 2 GHz, toggles on ck4 rising
+Xdiv4 cks cksb en vss ck4 ck4b vdd vss div2 $ 8 -> 4 GHz, toggles on CKS rising
+Xdiv2 ck4 ck4b en vss ck2 ck2b vdd vss div2 $ 4 -> 2 GHz, toggles on ck4 rising
 * demultiplexers, level 1 on ck4 falling
 Xe1 ser ck4b ck4 e0 e1 vdd vss rx_demux2 $ even level 1, retimes on ck4 falling
 Xo1 so ck4b ck4 o0 o1 vdd vss rx_demux2 $ odd level 1, retimes on ck4 falling

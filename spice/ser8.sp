@@ -1,10 +1,10 @@
 * ser8: 8:1 serialiser tree (hierarchy)
 
 * d0 leaves first. d[7:0] are captured on ck2 rising, so they change on ck2 falling.
-.subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 ck ckb en q ck2 ck2b vdd vss
+.subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 ck ckb en rst q ck2 ck2b vdd vss
 * dividers, each toggling on its input's rising edge
-Xdiv4 ck ckb en ck4 ck4b vdd vss div2
-Xdiv2 ck4 ck4b en ck2 ck2b vdd vss div2
+Xdiv4 ck ckb en rst ck4 ck4b vdd vss div2
+Xdiv2 ck4 ck4b en rst ck2 ck2b vdd vss div2
 * level 1 at 2 GHz, bit-reversed pairs
 Xl1a d0 d4 ck2 ck2b a0 vdd vss ser2
 Xl1b d2 d6 ck2 ck2b a1 vdd vss ser2

@@ -66,6 +66,7 @@ state it had.
 |---|---|---|
 | `ck`, `ckb` | in | clock pair, up to 10.4 GHz at slow |
 | `en` | in | 1 divides, 0 freezes q and qb (taken while ck is low) |
+| `rst` | in | 1 with `en` low presets q = 0; tied low where no preset is needed |
 | `q`, `qb` | out | half-rate outputs, changing just after a rising ck edge |
 | `vdd`, `vss` | supply | |
 
@@ -80,6 +81,11 @@ Every latch is static: a transmission gate in, an inverter, and a clocked-invert
 only while the input gate is off. Every device is lvt so that the divider toggles at 10.4 GHz, 30 %
 above 8 GHz, at the slow corner. Each output inverter drives a ser2 column and the next divider,
 about 5 fF.
+
+The preset is one 2-fin nmos that pulls `slv` low. It acts while `en` holds the internal clock
+low, so the master follows the slave to the same state, and its 2 fins overcome the slave's keeper.
+The TX die's dividers take it from one reset so that they start in step; every other divider ties
+`rst` low.
 
 A bench starts a divider in a known state with `.ic` on its latch nodes while ck is low, the master
 following the slave. `sim.div2_ic(instance, state)` writes these lines.

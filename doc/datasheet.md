@@ -314,7 +314,7 @@ Analog blocks (one block a file in `spice/`; supplies last):
 
 | block | ports | function |
 |---|---|---|
-| `div2` | ck ckb en q qb vdd vss | static /2, `en` low freezes it |
+| `div2` | ck ckb en rst q qb vdd vss | static /2, `en` low freezes it, `rst` presets q = 0 |
 | `ser2` | d0 d1 ck ckb q vdd vss | 2:1 latch-and-mux |
 | `tx_drv` | a en0 en1 en2 en3 park pad vdd vss | driver of four segments; `park` drives the pad low |
 | `ck_gate` | ck ckb en gck gckb vdd vss | glitch-free clock gate (TX root clock) |
