@@ -160,6 +160,7 @@ Under the sign-off, one bench at one corner: `signoff sim signoff/ondrel.toml la
 | `flow/` | the logic's OpenROAD flow: `run.sh`, each part's configuration and SDC (doc/flow.md) |
 
 Conventions: every resistor is `{R*rscale}`, every capacitor `{C*cscale}`, each local net carries
-one wire load `{0.15f*wire*cscale}`, and every device carries `delvtrand={agauss(0,mm,1)}` with the
-mismatch sigma `mm` set to zero by every transistor bench of this cut (the model draws slicer
-mismatch itself).
+one wire load `{0.15f*wire*cscale}`, and every device carries `delvtrand={agauss(0,mm,1)}`. The
+mismatch sigma `mm` is 8 mV in the lane bench's decks and the slicer bench (fixed seeds), and in
+`bench/clk_rx.py --mismatch`; the other block benches and the block measurements set it to zero,
+and the model draws its slicers' mismatch itself.
