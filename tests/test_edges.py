@@ -12,13 +12,11 @@ import sim
 VDD = 0.7
 PS = 1e-12
 TCK = 125 * PS
-RUN = Path("/tmp/ondrel_run/tests")
 
 
 def run_folder(test):
-    """A fresh folder under the run folder, removed after the test."""
-    RUN.mkdir(parents=True, exist_ok=True)
-    d = tempfile.mkdtemp(prefix=type(test).__name__ + "_", dir=RUN)
+    """A fresh temporary folder, removed after the test."""
+    d = tempfile.mkdtemp(prefix=type(test).__name__ + "_")
     test.addCleanup(shutil.rmtree, d, ignore_errors=True)
     return Path(d)
 
