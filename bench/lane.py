@@ -17,7 +17,10 @@ import model  # noqa: E402
 
 
 def eye_plot_wanted():
-    return "SIGNOFF_DIR" not in os.environ and os.environ.get("SIGNOFF_WIRE", "1") in ("1", "1.0")
+    # doc/plots is written only by a run in the default folder
+    own_folder = any(a == "--run-dir" or a.startswith("--run-dir=") for a in sys.argv[1:])
+    return ("SIGNOFF_DIR" not in os.environ and not own_folder
+            and os.environ.get("SIGNOFF_WIRE", "1") in ("1", "1.0"))
 
 
 if __name__ == "__main__":

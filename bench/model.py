@@ -563,7 +563,8 @@ def main():
     by_hand = "SIGNOFF_DIR" not in os.environ
     if not by_hand and (args.params or args.run_dir):
         fail("under sign-off the model takes only the parameters measured in its own run: no --params or --run-dir")
-    plot = by_hand and os.environ.get("SIGNOFF_CORNER", "typ") == "typ"
+    # doc/plots is written only by a run in the default folder
+    plot = by_hand and not args.run_dir and os.environ.get("SIGNOFF_CORNER", "typ") == "typ"
     check_tools(args.rtl, measuring=not args.params, modules=["numpy"] + (["matplotlib"] if plot else []))
     import sim
     sim.background()

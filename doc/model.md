@@ -259,8 +259,9 @@ obey the PRBS7 recurrence, and counts every differing bit. It then takes a check
 the register port and reads each lane's checker bits and errors. `errors` is the sum of both counts.
 `lanes_trained` counts the lanes (spare included) whose status reads OK, with eye search and
 alignment both OK. `train_time_us` is the number of `ref_ck` periods from the reset release to
-`link_active`. Every lane's code and window width are printed, and in runs by hand at typ lane 0's
-pass map goes to the plot `doc/plots/training_typ.png`.
+`link_active`. Every lane's code and window width are printed, and in runs by hand at typ in the
+default run folder lane 0's pass map goes to the plot `doc/plots/training_typ.png` (a run given
+`--run-dir` leaves the plot alone).
 
 When the bring-up fails (a non-zero `seq_status`, or no `link_active` within `run_limit_us`), the case
 still ends normally, so that the failure shows in its figures rather than as a broken run. It lists
