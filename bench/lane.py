@@ -481,7 +481,7 @@ class Lane:
              # every bridge and the d_cosim itself default to 1 ns of delay
              f".model cal_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
              f".model cal_dac dac_bridge out_low=0 out_high={vdd:.6g} t_rise=5e-12 t_fall=5e-12",
-             f'.model cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+             f'.model cal_logic d_cosim simulation="ivlng" sim_args=["{sim.cosim_file(self.d, vvp)}"] delay=1e-12',
              f"Acal_in [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] cal_adc",
              f"Acal [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in outs)}] cal_logic",
              f"Acal_out [{' '.join('d_' + n for n in outs)}] [{' '.join(outs)}] cal_dac",

@@ -180,6 +180,18 @@ def preamble(d, cells, wire=None, mismatch_mv=0.0):
             f".param mm={mismatch_mv * 1e-3}\n")
 
 
+def cosim_file(d, vvp):
+    """How a deck run in folder d names an Icarus build for d_cosim: by its file name alone, since
+    ngspice lowers the case of the whole .model line, sim_args and all, and then runs in d. A build
+    elsewhere or a name with capitals fails here rather than as a calibration that never ran."""
+    vvp = Path(vvp)
+    if vvp.resolve().parent != Path(d).resolve():
+        fail(f"the co-simulation build {vvp} is not in the run folder {d}")
+    if vvp.name != vvp.name.lower() or any(c in vvp.name for c in " \"[]"):
+        fail(f"the co-simulation build's name {vvp.name!r} must be lower case, without spaces, quotes or brackets")
+    return vvp.name
+
+
 def try_run(d, name, deck):
     """Write deck NAME.sp in folder d and run ngspice; return (None, log) when it finished, or
     (reason, log) when it did not. For a caller with a stated second way (a uic rerun); any
@@ -204,11 +216,14 @@ def try_run(d, name, deck):
     _account(name, deck, log)
     # a deck that pauses on a `stop` (and resumes) prints this line, which is no failure
     checked = log.replace("doAnalyses: pause requested", "")
+    # d_cosim that cannot load its build warns, and the deck runs on without the logic
     bad = [m for m in ("timestep too small", "simulation(s) aborted", "doAnalyses:", "no such vector",
-                       "could not be found", "unknown subckt", "Error on line", "fatal") if m in checked]
+                       "could not be found", "unknown subckt", "Error on line", "fatal",
+                       "Unable to open input file", "mismatched XSPICE/co-simulator") if m in checked]
     if r.returncode != 0 or DONE not in log or bad:
         tail = "\n".join(log.splitlines()[-15:])
-        return f"ngspice run {d / name}.sp did not finish (exit {r.returncode}):\n{tail}", log
+        said = f", log says: {'; '.join(bad)}" if bad else ""
+        return f"ngspice run {d / name}.sp did not finish (exit {r.returncode}{said}):\n{tail}", log
     return None, log
 
 

@@ -300,7 +300,7 @@ def build_wrapper(d):
 
 
 def run_seed(d, seed, vdd, pre, vvp):
-    text, phases = deck(seed, vdd, pre, vvp)
+    text, phases = deck(seed, vdd, pre, sim.cosim_file(d, vvp))
     sim.run(d, f"cal_s{seed:02d}", text)
     t, v = sim.wrdata(d / f"cal_s{seed:02d}.txt")
     return measure_seed(t, v, phases, vdd)

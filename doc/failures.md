@@ -202,6 +202,15 @@ at the typical corner unless named.
 - **A second Icarus d_cosim instance in one ngspice process fails** ("This VVP simulation has
   already run and can not be reused"; private copies of libvvp.so abort in codespace_init). Fix: one
   d_cosim holding both slicers' calibrations (`bench/offset_cal_cosim_pair.sv`) in the lane deck.
+- **A run folder whose path held capitals stopped the lane bench** with "the even slicer's
+  calibration: not done". Cause: ngspice lowers the case of the whole `.model` line, so d_cosim's
+  `sim_args` named a file that does not exist. vvp printed "Unable to open input file", the
+  co-simulation came up with no ports, and the deck ran to its end without the logic and exited 0.
+  Fix: the lane and slicer benches keep the Icarus build in the run folder, where ngspice runs, and
+  pass it by its lower-case file name alone (`sim.cosim_file`). `sim.run` also fails a deck whose
+  log holds either message. A 20 ns deck of `offset_cal` alone in a folder named `Run_Folder`
+  showed both: by the file name its busy line rose after the start request, and by the absolute path
+  it stayed low and the run failed on the log's message.
 - **A mismatch seed written after the corner header was ignored** (ngspice keeps the first
   `.option seed` it reads). Fix: the benches write their seed ahead of the header.
 - **The slicer aperture is 7.0 ps at slow and 7.5 ps at ss, 0.665 V, -40 C** (bench `rx` at
