@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Block measurements for the model: every deck at the run's corner, written to model_params.txt."""
+import os
 import string
 import sys
 import time
@@ -18,7 +19,7 @@ TCK = 2 * UI
 CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
          "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate"]
 WL = "{0.15f*wire*cscale}"
-WORKERS = 3
+WORKERS = 3          # decks each slicer scan stage is dealt to, and decks run at once
 # Largest time step, as the lane deck's (bench/lane.py). The PI table keeps 1 ps: at 1.25 ps its
 # CKS edges drift away from the 1 ps run by up to 0.08 ps over its first nine codes.
 MAX_STEP = 1.25e-12
@@ -1342,15 +1343,25 @@ class Params(dict):
         return str(self.path)
 
 
+def jobs():
+    """Decks run at once: $MEASURE_JOBS, else WORKERS. The slicer scans are still dealt to WORKERS
+    decks, so the decks and their figures do not depend on it."""
+    text = os.environ.get("MEASURE_JOBS", str(WORKERS))
+    if not text.isdigit() or not 1 <= int(text) <= WORKERS:
+        sim.fail(f"MEASURE_JOBS must be a whole number from 1 to {WORKERS}, not {text!r}")
+    return int(text)
+
+
 def measure(run_dir):
     """Run every deck at the run's corner in run_dir, write model_params.txt there and return its
     values."""
     out = Path(run_dir) / "model_params.txt"
     out.unlink(missing_ok=True)
+    workers = jobs()
     cpu0 = sim.child_cpu_s()
     wall0 = time.time()
     run = Run(run_dir)
-    ex = ThreadPoolExecutor(WORKERS)
+    ex = ThreadPoolExecutor(workers)
     try:
         f_rx = ex.submit(lambda: rx_load_extract(*deck_rx_lane(run, "rx_lane", 9), run.vdd))
         f_ser = ex.submit(deck_ser8, run)

@@ -31,7 +31,9 @@ Up to three ngspice runs go at once, one thread each, and each deck runs in its 
 run folder. A deck that needs another's result waits for it: the PI table and a short deck at code 0
 (`cks_edges`) take their clock load from the `rx_lane` deck, and the slicer scans and the `rx_div`
 deck take CKS's edges from `cks_edges`, so they run beside the table instead of after it. Each
-slicer stage is dealt out to three decks that run side by side.
+slicer stage is dealt out to three decks that run side by side. `MEASURE_JOBS=1` or `2` lowers the
+number of runs at once on a shared machine. The stages are still dealt out to three decks, so the
+decks and every parameter stay the same.
 
 The largest time step is 1.25 ps, except in the PI decks, which keep 1 ps, and the slicer decks of
 the sampling function and the reset time, which run at 2 ps (see Cost). At 2 ps the PI table moves by 0.25 ps on average and up to 0.78 ps against the
