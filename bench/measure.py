@@ -1458,6 +1458,29 @@ def measure(run_dir):
     return Params(p, out)
 
 
+def measure_slicer(run_dir):
+    """The slicer's parameters alone, from the same decks as in measure(): the rx_lane deck for the
+    clock load, the CKS edges at code 0 that clock the slicer decks, the slicer scans and the noise
+    deck. Returns name -> value, a list for each trim table."""
+    run = Run(run_dir)
+    ex = ThreadPoolExecutor(jobs())
+    try:
+        f_noise = ex.submit(deck_noise, run)
+        rx = rx_load_extract(*deck_rx_lane(run, "rx_lane", 9), run.vdd)
+        cks_edges = deck_cks_edges(run, rx["cks_load_ff"], rx["cksb_load_ff"])
+        slc = slicer_scans(run, (cks_edges[0] / 0.6, cks_edges[1] / 0.6), ex, WORKERS)
+        noise = f_noise.result()
+    except BaseException as e:
+        ex.shutdown(wait=False, cancel_futures=True)
+        if isinstance(e, MeasureError):
+            sim.fail(f"bench/measure.py at {sim.corner()}: {e}")
+        raise
+    ex.shutdown()
+    sigma = gaussian_sigma(slc["slicer_aperture_ps"] * 1e-12)
+    slc["slicer_noise_mv"] = window_noise(noise["f"], noise["s"], sigma) * 1e3
+    return slc
+
+
 def deck_costs(run):
     """ns, time points per ns and analysis CPU-s of each deck, from its log."""
     rows = []

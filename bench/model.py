@@ -41,6 +41,7 @@ NOMINAL_ONLY = {"gate_delay_ps": 6.0, "half_sample_delay_ps": 18.0, "half_tx_del
 SEED_SETUP = 20261221             # every draw of the set-up below
 SEED_CALTIMEOUT = 5               # which slicer the time-out case moves
 CASES = ("wake", "caltimeout", "train_half")
+NOMINAL = ROOT / "tests" / "cases" / "model_params_nominal.txt"
 
 FIGURES = {
     "train": ["errors", "lanes_trained", "train_time_us", "sim_time_us"],
@@ -547,6 +548,49 @@ def self_test(run_dir):
     return not failed
 
 
+def slicer_on_nominal(run_dir):
+    """The nominal parameter set with the slicer's own parameters measured at this run's corner in
+    run_dir/measure, written to run_dir/model_params.txt."""
+    import measure
+    import sim
+    measured = {}
+    for name, value in measure.measure_slicer(run_dir / "measure").items():
+        for i, x in enumerate(value) if isinstance(value, list) else [(None, value)]:
+            measured[name if i is None else f"{name}.{i}"] = f"{float(x):.7g}"
+    absent = sorted(set(measured) - set(read_values(NOMINAL)))
+    if absent:
+        fail(f"the nominal set has no {', '.join(absent)}")
+    lines = [f"# Written by bench/model.py --bring-up: {NOMINAL.name} with the slicer's {len(measured)} "
+             f"parameters measured at corner {sim.corner()} in this run"]
+    for line in NOMINAL.read_text().splitlines():
+        name = line.split()[0] if line.split() else ""
+        if not name.startswith("#"):
+            lines.append(f"{name} {measured[name]}" if name in measured else line)
+    path = run_dir / "model_params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    values = read_values(path)
+    print(f"# measured slicer: offset {values['slicer_offset_mv']:+.2f} mV, trim range "
+          f"-{trim_range_mv(values, -1):.1f} / +{trim_range_mv(values, +1):.1f} mV", file=sys.stderr)
+    return path
+
+
+def bring_up(run_dir, params_file, rtl):
+    """One bring-up of all lanes, with the model bench's own set-up (case train): its figures, then a
+    failure in the model's own words when the logic's bring-up failed."""
+    import sim
+    params = read_values(params_file)
+    results, logs, walls, t_build = run_cases(run_dir, params_file, setup_values(params), ("train",), rtl)
+    train = results["train"]
+    for name in ("errors", "lanes_trained", "train_time_us", "sim_time_us"):
+        print(f"{name} = {train[name]:g}")
+    print(f"wall_s_train = {walls['train']:g}")
+    print(f"build_s = {t_build:g}")
+    sim.cost_figures()
+    m = re.search(r"^# (the bring-up failed: .*)$", logs["train"], re.M)
+    if m:
+        fail(f"case train: {m.group(1)}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--params", help="block parameters (model_params.txt) instead of bench/measure.py's; by hand only")
@@ -554,6 +598,9 @@ def main():
     ap.add_argument("--run-dir", help="run folder by hand (default /tmp/ondrel_run/model/bench)")
     ap.add_argument("--write-nominal", metavar="FILE", help="write the nominal parameter set and stop")
     ap.add_argument("--self-test", action="store_true", help="known answers and failing inputs, then stop")
+    ap.add_argument("--bring-up", action="store_true",
+                    help="the slicer's measurements on the nominal set of every other block, and one bring-up "
+                         "of the model (case train); fails when the logic's bring-up fails")
     args = ap.parse_args()
     if args.write_nominal:
         write_nominal(args.write_nominal)
@@ -563,14 +610,19 @@ def main():
     by_hand = "SIGNOFF_DIR" not in os.environ
     if not by_hand and (args.params or args.run_dir):
         fail("under sign-off the model takes only the parameters measured in its own run: no --params or --run-dir")
+    if args.bring_up and args.params:
+        fail("--bring-up measures the slicer itself: no --params")
     # doc/plots is written only by a run in the default folder
-    plot = by_hand and not args.run_dir and os.environ.get("SIGNOFF_CORNER", "typ") == "typ"
+    plot = by_hand and not args.run_dir and not args.bring_up and os.environ.get("SIGNOFF_CORNER", "typ") == "typ"
     check_tools(args.rtl, measuring=not args.params, modules=["numpy"] + (["matplotlib"] if plot else []))
     import sim
     sim.background()
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.run_dir or "/tmp/ondrel_run/model/bench").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
 
+    if args.bring_up:
+        bring_up(run_dir, slicer_on_nominal(run_dir), args.rtl)
+        return
     params_file = Path(args.params).resolve() if args.params else params_from_measure(run_dir)
     if not params_file.exists():
         fail(f"{params_file} is missing")

@@ -244,8 +244,10 @@ Rows `model_errors`, `model_lanes_trained`, `model_train_time` (at most 20 us) a
 `model_cal_timeout_*` are met at every corner. The model's part of each lane run above (lane 0
 with the lane's skew) also trained 17 lanes with no error. The planted fault
 `tests/faults/rx_slicer_weak_trim_sink.patch` (the slicer's trim sink at 4 fins instead of 18)
-must make the model bench read fewer than 17 trained lanes, and does so at every corner in the same
-sign-off. Checked by hand in parts before: the
+made the model bench read fewer than 17 trained lanes at every corner in the same sign-off. It is
+now caught by a shorter run, one bring-up at typ on the slicer's own measurement (`python3
+bench/model.py --bring-up`, see [Ondrel real-number model](model.md), The model bench), which read 0 trained lanes under the
+fault and 17 without it. Checked by hand in parts before: the
 measurement decks' slicer scans on the patched netlist at typ measured every trim bit with its
 sign, at 0.17 to 10.7 mV (about a quarter of the design's), and the model bench on the typ
 parameters of the lane run with every trim step scaled by 0.25 read 0 trained lanes and 4096

@@ -16,7 +16,8 @@ writes the bench set-up, builds `model/ondrel_model.sv` with the RTL in `rtl/` (
 `caltimeout` and `train_half`. Case `wake` is case `train` followed by the idle runs, so the bench takes its
 training figures from it; the lane bench still runs `train` alone. By hand, `--params FILE` takes
 a parameter file instead of measuring, and `--run-dir` names the run folder. Under the sign-off both are refused, so a signed-off model always runs on
-the parameters measured in its own run.
+the parameters measured in its own run. `--bring-up` is a short run for the planted slicer fault
+(see The model bench, below).
 
 ## Parameters and set-up
 
@@ -325,11 +326,34 @@ failed build, an assertion, a missing or unparsed figure, or a case that runs pa
 time ends the bench with an error and no figures.
 
 The model bench is part of the sign-off at every corner, with all 11 transistor cells of the lane
-(the block measurements run on them) and 40 minutes a run. Its planted fault,
-`tests/faults/rx_slicer_weak_trim_sink.patch`, draws the slicer's trim sink with 4 fins instead of
-18. The block measurements then measure every trim step at about a quarter of its size, the trim
-range no longer covers the drawn mismatch, more slicers end in their time-out than the spare can
-replace, and `lanes_trained` must fall below its row.
+(the block measurements run on them) and 40 minutes a run.
+
+The planted fault `tests/faults/rx_slicer_weak_trim_sink.patch` draws the slicer's trim sink with 4
+fins instead of 18. Every trim step then measures at about a quarter of its size, so the trim reaches
+-14.9 / +19.1 mV at typ against -62.4 / +71.4 mV, no longer covers the drawn mismatch, and more
+slicers end in their time-out than the spare can replace. The sign-off catches it with a short run
+of this bench, `python3 bench/model.py --bring-up --run-dir build/model_bring_up`, in the planted
+copy and in a clean one. `--bring-up` measures the slicer alone (`measure_slicer()` in
+`bench/measure.py`: the `rx_lane` and `cks_edges` decks for its clock, the slicer scans and the
+noise deck, the same decks as the full measurement), puts those 18 parameters in place of the
+slicer's in the nominal set, and runs case `train` once. It prints the training figures and fails
+with the model's own line when the logic's bring-up fails.
+
+| run at typ, `MEASURE_JOBS=2` | lanes trained | errors | result | core-minutes | wall |
+|---|---|---|---|---|---|
+| clean copy | 17 | 0 | exit 0 | 5.39 | 3 min 42 s |
+| planted copy | 0 | 4096 | exit 1, "case train: the bring-up failed: seq_state 15, seq_status 3, failing lane 1" | 4.93 | 3 min 16 s |
+
+Both runs were made at the change that added `--bring-up`, each in a copy of the project, with the
+slicer's decks in transistors and the rest of the lane from the nominal set. The slicer's 18
+parameters came out equal to those of the full block measurement of the same copy. A bring-up on the
+full measurement of every block instead (a first form of this option) had the same outcomes, for
+11.72 and 11.70 core-minutes. The two short runs come to 10.3 core-minutes. Before, the fault reran the whole model
+bench at every corner on the planted copy: at typ the full measurement (about 9.8 core-minutes of
+ngspice) and 1.82 for the build and the three cases (`--params` on that measurement), which all stop
+early when the bring-up fails. That is about 35 core-minutes for three corners on a quiet machine
+(slow and fast taken as typ, not run), and the clean bench cost 18.7 / 18.1 / 17.7 core-minutes a
+corner in the loaded sign-off of d3ef775.
 
 ## The pad replay
 
