@@ -654,6 +654,39 @@ of the budget: the trims' scans (30 M, one 0.47 M instance-run for each 2.6 bits
 (33 M) and the serialiser deck (23 M) remain, and the attempts to cut those are under Block
 measurements for the model in [Design failures](failures.md).
 
+### The lane decks' solver, start and length
+
+The lane bench at typ at 0c64f56 (`python3 bench/lane.py --run-dir DIR` on a quiet machine,
+schematic, 8 mV mismatch) cost 52.2 core-minutes: 541 CPU-s of block measurements, 897 CPU-s for the
+22.1 ns full-rate deck, 793 for the 20 ns wake deck and 359 for each 12 ns half-speed deck. We tried
+the cheap cuts on the first 3 ns of that run's full-rate deck, its `tran` cut to 3 ns and its pause
+left out, each in a folder of its own, two at a time:
+
+| change | CPU-s for 3 ns | time points | against the default solver |
+|---|---|---|---|
+| none (the default sparse solver) | 107.6, 101.3 | 2413 | |
+| `.option klu` | 95.4, 96.9 | 2413 | the same time points within 4.5 fs; 44 CKS and 4 pad crossings within 0.001 ps |
+| `.option klu` and `method=gear` | 113.4 | 2958 | CKS crossings 0.71 ps later on average and 0.88 at most, the pad's 0.42 ps |
+
+KLU takes 4.5 s for the matrix factor and solve steps against 9.7 to 10.9 s, and leaves the rest,
+the device evaluations (87 to 93 s, which swing by a few percent from run to run), as it was. The
+lane decks now use it, for about 6 % of their CPU from those steps alone and 8 % on average in these
+runs. Gear took 23 % more time points and moved the edges, so it was dropped.
+
+The start from `uic` costs little. The first nanosecond took 40.5 CPU-s (850 time points) in a 1 ns
+run of the same deck, against about 32 CPU-s a nanosecond over the next two, so the start adds
+about 8 CPU-s to each deck. CKS is steady early: in the base run its mean phase after CK8T is 57.7 ps
+from 0.5 to 1 ns, 55.7 ps from 1 to 1.5 ns, and 55.4 to 55.8 ps in every half nanosecond after that
+up to 8 ns. What settles slowly is the reference, which falls from its 350 mV start to 334 mV at 1 ns
+and is within 1.5 mV of its final value only after 8 ns, inside the calibration. It is part of what
+the calibration sees, so the start stays as it is.
+
+The half-speed decks cannot be shorter. They checked 66 and 67 bits, 133 against the 127 of row
+`half_speed_bits`, at about 8 bits a deck for each nanosecond. Their first 3.7 ns go to the start
+and the serialiser's latency: the first bit leaves `ser8` 2.49 ns in, and the first demultiplexer
+word that holds a transmitted bit comes at 3.7 ns. The 6 spare bits allow less than 0.4 ns a deck,
+worth about 24 CPU-s for the two.
+
 ## The PI table against the full sweep
 
 `python3 bench/measure.py --pi-check DIR` runs only the table deck, with the interpolator bench's
