@@ -210,7 +210,9 @@ at the typical corner unless named.
   pass it by its lower-case file name alone (`sim.cosim_file`). `sim.run` also fails a deck whose
   log holds either message. A 20 ns deck of `offset_cal` alone in a folder named `Run_Folder`
   showed both: by the file name its busy line rose after the start request, and by the absolute path
-  it stayed low and the run failed on the log's message.
+  it stayed low and the run failed on the log's message. The lane bench's own full-rate deck, run for
+  its first 1.5 ns in a folder named `Run` under one named `Lane_Short`, had both calibrations busy
+  after the start request.
 - **A mismatch seed written after the corner header was ignored** (ngspice keeps the first
   `.option seed` it reads). Fix: the benches write their seed ahead of the header.
 - **The slicer aperture is 7.0 ps at slow and 7.5 ps at ss, 0.665 V, -40 C** (bench `rx` at
