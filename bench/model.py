@@ -586,9 +586,15 @@ def bring_up(run_dir, params_file, rtl):
     print(f"wall_s_train = {walls['train']:g}")
     print(f"build_s = {t_build:g}")
     sim.cost_figures()
-    m = re.search(r"^# (the bring-up failed: .*)$", logs["train"], re.M)
-    if m:
-        fail(f"case train: {m.group(1)}")
+    failed = bring_up_failure(logs["train"])
+    if failed:
+        fail(f"case train: {failed}")
+
+
+def bring_up_failure(log):
+    """The model's own line when its log says the logic's bring-up failed, else None."""
+    m = re.search(r"^# (the bring-up failed: .*)$", log, re.M)
+    return m.group(1) if m else None
 
 
 def main():
