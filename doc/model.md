@@ -341,19 +341,19 @@ with the model's own line when the logic's bring-up fails.
 
 | run at typ, `MEASURE_JOBS=2` | lanes trained | errors | result | core-minutes | wall |
 |---|---|---|---|---|---|
-| clean copy | 17 | 0 | exit 0 | 5.39 | 3 min 42 s |
-| planted copy | 0 | 4096 | exit 1, "case train: the bring-up failed: seq_state 15, seq_status 3, failing lane 1" | 4.93 | 3 min 16 s |
+| clean copy | 17 | 0 | exit 0 | 5.34 | 3 min 41 s |
+| planted copy | 0 | 4096 | exit 1, "case train: the bring-up failed: seq_state 15, seq_status 3, failing lane 1" | 4.65 | 3 min 3 s |
 
-Both runs were made at the change that added `--bring-up`, each in a copy of the project, with the
-slicer's decks in transistors and the rest of the lane from the nominal set. The slicer's 18
-parameters came out equal to those of the full block measurement of the same copy. A bring-up on the
-full measurement of every block instead (a first form of this option) had the same outcomes, for
-11.72 and 11.70 core-minutes. The two short runs come to 10.3 core-minutes. Before, the fault reran the whole model
-bench at every corner on the planted copy: at typ the full measurement (about 9.8 core-minutes of
-ngspice) and 1.82 for the build and the three cases (`--params` on that measurement), which all stop
-early when the bring-up fails. That is about 35 core-minutes for three corners on a quiet machine
-(slow and fast taken as typ, not run), and the clean bench cost 18.7 / 18.1 / 17.7 core-minutes a
-corner in the loaded sign-off of d3ef775.
+Both runs were made at c2f3f57, each in a clone of the project, with the slicer's decks in
+transistors and the rest of the lane from the nominal set. The slicer's 18 parameters came out equal
+to those of a full block measurement of the same netlists, clean and planted alike. A
+bring-up on the full measurement of every block instead (a first form of this option) had the same
+outcomes, for 11.72 and 11.70 core-minutes. The two short runs come to 10.0 core-minutes. Before,
+the fault reran the whole model bench at every corner on the planted copy: at typ the full
+measurement (about 9.8 core-minutes of ngspice) and 1.82 for the build and the three cases
+(`--params` on that measurement), which all stop early when the bring-up fails. That is about 35
+core-minutes for three corners on a quiet machine (slow and fast taken as typ, not run), and the
+clean bench cost 18.7 / 18.1 / 17.7 core-minutes a corner in the loaded sign-off of d3ef775.
 
 ## The pad replay
 
