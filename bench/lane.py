@@ -17,7 +17,10 @@ import model  # noqa: E402
 
 
 def eye_plot_wanted():
-    return "SIGNOFF_DIR" not in os.environ and os.environ.get("SIGNOFF_WIRE", "1") in ("1", "1.0")
+    # doc/plots is written only by a run in the default folder
+    own_folder = any(a == "--run-dir" or a.startswith("--run-dir=") for a in sys.argv[1:])
+    return ("SIGNOFF_DIR" not in os.environ and not own_folder
+            and os.environ.get("SIGNOFF_WIRE", "1") in ("1", "1.0"))
 
 
 if __name__ == "__main__":
@@ -382,6 +385,9 @@ class Lane:
             "* 10 Gohm from every node to ground: the OSDI devices add no gmin, and the nodes",
             "* between two off switches (slicer trim stacks) would float",
             ".option rshunt=1e10",
+            "* KLU: the same time points and waveforms as the default sparse solver, with less than half",
+            "* its factor and solve time (no lane deck runs .noise, which KLU breaks)",
+            ".option klu",
             ".control", "set num_threads=1",
             f"save {' '.join(saves)}",
             *([f"stop when time > {pause[0]:.6e}"] if pause else []),
@@ -478,7 +484,7 @@ class Lane:
              # every bridge and the d_cosim itself default to 1 ns of delay
              f".model cal_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
              f".model cal_dac dac_bridge out_low=0 out_high={vdd:.6g} t_rise=5e-12 t_fall=5e-12",
-             f'.model cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+             f'.model cal_logic d_cosim simulation="ivlng" sim_args=["{sim.cosim_file(self.d, vvp)}"] delay=1e-12',
              f"Acal_in [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] cal_adc",
              f"Acal [{' '.join('d_' + n for n in ins)}] [{' '.join('d_' + n for n in outs)}] cal_logic",
              f"Acal_out [{' '.join('d_' + n for n in outs)}] [{' '.join(outs)}] cal_dac",
