@@ -29,8 +29,7 @@ ondrel_in ref_ck 6500 0 [get_ports {read_data[*]}]
 # step command and settings to the slices
 ondrel_out rx_wck 700 0 [get_ports {wck_rst_n go snap run_order[*] run_cal_decisions[*]
   run_cal_discard[*] run_cal_timeout[*] run_eye_words[*] run_eye_discard[*] run_lock_words[*]
-  run_pi_step[*] run_check_words[*] run_idle_words[*] mark_count[*] word_count[*] idle_stop[*]
-  idle_run chk_hold run_half fifo_clear}]
+  run_pi_step[*] run_check_words[*] mark_count[*] idle_ack chk_hold gate_req run_half fifo_clear}]
 
 # Two paths go round the slices within one rx_wck cycle: cmd to lane_done and back, and
 # mark_hit or latency to mark_first or lat_max and back. Each leg gets its share.

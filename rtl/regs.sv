@@ -34,7 +34,7 @@ module regs #(
   output logic [15:0]             timeout_check,
   output logic                    idle_request,
   output logic                    half_request,
-  output logic [7:0]              idle_words,
+  output logic [15:0]             idle_blocks,
   output logic                    snap_toggle,
   input  logic                    snap_request,
   input  logic                    snap_ack_sync,
@@ -78,7 +78,6 @@ module regs #(
   logic        snap_valid;
   logic [15:0] product_failed;
   logic        spare_failed;
-  logic [11:0] lane_offset;
   logic [3:0]  bank_word;
   logic [7:0]  lane_index;
   logic [31:0] read_value;
@@ -103,9 +102,8 @@ module regs #(
   logic [3:0]  lane_fail_step;
   logic        lane_ok, lane_used, lane_failed;
 
-  assign lane_offset = reg_addr - A_LANE0;
   assign bank_word   = reg_addr[3:0];
-  assign lane_index  = lane_offset[11:4];
+  assign lane_index  = reg_addr[11:4] - A_LANE0[11:4];
 
   always_comb begin
     lane_read      = '0;
@@ -147,7 +145,7 @@ module regs #(
       A_TO_ALIGN:   read_value = {16'd0, timeout_align};
       A_TO_DESKEW:  read_value = {16'd0, timeout_deskew};
       A_TO_CHECK:   read_value = {16'd0, timeout_check};
-      A_IDLE:       read_value = {24'd0, idle_words};
+      A_IDLE:       read_value = {16'd0, idle_blocks};
       default:
         if (reg_addr >= A_LANE0 && lane_index < 8'(LANES))
           case (bank_word)
@@ -169,7 +167,7 @@ module regs #(
       drv_en         <= 4'hF;
       half_request   <= 1'b0;
       idle_request   <= 1'b0;
-      idle_words     <= 8'd100;
+      idle_blocks    <= 16'd0;
       cal_decisions  <= 5'd16;
       cal_discard    <= 4'd8;
       cal_timeout    <= 16'd512;
@@ -225,7 +223,7 @@ module regs #(
           A_TO_ALIGN:   timeout_align  <= reg_wdata[15:0];
           A_TO_DESKEW:  timeout_deskew <= reg_wdata[15:0];
           A_TO_CHECK:   timeout_check  <= reg_wdata[15:0];
-          A_IDLE:       idle_words     <= reg_wdata[7:0];
+          A_IDLE:       idle_blocks    <= reg_wdata[15:0];
           default: ;
         endcase
     end

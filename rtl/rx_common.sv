@@ -4,7 +4,8 @@
 // the lane slices (rx_slice) and reads their results while they hold still, one 32-bit word a
 // slice at the address bits it drives to all of them.
 module rx_common #(
-  parameter int LANES = 17
+  parameter int LANES = 17,
+  parameter int BLOCK = 256
 ) (
   input  logic                   ref_ck,
   input  logic                   rst_n,
@@ -35,12 +36,10 @@ module rx_common #(
   output logic [3:0]             run_lock_words,
   output logic [3:0]             run_pi_step,
   output logic [15:0]            run_check_words,
-  output logic [7:0]             run_idle_words,
   // idle, shared by the lanes
-  output logic [31:0]            word_count,
-  output logic [31:0]            idle_stop,
-  output logic                   idle_run,
+  output logic                   idle_ack,
   output logic                   chk_hold,
+  output logic                   gate_req,
   output logic                   run_half,
   output logic                   fifo_clear,
   input  logic [LANES-1:0]       lane_done,
@@ -61,18 +60,22 @@ module rx_common #(
   output logic [3:0]              read_addr,
   input  logic [LANES-1:0][31:0]  read_data
 );
-  localparam int CFG_BITS = 88;
+  localparam int CFG_BITS = 80;
   localparam logic [2:0] RX_MARK = 3'd4, RX_VERIFY = 3'd5, RX_IDLE = 3'd7;
-  // the TX pauses 256 words; the checkers skip them from HOLD_FROM words past the block end
-  localparam logic [31:0] IDLE_WORDS = 32'd256;
-  localparam logic [31:0] HOLD_FROM = 32'd0;
-
+  localparam int BLOCK_BITS = $clog2(BLOCK);
+  // Each slice delays gate_req by 8 words less its deskew delay, so these counts place every
+  // lane's request GATE_FROM words after the stop and GATE_UNTIL before the restart, less its
+  // delay. Their sum is 2 modulo 8 words, which keeps the request's fall 4 rx_fck2 cycles from
+  // the slice's gate boundary at full rate and 8 at half speed.
+  localparam logic [31:0] GATE_LEAD = 32'd8;
+  localparam logic [31:0] GATE_FROM = 32'd2;
+  localparam logic [31:0] GATE_UNTIL = 32'd16;
 
   // ref_ck
   logic        ref_rst_n;
   logic        restart, hold, idle_request, half_request, half_mode, half_switch;
   logic        wck8_rst_n;
-  logic [7:0]  idle_words;
+  logic [15:0] idle_blocks;
   logic [1:0]  prbs_order;
   logic [4:0]  cal_decisions;
   logic [3:0]  cal_discard, eye_discard, lock_words, pi_step;
@@ -91,6 +94,9 @@ module rx_common #(
   logic        remap_valid, fail_lane_valid;
   logic [4:0]  remap_lane, fail_lane;
   logic [31:0] train_time, word_gray, word_gray_sync, word_ref;
+  // rx_wck
+  logic [31:0] word_count, stop_at, restart_at;
+  logic        idle_run, woken, before_stop;
   logic [CFG_BITS-1:0] cfg, cfg_now;
 
   function automatic logic [31:0] gray_to_bin(input logic [31:0] g);
@@ -116,9 +122,10 @@ module rx_common #(
   sync2 u_snap_sync (.clk(ref_ck), .rst_n(ref_rst_n), .d(snap_ack), .q(snap_ack_sync));
   sync2 #(.WIDTH(32)) u_word_sync (.clk(ref_ck), .rst_n(ref_rst_n), .d(word_gray), .q(word_gray_sync));
 
-  seq #(.LANES(LANES)) u_seq (
+  seq #(.LANES(LANES), .BLOCK(BLOCK)) u_seq (
     .clk(ref_ck), .rst_n(ref_rst_n), .restart(restart), .hold(hold),
-    .idle_request(idle_request), .half_request(half_request), .word_count(word_ref),
+    .idle_request(idle_request), .idle_blocks(idle_blocks), .half_request(half_request),
+    .word_count(word_ref),
     .bias_wait(bias_wait), .sb_wait(sb_wait), .timeout_clock(timeout_clock),
     .timeout_cal(timeout_cal), .timeout_train(timeout_train), .timeout_align(timeout_align),
     .timeout_deskew(timeout_deskew), .timeout_check(timeout_check),
@@ -146,7 +153,7 @@ module rx_common #(
     .timeout_clock(timeout_clock), .timeout_cal(timeout_cal), .timeout_train(timeout_train),
     .timeout_align(timeout_align), .timeout_deskew(timeout_deskew),
     .timeout_check(timeout_check), .idle_request(idle_request), .half_request(half_request),
-    .idle_words(idle_words),
+    .idle_blocks(idle_blocks),
     .snap_toggle(snap_toggle), .snap_request(snap_request),
     .snap_ack_sync(snap_ack_sync), .sb_cmd(sb_cmd), .remap_valid(remap_valid),
     .remap_lane(remap_lane), .half_mode(half_mode), .sb_to_tx(sb_to_tx), .state(seq_state), .status(seq_status),
@@ -157,7 +164,7 @@ module rx_common #(
 
   assign read_addr = reg_addr[3:0];
 
-  assign cfg = {idle_words, ~failed, check_words, pi_step, lock_words, eye_discard, eye_words, cal_timeout,
+  assign cfg = {~failed, check_words, pi_step, lock_words, eye_discard, eye_words, cal_timeout,
                 cal_discard, cal_decisions, prbs_order};
 
   // rx_wck
@@ -169,7 +176,7 @@ module rx_common #(
     .lane_done(lane_done), .snap_toggle(snap_toggle), .go(go), .cmd_now(cmd), .cfg_now(cfg_now),
     .ack_toggle(ack_toggle), .snap(snap), .snap_ack(snap_ack));
 
-  assign {run_idle_words, lanes_ok, run_check_words, run_pi_step, run_lock_words, run_eye_discard, run_eye_words,
+  assign {lanes_ok, run_check_words, run_pi_step, run_lock_words, run_eye_discard, run_eye_words,
           run_cal_timeout, run_cal_discard, run_cal_decisions, run_order} = cfg_now;
 
   align_common #(.LANES(LANES)) u_align (
@@ -178,22 +185,49 @@ module rx_common #(
     .latency(latency), .hit(mark_hit), .mark_count(mark_count), .lat_max(lat_max),
     .mark_first(mark_first), .word_count(word_count), .word_gray(word_gray));
 
-  // idle: the block end both dies stop at, and the checkers' skip over the TX pause
+  // Idle: the block ends where both dies stop and restart, the checkers' hold over the words
+  // between them, and the lanes' gate request. A second idle step is the wake; any other step
+  // ends the idle at once.
+  function automatic logic [31:0] block_end(input logic [31-BLOCK_BITS:0] index);
+    return {index + 1'b1, BLOCK_BITS'(0)};
+  endfunction
+
+  assign before_stop = (word_count - stop_at) >= 32'h8000_0000;
+
+  // the lanes' answer: the idle step at once, the wake once the checkers run again
+  assign idle_ack = !idle_run || !woken;
+
   always_ff @(posedge rx_wck or negedge wck_rst_n)
     if (!wck_rst_n) begin
-      idle_stop <= '0;
-      idle_run  <= 1'b0;
-      chk_hold  <= 1'b0;
-    end else begin
-      if (go && cmd == RX_IDLE) begin
-        idle_stop <= {word_count[31:8] + 24'd1, 8'd0};
-        idle_run  <= 1'b1;
-      end else if (idle_run && word_count == idle_stop + HOLD_FROM + IDLE_WORDS + 32'd2) begin
-        idle_run <= 1'b0;
-      end
-      if (idle_run && word_count + 32'd1 == idle_stop + HOLD_FROM)
+      stop_at    <= '0;
+      restart_at <= '0;
+      idle_run   <= 1'b0;
+      woken      <= 1'b0;
+      chk_hold   <= 1'b0;
+      gate_req   <= 1'b0;
+    end else if (go && cmd == RX_IDLE && !idle_run) begin
+      stop_at  <= block_end(word_count[31:BLOCK_BITS]);
+      idle_run <= 1'b1;
+      woken    <= 1'b0;
+    end else if (go && cmd == RX_IDLE && !woken) begin
+      // a wake taken before the stop restarts a block after it
+      restart_at <= block_end(before_stop ? stop_at[31:BLOCK_BITS] : word_count[31:BLOCK_BITS]);
+      woken      <= 1'b1;
+    end else if (go) begin
+      idle_run <= 1'b0;
+      woken    <= 1'b0;
+      chk_hold <= 1'b0;
+      gate_req <= 1'b0;
+    end else if (idle_run) begin
+      if (word_count + 32'd1 == stop_at)
         chk_hold <= 1'b1;
-      else if (word_count + 32'd1 == idle_stop + HOLD_FROM + IDLE_WORDS)
+      if (word_count + 32'd1 == stop_at + GATE_FROM - GATE_LEAD)
+        gate_req <= 1'b1;
+      if (woken && word_count + 32'd1 == restart_at - GATE_UNTIL - GATE_LEAD)
+        gate_req <= 1'b0;
+      if (woken && word_count + 32'd1 == restart_at)
         chk_hold <= 1'b0;
+      if (woken && word_count == restart_at + 32'd2)
+        idle_run <= 1'b0;
     end
 endmodule

@@ -1,15 +1,15 @@
 `timescale 1ps/1fs
 // Phase-compensation FIFO of 4 words, lane word clock to the common RX word clock.
 // The read side starts once the first write is seen through a two-flop synchroniser, which
-// leaves two to three words between the pointers. rd_hold stops the read pointer (idle); clear,
-// on the read clock, empties the FIFO at the half-speed switch and both sides start again.
+// leaves two to three words between the pointers. Clear, on the read clock, empties the FIFO at
+// the half-speed switch and both sides start again. An idle stops the write clock for a multiple
+// of 4 words while the read side runs on, so the pointers keep their distance.
 module rx_fifo (
   input  logic        wclk,
   input  logic        wrst_n,
   input  logic [15:0] wdata,
   input  logic        rclk,
   input  logic        rrst_n,
-  input  logic        rd_hold,
   input  logic        clear,
   output logic [15:0] rdata
 );
@@ -42,7 +42,7 @@ module rx_fifo (
       rdata <= '0;
     end else if (clear) begin
       rptr <= '0;
-    end else if (rd_started && !rd_hold) begin
+    end else if (rd_started) begin
       rdata <= mem[rptr];
       rptr  <= rptr + 2'd1;
     end

@@ -3,13 +3,14 @@
 // offset calibration, the eye search and interpolator decoder, alignment and the PRBS checker.
 // Steps come from rx_common as a one-cycle go with the command and its settings on rx_wck, and the
 // results stay here for rx_common to read, one word at a time, while the lane has answered the
-// step. In an idle the lane gates its CKS for idle_words words inside the TX pause, earlier by its
-// deskew delay, and holds the FIFO's read pointer for as many words, so its pointers and slip stay
-// as they were.
+// step. In an idle the lane stops its CKS for a multiple of 16 cycles of its free-running rx_fck2
+// (64 CKS cycles), inside the TX pause as the lane sees it, so its dividers, slip and FIFO
+// pointers stay as they were.
 module rx_slice (
   // lane clocks and analog controls
   input  logic         rst_n,
   input  logic         rx_ck2,
+  input  logic         rx_fck2,
   input  logic [7:0]   rx_q,
   output logic [63:0]  pi_ta,
   output logic [63:0]  pi_tb,
@@ -37,11 +38,9 @@ module rx_slice (
   input  logic [3:0]   lock_words,
   input  logic [3:0]   pi_step,
   input  logic [15:0]  check_words,
-  input  logic [7:0]   idle_words,
-  input  logic [31:0]  word_count,
-  input  logic [31:0]  idle_stop,
-  input  logic         idle_run,
+  input  logic         idle_ack,
   input  logic         chk_hold,
+  input  logic         gate_req,
   input  logic         half,
   input  logic         fifo_clear,
   output logic         lane_done,
@@ -55,7 +54,6 @@ module rx_slice (
   output logic [1:0]   cal_status_even,
   output logic [1:0]   cal_status_odd,
   output logic [2:0]   eye_status,
-  output logic [7:0]   eye_centre,
   output logic [2:0]   align_status,
   output logic [7:0]   latency,
   output logic         check_pass,
@@ -66,20 +64,18 @@ module rx_slice (
   // step commands, as sent by seq
   localparam logic [2:0] RX_NONE = 3'd0, RX_CAL = 3'd1, RX_TRAIN = 3'd2, RX_ALIGN = 3'd3,
                          RX_MARK = 3'd4, RX_VERIFY = 3'd5, RX_CHECK = 3'd6, RX_IDLE = 3'd7;
-  // gate and FIFO read hold, in words past the block end where the TX pause starts
-  localparam logic [31:0] GATE_FROM = 32'd8;
-  localparam logic [31:0] READ_LAG = 32'd2;
   localparam logic [2:0] EYE_NO_OTHER = 3'd5;
 
   logic        start_cal, start_train, start_align, start_mark, start_verify, start_check;
   logic        lane_wck, lane_wck_rst_n;
   logic [15:0] gear_word, fifo_word, aligned_word;
-  logic [7:0]  even_dec, odd_dec, code_req;
+  logic [7:0]  even_dec, odd_dec, code_req, eye_centre;
   logic        cal_busy_e, cal_busy_o, cal_done_e, cal_done_o;
   logic        pi_busy, reseed, locked, word_err, check_done, eye_done;
   logic        slip_toggle, hop_req, hop_done, align_done;
-  logic        rd_hold;
-  logic [31:0] gate_at, gate_until;
+  logic [6:0]  req_line;
+  logic        gate_lane, fck2_rst_n, req_sync, gate_open;
+  logic [3:0]  gate_count;
   logic [255:0] pass_map;
   logic [7:0]  eye_start;
   logic [8:0]  eye_width;
@@ -88,24 +84,39 @@ module rx_slice (
   logic [2:0]  delay;
   logic [31:0] snap_bits, snap_errors;
 
-  // idle gate on rx_wck; the PI retimes it on the lane's ungated CKS
-  assign gate_at    = idle_stop + GATE_FROM - 32'(delay);
-  assign gate_until = gate_at + 32'(idle_words);
-
+  // gate request: rx_common's, 8 words later less the deskew delay, so that it keeps its place
+  // among the lane's own words
   always_ff @(posedge rx_wck or negedge wck_rst_n)
     if (!wck_rst_n) begin
-      cks_gate <= 1'b1;
-      rd_hold  <= 1'b0;
+      req_line  <= '0;
+      gate_lane <= 1'b0;
     end else begin
-      if (idle_run && word_count + 32'd1 == gate_at)
-        cks_gate <= 1'b0;
-      else if (word_count + 32'd1 == gate_until)
-        cks_gate <= 1'b1;
-      if (idle_run && word_count + 32'd1 == gate_at + READ_LAG)
-        rd_hold <= 1'b1;
-      else if (word_count + 32'd1 == gate_until + READ_LAG)
-        rd_hold <= 1'b0;
+      req_line  <= {req_line[5:0], gate_req};
+      gate_lane <= (delay == 3'd7) ? gate_req : req_line[3'd6 - delay];
     end
+
+  // Lane gate on the free-running rx_fck2. The request's rise closes the gate and starts the
+  // counter; the gate opens only where the counter wraps, so it stays closed for a multiple of 16
+  // cycles. The PI retimes cks_gate on its free fck4 and then on CKS itself.
+  rst_sync u_fck2_rst (.clk(rx_fck2), .rst_n(rst_n), .rst_n_out(fck2_rst_n));
+  sync2 u_gate_sync (.clk(rx_fck2), .rst_n(fck2_rst_n), .d(gate_lane), .q(req_sync));
+
+  always_ff @(posedge rx_fck2 or negedge fck2_rst_n)
+    if (!fck2_rst_n) begin
+      gate_open  <= 1'b1;
+      gate_count <= '0;
+    end else if (gate_open) begin
+      if (req_sync) begin
+        gate_open  <= 1'b0;
+        gate_count <= 4'd1;
+      end
+    end else begin
+      gate_count <= gate_count + 4'd1;
+      if (gate_count == 4'd0 && !req_sync)
+        gate_open <= 1'b1;
+    end
+
+  assign cks_gate = gate_open;
 
   assign start_cal    = go && cmd == RX_CAL;
   assign start_train  = go && cmd == RX_TRAIN;
@@ -120,7 +131,7 @@ module rx_slice (
 
   rx_fifo u_fifo (
     .wclk(lane_wck), .wrst_n(lane_wck_rst_n), .wdata(gear_word), .rclk(rx_wck),
-    .rrst_n(wck_rst_n), .rd_hold(rd_hold), .clear(fifo_clear),
+    .rrst_n(wck_rst_n), .clear(fifo_clear),
     .rdata(fifo_word));
 
   // even slicer on even word bits, odd slicer on odd ones, whatever the slip parity
@@ -191,5 +202,5 @@ module rx_slice (
                      (cmd == RX_TRAIN) ? eye_done :
                      (cmd == RX_ALIGN || cmd == RX_MARK || cmd == RX_VERIFY) ? align_done :
                      (cmd == RX_CHECK) ? check_done :
-                     (cmd == RX_IDLE)  ? !idle_run : 1'b1;
+                     (cmd == RX_IDLE)  ? idle_ack : 1'b1;
 endmodule

@@ -4,17 +4,20 @@
 // and ends when every lane not yet failed has returned it or its time-out runs out; a lane that
 // fails a step or does not finish it is moved to the spare once, and a second failure ends in FAIL.
 // All 17 lanes run every step, so the spare is trained with the rest and a remap needs no rerun.
-// From ACTIVE an idle request sends the idle command to both dies while the RX word count is in
-// the first half of a 256-word block, so both dies agree on the block end where the idle starts.
-// A change of speed (CTRL[8]) is made in HALF, between BIAS and clock detect.
+// An idle request sends the idle command, and a cleared request or the idle timer the wake
+// command, while the RX word count is in the first half of a block, so that both dies take the
+// same block end to stop and to restart. A change of speed (CTRL[8]) is made in HALF, between
+// BIAS and clock detect.
 module seq #(
-  parameter int LANES = 17
+  parameter int LANES = 17,
+  parameter int BLOCK = 256
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  restart,
   input  logic                  hold,
   input  logic                  idle_request,
+  input  logic [15:0]           idle_blocks,
   input  logic                  half_request,
   input  logic [31:0]           word_count,
   input  logic [15:0]           bias_wait,
@@ -90,8 +93,24 @@ module seq #(
   logic [4:0]       bad_index;
   logic             bad_single;
 
+  // idle: blocks of the RX word count
+  localparam int BLOCK_BITS = $clog2(BLOCK);
+  localparam int BLOCK_INDEX_BITS = 32 - BLOCK_BITS;
+  logic [BLOCK_INDEX_BITS-1:0] block_now, stop_block, since_stop;
+  logic                        first_half, stop_reached, timer_due;
+  logic [31:0]                 active_from;
+  logic                        active_long, woken;
+
   assign lane_valid  = ~(ack_sync ^ {LANES{req_toggle}});
   assign link_active = (state == S_ACTIVE);
+
+  // The stop block counts as reached while the block index is less than half its range past it,
+  // so a word count that wraps during an idle is read right.
+  assign block_now    = word_count[31:BLOCK_BITS];
+  assign first_half   = !word_count[BLOCK_BITS-1];
+  assign since_stop   = block_now - stop_block;
+  assign stop_reached = !since_stop[BLOCK_INDEX_BITS-1];
+  assign timer_due    = idle_blocks != '0 && since_stop >= BLOCK_INDEX_BITS'(idle_blocks) - 1'b1;
 
   // the step's lane verdicts, each valid once the lane has returned the toggle
   always_comb begin
@@ -187,6 +206,10 @@ module seq #(
       snap_request    <= 1'b0;
       half_mode       <= 1'b0;
       half_switch     <= 1'b0;
+      stop_block      <= '0;
+      active_from     <= '0;
+      active_long     <= 1'b0;
+      woken           <= 1'b0;
     end else if (restart) begin
       state           <= S_RESET;
       status          <= F_NONE;
@@ -257,25 +280,49 @@ module seq #(
               state  <= S_FAIL;
               status <= F_NO_CLOCK;
             end
-          S_ACTIVE:
-            if (idle_request && !word_count[7]) begin
+          S_ACTIVE: begin
+            // a new idle waits a whole block in ACTIVE, so the TX has long taken the last command
+            if (word_count - active_from >= 32'(BLOCK))
+              active_long <= 1'b1;
+            if (idle_request && active_long && first_half) begin
               state      <= S_IDLE;
               timer      <= '0;
               sb_cmd     <= SB_IDLE;
               rx_cmd     <= RX_IDLE;
               req_toggle <= !req_toggle;
+              stop_block <= block_now + 1'b1;
+              woken      <= 1'b0;
             end
+          end
           S_IDLE:
-            // the lanes answer once the checkers run again
-            if (timer >= 16'd2 && (lane_valid | failed) == '1) begin
-              state  <= S_ACTIVE;
-              sb_cmd <= SB_ACTIVE;
+            if (!woken) begin
+              // The lanes answer the idle step at once. The wake goes out as a second idle step
+              // on the RX side and as ACTIVE to the TX.
+              if ((lane_valid | failed) != '1) begin
+                if (timer >= timeout_check) begin
+                  state      <= S_FAIL;
+                  status     <= F_IDLE;
+                  rx_cmd     <= RX_NONE;
+                  req_toggle <= !req_toggle;
+                  sb_cmd     <= SB_PARK;
+                end
+              end else if (timer >= 16'd2 && stop_reached && first_half && (!idle_request || timer_due)) begin
+                woken      <= 1'b1;
+                timer      <= '0;
+                sb_cmd     <= SB_ACTIVE;
+                req_toggle <= !req_toggle;
+              end
+            end else if (timer >= 16'd2 && (lane_valid | failed) == '1) begin
+              // the lanes answer once the checkers run again
+              state       <= S_ACTIVE;
+              active_from <= word_count;
+              active_long <= 1'b0;
             end else if (timer >= timeout_check) begin
-              state  <= S_FAIL;
-              status <= F_IDLE;
-              rx_cmd <= RX_NONE;
+              state      <= S_FAIL;
+              status     <= F_IDLE;
+              rx_cmd     <= RX_NONE;
               req_toggle <= !req_toggle;
-              sb_cmd <= SB_PARK;
+              sb_cmd     <= SB_PARK;
             end
           S_CAL, S_TRAIN, S_ALIGN, S_DESKEW, S_CHECK:
             case (phase)
@@ -323,6 +370,8 @@ module seq #(
                       state        <= S_ACTIVE;
                       sb_cmd       <= SB_ACTIVE;
                       snap_request <= 1'b1;
+                      active_from  <= word_count;
+                      active_long  <= 1'b0;
                     end
                   endcase
                 end else if (bad_single && !remap_valid && !fails[LANES-1] && !failed[LANES-1]) begin

@@ -2,11 +2,13 @@
 // TX end of the sideband, on the free-running word clock beside the TX clock gate. The bus is
 // taken through two flops and accepted once it has read the same for four word clocks. The
 // accepted command picks each physical lane's word (PRBS, framing word, one marker word) on the
-// gated word clock, and parks unused lanes. The word count starts at the marker; an idle command
-// stops the gated clock at the next multiple of 256 words for 256 words, with the drivers parked
-// inside that pause, and leaves the word pipeline as it stands.
+// gated word clock, and parks unused lanes. The word count starts at the marker. An idle command
+// stops the gated clock at the next block end and the first other command (the wake) restarts it
+// at the block end after that, with the drivers parked inside the pause and the word pipeline left
+// as it stands.
 module tx_ctrl #(
-  parameter int LANES = 17
+  parameter int LANES = 17,
+  parameter int BLOCK = 256
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -28,15 +30,22 @@ module tx_ctrl #(
   localparam logic [15:0] FRAME  = 16'h00FF;
   localparam logic [15:0] MARKER = 16'h5A3C;
   localparam logic [15:0] SB_RESET = 16'h7800;
-  localparam logic [31:0] IDLE_WORDS = 32'd256;
+  localparam int BLOCK_BITS = $clog2(BLOCK);
+
+  typedef enum logic [1:0] {I_RUN, I_ARMED, I_PAUSED, I_WAKING} idle_t;
 
   logic [15:0] sb_sync, sb_last;
   logic [1:0]  same_count;
   logic [15:0] sb;
   logic [2:0]  cmd, cmd_last;
   logic [3:0]  strength;
-  logic        send_marker, idle_go, idle_armed, idle_park;
-  logic [31:0] count, count_next, stop_at;
+  logic        send_marker, idle_go, idle_park;
+  idle_t       idle_state;
+  logic [31:0] count, count_next, stop_at, restart_at;
+
+  function automatic logic [31:0] block_end(input logic [31-BLOCK_BITS:0] index);
+    return {index + 1'b1, BLOCK_BITS'(0)};
+  endfunction
 
   sync2 #(.WIDTH(16)) u_sb_sync (.clk(clk), .rst_n(rst_n), .d(sb_from_rx), .q(sb_sync));
 
@@ -68,33 +77,48 @@ module tx_ctrl #(
   assign idle_go     = (cmd == CMD_IDLE) && (cmd_last != CMD_IDLE);
   assign count_next  = count + 32'd1;
 
-  // word count, gate enable and idle park
+  // Word count, gate enable and idle park. Each acts one word after its block end, because
+  // tx_gear holds each word for one word before it is sent.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count      <= '0;
       stop_at    <= '0;
-      idle_armed <= 1'b0;
+      restart_at <= '0;
+      idle_state <= I_RUN;
       idle_park  <= 1'b0;
       ck_en      <= 1'b1;
     end else begin
       count <= send_marker ? 32'd0 : count_next;
-      if (idle_go && !idle_armed) begin
-        idle_armed <= 1'b1;
-        stop_at    <= {count_next[31:8] + 24'd1, 8'd0};
-      end
-      // one word late: tx_gear holds each word for one word before it is sent
-      if (idle_armed) begin
-        if (count_next == stop_at + 32'd1)
-          ck_en <= 1'b0;
-        if (count_next == stop_at + 32'd2)
-          idle_park <= 1'b1;
-        if (count_next == stop_at + IDLE_WORDS)
-          idle_park <= 1'b0;
-        if (count_next == stop_at + IDLE_WORDS + 32'd1) begin
-          ck_en      <= 1'b1;
-          idle_armed <= 1'b0;
+      case (idle_state)
+        I_RUN:
+          if (idle_go) begin
+            stop_at    <= block_end(count_next[31:BLOCK_BITS]);
+            idle_state <= I_ARMED;
+          end
+        I_ARMED:
+          if (count_next == stop_at + 32'd1) begin
+            ck_en      <= 1'b0;
+            idle_state <= I_PAUSED;
+          end
+        I_PAUSED: begin
+          if (count_next == stop_at + 32'd2)
+            idle_park <= 1'b1;
+          if (cmd != CMD_IDLE) begin
+            restart_at <= block_end(count_next[31:BLOCK_BITS]);
+            idle_state <= I_WAKING;
+          end
         end
-      end
+        default: begin
+          if (count_next == stop_at + 32'd2)
+            idle_park <= 1'b1;
+          if (count_next == restart_at)
+            idle_park <= 1'b0;
+          if (count_next == restart_at + 32'd1) begin
+            ck_en      <= 1'b1;
+            idle_state <= I_RUN;
+          end
+        end
+      endcase
     end
 
   for (genvar p = 0; p < LANES; p++) begin : g_lane

@@ -4,7 +4,8 @@
 // word count, park and gate enable run on tx_fck2 from the free-running divider beside the gate.
 // Sideband bit 15 selects half speed (the serialiser's root from CK8T / 2).
 module tx_logic #(
-  parameter int LANES = 17
+  parameter int LANES = 17,
+  parameter int BLOCK = 256
 ) (
   input  logic                  tx_ck2,
   input  logic                  tx_fck2,
@@ -44,7 +45,7 @@ module tx_logic #(
   remap #(.LANES(LANES), .WIDTH(16), .SCATTER(1'b1)) u_tx_remap (
     .valid(tx_remap_valid), .lane(tx_remap_lane), .din(tx_stream), .dout(tx_physical));
 
-  tx_ctrl #(.LANES(LANES)) u_tx_ctrl (
+  tx_ctrl #(.LANES(LANES), .BLOCK(BLOCK)) u_tx_ctrl (
     .clk(tx_fwck), .rst_n(fwck_rst_n), .wclk(tx_wck), .wrst_n(txw_rst_n), .sb_from_rx(sb_from_rx),
     .prbs_word(tx_physical), .order(tx_order), .remap_valid(tx_remap_valid),
     .remap_lane(tx_remap_lane), .word(tx_word), .park(tx_park), .drv_en(tx_drv_en),
