@@ -36,7 +36,8 @@ WAKE_VREF_DRIFT_MV = (20.0, 20.0, -20.0, -20.0)
 WAKE_SKEW_DRIFT_PS = (5.0, -5.0, 5.0, -5.0)
 MODEL_JOBS = 2                    # model runs at once
 # parameters the block measurements do not write yet, with their nominal values
-NOMINAL_ONLY = {"gate_delay_ps": 6.0, "half_sample_delay_ps": 18.0, "half_tx_delay_ps": 18.0}
+NOMINAL_ONLY = {"gate_delay_ps": 6.0, "half_sample_delay_ps": 18.0, "half_tx_delay_ps": 18.0,
+                "rx_fck4_after_cks_ps": 34.0, "rx_fck2_after_fck4_ps": 34.0, "rx_gate_retime_ckq_ps": 20.0}
 
 SEED_SETUP = 20261221             # every draw of the set-up below
 SEED_CALTIMEOUT = 5               # which slicer the time-out case moves
@@ -113,6 +114,11 @@ def setup_values(params, lane0=None):
     s["wck_div_start.3"] = half.randint(0, 1)
     for lane in range(LANES):
         s[f"rx_divh_start.{lane}"] = half.randint(0, 1)
+    # so do each lane's free dividers beside its PI
+    free = random.Random(SEED_SETUP + 3)
+    for lane in range(LANES):
+        s[f"rx_fdiv4_start.{lane}"] = free.randint(0, 1)
+        s[f"rx_fdiv2_start.{lane}"] = free.randint(0, 1)
     for k in range(3):
         s[f"wck_div_start.{k}"] = rng.randint(0, 1)
     for lane in range(LANES):

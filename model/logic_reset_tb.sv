@@ -12,6 +12,7 @@ module logic_reset_tb;
   wire                    rx_wck8 = rx_wck;
   logic                   rst_n = 1'b0, tx_rst_n = 1'b0;   // low before time 0, so +no_edge sees no event
   logic [LANES-1:0]       rx_ck2;
+  wire  [LANES-1:0]       rx_fck2 = rx_ck2;
   logic [LANES-1:0][7:0]  rx_q;
   logic [15:0]            sb_from_rx;
   logic [11:0]            reg_addr;

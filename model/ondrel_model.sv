@@ -64,7 +64,7 @@ module ondrel_model;
   logic                   tx_ck_en, tx_half;
   logic [15:0]            sb_from_rx, sb_to_tx;
   logic                   rx_wck, rx_wck8;
-  logic [LANES-1:0]       rx_ck2;
+  logic [LANES-1:0]       rx_ck2, rx_fck2;
   logic [LANES-1:0][7:0]  rx_q;
   logic [LANES-1:0][63:0] pi_ta, pi_tb;
   logic [LANES-1:0]       pi_sea, pi_soa, pi_seb, pi_sob, cks_en, cks_gate, slc_cal;
@@ -122,7 +122,7 @@ module ondrel_model;
     phase_src u_phase (.lane(l), .ckrx(ckrx), .drift_ps(skew_drift_ps), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]));
     pi u_pi (.lane(l), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]), .ta(pi_ta[l]), .sea(pi_sea[l]),
              .soa(pi_soa[l]), .tb(pi_tb[l]), .seb(pi_seb[l]), .sob(pi_sob[l]), .en(cks_en[l] && bias_en), .gate(cks_gate[l]),
-             .cks(cks[l]), .cksb(cksb[l]));
+             .cks(cks[l]), .cksb(cksb[l]), .fck2(rx_fck2[l]));
     rx_lane u_rx (.lane(l), .cks(cks[l]), .cksb(cksb[l]), .en(1'b1), .half(rx_half), .cal(slc_cal[l]), .trim_e(slc_trim_e[l]),
                   .trim_o(slc_trim_o[l]), .vref(vref), .pad(pad), .q(rx_q[l]), .ck2(rx_ck2[l]));
   end

@@ -5,9 +5,10 @@
 // output phase is their circular mean, as pi_avg averages the subsets. A new code takes effect
 // at the next CKS rising edge; each rising edge is placed on the earliest p0 edge that keeps the
 // CKS period above three quarters of its nominal value, so a wrap of the code past 255 moves
-// the clock by a fraction of a period and never drops or adds a cycle. The idle gate is retimed on
-// the ungated CKS, on the rising or falling edge that lies farther from the gate's fall, and then
-// skips whole pulses.
+// the clock by a fraction of a period and never drops or adds a cycle. A free divider pair on the
+// ungated CKS gives fck2, the clock of the lane logic's idle gate. The gate is retimed as the
+// circuit does it, by a flop on the free fck4 rising edge and then pi_c2c's latch, which closes
+// at CKS rising, and it skips whole pulses.
 module pi (
   input  int          lane,
   input  real         p0_rise,   // next p0 rising edge, announced by p0_tick
@@ -21,17 +22,25 @@ module pi (
   input  logic        en,
   input  logic        gate,
   output logic        cks,
-  output logic        cksb
+  output logic        cksb,
+  output logic        fck2
 );
+  // aperture of the retime flop and of the latch, on each side of its clock edge
+  localparam real APERTURE_PS = 10.0;
+
   real period, rise, high, code, t_last_rise, t_next;
   real p0_times[4];   // the latest p0 rising edges, oldest first
   bit pending, emitting;
 
-  // idle gate: its last change, the level before it, the retime edge (fall = 1) once chosen
-  real t_gate_change, gate_margin;
-  logic gate_before, gate_retimed;
-  bit edge_chosen, edge_fall;
+  // free dividers and the gate's retime
+  real fck4_after_cks, fck2_after_fck4, retime_ckq;
+  logic fdiv4, fdiv2, gate_retimed, gate_latched;
+  real t_gate_change, t_retimed_change;
+
+  // for the benches: pulses gated in this gate and in the last one, the first gated edge, the
+  // first edge after the gate and the last fck2 rising edge
   int gated, gated_last;
+  real t_gated_first, t_gate_opened, t_fck2_rise;
 
   // lines at the last CKS rising edge, or when en rose, for the DR-5 checks
   logic [63:0] ta_last, tb_last;
@@ -130,45 +139,56 @@ module pi (
     cks = 1'b0;
     running = 0;
     emitting = 0;
-    t_gate_change = -1.0e9;
-    gate_before = 1'b1;
+    fck4_after_cks = model_params::p_nominal("rx_fck4_after_cks_ps");
+    fck2_after_fck4 = model_params::p_nominal("rx_fck2_after_fck4_ps");
+    retime_ckq = model_params::p_nominal("rx_gate_retime_ckq_ps");
+    if (model_params::sk("rx_fdiv4_start", lane) != 0 && model_params::sk("rx_fdiv4_start", lane) != 1)
+      model_params::fail($sformatf("pi lane %0d: rx_fdiv4_start is not 0 or 1", lane));
+    if (model_params::sk("rx_fdiv2_start", lane) != 0 && model_params::sk("rx_fdiv2_start", lane) != 1)
+      model_params::fail($sformatf("pi lane %0d: rx_fdiv2_start is not 0 or 1", lane));
+    fdiv4 = model_params::sk("rx_fdiv4_start", lane) != 0;
+    fdiv2 = model_params::sk("rx_fdiv2_start", lane) != 0;
+    fck2 = fdiv2;
+    // the latch's window, and free_edge() needs fck2 within the CKS period that clocked fck4
+    if (fck4_after_cks + retime_ckq < APERTURE_PS || fck4_after_cks + retime_ckq > period - APERTURE_PS)
+      model_params::fail($sformatf("pi lane %0d: the retime flop changes %0.2f ps after CKS rising, outside its latch's window",
+                                   lane, fck4_after_cks + retime_ckq));
+    if (fck4_after_cks + fck2_after_fck4 > period - APERTURE_PS)
+      model_params::fail($sformatf("pi lane %0d: fck2 follows CKS rising by %0.2f ps, more than a CKS period",
+                                   lane, fck4_after_cks + fck2_after_fck4));
     gate_retimed = 1'b1;
-    edge_chosen = 0;
-    edge_fall = 0;
+    gate_latched = 1'b1;
+    t_gate_change = -1.0e9;
+    t_retimed_change = -1.0e9;
     gated = 0;
     gated_last = 0;
-    gate_margin = 10.0;
+    t_gated_first = -1.0;
+    t_gate_opened = -1.0;
+    t_fck2_rise = -1.0e9;
     apply_code();
   end
 
-  // the retime flop's output at an ungated rising edge: the gate as it stood at the chosen edge
-  // of the cycle before
-  function automatic void retime_gate(real t_prev);
-    real t_sample = edge_fall ? t_prev + high : t_prev;
-    gate_retimed = (t_gate_change <= t_sample) ? gate : gate_before;
-  endfunction
+  always @(gate) t_gate_change = $realtime;
 
-  // distance of a time from the nearest edge of one kind, given the last ungated rising edge
-  function automatic real edge_distance(real t, bit fall);
-    real x = t - t_last_rise - (fall ? high : 0.0);
-    x -= period * $floor(x / period);
-    return x < period - x ? x : period - x;
-  endfunction
-
-  always @(gate) if ($realtime > 0) begin
-    real d;
-    gate_before = !gate;
-    t_gate_change = $realtime;
-    // the edge is chosen at each stop and kept for its restart; the reset's rise of the gate
-    // does not count
-    if (!gate) begin
-      edge_fall = edge_distance($realtime, 1) > edge_distance($realtime, 0);
-      edge_chosen = 1;
+  // One fck4 rising edge, fck4_after_cks after the CKS rising edge at t_cks: the retime flop takes
+  // the gate, and fck2 toggles fck2_after_fck4 later. The logic changes the gate only on fck2
+  // rising edges, so the flop's sample is read at this fck2 edge before the logic sees the edge,
+  // and the gate must have held still since the flop's aperture opened.
+  task automatic free_edge(real t_cks);
+    real t_fck4;
+    t_fck4 = t_cks + fck4_after_cks;
+    #(fck4_after_cks + fck2_after_fck4);
+    if (t_gate_change > t_fck4 - APERTURE_PS)
+      model_params::fail($sformatf("pi lane %0d: the idle gate changes %0.2f ps after the fck4 edge that retimes it",
+                                   lane, t_gate_change - t_fck4));
+    if (gate != gate_retimed) begin
+      gate_retimed = gate;
+      t_retimed_change = t_fck4 + retime_ckq;
     end
-    d = edge_distance($realtime, edge_fall);
-    if (edge_chosen && d < gate_margin)
-      model_params::fail($sformatf("pi lane %0d: the idle gate changes %0.2f ps from its retime edge", lane, d));
-  end
+    fdiv2 = !fdiv2;
+    fck2 = fdiv2;
+    if (fdiv2) t_fck2_rise = $realtime;
+  endtask
 
   // CKS edges while one is scheduled. It runs as a process forked when an edge is scheduled and
   // none runs: a process waiting on `pending` would be polled by Verilator at every step.
@@ -176,15 +196,30 @@ module pi (
     while (pending) begin
       #(t_next - $realtime);
       pending = 0;
-      retime_gate(t_last_rise);
       t_last_rise = $realtime;
-      if (!gate_retimed) begin
+
+      // pi_c2c's latch closes on the retime flop's output
+      if ($realtime - t_retimed_change < APERTURE_PS)
+        model_params::fail($sformatf("pi lane %0d: the retimed gate changes %0.2f ps before CKS rising", lane,
+                                     $realtime - t_retimed_change));
+      gate_latched = gate_retimed;
+      if (!gate_latched) begin
+        if (gated == 0) t_gated_first = $realtime;
         gated++;
       end else if (gated != 0) begin
         gated_last = gated;
         gated = 0;
+        t_gate_opened = $realtime;
       end
-      if (en && gate_retimed) begin
+
+      // the free dividers on the ungated tap
+      fdiv4 = !fdiv4;
+      if (fdiv4)
+        fork
+          free_edge($realtime);
+        join_none
+
+      if (en && gate_latched) begin
         cks = 1'b1;
         apply_code();
         running = 1;
