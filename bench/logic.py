@@ -47,6 +47,10 @@ RUN_WORDS = 200              # TX words from the generator deposit to its longes
 WRONG_RATE_TIMEOUT = 400     # ref_ck cycles of clock detect in the wrong-rate cases (default 1000)
 SECOND_EYE_CODES = (188, 198)  # even-eye centre codes placed for the second-eye case
 CODE_TOLERANCE = 6           # predicted against trained even-eye centre, codes
+# the idles of a case (model/logic_tb.sv runs them in this order): place ties, IDLE = 0 woken by
+# clearing CTRL[9], IDLE = 65535 woken the same way, two idles with CTRL[9] held and IDLE = 1
+PLAN_TIES, PLAN_CLEARED, PLAN_LONG_TIMER, PLAN_HELD = 8, 1, 2, 4
+TIE_PS = 2.0                 # a tied lane's fck2 edge is moved this far to either side of its request
 # more late-clock runs: start after reset release (ns) and the seed of their divider start states;
 # every one of these seeds starts the word clock's last divider at 0, so the first rx_wck rising
 # edge comes with the clock
@@ -69,6 +73,7 @@ class Case:
     values: dict = field(default_factory=dict)
     active: bool = True
     divider_seed: int = 0        # 0: the divider plan; else seeded start states outside the plan
+    ties: bool = False           # the clock lane moved so that lanes' fck2 edges meet their requests
 
 
 def tb_defaults():
@@ -79,8 +84,8 @@ def tb_defaults():
         "tb_prbs_order": 0, "tb_long_run": 0, "tb_clock_timeout": 0,
         "tb_expect_state": ACTIVE, "tb_expect_status": 0, "tb_expect_remap": -1,
         "tb_expect_fail_step": -1, "tb_expect_eye_status": -1, "tb_cal_slicer": -1, "tb_expect_trim_sign": 0,
-        "tb_expect_clock_count": -1, "tb_expect_hops": 0, "tb_idle": 0, "tb_half": 0,
-        "tb_idle_vref_mv": 20.0, "tb_idle_skew_ps": 5.0,
+        "tb_expect_clock_count": -1, "tb_expect_hops": 0, "tb_idle_plan": 0, "tb_half": 0,
+        "tb_idle_vref_mv": 20.0, "tb_idle_skew_ps": 5.0, "tb_tie_ps": TIE_PS,
         "run_limit_us": RUN_LIMIT_US,
     }
     for lane in range(LANES):
@@ -92,8 +97,9 @@ def case_list(params):
     pos_range = model_bench.trim_range_mv(params, +1)
     cal_slicer = 2 * 11 + 1
     cases = [
-        Case("train", "normal training of 17 lanes, then an idle of 100 words with 20 mV and 5 ps of drift",
-             {"tb_idle": 1}),
+        Case("train", "normal training of 17 lanes, then an idle with IDLE = 0 woken by clearing CTRL[9] and two "
+             "idles back to back with CTRL[9] held and IDLE = 1, each with 20 mV and 5 ps of drift",
+             {"tb_idle_plan": PLAN_CLEARED | PLAN_HELD}),
         Case("cal_timeout", "slicer 23 (lane 11, odd) 1.5 positive trim ranges below zero",
              {f"slicer_mismatch_mv.{cal_slicer}": round(-1.5 * pos_range, 4), "tb_cal_slicer": cal_slicer,
               "tb_expect_trim_sign": 0, "tb_expect_remap": 11, "tb_expect_fail_step": S_CAL}),
@@ -117,10 +123,18 @@ def case_list(params):
         Case("clock_stop", "forwarded clock stopping 1 us into TRAIN",
              {"tb_ckrx_stop_state": S_TRAIN, "tb_ckrx_stop_after_ns": 1000, "tb_expect_state": FAIL,
               "tb_expect_status": 2}, active=False),
-        Case("second_eye", "skews that put the odd eye first in the code scan on every lane, then an idle",
-             {"tb_expect_hops": 1, "tb_idle": 1}),
-        *[Case(f"half_{state}", f"half speed, every post-PI divider started at {state}, ACTIVE over three clock-detector windows",
-               {"tb_half": 1, **{f"rx_divh_start.{lane}": state for lane in range(LANES)}}) for state in (0, 1)],
+        Case("second_eye", "skews that put the odd eye first in the code scan on every lane, the clock lane moved "
+             "so that lanes' fck2 edges meet their gate requests, then an idle with IDLE = 65535 woken by clearing CTRL[9]",
+             {"tb_expect_hops": 1, "tb_idle_plan": PLAN_TIES | PLAN_LONG_TIMER}, ties=True),
+        Case("half_0", "half speed, every post-PI divider started at 0, ACTIVE over three clock-detector windows, "
+             "then two idles back to back with CTRL[9] held and IDLE = 1",
+             {"tb_half": 1, "tb_idle_plan": PLAN_HELD, **{f"rx_divh_start.{lane}": 0 for lane in range(LANES)}}),
+        Case("half_1", "half speed, every post-PI divider started at 1, ACTIVE over three clock-detector windows, "
+             "the clock lane moved so that lanes' fck2 edges meet their gate requests, then an idle with IDLE = 0",
+             {"tb_half": 1, "tb_idle_plan": PLAN_TIES | PLAN_CLEARED,
+              **{f"rx_divh_start.{lane}": 1 for lane in range(LANES)},
+              **{f"rx_fdiv4_start.{lane}": lane % 2 for lane in range(LANES)},
+              **{f"rx_fdiv2_start.{lane}": (lane // 2) % 2 for lane in range(LANES)}}, ties=True),
         Case("prbs23", "PRBS23 with every generator set 200 words ahead of its run of 23 ones",
              {"tb_prbs_order": 2, "tb_long_run": 1}),
         Case("prbs31", "PRBS31 with every generator set 200 words ahead of its run of 31 ones",
@@ -145,6 +159,9 @@ def divider_plan(cases):
             s = (lane + k) % 4
             d[f"rx_div4_start.{lane}"] = s % 2
             d[f"rx_div2_start.{lane}"] = s // 2
+            f = (3 * lane + k) % 4
+            d[f"rx_fdiv4_start.{lane}"] = f % 2
+            d[f"rx_fdiv2_start.{lane}"] = f // 2
         plan[c.name] = d
         k += 1
     return plan
@@ -159,6 +176,9 @@ def seeded_dividers(seed):
     for lane in range(LANES):
         d[f"rx_div4_start.{lane}"] = rng.randint(0, 1)
         d[f"rx_div2_start.{lane}"] = rng.randint(0, 1)
+    for lane in range(LANES):
+        d[f"rx_fdiv4_start.{lane}"] = rng.randint(0, 1)
+        d[f"rx_fdiv2_start.{lane}"] = rng.randint(0, 1)
     return d
 
 
@@ -222,14 +242,14 @@ def even_eye_code(params, skew):
     return min(range(256), key=miss)
 
 
-def half_eye_code(params, skew):
-    """The code whose half-speed sampling instant sits at the centre of a 125 ps bit at the pad.
+def half_eye_geometry(params):
+    """The half-speed bit's centre at the pad and the sampling instant at code 0 and skew 0, both
+    after a CK8T falling edge, and CKS rising at every code.
 
     Half-speed bits leave on the root clock's edges, which follow CK8T rising edges by the
     half-speed divider and the TX root gate; both slicers sample half_sample_delay_ps after CKS
     rising edges a bit apart."""
     ui = params["ui_ps"]
-    period = 2 * ui
 
     def nominal(name):
         return params.get(name, model_bench.NOMINAL_ONLY[name])
@@ -238,12 +258,64 @@ def half_eye_code(params, skew):
     # after the CK8T falling edge; the launching rising edge lies a full-rate UI later
     centre = ui + nominal("gate_delay_ps") + nominal("half_tx_delay_ps") + launch + t50 + ui
     _, base, rise = eye_geometry(params)
-    base += nominal("half_sample_delay_ps")
+    return centre, base + nominal("half_sample_delay_ps"), rise
+
+
+def half_eye_code(params, skew):
+    """The code whose half-speed sampling instant sits at the centre of a 125 ps bit at the pad."""
+    period = 2 * params["ui_ps"]
+    centre, base, rise = half_eye_geometry(params)
 
     def miss(c):
         d = (base + skew + rise[c] - centre) % period
         return min(d, period - d)
     return min(range(256), key=miss)
+
+
+def flight_ps(params, half):
+    """From the TX root edge that launches a bit to the middle of that bit at the receive pad, ps."""
+    t50 = 0.5 * (step_t50(params, "step_victim_rise") + step_t50(params, "step_victim_fall"))
+    if half:
+        launch = sum(params[f"ser_ck{a}_{b}_ps"] for a in ("rise", "fall") for b in ("rise", "fall")) / 4
+        return launch + t50 + params["ui_ps"]
+    return 0.5 * (params["ser_ckfall_rise_ps"] + params["ser_ckfall_fall_ps"]) + t50 + 0.5 * params["ui_ps"]
+
+
+def fck2_phase(params, half):
+    """Where each lane's fck2 rising edges fall after rx_wck rising edges, modulo a CKS period, ps.
+
+    Training puts CKS at the eye, so the phase comes from the eye's place against the clock lane:
+    fck2 follows CKS rising by the free dividers, and rx_wck follows CKRX rising by three dividers
+    (four at half speed). A lane's free divider state picks one of four CKS edges."""
+    period = 2 * params["ui_ps"]
+
+    def nominal(name):
+        return params.get(name, model_bench.NOMINAL_ONLY[name])
+    if half:
+        centre, base, _ = half_eye_geometry(params)
+    else:
+        centre, base, _ = eye_geometry(params)
+    ckrx = params["ckrx_rise_delay_ps"] + (params["ui_ps"] if params["ckrx_rise_from"] > 0 else 0.0)
+    cks = centre - (base - ckrx - params["p0_delay_ps"])
+    fck2 = cks + nominal("rx_fck4_after_cks_ps") + nominal("rx_fck2_after_fck4_ps")
+    wck = ckrx + (4 if half else 3) * params["rx_ck4_after_cks_ps"]
+    return (fck2 - wck) % period
+
+
+def tie_params(params, half):
+    """The clock lane's delays moved so that fck2 edges meet rx_wck edges (CKRX and the word clock
+    move; training brings CKS back to the eye)."""
+    period = 2 * params["ui_ps"]
+    shift = fck2_phase(params, half)
+    if shift > period / 2:
+        shift -= period
+    return {"ckrx_rise_delay_ps": round(params["ckrx_rise_delay_ps"] + shift, 4),
+            "ckrx_fall_delay_ps": round(params["ckrx_fall_delay_ps"] + shift, 4)}
+
+
+def case_params(params, case):
+    """The parameter set of a case: the nominal set, with the clock lane moved in the tie cases."""
+    return {**params, **tie_params(params, bool(case.values.get("tb_half")))} if case.ties else params
 
 
 def second_eye_skews(params):
@@ -312,8 +384,10 @@ def run_states(order):
 
 # ---- set-up files -------------------------------------------------------------------------------
 def case_setup(params, case, dividers):
+    params = case_params(params, case)
     s = model_bench.setup_values(params)
     s.update(tb_defaults())
+    s["tb_flight_ps"] = round(flight_ps(params, bool(case.values.get("tb_half"))), 4)
     s.update(seeded_dividers(case.divider_seed) if case.divider_seed else dividers.get(case.name, {}))
     if case.name == "second_eye":
         s.update(second_eye_skews(params))
@@ -541,13 +615,25 @@ def self_test(params):
     check("half-speed code moves down with a later sampling clock",
           half_eye_code({**half, "half_sample_delay_ps": 20.0}, 0.0) == 10)
     check("half-speed code moves up with a later TX root", half_eye_code({**half, "half_tx_delay_ps": 10.0}, 0.0) == 72)
+    # fck2 after rx_wck: CKS at 56.25 ps, fck2 20 ps later, rx_wck three 20 ps dividers after CKRX at 0
+    free = {**syn, "rx_ck4_after_cks_ps": 20.0, "rx_fck4_after_cks_ps": 10.0, "rx_fck2_after_fck4_ps": 10.0,
+            "ckrx_fall_delay_ps": 0.5}
+    check("fck2 phase of a synthetic link", abs(fck2_phase(free, False) - 16.25) < 1e-9)
+    check("the tie shift brings fck2 onto rx_wck",
+          min(fck2_phase({**free, **tie_params(free, False)}, False), 125.0 - fck2_phase({**free, **tie_params(free, False)}, False)) < 1e-6)
+    # half speed: CKS at 150 - 125 = 25 ps, fck2 at 45, rx_wck after four dividers at 80
+    check("fck2 phase of a synthetic link at half speed", abs(fck2_phase({**free, **half}, True) - 90.0) < 1e-9)
+    check("the tie shift moves the clock lane by less than half a period",
+          tie_params({**free, **half}, True)["ckrx_rise_delay_ps"] == -35.0)
+    check("flight of a full-rate bit", abs(flight_ps(free, False) - 56.25) < 1e-9)
+    check("flight of a half-speed bit", abs(flight_ps({**free, **half}, True) - 87.5) < 1e-9)
     syn["ckrx_rise_from"] = 1
     check("even-eye code with CKRX after CK8T rising", even_eye_code(syn, 0.0) == 243)
 
     cases = case_list(params)
     plan = divider_plan(cases)
     cover = coverage({c: {"words_ok": {lane: 1 for lane in range(LANES)}} for c in plan}, plan)
-    check("the divider plan covers every start state", cover == {"tx": 4, "rx": 4, "wck": 8})
+    check("the divider plan covers every start state", cover == {"tx": 4, "rx": 4, "wck": 8, "rx_free": 4})
     check("the plan leaves out the seeded late-clock runs", not any(name in plan for name, _, _ in LATE_RUNS))
     check("every seeded late-clock run starts the word clock's last divider at 0",
           all(seeded_dividers(seed)["wck_div_start.2"] == 0 for _, _, seed in LATE_RUNS))
@@ -563,7 +649,7 @@ def self_test(params):
 def coverage(results, plan):
     """Divider start states under which every product lane's received words equalled its
     transmitted words: distinct TX, RX-lane and word-clock states."""
-    tx, rx, wck = set(), set(), set()
+    tx, rx, wck, free = set(), set(), set(), set()
     for name, d in plan.items():
         r = results.get(name)
         if not r:
@@ -576,7 +662,8 @@ def coverage(results, plan):
         for lane, good in ok.items():
             if good:
                 rx.add((d[f"rx_div4_start.{lane}"], d[f"rx_div2_start.{lane}"]))
-    return {"tx": len(tx), "rx": len(rx), "wck": len(wck)}
+                free.add((d[f"rx_fdiv4_start.{lane}"], d[f"rx_fdiv2_start.{lane}"]))
+    return {"tx": len(tx), "rx": len(rx), "wck": len(wck), "rx_free": len(free)}
 
 
 def single_case_verdict(failures):
@@ -617,11 +704,17 @@ def main():
         if not cases:
             fail(f"no case named {args.case}")
     plan = divider_plan(case_list(params))
-    setups = {}
+    setups, param_files = {}, {}
     for c in cases:
         setups[c.name] = case_setup(params, c, plan)
         model_bench.write_values(run_dir / f"setup_{c.name}.txt", setups[c.name],
                                  f"Ondrel logic bench set-up of case {c.name} ({c.about}), written by bench/logic.py")
+        param_files[c.name] = PARAMS
+        if c.ties:
+            param_files[c.name] = run_dir / f"params_{c.name}.txt"
+            model_bench.write_values(param_files[c.name], case_params(params, c),
+                                     f"Nominal model parameters with the clock lane moved for case {c.name}, "
+                                     "written by bench/logic.py")
 
     exe, build_s = build(run_dir)
     vvp, reset_build_s = build_reset(run_dir)
@@ -632,10 +725,10 @@ def main():
             Job("reset_no_edge", ["vvp", "-n", str(vvp), "+no_edge"], run_dir / "run_reset_no_edge.log",
                 ["noedge_unknown_outputs"])]
     for c in cases:
-        jobs.append(Job(c.name, [str(exe), f"+params={PARAMS}", f"+setup={run_dir / f'setup_{c.name}.txt'}",
+        jobs.append(Job(c.name, [str(exe), f"+params={param_files[c.name]}", f"+setup={run_dir / f'setup_{c.name}.txt'}",
                                  f"+case={c.name}"], run_dir / f"run_{c.name}.log", needed))
     # the longest cases first
-    order = {"clock_late_8u0": -3, "clock_late_2u0": -2, "clock_late_0u4": -1, "clock_late": 0, "prbs23": 1, "prbs31": 2, "dead_at_check": 3, "cal_timeout": 4, "second_eye": 5,
+    order = {"half_0": -5, "half_1": -4, "clock_late_8u0": -3, "clock_late_2u0": -2, "clock_late_0u4": -1, "clock_late": 0, "prbs23": 1, "prbs31": 2, "dead_at_check": 3, "cal_timeout": 4, "second_eye": 5,
              "train": 6, "dead_lane": 7, "clock_6g4": 8, "clock_4g8": 9, "reset": 10, "clock_stop": 11,
              "clock_absent": 12, "reset_no_edge": 13}
     jobs.sort(key=lambda j: order.get(j.name, 99))
@@ -684,7 +777,7 @@ def main():
     # every divider start state, each with every product lane's words equal
     if not args.case:
         cover = coverage(results, plan)
-        for key, full in (("tx", 4), ("rx", 4), ("wck", 8)):
+        for key, full in (("tx", 4), ("rx", 4), ("wck", 8), ("rx_free", 4)):
             checks += 1
             if cover[key] != full:
                 failures += 1
@@ -720,7 +813,7 @@ def main():
             window = r["windows"].get(lane)
             if window is None or window[1] != 255 or (window[2] + 127) % 256 != code:
                 odd.append(lane)
-            pred = half_eye_code(params, s[f"skew_ps.{lane}"])
+            pred = half_eye_code(case_params(params, c), s[f"skew_ps.{lane}"])
             worst = max(worst, min((code - pred) % 256, (pred - code) % 256))
         checks += 2
         if odd or len(r["codes"]) != LANES:
@@ -744,7 +837,8 @@ def main():
             continue
         for key in ("state", "status", "remap", "failing_lane", "clock_count", "train_time_us", "product_lanes",
                     "bench_errors", "bench_bits", "word_errors", "words", "checker_errors", "checker_bits",
-                    "hopped_lanes", "first_in_second_eye", "failures", "checks", "sim_us"):
+                    "hopped_lanes", "first_in_second_eye", "tie_lanes", "active_words_between_idles", "failures",
+                    "checks", "sim_us"):
             if key in r:
                 f(f"{c.name}_{key}", r[key])
         f(f"{c.name}_wall_s", round(r["wall_s"], 1))
@@ -754,6 +848,7 @@ def main():
         f("tx_divider_states", cover["tx"])
         f("rx_divider_states", cover["rx"])
         f("wck_divider_states", cover["wck"])
+        f("rx_free_divider_states", cover["rx_free"])
     f("build_s", round(build_s + reset_build_s, 1))
     f("sim_core_s", round(sum(j.wall for j in jobs), 1))
     f("wall_s", round(time.time() - t_bench, 1))

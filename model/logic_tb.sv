@@ -82,7 +82,7 @@ module logic_tb;
   logic                   tx_ck_en, tx_half;
   logic [15:0]            sb_from_rx, sb_to_tx;
   logic                   rx_wck, rx_wck8;
-  logic [LANES-1:0]       rx_ck2;
+  logic [LANES-1:0]       rx_ck2, rx_fck2;
   logic [LANES-1:0][7:0]  rx_q;
   logic [LANES-1:0][63:0] pi_ta, pi_tb;
   logic [LANES-1:0]       pi_sea, pi_soa, pi_seb, pi_sob, cks_en, cks_gate, slc_cal;
@@ -93,7 +93,9 @@ module logic_tb;
   logic [31:0]            reg_wdata, reg_rdata;
   logic [3:0]             seq_state, seq_status;
 
-  lane_logic #(.LANES(LANES)) u_logic (.*);
+  localparam int BLOCK = 256;    // the product's idle block
+
+  lane_logic #(.LANES(LANES), .BLOCK(BLOCK)) u_logic (.*);
 
   initial sb_from_rx = '0;
   always @(sb_to_tx) begin
@@ -109,12 +111,12 @@ module logic_tb;
 
   // ---- forwarded clock: the model's path or a bench clock, gated while low ---------------------
   logic ckrx_model, ckrx_bench, ckrx_source, ckrx_gate, ckrx_want, ckrx;
-  real vref, vref_drift_mv, skew_drift_ps;
+  real vref, vref_drift_mv, skew_drift_ps[LANES];
   bit use_bench_clock;
 
   initial begin
     vref_drift_mv = 0.0;
-    skew_drift_ps = 0.0;
+    foreach (skew_drift_ps[l]) skew_drift_ps[l] = 0.0;
   end
 
   clk_rx u_clk_rx (.ck8(ck8), .vref(vref), .ckrx(ckrx_model));
@@ -165,10 +167,10 @@ module logic_tb;
     channel #(.LANES(LANES)) u_channel (.lane(l), .a(tx_q), .en(tx_drv_en[l]), .park(tx_park), .agg1(agg1),
                                         .agg2(agg2), .pad(pad));
 
-    phase_src u_phase (.lane(l), .ckrx(ckrx), .drift_ps(skew_drift_ps), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]));
+    phase_src u_phase (.lane(l), .ckrx(ckrx), .drift_ps(skew_drift_ps[l]), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]));
     pi u_pi (.lane(l), .p0_rise(p0_rise[l]), .p0_tick(p0_tick[l]), .ta(pi_ta[l]), .sea(pi_sea[l]),
              .soa(pi_soa[l]), .tb(pi_tb[l]), .seb(pi_seb[l]), .sob(pi_sob[l]), .en(cks_en[l] && bias_en), .gate(cks_gate[l]),
-             .cks(cks[l]), .cksb(cksb[l]));
+             .cks(cks[l]), .cksb(cksb[l]), .fck2(rx_fck2[l]));
     rx_lane u_rx (.lane(l), .cks(cks[l]), .cksb(cksb[l]), .en(1'b1), .half(rx_half), .cal(slc_cal[l]), .trim_e(slc_trim_e[l]),
                   .trim_o(slc_trim_o[l]), .vref(vref), .pad(pad), .q(q_live[l]), .ck2(rx_ck2[l]));
 
@@ -205,13 +207,14 @@ module logic_tb;
   bit          ffff_locked[LANES];      // an all-ones word reached the checker while it was locked
   real         ffff_time[LANES];
   logic [LANES-1:0] chk_locked;
-  logic [LANES-1:0][7:0] first_centre;
+  logic [LANES-1:0][7:0] first_centre, centre_now;
   bit          first_taken;
 
   // one process a lane: Verilator 5.046 pushes onto the wrong queue of an array of queues when
   // the array index is a loop variable
   for (genvar l = 0; l < LANES; l++) begin : g_record
     assign chk_locked[l] = u_logic.g_rx[l].u_slice.locked;
+    assign centre_now[l] = u_logic.g_rx[l].u_slice.eye_centre;
 
     always @(posedge tx_ck2) if (recording)
       for (int k = 0; k < 8; k++) tx_bits[l].push_back(tx_d[l][k]);
@@ -240,7 +243,7 @@ module logic_tb;
     $display("# seq_state %0d at %0.3f us", seq_state, ($realtime - t_start) * 1e-6);
     if (seq_state == 4'(S_DESKEW)) recording = 1;
     if (seq_state == 4'(S_ALIGN) && !first_taken) begin
-      first_centre = u_logic.eye_centre;
+      first_centre = centre_now;
       first_taken = 1;
     end
     if (seq_state == 4'(S_CHECK) && !check_seen) begin
@@ -382,6 +385,20 @@ module logic_tb;
     return w;
   endfunction
 
+  // words a FIFO wrote after `word`, among its four entries as the gate froze them (4: none holds it)
+  function automatic int written_after(logic [15:0] mem[4], logic [1:0] wptr, logic [15:0] word);
+    for (int k = 1; k <= 4; k++)
+      if (mem[2'(wptr - 2'(k))] == word) return k - 1;
+    return 4;
+  endfunction
+
+  // a time after an edge of a 500 ps clock, taken to the nearest of its edges
+  function automatic real nearest_edge(real after_ps);
+    real x;
+    x = after_ps - 500.0 * $floor(after_ps / 500.0);
+    return x > 250.0 ? x - 500.0 : x;
+  endfunction
+
   // known answers: a framed PRBS7 stream with its marker, received 37 bits late with 3 flipped
   // bits and 90 bits late with none, a stream without the marker, and a run of 23 ones
   task automatic self_test();
@@ -422,6 +439,16 @@ module logic_tb;
     check(got == 23 && pos == 400, $sformatf("self-test: a run of 23 ones read as %0d at %0d", got, pos));
     got = longest_ones(rx, 410, pos);
     check(got == 13 && pos == 410, $sformatf("self-test: its last 13 ones read as %0d at %0d", got, pos));
+    begin
+      logic [15:0] mem[4];
+      mem = '{16'h1111, 16'h2222, 16'h3333, 16'h4444};
+      // written last at entry 1, then 0, 3 and 2 before
+      check(written_after(mem, 2'd2, 16'h2222) == 0 && written_after(mem, 2'd2, 16'h4444) == 2 &&
+            written_after(mem, 2'd2, 16'h3333) == 3 && written_after(mem, 2'd2, 16'h5A3C) == 4,
+            "self-test: words written after a word among the four FIFO entries");
+    end
+    check(nearest_edge(-499.0) == 1.0 && nearest_edge(-250.5) == 249.5 && nearest_edge(0.5) == 0.5 &&
+          nearest_edge(374.0) == -126.0, "self-test: a time taken to the nearest 500 ps edge");
   endtask
 
   // ---- register port ---------------------------------------------------------------------------------
@@ -455,14 +482,72 @@ module logic_tb;
   endtask
 
   // ---- idle and wake ---------------------------------------------------------------------------------
-  localparam int S_IDLE = 10, REG_IDLE = 'h01A, IDLE_WORDS = 100;
-  int fifo_fill[LANES], gated_cycles[LANES];
-  logic [LANES-1:0] hold_used, first_after, first_seen;
-  logic [15:0] word_next[LANES], pred_next[LANES], first_word[LANES], first_pred[LANES];
+  // tb_idle_plan: the idles a case runs once ACTIVE, in this order
+  localparam int S_IDLE = 10, REG_IDLE = 'h01A;
+  localparam int PLAN_TIES = 8, PLAN_CLEARED = 1, PLAN_LONG_TIMER = 2, PLAN_HELD = 4;
+  localparam real TIE_WINDOW_PS = 10.0;   // a lane whose fck2 edge lies this close to an rx_wck edge can tie
+  localparam real GAP_PS = 1000.0;        // a longer gap between TX root edges is a pause
+
+  int fifo_fill[LANES], gated_cycles[LANES], hold_words;
+  logic [LANES-1:0] hold_used, first_after, first_seen, req_last;
+  logic [15:0] word_next[LANES], pred_next[LANES], first_word[LANES], first_pred[LANES], last_data[LANES];
+  real t_wck_rise, t_root, t_gap_start, t_gap_end;
+  real t_req_rise[LANES], t_req_fall[LANES];
+  logic [LANES-1:0] sync_at_rise, sync_at_fall;
+  logic gate_req_last;
+  bit req_changed;
+  real t_gate_opened[LANES], fck2_seen[LANES];
+  logic [15:0] fifo_mem[LANES][4];
+  logic [1:0] fifo_wptr[LANES];
+  bit take_fifo, take_phase;
+
+  // ties: lanes whose request changes at their fck2 edge, the offset of that edge after the
+  // request before and after the drift inside the gate, and the drift that places it
+  bit tie_lane[LANES];
+  real tie_before[LANES], tie_after[LANES], drift_base[LANES];
+
+  initial begin
+    hold_used = '0;
+    first_seen = '1;
+    first_after = '0;
+    req_last = '0;
+    gate_req_last = 1'b0;
+    req_changed = 0;
+    hold_words = 0;
+    take_fifo = 0;
+    take_phase = 0;
+    t_root = -1.0e9;
+    t_gap_start = -1.0;
+    t_gap_end = -1.0;
+    foreach (tie_lane[l]) begin
+      tie_lane[l] = 0;
+      tie_before[l] = 0.0;
+      tie_after[l] = 0.0;
+      drift_base[l] = 0.0;
+    end
+  end
+
+  always @(tx_root) begin
+    if ($realtime - t_root > GAP_PS) begin
+      t_gap_start = t_root;
+      t_gap_end = $realtime;
+    end
+    t_root = $realtime;
+  end
+
+  always @(posedge rx_wck) t_wck_rise = $realtime;
+  always @(negedge rx_wck) begin
+    if (u_logic.chk_hold) hold_words++;
+    if (u_logic.gate_req != gate_req_last) begin
+      gate_req_last = u_logic.gate_req;
+      req_changed = !req_changed;
+    end
+  end
 
   for (genvar l = 0; l < LANES; l++) begin : g_idle_peek
     always @(negedge rx_wck) begin
       fifo_fill[l] = int'(2'(u_logic.g_rx[l].u_slice.u_fifo.wptr - u_logic.g_rx[l].u_slice.u_fifo.rptr));
+      if (!hold_used[l] && u_logic.chk_hold) last_data[l] = word_next[l];
       if (hold_used[l] && !u_logic.chk_hold) first_seen[l] = 1'b0;
       if (!hold_used[l] && !first_seen[l]) begin
         first_after[l] = u_logic.g_rx[l].u_slice.u_chk.word_err;
@@ -473,45 +558,166 @@ module logic_tb;
       hold_used[l] = u_logic.chk_hold;
       word_next[l] = u_logic.g_rx[l].u_slice.u_chk.word;
       pred_next[l] = u_logic.g_rx[l].u_slice.u_chk.pred;
+      // the lane's request changed on the rx_wck rising edge before
+      if (u_logic.g_rx[l].u_slice.gate_lane != req_last[l]) begin
+        if (req_last[l]) t_req_fall[l] = t_wck_rise;
+        else t_req_rise[l] = t_wck_rise;
+        req_last[l] = u_logic.g_rx[l].u_slice.gate_lane;
+      end
     end
-    always @(posedge rx_wck) gated_cycles[l] = g_lane[l].u_pi.gated_last;
+    always @(posedge rx_wck) begin
+      gated_cycles[l] = g_lane[l].u_pi.gated_last;
+      t_gate_opened[l] = g_lane[l].u_pi.t_gate_opened;
+    end
+    // The lane's request changes 8 rx_wck cycles less its deskew delay after rx_common's. Its
+    // synchroniser is read 750 ps after that change, between the fck2 edges 2 ps and 498 ps after
+    // it and the ones after those, so the read tells which edge took the change.
+    always @(req_changed) begin
+      real wait_ps, word_ps;
+      logic rising;
+      rising = gate_req_last;
+      word_ps = tb("tb_half") != 0 ? 2000.0 : 1000.0;
+      wait_ps = real'(8 - int'(u_logic.g_rx[l].u_slice.delay)) * word_ps + 750.0 - 0.5 * word_ps;
+      #(wait_ps);
+      if (rising) sync_at_rise[l] = u_logic.g_rx[l].u_slice.req_sync;
+      else sync_at_fall[l] = u_logic.g_rx[l].u_slice.req_sync;
+    end
+    // the FIFO as the gate froze it
+    always @(take_fifo) begin
+      for (int i = 0; i < 4; i++) fifo_mem[l][i] = u_logic.g_rx[l].u_slice.u_fifo.mem[i];
+      fifo_wptr[l] = u_logic.g_rx[l].u_slice.u_fifo.wptr;
+    end
+    always @(take_phase) fck2_seen[l] = g_lane[l].u_pi.t_fck2_rise;
   end
 
-  initial begin
-    hold_used = '0;
-    first_seen = '1;
-    first_after = '0;
-  end
+  function automatic real absr(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
 
-  task automatic idle_wake(input int remap_lane);
-    logic [31:0] r, ctrl;
-    int slip0[LANES], fill0[LANES], errors0[LANES], bits0[LANES];
-    bit back;
-    reg_write(REG_IDLE, 32'(IDLE_WORDS));
+  function automatic bit product_lane(int l, int remap_lane);
+    return !(l == remap_lane || (remap_lane < 0 && l == SPARE));
+  endfunction
+
+  // each lane's fck2 rising edge after the rx_wck rising edge nearest to it, ps
+  task automatic fck2_phases(output real phase[LANES]);
+    @(posedge rx_wck);
+    #(1.0);
+    take_phase = !take_phase;
+    #(0.001);
+    foreach (phase[l]) phase[l] = nearest_edge(fck2_seen[l] - t_wck_rise);
+  endtask
+
+  // Ties: the lanes whose fck2 rising edge lies at an rx_wck rising edge, where the request
+  // changes, are moved by a small skew drift so that the edge comes 2 ps after the change, 2 ps
+  // before it, or with it; two groups cross from one side to the other inside the gate.
+  task automatic place_ties();
+    real phase[LANES], offset, at_rise[5], at_fall[5];
+    int n;
+    offset = model_params::s("tb_tie_ps");
+    at_rise = '{offset, -offset, offset, -offset, 0.0};
+    at_fall = '{offset, -offset, -offset, offset, 0.0};
+    fck2_phases(phase);
+    n = 0;
+    for (int l = 0; l < LANES; l++) begin
+      $display("# lane %0d: fck2 rises %0.3f ps after rx_wck", l, phase[l]);
+      if (absr(phase[l]) < TIE_WINDOW_PS) begin
+        tie_lane[l] = 1;
+        tie_before[l] = at_rise[n % 5];
+        tie_after[l] = at_fall[n % 5];
+        drift_base[l] = tie_before[l] - phase[l];
+        skew_drift_ps[l] = drift_base[l];
+        n++;
+      end
+    end
+    $display("tie_lanes = %0d", n);
+    check(n >= 4, $sformatf("%0d lanes have their fck2 edge within %0g ps of an rx_wck edge (at least 4)", n, TIE_WINDOW_PS));
+    repeat (4) @(posedge rx_wck);
+    fck2_phases(phase);
+    for (int l = 0; l < LANES; l++)
+      if (tie_lane[l])
+        check(absr(phase[l] - tie_before[l]) < 1.0,
+              $sformatf("lane %0d: fck2 rises %0.4f ps after rx_wck, placed at %0g ps (drift %0.3f ps)", l, phase[l],
+                        tie_before[l], drift_base[l]));
+  endtask
+
+  // checker snapshot, slip, counts and FIFO fill of every lane
+  int slip_before[LANES], bits_before[LANES], errors_before[LANES], fill_before[LANES];
+
+  task automatic lane_counts(output int slip[LANES], output int bits[LANES], output int errors[LANES],
+                             output int fill[LANES]);
+    logic [31:0] r;
     reg_write(REG_SNAP, 32'd1);
     do reg_read(REG_SNAP, r); while (!r[0]);
     for (int l = 0; l < LANES; l++) begin
       reg_read(REG_LANE + 16 * l + LALIGN, r);
-      slip0[l] = int'(r[3:0]);
+      slip[l] = int'(r[3:0]);
       reg_read(REG_LANE + 16 * l + LBITS, r);
-      bits0[l] = int'(r);
+      bits[l] = int'(r);
       reg_read(REG_LANE + 16 * l + LERRORS, r);
-      errors0[l] = int'(r);
-      fill0[l] = fifo_fill[l];
+      errors[l] = int'(r);
+      fill[l] = fifo_fill[l];
     end
-    reg_read(REG_CTRL, ctrl);
-    reg_write(REG_CTRL, ctrl | 32'h200);
-    repeat (100) begin
+  endtask
+
+  // no checker error since the counts before, and slip and fill as they were; these counts are
+  // the next idle's counts before
+  task automatic compare_counts(input string name, input int remap_lane);
+    int slip[LANES], bits[LANES], errors[LANES], fill[LANES];
+    lane_counts(slip, bits, errors, fill);
+    for (int l = 0; l < LANES; l++) begin
+      if (!product_lane(l, remap_lane)) continue;
+      check(errors[l] == errors_before[l] && bits[l] > bits_before[l] + 1600,
+            $sformatf("%s, lane %0d: no checker error (%0d errors in %0d bits)", name, l, errors[l] - errors_before[l],
+                      bits[l] - bits_before[l]));
+      check(slip[l] == slip_before[l] && fill[l] == fill_before[l],
+            $sformatf("%s, lane %0d: slip %0d -> %0d, FIFO fill %0d -> %0d", name, l, slip_before[l], slip[l],
+                      fill_before[l], fill[l]));
+    end
+    slip_before = slip;
+    bits_before = bits;
+    errors_before = errors;
+    fill_before = fill;
+  endtask
+
+  // The stop: the sequencer in IDLE, then every product lane gated. The FIFOs are read while
+  // their write side stands still, and the drift is stepped inside the gate.
+  task automatic idle_stop(input string name, input int remap_lane, output bit ok);
+    bit gated_all;
+    ok = 0;
+    repeat (300) begin
       @(posedge ref_ck);
       if (seq_state == 4'(S_IDLE)) break;
     end
-    check(seq_state == 4'(S_IDLE), "an idle request takes the sequencer to IDLE");
-    reg_write(REG_CTRL, ctrl);
-    while (cks_gate != '0 && seq_state == 4'(S_IDLE)) @(posedge rx_wck);
+    check(seq_state == 4'(S_IDLE), $sformatf("%s: the idle request takes the sequencer to IDLE", name));
+    if (seq_state != 4'(S_IDLE)) return;
+    hold_words = 0;
+    gated_all = 0;
+    repeat (2000) begin
+      @(posedge rx_wck);
+      gated_all = 1;
+      for (int l = 0; l < LANES; l++)
+        if (product_lane(l, remap_lane) && cks_gate[l]) gated_all = 0;
+      if (gated_all) break;
+    end
+    check(gated_all, $sformatf("%s: every product lane's CKS is gated", name));
+    if (!gated_all) return;
+    repeat (2) @(posedge rx_wck);
+    take_fifo = !take_fifo;
     vref_drift_mv = model_params::s("tb_idle_vref_mv");
-    skew_drift_ps = model_params::s("tb_idle_skew_ps");
+    for (int l = 0; l < LANES; l++)
+      skew_drift_ps[l] = drift_base[l] + (tie_lane[l] ? tie_after[l] - tie_before[l] : model_params::s("tb_idle_skew_ps"));
+    ok = 1;
+  endtask
+
+  // The wake: back in ACTIVE, both dies took the same block ends, the TX paused for exactly the
+  // words between them and the checkers held for as many, and every product lane's gate lay
+  // inside the pause with a word to spare at each end.
+  task automatic idle_wake(input string name, input int remap_lane, input int min_blocks, input int max_blocks);
+    bit back;
+    longint stop_rx, restart_rx, stop_tx, restart_tx, pause;
+    real word_ps, ui_bit, flight, gap;
     back = 0;
-    repeat (200) begin
+    repeat (2000) begin
       @(posedge ref_ck);
       if (seq_state != 4'(S_IDLE)) begin
         back = 1;
@@ -519,29 +725,127 @@ module logic_tb;
       end
     end
     check(back && seq_state == 4'(S_ACTIVE) && seq_status == 0,
-          $sformatf("the idle ends in ACTIVE (seq_state %0d, status %0d)", seq_state, seq_status));
-    repeat (10) @(posedge ref_ck);
-    reg_write(REG_SNAP, 32'd1);
-    do reg_read(REG_SNAP, r); while (!r[0]);
-    for (int l = 0; l < LANES; l++) begin
-      logic [31:0] a, b, e;
-      if (l == remap_lane || (remap_lane < 0 && l == SPARE)) continue;
-      reg_read(REG_LANE + 16 * l + LALIGN, a);
-      reg_read(REG_LANE + 16 * l + LBITS, b);
-      reg_read(REG_LANE + 16 * l + LERRORS, e);
-      check(int'(e) == errors0[l] && int'(b) > bits0[l] + 1600,
-            $sformatf("lane %0d: no checker error over the idle and wake (%0d errors in %0d bits)", l,
-                      int'(e) - errors0[l], int'(b) - bits0[l]));
-      check(first_seen[l] && !first_after[l], $sformatf("lane %0d: the first word after wake is checked without error (%04h, %04h expected)",
-                                                        l, first_word[l], first_pred[l]));
-      check(gated_cycles[l] == 8 * IDLE_WORDS,
-            $sformatf("lane %0d: CKS gated for %0d cycles (%0d words)", l, gated_cycles[l], IDLE_WORDS));
-      check(int'(a[3:0]) == slip0[l] && fifo_fill[l] == fill0[l],
-            $sformatf("lane %0d: slip %0d -> %0d, FIFO fill %0d -> %0d over the idle", l, slip0[l], a[3:0],
-                      fill0[l], fifo_fill[l]));
-    end
+          $sformatf("%s: the idle ends in ACTIVE (seq_state %0d, status %0d)", name, seq_state, seq_status));
+    repeat (2) @(posedge rx_wck);
     vref_drift_mv = 0.0;
-    skew_drift_ps = 0.0;
+    foreach (skew_drift_ps[l]) skew_drift_ps[l] = drift_base[l];
+
+    ui_bit = model_params::p("ui_ps") * (tb("tb_half") != 0 ? 2.0 : 1.0);
+    word_ps = 16.0 * ui_bit;
+    flight = model_params::s("tb_flight_ps");
+    stop_rx = longint'(u_logic.u_rx.stop_at);
+    restart_rx = longint'(u_logic.u_rx.restart_at);
+    stop_tx = longint'(u_logic.u_tx.u_tx_ctrl.stop_at);
+    restart_tx = longint'(u_logic.u_tx.u_tx_ctrl.restart_at);
+    pause = restart_rx - stop_rx;
+    gap = t_gap_end - t_gap_start;
+    $display("# %s: block ends %0d and %0d (RX), %0d and %0d (TX); TX root stopped %0.3f ns; checkers held %0d words",
+             name, stop_rx, restart_rx, stop_tx, restart_tx, gap * 1e-3, hold_words);
+    check(stop_tx == stop_rx && restart_tx == restart_rx,
+          $sformatf("%s: both dies stop at word %0d and restart at %0d (TX %0d, %0d)", name, stop_rx, restart_rx, stop_tx, restart_tx));
+    check(pause % BLOCK == 0 && pause >= min_blocks * BLOCK && pause <= max_blocks * BLOCK,
+          $sformatf("%s: the idle lasts %0d words, %0d to %0d blocks of %0d", name, pause, min_blocks, max_blocks, BLOCK));
+    check(absr(gap - (real'(pause) * word_ps + ui_bit)) < 0.25 * ui_bit,
+          $sformatf("%s: the TX root stops %0.3f ns between bit 15 and bit 0 (%0d words and a bit: %0.3f ns)", name,
+                    gap * 1e-3, pause, (real'(pause) * word_ps + ui_bit) * 1e-3));
+    check(longint'(hold_words) == pause, $sformatf("%s: the checkers hold for %0d words (%0d)", name, hold_words, pause));
+
+    for (int l = 0; l < LANES; l++) begin
+      int stop_margin;
+      real wake_margin;
+      if (!product_lane(l, remap_lane)) continue;
+      // stop: non-data words written after the last data word and before the gate
+      stop_margin = written_after(fifo_mem[l], fifo_wptr[l], last_data[l]);
+      // wake: the first data bit reaches the sampler this long after the gate opened
+      wake_margin = (t_gap_end + flight - t_gate_opened[l]) / word_ps;
+      $display("# %s, lane %0d: %0d CKS pulses gated, stop margin %0d words, wake margin %0.2f words, request %0.3f to %0.3f us",
+               name, l, gated_cycles[l], stop_margin, wake_margin, t_req_rise[l] * 1e-6, t_req_fall[l] * 1e-6);
+      $display("stop_margin_%s_lane%0d = %0d", name, l, stop_margin);
+      $display("wake_margin_%s_lane%0d = %0.3f", name, l, wake_margin);
+      check(gated_cycles[l] > 0 && gated_cycles[l] % 64 == 0,
+            $sformatf("%s, lane %0d: CKS gated for %0d cycles, a multiple of 64", name, l, gated_cycles[l]));
+      check(stop_margin >= 1, $sformatf("%s, lane %0d: the gate closes %0d words after the last data word was written",
+                                        name, l, stop_margin));
+      check(wake_margin >= 1.0, $sformatf("%s, lane %0d: the gate opens %0.2f words before the first data bit", name, l,
+                                          wake_margin));
+      check(first_seen[l] && !first_after[l],
+            $sformatf("%s, lane %0d: the first word after the wake is checked without error (%04h, %04h expected)", name,
+                      l, first_word[l], first_pred[l]));
+      if (tie_lane[l]) begin
+        // an fck2 edge 2 ps after the change takes it, one 2 ps before leaves it to the next edge
+        $display("# %s, lane %0d: fck2 edge %0g ps after the request's rise and %0g ps after its fall; synchroniser %0d and %0d 750 ps after them",
+                 name, l, tie_before[l], tie_after[l], sync_at_rise[l], sync_at_fall[l]);
+        if (tie_before[l] != 0.0) begin
+          string rise_edge, fall_edge;
+          rise_edge = sync_at_rise[l] ? "at its edge" : "an edge later";
+          fall_edge = sync_at_fall[l] ? "an edge later" : "at its edge";
+          check(sync_at_rise[l] == (tie_before[l] > 0.0) && sync_at_fall[l] == (tie_after[l] < 0.0),
+                $sformatf("%s, lane %0d: the synchroniser takes the rise %s and the fall %s", name, l, rise_edge, fall_edge));
+        end
+      end
+    end
+  endtask
+
+  // the RX word count, read directly (the bench's own reference)
+  function automatic longint rx_words_now();
+    return longint'(u_logic.u_rx.word_count);
+  endfunction
+
+  // one idle woken by clearing CTRL[9], with the IDLE timer at `blocks`
+  task automatic idle_cleared(input string name, input int remap_lane, input int blocks);
+    logic [31:0] r, ctrl;
+    longint cleared_at, stop;
+    bit ok;
+    reg_write(REG_IDLE, 32'(blocks));
+    reg_read(REG_IDLE, r);
+    check(r == 32'(blocks), $sformatf("%s: IDLE reads %0d after the write (%0d)", name, r, blocks));
+    reg_read(REG_CTRL, ctrl);
+    reg_write(REG_CTRL, ctrl | 32'h200);
+    idle_stop(name, remap_lane, ok);
+    if (!ok) return;
+    // stay a block inside the idle, then clear the request
+    stop = longint'(u_logic.u_rx.stop_at);
+    while (rx_words_now() < stop + BLOCK) @(posedge rx_wck);
+    reg_write(REG_CTRL, ctrl);
+    cleared_at = rx_words_now();
+    idle_wake(name, remap_lane, int'((cleared_at - stop) / BLOCK) + 1, int'((cleared_at - stop) / BLOCK) + 2);
+    compare_counts(name, remap_lane);
+  endtask
+
+  // CTRL[9] held with a timer of one block: two idles back to back, then the request cleared
+  task automatic idle_held(input int remap_lane);
+    logic [31:0] ctrl;
+    longint restart_first, stop_second;
+    bit ok;
+    reg_write(REG_IDLE, 32'd1);
+    reg_read(REG_CTRL, ctrl);
+    reg_write(REG_CTRL, ctrl | 32'h200);
+    idle_stop("held_1", remap_lane, ok);
+    if (!ok) return;
+    idle_wake("held_1", remap_lane, 1, 1);
+    restart_first = longint'(u_logic.u_rx.restart_at);
+    idle_stop("held_2", remap_lane, ok);
+    if (!ok) return;
+    stop_second = longint'(u_logic.u_rx.stop_at);
+    $display("active_words_between_idles = %0d", stop_second - restart_first);
+    check(stop_second - restart_first >= BLOCK,
+          $sformatf("held: %0d words in ACTIVE between the two idles (at least a block)", stop_second - restart_first));
+    reg_write(REG_CTRL, ctrl);
+    idle_wake("held_2", remap_lane, 1, 1);
+    compare_counts("held", remap_lane);
+    repeat (2 * BLOCK) @(posedge rx_wck);
+    check(seq_state == 4'(S_ACTIVE) && tx_ck_en,
+          $sformatf("held: with the request cleared no third idle follows (seq_state %0d)", seq_state));
+  endtask
+
+  task automatic idle_plan(input int remap_lane);
+    int plan;
+    plan = tb("tb_idle_plan");
+    lane_counts(slip_before, bits_before, errors_before, fill_before);
+    if ((plan & PLAN_TIES) != 0) place_ties();
+    if ((plan & PLAN_CLEARED) != 0) idle_cleared("cleared", remap_lane, 0);
+    if ((plan & PLAN_LONG_TIMER) != 0) idle_cleared("timer_65535", remap_lane, 65535);
+    if ((plan & PLAN_HELD) != 0) idle_held(remap_lane);
   endtask
 
   // ---- the case ------------------------------------------------------------------------------------
@@ -913,8 +1217,8 @@ module logic_tb;
                       seq_state, seq_status));
     end
 
-    // ---- idle and wake: one idle of 100 words with the reference and skew drifted inside it ----
-    if (tb("tb_idle") != 0 && seq_state == 4'(S_ACTIVE)) idle_wake(remap_lane);
+    // ---- idles, with the reference and skew drifted inside each ----
+    if (tb("tb_idle_plan") != 0 && seq_state == 4'(S_ACTIVE)) idle_plan(remap_lane);
 
     $display("sim_us = %0.3f", $realtime * 1e-6);
     $display("checks = %0d", checks);
