@@ -837,7 +837,7 @@ def main():
             continue
         for key in ("state", "status", "remap", "failing_lane", "clock_count", "train_time_us", "product_lanes",
                     "bench_errors", "bench_bits", "word_errors", "words", "checker_errors", "checker_bits",
-                    "hopped_lanes", "first_in_second_eye", "tie_lanes", "active_words_between_idles", "failures",
+                    "hopped_lanes", "first_in_second_eye", "tie_lanes", "active_words_between_idles", "command_spare_words", "failures",
                     "checks", "sim_us"):
             if key in r:
                 f(f"{c.name}_{key}", r[key])

@@ -496,6 +496,12 @@ module logic_tb;
   logic [LANES-1:0] sync_at_rise, sync_at_fall;
   logic gate_req_last;
   bit req_changed;
+
+  // word counts at which each die took the idle command and the wake, and the fewest words any
+  // die had left to the block end it then chose
+  longint tx_armed_at, tx_woken_at, rx_armed_at, rx_woken_at, spare_words;
+  int tx_state_last;
+  logic rx_run_last, rx_woken_last;
   real t_gate_opened[LANES], fck2_seen[LANES];
   logic [15:0] fifo_mem[LANES][4];
   logic [1:0] fifo_wptr[LANES];
@@ -512,6 +518,10 @@ module logic_tb;
     first_after = '0;
     req_last = '0;
     gate_req_last = 1'b0;
+    tx_state_last = 0;
+    rx_run_last = 1'b0;
+    rx_woken_last = 1'b0;
+    spare_words = -1;
     req_changed = 0;
     hold_words = 0;
     take_fifo = 0;
@@ -538,6 +548,15 @@ module logic_tb;
   always @(posedge rx_wck) t_wck_rise = $realtime;
   always @(negedge rx_wck) begin
     if (u_logic.chk_hold) hold_words++;
+    if (int'(u_logic.u_tx.u_tx_ctrl.idle_state) != tx_state_last) begin
+      tx_state_last = int'(u_logic.u_tx.u_tx_ctrl.idle_state);
+      if (tx_state_last == 1) tx_armed_at = longint'(u_logic.u_tx.u_tx_ctrl.count);
+      if (tx_state_last == 3) tx_woken_at = longint'(u_logic.u_tx.u_tx_ctrl.count);
+    end
+    if (u_logic.u_rx.idle_run && !rx_run_last) rx_armed_at = longint'(u_logic.u_rx.word_count);
+    if (u_logic.u_rx.woken && !rx_woken_last) rx_woken_at = longint'(u_logic.u_rx.word_count);
+    rx_run_last = u_logic.u_rx.idle_run;
+    rx_woken_last = u_logic.u_rx.woken;
     if (u_logic.gate_req != gate_req_last) begin
       gate_req_last = u_logic.gate_req;
       req_changed = !req_changed;
@@ -741,6 +760,13 @@ module logic_tb;
     gap = t_gap_end - t_gap_start;
     $display("# %s: block ends %0d and %0d (RX), %0d and %0d (TX); TX root stopped %0.3f ns; checkers held %0d words",
              name, stop_rx, restart_rx, stop_tx, restart_tx, gap * 1e-3, hold_words);
+    begin
+      longint spare[4];
+      spare = '{stop_tx - tx_armed_at, restart_tx - tx_woken_at, stop_rx - rx_armed_at, restart_rx - rx_woken_at};
+      $display("# %s: the TX took the idle command %0d words before its block end and the wake %0d before; the RX %0d and %0d",
+               name, spare[0], spare[1], spare[2], spare[3]);
+      foreach (spare[i]) if (spare_words < 0 || spare[i] < spare_words) spare_words = spare[i];
+    end
     check(stop_tx == stop_rx && restart_tx == restart_rx,
           $sformatf("%s: both dies stop at word %0d and restart at %0d (TX %0d, %0d)", name, stop_rx, restart_rx, stop_tx, restart_tx));
     check(pause % BLOCK == 0 && pause >= min_blocks * BLOCK && pause <= max_blocks * BLOCK,
@@ -846,6 +872,7 @@ module logic_tb;
     if ((plan & PLAN_CLEARED) != 0) idle_cleared("cleared", remap_lane, 0);
     if ((plan & PLAN_LONG_TIMER) != 0) idle_cleared("timer_65535", remap_lane, 65535);
     if ((plan & PLAN_HELD) != 0) idle_held(remap_lane);
+    $display("command_spare_words = %0d", spare_words);
   endtask
 
   // ---- the case ------------------------------------------------------------------------------------
