@@ -283,8 +283,8 @@ checked from the first word after the wake.
 |---|---|---|---|
 | full rate (16 Gb/s) | reset with `CTRL[8]` = 0; bring-up trains every lane | reset or `CTRL[0]` restart | everything |
 | half speed (8 Gb/s, UI 125 ps) | reset or restart with `CTRL[8]` = 1: `seq` goes BIAS, HALF (sets `rx_half` and sideband bit 15, clears every FIFO for 40 reference cycles), then clock detect and the same training in 2 ns words | reset or restart with `CTRL[8]` = 0 | the PI at 8 GHz; the post-PI `div2` and `ck_mux2` give the slicers CKS / 2; the common word clock is CKRX / 16 through `ck_mux2`; the TX serialiser runs from CK8T / 2 through `tx_clk`'s mode mux; clock detect counts an unswitched CKRX / 8 (DR-25) |
-| idle | from ACTIVE, `CTRL[9]` = 1, taken while the RX word count is in the first half of a 256-word block; sideband command 5 | by itself after the agreed words; then ACTIVE | forwarded clock, `clk_rx`, phases, PI and both word counters run; the TX root clock stops through `ck_gate` for one 256-word block and `tx_drv` parks; each lane's CKS stops through `pi_c2c`'s gate for `IDLE` words (100 by default) inside it; every code and trim stays |
-| wake | the first word after the TX pause | - | no search, no calibration, no alignment: the free-running checkers go on from the first word |
+| idle | from ACTIVE, `CTRL[9]` = 1 (a level), a whole block after entering ACTIVE and while the RX word count is in the first half of a 256-word block; sideband command 5; both dies stop at the next block end | the wake | forwarded clock, `clk_rx`, phases, PI and both word counters run; the TX root clock stops through `ck_gate` for whole blocks and `tx_drv` parks; each lane's CKS stops through `pi_c2c`'s gate for a multiple of 64 cycles, counted on its free-running `rx_fck2`, inside the pause; every code and trim stays |
+| wake | `CTRL[9]` cleared, or the `IDLE` timer (blocks, 0 for none), sent in the first half of a block; both dies restart at the next block end | - | no search, no calibration, no alignment: the free-running checkers go on from the first word |
 
 The logic's side is in doc/logic.md (Idle and wake, Half speed); the cells are in doc/blocks.md.
 The transistor wake deck stops the TX root clock and CKS for the same 64 CK8T cycles (8 words) on
@@ -337,7 +337,7 @@ Logic (`rtl/`): `tx_logic` on the TX die (ports `tx_ck2`, `tx_fck2`, the words `
 `read_data`) and `rx_common` (`ref_ck`, `rst_n`, `rx_wck`, `rx_wck8`, `bias_en`, `rx_half`, the
 sideband out, the register port, `read_addr` to every slice). The register
 map (port on `ref_ck`) is in doc/logic.md, Registers; the mode bits are `CTRL[8]` (half speed, taken at
-bring-up), `CTRL[9]` (idle request) and `IDLE` at 0x01A (RX words each lane's CKS stays gated).
+bring-up), `CTRL[9]` (idle request) and `IDLE` at 0x01A (the wake timer in blocks).
 
 The three logic blocks through the kit's OpenROAD flow (ASAP7 SLVT cells, SS and FF Liberty with a
 5 % derate; `signoff sim signoff/ondrel.toml flow` on 6bea7e8, placed and routed, pre-sign-off

@@ -676,6 +676,14 @@ The block benches ran once at four crossings inside the specification's ranges (
 
 ## Idle and wake and half speed
 
+- **The sequencer left the idle before the TX restarted** (the logic bench's `train`, the first cut
+  of the idle in blocks: back in ACTIVE about 230 ns before W, the checkers held 318 of 512 words,
+  and the next idle's figures read this one's pause). Cause: the idle step and the wake each flip
+  the step toggle, so after the wake the lanes' answer to the step before the idle matched it again.
+  Fix: the lanes answer the idle step at once and the wake once the checkers run again
+  (`idle_ack`), and the sequencer sends the wake only after the first answer. On the same case all
+  461 checks then passed.
+
 - **The TX paused at a place that changed with its divider start state.** The model bench on the
   nominal set first showed the word before the checkers' skip half read from the parked pad, then,
   after the enable was moved to fit, the logic bench's `second_eye` case (another TX start state)

@@ -57,6 +57,7 @@ harsher than the specification's transistor corners (0.665 V and 0.735 V).
 | `tx_logic` | `tx_fwck` | 1000 ps | TX control word clock, `tx_fck2` / 2 from `tx_logic`'s toggle flop |
 | `rx_slice` | `rx_ck2` | 500 ps | the lane's 2 GHz from its demultiplexer dividers |
 | `rx_slice` | `lane_wck` | 1000 ps | the lane word clock, `rx_ck2` / 2 from `rx_gear`'s toggle flop |
+| `rx_slice` | `rx_fck2` | 500 ps | the lane's free-running CKS / 4, the idle gate's clock |
 | `rx_slice`, `rx_common` | `rx_wck` | 1000 ps | the common RX word clock (CKRX / 8) |
 | `rx_common` | `rx_wck8` | 1000 ps | clock detect's CKRX / 8, taken ahead of the mode mux |
 | `rx_common` | `ref_ck` | 10 ns | the RX die's reference clock |
@@ -114,7 +115,10 @@ latencies settle. `rx_q` arrives 20 to 100 ps after `rx_ck2` rises and is taken 
 `tx_d` leaves on `tx_ck2` falling with 150 ps outside. `tx_ck_en` must reach the gate within one
 CK8T period (125 ps) of `tx_fck2`, because the gate retimes it on a CK8T edge, and the block's
 outputs are left unbuffered for it. `tx_park`, `tx_drv_en` and `tx_half` are static and count as
-1 GHz ports on `tx_fwck`. Every input is driven by a BUFx4 and every output loads 2 fF.
+1 GHz ports on `tx_fwck`. `cks_gate` leaves the slice's gate flop on `rx_fck2` and gets 200 ps,
+because the PI's retime flop takes it on the next rising edge of the free fck4, 250 ps less the
+fck2 divider's delay after `rx_fck2` rises. The gate request enters `rx_fck2` through a two-flop
+synchroniser with a bound of 500 ps. Every input is driven by a BUFx4 and every output loads 2 fF.
 
 ## Figures
 
@@ -138,6 +142,20 @@ With the half-speed edge search in `eye_search` (R2-4, fcc16b7), `rx_slice` thro
 rx_slice` (three threads, beside a CI run): setup slack 34.1 ps at slow, hold slack 8.3 ps at fast,
 0 route DRC and 0 slew, capacitance and fanout violations, 28.2 core-minutes, 13.7 minutes of wall
 time.
+
+With the idle in whole blocks and each lane's gate on its free-running `rx_fck2` (the RTL of
+4a4eb26), the two RX blocks ran through `bench/flow.py rx_slice` and then `bench/flow.py rx_common`,
+one at a time with two threads (`FLOW_CORES=2`):
+
+| block | cells after synthesis | setup slack, slow | hold slack, fast | setup slack, fast | hold slack, slow | route DRC | slew, cap, fanout | CPU min | wall min |
+|---|---|---|---|---|---|---|---|---|---|
+| `rx_slice` | 11,036 | 19.7 ps | 7.7 ps | 123.7 ps | 17.1 ps | 0 | 0, 0, 0 | 24.1 | 14.4 |
+| `rx_common` | 7,576 | 41.9 ps | 8.3 ps | 181.2 ps | 19.7 ps | 0 | 0, 0, 0 | 19.9 | 11.6 |
+
+In the routed slice `cks_gate` leaves 74 to 159 ps after `rx_fck2` reaches the block (the fast
+corner's shortest path to the slow corner's longest, the clock tree's 19 to 33 ps included), 74 ps
+inside its budget at slow. The gate request's synchroniser input arrives 37 to 68 ps after `rx_wck`,
+well inside its bound.
 
 Before these, on the RTL of 585f21d: `tx_logic` 44.2 / 14.0 ps (setup at slow / hold at fast) in
 25.0 CPU-minutes with one thread, `rx_slice` 37.3 / 11.8 ps in 33.2, and `rx_common` unfinished

@@ -134,7 +134,7 @@ status code and the lowest failing lane. A lane that never answers a step counts
 | 5 | alignment failed beyond the spare |
 | 6 | deskew failed beyond the spare |
 | 7 | check failed beyond the spare |
-| 8 | an idle did not end within TO_CHECK |
+| 8 | the lanes did not answer an idle step or its wake within TO_CHECK |
 
 The clock monitor keeps running after CLKDET. Any later window outside 125 +- 2 ends the bring-up
 (or the active link) with status 2, whatever the lanes are doing, because every RX lane step depends
@@ -188,15 +188,14 @@ each lane's word.
 
 | sideband bits | field |
 |---|---|
-| [2:0] | command: 0 park, 1 PRBS on all lanes, 2 framing word 16'h00FF, 3 one marker word 16'h5A3C then PRBS, 4 PRBS with the unused spare parked, 5 reserved for idle (the TX parks) |
+| [2:0] | command: 0 park, 1 PRBS on all lanes, 2 framing word 16'h00FF, 3 one marker word 16'h5A3C then PRBS, 4 PRBS with the unused spare parked, 5 idle (see Idle and wake) |
 | [4:3] | PRBS order: 0 PRBS7, 1 PRBS15, 2 PRBS23, 3 PRBS31 |
 | [9:5] | remapped lane |
 | [10] | remap valid |
 | [14:11] | driver segments en0..en3 (`tx_drv_en` of every lane) |
-| [15] | reserved for the half-speed switch, always 0 |
+| [15] | half speed (see Half speed) |
 
-The reset value is 16'h7800 on both dies (parked, PRBS7, all four segments on). `tx_ck_en` is 1
-and `tx_half` is 0 until idle and half speed are built.
+The reset value is 16'h7800 on both dies (parked, PRBS7, all four segments on).
 
 ## RX path of one lane
 
@@ -212,8 +211,8 @@ through two flops.
 first write has come through a two-flop synchroniser, which leaves two to three words between the
 pointers. Lane clock and `rx_wck` have the same rate; the interpolator moves the lane clock by at
 most one 8 GHz period (125 ps), because `pi_dec` steps the code linearly and never wraps from 255
-to 0. The `rd_hold` input stops the read pointer for idle (second review case 1) and is tied low
-for now.
+to 0. In an idle the write side stops for a multiple of 4 words while the read side runs on, so the
+pointers keep their distance (see Idle and wake).
 
 After the FIFO every lane runs on `rx_wck`. The word passes the deskew delay line in `align` (0 to
 7 words) and reaches the checker.
@@ -343,8 +342,8 @@ at which the marker leaves its delay line (set to 0). The largest L over the hea
 the marker is then taken, and each lane's delay becomes that largest L minus its own (0 to 7 words,
 and a larger difference fails the lane). After the TX returns to framing, the second marker must leave every healthy
 lane's delay line in the same `rx_wck` cycle as the first one to arrive; a later lane fails. That
-cycle starts the RX word counter (the marker is word 0). The TX word counter, which starts from the
-same marker, has no reader until idle and is not built yet.
+cycle starts the RX word counter (the marker is word 0). The TX word counter starts from the same
+marker, and `tx_ctrl` takes the idle's block ends from it.
 
 | align status | meaning |
 |---|---|
@@ -359,17 +358,49 @@ same marker, has no reader until idle and is not built yet.
 ## Idle and wake
 
 An idle stops the TX serialiser's root clock and every lane's CKS while the forwarded clock, the
-phases, the PI and both word counters keep running, and keeps every code and trim. Both dies stop
-on agreed word counts, counted from the verify marker on each side: the TX counts its words on
-a free-running word clock, the RX counts `rx_wck`, and both counts step through the idle.
+phases, the PI and both word counters keep running, and keeps every code and trim. Both dies count
+words from the verify marker, the TX on a free-running word clock and the RX on `rx_wck`, and both
+counts step through the idle. Each die splits its count into blocks of B words (the parameter
+`BLOCK` of `lane_logic`, `tx_logic` and `rx_common`, 256 in the product). An idle starts at a block
+end S and ends at a later block end W that both dies agree on, so it lasts W - S words, a whole
+number of blocks and at least one. It works the same way at both speeds, where every count is in
+the speed's own words.
 
-The sequencer leaves ACTIVE on `CTRL[9]` only while the RX word count (through its synchroniser)
-lies in the first half of a 256-word block. It then sends sideband command 5 (IDLE) and RX step
-command 7. Both dies take the next multiple of 256 as the stop word S, so the TX, which hears the
-command 20 to 60 words later, always picks the same block end. The TX stops one word later
-than the stop word's count, with the words in its pipeline, for exactly 256 words and parks its drivers from one word after the
-stop until one word before the restart. Park acts on `tx_park` only and leaves the word pipeline as
-it stands, so the first word after the restart is the next PRBS word (DR-24).
+### Commands
+
+`CTRL[9]` is a level that asks for idle, and the IDLE register is a wake timer in blocks. The
+sequencer sends each command only while the RX word count, which it reads through its Gray
+synchroniser, lies in the first half of a block, and both dies then take the next block end.
+
+| command | the sequencer sends it | sideband | RX step |
+|---|---|---|---|
+| idle | with `CTRL[9]` set, once it has been a whole block in ACTIVE | 5 (IDLE) | 7 |
+| wake | after S, once `CTRL[9]` is cleared, or in the n-th block of the idle when IDLE = n | 4 (ACTIVE) | 7 again |
+
+The lanes answer the idle step at once and the wake once their checkers run again after W, and the
+sequencer then returns to ACTIVE. IDLE = 0 sets no timer, so the idle lasts until `CTRL[9]` is
+cleared. IDLE = 65535 wakes the link after 65,535 blocks (16.8 ms at full rate, 33.6 ms at half
+speed) unless `CTRL[9]` is cleared first. Every value is legal (DR-35). With `CTRL[9]` held and
+IDLE = n, idles of n blocks follow each other. Each new idle command waits a whole block in ACTIVE
+and then the first half of the next block, so two blocks of data lie between the idles and the TX
+has long taken the last wake (DR-36).
+
+The first half of a block leaves the command time to reach both dies before the block ends. The
+count reaches the sequencer up to three reference cycles late (about 30 words at full rate), the
+sequencer and `regs` add two cycles before the sideband leaves, and the TX takes it through two
+flops and its four-word filter, with its own count ahead of the RX count by the link's latency.
+That adds up to about 75 words at full rate and 50 at half speed, against the 128 of half a
+block. A block of 128 words would leave no room with the 100 MHz reference, so a deck that builds
+the logic with a short block needs a faster reference as well. In the logic bench every die took
+every command at least 178 words before its block end at full rate and 103 at half speed
+(`command_spare_words`).
+
+The TX (`tx_ctrl`) arms on the idle command and stops one word after S's count, because `tx_gear`
+holds each word for one word, with the words in its pipeline. It parks its drivers from one word
+after the stop until one word before the restart. While stopped it waits for any command other
+than IDLE (the wake, or PARK after a restart or a failure), takes the next block end as W and
+restarts one word after W's count. Park acts on `tx_park` only and leaves the word pipeline as it
+stands, so the first word after the restart is the next PRBS word (DR-24).
 
 `tx_ctrl` holds the sideband filter, the word count, park and the gate enable on the word clock
 made from `tx_fck2`, the free-running copy of the serialiser's dividers beside the gate. The word
@@ -380,25 +411,81 @@ retimes it once on CK8T, so the serialiser stops right after bit 15 of a word (s
 failures). The flop holds the gate open until `tx_ctrl` has left its reset, so the gated dividers
 and their free-running copy stay in step.
 
-Each RX lane gates its CKS for IDLE words (100 by default) from word S + 8 - d, d being its deskew
-delay, well inside the TX pause as it reaches the lane. Its `rx_fifo` holds the read pointer for the
-same number of words, two words later, so the pointers end where they were whatever the lane's
-phase (R2-1). The lane keeps sampling the parked pad before and after its own gate, so the aligned
-stream at the checker carries exactly 256 words that are not data, from RX word S on, in every lane
-after deskew. The checkers stand still (`prbs_chk.hold`) for those 256 words and go on with the
-next word, checked from the first one. Because the lanes sample across both ends of the TX pause,
-the result does not depend on which eye a lane sits in or where its CKS cycle starts; what must be
-exact is the number of CKS cycles gated, which the PI's retime of `cks_gate` gives (R2-3).
+On the RX die `rx_common` takes S from the idle step and W from the wake, and holds the checkers
+(`prbs_chk.hold`) for exactly the W - S words from RX word S on. The lanes keep sampling the parked
+pad before and after their own gates, so the aligned stream at the checker carries exactly W - S
+words that are not data in every lane after deskew, and the checkers go on with the next word,
+checked from the first one. A wake that reached a die before S would restart it a block after S,
+on both dies alike, although the sequencer never sends one.
 
-The lanes answer the idle step once the checkers run again, and the sequencer returns to ACTIVE
-with sideband ACTIVE. An idle that does not end within TO_CHECK reference cycles ends in FAIL with
-status 8.
+### The lanes' gate
+
+Each lane stops its CKS for a whole number of 16-cycle periods of its own `rx_fck2`, that is a
+multiple of 64 CKS cycles (8 words at full rate, 4 at half speed). `rx_fck2` is CKS / 4 from a
+free-running divider pair on `pi_c2c`'s ungated tap, at both speeds, so it runs on through the
+idle. Every divider behind CKS then comes back in the state it stopped in, and the lane's FIFO
+write side skips a multiple of 4 words while its read side runs on, so the pointers keep their
+distance without any read hold (R2-1).
+
+`rx_common` raises one gate request for all lanes, and each slice delays it by 8 words less its
+deskew delay d, so that the request keeps its place among the lane's own words whatever the delay.
+The checkers see the pause's first word at RX word S and the first word after it at W, and a lane
+sees both d words earlier ahead of its delay line. Its request rises at RX word S + 2 - d and falls
+at W - 16 - d. The slice takes the request
+through two `rx_fck2` flops. Its rise closes the gate flop at once and starts a 4-bit counter, and
+the gate opens only where the counter wraps with the request down. The rise and the fall lie a
+number of words apart that is 2 modulo 8, so the fall comes 4 `rx_fck2` cycles before a counter
+boundary at full rate and 8 at half speed. A synchroniser that takes either change a cycle early
+or late therefore moves the whole gate and never changes its length (DR-34). For an idle of one
+block the request lasts 238 words, and the gate stays closed for 476 + 4 = 480 `rx_fck2` cycles
+(1,920 CKS cycles) at full rate and 952 + 8 = 960 (3,840) at half speed.
+
+The gate flop drives `cks_gate`, and the lane's analog side retimes it twice before it acts. The
+circuit must keep these stages, which the PI model reproduces:
+
+| stage | clock | takes | window on the nominal set |
+|---|---|---|---|
+| gate flop (`rx_slice`) | `rx_fck2` rising | the synchronised request | |
+| retime flop (`ck_dff`) | the next free fck4 rising edge, 250 ps less `rx_fck2_after_fck4_ps` after `rx_fck2` rises | `cks_gate` | hold 34 ps plus the logic's launch delay, setup 216 ps less it |
+| `pi_c2c`'s gate latch | closes at CKS rising | the retime flop's output, `rx_fck4_after_cks_ps` + `rx_gate_retime_ckq_ps` after a CKS rising edge | hold 54 ps, setup 71 ps |
+
+The flow gives `cks_gate` 200 ps from `rx_fck2`, and in the routed slice it leaves 74 to 159 ps
+after `rx_fck2` (doc/flow.md). With the fck2 divider's 24 to 46 ps at fast and slow (the clock to
+output of `div2`), the gate then changes 98 to 205 ps after the fck4 edge before the one that takes
+it, which leaves that edge at least 45 ps less the flop's setup time.
+
+Margins are counted at each end of the pause. At the stop, the words the FIFO wrote after the last
+data word before the gate closed must be at least one, so that no data word is held in the lane's
+pipeline. At the wake, the first data bit must reach the sampler at least a word after the gate
+opened. In the logic bench every product lane had at least 4 words at the stop (the FIFO's four
+entries show no more) and 4.25 to 6.01 words at the wake, at both speeds. The deskew delays there
+are only 0 and 1, because every lane of the model has the same channel. The delay line takes the
+delay out of the request's timing by construction, and what is left (the FIFO's distance of 2 or
+3 words and the cycle the synchroniser takes) varies across the bench's lanes.
+
+### Ends and failures
+
+Every state of the idle has an end, and every one that waits on the other side can fail:
+
+| where | ends on | fails |
+|---|---|---|
+| `seq` ACTIVE with `CTRL[9]` set | the first half of a block, a whole block after entering ACTIVE | clock loss, status 2 |
+| `seq` IDLE before the wake | the lanes' answer, then `CTRL[9]` cleared or the timer | no answer within TO_CHECK (status 8), clock loss (status 2) |
+| `seq` IDLE after the wake | the lanes' answer once the checkers run again | no answer within TO_CHECK, status 8 |
+| `rx_common` | three words after W, or at once on any other step (restart, FAIL) | |
+| `tx_ctrl` armed, stopped, waking | S, then any command but IDLE, then W | the TX die has no status |
+| lane gate | the first counter boundary after the request falls | |
+
+A restart or a failure during an idle drops the lanes' request at once, so each gate opens at its
+next boundary, and the TX restarts at most a block and a half after it takes PARK, before the
+bring-up needs data again.
 
 | signal | from | to | meaning |
 |---|---|---|---|
 | `tx_fck2` | ser8's free-running dividers | `tx_logic` | TX control clock, 2 GHz |
 | `tx_ck_en` | `tx_logic` | TX root clock gate | 0 stops the serialiser's root clock |
-| `cks_gate[p]` | `rx_slice` on `rx_wck` | lane p's `pi_c2c` | 0 gates CKS; retimed on the ungated CKS |
+| `rx_fck2[p]` | lane p's free dividers beside `pi_c2c` | `rx_slice` | lane p's gate clock, CKS / 4 at both speeds |
+| `cks_gate[p]` | `rx_slice` on `rx_fck2` | lane p's retime flop, then `pi_c2c` | 0 gates CKS |
 
 ## Half speed
 
@@ -457,7 +544,7 @@ write.
 | address | name | access | fields (reset value) |
 |---|---|---|---|
 | 0x000 | ID | R | 32'h4F4E_0001 |
-| 0x001 | CTRL | RW | [0] restart, write 1 (reads 0); [1] hold (0); [3:2] PRBS order (0, PRBS7); [7:4] driver segments (4'hF); [8] half speed, taken at bring-up (0); [9] idle request (0) |
+| 0x001 | CTRL | RW | [0] restart, write 1 (reads 0); [1] hold (0); [3:2] PRBS order (0, PRBS7); [7:4] driver segments (4'hF); [8] half speed, taken at bring-up (0); [9] idle request, a level (0) |
 | 0x002 | STATUS | R | [3:0] `seq_state`; [7:4] `seq_status`; [8] `link_active`; [9] clock detected; [20:16] failing lane; [21] failing lane valid; [28:24] remapped lane; [29] remap valid |
 | 0x003 | TRAIN_TIME | R | `ref_ck` cycles from the start of bring-up (reset release or restart, hold excluded) to ACTIVE or FAIL |
 | 0x004 | CLOCK | R | [7:0] last window's count (125 expected); [8] last window passed |
@@ -476,7 +563,7 @@ write.
 | 0x017 | TO_ALIGN | RW | [15:0] (200) |
 | 0x018 | TO_DESKEW | RW | [15:0] per marker (50) |
 | 0x019 | TO_CHECK | RW | [15:0] (200) |
-| 0x01A | IDLE | RW | [7:0] RX words each lane's CKS stays gated in an idle (100) |
+| 0x01A | IDLE | RW | [15:0] wake timer in blocks of 256 words, 0 for none (0) |
 | 0x100 + 16p | LANE p | R | lane registers below, p = 0..16 (16 is the spare) |
 
 | offset | name | fields |
@@ -503,12 +590,13 @@ reads 0. In ACTIVE every lane has answered. BITS and ERRORS read 0 until a snaps
 | RX word | `rx_wck` | FIFO read side and everything after it, `pi_dec`, `offset_cal`, `eye_search`, `align`, checkers, clock-detect counter |
 | lane 2 GHz | `rx_ck2[p]` | byte capture (falling edge), lane word clock toggle (rising edge) |
 | lane word | lane word clock of lane p | word stage, barrel, FIFO write side |
+| lane gate | `rx_fck2[p]`, free-running CKS / 4 | gate request synchroniser, gate counter and flop |
 
 | crossing | from | to | how |
 |---|---|---|---|
 | resets | `rst_n`, `tx_rst_n` | every domain | asynchronous assert, release through a reset synchroniser on the domain's clock |
 | sideband | `ref_ck` register | free-running TX word clock | two flops per bit, value accepted after four equal words |
-| step command and settings | `seq`, `regs` | `rx_wck` | toggle through two flops; command and 88 bits of settings held by `seq` and taken on the toggle |
+| step command and settings | `seq`, `regs` | `rx_wck` | toggle through two flops; command and 80 bits of settings held by `seq` and taken on the toggle |
 | step done | each lane on `rx_wck` | `ref_ck` | per-lane toggle through two flops |
 | lane results | `rx_wck` | `ref_ck` | held still while a lane's toggle matches; read only then |
 | counter snapshot | `regs` / `rx_wck` | both ways | request toggle, copy, answer toggle, each through two flops |
@@ -516,6 +604,8 @@ reads 0. In ACTIVE every lane has answered. BITS and ERRORS read 0 until a snaps
 | clock detect | `rx_wck8` (unswitched CKRX / 8) | `ref_ck` | 8-bit Gray counter advancing every 8 words, through two flops |
 | slip | `rx_wck` | lane word clock | toggle through two flops, slip value held |
 | FIFO | lane word clock | `rx_wck` | four entries, read two to three words behind; start flag through two flops |
+| gate request | `rx_wck` | `rx_fck2[p]` | level through two flops, held for at least a block |
+| lane gate | `rx_fck2[p]` | CKS | the PI's retime flop on the free fck4, then `pi_c2c`'s latch (Idle and wake) |
 | bytes | lane `rx_ck2` falling | lane word clock | same clock family, half a 2 GHz period |
 | words | `tx_wck` | `tx_ck2` rising | same clock family, taken a whole word after they change |
 
@@ -563,5 +653,5 @@ of the 20 us. The figure that counts is the model bench's `train_time_us`.
 ## Not built yet
 
 - A change of speed outside bring-up, and stopping the lane clocks during the switch (the model's muxes switch
-  glitch-free, so the switch only clears the FIFOs). Idle at half speed is not tested.
+  glitch-free, so the switch only clears the FIFOs).
 - A product data port: lanes carry PRBS only.

@@ -29,6 +29,7 @@ or in `build/logicbench` of the checkout it runs in when run by hand (a planted 
 | `CASE_state`, `CASE_status`, `CASE_remap`, `CASE_failing_lane` | how the case ended (information) |
 | `CASE_bench_errors`, `CASE_bench_bits`, `CASE_word_errors`, `CASE_words` | the bench's own comparisons over the product lanes (information) |
 | `CASE_checker_errors`, `CASE_checker_bits` | the logic's checkers over the check window (information) |
+| `CASE_tie_lanes`, `CASE_active_words_between_idles`, `CASE_command_spare_words` | the idles: lanes placed at a tie, words of data between two idles with CTRL[9] held, and the fewest words any die had left before its block end when it took a command (information) |
 | `CASE_sim_us`, `CASE_wall_s` | simulated time and wall time of the case (information) |
 | `core_minutes` | CPU time of the bench's child processes, the builds included (information) |
 
@@ -93,7 +94,7 @@ is parked, that no lane is named for a clock failure, and when the failure came.
 
 | case | stimulus | stated outcome |
 |---|---|---|
-| `train` | the model bench's set-up, then one idle | ACTIVE, status 0, no remap; the idle and wake below |
+| `train` | the model bench's set-up, then an idle with IDLE = 0 and two back to back with CTRL[9] held | ACTIVE, status 0, no remap; the idles below |
 | `cal_timeout` | slicer 23 (lane 11, odd) offset by -1.5 positive trim ranges (-137 mV) | its search ends in its own time-out (status 3), lane 11 remapped in CAL, spare trained, ACTIVE |
 | `dead_lane` | lane 5's slicers read a pad held at 0 V from time 0 | lane 5 fails TRAIN with eye status 2 (no passing code), remapped, ACTIVE |
 | `dead_at_check` | lane 12's slicers read a pad held at 0 V from 100 ns into CHECK | lane 12 fails CHECK, remapped, the check runs again, ACTIVE |
@@ -105,8 +106,9 @@ is parked, that no lane is named for a clock failure, and when the failure came.
 | `clock_late_2u0` | the same at 2.0 us, seed 3 | the same |
 | `clock_late_8u0` | the same at 8.0 us, seed 5 | the same |
 | `clock_stop` | forwarded clock stopping 1 us into TRAIN | FAIL, status 2, within two windows of the stop |
-| `second_eye` | skews that put the odd eye first in the code scan on every lane, then one idle | at least one lane finds the odd eye first; every lane ends in the even eye with an even slip; the idle and wake below (DR-18) |
-| `half_0`, `half_1` | half speed (CTRL[8] at the restart), every post-PI divider started at 0, or at 1 | both dies at half speed, ACTIVE, and still ACTIVE with status 0 three clock-detector windows (3 us) later (DR-25, DR-26); every word and bit equal as in the full-rate cases, the slip's parity free (DR-3), the edge search's window and the code against the bench's half-speed prediction (R2-4) |
+| `second_eye` | skews that put the odd eye first in the code scan on every lane, the clock lane moved for ties, then an idle with IDLE = 65535 | at least one lane finds the odd eye first; every lane ends in the even eye with an even slip (DR-18); the ties and the idle below |
+| `half_0` | half speed (CTRL[8] at the restart), every post-PI divider started at 0, then two idles back to back with CTRL[9] held | both dies at half speed, ACTIVE, and still ACTIVE with status 0 three clock-detector windows (3 us) later (DR-25, DR-26); every word and bit equal as in the full-rate cases, the slip's parity free (DR-3), the edge search's window and the code against the bench's half-speed prediction (R2-4); the idles below |
+| `half_1` | the same with every post-PI divider started at 1, the clock lane moved for ties, then an idle with IDLE = 0 | the same; the ties and the idle below |
 | `prbs23` | PRBS23, TX generators set 200 words ahead of their run of 23 ones at the entry of CHECK | the run is sent and its all-ones word reaches the locked checker; ACTIVE, no error |
 | `prbs31` | the same for PRBS31 and its run of 31 ones | the same |
 
@@ -157,13 +159,64 @@ the one 125 ps eye from these and the same channel and clock delays as above. In
 `half_1` every product lane must read back the edge search's window (255 codes, the code 127 past
 the window start) and a code within 6 codes of that prediction.
 
-**Idle and wake.** In `train` and `second_eye` the bench, once ACTIVE, writes IDLE = 100, takes a
-checker snapshot, reads each product lane's slip and FIFO fill, sets CTRL[9] until the sequencer
-is in IDLE, and moves the reference by 20 mV and the clock-to-data skew by 5 ps once every lane's
-CKS is gated. It checks that the sequencer returns to ACTIVE with status 0, and on every product
-lane: no checker error between the two snapshots and at least 1,600 more bits, the first word the
-checker takes after its hold without error, exactly 800 CKS pulses skipped by the PI, and the
-same slip and FIFO fill as before.
+**Idle and wake.** Once ACTIVE, a case runs the idles that its plan names (`tb_idle_plan`). In
+each, the reference moves by 20 mV and the clock-to-data skew by 5 ps once every product lane's CKS
+is gated, and both go back after the wake.
+
+| idle | cases | how it ends |
+|---|---|---|
+| `cleared` | `train`, `half_1` | IDLE = 0, and CTRL[9] cleared a block after S |
+| `timer_65535` | `second_eye` | IDLE = 65535, and CTRL[9] cleared a block after S |
+| `held_1`, `held_2` | `train`, `half_0` | IDLE = 1 with CTRL[9] held, so two idles of one block follow each other, and CTRL[9] is cleared inside the second |
+
+After each idle the bench checks that the sequencer is back in ACTIVE with status 0, and that:
+
+- both dies took the same block ends S and W (read in `rx_common` and `tx_ctrl`), W - S being a
+  whole number of blocks, exactly one for the held idles and one or two more than the blocks that
+  passed before the clear otherwise.
+- the TX root clock stopped between a bit 15 and the next bit 0 for W - S words and one bit, within
+  a quarter of a bit, and the checkers held for W - S words.
+- every product lane skipped a nonzero multiple of 64 CKS pulses.
+- every product lane's FIFO wrote at least one word after the last data word before its gate
+  closed (the stop margin, read from the FIFO's four entries while the gate holds them).
+- every product lane's first data bit reached its sampler at least a word after its gate opened
+  (the wake margin: the TX root's first edge after the pause plus the bit's flight to the middle of
+  its eye at the pad, `tb_flight_ps`, against the PI's first CKS edge after the gate).
+- every product lane's checker took its first word after the hold without error.
+
+Across the idles of a case, no checker error may come between the snapshots before and after, on at
+least 1,600 more bits, and every product lane keeps its slip and FIFO fill. With CTRL[9] held, the
+second idle must start at least a block after the first one's W, and no third idle may follow once
+CTRL[9] is cleared. The bench prints the fewest words any die had left before its block end when
+it took a command (`command_spare_words`).
+
+**Ties.** Training puts every lane's CKS at its eye, so a lane's skew moves its code but not where
+CKS falls against `rx_wck`. Where a lane's `rx_fck2` rising edges fall after the `rx_wck` edges on
+which its gate request changes is set by the eye's place against the clock lane, modulo a CKS
+period, and by the lane's free divider state, which picks one of four CKS edges. In `second_eye`
+and `half_1` the bench moves the clock lane's delays (`ckrx_rise_delay_ps` and
+`ckrx_fall_delay_ps`, in a parameter file of the case) by its own prediction of that phase, -17.5
+ps at full rate and +42.5 ps at half speed on the nominal set, so that the phase becomes 0. The
+free divider states are spread over the lanes, so about a quarter of them see an `rx_fck2` edge
+within 10 ps of the change, and at least 4 must. Before the idle the bench measures each such
+lane's phase and gives it a skew drift that puts the edge 2 ps after the change, 2 ps before it,
+or on it (within the CK8T jitter, 0.2 ps rms an edge). Inside the gate two of the groups move 4 ps
+to the other side in place of the usual 5 ps drift:
+
+| group | `rx_fck2` edge at the request's rise | at its fall |
+|---|---|---|
+| 1 | 2 ps after | 2 ps after |
+| 2 | 2 ps before | 2 ps before |
+| 3 | 2 ps after | 2 ps before |
+| 4 | 2 ps before | 2 ps after |
+| 5 | on it | on it |
+
+An edge 2 ps after the change takes it, and one 2 ps before leaves it to the next edge, so groups 1
+to 4 run every combination of the two ways the synchroniser can resolve the rise and the fall. The
+bench reads the synchroniser's output 750 ps after each change, between the two edges it can take
+the change on, and checks that it went the expected way. Group 5 is left to the simulator, which
+takes a tie at the sampling edge as the old value; the bench prints what it did. All the idle
+checks above apply to every group.
 
 **Long runs.** At the entry of CHECK the bench writes each TX generator's register (`hist`, a plain
 hierarchical deposit between two word clock edges) with the state that puts its run of ones 200
@@ -176,13 +229,14 @@ comparison and the window must all stay clean.
 ## Divider start states
 
 The k-th full-rate case that reaches ACTIVE (eight of them) takes word-clock divider state k (the three
-`wck_div_start` bits), TX divider state k mod 4, and gives lane L the RX divider state (L + k) mod 4.
-Over the eight cases every start state of the TX dividers (4), the RX lane dividers (4, spread over
-every lane) and the word-clock divider (8) runs with every product lane's words equal to the
+`wck_div_start` bits), TX divider state k mod 4, and gives lane L the RX divider state (L + k) mod 4
+and the state (3L + k) mod 4 of the free divider pair beside its PI. Over the eight cases every
+start state of the TX dividers (4), the RX lane dividers (4, spread over every lane), the free
+dividers (4) and the word-clock divider (8) runs with every product lane's words equal to the
 transmitted ones. A coverage check for each kind of divider counts only the states of cases in which every word
 of every product lane was equal. The three seeded late-clock runs lie outside this plan and its
 coverage, and so do the half-speed cases, which keep the model bench's draws and set only their
-post-PI dividers.
+post-PI dividers, and in `half_1` the free dividers (state L mod 4 on lane L).
 
 ## Reset test
 
@@ -210,11 +264,16 @@ constant outputs). That shows the test can see them.
 Each simulation first checks the bench's own measurements on known answers. A framed PRBS7 stream
 is received 37 bits late with 3 flipped bits and 90 bits late with none; the marker position,
 error count and offset parity must come out right, a stream without the marker must give none,
-and a run of 23 ones must be read at its place and length. The Python part checks its figure
+and a run of 23 ones must be read at its place and length. The stop margin's reader must find a
+word 0, 2 and 3 entries back in a FIFO of known entries, and none when it is absent, and a time
+must be taken to the nearest 500 ps edge on either side. The Python part checks its figure
 parser on a garbled and a missing figure, and its classification of a case that asserts, exits
 non-zero, lacks or garbles a figure, or runs past its limit. It also checks the generator deposits,
 by running the register forward to its run at the intended bit and word phase, and the even-eye
-prediction, on a synthetic link with a known centre code and on both `ckrx_rise_from` edges. Finally
+prediction, on a synthetic link with a known centre code and on both `ckrx_rise_from` edges. On
+the same link it checks the predicted `rx_fck2` phase at both speeds (16.25 and 90 ps), that the
+tie shift brings it to 0 and stays within half a period, and the flight of a bit at both speeds.
+Finally
 it checks that the divider plan covers every state and that its coverage count misses a state that
 is left out.
 
@@ -253,28 +312,54 @@ trained centres.
 
 ### Idle, wake and half speed
 
-Run by hand: `SIGNOFF_DIR=/tmp/run_logic/logicbench2 LOGIC_JOBS=2 python3 bench/logic.py` at
-16a40bd, on the nominal parameter set (models, not transistors). It made 2,638 checks with no
-failure; the reset test found 0 unknown bits in 29,241; every TX (4), RX lane (4) and word-clock
-(8) divider start state was covered. The cases changed or added by idle and half speed:
+Run by hand: `SIGNOFF_DIR=/work/runs/logic/final LOGIC_JOBS=2 python3 bench/logic.py` at acea223,
+on the nominal parameter set (models, not transistors). It made 3,237 checks with no failure, the
+reset test found 0 unknown bits in 29,241, and every TX (4), RX lane (4), free divider (4) and
+word-clock (8) start state was covered. Every other case ended as stated, with no bench, word or
+checker error. The cases with idles:
 
 | case | state, status | bench errors / bits | word errors / words | checker errors / bits | lanes hopped | train us | sim us | wall s |
 |---|---|---|---|---|---|---|---|---|
-| `train` (with an idle) | 8, 0 | 0 / 477,588 | 0 / 26,832 | 0 / 142,544 | 9 | 7.63 | 11.51 | 70.9 |
-| `second_eye` (with an idle) | 8, 0 | 0 / 477,712 | 0 / 26,864 | 0 / 142,544 | 16 | 7.77 | 11.65 | 60.1 |
-| `half_0` | 8, 0 | 0 / 314,533 | 0 / 17,872 | 0 / 137,456 | 0 | 12.52 | 16.67 | 61.7 |
-| `half_1` | 8, 0 | 0 / 314,517 | 0 / 17,872 | 0 / 137,456 | 0 | 12.31 | 16.46 | 57.9 |
+| `train` | 8, 0 | 0 / 477,588 | 0 / 26,816 | 0 / 142,560 | 8 | 7.66 | 14.82 | 81.5 |
+| `second_eye` | 8, 0 | 0 / 477,712 | 0 / 26,848 | 0 / 142,560 | 16 | 7.77 | 11.86 | 56.5 |
+| `half_0` | 8, 0 | 0 / 314,533 | 0 / 17,856 | 0 / 137,424 | 0 | 10.48 | 20.25 | 85.1 |
+| `half_1` | 8, 0 | 0 / 314,516 | 0 / 17,856 | 0 / 137,456 | 0 | 10.40 | 18.12 | 72.9 |
 
-In both idles every product lane skipped exactly 800 CKS pulses, kept its slip and FIFO fill, took
-its first word after the wake without error and counted no checker error over the idle, with 20 mV
-and 5 ps of drift. At half speed no lane hopped and the slips were odd and even alike, as DR-26
-wants, and both links stayed ACTIVE for three more clock-detector windows. The whole run took
-479.7 s of wall time and 15.73 core-minutes with two simulator processes, against 12.86 with four
-at 263128e; the two half-speed cases add about 2 core-minutes, the idles about 0.3.
+| idle | case | S, W (words) | TX root stopped | checkers held | CKS pulses gated a lane | stop margin | wake margin | words to spare, TX idle / wake |
+|---|---|---|---|---|---|---|---|---|
+| `cleared` | `train` | 3072, 3584 | 512.062 ns | 512 | 3,968 | 4 or more | 4.25 to 5.63 | 202 / 204 |
+| `held_1` | `train` | 5120, 5376 | 256.063 ns | 256 | 1,920 | 4 or more | 4.25 to 5.63 | 200 / 196 |
+| `held_2` | `train` | 5888, 6144 | 256.063 ns | 256 | 1,920 | 4 or more | 4.25 to 5.63 | 178 / 204 |
+| `timer_65535` | `second_eye` | 3072, 3584 | 512.062 ns | 512 | 3,968 | 4 or more | 4.76 to 5.26 | 202 / 204 |
+| `held_1` | `half_0` | 3328, 3584 | 512.125 ns | 256 | 3,840 | 4 or more | 4.82 to 6.01 | 118 / 219 |
+| `held_2` | `half_0` | 4096, 4352 | 512.125 ns | 256 | 3,840 | 4 or more | 4.82 to 6.01 | 206 / 217 |
+| `cleared` | `half_1` | 3328, 3840 | 1024.125 ns | 512 | 7,936 | 4 or more | 4.76 to 6.01 | 103 / 220 |
+
+Every product lane kept its slip and FIFO fill (2 on some lanes, 3 on the others), took its first
+word after every wake without error and counted no checker error across its case's idles, with 20
+mV and 5 ps of drift inside each gate. The margins are in words. With CTRL[9] held, 512 words of data
+(two blocks) lay between the two idles at both speeds, and no third idle followed. The RX took
+every command 21 to 28 words earlier than the TX (`command_spare_words` 178 at full rate, 103 at
+half speed).
+
+The ties: in `second_eye` the bench's prediction put the four tied lanes' `rx_fck2` edges 0.07 ps
+and 0.00 ps from their `rx_wck` edges before any drift, and in `half_1` its five within 1.8 ps. The
+drifts that placed them were 1.2 to 2.8 ps. Groups 1 to 4 took the rise and the fall on the edges
+expected, at both speeds. Group 5 (lane 15 of `half_1`, 0.18 ps after the edge once placed) was
+taken an edge later at the rise and at the fall.
+
+The whole run took 485.1 s of wall time and 15.85 core-minutes with two simulator processes, against
+15.73 at 16a40bd with one idle in each of two cases. The four cases with idles took 296 s of the
+843.6 s of simulation, against 250 s at 16a40bd.
 
 ## Cost
 
-The run above took 221.5 s of wall time with four simulator processes and 12.86 core-minutes
+The idles run on the product's block of 256 words. A shorter block would need a second Verilator
+build (about 100 CPU seconds) so that the product's block still runs once, which is more than the
+idles add (about 46 CPU seconds against the single idles of 16a40bd), so the bench builds the
+product's block only.
+
+The run at 263128e took 221.5 s of wall time with four simulator processes and 12.86 core-minutes
 (`core_minutes`, the builds included). The Verilator build took 50.1 s of wall time, about 100 CPU
 seconds. The machine carried no other load before the run (load average near 1).
 
@@ -341,11 +426,17 @@ exited 0 with `failures = 0` and no `logic:` line, after 91 s and 3.7 core-minut
   samples.
 - A `//` comment line whose first word is Verilator is read as a pragma, and an unknown one fails
   the build.
+- A bench process woken by a flop of the RTL changing, or by the clock edge that changes it, may
+  read that flop's old or new value: reading the gate synchroniser's output in an `always` block
+  on that output recorded its fall as a rise. The bench reads the RTL's flops away from their
+  clock edges, on the other edge of `rx_wck` or 750 ps after a change.
 
 ## What the bench leaves out
 
-- Half speed and idle with wake are not built, so no case covers them. In particular the post-PI
-  divider's start states, the DR-3 case at half speed, wait for the half-speed mode.
+- The deskew delays are 0 or 1 word in every case, since every lane of the model has the same
+  channel. The idle's timing does not depend on the delay by construction (Idle and wake in the
+  logic document), but delays of 2 to 7 words run in no case.
+- Idles last one or two blocks. Long idles, with the drift over them, belong to the model bench.
 - The wrong-rate cases run with a 4 us clock-detect time-out, as set out above. The default time-out
   is checked only with the clock absent.
 - A dead lane is modelled at the slicer inputs by the second receiver. The driver, the line and the

@@ -40,11 +40,13 @@ trim steps in mV), and each feeds one model:
 | `gate_delay_ps` | `ser8`: the TX root clock gate's delay, added to every root clock edge |
 | `half_sample_delay_ps` | `rx_lane`: the post-PI div2 and its ck_mux2, CKS rising to the slicers' clock edge |
 | `half_tx_delay_ps` | `ser8`: the TX mode mux's CK8T / 2, CK8T rising to the root clock edge |
+| `rx_fck4_after_cks_ps`, `rx_fck2_after_fck4_ps`, `rx_gate_retime_ckq_ps` | `pi`: the free divider pair on the ungated CKS and the gate's retime flop |
 | `vdd`, `ser_edge_ps`, `cks_load_ff`, `cksb_load_ff` | checked present; information from the measurement decks |
 | `sim_ns.DECK` | not read by the model; the bench prints them as `sim_ns_DECK` |
 
-`bench/measure.py` does not write `gate_delay_ps`, `half_sample_delay_ps` and `half_tx_delay_ps`
-yet. Until it does, the bench puts their nominal values (6, 18 and 18 ps) in the set-up as
+`bench/measure.py` does not write `gate_delay_ps`, `half_sample_delay_ps`, `half_tx_delay_ps`,
+`rx_fck4_after_cks_ps`, `rx_fck2_after_fck4_ps` and `rx_gate_retime_ckq_ps` yet. Until it does, the
+bench puts their nominal values (6, 18, 18, 34, 34 and 20 ps) in the set-up as
 `nominal.NAME`, and a model that finds a name missing from the parameter file takes that value and
 prints `# parameter NAME is not in FILE: the nominal V is taken` once.
 
@@ -69,6 +71,7 @@ once.
 | `wck_div_start.k` | word-clock divider start states, k = 0..2 | drawn |
 | `skew_ps.L` | lane L's phase source skew, uniform in [0, 125) ps | drawn |
 | `rx_div4_start.L`, `rx_div2_start.L` | lane L's CKS divider start states | drawn |
+| `rx_fdiv4_start.L`, `rx_fdiv2_start.L` | lane L's free divider pair beside its PI | drawn from a generator of their own (seed 20261224) |
 | `agg1_seed.L`, `agg2_seed.L` | lane L's PRBS15 and PRBS23 aggressor seeds | drawn |
 | `slicer_mismatch_mv.I` | slicer I's input offset (I = 2L even, 2L + 1 odd), Gaussian | sigma 13 mV |
 | `slicer_noise_seed.I` | slicer I's noise draws | drawn |
@@ -199,6 +202,26 @@ more than one t line, nor its t lines and its selects together. `en` (the logic'
 lines as they stood when it rose stand in for the last edge, so the rule holds from the first edge
 the PI lets through, also when the forwarded clock starts long after `en`.
 
+A free divider pair on the ungated CKS gives the lane's `fck2` (CKS / 4 at both speeds), the clock
+of the logic's idle gate. The first divider toggles `rx_fck4_after_cks_ps` after every ungated CKS
+rising edge, the second `rx_fck2_after_fck4_ps` after every fck4 rising edge, each from its start
+state `rx_fdiv4_start.L` and `rx_fdiv2_start.L`. The logic's gate (`cks_gate`, its flop on
+`rx_fck2` rising) is retimed as the circuit does it:
+
+1. A flop takes the gate on each fck4 rising edge, and its output follows `rx_gate_retime_ckq_ps`
+   later.
+2. `pi_c2c`'s latch, open while CKS is low, takes the flop's output and closes at CKS rising.
+3. A closed latch holding 0 skips that CKS pulse.
+
+The model makes no choice of its own. It asserts that the gate holds still from 10 ps before the
+fck4 edge that takes it until the fck2 edge that this fck4 edge causes, and that the flop's output
+changes at least 10 ps after one CKS rising edge and 10 ps before the next. The logic changes the
+gate only on `rx_fck2` rising edges, which come `rx_fck2_after_fck4_ps` after an fck4 edge and
+250 ps less that before the next, so on the nominal set the flop's windows are 34 and 216 ps and
+the latch's 54 and 71 ps. For the benches the model counts the pulses it skipped in each gate
+(`gated_last`) and keeps the times of the first skipped edge, of the first edge after the gate and
+of the last fck2 rising edge.
+
 ## The receiver
 
 `rx_slicer` decides at `t_ck + slicer_delay_ps` on the pad voltage averaged over its aperture. The
@@ -272,8 +295,12 @@ bench then draws no training plot.
 Before a case starts, the bench checks its own comparison on two known answers, PRBS7 streams
 received 37 and 90 bits late with 3 and 5 flipped bits.
 
-Case `wake` runs `train` and then four idles, of 100, 101, 102 and 103 RX words (the IDLE
-register), each with its reference and skew drift (`wake_*.k`). For each it takes a checker
+Case `wake` runs `train` and then four idles, writing 100, 101, 102 and 103 to the IDLE register,
+each with its reference and skew drift (`wake_*.k`). These were RX gated words in the logic the runs
+were written for. IDLE is now the wake timer in blocks (see Idle and wake in [Logic](logic.md)), and
+as the runs clear CTRL[9] once the sequencer is in IDLE, each idle lasts one block of 256 words.
+Until the runs are rewritten, IDLE and GATED below, `wake_idle_words` and `wake_gate_misses` do not
+measure what the table says. For each it takes a checker
 snapshot and reads every lane's slip and FIFO fill, sets the idle request, drops it once the
 sequencer is in IDLE, and steps the drift once every lane's `cks_gate` is low. From the TX restart
 (`tx_ck_en` rising) it records, for 64 `rx_wck` cycles and every lane, whether the checker held
@@ -494,7 +521,9 @@ pause (see Idle and wake in [Logic](logic.md)).
 - At half speed the pad is the same superposition of step responses at 125 ps bits; the step
   responses and delays measured at full rate are used as they are, and the muxes' delays are the
   nominal `half_sample_delay_ps` and `half_tx_delay_ps` until measured.
-- The clock gates switch ideally: metastability of the retime flops is not modelled, only the 10 ps
-  margin of the PI's retime edge is asserted. The TX gate's retime flops take no delay of their own.
+- The clock gates switch ideally: metastability of the retime flops is not modelled, only their
+  10 ps windows are asserted. The lane's gate flop changes exactly on `rx_fck2` rising in the
+  RTL, so the model sees none of the logic's launch delay, which the circuit adds to the flop's hold
+  window and takes from its setup window. The TX gate's retime flops take no delay of their own.
 - The RX FIFO's pointers are observed only in the wake runs (fill before and after). The logic gives
   no collision status, so a collision shows only as checker errors after the FIFO.
