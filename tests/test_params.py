@@ -89,7 +89,8 @@ class ReadValues(unittest.TestCase):
 
     def test_nominal_case_reads(self):
         p = {base(k) for k in model.read_values(CASES / "model_params_nominal.txt")}
-        self.assertLessEqual(p, NAMES)
+        # the nominal set also holds the parameters that the measurements do not write yet
+        self.assertLessEqual(p - set(model.NOMINAL_ONLY), NAMES)
         self.assertLessEqual(NAMES - p, MODE_NAMES)
 
     def test_bad_lines_fail(self):
