@@ -1,14 +1,73 @@
-* tx_clk: the serialiser's root clock, gated, and its half-speed mode (hierarchy)
+* tx_clk: the serialiser's root clock, its free-running twin, the TX reset and the gate's retime (hierarchy)
 
-.subckt tx_clk ck ckb en half rck rckb vdd vss
-* glitch-free gate on CK8T, then CK8T/2 for half speed and the mode muxes
-XG ck ckb en gck gckb vdd vss ck_gate
-XH gck gckb half vss ckh ckhb vdd vss div2
-XMA gck ckh half rck vdd vss ck_mux2
-XMB gckb ckhb half rckb vdd vss ck_mux2
+.subckt tx_clk ck ckb rst_n en half rck rckb fck2 rst_sync_n rst_sync vdd vss
+
+* reset synchroniser on CK8T falling, cleared at once by the die's reset
+Xri rst_n rst_a vdd vss inv
+Xs1 rst_n ckb ck rst_a s1 s1b vdd vss ck_dff
+Xs2 s1 ckb ck rst_a s2 rst_sync vdd vss ck_dff
+Xs3 s2 ckb ck rst_a rst_sync_n s3b vdd vss ck_dff
+
+* speed select, two flops on CK8T falling
+Xh1 half ckb ck rst_sync h1 h1b vdd vss ck_dff
+Xh2 h1 ckb ck rst_sync half_r h2b vdd vss ck_dff
+
+* gated chain: gate on CK8T's complement, half-speed divider, mode muxes
+XG ckb ck enr g8b g8 vdd vss ck_gate
+XH g8 g8b half_r rst_sync ckh ckhb vdd vss div2
+XMA g8 ckh half_r rck vdd vss ck_mux2
+XMB g8b ckhb half_r rckb vdd vss ck_mux2
+
+* free-running chain of the same cells
+XGF ckb ck vdd f8b f8 vdd vss ck_gate
+XHF f8 f8b half_r rst_sync fckh fckhb vdd vss div2
+XMAF f8 fckh half_r froot vdd vss ck_mux2
+XMBF f8b fckhb half_r frootb vdd vss ck_mux2
+XF4 froot frootb rst_sync_n rst_sync fck4 fck4b vdd vss div2
+XF2 fck4 fck4b rst_sync_n rst_sync fck2 fck2b vdd vss div2
+
+* gate enable: fck4, two root edges, then CK8T (one more at half speed)
+Xei en stop_in vdd vss inv
+XP stop_in fck4 fck4b rst_sync p1 p1b vdd vss ck_dff
+XR1 p1 froot frootb rst_sync r1 r1b vdd vss ck_dff
+XR2 r1 froot frootb rst_sync r2 r2b vdd vss ck_dff
+XB0 r2 ck ckb rst_sync b0 b0b vdd vss ck_dff
+XBM r2 b0 half_r bm vdd vss ck_mux2
+XB bm ck ckb rst_sync stop enr vdd vss ck_dff
+
 * wire loads
-Cw_gck gck vss {0.15f*wire*cscale}
-Cw_gckb gckb vss {0.15f*wire*cscale}
+Cw_rst_a rst_a vss {0.15f*wire*cscale}
+Cw_s1 s1 vss {0.15f*wire*cscale}
+Cw_s1b s1b vss {0.15f*wire*cscale}
+Cw_s2 s2 vss {0.15f*wire*cscale}
+Cw_s3b s3b vss {0.15f*wire*cscale}
+Cw_h1 h1 vss {0.15f*wire*cscale}
+Cw_h1b h1b vss {0.15f*wire*cscale}
+Cw_half_r half_r vss {0.15f*wire*cscale}
+Cw_h2b h2b vss {0.15f*wire*cscale}
+Cw_g8 g8 vss {0.15f*wire*cscale}
+Cw_g8b g8b vss {0.15f*wire*cscale}
 Cw_ckh ckh vss {0.15f*wire*cscale}
 Cw_ckhb ckhb vss {0.15f*wire*cscale}
+Cw_f8 f8 vss {0.15f*wire*cscale}
+Cw_f8b f8b vss {0.15f*wire*cscale}
+Cw_fckh fckh vss {0.15f*wire*cscale}
+Cw_fckhb fckhb vss {0.15f*wire*cscale}
+Cw_froot froot vss {0.15f*wire*cscale}
+Cw_frootb frootb vss {0.15f*wire*cscale}
+Cw_fck4 fck4 vss {0.15f*wire*cscale}
+Cw_fck4b fck4b vss {0.15f*wire*cscale}
+Cw_fck2b fck2b vss {0.15f*wire*cscale}
+Cw_stop_in stop_in vss {0.15f*wire*cscale}
+Cw_p1 p1 vss {0.15f*wire*cscale}
+Cw_p1b p1b vss {0.15f*wire*cscale}
+Cw_r1 r1 vss {0.15f*wire*cscale}
+Cw_r1b r1b vss {0.15f*wire*cscale}
+Cw_r2 r2 vss {0.15f*wire*cscale}
+Cw_r2b r2b vss {0.15f*wire*cscale}
+Cw_b0 b0 vss {0.15f*wire*cscale}
+Cw_b0b b0b vss {0.15f*wire*cscale}
+Cw_bm bm vss {0.15f*wire*cscale}
+Cw_stop stop vss {0.15f*wire*cscale}
+Cw_enr enr vss {0.15f*wire*cscale}
 .ends tx_clk
