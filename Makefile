@@ -8,8 +8,13 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
 
 # main job: the transistor lane at typ on the code the logic found on the model
-lane model measure pi channel tx rx clk_rx slicer trim_bits: setup
+lane model measure pi channel rx clk_rx slicer trim_bits: setup
 	$(PYTHON) bench/$@.py
+
+# the TX blocks, then the TX clock chains from reset with the gate enable's retime
+tx: setup
+	$(PYTHON) bench/tx.py
+	$(PYTHON) bench/tx_clk.py
 
 logic:
 	$(PYTHON) bench/logic.py

@@ -301,6 +301,15 @@ def div2_ic(inst, state, clock_high=False):
             f"v({inst}.mst)={v(m)} v({inst}.mstb)={v(1 - m)}")
 
 
+def ck_dff_ic(inst, q, d, clock_high=False):
+    """.ic line that starts flop `inst` (nets of spice/ck_dff.sp) at q with input d: while its
+    clock is low the master follows d, while it is high the master holds what the slave shows."""
+    m = q if clock_high else d
+    v = lambda b: "{vdd}" if b else "0"  # noqa: E731
+    return (f".ic v({inst}.di)={v(1 - d)} v({inst}.mst)={v(1 - m)} v({inst}.mstb)={v(m)} "
+            f"v({inst}.slv)={v(q)} v({inst}.slvb)={v(1 - q)}")
+
+
 def figure(name, value):
     """Print a figure as signoff reads it: 'name = number'."""
     print(f"{name} = {value:.6g}")
