@@ -16,7 +16,7 @@ from pi_code import N_CODES  # noqa: E402
 UI = 62.5e-12
 TCK = 2 * UI
 CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
-         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate"]
+         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate", "ck_dff", "inv"]
 WL = "{0.15f*wire*cscale}"
 WORKERS = 3
 # Largest time step, as the lane deck's (bench/lane.py). The PI table keeps 1 ps: at 1.25 ps its
@@ -626,25 +626,46 @@ def deck_cks_half(run, c_cks, c_cksb, full):
 
 
 def deck_tx_clock(run):
-    """tx_clk at full rate and at half speed, each into a ser8: (gate delay, half-speed extra), s."""
+    """tx_clk at full rate and at half speed, each into a ser8 (gate delay, half-speed extra), the
+    free chain at full rate (root delay, fck2 after the root), the gate retime's last flop and the
+    reset's release, s. Both chains start at their preset, the synchroniser one CK8T edge from its
+    release, and the retime's last flop holding a stop that it drops on the first CK8T rising edge."""
     vdd = run.vdd
     rises, falls = ck8_edges(TXC_CYCLES)
     tstop = SER_T0 + (TXC_CYCLES - 1) * TCK
     lines = []
-    for k, half in ((0, "0"), (1, "vdd")):
-        lines += [f"Xtc{k} ck8 ck8b vdd {half} rck{k} rckb{k} vdd 0 tx_clk",
-                  f"Xser{k} 0 0 0 0 0 0 0 0 rck{k} rckb{k} vdd 0 q{k} c2{k} c2b{k} vdd 0 ser8",
-                  f"Cq{k} q{k} 0 {{2f*cscale}}",
-                  sim.div2_ic(f"xtc{k}.xh", 0), sim.div2_ic(f"xser{k}.xdiv4", 0), sim.div2_ic(f"xser{k}.xdiv2", 0)]
+    for k, half in ((0, 0), (1, 1)):
+        x = f"xtc{k}"
+        lines += [f"Xtc{k} ck8 ck8b vdd vdd {'vdd' if half else 0} rck{k} rckb{k} fck2{k} rsn{k} rs{k} vdd 0 tx_clk",
+                  f"Xser{k} 0 0 0 0 0 0 0 0 rck{k} rckb{k} rsn{k} rs{k} q{k} c2{k} c2b{k} vdd 0 ser8",
+                  f"Cq{k} q{k} 0 {{2f*cscale}}", f"Cf{k} fck2{k} 0 {{2f*cscale}}", f"Cr{k} rsn{k} 0 {{2f*cscale}}",
+                  *[sim.div2_ic(f"{x}.{n}", 0) for n in ("xh", "xhf", "xf4", "xf2")],
+                  sim.div2_ic(f"xser{k}.xdiv4", 0), sim.div2_ic(f"xser{k}.xdiv2", 0),
+                  # CK8T starts low: the flops on its falling edge hold in their masters
+                  sim.ck_dff_ic(f"{x}.xs1", 1, 1, clock_high=True), sim.ck_dff_ic(f"{x}.xs2", 1, 1, clock_high=True),
+                  sim.ck_dff_ic(f"{x}.xs3", 0, 1, clock_high=True),
+                  sim.ck_dff_ic(f"{x}.xh1", half, half, clock_high=True),
+                  sim.ck_dff_ic(f"{x}.xh2", half, half, clock_high=True),
+                  *[sim.ck_dff_ic(f"{x}.{n}", 0, 0) for n in ("xp", "xr1", "xr2", "xb0")],
+                  sim.ck_dff_ic(f"{x}.xb", 1, 0)]
     deck = "\n".join([
-        "* TX root clock: gate and half-speed mux into ser8 (bench/measure.py)", run.pre,
-        f".include {sim.ROOT / 'spice' / 'ser8.sp'}", f".include {sim.ROOT / 'spice' / 'tx_clk.sp'}",
+        "* TX root clock: gate and half-speed mux into ser8, the free chain, reset and retime (bench/measure.py)",
+        run.pre, f".include {sim.ROOT / 'spice' / 'ser8.sp'}", f".include {sim.ROOT / 'spice' / 'tx_clk.sp'}",
         "Vdd vdd 0 {vdd}", ck8_sources(vdd, rises, falls), *lines,
-        wires(["ck8", "ck8b"] + [f"{n}{k}" for k in (0, 1) for n in ("rck", "rckb", "q", "c2", "c2b")]),
-        tran_control(tstop, ["v(ck8)", "v(rck0)", "v(rck1)", "v(rckb1)"], "tx_clock.dat")])
+        wires(["ck8", "ck8b"] + [f"{n}{k}" for k in (0, 1) for n in ("rck", "rckb", "q", "c2", "c2b", "fck2", "rsn",
+                                                                      "rs")]),
+        # uic: the operating point of the flops and dividers took 70 CPU-s at typ; every state that
+        # matters starts from its .ic and the rest settles within the first CK8T period
+        tran_control(tstop, ["v(ck8)", "v(rck0)", "v(rck1)", "v(rckb1)", "v(xtc0.froot)", "v(xtc0.fck4)", "v(fck20)",
+                             "v(xtc0.enr)", "v(rsn0)"], "tx_clock.dat", extra=" uic")])
     run.run("tx_clock", deck)
     t, v = run.data("tx_clock.dat")
-    return tx_clock_extract(t, v, vdd, rises[TXC_FROM])
+    gate, half = tx_clock_extract(t, v, vdd, rises[TXC_FROM])
+    free = free_chain_extract(t, v[:, 0], v[:, 4], v[:, 5], v[:, 6], vdd, rises[TXC_FROM])
+    ckq = first_after(t, v[:, 0], v[:, 7], vdd, +1)
+    release = first_after(t, v[:, 0], v[:, 8], vdd, -1)
+    return {"gate": gate, "half": half, "free_root": free[0], "fck2_after_root": free[1], "ckq": ckq,
+            "release": release}
 
 
 def tx_clock_extract(t, v, vdd, t_from):
@@ -655,6 +676,33 @@ def tx_clock_extract(t, v, vdd, t_from):
     gate = full_rate_delay(t, ck8, rck0, vdd, t_from)
     even, odd = half_rate_delays(t, ck8, [rck1, rckb1], vdd, t_from, gate)
     return gate, 0.5 * (even + odd)
+
+
+def free_chain_extract(t, ck8, root, fck4, fck2, vdd, t_from):
+    """(root delay, fck2 after the root), s: the free root's full-rate delay after CK8T, then each
+    divider's rising edges after its clock's latest rising edge, within half a CK8T period so that
+    a divider on the wrong edge fails."""
+    h = vdd / 2
+    delay = full_rate_delay(t, ck8, root, vdd, t_from)
+    total = 0.0
+    for out, src in ((fck4, root), (fck2, fck4)):
+        e = sim.crossings(t, out, h, +1)
+        e = e[e > t_from]
+        need(len(e) >= 1, "a free divider does not rise after the chain starts")
+        total += float(np.mean(latest_before(e, sim.crossings(t, src, h, +1), TCK / 2)))
+    return delay, total
+
+
+def first_after(t, ck8, out, vdd, edge):
+    """Delay (s) from the first CK8T edge of the given direction (+1 rising, -1 falling) to the
+    output's first rising crossing after it, which must come within half a CK8T period."""
+    h = vdd / 2
+    e = sim.crossings(t, ck8, h, edge)
+    need(len(e) >= 1, "CK8T has no edge of that direction")
+    r = sim.crossings(t, out, h, +1)
+    r = r[r > e[0]]
+    need(len(r) >= 1 and r[0] - e[0] < TCK / 2, "the output does not rise within half a CK8T period of the edge")
+    return float(r[0] - e[0])
 
 
 # ---- ser8 with its tx_drv load ----------------------------------------------------------------
@@ -1414,8 +1462,12 @@ def measure(run_dir):
     p["cks_after_ckp_ps"] = cks_edges[2] * 1e12
     p["half_sample_delay_ps"] = half[0] * 1e12
     p["half_odd_sample_delay_ps"] = half[1] * 1e12
-    p["gate_delay_ps"] = txc[0] * 1e12
-    p["half_tx_delay_ps"] = txc[1] * 1e12
+    p["gate_delay_ps"] = txc["gate"] * 1e12
+    p["half_tx_delay_ps"] = txc["half"] * 1e12
+    p["tx_free_root_ps"] = txc["free_root"] * 1e12
+    p["tx_fck2_after_root_ps"] = txc["fck2_after_root"] * 1e12
+    p["tx_retime_ckq_ps"] = txc["ckq"] * 1e12
+    p["tx_rst_release_ps"] = txc["release"] * 1e12
     for k in ("rx_ck2_after_ck4_ps", "rx_q_after_ck2_ps"):
         p[k] = rx[k]
     for name, ns in run.ns.items():
