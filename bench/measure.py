@@ -628,7 +628,7 @@ def deck_cks_half(run, c_cks, c_cksb, full):
 def deck_tx_clock(run):
     """tx_clk at full rate and at half speed, each into a ser8 (gate delay, half-speed extra), the
     free chain at full rate (root delay, fck2 after the root), the gate retime's last flop and the
-    reset's release, s. Both chains start at their preset, the synchroniser one CK8T edge from its
+    dividers' release from reset, s. Both chains start at their preset, the synchroniser one CK8T edge from its
     release, and the retime's last flop holding a stop that it drops on the first CK8T rising edge."""
     vdd = run.vdd
     rises, falls = ck8_edges(TXC_CYCLES)
@@ -636,8 +636,8 @@ def deck_tx_clock(run):
     lines = []
     for k, half in ((0, 0), (1, 1)):
         x = f"xtc{k}"
-        lines += [f"Xtc{k} ck8 ck8b vdd vdd {'vdd' if half else 0} rck{k} rckb{k} fck2{k} rsn{k} rs{k} vdd 0 tx_clk",
-                  f"Xser{k} 0 0 0 0 0 0 0 0 rck{k} rckb{k} rsn{k} rs{k} q{k} c2{k} c2b{k} vdd 0 ser8",
+        lines += [f"Xtc{k} ck8 ck8b vdd vdd {'vdd' if half else 0} rck{k} rckb{k} fck2{k} rsn{k} den{k} drs{k} vdd 0 tx_clk",
+                  f"Xser{k} 0 0 0 0 0 0 0 0 rck{k} rckb{k} den{k} drs{k} q{k} c2{k} c2b{k} vdd 0 ser8",
                   f"Cq{k} q{k} 0 {{2f*cscale}}", f"Cf{k} fck2{k} 0 {{2f*cscale}}", f"Cr{k} rsn{k} 0 {{2f*cscale}}",
                   *[sim.div2_ic(f"{x}.{n}", 0) for n in ("xh", "xhf", "xf4", "xf2")],
                   sim.div2_ic(f"xser{k}.xdiv4", 0), sim.div2_ic(f"xser{k}.xdiv2", 0),
@@ -653,11 +653,11 @@ def deck_tx_clock(run):
         run.pre, f".include {sim.ROOT / 'spice' / 'ser8.sp'}", f".include {sim.ROOT / 'spice' / 'tx_clk.sp'}",
         "Vdd vdd 0 {vdd}", ck8_sources(vdd, rises, falls), *lines,
         wires(["ck8", "ck8b"] + [f"{n}{k}" for k in (0, 1) for n in ("rck", "rckb", "q", "c2", "c2b", "fck2", "rsn",
-                                                                      "rs")]),
+                                                                      "den", "drs")]),
         # uic: the operating point of the flops and dividers took 70 CPU-s at typ; every state that
         # matters starts from its .ic and the rest settles within the first CK8T period
         tran_control(tstop, ["v(ck8)", "v(rck0)", "v(rck1)", "v(rckb1)", "v(xtc0.froot)", "v(xtc0.fck4)", "v(fck20)",
-                             "v(xtc0.enr)", "v(rsn0)"], "tx_clock.dat", extra=" uic")])
+                             "v(xtc0.enr)", "v(den0)"], "tx_clock.dat", extra=" uic")])
     run.run("tx_clock", deck)
     t, v = run.data("tx_clock.dat")
     gate, half = tx_clock_extract(t, v, vdd, rises[TXC_FROM])

@@ -109,8 +109,8 @@ def deck(d, speed, corner_pre, vdd):
          level_source("rst", "rst_n", vdd, reset), level_source("req", "req", vdd, req),
          level_source("half", "half", vdd, [plan["half_on"]]) if plan["half_on"] else "Vhalf half 0 0",
          "Vd7 d7 0 {vdd}", *[f"Vd{k} d{k} 0 0" for k in range(6)],
-         "Xtc ck ckb rst_n en half rck rckb fck2 rst_sync_n rst_sync vdd 0 tx_clk",
-         "Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb rst_sync_n rst_sync q ck2t ck2tb vdd 0 ser8",
+         "Xtc ck ckb rst_n en half rck rckb fck2 rst_sync_n div_en div_rst vdd 0 tx_clk",
+         "Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb div_en div_rst q ck2t ck2tb vdd 0 ser8",
          # the logic's clock and reset pins and tx_drv's input, as stated loads
          "Cq q 0 {2f*cscale}", "Cfck2 fck2 0 {2f*cscale}", "Cck2t ck2t 0 {2f*cscale}", "Crsn rst_sync_n 0 {2f*cscale}",
          *logic_lines(vdd),
@@ -130,7 +130,7 @@ def deck(d, speed, corner_pre, vdd):
 
 SAVES = ["v(ck)", "v(rck)", "v(ck2t)", "v(fck2)", "v(xtc.froot)", "v(xtc.fck4)", "v(xser.ck4)", "v(en)",
          "v(xtc.stop_in)", "v(xtc.p1)", "v(xtc.r1)", "v(xtc.r2)", "v(xtc.b0)", "v(xtc.bm)", "v(xtc.enr)", "v(q)",
-         "v(rst_sync_n)", "v(rst_sync)", "v(xtc.half_r)", "v(xtc.g8)", "v(rst_n)"]
+         "v(rst_sync_n)", "v(div_en)", "v(div_rst)", "v(xtc.half_r)", "v(xtc.g8)", "v(rst_n)"]
 
 
 # ---- what the flops and latches need --------------------------------------------------------------
@@ -296,19 +296,22 @@ def measure(d, speed, vdd):
     ck_up, ck_dn = up("ck"), dn("ck")
     froot_up, rck_up, fck2_up, ck2t_up = up("xtc.froot"), up("rck"), up("fck2"), up("ck2t")
 
-    # each release of the synchronised reset, against the dividers' first clock edges
+    # each release of the dividers' enable, against their first clock edges; the preset and the
+    # logic's reset leave one CK8T period earlier
     rst_low = dn("rst_n")
-    releases = up("rst_sync_n")
+    releases = up("div_en")
     releases = releases[releases > T_RESET]
     rst_up = up("rst_n")
     if len(releases) != len(rst_up):
-        raise ValueError(f"the die's reset rose {len(rst_up)} times and the synchronised reset {len(releases)}")
-    preset_off = dn("rst_sync")
+        raise ValueError(f"the die's reset rose {len(rst_up)} times and the dividers' enable {len(releases)}")
+    preset_off, logic_up = dn("div_rst"), up("rst_sync_n")
     for k, t_rel in enumerate(releases):
         tag = "release" if k == 0 else f"release{k + 1}"
         off = preset_off[(preset_off < t_rel) & (preset_off > t_rel - 2 * T)]
-        if len(off) != 1:
-            raise ValueError(f"{tag}: the preset did not end once in the cycle ahead of the release")
+        logic = logic_up[(logic_up < t_rel) & (logic_up > t_rel - 2 * T)]
+        if len(off) != 1 or len(logic) != 1:
+            raise ValueError(f"{tag}: the preset or the logic's reset did not end once in the cycle ahead of the release")
+        out[f"{tag}_logic_lead_ps"] = (fck2_up[fck2_up > t_rel][0] - logic[0]) * 1e12
         su = [handoff([t_rel], e)[0][0] for e in (froot_up, rck_up)]
         ho = [handoff([t_rel], e)[1][0] for e in (froot_up, rck_up)]
         out[f"{tag}_setup_ps"] = min(su) * 1e12
