@@ -129,16 +129,28 @@ def case_list(params):
     return cases
 
 
+def tx_offset(d):
+    """CK8T periods by which the free TX divider pair would lead the serialiser's without the
+    preset: the difference of their two-bit states, the first divider the low bit."""
+    gated = d["tx_div4_start"] + 2 * d["tx_div2_start"]
+    free = d["tx_fdiv4_start"] + 2 * d["tx_fdiv2_start"]
+    return (free - gated) % 4
+
+
 def divider_plan(cases):
     """Divider start states: the k-th full-rate case that reaches ACTIVE takes word-clock state k,
     TX state k mod 4 and gives lane L the RX state (L + k) mod 4, so those cases cover them all.
+    Its free TX pair starts (k + k // 4) mod 4 states from the serialiser's and its half-speed
+    dividers at k mod 2 and k // 2 mod 2, so four cases cover every offset between the chains.
     The half-speed cases keep the bench's draws and set the post-PI dividers themselves."""
     plan = {}
     k = 0
     for c in cases:
         if not c.active or c.divider_seed or c.values.get("tb_half"):
             continue
-        d = {"tx_div4_start": k % 2, "tx_div2_start": (k // 2) % 2}
+        free = (k + k + k // 4) % 4
+        d = {"tx_div4_start": k % 2, "tx_div2_start": (k // 2) % 2, "tx_fdiv4_start": free % 2,
+             "tx_fdiv2_start": free // 2, "tx_divh_start": k % 2, "tx_fdivh_start": (k // 2) % 2}
         for j in range(3):
             d[f"wck_div_start.{j}"] = (k >> j) & 1
         for lane in range(LANES):
@@ -159,6 +171,7 @@ def seeded_dividers(seed):
     for lane in range(LANES):
         d[f"rx_div4_start.{lane}"] = rng.randint(0, 1)
         d[f"rx_div2_start.{lane}"] = rng.randint(0, 1)
+    d.update(model_bench.tx_chain_starts(rng))
     return d
 
 
@@ -547,7 +560,10 @@ def self_test(params):
     cases = case_list(params)
     plan = divider_plan(cases)
     cover = coverage({c: {"words_ok": {lane: 1 for lane in range(LANES)}} for c in plan}, plan)
-    check("the divider plan covers every start state", cover == {"tx": 4, "rx": 4, "wck": 8})
+    check("the divider plan covers every start state and chain offset",
+          cover == {"tx": 4, "rx": 4, "wck": 8, "tx_offset": 4})
+    check("a free pair one state ahead is one CK8T period ahead",
+          tx_offset({"tx_div4_start": 1, "tx_div2_start": 1, "tx_fdiv4_start": 0, "tx_fdiv2_start": 0}) == 1)
     check("the plan leaves out the seeded late-clock runs", not any(name in plan for name, _, _ in LATE_RUNS))
     check("every seeded late-clock run starts the word clock's last divider at 0",
           all(seeded_dividers(seed)["wck_div_start.2"] == 0 for _, _, seed in LATE_RUNS))
@@ -563,7 +579,7 @@ def self_test(params):
 def coverage(results, plan):
     """Divider start states under which every product lane's received words equalled its
     transmitted words: distinct TX, RX-lane and word-clock states."""
-    tx, rx, wck = set(), set(), set()
+    tx, rx, wck, offsets = set(), set(), set(), set()
     for name, d in plan.items():
         r = results.get(name)
         if not r:
@@ -572,11 +588,12 @@ def coverage(results, plan):
         if not ok or not all(ok.values()):
             continue
         tx.add((d["tx_div4_start"], d["tx_div2_start"]))
+        offsets.add(tx_offset(d))
         wck.add(tuple(d[f"wck_div_start.{j}"] for j in range(3)))
         for lane, good in ok.items():
             if good:
                 rx.add((d[f"rx_div4_start.{lane}"], d[f"rx_div2_start.{lane}"]))
-    return {"tx": len(tx), "rx": len(rx), "wck": len(wck)}
+    return {"tx": len(tx), "rx": len(rx), "wck": len(wck), "tx_offset": len(offsets)}
 
 
 def single_case_verdict(failures):
@@ -752,6 +769,7 @@ def main():
         f("reset_sim_us", reset_figs["reset_sim_us"])
     if cover:
         f("tx_divider_states", cover["tx"])
+        f("tx_chain_offsets", cover["tx_offset"])
         f("rx_divider_states", cover["rx"])
         f("wck_divider_states", cover["wck"])
     f("build_s", round(build_s + reset_build_s, 1))

@@ -83,6 +83,14 @@ def trim_range_mv(params, sign):
         fail(f"parameter {e.args[0]} is missing")
 
 
+TX_CHAIN_KEYS = ("tx_divh_start", "tx_fdiv4_start", "tx_fdiv2_start", "tx_fdivh_start")
+
+
+def tx_chain_starts(rng):
+    """Start states of the TX half-speed divider and of the free chain's three dividers."""
+    return {k: rng.randint(0, 1) for k in TX_CHAIN_KEYS}
+
+
 def setup_values(params, lane0=None):
     """The bench set-up: every seeded draw of the model bench, as name -> value."""
     rng = random.Random(SEED_SETUP)
@@ -113,6 +121,8 @@ def setup_values(params, lane0=None):
     s["wck_div_start.3"] = half.randint(0, 1)
     for lane in range(LANES):
         s[f"rx_divh_start.{lane}"] = half.randint(0, 1)
+    # so do the TX half-speed divider and the free chain, which the reset presets with the others
+    s.update(tx_chain_starts(random.Random(SEED_SETUP + 2)))
     for k in range(3):
         s[f"wck_div_start.{k}"] = rng.randint(0, 1)
     for lane in range(LANES):
@@ -191,6 +201,8 @@ def nominal_params():
         p[f"slicer_trim_neg_mv.{k}"] = round(-1.5 * 2**k * (1 + 0.02 * (k - 2)), 4)
         p[f"slicer_trim_pos_mv.{k}"] = round(1.45 * 2**k * (1 + 0.015 * (k - 3)), 4)
     p.update(rx_ck4_after_cks_ps=34.0, rx_ck2_after_ck4_ps=34.0, rx_q_after_ck2_ps=18.0)
+    # the free chain as the gated one; the retime's flops and the reset's release as ck_dff's
+    p.update(tx_free_root_ps=6.0, tx_fck2_after_root_ps=68.0, tx_retime_ckq_ps=20.0, tx_rst_release_ps=32.0)
     p.update(NOMINAL_ONLY)
     return {k: (round(v, 6) if isinstance(v, float) else v) for k, v in p.items()}
 
@@ -394,7 +406,9 @@ def pad_replay(run_dir, params_file, ck8_rise, ck8_fall, words, word_times, capt
         fail("pad replay: give the words, their times and the capture edges")
     s4, s2 = replay_dividers(params, ck8_rise, captures[0])
     setup = run_dir / "replay_setup.txt"
-    write_values(setup, {"tx_div4_start": s4, "tx_div2_start": s2},
+    # the replay's ser8 starts out of reset, its free chain in step with the serialiser's dividers
+    write_values(setup, {"tx_div4_start": s4, "tx_div2_start": s2, "tx_divh_start": 0, "tx_fdiv4_start": s4,
+                         "tx_fdiv2_start": s2, "tx_fdivh_start": 0},
                  "Ondrel pad replay set-up, written by bench/model.py: the TX divider start states")
     edges = sorted([(t, 1) for t in ck8_rise] + [(t, 0) for t in ck8_fall])
     ps = 1e12

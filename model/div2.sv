@@ -1,4 +1,4 @@
-// div2: divide-by-2 with a seeded start state and a glitch-free enable.
+// div2: divide-by-2 with a seeded start state, a glitch-free enable and a preset.
 `timescale 1ps/1fs
 
 module div2 #(
@@ -10,6 +10,7 @@ module div2 #(
   input  int   index,   // set-up index (a lane), -1 for none
   input  logic ck,
   input  logic en,
+  input  logic rst = 1'b0,
   output logic q,
   output logic qb
 );
@@ -26,15 +27,30 @@ module div2 #(
   end
 
   // en is held by a latch open while ck is low, so its level at the rising edge counts
-  always @(posedge ck) if ($realtime > 0 && en) begin
+  always @(posedge ck) if ($realtime > 0 && rst) begin
+    preset();
+  end else if ($realtime > 0 && en) begin
     state = !state;
     fork
       automatic logic v = state;
       begin
         #(delay);
-        q = v;
-        qb = !v;
+        // a preset meanwhile wins
+        if (state == v) begin
+          q = v;
+          qb = !v;
+        end
       end
     join_none
   end
+
+  // The preset pulls the slave low while the enable holds the clock low, and the circuit's rst
+  // comes with en low, so the model takes it as a level.
+  always @(posedge rst) preset();
+
+  task automatic preset();
+    state = 1'b0;
+    q = 1'b0;
+    qb = 1'b1;
+  endtask
 endmodule

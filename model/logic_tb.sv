@@ -38,7 +38,7 @@ module logic_tb;
   endfunction
 
   // ---- bench sources -----------------------------------------------------------------------------
-  logic ck8, ref_ck, rst_n, tx_rst_n;
+  logic ck8, ref_ck, rst_n, tx_die_rst_n, tx_rst_n;
   real ui;
 
   initial begin
@@ -154,8 +154,8 @@ module logic_tb;
   logic [LANES-1:0][7:0] q_live;
   real p0_rise[LANES];
 
-  ser8 #(.LANES(LANES)) u_ser8 (.ck(ck8), .en(tx_ck_en), .half(tx_half), .d(tx_d), .q(tx_q), .ck2(tx_ck2),
-                                 .fck2(tx_fck2), .root(tx_root));
+  ser8 #(.LANES(LANES)) u_ser8 (.ck(ck8), .rst_n(tx_die_rst_n), .en(tx_ck_en), .half(tx_half), .d(tx_d), .q(tx_q), .ck2(tx_ck2),
+                                 .fck2(tx_fck2), .rst_sync_n(tx_rst_n), .root(tx_root));
   agg_src #(.LANES(LANES), .ORDER(15), .TAP(14), .SEED("agg1_seed")) u_agg1 (.ck(tx_root), .q(agg1));
   agg_src #(.LANES(LANES), .ORDER(23), .TAP(18), .SEED("agg2_seed")) u_agg2 (.ck(tx_root), .q(agg2));
 
@@ -562,7 +562,7 @@ module logic_tb;
     foreach (ffff_locked[l]) ffff_locked[l] = 0;
     t_release = -1.0;
     rst_n = 1'b1;
-    tx_rst_n = 1'b1;
+    tx_die_rst_n = 1'b1;
     reg_addr = '0;
     reg_we = 1'b0;
     reg_wdata = '0;
@@ -585,10 +585,10 @@ module logic_tb;
     // resets fall shortly after time 0, so every asynchronous reset sees its edge
     #(1000.0);
     rst_n = 1'b0;
-    tx_rst_n = 1'b0;
+    tx_die_rst_n = 1'b0;
     #(model_params::s("reset_release_ps") - $realtime);
     rst_n = 1'b1;
-    tx_rst_n = 1'b1;
+    tx_die_rst_n = 1'b1;
     t_release = $realtime;
     t_start = $realtime;
 

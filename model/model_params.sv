@@ -159,7 +159,8 @@ package model_params;
                   "ckrx_rise_delay_ps", "ckrx_fall_delay_ps", "ckrx_rise_from", "p0_delay_ps", "pi_n",
                   "cks_load_ff", "cksb_load_ff", "slicer_delay_ps", "slicer_aperture_ps",
                   "slicer_offset_mv", "slicer_noise_mv", "slicer_ckq_ps", "slicer_reset_ps",
-                  "rx_ck4_after_cks_ps", "rx_ck2_after_ck4_ps", "rx_q_after_ck2_ps"};
+                  "rx_ck4_after_cks_ps", "rx_ck2_after_ck4_ps", "rx_q_after_ck2_ps",
+                  "tx_free_root_ps", "tx_fck2_after_root_ps", "tx_retime_ckq_ps", "tx_rst_release_ps"};
       foreach (scalars[i]) void'(p(scalars[i]));
 
       // step responses: past its table a response counts as settled, so the table must end so

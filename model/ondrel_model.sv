@@ -20,7 +20,7 @@ module ondrel_model;
   localparam int CAL_TIMEOUT = 3, EYE_OK = 1, ALIGN_OK = 1;
 
   // ---- bench sources -------------------------------------------------------------------------
-  logic ck8, ref_ck, rst_n, tx_rst_n;
+  logic ck8, ref_ck, rst_n, tx_die_rst_n, tx_rst_n;
   real ui, t_release;
 
   initial begin
@@ -108,8 +108,8 @@ module ondrel_model;
   logic [LANES-1:0] tx_q, agg1, agg2, p0_tick, cks, cksb;
   real p0_rise[LANES];
 
-  ser8 #(.LANES(LANES)) u_ser8 (.ck(ck8), .en(tx_ck_en), .half(tx_half), .d(tx_d), .q(tx_q), .ck2(tx_ck2),
-                                 .fck2(tx_fck2), .root(tx_root));
+  ser8 #(.LANES(LANES)) u_ser8 (.ck(ck8), .rst_n(tx_die_rst_n), .en(tx_ck_en), .half(tx_half), .d(tx_d), .q(tx_q), .ck2(tx_ck2),
+                                 .fck2(tx_fck2), .rst_sync_n(tx_rst_n), .root(tx_root));
   agg_src #(.LANES(LANES), .ORDER(15), .TAP(14), .SEED("agg1_seed")) u_agg1 (.ck(tx_root), .q(agg1));
   agg_src #(.LANES(LANES), .ORDER(23), .TAP(18), .SEED("agg2_seed")) u_agg2 (.ck(tx_root), .q(agg2));
 
@@ -362,7 +362,7 @@ module ondrel_model;
     training = case_name != "caltimeout";
     // the resets fall shortly after time 0 so that every asynchronous reset sees its edge
     rst_n = 1'b1;
-    tx_rst_n = 1'b1;
+    tx_die_rst_n = 1'b1;
     reg_addr = '0;
     reg_we = 1'b0;
     reg_wdata = '0;
@@ -372,10 +372,10 @@ module ondrel_model;
     t_release = model_params::s("reset_release_ps");
     #(1000.0);
     rst_n = 1'b0;
-    tx_rst_n = 1'b0;
+    tx_die_rst_n = 1'b0;
     #(t_release - $realtime);
     rst_n = 1'b1;
-    tx_rst_n = 1'b1;
+    tx_die_rst_n = 1'b1;
 
     // driver strength for the whole bring-up: hold and restart, write it, release the hold; the
     // register port leaves its reset two ref_ck cycles after the release

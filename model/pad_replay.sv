@@ -29,7 +29,8 @@ module pad_replay;
   initial strength = 4'($rtoi(model_params::p("drv_strength")));
 
   pad_if pad ();
-  ser8 #(.LANES(1)) u_ser8 (.ck(ck8), .en(1'b1), .half(1'b0), .d(d), .q(q), .ck2(ck2), .fck2(), .root());
+  ser8 #(.LANES(1), .RELEASED(1)) u_ser8 (.ck(ck8), .rst_n(1'b1), .en(1'b1), .half(1'b0), .d(d), .q(q), .ck2(ck2),
+                                   .fck2(), .rst_sync_n(), .root());
   channel u_channel (.lane(0), .a(q), .en(strength), .park(1'b0), .agg1(agg1), .agg2(agg2), .pad(pad));
 
   function automatic real number(string text, int lineno);

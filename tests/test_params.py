@@ -35,6 +35,7 @@ NAMES = {
     "ser_ckrise_fall_short_ps", "ser_ckfall_rise_long_ps", "ser_ckfall_fall_long_ps", "ser_ckrise_rise_long_ps",
     "ser_ckrise_fall_long_ps", "drv_strength",
     "half_sample_delay_ps", "half_odd_sample_delay_ps", "gate_delay_ps", "half_tx_delay_ps", "cks_after_ckp_ps",
+    "tx_free_root_ps", "tx_fck2_after_root_ps", "tx_retime_ckq_ps", "tx_rst_release_ps",
 }
 # measured names that the model's nominal set may lack (the mode delays, nominal in bench/model.py)
 MODE_NAMES = {"half_sample_delay_ps", "half_odd_sample_delay_ps", "gate_delay_ps", "half_tx_delay_ps",
@@ -162,7 +163,8 @@ def stand_in_decks(settle, calls):
         "deck_pi": pi_deck,
         "deck_cks_edges": lambda run, c_cks, c_cksb: (17.21 * PS, 17.13 * PS, 20.3 * PS),
         "deck_cks_half": lambda run, c_cks, c_cksb, full: calls.update(half_full=full) or (23.3 * PS, 14.0 * PS),
-        "deck_tx_clock": lambda run: (20.1 * PS, 17.6 * PS),
+        "deck_tx_clock": lambda run: {"gate": 20.1 * PS, "half": 17.6 * PS, "free_root": 19.9 * PS,
+                                      "fck2_after_root": 52.2 * PS, "ckq": 14.4 * PS, "release": 32.9 * PS},
         "deck_steps": steps,
         "deck_noise": lambda run: {"f": f, "s": np.full_like(f, 5e-9), "i_pair": 20e-6, "v_tail": 0.1},
         "slicer_scans": lambda run, ramps, *pool: calls.update(slicer_ramps=ramps) or {
@@ -222,6 +224,10 @@ class Measure(unittest.TestCase):
         self.assertAlmostEqual(p["gate_delay_ps"], 20.1, places=6)
         self.assertAlmostEqual(p["half_tx_delay_ps"], 17.6, places=6)
         self.assertAlmostEqual(p["cks_after_ckp_ps"], 20.3, places=6)
+        self.assertAlmostEqual(p["tx_free_root_ps"], 19.9, places=6)
+        self.assertAlmostEqual(p["tx_fck2_after_root_ps"], 52.2, places=6)
+        self.assertAlmostEqual(p["tx_retime_ckq_ps"], 14.4, places=6)
+        self.assertAlmostEqual(p["tx_rst_release_ps"], 32.9, places=6)
 
     def test_decks_get_the_results_they_need(self):
         p, calls = self.measure((400, 380, 300, 290, 310, 320))
