@@ -58,6 +58,7 @@ WAKE_PRE_BITS = 32             # bits sent before idle: two 1 GHz words
 IDLE_CYCLES = 64               # CK8T cycles of idle: 8 word clocks
 WAKE_TSTOP = 20e-9
 RETIME_CLK_Q = 20e-12          # the retime flop's launch after the ungated tap rises
+TX_RETIME_PERIODS = 3          # CK8T periods from the fck4 edge that takes tx_ck_en to the last root edge
 POLL_S = 5.0
 
 # Largest time step. The lane's decks post no breakpoints (bench sources as B-sources, phase
@@ -99,7 +100,7 @@ CAL_LINES = ([f"cal_te{k}" for k in range(6, -1, -1)] + [f"cal_to{k}" for k in r
              + ["cal_be", "cal_de", "cal_se1", "cal_se0", "cal_bo", "cal_do", "cal_so1", "cal_so0"])
 
 CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
-         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate"]
+         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate", "ck_dff", "inv"]
 
 TX_DIVIDERS = ("xser.xdiv4", "xser.xdiv2")   # ser8's 8->4 and 4->2 GHz dividers
 RX_DIVIDERS = ("xrx.xdiv4", "xrx.xdiv2")     # rx_lane's CKS->4 and 4->2 GHz dividers
@@ -244,9 +245,8 @@ class Lane:
         else:
             L.append(f"Btxen txen 0 V={self.vdd:.6g}")
         L.append(f"Bhalf_tx half_tx 0 V={self.vdd if mode['kind'] == 'half' else 0.0:.6g}")
-        L.append("Xtxc ck8 ck8b txen half_tx rck rckb vdd_tx 0 tx_clk")
-        L += self.top_wire(["txen", "half_tx", "rck", "rckb"])
-        L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb vdd_ctl 0 ser_q ck2t ck2tb vdd_tx 0 ser8")
+        L += self.tx_clock_lines()
+        L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb den drs ser_q ck2t ck2tb vdd_tx 0 ser8")
         L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
         gap = mode.get("park")
         if gap:
@@ -267,6 +267,12 @@ class Lane:
             L.append(f"Xagg{k} a{k}in {sim.driver_enables('vdd_ctl')} 0 ta{k} vdd_agg 0 tx_drv")
             L += self.top_wire([f"a{k}in"])
         return L
+
+    def tx_clock_lines(self):
+        """tx_clk with the die's reset released from the start: its synchroniser, the free chain and
+        the retime start from .ic states (ic_lines) in step with the serialiser's dividers."""
+        return (["Xtxc ck8 ck8b vdd_ctl txen half_tx rck rckb fck2 rsn den drs vdd_tx 0 tx_clk"]
+                + self.top_wire(["txen", "half_tx", "rck", "rckb", "fck2", "rsn", "den", "drs"]))
 
     def fclk_lines(self):
         """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy at the data's strength, the
@@ -332,15 +338,23 @@ class Lane:
         L += self.top_wire([f"q{j}" for j in range(8)] + ["ck2", "ck2b"])
         return L
 
-    def ic_lines(self, rx=True, half_state=0):
+    def ic_lines(self, rx=True, half_state=0, tx_half=False):
         """Divider start states by .ic from the seed (nets named by the divider's file), and the
         reference at its divider's value: from 0 V its 1 pF would take 2.5 ns per time constant."""
         L = [f".ic v(vref)={self.vdd / 2:.4f}"]
         # the first divider's clock (CK8T) starts low; the second's is the first's output
         # tx_clk's half-speed divider starts at q = 0, so the serialiser's root clock starts low
+        tx4, tx2 = self.div_start["tx4"], self.div_start["tx2"]
         L.append(sim.div2_ic("xtxc.xh", 0))
-        L.append(sim.div2_ic(TX_DIVIDERS[0], self.div_start["tx4"]))
-        L.append(sim.div2_ic(TX_DIVIDERS[1], self.div_start["tx2"], self.div_start["tx4"] == 1))
+        L.append(sim.div2_ic(TX_DIVIDERS[0], tx4))
+        L.append(sim.div2_ic(TX_DIVIDERS[1], tx2, tx4 == 1))
+        # the free chain in step, the reset released, the speed select taken and the gate open
+        L += [sim.div2_ic("xtxc.xhf", 0), sim.div2_ic("xtxc.xf4", tx4), sim.div2_ic("xtxc.xf2", tx2, tx4 == 1)]
+        L += [sim.ck_dff_ic(f"xtxc.{n}", 1, 1, clock_high=True) for n in ("xs1", "xs2", "xs3")]
+        L += [sim.ck_dff_ic(f"xtxc.{n}", int(tx_half), int(tx_half), clock_high=True) for n in ("xh1", "xh2")]
+        L.append(sim.ck_dff_ic("xtxc.xp", 0, 0, clock_high=tx4 == 1))
+        L += [sim.ck_dff_ic(f"xtxc.{n}", 0, 0) for n in ("xr1", "xr2", "xb0", "xb")]
+        L += [sim.ck_gate_ic("xtxc.xg", 1), sim.ck_gate_ic("xtxc.xgf", 1)]
         if rx:
             L.append(sim.div2_ic("xpi.xh", half_state))
             L.append(sim.div2_ic(RX_DIVIDERS[0], self.div_start["rx4"]))
@@ -400,9 +414,9 @@ class Lane:
         returns its rising edge times."""
         tag = "_half" if half else ""
         body = [f"Vtxen txen 0 {self.vdd:.6g}", f"Vhalf_tx half_tx 0 {self.vdd if half else 0.0:.6g}",
-                "Xtxc ck8 ck8b txen half_tx rck rckb vdd_tx 0 tx_clk",
-                "Xser 0 0 0 0 0 0 0 0 rck rckb vdd_ctl 0 ser_q ck2t ck2tb vdd_tx 0 ser8",
-                "Cld ser_q 0 {2f*cscale}"] + self.top_wire(["ser_q", "ck2t", "ck2tb", "rck", "rckb"]) + self.ic_lines(rx=False)
+                *self.tx_clock_lines(),
+                "Xser 0 0 0 0 0 0 0 0 rck rckb den drs ser_q ck2t ck2tb vdd_tx 0 ser8",
+                "Cld ser_q 0 {2f*cscale}"] + self.top_wire(["ser_q", "ck2t", "ck2tb"]) + self.ic_lines(rx=False, tx_half=half)
         txt = self.deck("TX clock pre-run" + (" at half speed" if half else ""), body, 3e-9 if half else 2e-9,
                         ["v(ck2t)"], f"ck2{tag}.dat")
         sim.run(self.d, f"ck2_prerun{tag}", txt)
@@ -437,7 +451,7 @@ class Lane:
         forced += self.top_wire(["cal"] + [f"t{side}{k}" for side in "eo" for k in range(7)])
         return (self.tx_lines(data_times, t_first, mode) + self.fclk_lines() + self.channel_lines()
                 + self.phase_lines() + self.pi_lines(code, mode) + self.rx_lines() + forced
-                + self.ic_lines(half_state=mode.get("state", 0)) + pi_start)
+                + self.ic_lines(half_state=mode.get("state", 0), tx_half=mode["kind"] == "half") + pi_start)
 
     def tstop(self):
         return T0 + PRE + (WORDS + 3) * 8 * UI
@@ -1016,7 +1030,8 @@ def half_code(params, skew, gate_ps):
 
 def wake_plan(lane, params, data_times, t_first):
     """The wake deck's timing: its PRBS PRE ahead of the full-rate deck's; the TX root clock
-    stopped after bit WAKE_PRE_BITS - 1 (odd, launched by a CK8T rising edge) for IDLE_CYCLES;
+    stopped after bit WAKE_PRE_BITS - 1 (odd, launched by a CK8T rising edge) for IDLE_CYCLES,
+    the gate enable changed ahead of the fck4 rising edge on which tx_clk's retime takes it;
     the RX gate request 1.5 periods ahead of the tap edge before the CKS edge that would sample
     the next bit at the eye's centre, so the retime flop takes the edge half a period from it;
     park over the idle; the words the serialiser has not captured at the stop sent later."""
@@ -1032,7 +1047,11 @@ def wake_plan(lane, params, data_times, t_first):
         sim.fail("the TX stops after whole 1 GHz words")
     launch = 0.5 * (params["ser_ckrise_rise_ps"] + params["ser_ckrise_fall_ps"]) * 1e-12
     k_last = int(round((t_first_w + (n - 1) * UI - T0 - launch) / TCK))
-    tx_off = T0 + k_last * TCK + TCK / 4
+    # tx_clk's retime: fck4 rising, two free root edges, one CK8T rising edge, then the gate's latch
+    # on CK8T falling, so the enable changes in the middle of the fck4 window 3 periods ahead
+    if (k_last - TX_RETIME_PERIODS) % 2 != (0 if lane.div_start["tx4"] == 0 else 1):
+        sim.fail("the wake deck's stop edge does not follow an fck4 rising edge by the retime's periods")
+    tx_off = T0 + (k_last - TX_RETIME_PERIODS - 1) * TCK + TCK / 4
     t_stop = T0 + (k_last + 1) * TCK
     t50 = 0.5 * (logic.step_t50(params, "step_victim_rise") + logic.step_t50(params, "step_victim_fall")) * 1e-12
     sample = t_first_w + gate + (n + 0.5) * UI + t50

@@ -310,6 +310,12 @@ def ck_dff_ic(inst, q, d, clock_high=False):
             f"v({inst}.slv)={v(q)} v({inst}.slvb)={v(1 - q)}")
 
 
+def ck_gate_ic(inst, en):
+    """.ic line that starts the enable latch of gate `inst` (nets of spice/ck_gate.sp) holding en."""
+    v = lambda b: "{vdd}" if b else "0"  # noqa: E731
+    return f".ic v({inst}.enx)={v(en)} v({inst}.enlb)={v(1 - en)} v({inst}.enl)={v(en)}"
+
+
 def figure(name, value):
     """Print a figure as signoff reads it: 'name = number'."""
     print(f"{name} = {value:.6g}")

@@ -193,16 +193,18 @@ class WakePlan(Case):
         self.times = [0.35e-9 + lane.PRE + (w - 0.5) * 4 * TCK for w in range(lane.WORDS)]
 
     def test_both_clocks_stop_for_the_idle(self):
-        m = lane.wake_plan(None, self.p, self.times, self.t_first)
+        # the last bit leaves on CK8T rising edge 24, so the retime's fck4 edge is number 21
+        m = lane.wake_plan(self.tx4(1), self.p, self.times, self.t_first)
         idle = lane.IDLE_CYCLES * TCK
         self.assertAlmostEqual(m["t_first"], self.t_first - lane.PRE, places=15)
         self.assertAlmostEqual(m["tx_gate"][1] - m["tx_gate"][0], idle, places=15)
         self.assertAlmostEqual(m["rx_request"][1] - m["rx_request"][0], idle, places=15)
-        # the TX gate falls a quarter period after a CK8T rising edge, the one launching the last bit
+        # the TX gate enable falls a quarter period after the CK8T rising edge ahead of that fck4
+        # edge, four periods before the one launching the last bit
         k = (m["tx_gate"][0] - lane.T0) / TCK
         self.assertAlmostEqual(k - round(k), 0.25, places=6)
         last = m["t_first"] + (lane.WAKE_PRE_BITS - 1) * UI
-        self.assertAlmostEqual(lane.T0 + round(k) * TCK + self.launch, last, places=15)
+        self.assertAlmostEqual(lane.T0 + (round(k) + lane.TX_RETIME_PERIODS + 1) * TCK + self.launch, last, places=15)
         # the park covers the stop, and the words after it come an idle later
         self.assertLess(m["park"][0], m["t_stop"] + 2 * UI)
         self.assertGreater(m["park"][1], m["t_stop"] + idle - 4 * UI)
@@ -210,7 +212,15 @@ class WakePlan(Case):
         self.assertTrue(all(abs(x) < 1e-15 or abs(x - idle) < 1e-15 for x in shifted))
         self.assertIn(idle, [round(x, 15) for x in shifted])
 
+    @staticmethod
+    def tx4(state):
+        from types import SimpleNamespace
+        return SimpleNamespace(div_start={"tx4": state})
+
+    def test_fck4_on_the_other_edges_fails(self):
+        self.assertFails(lane.wake_plan, self.tx4(0), self.p, self.times, self.t_first)
+
     def test_a_shift_other_than_pre_fails(self):
         from unittest import mock
         with mock.patch.object(lane, "WAKE_SHIFT_WORDS", 17):
-            self.assertFails(lane.wake_plan, None, self.p, self.times, self.t_first)
+            self.assertFails(lane.wake_plan, self.tx4(1), self.p, self.times, self.t_first)
