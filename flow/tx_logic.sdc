@@ -22,26 +22,27 @@ ondrel_boundary
 set_multicycle_path -setup -end 2 -from [get_clocks tx_wck] -to [get_clocks tx_ck2]
 set_multicycle_path -hold -end 1 -from [get_clocks tx_wck] -to [get_clocks tx_ck2]
 
-# The gate enable's flop takes tx_ctrl's enable on the tx_fck2 edge that starts the next word (its
-# enable is the divider's state), so that crossing has a whole word too.
-set stop_flop {}
-foreach cell [get_cells -quiet {ck_stop$*}] {
-  if {[string match DFF* [get_property $cell ref_name]]} { lappend stop_flop $cell }
-}
-if {[llength $stop_flop] != 1} { error "gate enable flop ck_stop not found" }
-set_multicycle_path -setup -end 2 -from [get_clocks tx_fwck] -to $stop_flop
-set_multicycle_path -hold -end 1 -from [get_clocks tx_fwck] -to $stop_flop
-
 # tx_d: bytes to ser8, launched on tx_ck2 falling
 ondrel_out tx_ck2 150 0 [get_ports {tx_d[*]}] -clock_fall
 
 # driver enables, park and the speed select: static controls of tx_drv and ser8
 ondrel_out tx_fwck 300 0 [get_ports {tx_drv_en[*] tx_park[*] tx_half}]
 
-# tx_ck_en: retimed by the gate on a CK8T rising edge, so it gets one CK8T period (125 ps) inside
-ondrel_out tx_fck2 375 0 [get_ports tx_ck_en]
+# tx_ck_en and tx_rst_n meet flops of tx_clk, whose clocks do not pass this block's tree, so their
+# budgets count from the clocks at the ports.
+# tx_ck_en: tx_clk's first retime flop takes it on fck4 two root periods after the fck4 edge that
+# raised tx_fck2, so it has 250 ps less that divider (37 ps) and the flop's setup (26 ps) at slow
+set_output_delay -clock tx_fck2 -max 315 [get_ports tx_ck_en]
+set_output_delay -clock tx_fck2 -min 0 [get_ports tx_ck_en]
 
-# Reset and sideband are asynchronous: each has a reset or two-flop synchroniser, so only a
-# bound on their spread is kept.
-set_max_delay -ignore_clock_latency 500 -from [get_ports {tx_rst_n sb_from_rx[*]}]
-set_false_path -hold -from [get_ports {tx_rst_n sb_from_rx[*]}]
+# tx_rst_n: released by tx_clk's synchroniser one CK8T period before both divider chains start,
+# so its release leads their first edges at the ports by 221 ps at fast (bench tx_clk); it is
+# asserted asynchronously, with every clock held by the preset.
+set_input_delay -clock tx_fck2 -max 280 [get_ports tx_rst_n]
+set_input_delay -clock tx_ck2 -max 280 -add_delay [get_ports tx_rst_n]
+set_false_path -hold -from [get_ports tx_rst_n]
+
+# The sideband is asynchronous, through two-flop synchronisers, so only a bound on its spread is
+# kept.
+set_max_delay -ignore_clock_latency 500 -from [get_ports {sb_from_rx[*]}]
+set_false_path -hold -from [get_ports {sb_from_rx[*]}]
