@@ -444,6 +444,14 @@ The block benches ran once at four crossings inside the specification's ranges (
 - **measure.Run took a relative run folder as given**, so every deck named its corner header by a
   path that ngspice, started in the deck's own folder, could not find. Fix: the folder is resolved
   first.
+- **The TX clock deck spent 70 of its 112 CPU-s on its operating point** (typ, once `tx_clk` held
+  the free chain, the reset synchroniser and the retime). Fix: the deck starts from `.ic` states
+  with `uic`, the synchroniser one edge from its release and the dividers at their preset, which
+  also gives the release's delay and a retime flop's clock-to-q from the first edges (40.9 CPU-s).
+- **The free chain's first reading passed a divider a period late** (`tests/test_tx_clk.py`, before
+  the measurement was committed): it took fck2 after the free root's latest rising edge, so a fck2
+  130 ps late aliased onto the next root edge and read as 5 ps. Fix: each divider is read against
+  its own clock, within half a CK8T period.
 
 ## Logic
 
@@ -709,6 +717,29 @@ The block benches ran once at four crossings inside the specification's ranges (
   `tx_ctrl` drops the gate enable, raises park, lowers it and opens the gate again each one word
   later, so the pause keeps its place among the words (`train` and `second_eye` at 7f3859e: 0 of
   522 checks failed, against 32 with the gear alone).
+- **One retime flop on fck4 could not give the TX gate a fixed CK8T edge** (the first plan for
+  the gate enable, checked against `tx_clk`'s delays at 88f43a4, schematic, decks run by hand at
+  each corner). Cause: with the gate on CK8T's complement its latch closes on CK8T falling, 62.5 ps
+  after each rising edge, and every edge of the free chain lands a fixed delay after a CK8T rising
+  edge: fck4 34, 44 and 60 ps later at fast, typ and slow, and a ck_dff 15 to 29 ps after its
+  clock, so a flop on fck4 would move the enable 49 to 89 ps after CK8T rising, across the latch's
+  closing edge. At half speed the root alone comes 57 ps after CK8T rising at slow and fck4 90 ps.
+  The CK8T edge on which the gate acts would have changed with the corner. Fix: a flop on fck4 takes
+  the logic's enable over a window of two root periods, two flops on the free root bring it to the
+  next word start, and a flop on CK8T itself (two at half speed, where a root period is two CK8T
+  periods) hands it to the latch 15 to 29 ps after CK8T rising (blocks document, `tx_clk`).
+- **The TX logic's reset left with the dividers** (bench `tx_clk` at cd9074a, schematic): the
+  synchroniser's last flop released the logic and enabled both divider chains on the same CK8T
+  edge, so the release led the first `tx_fck2` edge by only 93, 101 and 112 ps at fast, typ and
+  slow, which a reset tree across the logic's flops would have to beat. Fix: the logic's reset and
+  the preset leave the synchroniser's second flop, one CK8T period before the third enables the
+  dividers.
+- **The lane's TX clock pre-run saw its first capture edge a CK8T period late** (typ, the decks of
+  fe451de before the fix). Cause: the decks start from `.ic` states with `uic`, and the new gate's
+  enable latch started at 0 V, which reads as stopped, so the root stayed high until CK8T first
+  went high: the first `tx_ck2` edge came at 299.9 ps, beside the pre-run's filter at 300 ps, where
+  the base had it at 174.0 ps. Fix: the lane decks start both gates' latches enabled, as the
+  released state implies (174.6 ps).
 - **The planted slicer fault stopped being caught**: in the sign-off of ced633c the fault
   `rx_slicer_weak_trim_sink` made the model bench exit 1 at every corner ("case wake: figure
   wake_vref_drift_mv is missing"), so `model_lanes_trained` had no value rather than a failing one.

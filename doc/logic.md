@@ -374,11 +374,22 @@ it stands, so the first word after the restart is the next PRBS word (DR-24).
 `tx_ctrl` holds the sideband filter, the word count, park and the gate enable on the word clock
 made from `tx_fck2`, the free-running copy of the serialiser's dividers beside the gate. The word
 register, `tx_gear` and `prbs_gen` stay on the gated clock, which runs in step with the free one.
-`tx_logic` takes the enable into one `tx_fck2` flop on the edge that starts the next word (so the
-path from `tx_fwck`'s tree has a whole word) and drives `tx_ck_en` from that flop alone; the gate
-retimes it once on CK8T, so the serialiser stops right after bit 15 of a word (see Design
-failures). The flop holds the gate open until `tx_ctrl` has left its reset, so the gated dividers
-and their free-running copy stay in step.
+`tx_logic` takes the enable into one stop flop on the `tx_fck2` edge halfway through each free
+word, one `tx_fck2` cycle after `tx_fwck` moved it, and drives `tx_ck_en` from that flop alone.
+`tx_clk` retimes it through the free chain (a flop on `fck4`, two on the free root, one on CK8T and
+a second one at half speed) into the gate's latch, so the serialiser stops right after bit 15 of a
+word and restarts a whole number of words later, at both speeds (see the blocks document,
+`tx_clk`). For the words this is the timing the model had before: the root stops right after bit
+15 of the word whose start follows `tx_ctrl`'s change.
+
+The TX logic has one reset, `tx_rst_n`, which `tx_clk`'s synchroniser releases one CK8T period
+before it releases both divider chains from their common preset. Every TX clock starts only after
+that, so the logic needs no synchroniser of its own: each flop sees the release at least 221 ps
+ahead of its first clock edge at the block's ports (the fast corner; the flow checks the rest), and
+the gated and free word clocks leave reset on the same edge. The stop flop's reset value leaves the
+gate open. A reset during a pause does reopen the gate, but `tx_clk` holds every divider of both
+chains at its preset until the common release, so no divider moves before it and both chains start
+together on the edge that begins the free word grid.
 
 Each RX lane gates its CKS for IDLE words (100 by default) from word S + 8 - d, d being its deskew
 delay, well inside the TX pause as it reaches the lane. Its `rx_fifo` holds the read pointer for the
@@ -396,7 +407,8 @@ status 8.
 
 | signal | from | to | meaning |
 |---|---|---|---|
-| `tx_fck2` | ser8's free-running dividers | `tx_logic` | TX control clock, 2 GHz |
+| `tx_fck2` | `tx_clk`'s free-running dividers | `tx_logic` | TX control clock, 2 GHz |
+| `tx_rst_n` | `tx_clk`'s reset synchroniser | `tx_logic` | the TX logic's only reset |
 | `tx_ck_en` | `tx_logic` | TX root clock gate | 0 stops the serialiser's root clock |
 | `cks_gate[p]` | `rx_slice` on `rx_wck` | lane p's `pi_c2c` | 0 gates CKS; retimed on the ungated CKS |
 
@@ -506,7 +518,8 @@ reads 0. In ACTIVE every lane has answered. BITS and ERRORS read 0 until a snaps
 
 | crossing | from | to | how |
 |---|---|---|---|
-| resets | `rst_n`, `tx_rst_n` | every domain | asynchronous assert, release through a reset synchroniser on the domain's clock |
+| resets | `rst_n` | every RX domain | asynchronous assert, release through a reset synchroniser on the domain's clock |
+| TX reset | `tx_rst_n` from `tx_clk`'s synchroniser | every TX domain | asynchronous assert, released one CK8T period before every TX clock starts |
 | sideband | `ref_ck` register | free-running TX word clock | two flops per bit, value accepted after four equal words |
 | step command and settings | `seq`, `regs` | `rx_wck` | toggle through two flops; command and 88 bits of settings held by `seq` and taken on the toggle |
 | step done | each lane on `rx_wck` | `ref_ck` | per-lane toggle through two flops |

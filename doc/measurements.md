@@ -109,7 +109,8 @@ a stated 0.6 fF in every PI deck.
 
 ### Mode and gate delays (decks `cks_edges`, `cks_half`, `tx_clock`)
 
-The model gets three delays that the half-speed mode and idle add (names agreed with the model):
+The model gets the delays that the half-speed mode and idle add, and the TX clock chain's own
+(names agreed with the model):
 
 | parameter | what it is | deck |
 |---|---|---|
@@ -118,6 +119,10 @@ The model gets three delays that the half-speed mode and idle add (names agreed 
 | `gate_delay_ps` | the serialiser's root clock after CK8T at full rate (gate and mux), mean of both edges | `tx_clock` |
 | `half_tx_delay_ps` | how much later the root clock's edges come at half speed, each after the CK8T rising edge that causes it | `tx_clock` |
 | `cks_after_ckp_ps` | the slicers' clock after pi_c2c's CKS at full rate (the mux), for the lane's wake timing | `cks_edges` |
+| `tx_free_root_ps` | the free-running root after CK8T at full rate, mean of both edges | `tx_clock` |
+| `tx_fck2_after_root_ps` | the free dividers' fck4 after the free root's rising edge plus fck2 after fck4's | `tx_clock` |
+| `tx_retime_ckq_ps` | the gate enable's last retime flop, CK8T rising to its output into the gate's latch | `tx_clock` |
+| `tx_rst_release_ps` | the dividers' enable after the CK8T falling edge on which the synchroniser releases it | `tx_clock` |
 
 `cks_edges` now saves pi_c2c's own output too, and `cks_half` is the same deck (code 0, the lane's
 clock load) in half-speed mode for four periods after the start. `tx_clock` drives two `tx_clk`,
@@ -128,6 +133,17 @@ must come every two periods, and less than half a period after the full-rate pat
 toggled by the falling edges fails. At typ (decks run alone at 769b3a9, schematic): 20.28 ps for the
 full-rate mux, 23.28 and 13.97 ps more at half speed, a 20.08 ps gate and 17.57 ps more at half
 speed. The two PI decks cost 42 and 53 CPU-s and `tx_clock` 60 CPU-s (14 periods then; 10 now).
+
+Since `tx_clk` holds the free chain, the reset synchroniser and the gate's retime (see the blocks
+document), `tx_clock` starts each instance with both chains at their preset, the synchroniser one
+CK8T falling edge from releasing the dividers, and the retime's last flop holding a stop that it
+drops on the first CK8T rising edge, so the release and the flop's clock-to-q come from the first
+edges of the run at no extra length. The free dividers are read each against its own clock, within
+half a CK8T period, so a divider on the wrong edge fails. The deck starts from these `.ic` states
+with `uic`, because the operating point of the new flops took 70 of its 112 CPU-s at typ. At typ
+(fe451de, run by hand alone, schematic): gate 19.62 ps, 18.55 ps more at half speed, free root
+18.85 ps, fck2 52.25 ps after it, 14.41 ps from CK8T to the retime flop's output and 19.92 ps from
+CK8T falling to the dividers' enable, in 40.9 CPU-s against 21.7 before.
 
 ### Serialiser, victim steps and pulses (deck `ser8`)
 

@@ -38,6 +38,8 @@ trim steps in mV), and each feeds one model:
 | `rx_ck4_after_cks_ps`, `rx_ck2_after_ck4_ps`, `rx_q_after_ck2_ps` | `rx_lane`'s dividers, `rx_demux2`, the retime latch, `wck_div` |
 | `vref_v` | `rx_vref` |
 | `gate_delay_ps` | `ser8`: the TX root clock gate's delay, added to every root clock edge |
+| `tx_free_root_ps`, `tx_fck2_after_root_ps` | `ser8`: the free root after CK8T, and fck2 after the free root |
+| `tx_retime_ckq_ps`, `tx_rst_release_ps` | `ser8`: each retime flop's delay, and the dividers' enable after its CK8T falling edge |
 | `half_sample_delay_ps` | `rx_lane`: the post-PI div2 and its ck_mux2, CKS rising to the slicers' clock edge |
 | `half_tx_delay_ps` | `ser8`: the TX mode mux's CK8T / 2, CK8T rising to the root clock edge |
 | `vdd`, `ser_edge_ps`, `cks_load_ff`, `cksb_load_ff` | checked present; information from the measurement decks |
@@ -63,9 +65,10 @@ once.
 | `ck8_first_edge_ps` | first CK8T rising edge | 100 ps |
 | `ref_ck_period_ps`, `ref_ck_first_edge_ps` | RX reference clock | 10 ns, 3.217 ns |
 | `sideband_delay_ps` | `sb_to_tx` to `sb_from_rx` | 3 ns |
-| `reset_release_ps` | `rst_n` and `tx_rst_n` release (both fall at 1 ns) | 50 ns |
+| `reset_release_ps` | `rst_n` and the TX die's reset release (both fall at 1 ns); `ser8` synchronises the TX one into `tx_rst_n` | 50 ns |
 | `run_limit_us` | simulated time allowed for the bring-up | 40 us |
 | `tx_div4_start`, `tx_div2_start` | TX divider start states | drawn |
+| `tx_divh_start`, `tx_fdiv4_start`, `tx_fdiv2_start`, `tx_fdivh_start` | start states of the TX half-speed divider and of the free chain's three dividers, until the reset presets them | drawn from a generator of their own (seed 20261223), so the other draws are unchanged |
 | `wck_div_start.k` | word-clock divider start states, k = 0..2 | drawn |
 | `skew_ps.L` | lane L's phase source skew, uniform in [0, 125) ps | drawn |
 | `rx_div4_start.L`, `rx_div2_start.L` | lane L's CKS divider start states | drawn |
@@ -99,16 +102,32 @@ parameter, from the start state named by its `START` parameter and its `index` (
 enable that falls while the clock is high takes effect at the next rising edge, as the latch of the
 transistor divider does.
 
-`ser8` holds the TX clock root that serves all 17 lanes: a clock gate and two `div2`, each with half
-of `tx_ck2_after_ck8_ps`, so `tx_ck2` rises `tx_ck2_after_ck8_ps` (plus `gate_delay_ps`) after the
-CK8T rising edge that toggles it. The gate sits on CK8T's complement (a latch open while CK8T is
-high, then an AND), so the root clock stops high after a rising edge, which sends an odd bit, and
-a word's last bit (bit 15) can be the last one before a pause. `tx_ck_en` is retimed by one flop
-on the free-running CK8T rising edge ahead of the latch; with the logic's enable flop on the
-`tx_fck2` edge that starts a word, the root stops on the rising edge that sends bit 15 of a word.
-A free-running copy of both dividers beside the gate gives `fck2`, the TX die's control clock, in
-step with `tx_ck2`. The gated root
-clock also clocks the aggressor sources, so they stop with the victim in an idle.
+`ser8` holds the TX clock root that serves all 17 lanes, and follows `tx_clk` (see the blocks
+document) edge for edge. The gate sits on CK8T's complement ahead of the half-speed divider: its
+latch takes the retimed enable on each CK8T falling edge, and a stop leaves the gated CK8T, and with
+it the root, high after a rising edge, which sends an odd bit. A root edge leaves `gate_delay_ps`
+after its CK8T edge at full rate, and `half_tx_delay_ps` later again at half speed, where the
+half-speed divider toggles on the gated CK8T's rising edges. Two `div2`, each with half of
+`tx_ck2_after_ck8_ps`, make `tx_ck2` from the root. Beside them the free-running twin of the same
+chain gives the free root (`tx_free_root_ps` after CK8T) and, through two `div2` with half of
+`tx_fck2_after_root_ps` each, `fck2`, the TX die's control clock, in step with `tx_ck2`.
+
+The die's reset (`rst_n`) clears the synchroniser at once. The synchroniser's three flops step on
+CK8T falling edges: the second gives the TX logic's reset (`rst_sync_n`, which the tops wire to
+`lane_logic`'s `tx_rst_n`) and the preset, which puts every divider of both chains at q = 0 and
+clears the speed select and the retime; the third enables the dividers one CK8T period later,
+`tx_rst_release_ps` after its edge, so both chains start on the next CK8T rising edge whatever
+their start states. The speed select (`half`, the logic's `tx_half`) passes two flops on CK8T
+falling edges before it moves the mode muxes and enables the half-speed dividers, and the preset
+clears it.
+
+The logic's `tx_ck_en` is retimed as the circuit does it: a flop on `fck4` rising takes its
+complement, two flops on the free root's rising edges follow, then one on CK8T rising (two at half
+speed), each `tx_retime_ckq_ps` after its clock, and the gate's latch takes the last one's
+complement on CK8T falling. With the logic's stop flop on the `tx_fck2` edge halfway through a free
+word, the root stops on the rising edge that sends bit 15 of a word, and restarts a whole number of
+words later with the falling edge that sends bit 0 of the next. The gated root clock also clocks
+the aggressor sources, so they stop with the victim in an idle.
 
 In half speed (`half`, the logic's `tx_half`) the root comes from CK8T / 2 through the mode mux,
 `half_tx_delay_ps` after the CK8T rising edge that toggles it, and d0 leaves on the root edge as
