@@ -19,7 +19,7 @@ went wrong on the way, and so why many sizes are what they are, is told in
 
 Every block is one hand-written subcircuit in `spice/NAME.sp`. The leaf cells are `div2`, `ser2`,
 `tx_drv`, `clk_rx`, `rx_vref`, `rx_slicer`, `rx_demux2`, `pi_subset`, `pi_avg`, `pi_c2c`,
-`pi_bias`, `ck_mux2` and `ck_gate`. The hierarchy files `tx_clk`, `ser8`, `rx_lane` and `pi` hold
+`pi_bias`, `ck_mux2`, `ck_gate`, `ck_dff` and `inv`. The hierarchy files `tx_clk`, `ser8`, `rx_lane` and `pi` hold
 only instances and wire loads, and the benches include them. A file may also hold private subcircuits that only its block uses, such as
 a latch or a unit cell. Ports are in the order of the tables below, with the supplies last.
 
@@ -125,24 +125,134 @@ side, which brought the output's duty distortion as a clock from 1.73 ps to 0.17
 
 ### tx_clk
 
-`tx_clk` makes the serialiser's root clock from CK8T. A glitch-free gate (`ck_gate`) stops it for
-idle, a `div2` behind the gate gives CK8T/2 for the half-speed mode, and two `ck_mux2` pick the
-full-rate or the divided pair. The gate sits ahead of the divider, so idle stops and restarts the
-serialiser on whole 8 GHz cycles in either mode, and the divider, frozen at full rate (its enable
-is `half`), keeps its state through idle like the serialiser's own dividers.
+`tx_clk` holds the TX die's clocks: the serialiser's gated root clock, a free-running twin of the
+same chain that clocks the TX logic, the reset synchroniser that starts both chains together, and
+the retime that brings the logic's gate enable to the gate on a CK8T edge fixed by design. Both
+chains are built of the same cells, so they have the same delays, and one preset keeps them in step
+(DR-33).
 
 | port | direction | function |
 |---|---|---|
 | `ck`, `ckb` | in | CK8T and its complement |
-| `en` | in | 1 = run, 0 = root clock stopped low (taken while ck is low) |
-| `half` | in | 0 = CK8T, 1 = CK8T/2; changed only while the clock is stopped |
-| `rck`, `rckb` | out | the serialiser's root clock pair |
+| `rst_n` | in | the TX die's reset, 0 = reset, asynchronous |
+| `en` | in | the logic's `tx_ck_en`, 1 = run |
+| `half` | in | the logic's `tx_half`, 1 = CK8T/2 |
+| `rck`, `rckb` | out | the serialiser's root clock pair, stopped high |
+| `fck2` | out | the free 2 GHz clock, the logic's `tx_fck2` |
+| `rst_sync_n` | out | the synchronised reset, the logic's `tx_rst_n` |
+| `div_en`, `div_rst` | out | enable and preset of ser8's two dividers |
 | `vdd`, `vss` | supply | |
 
-The TX die's control (the word count, park and this gate's enable) runs beside the gate on a
-free-running divider of CK8T, never on `rck` (DR-24). Measured at typ (the block measurements of
-bench `lane` at a976771, schematic, ser8 as the load): `rck` follows CK8T by 20.16 ps at full rate
-(`gate_delay_ps`), and at half speed its edges come 17.39 ps later again (`half_tx_delay_ps`).
+**Gated chain.** A `ck_gate` on CK8T's complement stops the root, a `div2` behind it (XH, enabled by
+the speed select) gives CK8T/2 for the half-speed mode, and two `ck_mux2` pick the full-rate or the
+divided pair. The gate's latch is transparent while CK8T is high and closes on its falling edge,
+and its output is CK8T or the complement of the latched enable. A stop therefore leaves the root
+high right after a CK8T rising edge. We gate the complement because the odd bits, and with them a
+word's last bit (bit 15), leave on the root's rising edges: the root stops right after the edge
+that sends bit 15, ser8 holds bit 15 on its output through the pause, and the first edge after the
+restart is the falling one that sends bit 0 of the next word. The earlier gate worked on CK8T
+itself and stopped the root low after a falling edge, which had already sent bit 0 of the next
+word. The gate sits ahead of XH, so a pause removes whole CK8T periods in either mode and every
+divider keeps its state.
+
+**Free chain.** A `ck_gate` copy with its enable tied high, XH's twin, the two muxes' twins and a
+`div2` pair give the free root, fck4 and fck2. The free root follows the gated one within 1 ps at typ.
+`tx_ck2` comes 7.5 to 14.3 ps after `fck2` (table below), because ser8's level-1 and level-2
+flops load the gated dividers and the free ones drive only the logic's clock pin and one flop.
+
+**Reset.** Three `ck_dff` on CK8T falling edges make the synchroniser, and the die's reset clears
+all three at once through an `inv`. The first takes `rst_n`, the second releases the logic's reset
+and, from its complement, ends the preset of all six dividers (ser8's two, the free pair, XH and its
+twin) and the clear of every other flop here. One CK8T period later the third enables the four
+full-rate dividers, 14 to 24 ps after its edge, so both chains leave the preset on the next CK8T
+rising edge whatever state each divider started in. XH and its twin are enabled by the speed
+select, which the preset clears, so they leave their preset together when the select rises. The
+logic sees its reset released 221 ps or more before the first `tx_fck2` edge, because its clocks
+start only with the dividers.
+
+**Speed select.** Two `ck_dff` on CK8T falling edges take `tx_half`, which arrives from the logic at
+no fixed time against CK8T, so the second flop never sees a value in motion. The select then moves
+XH, its twin and the five muxes while CK8T is low, when both inputs of every mux are low, so the
+switch cuts no pulse and both chains see the same edges.
+
+**Gate enable.** The logic's stop flop launches `tx_ck_en` on the `tx_fck2` edge halfway through a
+free word, up to 99 ps later at slow. An `inv` turns it into a stop, so that every retime flop
+clears to "run". Five `ck_dff` then carry it to the gate:
+
+| flop | clock | takes the stop | why this clock |
+|---|---|---|---|
+| P | fck4 rising | two root periods after the launch | a window of two root periods covers the logic's delay |
+| R1, R2 | free root rising | one root period each, R2 on the next word start | P's output lands 27 to 51 ps after a root edge |
+| B0 | CK8T rising | one CK8T period later (half speed only) | see below |
+| B | CK8T rising | one CK8T period later | its output lands 11 to 20 ps after CK8T rising |
+| gate's latch | CK8T falling | half a CK8T period later | the gate itself |
+
+A `ck_mux2`, set by the speed select, feeds B from R2 at full rate and from B0 at half speed. At
+full rate the latch closes 9.5 CK8T periods after the launching edge's root edge. That is the CK8T
+falling edge right after the rising edge that sends bit 15 (one root period after a word start).
+At half speed a root period is two CK8T periods, and bit 15 leaves on the CK8T rising edge two
+periods after a word start, so the CK8T part needs one more flop: the latch closes 18.5 CK8T
+periods after the launch. The restart goes the same way, a whole number of words later.
+
+We need this many flops because the latch closes on CK8T falling, 62.5 ps after each rising edge,
+and every free-chain edge lands a fixed delay after a CK8T rising edge: the root 15 to 25 ps at
+full rate and 30 to 53 ps at half speed, fck4 34 to 60 ps at full rate and up to 90 ps at half speed,
+each flop 15 to 29 ps later again. One flop on fck4 straight into the latch (the first plan) would
+change the enable 49 to 89 ps after CK8T rising, across the latch's edge, so the CK8T edge of a stop
+would change with the corner. Only a flop on CK8T itself is early enough for the latch. That flop
+can take a root flop's output (about 30 to 80 ps after its CK8T edge) but not an fck4 flop's at
+half speed (about 120 ps at slow), and the root flops cannot take the logic's output, which arrives
+38 to 173 ps after a root edge, more than a root period, so P takes it first.
+
+A reset during a pause clears the retime, which opens the gate while every divider of both chains
+is held at its preset. No divider moves before the common release, and both chains start together
+on the edge that begins the free word grid.
+
+Bench `tx_clk` (`python3 bench/tx_clk.py --events`, at fe451de, schematic, 16.6 core-minutes)
+starts both chains from unequal `.ic` states (gated XH, div4, div2 at 1, 1, 0 and the free ones at
+0, 0, 1 at full rate; 0, 1, 1 against 1, 0, 0 at half speed) with every flop at 0 V, releases the
+die's reset, and runs two stops at full rate (the second ended by a die reset inside the pause) and
+one at half speed. The logic's launch is 100 ps after `tx_fck2` for each stop and 12 ps for each
+restart, the earliest the bench's stand-in gives. A window is the time from the data's 50 %
+crossing to the capturing edge (setup) and from the edge before it (hold). The need comes from the
+bench's sweep deck, worse direction.
+
+| figure, ps | typ full | typ half | slow full | slow half | fast full | fast half |
+|---|---|---|---|---|---|---|
+| `tx_ck2` after `fck2`, worst | 9.5 | 9.9 | 12.7 | 14.3 | 7.6 | 7.9 |
+| root's shortest high / low pulse | 61.6 / 62.5 | 61.6 / 62.5 | 61.5 / 62.3 | 61.5 / 62.6 | 61.7 / 62.5 | 61.6 / 62.5 |
+| stop: root periods after a word start | 1 | 1 | 1 | 1 | 1 | 1 |
+| stop: bits high on q into the pause (14 and 15) | 2 | 2 | 2 | 2 | 2 | 2 |
+| restart: pause in words; bits low after it (0 to 6) | 2; 7 | 1; 7 | 2; 7 | 1; 7 | 2; 7 | 1; 7 |
+| P setup / hold (hold at a 0 ps launch) | 116 / 33 | 366 / 33 | 102 / 47 | 351 / 47 | 126 / 24 | 375 / 24 |
+| R1 setup / hold | 89 / 34 | 215 / 32 | 74 / 48 | 202 / 46 | 98 / 25 | 224 / 24 |
+| R2 setup / hold | 110 / 14 | 239 / 8.8 | 104 / 19 | 234 / 14 | 114 / 10 | 242 / 6.1 |
+| B0 setup / hold | | 71 / 51 | | 52 / 71 | | 84 / 38 |
+| B setup / hold | 78 / 46 | 96 / 27 | 60 / 63 | 86 / 37 | 90 / 35 | 103 / 21 |
+| gate's latch setup / hold | 48 / 77 | 48 / 77 | 43 / 82 | 43 / 82 | 51 / 74 | 51 / 74 |
+| dividers' release setup / hold at the root | 63 / 61 | 63 / 61 | 63 / 60 | 63 / 60 | 63 / 61 | 63 / 61 |
+| logic's reset ahead of the first `tx_fck2` edge | 231 | 231 | 246 | 245 | 222 | 221 |
+
+| what the element needs, ps (setup / hold) | typ | slow | fast |
+|---|---|---|---|
+| `ck_dff` | 20 / -16 | 26 / -20 | 16 / -12 |
+| gate's latch | 12 / -10 | 18 / -12 | 10 / -8 |
+| `div2`'s enable | 12 / -10 | 18 / -14 | 10 / -8 |
+
+The smallest slacks, window less need, are 24.7 ps for the latch's setup at slow, 25.6 ps for B0's
+setup at slow, 18.1 ps for R2's hold at fast and half speed, and 45.3 ps for the release's setup at
+slow. A `ck_dff` takes its data about 19 ps ahead of its clock's 50 % point at typ (the input
+inverter and the master's write), which is why its hold need is negative. R2's hold is the
+shift-register case on one clock, R1's output against the next edge of the same root.
+
+The block measurements for the model read the gate's and the free chain's delays, a retime flop's
+clock-to-q and the dividers' release from their own `tx_clock` deck (see
+[Block measurements for the model](measurements.md)). At typ (fe451de, run by hand): `rck` follows
+CK8T by 19.62 ps at full rate (`gate_delay_ps`) and 18.55 ps later at half speed
+(`half_tx_delay_ps`), the free root by 18.85 ps (`tx_free_root_ps`), `fck2` the free root by 52.25
+ps (`tx_fck2_after_root_ps`), the retime's last flop its CK8T edge by 14.41 ps
+(`tx_retime_ckq_ps`), and the dividers' enable its CK8T falling edge by 19.92 ps
+(`tx_rst_release_ps`).
 
 ### ck_gate
 
@@ -156,6 +266,41 @@ gate devices are a size up on div2's because they drive a divider and two muxes.
 | `ck`, `ckb` | in | the clock and its complement |
 | `en` | in | 1 = pass, 0 = gck low and gckb high |
 | `gck`, `gckb` | out | the gated pair |
+| `vdd`, `vss` | supply | |
+
+`tx_clk` wires both its gates to CK8T's complement (`ck` to CK8T's complement, `ckb` to CK8T), so
+`gckb` is the gated CK8T, which stops high, and the latch closes on CK8T's falling edge.
+
+### ck_dff
+
+`ck_dff` is a static master-slave D flip-flop on the rising edge of `ck`, with a clear. It is built
+like `div2`'s latches, with an input inverter ahead of the master. `tx_clk` uses ten of them for the
+reset synchroniser, the speed select and the gate enable's retime. A flop on CK8T's falling edge
+takes CK8T's complement as `ck`.
+
+| port | direction | function |
+|---|---|---|
+| `d` | in | data |
+| `ck`, `ckb` | in | clock pair, capturing on `ck` rising |
+| `rst` | in | 1 clears q while `ck` is low; while `ck` is high it fights the slave |
+| `q`, `qb` | out | the stored bit (2 fins) and its complement (1 fin, a local load) |
+| `vdd`, `vss` | supply | |
+
+Clock-to-q is 20, 29 and 15 ps into 1 fF at typ, slow and fast. What it needs (bench `tx_clk`'s
+sweep deck) is in the `tx_clk` section. Every clear in `tx_clk` is asserted either while its flop's
+clock is held low by the preset (the flop on fck4), or on a flop whose input the flops ahead of it
+bring to the cleared value, so during a reset a fight lasts a few clock phases at most and ends at
+the cleared value.
+
+### inv
+
+`inv` is a minimum static inverter for control levels. `tx_clk` uses one to make the die's reset
+active high for the synchroniser's clears and one to turn the logic's gate enable into a stop.
+
+| port | direction | function |
+|---|---|---|
+| `a` | in | level |
+| `y` | out | its complement |
 | `vdd`, `vss` | supply | |
 
 ### ck_mux2
@@ -779,6 +924,36 @@ need (`l2_spare_fall_ps`, `l2_spare_rise_ps`). A sweep that does not bracket the
 The PRBS deck starts from the dividers' `.ic` states with `uic`, because at fast the tree has no
 operating point, and every tx deck uses `.option rshunt=1e10`. Eye and waveform plots go to the run
 folder.
+
+### tx_clk
+
+`bench/tx_clk.py` (run by `make tx` after `bench/tx.py`) runs three decks a corner, two at a time,
+and prints its figures prefixed with the corner and the speed. `--corner` and `--speed` pick some,
+and `--events` adds each stop's and restart's own windows.
+
+1. `tx_clk_need` walks a data edge through the capturing edge of a `ck_dff`, of the gate's enable
+   latch (closing on CK8T falling) and of a `div2`'s enable, in 2 ps steps from 30 ps before to
+   20 ps after, once in each direction. The need for setup is minus the latest offset up to which
+   every edge was taken, and for hold the earliest offset from which none was.
+2. `tx_clk_full` and `tx_clk_half` run `tx_clk` and `ser8` from an ideal CK8T (15 ps edges) with
+   every flop at 0 V and the two chains' dividers at unequal `.ic` states. The die's reset is
+   released at 0.53 ns, off every CK8T edge. An XSPICE stand-in of the logic follows the transistor
+   clocks: its stop flop on `tx_fck2` takes the bench's request on the edge halfway through each
+   free word and drives `tx_ck_en` 99 ps after `tx_fck2` for a stop and as early as it can (about
+   12 ps) for a restart, and a flop on `tx_ck2` marks the second byte of each word on `d6`, with
+   `d7` high, so `q` carries ones at bits 7, 14 and 15. The half-speed deck's `tx_half` rises at
+   1.35 ns. The full-rate deck asserts the die's reset inside its second pause.
+
+For every release of the dividers' enable it prints the window against the first free and gated
+root edges, and how far ahead of them the preset and the logic's reset end. Between starts and
+stops it prints how far `tx_ck2` lies from the nearest `tx_fck2` edge, and the root's shortest high
+and low pulses from the release on. For every stop it prints the root periods between the last
+root edge and the word start before it, the words left out, the bits high on `q` into the pause
+(2 for bits 14 and 15) and the bits low after the restart (7 for bits 0 to 6), and each retime
+stage's setup and hold at its own flop's pins, with the first stage's hold also taken back to a
+launch at 0 ps. The summary gives each stage's smallest window and its slack against the need. A
+deck that stops fewer times than it asked, a release without its preset's end, or a stage without
+a data edge fails.
 
 ### clk_rx
 

@@ -41,7 +41,7 @@ stops after the final report and the script says so.
 | clock tree | `-apply_ndr none` | without it, repair after the tree stops with ODB-0445 |
 | timing repair | after the tree only (`SKIP_CTS_REPAIR_TIMING = 1`, `POST_CTS_TCL`) | port budgets count from the tree's mean arrival, so the SDC is read again once the tree is built |
 | `tx_logic` floorplan | 25 % utilisation, `PLACE_DENSITY` 0.40, one site of padding each side of every cell | routing cost |
-| `tx_logic` outputs | unbuffered (`BUFFER_PORTS_ARGS = -inputs`) | `tx_ck_en` has 125 ps from its flop's clock |
+| `tx_logic` outputs | unbuffered (`BUFFER_PORTS_ARGS = -inputs`) | `tx_ck_en` has 185 ps from `tx_fck2` at the port |
 | `rx_common` die | 30 % utilisation, `PLACE_DENSITY` 0.45 (54 x 54 um), pins allowed on every track | with one read-back word a slice its 1,192 ports fit the edge of a die sized by its cells |
 
 The kit's SS Liberty is at 0.63 V and 100 C and its FF at 0.77 V and 25 C, so the flow's corners are
@@ -77,13 +77,17 @@ cloning, which crashes on them.
 Clocks of one family (`tx_ck2`, `tx_wck`, `tx_fck2` and `tx_fwck`, `rx_ck2` and `lane_wck`) are
 timed together. `tx_ck2` and `tx_fck2` leave ser8 on the same CK8T edges and run in step whenever
 the gate is open, so the TX word pipeline on `tx_wck` takes its commands from `tx_ctrl` on `tx_fwck`
-within one word, with no exception. Two registers take a word on the 2 GHz edge that starts the next
-word and get two cycles: `tx_gear`'s held word (from `tx_wck`) and the gate enable (from `tx_fwck`).
+within one word, with no exception. `tx_gear`'s held word takes a word on the 2 GHz edge that starts the next word and gets two
+cycles from `tx_wck`. The gate enable's stop flop takes `tx_ctrl`'s enable on the `tx_fck2` edge
+halfway through the word, one cycle after `tx_fwck`.
 At the fast corner the tree of `tx_wck` (about 1,000 sinks) ends about 170 ps after that of
 `tx_fwck` (150 sinks), so hold repair puts 50 to 380 delay buffers into the commands' paths to the
 word registers. Clocks that only meet through synchronisers keep a bound of one word (1000 ps,
-`set_max_delay -ignore_clock_latency`) and no hold check, and so do the asynchronous resets and the
-sideband.
+`set_max_delay -ignore_clock_latency`) and no hold check, and so do the RX die's asynchronous
+resets and the sideband. `tx_rst_n` is released by `tx_clk`'s synchroniser one CK8T period before
+every TX clock starts, so it is timed as an input 280 ps after the previous `tx_fck2` and `tx_ck2`
+edges at the ports (its release leads their first edges by 221 ps at fast in bench `tx_clk`), with
+no hold check.
 
 Ports on a 1 GHz clock get 300 ps outside the block, except the two paths that go round
 `rx_common` and a slice within one `rx_wck` cycle:
@@ -111,9 +115,12 @@ not timed against each other there.
 
 `lat_max` gets two cycles because the slices read it only at the VERIFY command, words after the
 latencies settle. `rx_q` arrives 20 to 100 ps after `rx_ck2` rises and is taken on its falling edge.
-`tx_d` leaves on `tx_ck2` falling with 150 ps outside. `tx_ck_en` must reach the gate within one
-CK8T period (125 ps) of `tx_fck2`, because the gate retimes it on a CK8T edge, and the block's
-outputs are left unbuffered for it. `tx_park`, `tx_drv_en` and `tx_half` are static and count as
+`tx_d` leaves on `tx_ck2` falling with 150 ps outside. `tx_ck_en` must settle within 185 ps of
+`tx_fck2` at the port: `tx_clk`'s first retime flop takes it on fck4 two root periods (250 ps) after
+the fck4 edge that raised `tx_fck2`, less that divider (37 ps) and the flop's setup (26 ps) at slow.
+Its budget and `tx_rst_n`'s count from the clocks at the ports, not from the registers' mean
+arrival, because the flops at the other end sit in `tx_clk`, outside the block's tree. The block's
+outputs are still left unbuffered. `tx_park`, `tx_drv_en` and `tx_half` are static and count as
 1 GHz ports on `tx_fwck`. Every input is driven by a BUFx4 and every output loads 2 fF.
 
 ## Figures
