@@ -184,6 +184,14 @@ of every product lane was equal. The three seeded late-clock runs lie outside th
 coverage, and so do the half-speed cases, which keep the model bench's draws and set only their
 post-PI dividers.
 
+The TX die's free divider pair starts (k + k // 4) mod 4 states away from the serialiser's, and its
+half-speed divider and the free twin start at k mod 2 and k // 2 mod 2. `ser8`'s reset synchroniser
+presets every TX divider and releases them together, so these offsets must leave no trace: the
+coverage counts every offset between the chains (4, `tx_chain_offsets`) in cases whose words were
+all equal. With the nominal set on the RTL and models of 6f6ab2e (`LOGIC_JOBS=2 python3
+bench/logic.py`, models, not transistors) the bench made 2,646 checks with no failure, found 0
+unknown bits in 29,241 in the reset test, and covered all four offsets.
+
 ## Reset test
 
 `model/logic_reset_tb.sv` runs `lane_logic` alone in Icarus 13 (`iverilog -g2012`, `vvp`). Every
