@@ -27,8 +27,8 @@ MAX_STEP = 1e-12
 # divider start states (.ic), gated then free: XH, ser8's pair and their twins, chosen unequal
 STARTS = {"full": ((1, 1, 0), (0, 0, 1)), "half": ((0, 1, 1), (1, 0, 0))}
 # stop requests (on, off), the die's reset inside the second pause (low, high) and the logic's speed
-# select, ns; the reset ends the full-rate deck's second pause, and its stop flop is clear again
-# before the request ends
+# select, ns; the reset ends the full-rate deck's second pause, and that request ends before the
+# stop flop's first edge after the release
 PLAN = {"full": {"stop": [(2.2, 3.7), (5.1, 7.2)], "reset": (6.25, 6.65), "half_on": None, "tstop": 8.6},
         "half": {"stop": [(3.6, 6.6)], "reset": None, "half_on": 1.35, "tstop": 10.6}}
 
