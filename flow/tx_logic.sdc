@@ -36,10 +36,12 @@ set_output_delay -clock tx_fck2 -max 315 [get_ports tx_ck_en]
 set_output_delay -clock tx_fck2 -min 0 [get_ports tx_ck_en]
 
 # tx_rst_n: released by tx_clk's synchroniser one CK8T period before both divider chains start,
-# so its release leads their first edges at the ports by 221 ps at fast (bench tx_clk); it is
-# asserted asynchronously, with every clock held by the preset.
-set_input_delay -clock tx_fck2 -max 280 [get_ports tx_rst_n]
-set_input_delay -clock tx_ck2 -max 280 -add_delay [get_ports tx_rst_n]
+# so its release leads their first rising edges at the ports by 221 ps at fast (bench tx_clk) and
+# their first falling edges by 250 ps more; it is asserted asynchronously, with every clock held by
+# the preset. The delay counts from a falling edge, 29 ps after it, so that tx_gear's flops on
+# tx_ck2 falling are checked against the falling edge after the release, not the one before it.
+set_input_delay -clock tx_fck2 -clock_fall -max 29 [get_ports tx_rst_n]
+set_input_delay -clock tx_ck2 -clock_fall -max 29 -add_delay [get_ports tx_rst_n]
 set_false_path -hold -from [get_ports tx_rst_n]
 
 # The sideband is asynchronous, through two-flop synchronisers, so only a bound on its spread is
