@@ -681,6 +681,13 @@ The block benches ran once at four crossings inside the specification's ranges (
 - **The flow stopped when the SDC was read again after the tree** (`tx_logic`: gate enable flop
   not found). Cause: the tie cell of the flop's set pin is named after the flop. Fix: the SDC
   takes the one flop master among the cells of that name.
+- **The TX logic's reset failed recovery by 24 ps at slow and 29 ps at fast** (`bench/flow.py
+  tx_logic` at c34bd35, two threads). Cause: the constraint counted `tx_rst_n`'s release from a
+  rising edge of `tx_ck2` (280 ps after it), and `tx_gear`'s flops on `tx_ck2` falling were then
+  checked against the falling edge 250 ps after that rising edge, which comes before the release.
+  In the circuit the release leads the first falling edge by 471 ps. Fix: the release counts from a
+  falling edge (29 ps after it), which checks the flops on either edge against the edge that
+  follows the release.
 
 ## Idle and wake and half speed
 

@@ -85,9 +85,11 @@ At the fast corner the tree of `tx_wck` (about 1,000 sinks) ends about 170 ps af
 word registers. Clocks that only meet through synchronisers keep a bound of one word (1000 ps,
 `set_max_delay -ignore_clock_latency`) and no hold check, and so do the RX die's asynchronous
 resets and the sideband. `tx_rst_n` is released by `tx_clk`'s synchroniser one CK8T period before
-every TX clock starts, so it is timed as an input 280 ps after the previous `tx_fck2` and `tx_ck2`
-edges at the ports (its release leads their first edges by 221 ps at fast in bench `tx_clk`), with
-no hold check.
+every TX clock starts: its release leads the first rising edges of `tx_fck2` and `tx_ck2` at the
+ports by 221 ps at fast (bench `tx_clk`) and their first falling edges by 471 ps. It is timed as an
+input 29 ps after a falling edge of each, with no hold check. Counted from a rising edge (280 ps
+after it), the flow checked `tx_gear`'s flops on `tx_ck2` falling against the falling edge before
+the release (see the failures document).
 
 Ports on a 1 GHz clock get 300 ps outside the block, except the two paths that go round
 `rx_common` and a slice within one `rx_wck` cycle:
@@ -145,6 +147,15 @@ With the half-speed edge search in `eye_search` (R2-4, fcc16b7), `rx_slice` thro
 rx_slice` (three threads, beside a CI run): setup slack 34.1 ps at slow, hold slack 8.3 ps at fast,
 0 route DRC and 0 slew, capacitance and fanout violations, 28.2 core-minutes, 13.7 minutes of wall
 time.
+
+With one TX reset from `tx_clk` and the gate enable taken halfway through the free word (4916081),
+`tx_logic` through `FLOW_CORES=2 python3 bench/flow.py tx_logic`, run alone: setup slack 45.6 ps at
+slow and 112.5 ps at fast, hold slack 26.4 ps at slow and 13.7 ps at fast, 0 route DRC and 0 slew,
+capacitance and fanout violations, 18.4 core-minutes, 10.8 minutes of wall time. `tx_ck_en` leaves
+95.5 ps after `tx_fck2` at slow and 56.7 ps at fast (slack 89.5 and 128.3 ps against its 185 ps),
+and `tx_rst_n`'s release meets recovery with 67.8 and 112.5 ps. The run before it, with the reset
+counted from a rising edge (c34bd35), failed recovery by 24.3 and 29.1 ps (see the failures
+document) and took 21.8 core-minutes.
 
 Before these, on the RTL of 585f21d: `tx_logic` 44.2 / 14.0 ps (setup at slow / hold at fast) in
 25.0 CPU-minutes with one thread, `rx_slice` 37.3 / 11.8 ps in 33.2, and `rx_common` unfinished
