@@ -31,9 +31,14 @@ RUN_LIMIT_US = 40.0               # simulated time allowed from reset release to
 MISMATCH_SIGMA_MV = 13.0          # slicer input offset, an estimate from the design review of the plan
 CALTIMEOUT_FACTOR = 1.5           # the time-out case's slicer lies this far beyond its trim range
 CKRX_PS_PER_MV = 0.0325           # clk_rx's edge move per mV of rx_vref, each edge (DR-21: 1.3 ps odd against even at 20 mV)
-WAKE_IDLE_WORDS = (100, 101, 102, 103)
-WAKE_VREF_DRIFT_MV = (20.0, 20.0, -20.0, -20.0)
-WAKE_SKEW_DRIFT_PS = (5.0, -5.0, 5.0, -5.0)
+BLOCK_WORDS = 256                 # words of an idle block, lane_logic's BLOCK
+# idle runs of the wake case: the IDLE timer in blocks, the word clocks after the sequencer took the
+# idle at which CTRL[9] is cleared (-1: held, so the timer wakes the link), and the drift in idle;
+# the last run is the long idle, 40 blocks (10,240 words)
+WAKE_TIMER_BLOCKS = (0, 1, 65535, 2, 40)
+WAKE_CLEAR_WORDS = (0, -1, 600, -1, -1)
+WAKE_VREF_DRIFT_MV = (20.0, 20.0, -20.0, -20.0, 20.0)
+WAKE_SKEW_DRIFT_PS = (5.0, -5.0, 5.0, -5.0, 5.0)
 MODEL_JOBS = 2                    # model runs at once
 # parameters the block measurements do not write yet, with their nominal values
 NOMINAL_ONLY = {"gate_delay_ps": 6.0, "half_sample_delay_ps": 18.0, "half_tx_delay_ps": 18.0,
@@ -104,8 +109,10 @@ def setup_values(params, lane0=None):
         "drv_en": int(params["drv_strength"]),
         "ckrx_ps_per_mv": CKRX_PS_PER_MV,
     }
-    for k, (n, dv, ds) in enumerate(zip(WAKE_IDLE_WORDS, WAKE_VREF_DRIFT_MV, WAKE_SKEW_DRIFT_PS)):
-        s[f"wake_idle_words.{k}"] = n
+    s["wake_runs"] = len(WAKE_TIMER_BLOCKS)
+    for k, (n, c, dv, ds) in enumerate(zip(WAKE_TIMER_BLOCKS, WAKE_CLEAR_WORDS, WAKE_VREF_DRIFT_MV, WAKE_SKEW_DRIFT_PS)):
+        s[f"wake_timer_blocks.{k}"] = n
+        s[f"wake_clear_words.{k}"] = c
         s[f"wake_vref_drift_mv.{k}"] = dv
         s[f"wake_skew_drift_ps.{k}"] = ds
     for name, value in NOMINAL_ONLY.items():
@@ -209,8 +216,10 @@ def write_nominal(path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-# ---- the wake run's figures ----------------------------------------------------------------------
-WAKE_LINE = re.compile(r"^wake (\d+) (\d+) (\d+) (\d+) ([01]) ([01]) ([01]) (-?\d+) ([h01]+)$")
+# ---- the wake runs' figures ---------------------------------------------------------------------
+RUN_LINE = re.compile(r"^wake_run (\d+) (\d+) ([01]) (\d+) (\d+) (\d+) (-?\d+\.\d+) (-?\d+\.\d+)$")
+LANE_LINE = re.compile(r"^wake (\d+) (\d+) (\d+) ([01]) ([01]) ([01]) (-?\d+) ([h01]+)$")
+EDGES_A_WORD = 16                 # CK8T edges of one word at full rate, one a bit
 
 
 def wake_words(record):
@@ -222,32 +231,60 @@ def wake_words(record):
     return len(record) + 1 if good < 0 else good + 1
 
 
+def pause_missed(timer, cleared, edges, pauses, held):
+    """True unless the run paused the TX root once, for whole blocks (at least one), the checkers
+    held for as many words, and a run woken by its timer lasted the timer's blocks (one woken by
+    clearing CTRL[9] no more than them)."""
+    words, rest = divmod(edges, EDGES_A_WORD)
+    blocks, part = divmod(words, BLOCK_WORDS)
+    if pauses != 1 or rest or part or blocks < 1 or held != words:
+        return True
+    if not cleared:
+        return blocks != timer
+    return timer != 0 and blocks > timer
+
+
 def wake_figures(text, runs, lanes):
-    """The wake figures of a wake case's log; every run must list every lane in `lanes` once."""
-    seen = {}
+    """The wake figures of a wake case's log; every run must give its own line and list every lane
+    in `lanes` once."""
+    run_seen, seen = {}, {}
     for line in text.splitlines():
-        if not line.startswith("wake "):
-            continue
-        m = WAKE_LINE.match(line)
-        if not m:
-            fail(f"unparsed wake line {line!r}")
-        run, lane, idle, gated, slip, fifo, hopped, errors = (int(g) for g in m.groups()[:8])
-        if (run, lane) in seen:
-            fail(f"wake run {run} lists lane {lane} twice")
-        seen[(run, lane)] = (idle, gated, slip, fifo, hopped, errors, m.group(9))
+        if line.startswith("wake_run "):
+            m = RUN_LINE.match(line)
+            if not m:
+                fail(f"unparsed wake run line {line!r}")
+            run = int(m.group(1))
+            if run in run_seen:
+                fail(f"wake run {run} is given twice")
+            run_seen[run] = tuple(int(g) for g in m.groups()[1:6]) + (float(m.group(7)), float(m.group(8)))
+        elif line.startswith("wake "):
+            m = LANE_LINE.match(line)
+            if not m:
+                fail(f"unparsed wake line {line!r}")
+            run, lane, gated, slip, fifo, hopped, errors = (int(g) for g in m.groups()[:7])
+            if (run, lane) in seen:
+                fail(f"wake run {run} lists lane {lane} twice")
+            seen[(run, lane)] = (gated, slip, fifo, hopped, errors, m.group(8))
+    if set(run_seen) != set(range(runs)):
+        fail(f"the wake case gives {len(run_seen)} run lines where {runs} are due")
     want = {(r, l) for r in range(runs) for l in lanes}
     if set(seen) != want:
         fail(f"the wake runs list {len(seen)} lane records where {len(want)} are due")
-    f = {"wake_words": 0, "wake_bits": None, "wake_idle_words": None, "wake_errors": 0,
-         "wake_gate_misses": 0, "wake_slip_changes": 0, "wake_fifo_changes": 0,
-         "wake_hopped_lanes": len({l for (r, l), v in seen.items() if v[4]}), "wake_hopped_errors": 0}
-    for (run, lane), (idle, gated, slip, fifo, hopped, errors, record) in seen.items():
+    idle = {run: v[2] / EDGES_A_WORD for run, v in run_seen.items()}
+    f = {"wake_words": 0, "wake_bits": None,
+         "wake_idle_words": min(idle.values()), "wake_long_idle_words": max(idle.values()),
+         "wake_pause_misses": sum(pause_missed(*v[:5]) for v in run_seen.values()),
+         "wake_errors": 0, "wake_gate_misses": 0, "wake_slip_changes": 0, "wake_fifo_changes": 0,
+         "wake_hopped_lanes": len({l for (r, l), v in seen.items() if v[3]}), "wake_hopped_errors": 0,
+         "wake_vref_drift_mv": min(abs(v[5]) for v in run_seen.values()),
+         "wake_skew_drift_ps": min(abs(v[6]) for v in run_seen.values())}
+    for (run, lane), (gated, slip, fifo, hopped, errors, record) in seen.items():
         bits = 16 * (record.count("0") + record.count("1"))
         f["wake_words"] = max(f["wake_words"], wake_words(record))
         f["wake_bits"] = bits if f["wake_bits"] is None else min(f["wake_bits"], bits)
-        f["wake_idle_words"] = idle if f["wake_idle_words"] is None else min(f["wake_idle_words"], idle)
         f["wake_errors"] += errors
-        f["wake_gate_misses"] += int(gated != 8 * idle)
+        # a multiple of 64 CKS cycles, and inside the pause with a word to spare at each end
+        f["wake_gate_misses"] += int(gated <= 0 or gated % 64 != 0 or gated > 8 * (idle[run] - 2))
         f["wake_slip_changes"] += slip
         f["wake_fifo_changes"] += fifo
         if hopped:
@@ -648,9 +685,10 @@ def main():
         f(name, train[name])
     if re.search(r"^# the bring-up failed:", logs["wake"], re.M):
         # no link, so no idle and no wake ran: nothing idled, drifted or was checked after a wake
-        print("# case wake: the bring-up failed, so no idle or wake ran; wake_idle_words, wake_bits and "
-              "the drifts read 0 and wake_words is not printed", file=sys.stderr)
-        for name in ("wake_idle_words", "wake_bits", "wake_vref_drift_mv", "wake_skew_drift_ps"):
+        print("# case wake: the bring-up failed, so no idle or wake ran; wake_idle_words, wake_long_idle_words, "
+              "wake_bits and the drifts read 0 and the other wake figures are not printed", file=sys.stderr)
+        for name in ("wake_idle_words", "wake_long_idle_words", "wake_bits", "wake_vref_drift_mv",
+                     "wake_skew_drift_ps"):
             f(name, 0)
     else:
         m = re.search(r"remap (-?\d+)$", logs["wake"], re.M)
@@ -658,12 +696,8 @@ def main():
             fail("case wake: no remap line in its log")
         remap = int(m.group(1))
         product = [lane for lane in range(LANES) if lane != (remap if remap >= 0 else LANES - 1)]
-        for name, value in wake_figures(logs["wake"], len(WAKE_IDLE_WORDS), product).items():
+        for name, value in wake_figures(logs["wake"], len(WAKE_TIMER_BLOCKS), product).items():
             f(name, value)
-        for name in ("wake_vref_drift_mv", "wake_skew_drift_ps"):
-            if name not in train:
-                fail(f"case wake: figure {name} is missing from the model's output")
-            f(name, train[name])
     for name in ("cal_timeout_cases", "cal_timeout_misses"):
         f(name, cal[name])
     half = results["train_half"]

@@ -209,17 +209,55 @@ module ondrel_model;
   endfunction
 
   // ---- idle and wake -------------------------------------------------------------------------------
-  localparam int REG_IDLE = 'h01A;        // RX gated words of an idle
+  localparam int REG_IDLE = 'h01A;        // wake timer in blocks, 0 for none
   localparam int S_IDLE = 10, S_ACTIVE = 8;
-  localparam int WAKE_RUNS = 4;
+  localparam int BLOCK = 256;             // words of an idle block, lane_logic's BLOCK
   localparam int WAKE_RECORD = 64;        // rx_wck cycles recorded from the TX restart
 
   int fifo_fill[LANES];
   int gated_cycles[LANES];
+  real gate_opened[LANES];
   bit hopped_lane[LANES];
-  string wake_word[LANES], stop_word[LANES];
-  bit wake_recording, stop_recording;
+  string wake_word[LANES];
+  bit wake_armed, wake_recording;
   logic [LANES-1:0] chk_hold_used;
+  longint word_clocks, held_words, ck8_edges, ck8_at_root, pause_edges;
+  int pauses;
+
+  initial begin
+    wake_armed = 0;
+    wake_recording = 0;
+    chk_hold_used = '0;
+    word_clocks = 0;
+    held_words = 0;
+    ck8_edges = 0;
+    ck8_at_root = 0;
+    pause_edges = 0;
+    pauses = 0;
+  end
+
+  // TX pause as ser8's root shows it: at full rate every CK8T edge moves the root a gate delay
+  // later, so a root edge that follows more than one CK8T edge ends a pause of the edges between
+  always @(ck8) if ($realtime > 0) ck8_edges++;
+  always @(tx_root) if ($realtime > 0) begin
+    longint skipped;
+    skipped = ck8_edges - ck8_at_root - 1;
+    ck8_at_root = ck8_edges;
+    if (skipped > 0) begin
+      pause_edges += skipped;
+      pauses++;
+      if (wake_armed) begin
+        wake_armed = 0;
+        wake_recording = 1;
+      end
+    end
+  end
+
+  // word clocks and the checkers' hold
+  always @(negedge rx_wck) begin
+    word_clocks++;
+    if (u_logic.chk_hold) held_words++;
+  end
 
   for (genvar l = 0; l < LANES; l++) begin : g_peek
     // FIFO fill, the checker's verdict on the word it took at the last rx_wck edge ('h': held)
@@ -227,97 +265,129 @@ module ondrel_model;
       fifo_fill[l] = int'(2'(u_logic.g_rx[l].u_slice.u_fifo.wptr - u_logic.g_rx[l].u_slice.u_fifo.rptr));
       if (wake_recording && wake_word[l].len() < WAKE_RECORD)
         wake_word[l] = {wake_word[l], chk_hold_used[l] ? "h" : u_logic.g_rx[l].u_slice.u_chk.word_err ? "1" : "0"};
-      if (stop_recording && stop_word[l].len() < WAKE_RECORD)
-        stop_word[l] = {stop_word[l], chk_hold_used[l] ? "h" : u_logic.g_rx[l].u_slice.u_chk.word_err ? "1" : "0"};
       chk_hold_used[l] = u_logic.chk_hold;
     end
-    always @(posedge rx_wck) gated_cycles[l] = g_lane[l].u_pi.gated_last;
+    always @(posedge rx_wck) begin
+      gated_cycles[l] = g_lane[l].u_pi.gated_last;
+      gate_opened[l] = g_lane[l].u_pi.t_gate_opened;
+    end
   end
 
+  // checker snapshot, then each lane's slip, checked bits, errors and FIFO fill
+  task automatic lane_counts(output int slip[LANES], output int bits[LANES], output int errors[LANES],
+                             output int fill[LANES]);
+    logic [31:0] r;
+    reg_write(REG_SNAP, 32'd1);
+    do reg_read(REG_SNAP, r); while (!r[0]);
+    for (int l = 0; l < LANES; l++) begin
+      reg_read(REG_LANE + 16 * l + 3, r);
+      slip[l] = int'(r[3:0]);
+      reg_read(REG_LANE + 16 * l + 4, r);
+      bits[l] = int'(r);
+      reg_read(REG_LANE + 16 * l + 5, r);
+      errors[l] = int'(r);
+      fill[l] = fifo_fill[l];
+    end
+  endtask
+
+  // a wait of the wake runs that has lasted more than `words` word clocks since `start` fails
+  function automatic void check_wait(longint start, longint words, int run, string what);
+    if (word_clocks - start > words)
+      model_params::fail($sformatf("wake run %0d: %s within %0d word clocks", run, what, words));
+    if (seq_status != 0)
+      model_params::fail($sformatf("wake run %0d: the link failed with status %0d before %s", run, seq_status, what));
+  endfunction
+
+  // Each run sets the IDLE timer and CTRL[9], steps the drift once every lane is gated, and is
+  // woken by clearing CTRL[9] a number of word clocks after the sequencer took the idle, or by
+  // the timer with CTRL[9] held until the link is back in ACTIVE. A run's checker snapshot at
+  // its end is the next run's start.
   task automatic wake_runs(input int remap_lane);
     logic [31:0] r, ctrl;
-    int slip_before[LANES], fill_before[LANES], errors_before[LANES], bits_before[LANES];
-    real dv[WAKE_RUNS], ds[WAKE_RUNS];
-    for (int k = 0; k < WAKE_RUNS; k++) begin
-      dv[k] = model_params::sk("wake_vref_drift_mv", k);
-      ds[k] = model_params::sk("wake_skew_drift_ps", k);
-    end
+    int runs;
+    int slip_before[LANES], bits_before[LANES], errors_before[LANES], fill_before[LANES];
+    int slip[LANES], bits[LANES], errors[LANES], fill[LANES];
+    runs = $rtoi(model_params::s("wake_runs"));
     ctrl = {24'd0, 4'($rtoi(model_params::s("drv_en"))), 4'b0000};
     for (int l = 0; l < LANES; l++) begin
       reg_read(REG_LANE + 16 * l, r);
       hopped_lane[l] = r[11];
     end
-    for (int run = 0; run < WAKE_RUNS; run++) begin
-      int idle_words;
-      real t_restart;
-      idle_words = $rtoi(model_params::sk("wake_idle_words", run));
-      reg_write(REG_IDLE, 32'(idle_words));
-      reg_write(REG_SNAP, 32'd1);
-      do reg_read(REG_SNAP, r); while (!r[0]);
-      for (int l = 0; l < LANES; l++) begin
-        reg_read(REG_LANE + 16 * l + 3, r);
-        slip_before[l] = int'(r[3:0]);
-        reg_read(REG_LANE + 16 * l + 4, r);
-        bits_before[l] = int'(r);
-        reg_read(REG_LANE + 16 * l + 5, r);
-        errors_before[l] = int'(r);
-        fill_before[l] = fifo_fill[l];
-      end
+    lane_counts(slip_before, bits_before, errors_before, fill_before);
 
-      // idle request, dropped once the sequencer has taken it
+    for (int run = 0; run < runs; run++) begin
+      int timer, clear_words, gated[LANES];
+      real dv, ds, t_start;
+      longint start, entered, limit;
+      timer = $rtoi(model_params::sk("wake_timer_blocks", run));
+      clear_words = $rtoi(model_params::sk("wake_clear_words", run));
+      dv = model_params::sk("wake_vref_drift_mv", run);
+      ds = model_params::sk("wake_skew_drift_ps", run);
+      if (clear_words < 0 && timer == 0) model_params::fail($sformatf("wake run %0d has neither a timer nor a clear", run));
+      limit = clear_words < 0 ? longint'(timer) * BLOCK : longint'(clear_words);
+      reg_write(REG_IDLE, 32'(timer));
+      t_start = $realtime;
+      pause_edges = 0;
+      pauses = 0;
+      held_words = 0;
+      foreach (wake_word[l]) wake_word[l] = "";
+      wake_armed = 1;
+
+      // the idle command
       reg_write(REG_CTRL, ctrl | 32'h200);
+      start = word_clocks;
       while (seq_state != 4'(S_IDLE)) begin
-        @(posedge ref_ck);
-        if (seq_status != 0) model_params::fail("the link failed before the idle");
+        @(posedge rx_wck);
+        check_wait(start, 3 * BLOCK, run, "the sequencer takes the idle");
       end
-      reg_write(REG_CTRL, ctrl);
+      entered = word_clocks;
       $display("# wake run %0d: IDLE at %0.3f us", run, $realtime * 1e-6);
       $fflush();
+      if (clear_words == 0) reg_write(REG_CTRL, ctrl);
 
-      // drift once every lane is gated, then the wake
-      foreach (stop_word[l]) stop_word[l] = "";
-      if (tx_ck_en) @(negedge tx_ck_en);
-      stop_recording = 1;
-      while (cks_gate != '0) @(posedge rx_wck);
-      vref_drift_mv = dv[run];
-      skew_drift_ps = ds[run];
-      @(posedge tx_ck_en);
-      stop_recording = 0;
-      t_restart = $realtime;
-      foreach (wake_word[l]) wake_word[l] = "";
-      wake_recording = 1;
+      // drift once every lane is gated
+      while (cks_gate != '0) begin
+        @(posedge rx_wck);
+        check_wait(entered, 2 * BLOCK, run, "every lane's CKS is gated");
+      end
+      vref_drift_mv = dv;
+      skew_drift_ps = ds;
+
+      // the wake
+      if (clear_words > 0) begin
+        while (word_clocks < entered + longint'(clear_words)) @(posedge rx_wck);
+        reg_write(REG_CTRL, ctrl);
+      end
+      while (!wake_recording) begin
+        @(posedge rx_wck);
+        check_wait(entered, limit + 3 * BLOCK, run, "the TX restarts");
+      end
+      $display("# wake run %0d: TX restart at %0.3f us", run, $realtime * 1e-6);
       while (wake_word[0].len() < WAKE_RECORD) @(posedge rx_wck);
       wake_recording = 0;
+      start = word_clocks;
       while (seq_state != 4'(S_ACTIVE)) begin
-        @(posedge ref_ck);
-        if (seq_status != 0) model_params::fail($sformatf("the link failed in idle run %0d, status %0d", run, seq_status));
+        @(posedge rx_wck);
+        check_wait(start, longint'(BLOCK), run, "the link is back in ACTIVE");
       end
+      if (clear_words < 0) reg_write(REG_CTRL, ctrl);
 
-      reg_write(REG_SNAP, 32'd1);
-      do reg_read(REG_SNAP, r); while (!r[0]);
+      lane_counts(slip, bits, errors, fill);
+      foreach (gated[l]) gated[l] = gate_opened[l] > t_start ? gated_cycles[l] : 0;
+      $display("wake_run %0d %0d %0d %0d %0d %0d %0.3f %0.3f", run, timer, int'(clear_words >= 0), pause_edges, pauses,
+               held_words, dv, ds);
       for (int l = 0; l < LANES; l++) begin
-        logic [31:0] a, b, e;
         if (l == remap_lane || (remap_lane < 0 && l == SPARE)) continue;
-        reg_read(REG_LANE + 16 * l + 3, a);
-        reg_read(REG_LANE + 16 * l + 4, b);
-        reg_read(REG_LANE + 16 * l + 5, e);
-        $display("# wake run %0d lane %0d: idle %0d words, %0d CKS cycles gated, drift %0.1f mV %0.1f ps, slip %0d -> %0d, fifo %0d -> %0d, hopped %0d, checker %0d errors in %0d bits since the snapshot",
-                 run, l, idle_words, gated_cycles[l], dv[run], ds[run], slip_before[l], a[3:0], fill_before[l],
-                 fifo_fill[l], hopped_lane[l], int'(e) - errors_before[l], int'(b) - bits_before[l]);
-        $display("wake %0d %0d %0d %0d %0d %0d %0d %0d %s", run, l, idle_words, gated_cycles[l],
-                 int'(a[3:0] != 4'(slip_before[l])), int'(fifo_fill[l] != fill_before[l]), hopped_lane[l],
-                 int'(e) - errors_before[l], wake_word[l]);
+        $display("# wake run %0d lane %0d: %0d CKS cycles gated, slip %0d -> %0d, fifo %0d -> %0d, hopped %0d, checker %0d errors in %0d bits",
+                 run, l, gated[l], slip_before[l], slip[l], fill_before[l], fill[l], hopped_lane[l],
+                 errors[l] - errors_before[l], bits[l] - bits_before[l]);
+        $display("wake %0d %0d %0d %0d %0d %0d %0d %s", run, l, gated[l], int'(slip[l] != slip_before[l]),
+                 int'(fill[l] != fill_before[l]), hopped_lane[l], errors[l] - errors_before[l], wake_word[l]);
       end
-      $display("# wake run %0d: TX restart at %0.3f us; lane 0 from the TX stop %s", run, t_restart * 1e-6, stop_word[0]);
-    end
-    begin
-      real v = 1.0e9, k = 1.0e9;
-      for (int run = 0; run < WAKE_RUNS; run++) begin
-        if (model_params::absr(dv[run]) < v) v = model_params::absr(dv[run]);
-        if (model_params::absr(ds[run]) < k) k = model_params::absr(ds[run]);
-      end
-      $display("wake_vref_drift_mv = %0.3f", v);
-      $display("wake_skew_drift_ps = %0.3f", k);
+      slip_before = slip;
+      bits_before = bits;
+      errors_before = errors;
+      fill_before = fill;
     end
   endtask
 
@@ -340,12 +410,6 @@ module ondrel_model;
       if (seq_status != 0) break;
     end
   endtask
-
-  initial begin
-    wake_recording = 0;
-    stop_recording = 0;
-    chk_hold_used = '0;
-  end
 
   initial begin
     bit up;
