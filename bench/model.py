@@ -218,8 +218,9 @@ def write_nominal(path):
 
 # ---- the wake runs' figures ---------------------------------------------------------------------
 RUN_LINE = re.compile(r"^wake_run (\d+) (\d+) ([01]) (\d+) (\d+) (\d+) (-?\d+\.\d+) (-?\d+\.\d+)$")
-LANE_LINE = re.compile(r"^wake (\d+) (\d+) (\d+) ([01]) ([01]) ([01]) (-?\d+) ([h01]+)$")
+LANE_LINE = re.compile(r"^wake (\d+) (\d+) (\d+) ([01]) (\d+\.\d+) (\d+\.\d+) ([01]) (-?\d+) ([h01]+)$")
 EDGES_A_WORD = 16                 # CK8T edges of one word at full rate, one a bit
+FIFO_SLIP_WORDS = 0.5             # a FIFO latency that moves this far has lost or repeated a word
 
 
 def wake_words(record):
@@ -261,10 +262,12 @@ def wake_figures(text, runs, lanes):
             m = LANE_LINE.match(line)
             if not m:
                 fail(f"unparsed wake line {line!r}")
-            run, lane, gated, slip, fifo, hopped, errors = (int(g) for g in m.groups()[:7])
+            run, lane, gated, slip = (int(g) for g in m.groups()[:4])
+            fifo = abs(float(m.group(6)) - float(m.group(5))) >= FIFO_SLIP_WORDS
+            hopped, errors = int(m.group(7)), int(m.group(8))
             if (run, lane) in seen:
                 fail(f"wake run {run} lists lane {lane} twice")
-            seen[(run, lane)] = (gated, slip, fifo, hopped, errors, m.group(8))
+            seen[(run, lane)] = (gated, slip, int(fifo), hopped, errors, m.group(9))
     if set(run_seen) != set(range(runs)):
         fail(f"the wake case gives {len(run_seen)} run lines where {runs} are due")
     want = {(r, l) for r in range(runs) for l in lanes}

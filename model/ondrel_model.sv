@@ -214,7 +214,7 @@ module ondrel_model;
   localparam int BLOCK = 256;             // words of an idle block, lane_logic's BLOCK
   localparam int WAKE_RECORD = 64;        // rx_wck cycles recorded from the TX restart
 
-  int fifo_fill[LANES];
+  real fifo_words[LANES];
   int gated_cycles[LANES];
   real gate_opened[LANES];
   bit hopped_lane[LANES];
@@ -260,9 +260,16 @@ module ondrel_model;
   end
 
   for (genvar l = 0; l < LANES; l++) begin : g_peek
-    // FIFO fill, the checker's verdict on the word it took at the last rx_wck edge ('h': held)
+    real t_written[4];
+
+    // The FIFO's latency, from an entry's write on the lane's word clock to its read on rx_wck, in
+    // words. We keep it rather than the pointers' distance at one instant, which reads one word
+    // more or less whenever the write edge crosses that instant under the drift.
+    always @(posedge u_logic.g_rx[l].u_slice.lane_wck) t_written[u_logic.g_rx[l].u_slice.u_fifo.wptr] = $realtime;
+    always @(posedge rx_wck) fifo_words[l] = ($realtime - t_written[u_logic.g_rx[l].u_slice.u_fifo.rptr]) / (16.0 * ui);
+
+    // the checker's verdict on the word it took at the last rx_wck edge ('h': held)
     always @(negedge rx_wck) begin
-      fifo_fill[l] = int'(2'(u_logic.g_rx[l].u_slice.u_fifo.wptr - u_logic.g_rx[l].u_slice.u_fifo.rptr));
       if (wake_recording && wake_word[l].len() < WAKE_RECORD)
         wake_word[l] = {wake_word[l], chk_hold_used[l] ? "h" : u_logic.g_rx[l].u_slice.u_chk.word_err ? "1" : "0"};
       chk_hold_used[l] = u_logic.chk_hold;
@@ -273,9 +280,9 @@ module ondrel_model;
     end
   end
 
-  // checker snapshot, then each lane's slip, checked bits, errors and FIFO fill
+  // checker snapshot, then each lane's slip, checked bits, errors and FIFO latency
   task automatic lane_counts(output int slip[LANES], output int bits[LANES], output int errors[LANES],
-                             output int fill[LANES]);
+                             output real fifo[LANES]);
     logic [31:0] r;
     reg_write(REG_SNAP, 32'd1);
     do reg_read(REG_SNAP, r); while (!r[0]);
@@ -286,7 +293,7 @@ module ondrel_model;
       bits[l] = int'(r);
       reg_read(REG_LANE + 16 * l + 5, r);
       errors[l] = int'(r);
-      fill[l] = fifo_fill[l];
+      fifo[l] = fifo_words[l];
     end
   endtask
 
@@ -305,15 +312,16 @@ module ondrel_model;
   task automatic wake_runs(input int remap_lane);
     logic [31:0] r, ctrl;
     int runs;
-    int slip_before[LANES], bits_before[LANES], errors_before[LANES], fill_before[LANES];
-    int slip[LANES], bits[LANES], errors[LANES], fill[LANES];
+    int slip_before[LANES], bits_before[LANES], errors_before[LANES];
+    int slip[LANES], bits[LANES], errors[LANES];
+    real fifo_before[LANES], fifo[LANES];
     runs = $rtoi(model_params::s("wake_runs"));
     ctrl = {24'd0, 4'($rtoi(model_params::s("drv_en"))), 4'b0000};
     for (int l = 0; l < LANES; l++) begin
       reg_read(REG_LANE + 16 * l, r);
       hopped_lane[l] = r[11];
     end
-    lane_counts(slip_before, bits_before, errors_before, fill_before);
+    lane_counts(slip_before, bits_before, errors_before, fifo_before);
 
     for (int run = 0; run < runs; run++) begin
       int timer, clear_words, gated[LANES];
@@ -372,22 +380,22 @@ module ondrel_model;
       end
       if (clear_words < 0) reg_write(REG_CTRL, ctrl);
 
-      lane_counts(slip, bits, errors, fill);
+      lane_counts(slip, bits, errors, fifo);
       foreach (gated[l]) gated[l] = gate_opened[l] > t_start ? gated_cycles[l] : 0;
       $display("wake_run %0d %0d %0d %0d %0d %0d %0.3f %0.3f", run, timer, int'(clear_words >= 0), pause_edges, pauses,
                held_words, dv, ds);
       for (int l = 0; l < LANES; l++) begin
         if (l == remap_lane || (remap_lane < 0 && l == SPARE)) continue;
-        $display("# wake run %0d lane %0d: %0d CKS cycles gated, slip %0d -> %0d, fifo %0d -> %0d, hopped %0d, checker %0d errors in %0d bits",
-                 run, l, gated[l], slip_before[l], slip[l], fill_before[l], fill[l], hopped_lane[l],
+        $display("# wake run %0d lane %0d: %0d CKS cycles gated, slip %0d -> %0d, FIFO latency %0.3f -> %0.3f words, hopped %0d, checker %0d errors in %0d bits",
+                 run, l, gated[l], slip_before[l], slip[l], fifo_before[l], fifo[l], hopped_lane[l],
                  errors[l] - errors_before[l], bits[l] - bits_before[l]);
-        $display("wake %0d %0d %0d %0d %0d %0d %0d %s", run, l, gated[l], int'(slip[l] != slip_before[l]),
-                 int'(fill[l] != fill_before[l]), hopped_lane[l], errors[l] - errors_before[l], wake_word[l]);
+        $display("wake %0d %0d %0d %0d %0.3f %0.3f %0d %0d %s", run, l, gated[l], int'(slip[l] != slip_before[l]),
+                 fifo_before[l], fifo[l], hopped_lane[l], errors[l] - errors_before[l], wake_word[l]);
       end
       slip_before = slip;
       bits_before = bits;
       errors_before = errors;
-      fill_before = fill;
+      fifo_before = fifo;
     end
   endtask
 

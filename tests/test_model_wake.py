@@ -80,6 +80,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(f["wake_errors"], 19)
         # 3970 is no multiple of 64, and 81920 leaves less than a word at the ends of a 10240-word pause
         self.assertEqual(f["wake_gate_misses"], 2)
+        # run 1 lane 3's FIFO latency moved by a word, the others by 5 ps
         self.assertEqual(f["wake_fifo_changes"], 1)
         self.assertEqual(f["wake_slip_changes"], 1)
         self.assertEqual(f["wake_hopped_lanes"], 1)
@@ -103,6 +104,9 @@ class Figures(unittest.TestCase):
 
     def test_garbled_record_fails(self):
         self.assertTrue(fails(self.figures, LOG.read_text().replace("hhhhhhhhh0001", "hhhhhhhhh00x1")))
+
+    def test_garbled_fifo_latency_fails(self):
+        self.assertTrue(fails(self.figures, LOG.read_text().replace(" 2.925 1.926 ", " 2.925 1.9x6 ")))
 
     def test_garbled_run_line_fails(self):
         self.assertTrue(fails(self.figures, LOG.read_text().replace(" 8192 1 512 ", " 8192 1 ")))
