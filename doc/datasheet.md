@@ -304,11 +304,25 @@ with the half-speed edge search of R2-4):
 | half-speed clock duty (post-PI divider, worst of 256 codes, bench `pi`) | 49.27 % | 48.73 % | 49.56 % | schematic |
 | wake: errors / bits after the wake, from the first word (one 20 ns deck) | 0 / 136 | 0 / 128 | 0 / 128 | schematic, at the full-rate code (85, 29, 130) |
 | wake: idle words (64 cycles on the TX root clock and on CKS) | 8 | 8 | 8 | schematic |
-| model wake: idle words / wake words / bits after wake, idles of 100 to 103 words | 100 / 10 / 880 | 100 / 10 / 880 | 100 / 10 / 880 | model, 20 mV of reference and 5 ps of skew drift |
 | lane bench core-minutes (block measurements, four decks, model) | 68.3 | 60.4 | 76.1 | 52.3 / 46.6 / 59.4 in the sign-off of ced633c |
 
 Runs by hand before it: in the model bench at typ (16a40bd), 9 lanes trained into the other eye
 first lost no bit over the wake (DR-18), and half speed trained 17 lanes in 12.62 us.
+
+The model's wake on the idle in whole blocks comes from one run of the model bench by hand at typ
+on 9cc3980, with its own block measurements (the command and its cost are in Results of
+doc/model.md). It ran five idles at full rate, woken by clearing `CTRL[9]` (1 and 2 blocks) and by
+the IDLE timer (1, 2 and 40 blocks), each with 20 mV of reference drift and 5 ps of skew drift,
+both signs of each over the five. Slow and fast were not run.
+
+| model wake figure | typ | kind, bits |
+|---|---|---|
+| shortest / longest idle | 256 / 10,240 words | model, from the TX root clock's pause |
+| word clocks from the TX restart to error-free data | 10 | model, worst of 16 lanes and 5 idles |
+| bits checked after the wake in the first 64 word clocks | 880 | model, fewest of any lane and idle |
+| checker errors over the five idles | 0 | model, 123,104 bits a lane on 16 product lanes |
+| CKS cycles gated (idles of 1, 2 and 40 blocks) | 1,920 / 3,968 / 81,792 | model, every lane a multiple of 64 inside the pause |
+| slip or FIFO latency changes over an idle | 0 | model, 16 lanes and 5 idles |
 
 ## Ports and registers
 

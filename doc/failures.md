@@ -704,6 +704,20 @@ The block benches ran once at four crossings inside the specification's ranges (
   cycles behind their free-running copy. Fix: `tx_ck_en` is held open until `tx_ctrl` has left its
   reset; with the two divider chains in step the enable passes two `tx_fck2` flops and one CK8T
   flop, and the pause falls after a word's bit 15 at every start state.
+- **The model's wake runs measured their own set-up, not the idle** (the model bench on the nominal
+  set at 314e633: `wake_idle_words` = 100 and `wake_gate_misses` = 64, every lane of every run,
+  while each idle lasted a 256-word block). Cause: the runs still wrote 100 to 103 to IDLE as RX
+  gated words after IDLE became a wake timer in blocks, took the idle length from that number and
+  compared the gated CKS cycles with 8 times it. Fix: the runs set the timer or clear CTRL[9], take
+  the idle from the CK8T edges the TX root skipped and from the checkers' hold, and check each
+  gate against a multiple of 64 and the pause.
+- **A FIFO change at every wake that was none** (the first model bench at typ with the block
+  idles, eaf3e7b: `wake_fifo_changes` = 5, all on lane 9, whose fill read 3, 2, 3, 2, 3 and 2
+  words with no checker error and no slip). Cause: the bench read the pointers' distance at every
+  falling `rx_wck` edge, and lane 9 writes its FIFO half a word before a read, at that instant,
+  so the 5 ps skew drift moved the write across it. Fix: the bench compares the FIFO latency from
+  write to read in words, which the same runs move from 2.498 to 2.508 and back on lane 9, and
+  counts a move of half a word or more.
 - **The PI chose its retime edge at reset.** The reset's rise of `cks_gate` counted as the gate's
   first change and fixed the retime edge before CKS ran, so at typ lane 6's stop came 7.6 ps from
   the chosen edge and the model's margin assertion ended the run. Fix: the edge is chosen at each

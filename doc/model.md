@@ -78,7 +78,7 @@ once.
 | `slicer_noise_seed.I` | slicer I's noise draws | drawn |
 | `caltimeout_slicer`, `caltimeout_mismatch_mv` | the slicer the time-out case moves, and its offset | 1.5 trim ranges |
 | `ckrx_ps_per_mv` | `clk_rx`'s edge move per mV of `rx_vref` drift, each edge | 0.0325 ps/mV, an estimate (DR-21) |
-| `wake_idle_words.k`, `wake_vref_drift_mv.k`, `wake_skew_drift_ps.k` | idle run k: RX gated words, reference drift, skew drift | 100 to 103; +20, +20, -20, -20 mV; +5, -5, +5, -5 ps |
+| `wake_runs`, `wake_timer_blocks.k`, `wake_clear_words.k`, `wake_vref_drift_mv.k`, `wake_skew_drift_ps.k` | the wake case's idle runs, and run k's IDLE timer, the word clocks after which CTRL[9] is cleared (-1 to hold it), its reference and skew drift | 5 runs (see The model bench) |
 | `nominal.NAME` | nominal values of parameters not measured yet | see above |
 | `rx_divh_start.L`, `wck_div_start.3` | post-PI divider start states, the word clock's fourth divider | drawn from a generator of their own (seed 20261222), so the full-rate draws are unchanged |
 
@@ -297,35 +297,62 @@ bench then draws no training plot.
 Before a case starts, the bench checks its own comparison on two known answers, PRBS7 streams
 received 37 and 90 bits late with 3 and 5 flipped bits.
 
-Case `wake` runs `train` and then four idles, writing 100, 101, 102 and 103 to the IDLE register,
-each with its reference and skew drift (`wake_*.k`). These were RX gated words in the logic the runs
-were written for. IDLE is now the wake timer in blocks (see Idle and wake in [Logic](logic.md)), and
-as the runs clear CTRL[9] once the sequencer is in IDLE, each idle lasts one block of 256 words.
-Until the runs are rewritten, IDLE and GATED below, `wake_idle_words` and `wake_gate_misses` do not
-measure what the table says. For each it takes a checker
-snapshot and reads every lane's slip and FIFO fill, sets the idle request, drops it once the
-sequencer is in IDLE, and steps the drift once every lane's `cks_gate` is low. From the TX restart
-(`tx_ck_en` rising) it records, for 64 `rx_wck` cycles and every lane, whether the checker held
-(`h`), took a word without error (`0`) or with errors (`1`). After the sequencer is back in ACTIVE
-it takes a second snapshot and prints one line a product lane and run:
-`wake RUN LANE IDLE GATED SLIP_CHANGED FIFO_CHANGED HOPPED ERRORS RECORD`, GATED being the CKS
-pulses the PI skipped and ERRORS the checker's errors between the snapshots. `wake_figures()` in
-`bench/model.py` reads them and fails on a garbled, repeated or missing line (every run must list
-every product lane):
+Case `wake` runs `train` and then five idles on the protocol of Idle and wake in
+[Logic](logic.md), each with its own reference and skew drift:
+
+| run | IDLE | woken by | idle the protocol gives | drift |
+|---|---|---|---|---|
+| 0 | 0 | CTRL[9] cleared as soon as the sequencer is in IDLE | 1 block | +20 mV, +5 ps |
+| 1 | 1 | the timer | 1 block | +20 mV, -5 ps |
+| 2 | 65535 | CTRL[9] cleared 600 word clocks after the sequencer took the idle | 2 or 3 blocks | -20 mV, +5 ps |
+| 3 | 2 | the timer | 2 blocks | -20 mV, -5 ps |
+| 4 | 40 | the timer | 40 blocks (10,240 words) | +20 mV, +5 ps |
+
+The drift is the offset of the reference and of every lane's p0 from where training left them. It
+is stepped once every lane's `cks_gate` is low and stays after the wake, so run 1 moves the skew by
+10 ps and leaves the reference, and run 4 moves both from run 3's values, by 40 mV and 10 ps.
+
+Each run writes IDLE, sets CTRL[9] and waits for the sequencer's IDLE state. A run woken by clearing
+then clears CTRL[9] at once (run 0), or once its word clocks have passed and every lane is gated
+(run 2). A timer run holds CTRL[9] until the link is back in ACTIVE, so only the timer can wake it.
+From the TX restart the bench records, for 64 `rx_wck` cycles and every lane, whether the checker
+held (`h`), took a word without error (`0`) or with errors (`1`). Back in ACTIVE it takes a checker
+snapshot and reads every lane's slip, bits and errors, and its FIFO latency. That snapshot also
+starts the next run, so a run's errors count from before its idle command to after its wake. Every
+wait has a limit in word clocks (3 blocks for the idle command, 2 blocks for every lane's gate, the
+run's timer or clear and 3 blocks more for the TX restart, a block for ACTIVE), and a wait past its
+limit or a non-zero status fails the case.
+
+The figures come from what the model did. At full rate ser8's gated root moves on every CK8T edge,
+so a root edge that follows more than one CK8T edge ends a pause, and the bench adds up the CK8T
+edges skipped, 16 a word. The checkers' hold is the `rx_wck` cycles with `chk_hold` set. A lane's
+gated CKS cycles are the PI model's count of the pulses its latch held in the lane's last gate,
+read as 0 when that gate did not end within the run. The FIFO latency is the time from an entry's
+write on the lane's word clock to its read on `rx_wck`, in words. The drift moves it by a few ps,
+and a lost or repeated word would move it by a whole word. The case runs at full rate only, because
+the pause count expects a root edge on every CK8T edge.
+
+The bench prints a line a run, `wake_run RUN IDLE CLEARED EDGES PAUSES HELD VREF_MV SKEW_PS`, and a
+line a product lane and run, `wake RUN LANE GATED SLIP_CHANGED FIFO_BEFORE FIFO_AFTER HOPPED ERRORS RECORD`.
+`wake_figures()` in `bench/model.py` reads them and fails on a garbled, repeated or missing line
+(every run must give its own line and list every product lane):
 
 | figure | meaning |
 |---|---|
+| `wake_idle_words`, `wake_long_idle_words` | shortest and longest TX pause over the runs, in words |
+| `wake_pause_misses` | runs whose TX pause was not a single run of whole blocks (at least one), whose checkers held for another number of words, or whose timer woke the link after another number of blocks (a cleared run: more blocks than a non-zero timer) |
 | `wake_words` | worst over lanes and runs: `rx_wck` cycles from the TX restart to the first error-free word with no later error in the record, counting that word (65 if none) |
 | `wake_bits` | least over lanes and runs: 16 times the words checked in the record |
-| `wake_idle_words` | least idle length run, in RX gated words (the TX pauses 256 words around it) |
-| `wake_errors` | checker errors between the two snapshots, summed over lanes and runs |
-| `wake_gate_misses` | lane runs whose gated CKS pulses are not 8 times the idle words |
-| `wake_slip_changes`, `wake_fifo_changes` | lane runs whose slip or FIFO fill changed |
+| `wake_errors` | checker errors between the snapshots, summed over lanes and runs |
+| `wake_gate_misses` | lane runs whose gated CKS cycles are not a non-zero multiple of 64, or more than 8 a word of the pause less two words (a word to spare at each end) |
+| `wake_slip_changes` | lane runs whose checker slip changed |
+| `wake_fifo_changes` | lane runs whose FIFO latency moved by half a word or more |
 | `wake_hopped_lanes`, `wake_hopped_errors` | product lanes that hopped to the even eye in training (DR-18), and their errors over the wakes |
 | `wake_vref_drift_mv`, `wake_skew_drift_ps` | least drift magnitude over the runs |
 
-`tests/test_model_wake.py` checks `wake_figures()` on a known log (`tests/cases/wake_log.txt`), in
-both line orders, and on a missing lane, a garbled record, a repeated line and an empty log.
+`tests/test_model_wake.py` checks `wake_figures()` on a known log of three runs over lanes 0 and 3
+(`tests/cases/wake_log.txt`) in both line orders, the pause rule on nine pauses, and a missing lane,
+a missing run line, a garbled record, FIFO latency and run line, repeated lines and an empty log.
 
 Case `train_half` is case `train` with CTRL[8] set at the restart, so the link is brought up at
 half speed (8 Gb/s); it prints the same figures. The model bench prints them as `half_errors`,
@@ -485,37 +512,46 @@ work together and says nothing of the design's margins:
 | windows | 118 to 124 codes | every lane |
 | build / run wall time | 53 s on two cores / 62 s and 53 s, one core a case (3.5 core-minutes in all) | |
 
-The wake run and the half-speed training have figures on measured parameters from one run by
-hand, on commit 16a40bd at typ:
-`python3 bench/model.py --params P --run-dir /tmp/run_logic/model_typ/run2`, P being a copy of a
-typ parameter file that `bench/measure.py` wrote in the main checkout's run folder
-(`/tmp/ondrel_run/measure/typ`, 927 CPU-s of ngspice) before the idle was built. That file has no
-`gate_delay_ps`, `half_sample_delay_ps` or `half_tx_delay_ps`, so the nominal 6, 18 and 18 ps were
-taken. The bench under the sign-off, which measures its
-own parameters, has not been run on this commit. Model figures:
+The whole model bench with its own block measurements was run by hand at typ on commit 9cc3980:
+`MEASURE_JOBS=2 SIGNOFF_DIR=/work/runs/model/typ2 python3 bench/model.py`. The measurements write
+every parameter but the PI's free dividers and gate retime (`rx_fck4_after_cks_ps`,
+`rx_fck2_after_fck4_ps`, `rx_gate_retime_ckq_ps`), for which the nominal 34, 34 and 20 ps were
+taken. Model figures:
 
 | figure | value |
 |---|---|
-| `errors`, `lanes_trained`, `train_time_us` (case `wake`) | 0, 17, 7.85 |
-| `wake_idle_words` (RX gated words, TX paused 256) | 100 (runs of 100, 101, 102, 103) |
-| `wake_vref_drift_mv`, `wake_skew_drift_ps` | 20, 5 (both signs, two runs each) |
+| `errors`, `lanes_trained`, `train_time_us` (case `wake`) | 0, 17, 7.87 (no lane remapped, windows 118 to 121 codes) |
+| `wake_idle_words`, `wake_long_idle_words` | 256, 10,240 (runs of 256, 256, 512, 512 and 10,240 words) |
+| `wake_pause_misses` | 0 (one pause a run, the checkers held exactly the pause, the timer runs took 1, 2 and 40 blocks) |
+| `wake_vref_drift_mv`, `wake_skew_drift_ps` | 20, 5 |
 | `wake_words` | 10 (every lane and run: 9 held cycles from the TX restart, then no error) |
 | `wake_bits` | 880 (55 words a lane and run) |
-| `wake_errors` | 0 over 4 runs of 16 product lanes |
-| `wake_gate_misses`, `wake_slip_changes`, `wake_fifo_changes` | 0, 0, 0 (fill 2 on one lane, 3 on the others, before and after) |
-| `wake_hopped_lanes`, `wake_hopped_errors` | 9, 0 |
-| `cal_timeout_cases`, `cal_timeout_misses` | 1, 0 |
-| `half_errors` (bench + checkers), `half_lanes_trained`, `half_train_time_us` | 0 + 0, 17, 12.62 |
-| half-speed windows, lane 0's code | 247 to 250 codes of 256, 43 |
-| simulated, wall time | `wake` 20.6 us, 136 s; `caltimeout` 8.5 us, 58 s; `train_half` 14.3 us, 60 s; build 68 s; 6.3 core-minutes in all |
+| `wake_errors` | 0 in 24,288 to 24,928 checked bits a lane and run (123,104 a lane over the five runs, 16 product lanes) |
+| `wake_gate_misses` | 0 (1,920, 3,968 and 81,792 CKS cycles gated for idles of 1, 2 and 40 blocks) |
+| `wake_slip_changes`, `wake_fifo_changes` | 0, 0 (FIFO latencies 1.998 to 2.885 words, none moved by more than 0.011) |
+| `wake_hopped_lanes`, `wake_hopped_errors` | 10, 0 |
+| `cal_timeout_cases`, `cal_timeout_misses` | 1, 0 (slicer 16, lane 8 remapped) |
+| `half_errors` (bench + checkers), `half_lanes_trained`, `half_train_time_us` | 0 + 0, 17, 10.66 |
+| simulated time, CPU time | `wake` 30.4 us, 137 s; `caltimeout` 8.5 us, 60 s; `train_half` 12.3 us, 61 s |
+| `core_minutes` | 19.37 (block measurements 826 CPU-s of ngspice, model build about 78 CPU-s) |
 
-An earlier run of the same command on 3651c48 (wake and caltimeout only) gave the same wake figures
-in 4.2 core-minutes. The wake case costs about 45 CPU-s more than `train` alone (about 70 s), and
-`train_half` about 60 CPU-s, so the two add about 1.8 core-minutes to the bench's model runs. The 9 held cycles are
-the link's latency from the TX restart to the checker, so `wake_words` counts the pipeline and no
-errors. Nine of the 16 product lanes hopped to the even eye in training; in this design the eye
-does not matter to the wake, because each lane samples the parked pad across both ends of the TX
-pause (see Idle and wake in [Logic](logic.md)).
+The machine was busy with other runs. A first run of the same command on eaf3e7b, before the FIFO
+latency replaced the fill (see Idle and wake and half speed in [Design failures](failures.md)),
+took 14.32 core-minutes with 567 CPU-s of ngspice and 118 CPU-s for the wake case, and gave the same
+figures except `wake_fifo_changes` = 5.
+
+The long idle costs little because an idle model mostly counts clocks: the TX, the pad and every
+slicer stand still. On the nominal set, with the build of bc7233d run twice side by side, the wake
+case took 92.0 CPU-s for 18.6 us without the long idle (`wake_runs` = 4) and 106.6 CPU-s for
+30.3 us with it, so its 11.8 us of simulated time cost 14.5 CPU-s. The wake case of 314e633, with
+four idles of one block and a snapshot before and after each, took 121.5 CPU-s for 20.5 us on the
+same set in a bench run at another time. The runs
+now share their snapshots, which saves about 2 us of register reads in active data.
+
+The 9 held cycles are the link's latency from the TX restart to the checker, so `wake_words` counts
+the pipeline and no errors. Ten of the 16 product lanes hopped to the even eye in training; in this
+design the eye does not matter to the wake, because each lane samples the parked pad across both
+ends of the TX pause (see Idle and wake in [Logic](logic.md)).
 
 ## What the model leaves out
 
@@ -550,5 +586,5 @@ pause (see Idle and wake in [Logic](logic.md)).
   10 ps windows are asserted. The lane's gate flop changes exactly on `rx_fck2` rising in the
   RTL, so the model sees none of the logic's launch delay, which the circuit adds to the flop's hold
   window and takes from its setup window. The TX gate's retime flops take no delay of their own.
-- The RX FIFO's pointers are observed only in the wake runs (fill before and after). The logic gives
-  no collision status, so a collision shows only as checker errors after the FIFO.
+- The RX FIFO is observed only in the wake runs (its latency before and after). The logic gives no
+  collision status, so a collision shows only as checker errors after the FIFO.
