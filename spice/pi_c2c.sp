@@ -26,12 +26,14 @@ NT1 ckt c2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ tap pull-d
 NPT2 ctd c1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ dummy: loads c1 as the tap loads c2, so the duty holds
 NT2 ctd c1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ dummy pull-down
 * enable latch, transparent while c1 is low (c2 high)
-NL1 en c2 l vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ latch input gate: en is static, minimum
+NL1 en c2 l vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ latch input gate: the keeper is off while it conducts, so a minimum gate writes l
 NPL1 en c1 l vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ latch input gate, pmos half
 NPL2 enlb l vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ latch inverter: minimum
 NL2 enlb l vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ latch inverter pull-down
-NPL3 l enlb vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper: weak rvt, the input gate overrides it
-NL3 l enlb vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper pull-down: weak rvt
+NPL3 l c2 lkp vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper, on only while the latch holds (c2 low): a ratioed keeper held l at 0.31 V against the retime flop at slow
+NPL5 lkp enlb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper data device, minimum
+NL3 l c1 lkn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper, on only while the latch holds (c1 high)
+NL5 lkn enlb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ keeper data device, minimum
 NPL4 enl enlb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ enl for the NAND: minimum
 NL4 enl enlb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ enl pull-down
 * output gates: ck = NOR(c2, enlb), ckb = NAND(c1, enl)
@@ -51,6 +53,8 @@ Cw_b2 b2 vss {0.15f*wire*cscale}
 Cw_c1 c1 vss {0.15f*wire*cscale}
 Cw_c2 c2 vss {0.15f*wire*cscale}
 Cw_l l vss {0.15f*wire*cscale}
+Cw_lkp lkp vss {0.15f*wire*cscale}
+Cw_lkn lkn vss {0.15f*wire*cscale}
 Cw_enlb enlb vss {0.15f*wire*cscale}
 Cw_enl enl vss {0.15f*wire*cscale}
 Cw_ox ox vss {0.15f*wire*cscale}
