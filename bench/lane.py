@@ -47,7 +47,6 @@ EYE_DT = 0.25e-12      # common grid of both eyes
 N_ALIGN = 10           # samples of each demultiplexer output used once for the alignment
 MULTIPHASE_PJ = 0.03   # stated estimate of the multiphase generator the bench stands in for (DR-13)
 CLOCK_LANE_SHARE = 1 / 17
-TAP_LOAD = "{0.6f*cscale}"     # the gate enable's retime flop on pi_c2c's ungated tap (bench/pi.py)
 
 # Mode decks, beside the full-rate deck, with its trims forced
 HALF_UI = 2 * UI               # 8 Gb/s
@@ -99,7 +98,7 @@ CAL_LINES = ([f"cal_te{k}" for k in range(6, -1, -1)] + [f"cal_to{k}" for k in r
              + ["cal_be", "cal_de", "cal_se1", "cal_se0", "cal_bo", "cal_do", "cal_so1", "cal_so0"])
 
 CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
-         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate"]
+         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate", "ck_dff"]
 
 TX_DIVIDERS = ("xser.xdiv4", "xser.xdiv2")   # ser8's 8->4 and 4->2 GHz dividers
 RX_DIVIDERS = ("xrx.xdiv4", "xrx.xdiv2")     # rx_lane's CKS->4 and 4->2 GHz dividers
@@ -184,7 +183,7 @@ class Lane:
         self.jit = [rng.gauss(0.0, RJ_RMS) for _ in range(n_edges)]
         self.skew = random.Random(SEED_PHASE_SKEW).uniform(0.0, 125e-12)
         rs = random.Random(SEED_DIVIDER_START)
-        self.div_start = {name: rs.randint(0, 1) for name in ("tx4", "tx2", "rx4", "rx2")}
+        self.div_start = {name: rs.randint(0, 1) for name in ("tx4", "tx2", "rx4", "rx2", "fck4", "fck2")}
         self.nbits = 8 * WORDS
         self.victim = prbs.prbs(7, self.nbits, prbs.SEED_VICTIM_PRBS7)
         self.agg1 = prbs.prbs(15, self.nbits + 64, prbs.SEED_NEIGHBOUR1_PRBS15)
@@ -296,20 +295,29 @@ class Lane:
         nets = [f"pc_{k}" for k in keys]     # the code lines; "pc_" keeps them apart from the lines' nets
         for k, n in zip(keys, nets):
             L.append(f"Vc_{k} {n} 0 {'{vdd}' if lines[k] else '0'}")
-        L += self.rx_gate_lines(mode)
+        if mode["kind"] == "wake":
+            L += self.rx_gate_lines(mode)
         L.append(f"Bhen hen 0 V={self.vdd if half else 0.0:.6g}")
         L.append(f"Bhalf_rx half_rx 0 V={self.vdd if half else 0.0:.6g}")
-        L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(nets) + " iref rxen hen half_rx cks cksb ckt vdd_pi 0 pi")
-        L.append(f"Cl_ckt ckt 0 {TAP_LOAD}")
+        L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(nets) + " iref rxen hen half_rx cks cksb ckt ckbt vdd_pi 0 pi")
         L += self.bias_lines()
-        L += self.top_wire(nets + ["iref", "cks", "cksb", "ckt", "rxen", "hen", "half_rx"])
+        L += self.top_wire(nets + ["iref", "cks", "cksb", "ckt", "ckbt", "rxen", "hen", "half_rx"])
         return L
 
+    def fck_lines(self, mode=None):
+        """The lane's free dividers and retime flop on pi_c2c's taps, the logic's gate level held
+        open and its rx_fck2 clock pin a stated capacitance. They drive CKS's gate enable, except in
+        the wake deck, whose XSPICE flop (rx_gate_lines) drives it and leaves their output idle."""
+        wake = (mode or {"kind": "full"})["kind"] == "wake"
+        out = "rxen_free" if wake else "rxen"
+        return ([f"Brxgate rxgate 0 V={self.vdd:.6g}",
+                 f"Xfk ckt ckbt rxgate fck2 {out} vdd_pi 0 rx_fck",
+                 "Cl_fck2 fck2 0 {2f*cscale}"]
+                + self.top_wire(["rxgate", "fck2"] + (["rxen_free"] if wake else [])))
+
     def rx_gate_lines(self, mode):
-        """CKS's gate enable. In the wake deck the retime flop on the ungated tap is an XSPICE flop
-        (launch RETIME_CLK_Q after the tap rises) on a bench request; elsewhere it is held high."""
-        if mode["kind"] != "wake":
-            return [f"Brxen rxen 0 V={self.vdd:.6g}"]
+        """CKS's gate enable in the wake deck: the retime flop on the ungated tap is an XSPICE flop
+        (launch RETIME_CLK_Q after the tap rises) on a bench request."""
         t_off, t_on = mode["rx_request"]
         vdd = self.vdd
         return [f"Brq rq 0 {pwl([(0.0, vdd), (t_off, vdd), (t_off + EDGE, 0.0), (t_on, 0.0), (t_on + EDGE, vdd)])}",
@@ -345,6 +353,9 @@ class Lane:
             L.append(sim.div2_ic("xpi.xh", half_state))
             L.append(sim.div2_ic(RX_DIVIDERS[0], self.div_start["rx4"]))
             L.append(sim.div2_ic(RX_DIVIDERS[1], self.div_start["rx2"], self.div_start["rx4"] == 1))
+            L.append(sim.div2_ic("xfk.xf4", self.div_start["fck4"]))
+            L.append(sim.div2_ic("xfk.xf2", self.div_start["fck2"], self.div_start["fck4"] == 1))
+            L.append(sim.ck_dff_ic("xfk.xr", 1))
         return L
 
     def pi_start_lines(self, code, half=False):
@@ -354,7 +365,7 @@ class Lane:
         until it has."""
         name = f"lane_pi_start_{code}" + ("_half" if half else "")
         body = ["Vckrx ckrx 0 0"] + self.phase_lines() + self.pi_lines(code, {"kind": "half" if half else "full"}) + [
-            "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
+            f"Brxen rxen 0 V={self.vdd:.6g}", "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
         deck = "\n".join([
             f"* Ondrel lane bench: start state of the PI at code {code}", self.pre,
             ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),
@@ -377,7 +388,8 @@ class Lane:
             f"* Ondrel lane bench: {title}", self.pre_mismatch if mismatch else self.pre,
             ".include " + str(sim.ROOT / "bench" / "channel.sp"),
             ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),
-            *[".include " + str(sim.ROOT / "spice" / f) for f in ("tx_clk.sp", "ser8.sp", "pi.sp", "rx_lane.sp")],
+            *[".include " + str(sim.ROOT / "spice" / f) for f in ("tx_clk.sp", "ser8.sp", "pi.sp", "rx_lane.sp",
+                                                                   "rx_fck.sp")],
             *self.supplies(), *self.clock_lines(), *body,
             "* 10 Gohm from every node to ground: the OSDI devices add no gmin, and the nodes",
             "* between two off switches (slicer trim stacks) would float",
@@ -425,7 +437,7 @@ class Lane:
 
     def body(self, code, data_times, t_first, phases, vvp):
         return (self.tx_lines(data_times, t_first) + self.fclk_lines() + self.channel_lines()
-                + self.phase_lines() + self.pi_lines(code) + self.rx_lines()
+                + self.phase_lines() + self.pi_lines(code) + self.rx_lines() + self.fck_lines()
                 + self.cal_lines(phases, vvp) + self.search_lines(phases)
                 + self.ic_lines() + self.pi_start_lines(code))
 
@@ -436,7 +448,7 @@ class Lane:
                                      for side in "eo" for k in range(7)]
         forced += self.top_wire(["cal"] + [f"t{side}{k}" for side in "eo" for k in range(7)])
         return (self.tx_lines(data_times, t_first, mode) + self.fclk_lines() + self.channel_lines()
-                + self.phase_lines() + self.pi_lines(code, mode) + self.rx_lines() + forced
+                + self.phase_lines() + self.pi_lines(code, mode) + self.rx_lines() + self.fck_lines(mode) + forced
                 + self.ic_lines(half_state=mode.get("state", 0)) + pi_start)
 
     def tstop(self):

@@ -16,7 +16,7 @@ from pi_code import N_CODES  # noqa: E402
 UI = 62.5e-12
 TCK = 2 * UI
 CELLS = ["div2", "ser2", "tx_drv", "clk_rx", "rx_vref", "rx_slicer", "rx_demux2",
-         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate"]
+         "pi_subset", "pi_avg", "pi_c2c", "pi_bias", "ck_mux2", "ck_gate", "ck_dff"]
 WL = "{0.15f*wire*cscale}"
 WORKERS = 3
 # Largest time step, as the lane deck's (bench/lane.py). The PI table keeps 1 ps: at 1.25 ps its

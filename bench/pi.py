@@ -19,7 +19,7 @@ T_SEL = 20e-12            # se/so move this long after the t lines in the sweep
 CHUNKS = 4                # sweep decks side by side, 64 codes each
 CHUNK_FIRST = 16          # first code of the first deck: 16 codes from either subset's boundary
 SEED = 20261219           # fixed seed of the unknown skew
-CELLS = ["pi_subset", "pi_avg", "pi_c2c", "pi_bias", "div2", "ck_mux2"]
+CELLS = ["pi_subset", "pi_avg", "pi_c2c", "pi_bias", "div2", "ck_mux2", "ck_dff"]
 LINES = ([f"ta{i}" for i in range(64)] + ["sea", "soa"] + [f"tb{i}" for i in range(64)] + ["seb", "sob"])
 PHASES = ["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"]
 
@@ -52,18 +52,23 @@ def pwl_sources(events, vdd):
     return "\n".join(out)
 
 
-# the gate enable's retime flop on pi_c2c's ungated tap: a stated clock pin load
-TAP_LOAD = "Cl_ckt ckt vss {0.6f*cscale}"
+# the free dividers and the gate's retime flop on pi_c2c's taps (spice/rx_fck.sp), and the logic's
+# rx_fck2 clock pin as a stated capacitance: a clock tree's first buffer and its wire
+FREE_CHAIN = """xfk ckt ckbt gate fck2 en vddpi vss rx_fck
+Cl_fck2 fck2 vss {2f*cscale}"""
+GATE_OPEN = "Vgate gate vss {vdd}"
 
 
-def deck_lines(skew, vdd, extra_lines, events, tstop, name, probes, include_hier=True, tmax=1e-12, hen=0, half=0):
-    """Deck body after the preamble. hen enables the post-PI divider, half selects it."""
+def deck_lines(skew, vdd, extra_lines, events, tstop, name, probes, include_hier=True, tmax=1e-12, hen=0, half=0,
+               gate=GATE_OPEN):
+    """Deck body after the preamble. hen enables the post-PI divider, half selects it; `gate` drives
+    the logic's gate level into the retime flop (held open by default)."""
     ta = " ".join(f"ta{i}" for i in range(64))
     tb = " ".join(f"tb{i}" for i in range(64))
-    top = ["ckrx", "iref", "en", "hen", "half", "cks", "cksb", "ckt"] + PHASES + LINES
+    top = ["ckrx", "iref", "en", "hen", "half", "cks", "cksb", "ckt", "ckbt", "gate", "fck2"] + PHASES + LINES
     inc = ""
     if include_hier:
-        inc = f".include {ROOT / 'spice' / 'pi.sp'}\n.include {ROOT / 'bench' / 'phase_src.sp'}\n"
+        inc = "".join(f".include {ROOT / f}\n" for f in ("spice/pi.sp", "spice/rx_fck.sp", "bench/phase_src.sp"))
     wl = "\n".join(f"Cw_{n} {n} vss {{0.15f*wire*cscale}}" for n in top)
     probe = " ".join(probes)
     return f"""{inc}
@@ -73,14 +78,17 @@ Vss vss 0 0
 Vck ckrx vss PULSE(0 {{vdd}} 0 15p 15p 47.5p 125p)
 xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd vss phase_src skew={skew:.6g} tbase=20p
 xib iref vdd vss bias_src ibias=20u rout=50k
-Ven en vss {{vdd}}
+{gate}
 Vhen hen vss {"{vdd}" if hen else 0}
 Vhalf half vss {"{vdd}" if half else 0}
-{TAP_LOAD}
 * the PI's supply through a 0 V probe: ngspice 45 replaces an X-line node named like a .param
-* (vdd) by the parameter's value beyond the line's 100th node, and pi has 150 ports
+* (vdd) by the parameter's value beyond the line's 100th node, and pi has 151 ports
 Vpi vddpi vdd 0
-xpi p0 p45 p90 p135 n0 n45 n90 n135 {ta} sea soa {tb} seb sob iref en hen half cks cksb ckt vddpi vss pi
+xpi p0 p45 p90 p135 n0 n45 n90 n135 {ta} sea soa {tb} seb sob iref en hen half cks cksb ckt ckbt vddpi vss pi
+{FREE_CHAIN}
+* 1 Gohm from every node: at fast the free dividers, clocked by the taps' mid-rail operating
+* point, leave the operating point singular without it; it moves CKS by under 0.002 ps at typ
+.option rshunt=1e9
 {extra_lines}
 * wire loads of the deck's own nets
 {wl}

@@ -301,6 +301,14 @@ def div2_ic(inst, state, clock_high=False):
             f"v({inst}.mst)={v(m)} v({inst}.mstb)={v(1 - m)}")
 
 
+def ck_dff_ic(inst, state):
+    """.ic line that starts flop `inst` (spice/ck_dff.sp) holding q = state with d = state, so it is
+    consistent with either clock level: the slave holds q and the master follows d."""
+    v = lambda b: "{vdd}" if b else "0"  # noqa: E731
+    return (f".ic v({inst}.slv)={v(state)} v({inst}.slvb)={v(1 - state)} "
+            f"v({inst}.mst)={v(1 - state)} v({inst}.mstb)={v(state)}")
+
+
 def figure(name, value):
     """Print a figure as signoff reads it: 'name = number'."""
     print(f"{name} = {value:.6g}")

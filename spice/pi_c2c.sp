@@ -1,6 +1,6 @@
 * pi_c2c: CML to CMOS converter with a glitch-free clock gate
 
-.subckt pi_c2c ip in en ck ckb ckt vdd vss
+.subckt pi_c2c ip in en ck ckb ckt ckbt vdd vss
 * AC coupling and self-biased input inverters
 Cc1 ip a1 {20f*cscale} $ coupling: about 5x the inverter gate, so 80 % of the swing reaches a1
 Cc2 in a2 {20f*cscale} $ matched to Cc1
@@ -20,11 +20,11 @@ NP3 c1 b1 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ restoring i
 N3 c1 b1 vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ restoring inverter pull-down
 NP4 c2 b2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ matched to NP3
 N4 c2 b2 vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ matched to N3
-* ungated tap for the gate enable's retime, in phase with ck, and its matched dummy on c1
-NPT1 ckt c2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ tap: minimum, drives one retime flop's clock pin
-NT1 ckt c2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ tap pull-down, minimum
-NPT2 ctd c1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ dummy: loads c1 as the tap loads c2, so the duty holds
-NT2 ctd c1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ dummy pull-down
+* ungated taps: ckt in phase with ck (from c2), ckbt with ckb (from c1)
+NPT1 ckt c2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ tap: 2 fins give 7 ps edges into a free div2's clock pins at slow, with room for a ck_dff
+NT1 ckt c2 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ tap pull-down: 2 fins, 5 ps falls at slow
+NPT2 ckbt c1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ matched to NPT1, so c1 and c2 carry one load and the duty holds
+NT2 ckbt c1 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ matched to NT1
 * enable latch, transparent while c1 is low (c2 high)
 NL1 en c2 l vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ latch input gate: the keeper is off while it conducts, so a minimum gate writes l
 NPL1 en c1 l vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mm,1)} $ latch input gate, pmos half
@@ -59,5 +59,4 @@ Cw_enlb enlb vss {0.15f*wire*cscale}
 Cw_enl enl vss {0.15f*wire*cscale}
 Cw_ox ox vss {0.15f*wire*cscale}
 Cw_ax ax vss {0.15f*wire*cscale}
-Cw_ctd ctd vss {0.15f*wire*cscale}
 .ends pi_c2c
