@@ -2,13 +2,13 @@
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: setup lane model measure logic flow tests test wire2x crossed pi channel tx rx clk_rx slicer trim_bits budget clean
+.PHONY: setup lane model measure logic flow tests test wire2x crossed pi rx_gate channel tx rx clk_rx slicer trim_bits budget clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
 
 # main job: the transistor lane at typ on the code the logic found on the model
-lane model measure pi channel tx rx clk_rx slicer trim_bits: setup
+lane model measure pi rx_gate channel tx rx clk_rx slicer trim_bits: setup
 	$(PYTHON) bench/$@.py
 
 logic:
