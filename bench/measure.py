@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sim  # noqa: E402
 import pi as pibench  # noqa: E402
+import rx_gate  # noqa: E402
 from pi_code import N_CODES  # noqa: E402
 
 UI = 62.5e-12
@@ -37,6 +38,9 @@ CKS_RAMP = 12.5e-12           # ideal CKS/CKSB of the rx_lane deck (bench/rx.py'
 PI_STEP = 4
 PI_SUBSET_SPAN = 32
 CKS_EDGE_PERIODS = 4          # CKS periods of the edges deck after the PI's start
+# While pi_c2c settles, the retime flop's data follows rx_fck2 over this window, so that its
+# output toggles (and stops CKS) before the edges are measured; the deck grows by nothing.
+RETIME_WINDOW = (0.45e-9, 0.95e-9)
 
 # step responses
 STEP_DT = 1e-12
@@ -517,18 +521,32 @@ def lane_clock_load(c_cks, c_cksb):
 
 def deck_cks_edges(run, c_cks, c_cksb):
     """CKS's 20-80 % rise and fall times (medians) at code 0 with the lane's clock load, from a
-    short PI deck, so that the slicer decks need not wait for the whole table; and the delay of
-    the slicers' clock (the full-rate mux) after pi_c2c's CKS."""
+    short PI deck, so that the slicer decks need not wait for the whole table; the delay of the
+    slicers' clock (the full-rate mux) after pi_c2c's CKS; and the free chain's parameters."""
     from pi_code import decode
     vdd = run.vdd
     ev = [(0.0, decode(0), "t"), (0.0, decode(0), "s")]
     tstop = pibench.T_START + CKS_EDGE_PERIODS * TCK
+    w0, w1 = RETIME_WINDOW
+    gate = (f"Bgate gate vss V={vdd:.6g}-({vdd:.6g}-v(fck2))*pwl(time, 0, 0, {w0:.6g}, 0, {w0 + 10e-12:.6g}, 1, "
+            f"{w1:.6g}, 1, {w1 + 10e-12:.6g}, 0)")
     body = pibench.deck_lines(0.0, vdd, lane_clock_load(c_cks, c_cksb), ev, tstop, "cks_edges",
-                              ["v(cks)", "v(xpi.ckp)"], tmax=PI_MAX_STEP)
+                              ["v(cks)", "v(xpi.ckp)", "v(ckt)", "v(xfk.fck4)", "v(fck2)", "v(gate)", "v(en)"],
+                              tmax=PI_MAX_STEP, gate=gate)
     run.run("cks_edges", f"* CKS edges at code 0 (bench/measure.py)\n{run.pre}" + body)
     t, v = run.data("cks_edges.dat")
     rise, fall = cks_edge_extract(t, v[:, 0], vdd, pibench.T_START)
-    return rise, fall, full_rate_delay(t, v[:, 1], v[:, 0], vdd, pibench.T_START)
+    return rise, fall, full_rate_delay(t, v[:, 1], v[:, 0], vdd, pibench.T_START), free_chain_extract(t, v, vdd)
+
+
+def free_chain_extract(t, v, vdd):
+    """The free chain's parameters from the CKS edges deck's vectors (cks, ckp, ckt, fck4, fck2,
+    gate, en), from pi_c2c's settling on."""
+    try:
+        return rx_gate.free_chain_params(t, v[:, 0], v[:, 2], v[:, 3], v[:, 4], v[:, 5], v[:, 6], vdd,
+                                         pibench.T_START)
+    except rx_gate.GateError as e:
+        raise MeasureError(f"free chain: {e}")
 
 
 def cks_edge_extract(t, cks, vdd, t_from):
@@ -1412,6 +1430,7 @@ def measure(run_dir):
     p["slicer_noise_mv"] = noise_mv
     p["rx_ck4_after_cks_ps"] = div["rx_ck4_after_cks_ps"]
     p["cks_after_ckp_ps"] = cks_edges[2] * 1e12
+    p.update(cks_edges[3])
     p["half_sample_delay_ps"] = half[0] * 1e12
     p["half_odd_sample_delay_ps"] = half[1] * 1e12
     p["gate_delay_ps"] = txc[0] * 1e12
@@ -1426,6 +1445,9 @@ def measure(run_dir):
              f"{pi['cks_fall_2080'] * 1e12:.2f} ps; p0 delay spread over the table {pi['p0_spread'] * 1e12:.3f} ps")
     run.note(f"slicers' clock {cks_edges[2] * 1e12:.2f} ps after pi_c2c's CKS at full rate; at half speed "
              f"{half[0] * 1e12:.2f} ps (even) and {half[1] * 1e12:.2f} ps (odd) later")
+    run.note(f"free chain: fck4 {cks_edges[3]['rx_fck4_after_cks_ps']:.2f} ps after CKS, fck2 "
+             f"{cks_edges[3]['rx_fck2_after_fck4_ps']:.2f} ps after fck4, the retime flop's clock to output "
+             f"{cks_edges[3]['rx_gate_retime_ckq_ps']:.2f} ps")
     run.note(f"ser8 q 20-80 %: rise {ser['_ser_edge_rise_ps']:.2f} ps, fall {ser['_ser_edge_fall_ps']:.2f} ps; "
              f"demultiplexer outputs rise {rx['_rx_q_rise_ps']:.2f} ps, fall {rx['_rx_q_fall_ps']:.2f} ps after ck2")
     run.note(f"slicer noise: {noise['s'][np.searchsorted(noise['f'], 1e9)] * 1e9:.2f} nV/rtHz at 1 GHz, pair current "

@@ -191,6 +191,7 @@ def nominal_params():
         p[f"slicer_trim_neg_mv.{k}"] = round(-1.5 * 2**k * (1 + 0.02 * (k - 2)), 4)
         p[f"slicer_trim_pos_mv.{k}"] = round(1.45 * 2**k * (1 + 0.015 * (k - 3)), 4)
     p.update(rx_ck4_after_cks_ps=34.0, rx_ck2_after_ck4_ps=34.0, rx_q_after_ck2_ps=18.0)
+    p.update(rx_fck4_after_cks_ps=3.0, rx_fck2_after_fck4_ps=25.0, rx_gate_retime_ckq_ps=10.0)
     p.update(NOMINAL_ONLY)
     return {k: (round(v, 6) if isinstance(v, float) else v) for k, v in p.items()}
 

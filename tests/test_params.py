@@ -35,6 +35,7 @@ NAMES = {
     "ser_ckrise_fall_short_ps", "ser_ckfall_rise_long_ps", "ser_ckfall_fall_long_ps", "ser_ckrise_rise_long_ps",
     "ser_ckrise_fall_long_ps", "drv_strength",
     "half_sample_delay_ps", "half_odd_sample_delay_ps", "gate_delay_ps", "half_tx_delay_ps", "cks_after_ckp_ps",
+    "rx_fck4_after_cks_ps", "rx_fck2_after_fck4_ps", "rx_gate_retime_ckq_ps",
 }
 # measured names that the model's nominal set may lack (the mode delays, nominal in bench/model.py)
 MODE_NAMES = {"half_sample_delay_ps", "half_odd_sample_delay_ps", "gate_delay_ps", "half_tx_delay_ps",
@@ -160,7 +161,8 @@ def stand_in_decks(settle, calls):
         "pulse_extract": pulses,
         "deck_clock": lambda run: clock,
         "deck_pi": pi_deck,
-        "deck_cks_edges": lambda run, c_cks, c_cksb: (17.21 * PS, 17.13 * PS, 20.3 * PS),
+        "deck_cks_edges": lambda run, c_cks, c_cksb: (17.21 * PS, 17.13 * PS, 20.3 * PS, {
+            "rx_fck4_after_cks_ps": 3.04, "rx_fck2_after_fck4_ps": 25.19, "rx_gate_retime_ckq_ps": 9.88}),
         "deck_cks_half": lambda run, c_cks, c_cksb, full: calls.update(half_full=full) or (23.3 * PS, 14.0 * PS),
         "deck_tx_clock": lambda run: (20.1 * PS, 17.6 * PS),
         "deck_steps": steps,
@@ -222,6 +224,8 @@ class Measure(unittest.TestCase):
         self.assertAlmostEqual(p["gate_delay_ps"], 20.1, places=6)
         self.assertAlmostEqual(p["half_tx_delay_ps"], 17.6, places=6)
         self.assertAlmostEqual(p["cks_after_ckp_ps"], 20.3, places=6)
+        self.assertEqual((p["rx_fck4_after_cks_ps"], p["rx_fck2_after_fck4_ps"], p["rx_gate_retime_ckq_ps"]),
+                         (3.04, 25.19, 9.88))
 
     def test_decks_get_the_results_they_need(self):
         p, calls = self.measure((400, 380, 300, 290, 310, 320))

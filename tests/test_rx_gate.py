@@ -4,6 +4,8 @@ import unittest
 
 import numpy as np
 
+import measure
+import pi as pibench
 import rx_gate
 from test_edges import PS, TCK, VDD, clock_pts, on_grid
 
@@ -275,6 +277,39 @@ class Margins(unittest.TestCase):
         self.assertAlmostEqual(m["stage1_hold_margin_ps"], 25 + 0 + 18, places=6)
         self.assertAlmostEqual(m["stage2_setup_margin_ps"], 125 - 30 - 36, places=6)
         self.assertAlmostEqual(m["stage2_hold_margin_ps"], 32 + 20, places=6)
+
+
+class FreeChainParams(unittest.TestCase):
+    """The block measurements' free-chain parameters from the CKS edges deck's vectors."""
+
+    def vectors(self, ckq=10 * PS):
+        n = 16
+        c = free_chain(n, t_tap0=pibench.T_START - 10 * TCK)
+        f4 = np.sort(np.concatenate([c["f4r"], c["f4f"]]))
+        f2 = np.sort(np.concatenate([c["f2r"], c["f2f"]]))
+        # the gate level follows rx_fck2 over two of its edges, the flop's output ckq after the next fck4 rise
+        g = [f2[1], f2[2]]
+        e = [c["f4r"][c["f4r"] > x][0] + ckq for x in g]
+        t_end = c["taps"][-1] + TCK
+        sig = [wave(c["cks_r"], c["cks_r"] + TCK / 2, t_end), wave(c["ckp_r"], c["ckp_r"] + TCK / 2, t_end),
+               wave(c["taps"], c["taps"] + TCK / 2, t_end), wave(f4[0::2], f4[1::2], t_end),
+               wave(f2[0::2], f2[1::2], t_end), wave([g[1]], [g[0]], t_end, start_high=True),
+               wave([e[1]], [e[0]], t_end, start_high=True)]
+        t, v = on_grid(sig, t_end)
+        return t, np.column_stack(v)
+
+    def test_known_answer(self):
+        t, v = self.vectors()
+        p = measure.free_chain_extract(t, v, VDD)
+        self.assertAlmostEqual(p["rx_fck4_after_cks_ps"], 9, places=6)
+        self.assertAlmostEqual(p["rx_fck2_after_fck4_ps"], 25, places=6)
+        self.assertAlmostEqual(p["rx_gate_retime_ckq_ps"], 10, places=6)
+
+    def test_no_clean_capture_fails(self):
+        t, v = self.vectors()
+        v[:, 6] = VDD
+        with self.assertRaises(measure.MeasureError):
+            measure.free_chain_extract(t, v, VDD)
 
 
 if __name__ == "__main__":
