@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Bench `rx_gate`: the lane's free clocks on pi_c2c's taps, the gate enable's retime and its windows."""
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -47,6 +48,19 @@ WINDOW_PROBES = ["v(ckt)", "v(xfk.fck4)", "v(en)", "v(ckp)", "v(gate)", "v(fck2)
 
 class GateError(ValueError):
     pass
+
+
+SAVED = {"measure_only": False}
+
+
+def run(d, name, deck):
+    """Run a deck, or with --measure-only take the one saved in the run folder."""
+    if SAVED["measure_only"]:
+        if not (Path(d) / f"{name}.dat").exists():
+            sim.fail(f"{Path(d) / name}.dat is missing: no saved run of deck {name} to measure")
+        sim.account_saved(d, name)
+    else:
+        sim.run(d, name, deck)
 
 
 def need(cond, msg):
@@ -109,17 +123,19 @@ def clock_stop(rises, period):
 
 
 def pulse_times(rises, falls, stop=None):
-    """High times (rise to next fall) and low times (fall to next rise), leaving out the low time
-    that spans `stop` (the last rise before it, the first after it)."""
+    """High times (rise to next fall) and low times (fall to next rise), leaving out the two that
+    meet `stop` (the last rise before it, the first after it): the high from its first edge and the
+    low into its second. One of them holds the stopped level, which a divider behind the gate may
+    hold high."""
     rises, falls = np.asarray(rises, float), np.asarray(falls, float)
     high, low = [], []
     for r in rises:
         f = falls[falls > r]
-        if len(f):
+        if len(f) and not (stop and r == stop[0]):
             high.append(f[0] - r)
     for f in falls:
         r = rises[rises > f]
-        if len(r) and not (stop and stop[0] < f < stop[1]):
+        if len(r) and not (stop and r[0] == stop[1]):
             low.append(r[0] - f)
     need(high and low, "no whole pulse to measure")
     return np.array(high), np.array(low)
@@ -289,7 +305,7 @@ def gate_deck(d, pre, vdd, skew, name, code, launch, half):
     ev = [(0.0, decode(code), "t"), (0.0, decode(code), "s")]
     body = pibench.deck_lines(skew, vdd, pibench.DEFAULT_LOAD, ev, GATE_TSTOP, name, GATE_PROBES,
                               hen=int(half), half=int(half), gate=logic_lines(vdd, launch))
-    sim.run(d, name, f"* lane gate held {HOLD_FCK2} rx_fck2 cycles at code {code} (bench/rx_gate.py)\n{pre}{body}")
+    run(d, name, f"* lane gate held {HOLD_FCK2} rx_fck2 cycles at code {code} (bench/rx_gate.py)\n{pre}{body}")
     return sim.wrdata(Path(d) / f"{name}.dat")
 
 
@@ -330,10 +346,11 @@ echo {sim.DONE}
 """
 
 
-def pwl_toggles(vdd, changes, start_high=True):
-    """A PWL source's points: a level that toggles at each change time (50 % point), starting high."""
-    level = 1 if start_high else 0
-    pts = [(0.0, level)]
+def pwl_toggles(vdd, changes, rise_at=None):
+    """A PWL source's points: a level that toggles at each change time (50 % point), high from the
+    start, or from rise_at when given."""
+    level = 1
+    pts = [(0.0, level)] if rise_at is None else [(0.0, 0), (rise_at, 0), (rise_at + TRIAL_RAMP, 1)]
     for c in changes:
         pts += [(c - TRIAL_RAMP / 2, level), (c + TRIAL_RAMP / 2, 1 - level)]
         level = 1 - level
@@ -345,7 +362,7 @@ def window_clock(d, pre, vdd):
     name = "win_clock"
     tstop = WINDOW_SETTLE + 8 * TCK
     deck = c2c_deck(False, "", "Vgate gate vss {vdd}", tstop, name)
-    sim.run(d, name, f"* pi_c2c on an ideal drive, no trial (bench/rx_gate.py)\n{pre}{deck}")
+    run(d, name, f"* pi_c2c on an ideal drive, no trial (bench/rx_gate.py)\n{pre}{deck}")
     t, v = sim.wrdata(Path(d) / f"{name}.dat")
     ckt = sim.crossings(t, v[:, 0], vdd / 2, +1)
     fck4 = sim.crossings(t, v[:, 1], vdd / 2, +1)
@@ -371,7 +388,7 @@ def flop_window(d, pre, vdd, fck4_ref):
     changes = edges + offsets
     tstop = changes[-1] + 4 * TCK
     deck = c2c_deck(False, "", f"Vgate gate vss PWL({pwl_toggles(vdd, changes)})", tstop, name)
-    sim.run(d, name, f"* retime flop's window, {len(changes)} trials (bench/rx_gate.py)\n{pre}{deck}")
+    run(d, name, f"* retime flop's window, {len(changes)} trials (bench/rx_gate.py)\n{pre}{deck}")
     t, v = sim.wrdata(Path(d) / f"{name}.dat")
     f4 = sim.crossings(t, v[:, 1], vdd / 2, +1)
     en = v[:, 2]
@@ -407,9 +424,10 @@ def latch_window(d, pre, vdd, ckt_ref, half):
     taps = periodic(ckt_ref, TCK, WINDOW_SETTLE, 3 * len(offsets))[0::3]
     changes = taps + offsets
     tstop = changes[-1] + 4 * TCK
-    deck = c2c_deck(half, f"Ven en vss PWL({pwl_toggles(vdd, changes)})", "Vgate gate vss {vdd}", tstop, name,
-                    en_net="enr")
-    sim.run(d, name, f"* pi_c2c's gate latch window, {len(changes)} trials (bench/rx_gate.py)\n{pre}{deck}")
+    # en rises just after the operating point: with the gate open there, the operating point fails at fast
+    deck = c2c_deck(half, f"Ven en vss PWL({pwl_toggles(vdd, changes, rise_at=20e-12)})", "Vgate gate vss {vdd}",
+                    tstop, name, en_net="enr")
+    run(d, name, f"* pi_c2c's gate latch window, {len(changes)} trials (bench/rx_gate.py)\n{pre}{deck}")
     t, v = sim.wrdata(Path(d) / f"{name}.dat")
     ckt = sim.crossings(t, v[:, 0], vdd / 2, +1)
     ckp = v[:, 3]
@@ -460,6 +478,7 @@ def gate_figures(t, v, vdd, half, launch):
     high, low = pulse_times(cks_r, cks_f, cks[:2])
     rh, rl = pulse_times(ckp_r, ckp_f, root[:2])
     f["min_high_ps"], f["max_high_ps"], f["min_low_ps"] = high.min() * 1e12, high.max() * 1e12, low.min() * 1e12
+    f["stopped_high"] = int(cks_f[cks_f > cks[0]][0] > cks[0] + period)
     f["runt_pulses"] = runts(high, low, period) + runts(rh, rl, TCK)
     launches = [gf[0] - latest(f2r, gf[0]), gr[0] - latest(f2r, gr[0])]
     need(abs(np.mean(launches) - launch) < 3e-12, "the logic stand-in launched off its stated delay")
@@ -499,8 +518,11 @@ def margins(gates, flop, latches):
 
 
 def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--measure-only", action="store_true", help="measure the decks already in the run folder")
+    SAVED["measure_only"] = ap.parse_args().measure_only
     sim.background()
-    sim.check_tools(["numpy"])
+    sim.check_tools(["numpy"], simulator=not SAVED["measure_only"])
     d = sim.run_dir(f"/tmp/ondrel_run/rx_gate/{sim.corner()}")
     pre = sim.preamble(d, CELLS)
     vdd = sim.corner_value("vdd")

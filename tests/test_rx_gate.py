@@ -125,7 +125,16 @@ class Stops(unittest.TestCase):
         high, low = rx_gate.pulse_times(r, f, (r[4], r[5]))
         np.testing.assert_allclose(high, 60 * PS, atol=1e-18)
         np.testing.assert_allclose(low, 65 * PS, atol=1e-18)
-        self.assertEqual(len(low), 8)
+        self.assertEqual((len(high), len(low)), (9, 8))
+
+    def test_pulse_times_leave_out_a_stop_held_high(self):
+        r = 2 * TCK * np.concatenate([np.arange(5), np.arange(38, 43)])
+        f = r + TCK
+        f[4] = r[5] - TCK
+        high, low = rx_gate.pulse_times(r, f, (r[4], r[5]))
+        np.testing.assert_allclose(high, TCK, atol=1e-18)
+        np.testing.assert_allclose(low, TCK, atol=1e-18)
+        self.assertEqual((len(high), len(low)), (9, 8))
 
     def test_runts_counts_each_short_side(self):
         self.assertEqual(rx_gate.runts([62.5 * PS, 60 * PS], [62.5 * PS], TCK), 0)
@@ -155,6 +164,7 @@ class GateDeck(unittest.TestCase):
         self.assertAlmostEqual(f["rx_gate_retime_ckq_ps"], 10, places=6)
         self.assertAlmostEqual(f["rx_fck4_after_cks_ps"], 9, places=6)
         self.assertAlmostEqual(f["min_high_ps"], 62.5, places=6)
+        self.assertEqual(f["stopped_high"], 0)
 
     def test_stop_of_another_length_is_reported(self):
         t, v = gate_deck_vectors(stop_len=63)
