@@ -528,8 +528,9 @@ def deck_cks_edges(run, c_cks, c_cksb):
     ev = [(0.0, decode(0), "t"), (0.0, decode(0), "s")]
     tstop = pibench.T_START + CKS_EDGE_PERIODS * TCK
     w0, w1 = RETIME_WINDOW
+    # pwl() extends its last segment past its last point: the point 1 s on holds the window closed
     gate = (f"Bgate gate vss V={vdd:.6g}-({vdd:.6g}-v(fck2))*pwl(time, 0, 0, {w0:.6g}, 0, {w0 + 10e-12:.6g}, 1, "
-            f"{w1:.6g}, 1, {w1 + 10e-12:.6g}, 0)")
+            f"{w1:.6g}, 1, {w1 + 10e-12:.6g}, 0, 1, 0)")
     body = pibench.deck_lines(0.0, vdd, lane_clock_load(c_cks, c_cksb), ev, tstop, "cks_edges",
                               ["v(cks)", "v(xpi.ckp)", "v(ckt)", "v(xfk.fck4)", "v(fck2)", "v(gate)", "v(en)"],
                               tmax=PI_MAX_STEP, gate=gate)
@@ -569,7 +570,8 @@ def deck_pi(run, c_cks, c_cksb, codes=None, skew=0.0, load=None, name="pi_table"
     tstop = pibench.T_START + len(codes) * pibench.T_CODE
     if load is None:
         load = lane_clock_load(c_cks, c_cksb)
-    body = pibench.deck_lines(skew, vdd, load, ev, tstop, name, ["v(cks)", "v(p0)", "v(ckrx)"], tmax=tmax)
+    body = pibench.deck_lines(skew, vdd, load, ev, tstop, name, ["v(cks)", "v(p0)", "v(ckrx)"], tmax=tmax,
+                              free_chain=False)
     run.run(name, f"* PI table (bench/measure.py)\n{run.pre}" + body)
     t, v = run.data(f"{name}.dat")
     starts = [pibench.T_START + i * pibench.T_CODE + TCK for i in range(len(codes))]
@@ -637,7 +639,7 @@ def deck_cks_half(run, c_cks, c_cksb, full):
     ev = [(0.0, decode(0), "t"), (0.0, decode(0), "s")]
     tstop = pibench.T_START + HALF_PERIODS * TCK
     body = pibench.deck_lines(0.0, vdd, lane_clock_load(c_cks, c_cksb), ev, tstop, "cks_half",
-                              ["v(xpi.ckp)", "v(cks)", "v(cksb)"], tmax=PI_MAX_STEP, hen=1, half=1)
+                              ["v(xpi.ckp)", "v(cks)", "v(cksb)"], tmax=PI_MAX_STEP, hen=1, half=1, free_chain=False)
     run.run("cks_half", f"* slicers' clocks at half speed, code 0 (bench/measure.py)\n{run.pre}" + body)
     t, v = run.data("cks_half.dat")
     return half_rate_delays(t, v[:, 0], [v[:, 1], v[:, 2]], vdd, pibench.T_START, full)

@@ -57,15 +57,24 @@ def pwl_sources(events, vdd):
 FREE_CHAIN = """xfk ckt ckbt gate fck2 en vddpi vss rx_fck
 Cl_fck2 fck2 vss {2f*cscale}"""
 GATE_OPEN = "Vgate gate vss {vdd}"
+# The long decks put the free chain's measured switched capacitance on the taps instead: 0.48 fF a
+# tap at typ (0.42 at slow, 0.56 at fast; bench rx_gate, tap_load_ff). Its 101 devices add about a
+# sixth to the sweep's, and the table moves by under 0.07 deg of INL with the real chain in place
+# (doc/blocks.md, pi). The gate is then held open at pi's en.
+TAP_LOADS = """Cl_ckt ckt vss {0.48f*cscale}
+Cl_ckbt ckbt vss {0.48f*cscale}
+Ven en vss {vdd}"""
 
 
 def deck_lines(skew, vdd, extra_lines, events, tstop, name, probes, include_hier=True, tmax=1e-12, hen=0, half=0,
-               gate=GATE_OPEN):
+               gate=GATE_OPEN, free_chain=True):
     """Deck body after the preamble. hen enables the post-PI divider, half selects it; `gate` drives
-    the logic's gate level into the retime flop (held open by default)."""
+    the logic's gate level into the retime flop (held open by default). free_chain=False puts the
+    chain's stated load on the taps in its place."""
     ta = " ".join(f"ta{i}" for i in range(64))
     tb = " ".join(f"tb{i}" for i in range(64))
-    top = ["ckrx", "iref", "en", "hen", "half", "cks", "cksb", "ckt", "ckbt", "gate", "fck2"] + PHASES + LINES
+    top = ["ckrx", "iref", "en", "hen", "half", "cks", "cksb", "ckt", "ckbt"] + (["gate", "fck2"] if free_chain else [])
+    top += PHASES + LINES
     inc = ""
     if include_hier:
         inc = "".join(f".include {ROOT / f}\n" for f in ("spice/pi.sp", "spice/rx_fck.sp", "bench/phase_src.sp"))
@@ -78,14 +87,14 @@ Vss vss 0 0
 Vck ckrx vss PULSE(0 {{vdd}} 0 15p 15p 47.5p 125p)
 xph ckrx p0 p45 p90 p135 n0 n45 n90 n135 vdd vss phase_src skew={skew:.6g} tbase=20p
 xib iref vdd vss bias_src ibias=20u rout=50k
-{gate}
+{gate if free_chain else ""}
 Vhen hen vss {"{vdd}" if hen else 0}
 Vhalf half vss {"{vdd}" if half else 0}
 * the PI's supply through a 0 V probe: ngspice 45 replaces an X-line node named like a .param
 * (vdd) by the parameter's value beyond the line's 100th node, and pi has 151 ports
 Vpi vddpi vdd 0
 xpi p0 p45 p90 p135 n0 n45 n90 n135 {ta} sea soa {tb} seb sob iref en hen half cks cksb ckt ckbt vddpi vss pi
-{FREE_CHAIN}
+{FREE_CHAIN if free_chain else TAP_LOADS}
 * 1 Gohm from every node: at fast the free dividers, clocked by the taps' mid-rail operating
 * point, leave the operating point singular without it; it moves CKS by under 0.002 ps at typ
 .option rshunt=1e9
@@ -235,7 +244,8 @@ def table(d, pre, extra_lines=DEFAULT_LOAD, skew=None, name="pi_table", include_
     def one(k, codes):
         ev, tstop = sweep_events(codes)
         deck = (f"* PI code sweep, codes {codes[0]} to {codes[-1]} (bench/pi.py)\n{pre}"
-                + deck_lines(skew, vdd, extra_lines, ev, tstop, f"{name}_{k}", SWEEP_PROBES, include_hier, hen=1))
+                + deck_lines(skew, vdd, extra_lines, ev, tstop, f"{name}_{k}", SWEEP_PROBES, include_hier, hen=1,
+                             free_chain=False))
         log = sim.run(d, f"{name}_{k}", deck)
         path = Path(d) / f"{name}_{k}.dat"
         return codes, sweep_measure(path, vdd, len(codes)), half_duty_measure(path, vdd, len(codes)), \
@@ -334,7 +344,7 @@ def main():
     print(f"# corner {sim.corner()}, skew seed {SEED}: skew {skew * 1e12:.3f} ps", file=sys.stderr)
     ev2, marks, tstop2 = crossing_events()
     deck2 = (f"* PI boundary crossings with skewed decoder lines (bench/pi.py)\n{pre}"
-             + deck_lines(skew, vdd, DEFAULT_LOAD, ev2, tstop2, "pi_cross", ["v(cks)"]))
+             + deck_lines(skew, vdd, DEFAULT_LOAD, ev2, tstop2, "pi_cross", ["v(cks)"], free_chain=False))
     # four ngspice processes at most: the last sweep deck waits for the crossing deck
     with ThreadPoolExecutor(max_workers=CHUNKS) as ex:
         cross = ex.submit(sim.run, d, "pi_cross", deck2)

@@ -43,7 +43,7 @@ TRIAL_RAMP = 10e-12
 PUSH_OUT = 1.1                # a capture is clean while its clock-to-output stays within 10 % of the far one's
 PULSE_TOL = 0.1               # a clean CKS pulse is within 10 % of half a period, and reaches 90 % of vdd
 CKQ_FAR = 10e-12              # data changes at least this long after an edge give the reference clock-to-output
-WINDOW_PROBES = ["v(ckt)", "v(xfk.fck4)", "v(en)", "v(ckp)", "v(gate)", "v(fck2)"]
+WINDOW_PROBES = ["v(ckt)", "v(xfk.fck4)", "v(en)", "v(ckp)", "v(gate)", "v(fck2)", "v(ckbt)", "i(Vtp)", "i(Vtpb)"]
 
 
 class GateError(ValueError):
@@ -331,7 +331,10 @@ XC ip in en ckp ckpb ckt ckbt vdd vss pi_c2c
 XH ckp ckpb hen vss ckh ckhb vdd vss div2
 XMA ckp ckh half cks vdd vss ck_mux2
 XMB ckpb ckhb half cksb vdd vss ck_mux2
-xfk ckt ckbt gate fck2 {fen} vdd vss rx_fck
+* the free chain's clock pins through 0 V probes
+Vtp ckt ckt_pin 0
+Vtpb ckbt ckbt_pin 0
+xfk ckt_pin ckbt_pin gate fck2 {fen} vdd vss rx_fck
 Cl_fck2 fck2 vss {{2f*cscale}}
 {pibench.DEFAULT_LOAD}
 {wl}
@@ -358,7 +361,8 @@ def pwl_toggles(vdd, changes, rise_at=None):
 
 
 def window_clock(d, pre, vdd):
-    """The window decks' clocks with no trial: tap and fck4 rising edges after the settling."""
+    """The window decks' clocks with no trial: the last tap and fck4 rising edges after the
+    settling, and the switched capacitance of the free chain on each tap (F)."""
     name = "win_clock"
     tstop = WINDOW_SETTLE + 8 * TCK
     deck = c2c_deck(False, "", "Vgate gate vss {vdd}", tstop, name)
@@ -370,7 +374,21 @@ def window_clock(d, pre, vdd):
     need(len(ckt[ckt > t[m][0]]) >= 6 and len(fck4[fck4 > t[m][0]]) >= 3, "the window deck's clocks do not run")
     ck, f4 = ckt[ckt > t[m][0]], fck4[fck4 > t[m][0]]
     need(np.all(np.abs(np.diff(ck) - TCK) < 0.5e-12), "the ideal drive's tap edges are not periodic after settling")
-    return ck[-1], f4[-1]
+    loads = []
+    for col, cur in ((0, 7), (6, 8)):
+        m = t > WINDOW_SETTLE
+        r, f = (sim.crossings(t[m], v[m, col], vdd / 2, s) for s in (+1, -1))
+        loads.append(tap_capacitance(t, v[:, cur], r, f, vdd))
+    return ck[-1], f4[-1], loads
+
+
+def tap_capacitance(t, i, rises, falls, vdd):
+    """A tap's switched capacitance, as the block measurements take a clock pin's."""
+    import measure
+    try:
+        return measure.pin_capacitance(t, i, rises, falls, vdd)
+    except measure.MeasureError as e:
+        raise GateError(str(e))
 
 
 def periodic(ref, period, t_from, n):
@@ -534,7 +552,7 @@ def main():
             clock = ex.submit(window_clock, d, pre, vdd)
             jobs = {name: ex.submit(gate_deck, d, pre, vdd, skew, name, code, launch, half)
                     for name, code, launch, half in GATE_DECKS}
-            ckt_ref, f4_ref = clock.result()
+            ckt_ref, f4_ref, taps = clock.result()
             f_flop = ex.submit(flop_window, d, pre, vdd, f4_ref)
             f_latch = {half: ex.submit(latch_window, d, pre, vdd, ckt_ref, half) for half in (False, True)}
             gates = {}
@@ -560,6 +578,8 @@ def main():
             sim.figure(f"latch_hold_{k}{'_half' if half else ''}_ps", w[k][1] * 1e12)
     for k, val in margins(gates, flop, latches).items():
         sim.figure(k, val)
+    sim.figure("tap_load_ff", taps[0] * 1e15)
+    sim.figure("tapb_load_ff", taps[1] * 1e15)
     sim.cost_figures()
 
 

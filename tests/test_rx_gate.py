@@ -262,6 +262,17 @@ class Windows(unittest.TestCase):
         np.testing.assert_allclose(rx_gate.retime_ckq(f4, gate, en), [10 * PS, 11 * PS], atol=1e-18)
 
 
+class TapLoad(unittest.TestCase):
+    def test_known_capacitance_and_refusal(self):
+        from test_charge_steps import FF, pin_waves
+        t, v, i, r, f = pin_waves(0.5 * FF)
+        self.assertAlmostEqual(rx_gate.tap_capacitance(t, i, r[2:6], f[1:7], VDD) / (0.5 * FF), 1.0, delta=1e-3)
+        with self.assertRaises(rx_gate.GateError):
+            rx_gate.tap_capacitance(t, -i, r[2:6], f[1:7], VDD)
+        with self.assertRaises(rx_gate.GateError):
+            rx_gate.tap_capacitance(t, i, r[2:3], f[1:7], VDD)
+
+
 class Margins(unittest.TestCase):
     def gates(self, d42=(25.0, 26.0), arrivals=((35.0, 32.0), (36.0, 33.0))):
         return {f"g{i}": {"rx_fck2_after_fck4_ps": d, "arrival_stop_ps": a[0], "arrival_restart_ps": a[1]}
