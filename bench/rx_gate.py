@@ -244,7 +244,7 @@ def retime_ckq(fck4_rises, gate_changes, en_changes, before=50e-12, after=10e-12
     """Clock-to-output of the retime flop: for each change of its output, the delay after the
     latest fck4 rising edge, kept only where the data's last change before that edge came at least
     `before` ahead of it and `after` behind the fck4 edge before it, clear of the flop's aperture
-    (about 30 to 15 ps ahead of its clock at typ, bench rx_gate)."""
+    (27 to 18 ps ahead of its clock at typ, 37 to 28 at slow: bench rx_gate)."""
     out = []
     for c in en_changes:
         e = latest(fck4_rises, c)

@@ -21,7 +21,7 @@ N3 c1 b1 vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ restoring in
 NP4 c2 b2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,mm,1)} $ matched to NP3
 N4 c2 b2 vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mm,1)} $ matched to N3
 * ungated taps: ckt in phase with ck (from c2), ckbt with ckb (from c1)
-NPT1 ckt c2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ tap: 2 fins give 7 ps edges into a free div2's clock pins at slow, with room for a ck_dff
+NPT1 ckt c2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ tap: 2 fins give 7 ps edges into a free div2's clock pins at slow (1 fin gave 12 ps)
 NT1 ckt c2 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ tap pull-down: 2 fins, 5 ps falls at slow
 NPT2 ckbt c1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ matched to NPT1, so c1 and c2 carry one load and the duty holds
 NT2 ckbt c1 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mm,1)} $ matched to NT1
