@@ -19,8 +19,8 @@ went wrong on the way, and so why many sizes are what they are, is told in
 
 Every block is one hand-written subcircuit in `spice/NAME.sp`. The leaf cells are `div2`, `ser2`,
 `tx_drv`, `clk_rx`, `rx_vref`, `rx_slicer`, `rx_demux2`, `pi_subset`, `pi_avg`, `pi_c2c`,
-`pi_bias`, `ck_mux2` and `ck_gate`. The hierarchy files `tx_clk`, `ser8`, `rx_lane` and `pi` hold
-only instances and wire loads, and the benches include them. A file may also hold private subcircuits that only its block uses, such as
+`pi_bias`, `ck_mux2`, `ck_gate` and `ck_dff`. The hierarchy files `tx_clk`, `ser8`, `rx_lane`, `pi`
+and `rx_fck` hold only instances and wire loads, and the benches include them. A file may also hold private subcircuits that only its block uses, such as
 a latch or a unit cell. Ports are in the order of the tables below, with the supplies last.
 
 The corner header sets `rscale`, `cscale` and `wire`, the bench sets the mismatch sigma `mm`, and
@@ -38,8 +38,8 @@ Two bench elements are exempt from the wire load. The channel's ladder nodes are
 distributed parasitics, and the phase source's internal nodes are ideal generator nodes.
 
 We use lvt devices for logic and clocks, slvt where gm at little headroom matters (input pairs, pass
-devices and transmission gates in the analog paths), and rvt for the weak keeper of pi_c2c's enable
-latch and the interpolator's keep-alive tails.
+devices and transmission gates in the analog paths), and rvt for the interpolator's keep-alive
+tails.
 
 A few ngspice facts shape the netlists:
 
@@ -49,7 +49,7 @@ A few ngspice facts shape the netlists:
   the operating point still fails (the whole lane, and ser8 and the PI table at fast), a deck starts
   from the `.ic` states with `uic`.
 - ngspice 45 replaces an X-line node named like a `.param`, such as `vdd`, by the parameter's value
-  when the node stands beyond the line's 100th node. `pi` has 150 ports, so every deck connects its
+  when the node stands beyond the line's 100th node. `pi` has 151 ports, so every deck connects its
   supply to a net of another name (`vddpi` in the interpolator bench, `vdd_pi` in the lane).
 - `agauss` is drawn in the order the devices are read, so a mismatch seed describes the devices of
   one deck only. A slicer trim found in one deck does not fit the slicers of another (DR-15).
@@ -537,11 +537,11 @@ states rotate the word by an even number of bits.
 | `ta0` ... `ta63`, `sea`, `soa` | in | subset A lines for code c |
 | `tb0` ... `tb63`, `seb`, `sob` | in | subset B lines for code (c - 32) mod 256 |
 | `iref` | in | bias current, about 27 uA |
-| `en` | in | 1 = run, 0 = CKS stopped low (idle) |
+| `en` | in | 1 = run, 0 = CKS stopped low (idle), from `rx_fck`'s retime flop |
 | `hen` | in | enable of the post-PI divider, low at full rate |
 | `half` | in | 0 = CKS at 8 GHz, 1 = the post-PI divider's 4 GHz pair |
 | `cks`, `cksb` | out | the slicers' clock, cks rising about 360 c/256 degrees after p0 plus a fixed delay |
-| `ckt` | out | pi_c2c's ungated tap for the gate enable's retime flop |
+| `ckt`, `ckbt` | out | pi_c2c's ungated taps, in phase with CKS and CKSB, for `rx_fck` |
 | `vdd`, `vss` | supply | |
 
 Subset A mixes 0 and 90 degrees (and 180 and 270 through crossed branches) at code c. Subset B mixes
@@ -649,7 +649,7 @@ in phase and the stage only sums and smooths.
 | `ip`, `in` | in | CML input from pi_avg |
 | `en` | in | 1 = run, 0 = ck stopped low and ckb high (taken while ck is low) |
 | `ck`, `ckb` | out | CMOS clock (CKS, CKSB), ck rising when ip - in crosses zero rising |
-| `ckt` | out | ungated copy of ck for the gate enable's retime (DR-27) |
+| `ckt`, `ckbt` | out | ungated copies of ck and ckb, which clock the lane's free dividers (`rx_fck`) |
 | `vdd`, `vss` | supply | |
 
 Each input is AC coupled (20 fF) into an inverter that a 20 kohm feedback resistor biases at its own
@@ -661,16 +661,78 @@ pair of restoring inverters gives full edges, c1 in phase with ip and c2 with in
 The clock gate is built like div2's. A latch transparent while c1 is low takes en, and
 ck = NOR(c2, enlb) = c1 AND enl and ckb = NAND(c1, enl) come from opposite phases through one gate
 each. enl can change only while c1 is low, when ck is already low and ckb high, so stopping and
-starting cut no pulse. The NOR's series pull-up (9 fins) against its 4-fin pull-down sets the CKS high
-time into the lane's load. The converter adds about three gate delays.
+starting cut no pulse. The latch's keeper is clocked, on only while the latch holds, so the input
+gate never fights it. The NOR's series pull-up (9 fins) against its 4-fin pull-down sets the CKS
+high time into the lane's load. The converter adds about three gate delays.
 
-Each lane retimes its gate enable on its own CKS, which the gate stops, so the converter brings out
-an ungated tap: a minimum inverter on c2, in phase with ck, with a matched dummy inverter on c1 so
-that both restoring inverters see the same load. The retime flop is logic. In the lane's wake deck
-an XSPICE flop clocked by the tap (20 ps clock to output) stands in for it, and the tap carries a
-stated 0.6 fF for its clock pin in every deck. In the lane's wake deck at typ (bench `lane` at 4d9738d, schematic) the gate
-stopped CKS for exactly the 64 cycles that the TX root clock's gate stopped, on the tap edges that
-the flop took half a period from its request.
+Two tap inverters of 2 fins each bring out the ungated clock: `ckt` from c2, in phase with ck, and
+`ckbt` from c1, in phase with ckb. They load c1 and c2 alike, so the duty holds, and they drive one
+div2's clock pins (9 fins a side) with 7 ps rising and 5 ps falling edges at slow. One fin each
+gave 12 ps rising edges there. The tap edge lies within about 1 ps of pi_c2c's own ck edge (scratch
+decks at slow on an ideal 8 GHz sine pair, before the gate latch's keeper was clocked).
+
+### rx_fck
+
+`rx_fck` sits beside each lane's interpolator and gives the lane its free-running clocks and the
+retime of its idle gate. Two div2 on pi_c2c's taps divide the ungated root clock to fck4 (4 GHz) and
+fck2 (2 GHz). Nothing gates or presets them, and they run the same in both speeds, since the
+half-speed mode divides only behind the gate. fck2 is the logic's clock `rx_fck2`, on which the
+logic's gate flop launches its level. A ck_dff on fck4 rising takes that level and drives
+pi_c2c's `en`.
+
+| port | direction | function |
+|---|---|---|
+| `ckt`, `ckbt` | in | pi_c2c's taps |
+| `gate` | in | the logic's gate level (`cks_gate`, 1 = run), launched on `rx_fck2` rising |
+| `fck2` | out | `rx_fck2`, the root clock / 4, to the logic |
+| `en` | out | the retimed enable, to pi's `en` |
+| `vdd`, `vss` | supply | |
+
+Every stage is a synchronous path, so the root cycle on which a stop or a restart takes effect
+follows from the circuit alone, at every code and in either eye. Let the tap edge T toggle fck4
+high. fck2 toggles about 25 ps after that fck4 edge (typ), and the logic launches its level some
+time after fck2. The flop takes the level on the next fck4 rising edge, T + 250 ps, and not on the
+fck4 falling edge at T + 125 ps, which would leave the logic's launch far too little room. The
+flop's output then reaches pi_c2c's latch about 35 ps after the tap edge T' = T + 250 ps that
+clocked it (typ), while the latch is open, and the latch closes on the next root edge. So the level
+stops or restarts the root clock from the root edge that follows T' by one period, and a level
+held for 16 `rx_fck2` cycles stops CKS for exactly 64 root cycles (32 CKS cycles at half speed).
+
+The window of each stage is measured by bench `rx_gate` (below) at each corner, as setup and hold
+margins against the stage's capture:
+
+| stage | launch | capture | what the window must hold |
+|---|---|---|---|
+| logic to retime flop | the logic's level, a stated 0 to 150 ps after `rx_fck2` rises | ck_dff on fck4 rising | the level changes after the fck4 edge that raised fck2 and before the next one |
+| retime flop to gate latch | ck_dff's output after fck4 | pi_c2c's latch, closing on c1 rising | en changes after the root edge of T' and before the next |
+
+Bench `rx_gate` at a53bc6d, schematic, one run a corner (`SIGNOFF_CORNER=C python3 bench/rx_gate.py`),
+gave these figures. The flop's and the latch's setup and hold are the worse of both data edges (and
+for the latch of both speeds, which differ by under 2 ps); the logic's launch is the stated 0 to
+150 ps after `rx_fck2`.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| `rx_fck4_after_cks_ps` (fck4 after CKS) | 3.05 | -0.06 | 4.71 |
+| `rx_fck2_after_fck4_ps` | 25.19 | 36.64 | 18.06 |
+| `rx_gate_retime_ckq_ps` | 9.88 | 14.36 | 7.07 |
+| retime flop setup, hold against fck4 rising | 27.39, -18.01 | 37.17, -28.15 | 19.53, -14.01 |
+| launch window after `rx_fck2` rising | -43.2 to 197.4 | -64.8 to 176.2 | -32.1 to 212.4 |
+| stage 1 setup, hold margin | 47.4, 43.2 | 26.2, 64.8 | 62.4, 32.1 |
+| gate latch setup, hold against the tap edge | 17.62, -11.87 | 25.44, -17.87 | 13.71, -9.95 |
+| retimed `en` after the tap edge (all gate decks) | 32.65 to 35.43 | 46.44 to 49.33 | 23.99 to 26.42 |
+| stage 2 setup, hold margin | 72.0, 44.5 | 50.2, 64.3 | 84.9, 33.9 |
+| root cycles stopped, every gate deck | 64 | 64 | 64 |
+| runt pulses, every gate deck | 0 | 0 | 0 |
+| first stopped and first restored root edge after the tap edge, every gate deck | 1, 1 | 1, 1 | 1, 1 |
+| free chain on each tap (`tap_load_ff`, `tapb_load_ff`) | 0.48, 0.48 | 0.42, 0.43 | 0.56, 0.56 |
+
+The flop samples 20 to 30 ps ahead of fck4's crossing. Its master closes as fck4b falls, and the
+divider drives fck4b one inverter ahead of fck4. The smallest margin is stage 1's setup at slow, 26 ps with a
+launch of 150 ps: the logic's level must leave `rx_slice` within 176 ps of `rx_fck2` rising at slow,
+and at fast no earlier than the clock edge itself (32 ps of hold margin there). At half speed the
+post-PI divider behind the gate holds its level through the stop, so CKS may stay high for the whole
+stop (it did at slow) and then goes on from where it stood. At full rate CKS stops low.
 
 ### pi_bias
 
@@ -867,7 +929,9 @@ codes fall out of order and the check fails.
 
 `bench/pi.py` runs the interpolator from the phase source, fed by an ideal 8 GHz CKRX (15 ps edges,
 50 % duty) with a seeded unknown skew, and from the bench bias source. CKS and CKSB carry stated
-capacitances of 4 fF and 2 fF for the receiver's clock load, and the tap 0.6 fF. The post-PI
+capacitances of 4 fF and 2 fF for the receiver's clock load, and the taps clock the lane's own
+`rx_fck` (free dividers and retime flop, its gate level held open), with a stated 2 fF on `rx_fck2`
+for the logic's clock pin. The post-PI
 divider runs (`hen` high) while the muxes pass the full-rate clock, so the sweep measures CKS at
 8 GHz and the divided clock at once. Five decks run, four at a time.
 
@@ -911,8 +975,81 @@ duty error went from 1.84 to 2.84 ps, because it is now measured at the mux outp
 adds about 1 ps at slow. The bench cost 20.7 core-minutes beside the lane bench's measurements
 (19.2 in the sign-off of 4ea9353), 81.1 ns simulated as before.
 
-Run by hand at typ, it writes `doc/plots/pi_inl.png`. The lane bench builds its own PI table from the
-same deck, with its own skew and codes and with `rx_lane` as the load.
+The taps' load in this bench is a stated 0.48 fF a tap, the switched capacitance that bench `rx_gate`
+measures on the free chain's clock pins at typ (0.42 fF at slow, 0.56 fF at fast). We ran the bench
+once more with the real free dividers and flop on the taps, gate held open, to see what the stated
+load leaves out. The table below holds the bench's figures on the circuits of a53bc6d (the 2-fin
+taps and the clocked gate latch) against f047a73 at typ and 99f7027 at slow (above), all schematic,
+256 codes, one run each by `python3 bench/pi.py` with `SIGNOFF_CORNER` at the corner.
+
+| figure | typ, f047a73 | typ, a53bc6d | typ, real chain | slow, 99f7027 | slow, a53bc6d | slow, real chain |
+|---|---|---|---|---|---|---|
+| `inl_deg` | 2.148 | 2.188 | 2.252 | 2.61 | 2.684 | 2.685 |
+| `min_step_deg` | 1.159 | 1.169 | 1.237 | 1.157 | 1.046 | 1.047 |
+| `max_step_deg` | 2.581 | 2.596 | 2.597 | 2.94 | 2.960 | 2.961 |
+| `half_duty_pct` | 49.27 | 49.25 | 49.41 | 48.73 | 48.71 | 48.71 |
+| `duty_error_ps` | 0.59 | 0.73 | 0.78 | 2.84 | 2.54 | 2.50 |
+| `min_high_ps`, `min_low_ps` | 61.06, 61.48 | 61.18, 61.35 | 61.19, 61.34 | 57.7, 63.1 | 58.01, 62.80 | 58.05, 62.77 |
+| `pi_supply_ua` | 992 | 997 | 1031 | 909 | 914 | 948 |
+| `core_minutes` | 13.9 | 14.8 | 18.2 | 20.7 | 16.5 | 16.6 |
+
+The real chain adds 34 uA to the PI's supply at both corners, and moves the figures by less than 0.07
+degrees. The smallest step at slow fell by 0.11 degrees (0.04 ps) with the new taps and latch, with
+or without the real chain. The costs were taken on a machine shared with other runs: the four sweep
+decks of one run, alike in size, spread by up to 17 % in CPU per simulated ns. At typ the real
+chain cost 23 % more than the stated load, at slow the same.
+
+Run by hand at typ without `SIGNOFF_DIR`, it writes `doc/plots/pi_inl.png`. The lane bench builds its
+own PI table from the same deck, with its own skew and codes and with `rx_lane` as the load.
+
+### rx_gate
+
+`bench/rx_gate.py` (`make rx_gate`) measures the free chain and the gate's retime at the corner of
+`SIGNOFF_CORNER`, two ngspice runs at a time (`RX_GATE_JOBS`). It is not part of the sign-off.
+
+Three gate decks run the whole interpolator from the phase source with the lane's stated clock load,
+and `rx_fck` on its taps. An XSPICE stand-in of the logic's gate flop, clocked by `rx_fck2`, takes a
+request at 1.6 ns and holds the gate level low for exactly 16 `rx_fck2` cycles (a 16-stage shift
+register and a NAND), launched a stated delay after `rx_fck2` rises. The decks are code 0 at full
+rate with a 10 ps launch, code 128 at full rate with 150 ps (CKS at the opposite phase, and the two
+ends of the launch range), and code 128 at half speed with 10 ps, each 11.2 ns. Each must show one
+stop of the root clock of exactly 64 cycles (32 CKS cycles at half speed), `rx_fck2` running
+throughout, each change of the level taken on the first fck4 rising edge after it, and the stop's
+first missing and first restored root edges one period after the tap edge behind that fck4 edge.
+
+Three window decks drive `pi_c2c` from an ideal 8 GHz sine pair (0.55 V common mode, 0.12 V
+amplitude a side, about what `pi_avg` gives) with pi's own loads behind it, which costs 2.6 CPU-s
+per simulated ns against 11 for the whole interpolator. A clock deck finds the tap and fck4 edges and
+measures the free chain's switched capacitance on each tap through 0 V probes. The flop deck moves
+the gate level (10 ps ramps) to each offset from -50 to +20 ps in steps of 2 ps after an fck4
+rising edge, falling and rising, one trial every 500 ps. A capture is early (taken on that edge) or
+late (on the next), and clean when the flop's output follows within 10 % of its clock-to-output for
+data far from the edge and, when late, without a glitch of more than 10 % of vdd. Setup is the lead
+of the latest clean early change, hold the earliest clean late change (both may be negative). Two
+latch decks, at full rate and with the post-PI divider running at half speed, move pi_c2c's `en`
+the same way around a tap edge, one trial every three periods, and class the root clock's pulses at
+the tap edges before, at and after the change as full, absent or runt.
+
+| figure | meaning |
+|---|---|
+| `GATE_stopped_root_cycles`, `GATE_stopped_cks_cycles` | the one stop of the root clock and of CKS, in their own cycles |
+| `GATE_runt_pulses` | CKS and root pulses, high or low, more than 10 % from half a period, the two that meet the stop left out |
+| `GATE_stopped_high` | 1 when CKS stood high through the stop (the post-PI divider holds its level at half speed) |
+| `GATE_stop_after_tap_cycles`, `GATE_restart_after_tap_cycles` | root periods from the tap edge behind the retiming fck4 edge to the first missing and first restored root edge |
+| `GATE_arrival_stop_ps`, `GATE_arrival_restart_ps` | the retimed `en` after that tap edge |
+| `GATE_launch_ps` | the stand-in's launch after `rx_fck2`, as simulated |
+| `rx_fck4_after_cks_ps`, `rx_fck2_after_fck4_ps`, `rx_gate_retime_ckq_ps` | the model's parameters, mean of the two full-rate decks |
+| `retime_setup_ps`, `retime_hold_ps` | the flop's setup and hold against fck4's 50 % crossing, worse of both data edges |
+| `latch_setup_ps`, `latch_hold_ps` | pi_c2c's latch against the tap's 50 % crossing, worst of stop and restart and both speeds |
+| `launch_window_min_ps`, `launch_window_max_ps` | where after `rx_fck2` rising the logic's level may change |
+| `stage1_setup_margin_ps`, `stage1_hold_margin_ps` | that window against the stated launch range, 0 to 150 ps |
+| `stage2_setup_margin_ps`, `stage2_hold_margin_ps` | the latch's window against the arrivals of every gate deck |
+| `tap_load_ff`, `tapb_load_ff` | the free chain's switched capacitance on `ckt` and `ckbt` |
+
+The bench took 12.1, 11.7 and 12.2 core-minutes at typ, slow and fast (131 ns simulated, the three
+gate decks 10.5 to 11.3 CPU-s per ns). The stand-in launches about 1.5 ps later than asked, because
+the bridge that reads `rx_fck2` acts on the time step after its crossing; the decks print the
+launch as simulated.
 
 ### PRBS streams
 

@@ -287,6 +287,8 @@ checked from the first word after the wake.
 | wake | the first word after the TX pause | - | no search, no calibration, no alignment: the free-running checkers go on from the first word |
 
 The logic's side is in doc/logic.md (Idle and wake, Half speed); the cells are in doc/blocks.md.
+Each lane retimes its gate enable in a circuit on its own free-running clocks (`rx_fck`, doc/blocks.md),
+whose windows and 64-cycle stops bench `rx_gate` measures at each corner.
 The transistor wake deck stops the TX root clock and CKS for the same 64 CK8T cycles (8 words) on
 its own gate, which is the architecture's scheme rather than the logic's 256-word block
 (signoff/pending, `wake_scheme_transistor_deck`).
@@ -319,17 +321,19 @@ Analog blocks (one block a file in `spice/`; supplies last):
 | `tx_drv` | a en0 en1 en2 en3 park pad vdd vss | driver of four segments; `park` drives the pad low |
 | `ck_gate` | ck ckb en gck gckb vdd vss | glitch-free clock gate (TX root clock) |
 | `ck_mux2` | a b s y vdd vss | static clock mode mux, switched with the clock stopped |
+| `ck_dff` | d ck ckb rst q qb vdd vss | static D flip-flop on ck rising, `rst` clears q while ck is low |
 | `clk_rx` | in ref en out vdd vss | forwarded-clock receiver |
 | `rx_vref` | vref vdd vss | VDD/2 reference |
 | `rx_slicer` | in ref ck cal t0 .. t6 q qb vdd vss | StrongARM slicer with offset trim and calibration switch |
 | `rx_demux2` | d ck ckb q0 q1 vdd vss | 1:2 demultiplexer |
 | `pi_subset` | i ib q qb t0 .. t63 se so op on nbias vdd vss | CML interpolator subset |
 | `pi_avg` | ap an bp bn op on nbias vdd vss | phase averaging stage |
-| `pi_c2c` | ip in en ck ckb ckt vdd vss | CML to CMOS with glitch-free gate; `ckt` the ungated tap for the gate enable's retime (DR-27) |
+| `pi_c2c` | ip in en ck ckb ckt ckbt vdd vss | CML to CMOS with glitch-free gate; `ckt`, `ckbt` the ungated taps that clock the lane's free dividers (DR-34) |
 | `pi_bias` | iref nbias vdd vss | tail bias mirror |
 
 Hierarchy files: `ser8` (d0..d7 ck ckb en q ck2 ck2b), `tx_clk` (ck ckb en half rck rckb: gate, CK8T / 2 and
-mode muxes), `pi` (phases, t lines, se/so, iref, en, hen, half, cks, cksb, ckt), `rx_lane`.
+mode muxes), `pi` (phases, t lines, se/so, iref, en, hen, half, cks, cksb, ckt, ckbt), `rx_lane`,
+`rx_fck` (ckt ckbt gate fck2 en: the lane's free dividers to `rx_fck2` and the gate enable's retime flop).
 
 Logic (`rtl/`): `tx_logic` on the TX die (ports `tx_ck2`, `tx_fck2`, the words `tx_d`, `tx_drv_en`,
 `tx_park`, `tx_ck_en`, `tx_half`, the sideband in), `rx_slice` for each RX lane (its 2 GHz clock and

@@ -236,6 +236,24 @@ at the typical corner unless named.
   of the run), and the boundary check counted pulses stretched by the next segment's jump. Fix: the
   previous whole pulse is used, each crossing segment is 0.625 ns, and only pulses wholly inside
   their window are counted.
+- **CKS did not restart at slow once the real retime flop drove the gate** (bench `rx_gate` at
+  slow: the root clock stopped and never ran again, and in the flop's window deck it stopped at the
+  first trial and ignored the next 71). Cause: pi_c2c's gate latch held its state with an
+  unclocked rvt keeper, which the input gate had to overpower. An ideal source did so, but the
+  ck_dff's 2-fin output sagged to 0.54 V through the open input gate and the latch node rose only
+  to 0.31 V, below its inverter's trip point. Every deck before had driven `en` from an ideal
+  source. Fix: the keeper is clocked, on only while the latch holds, so nothing opposes the input
+  gate (two more devices). The restart then works at slow with the flop.
+- **The PI decks lost their operating point at fast with the free dividers** (a 2 ns deck of the
+  PI bench's at code 0, at fast: gmin and source stepping failed, singular matrix at the free
+  divider's devices). Cause: at the operating point pi_c2c sits at its self-biased trip point, so
+  the taps are at mid-rail, and a div2 whose enable is high then closes an ill-conditioned loop.
+  `.ic` on the dividers' latches and on the taps did not help, and neither did a supply ramp. Fix:
+  1 Gohm from every node in every PI deck (`.option rshunt=1e9`, as the serialiser deck has), which
+  moved CKS by under 0.002 ps at typ. The window decks of bench `rx_gate` raise the post-PI
+  divider's enable (at half speed) and pi_c2c's `en` (in the latch decks) 20 ps after the
+  operating point. With the divider's enable high there the operating point failed at typ, and with
+  `en` high at fast.
 
 ## The lane
 

@@ -104,8 +104,10 @@ below.
 
 `pi` now ends in the post-PI divider and two mode muxes (`ck_mux2`), and CKS is the muxes' output,
 the slicers' clock. So the table, `cks_edges` and the clock load all stand at the slicers' pins, and
-the mux's full-rate delay is part of every table entry. The tap for the gate enable's retime carries
-a stated 0.6 fF in every PI deck.
+the mux's full-rate delay is part of every table entry. pi_c2c's taps carry the lane's free
+dividers and retime flop (`rx_fck`) in `cks_edges`, with a stated 2 fF on `rx_fck2` for the logic's
+clock pin, and in the table and `cks_half` their measured switched capacitance, a stated 0.48 fF a
+tap (doc/blocks.md, pi).
 
 ### Mode and gate delays (decks `cks_edges`, `cks_half`, `tx_clock`)
 
@@ -118,6 +120,21 @@ The model gets three delays that the half-speed mode and idle add (names agreed 
 | `gate_delay_ps` | the serialiser's root clock after CK8T at full rate (gate and mux), mean of both edges | `tx_clock` |
 | `half_tx_delay_ps` | how much later the root clock's edges come at half speed, each after the CK8T rising edge that causes it | `tx_clock` |
 | `cks_after_ckp_ps` | the slicers' clock after pi_c2c's CKS at full rate (the mux), for the lane's wake timing | `cks_edges` |
+| `rx_fck4_after_cks_ps` | the free fck4's edges after the CKS rising edge of the root cycle whose tap edge toggled them, mean of both edges (either sign) | `cks_edges` |
+| `rx_fck2_after_fck4_ps` | `rx_fck2`'s edges after the fck4 rising edge that toggled them, mean of both edges | `cks_edges` |
+| `rx_gate_retime_ckq_ps` | the retime flop's output after its fck4 rising edge, mean of rise and fall | `cks_edges` |
+
+The free chain's parameters come from `cks_edges` without lengthening it. From 0.45 to 0.95 ns, while
+pi_c2c's coupling settles, the deck's gate level follows `rx_fck2` (a launch at the clock's own
+edge), so the retime flop's output falls and rises once or twice, and CKS stops for a few cycles
+well before 1.5 ns. Only the flop's captures whose data changed at least 50 ps before the fck4 edge
+and 10 ps after the one before count, clear of its aperture (which lies between 37 and 14 ps before
+its clock edge over the three corners, bench `rx_gate`), and there must be a rise and a fall among them. The delays after CKS and fck4 are
+read from 1.5 ns on, as the CKS edges are. In the model the free chain is the root clock's
+ungated CKS edges, fck4 toggling `rx_fck4_after_cks_ps` after each and fck2 `rx_fck2_after_fck4_ps`
+after each fck4 rise, both from their own start states. The retime flop takes the gate level on
+fck4 rising, and the level acts from the root edge one period after the one that toggled that fck4
+edge (doc/blocks.md, rx_fck).
 
 `cks_edges` now saves pi_c2c's own output too, and `cks_half` is the same deck (code 0, the lane's
 clock load) in half-speed mode for four periods after the start. `tx_clock` drives two `tx_clk`,
@@ -340,6 +357,15 @@ to `cal_trims.dat`, and goes on; the bench then reads the two trim codes, fails 
 calibrations ended ok, and starts the three decks with those trims forced and no trip searches.
 Four ngspice processes then run together. Their PI start states come from their own operating-point
 decks, run before the full-rate deck.
+
+Every lane deck also holds the lane's free dividers and retime flop (`rx_fck`) on pi_c2c's taps,
+after `rx_lane`, so that they move no other device's mismatch draw.
+In the full-rate and half-speed decks the flop's output is pi's `en`, with the logic's gate level
+held high. In the wake deck the XSPICE flop on the tap still drives `en` from the bench's request,
+and `rx_fck`'s output only loads its own wire. The free dividers start from seeded `.ic` states
+(`divider_start_fck4`, `divider_start_fck2`) and the flop from q = 1. `rx_fck2` carries a stated
+2 fF for the logic's clock pin, and the chain draws from the PI's supply, so it counts in
+`energy_pi_pj_per_bit`.
 
 The wake deck (20 ns) runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18
 words) ahead of the full-rate deck's, so its clocks, which start alike, stand where the full-rate
