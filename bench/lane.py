@@ -364,8 +364,10 @@ class Lane:
         From 0 V the bias current takes about 4 ns to charge the PI's bias node, and CKS drifts
         until it has."""
         name = f"lane_pi_start_{code}" + ("_half" if half else "")
+        # The gate is closed here: open, with pi_c2c's clocked latch keeper, the operating point fails.
+        # In the lane decks the latch takes the open enable within the first cycle.
         body = ["Vckrx ckrx 0 0"] + self.phase_lines() + self.pi_lines(code, {"kind": "half" if half else "full"}) + [
-            f"Brxen rxen 0 V={self.vdd:.6g}", "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
+            "Brxen rxen 0 V=0", "Ccka cks 0 {4f*cscale}", "Cckb cksb 0 {2f*cscale}"]
         deck = "\n".join([
             f"* Ondrel lane bench: start state of the PI at code {code}", self.pre,
             ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),

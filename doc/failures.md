@@ -254,6 +254,12 @@ at the typical corner unless named.
   divider's enable (at half speed) and pi_c2c's `en` (in the latch decks) 20 ps after the
   operating point. With the divider's enable high there the operating point failed at typ, and with
   `en` high at fast.
+- **The lane's PI start deck lost its operating point once the gate latch's keeper was clocked**
+  (`python3 bench/lane.py` at typ: gmin and source stepping failed, trouble at pi_c2c's coupling
+  node). Cause: at the operating point c1 and c2 sit at mid-rail, so the latch's input gate and its
+  clocked keeper are both half on, and with the gate open that deck found no solution at any step.
+  Fix: the start deck holds the gate closed; in the lane decks the latch takes the open enable in
+  the first cycle. The start deck then ran at typ, slow and fast, for full-rate and half-speed codes.
 
 ## The lane
 
