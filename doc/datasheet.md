@@ -7,7 +7,10 @@ The lane, model, slicer, PI and logic figures below come from the sign-off run o
 circuits: the TX root clock's gate and mode mux, the post-PI divider with its mode muxes and
 `pi_c2c`'s tap moved the full-rate lane at typ (by hand at a976771, doc/measurements.md) from code
 70 to 85, pad eye 0.868 to 0.860 UI, timing margin 24.38 to 24.91 ps and energy 0.2233 to 0.2278
-pJ/bit. The modes' figures are in their own section. Runs by hand are `python3 bench/NAME.py` at typ, or with
+pJ/bit. The lane's free clocks and retime flop (`rx_fck`) with pi_c2c's new taps and gate latch gave 0
+errors in 160 bits at code 84, eye 0.856 UI, margin 26.61 ps and 0.2173 pJ/bit at typ (by hand at
+69d5291, doc/measurements.md), most of the change from new mismatch draws. The modes' figures are
+in their own section. Runs by hand are `python3 bench/NAME.py` at typ, or with
 `SIGNOFF_CORNER=slow|fast`. No noise or jitter source other than the TX clock's seeded random
 jitter (0.2 ps rms) is simulated in the transistor lane. The error rates below are estimates of
 the budget, with the noise and jitter they assume (Estimated margins and error rate).

@@ -134,7 +134,8 @@ read from 1.5 ns on, as the CKS edges are. In the model the free chain is the ro
 ungated CKS edges, fck4 toggling `rx_fck4_after_cks_ps` after each and fck2 `rx_fck2_after_fck4_ps`
 after each fck4 rise, both from their own start states. The retime flop takes the gate level on
 fck4 rising, and the level acts from the root edge one period after the one that toggled that fck4
-edge (doc/blocks.md, rx_fck).
+edge (doc/blocks.md, rx_fck). In the lane bench's block measurements at typ (69d5291, schematic)
+they came out at 3.25, 25.36 and 9.87 ps, and the deck took 38 CPU-s.
 
 `cks_edges` now saves pi_c2c's own output too, and `cks_half` is the same deck (code 0, the lane's
 clock load) in half-speed mode for four periods after the start. `tx_clock` drives two `tx_clk`,
@@ -432,6 +433,33 @@ The TX root clock stopped from 3.245 ns and CKS from 3.281 ns, each for 64 cycle
 shorter scratch deck (8 cycles, code 112, nominal trims) the pad at every sampling instant read the
 PRBS bit by bit through the stop: the even slicer's last sample before idle takes bit 30, the odd
 one bit 31, and the first after the wake bit 32.
+
+With the free chain in every deck, pi_c2c's 2-fin taps and its clocked gate latch, the bench ran
+twice at typ at 69d5291 (`python3 bench/lane.py --run-dir DIR`, schematic, 160 bits at full rate),
+and both runs printed the same figures. Against the run of 0c64f56 (the same command):
+
+| figure | 0c64f56 | 69d5291 |
+|---|---|---|
+| `errors`, `bits` | 0, 160 | 0, 160 |
+| trained code, window | 85, 120 | 84, 118 |
+| `eye_width_ui`, `timing_margin_ps` | 0.860, 24.91 | 0.856, 26.61 |
+| `energy_pj_per_bit` (PI, RX) | 0.2278 (0.0464, 0.0281) | 0.2173 (0.0376, 0.0262) |
+| `half_errors`, `half_bits`, codes | 0, 133, 5 and 5 | 0, 133, 4 and 3 |
+| `wake_errors`, `wake_bits` | 0, 136 | 0, 128 |
+| `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | 64, 64 | 64, 64 |
+| full-rate, wake and half-speed decks' transient iterations | 73236, 64389, 30190, 30193 | 73922, 65620, 30040, 30112 |
+| circuit equations of the full-rate deck | 6818 | 7087 |
+| `core_minutes` | 52.2 | 84.6 and 64.1 |
+
+pi_c2c's two new keeper devices move every later device's mismatch draw, the PI's bias mirror and
+the receiver's among them, so the slicers' offsets (-13.7 and -1.9 mV before calibration, against
++1.2 and +11.5) and the PI's supply (858 against 1061 uA) changed with them. Without mismatch the
+PI bench drew 5 uA more with the stated tap load and 34 uA more with the real chain (doc/blocks.md,
+pi), so the lower energy is the draws'. The cost is not comparable between the runs. The block
+measurements' `ser8` and `tx_clock` decks, which hold none of the changed cells, took 42 % to 64 %
+more CPU than in the run of 0c64f56 at the same iteration counts, in both runs, on a machine shared
+with other work. By the simulator's own counts the full-rate deck does about 5 % more work
+(iterations times equations), and the other decks about as much.
 
 Cost at typ in the run at a976771, one ngspice thread a deck, four at a time: the full-rate deck
 22.1 ns in 1708 CPU-s, the wake deck 20 ns in 1349 CPU-s, the half-speed decks 12 ns in 691 and
