@@ -709,7 +709,9 @@ margins against the stage's capture:
 Bench `rx_gate` at a53bc6d, schematic, one run a corner (`SIGNOFF_CORNER=C python3 bench/rx_gate.py`),
 gave these figures. The flop's and the latch's setup and hold are the worse of both data edges (and
 for the latch of both speeds, which differ by under 2 ps); the logic's launch is the stated 0 to
-150 ps after `rx_fck2`.
+150 ps after `rx_fck2`. `rx_slice` has no such output through the flow yet. The bound takes the TX
+die's `tx_ck_en`, a flop behind a 2 GHz tree like the one the slice's gate flop will have, which
+leaves 99 ps after `tx_fck2` at slow in the flow, with room for a slice's larger tree.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
