@@ -41,8 +41,7 @@ WAKE_VREF_DRIFT_MV = (20.0, 20.0, -20.0, -20.0, 20.0)
 WAKE_SKEW_DRIFT_PS = (5.0, -5.0, 5.0, -5.0, 5.0)
 MODEL_JOBS = 2                    # model runs at once
 # parameters the block measurements do not write yet, with their nominal values
-NOMINAL_ONLY = {"gate_delay_ps": 6.0, "half_sample_delay_ps": 18.0, "half_tx_delay_ps": 18.0,
-                "rx_fck4_after_cks_ps": 34.0, "rx_fck2_after_fck4_ps": 34.0, "rx_gate_retime_ckq_ps": 20.0}
+NOMINAL_ONLY = {"gate_delay_ps": 6.0, "half_sample_delay_ps": 18.0, "half_tx_delay_ps": 18.0}
 
 SEED_SETUP = 20261221             # every draw of the set-up below
 SEED_CALTIMEOUT = 5               # which slicer the time-out case moves
@@ -217,6 +216,7 @@ def nominal_params():
     p.update(rx_ck4_after_cks_ps=34.0, rx_ck2_after_ck4_ps=34.0, rx_q_after_ck2_ps=18.0)
     # the free chain as the gated one; the retime's flops and the reset's release as ck_dff's
     p.update(tx_free_root_ps=6.0, tx_fck2_after_root_ps=68.0, tx_retime_ckq_ps=20.0, tx_rst_release_ps=32.0)
+    p.update(rx_fck4_after_cks_ps=3.0, rx_fck2_after_fck4_ps=25.0, rx_gate_retime_ckq_ps=10.0)
     p.update(NOMINAL_ONLY)
     return {k: (round(v, 6) if isinstance(v, float) else v) for k, v in p.items()}
 

@@ -139,9 +139,9 @@ module pi (
     cks = 1'b0;
     running = 0;
     emitting = 0;
-    fck4_after_cks = model_params::p_nominal("rx_fck4_after_cks_ps");
-    fck2_after_fck4 = model_params::p_nominal("rx_fck2_after_fck4_ps");
-    retime_ckq = model_params::p_nominal("rx_gate_retime_ckq_ps");
+    fck4_after_cks = model_params::p("rx_fck4_after_cks_ps");
+    fck2_after_fck4 = model_params::p("rx_fck2_after_fck4_ps");
+    retime_ckq = model_params::p("rx_gate_retime_ckq_ps");
     if (model_params::sk("rx_fdiv4_start", lane) != 0 && model_params::sk("rx_fdiv4_start", lane) != 1)
       model_params::fail($sformatf("pi lane %0d: rx_fdiv4_start is not 0 or 1", lane));
     if (model_params::sk("rx_fdiv2_start", lane) != 0 && model_params::sk("rx_fdiv2_start", lane) != 1)

@@ -36,6 +36,7 @@ NAMES = {
     "ser_ckrise_fall_long_ps", "drv_strength",
     "half_sample_delay_ps", "half_odd_sample_delay_ps", "gate_delay_ps", "half_tx_delay_ps", "cks_after_ckp_ps",
     "tx_free_root_ps", "tx_fck2_after_root_ps", "tx_retime_ckq_ps", "tx_rst_release_ps",
+    "rx_fck4_after_cks_ps", "rx_fck2_after_fck4_ps", "rx_gate_retime_ckq_ps",
 }
 # measured names that the model's nominal set may lack (the mode delays, nominal in bench/model.py)
 MODE_NAMES = {"half_sample_delay_ps", "half_odd_sample_delay_ps", "gate_delay_ps", "half_tx_delay_ps",
@@ -162,7 +163,8 @@ def stand_in_decks(settle, calls):
         "pulse_extract": pulses,
         "deck_clock": lambda run: clock,
         "deck_pi": pi_deck,
-        "deck_cks_edges": lambda run, c_cks, c_cksb: (17.21 * PS, 17.13 * PS, 20.3 * PS),
+        "deck_cks_edges": lambda run, c_cks, c_cksb: (17.21 * PS, 17.13 * PS, 20.3 * PS, {
+            "rx_fck4_after_cks_ps": 3.04, "rx_fck2_after_fck4_ps": 25.19, "rx_gate_retime_ckq_ps": 9.88}),
         "deck_cks_half": lambda run, c_cks, c_cksb, full: calls.update(half_full=full) or (23.3 * PS, 14.0 * PS),
         "deck_tx_clock": lambda run: {"gate": 20.1 * PS, "half": 17.6 * PS, "free_root": 19.9 * PS,
                                       "fck2_after_root": 52.2 * PS, "ckq": 14.4 * PS, "release": 32.9 * PS},
@@ -229,6 +231,8 @@ class Measure(unittest.TestCase):
         self.assertAlmostEqual(p["tx_fck2_after_root_ps"], 52.2, places=6)
         self.assertAlmostEqual(p["tx_retime_ckq_ps"], 14.4, places=6)
         self.assertAlmostEqual(p["tx_rst_release_ps"], 32.9, places=6)
+        self.assertEqual((p["rx_fck4_after_cks_ps"], p["rx_fck2_after_fck4_ps"], p["rx_gate_retime_ckq_ps"]),
+                         (3.04, 25.19, 9.88))
 
     def test_decks_get_the_results_they_need(self):
         p, calls = self.measure((400, 380, 300, 290, 310, 320))

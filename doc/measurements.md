@@ -106,8 +106,10 @@ below.
 
 `pi` now ends in the post-PI divider and two mode muxes (`ck_mux2`), and CKS is the muxes' output,
 the slicers' clock. So the table, `cks_edges` and the clock load all stand at the slicers' pins, and
-the mux's full-rate delay is part of every table entry. The tap for the gate enable's retime carries
-a stated 0.6 fF in every PI deck.
+the mux's full-rate delay is part of every table entry. pi_c2c's taps carry the lane's free
+dividers and retime flop (`rx_fck`) in `cks_edges`, with a stated 2 fF on `rx_fck2` for the logic's
+clock pin, and in the table and `cks_half` their measured switched capacitance, a stated 0.48 fF a
+tap (doc/blocks.md, pi).
 
 ### Mode and gate delays (decks `cks_edges`, `cks_half`, `tx_clock`)
 
@@ -125,6 +127,22 @@ The model gets the delays that the half-speed mode and idle add, and the TX cloc
 | `tx_fck2_after_root_ps` | the free dividers' fck4 after the free root's rising edge plus fck2 after fck4's | `tx_clock` |
 | `tx_retime_ckq_ps` | the gate enable's last retime flop, CK8T rising to its output into the gate's latch | `tx_clock` |
 | `tx_rst_release_ps` | the dividers' enable after the CK8T falling edge on which the synchroniser releases it | `tx_clock` |
+| `rx_fck4_after_cks_ps` | the free fck4's edges after the CKS rising edge of the root cycle whose tap edge toggled them, mean of both edges (either sign) | `cks_edges` |
+| `rx_fck2_after_fck4_ps` | `rx_fck2`'s edges after the fck4 rising edge that toggled them, mean of both edges | `cks_edges` |
+| `rx_gate_retime_ckq_ps` | the retime flop's output after its fck4 rising edge, mean of rise and fall | `cks_edges` |
+
+The free chain's parameters come from `cks_edges` without lengthening it. From 0.45 to 0.95 ns, while
+pi_c2c's coupling settles, the deck's gate level follows `rx_fck2` (a launch at the clock's own
+edge), so the retime flop's output falls and rises once or twice, and CKS stops for a few cycles
+well before 1.5 ns. Only the flop's captures whose data changed at least 50 ps before the fck4 edge
+and 10 ps after the one before count, clear of its aperture (which lies between 37 and 14 ps before
+its clock edge over the three corners, bench `rx_gate`), and there must be a rise and a fall among them. The delays after CKS and fck4 are
+read from 1.5 ns on, as the CKS edges are. In the model the free chain is the root clock's
+ungated CKS edges, fck4 toggling `rx_fck4_after_cks_ps` after each and fck2 `rx_fck2_after_fck4_ps`
+after each fck4 rise, both from their own start states. The retime flop takes the gate level on
+fck4 rising, and the level acts from the root edge one period after the one that toggled that fck4
+edge (doc/blocks.md, rx_fck). In the lane bench's block measurements at typ (69d5291, schematic)
+they came out at 3.25, 25.36 and 9.87 ps, and the deck took 38 CPU-s.
 
 `cks_edges` now saves pi_c2c's own output too, and `cks_half` is the same deck (code 0, the lane's
 clock load) in half-speed mode for four periods after the start. `tx_clock` drives two `tx_clk`,
@@ -359,6 +377,15 @@ calibrations ended ok, and starts the three decks with those trims forced and no
 Four ngspice processes then run together. Their PI start states come from their own operating-point
 decks, run before the full-rate deck.
 
+Every lane deck also holds the lane's free dividers and retime flop (`rx_fck`) on pi_c2c's taps,
+after `rx_lane`, so that they move no other device's mismatch draw.
+In the full-rate and half-speed decks the flop's output is pi's `en`, with the logic's gate level
+held high. In the wake deck the XSPICE flop on the tap still drives `en` from the bench's request,
+and `rx_fck`'s output only loads its own wire. The free dividers start from seeded `.ic` states
+(`divider_start_fck4`, `divider_start_fck2`) and the flop from q = 1. `rx_fck2` carries a stated
+2 fF for the logic's clock pin, and the chain draws from the PI's supply, so it counts in
+`energy_pi_pj_per_bit`.
+
 The wake deck (20 ns) runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18
 words) ahead of the full-rate deck's, so its clocks, which start alike, stand where the full-rate
 deck's do at every time. After 32 bits (two 1 GHz words) the TX root clock's gate enable falls a
@@ -424,6 +451,33 @@ The TX root clock stopped from 3.245 ns and CKS from 3.281 ns, each for 64 cycle
 shorter scratch deck (8 cycles, code 112, nominal trims) the pad at every sampling instant read the
 PRBS bit by bit through the stop: the even slicer's last sample before idle takes bit 30, the odd
 one bit 31, and the first after the wake bit 32.
+
+With the free chain in every deck, pi_c2c's 2-fin taps and its clocked gate latch, the bench ran
+twice at typ at 69d5291 (`python3 bench/lane.py --run-dir DIR`, schematic, 160 bits at full rate),
+and both runs printed the same figures. Against the run of 0c64f56 (the same command):
+
+| figure | 0c64f56 | 69d5291 |
+|---|---|---|
+| `errors`, `bits` | 0, 160 | 0, 160 |
+| trained code, window | 85, 120 | 84, 118 |
+| `eye_width_ui`, `timing_margin_ps` | 0.860, 24.91 | 0.856, 26.61 |
+| `energy_pj_per_bit` (PI, RX) | 0.2278 (0.0464, 0.0281) | 0.2173 (0.0376, 0.0262) |
+| `half_errors`, `half_bits`, codes | 0, 133, 5 and 5 | 0, 133, 4 and 3 |
+| `wake_errors`, `wake_bits` | 0, 136 | 0, 128 |
+| `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | 64, 64 | 64, 64 |
+| full-rate, wake and half-speed decks' transient iterations | 73236, 64389, 30190, 30193 | 73922, 65620, 30040, 30112 |
+| circuit equations of the full-rate deck | 6818 | 7087 |
+| `core_minutes` | 52.2 | 84.6 and 64.1 |
+
+pi_c2c's two new keeper devices move every later device's mismatch draw, the PI's bias mirror and
+the receiver's among them, so the slicers' offsets (-13.7 and -1.9 mV before calibration, against
++1.2 and +11.5) and the PI's supply (858 against 1061 uA) changed with them. Without mismatch the
+PI bench drew 5 uA more with the stated tap load and 34 uA more with the real chain (doc/blocks.md,
+pi), so the lower energy is the draws'. The cost is not comparable between the runs. The block
+measurements' `ser8` and `tx_clock` decks, which hold none of the changed cells, took 42 % to 64 %
+more CPU than in the run of 0c64f56 at the same iteration counts, in both runs, on a machine shared
+with other work. By the simulator's own counts the full-rate deck does about 5 % more work
+(iterations times equations), and the other decks about as much.
 
 Cost at typ in the run at a976771, one ngspice thread a deck, four at a time: the full-rate deck
 22.1 ns in 1708 CPU-s, the wake deck 20 ns in 1349 CPU-s, the half-speed decks 12 ns in 691 and
