@@ -301,16 +301,13 @@ def fck2_phase(params, half):
     fck2 follows CKS rising by the free dividers, and rx_wck follows CKRX rising by three dividers
     (four at half speed). A lane's free divider state picks one of four CKS edges."""
     period = 2 * params["ui_ps"]
-
-    def nominal(name):
-        return params.get(name, model_bench.NOMINAL_ONLY[name])
     if half:
         centre, base, _ = half_eye_geometry(params)
     else:
         centre, base, _ = eye_geometry(params)
     ckrx = params["ckrx_rise_delay_ps"] + (params["ui_ps"] if params["ckrx_rise_from"] > 0 else 0.0)
     cks = centre - (base - ckrx - params["p0_delay_ps"])
-    fck2 = cks + nominal("rx_fck4_after_cks_ps") + nominal("rx_fck2_after_fck4_ps")
+    fck2 = cks + params["rx_fck4_after_cks_ps"] + params["rx_fck2_after_fck4_ps"]
     wck = ckrx + (4 if half else 3) * params["rx_ck4_after_cks_ps"]
     return (fck2 - wck) % period
 

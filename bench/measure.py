@@ -538,10 +538,10 @@ def deck_cks_edges(run, c_cks, c_cksb):
     run.run("cks_edges", f"* CKS edges at code 0 (bench/measure.py)\n{run.pre}" + body)
     t, v = run.data("cks_edges.dat")
     rise, fall = cks_edge_extract(t, v[:, 0], vdd, pibench.T_START)
-    return rise, fall, full_rate_delay(t, v[:, 1], v[:, 0], vdd, pibench.T_START), free_chain_extract(t, v, vdd)
+    return rise, fall, full_rate_delay(t, v[:, 1], v[:, 0], vdd, pibench.T_START), rx_free_chain_extract(t, v, vdd)
 
 
-def free_chain_extract(t, v, vdd):
+def rx_free_chain_extract(t, v, vdd):
     """The free chain's parameters from the CKS edges deck's vectors (cks, ckp, ckt, fck4, fck2,
     gate, en), from pi_c2c's settling on."""
     try:
@@ -682,7 +682,7 @@ def deck_tx_clock(run):
     run.run("tx_clock", deck)
     t, v = run.data("tx_clock.dat")
     gate, half = tx_clock_extract(t, v, vdd, rises[TXC_FROM])
-    free = free_chain_extract(t, v[:, 0], v[:, 4], v[:, 5], v[:, 6], vdd, rises[TXC_FROM])
+    free = tx_free_chain_extract(t, v[:, 0], v[:, 4], v[:, 5], v[:, 6], vdd, rises[TXC_FROM])
     ckq = first_after(t, v[:, 0], v[:, 7], vdd, +1)
     release = first_after(t, v[:, 0], v[:, 8], vdd, -1)
     return {"gate": gate, "half": half, "free_root": free[0], "fck2_after_root": free[1], "ckq": ckq,
@@ -699,7 +699,7 @@ def tx_clock_extract(t, v, vdd, t_from):
     return gate, 0.5 * (even + odd)
 
 
-def free_chain_extract(t, ck8, root, fck4, fck2, vdd, t_from):
+def tx_free_chain_extract(t, ck8, root, fck4, fck2, vdd, t_from):
     """(root delay, fck2 after the root), s: the free root's full-rate delay after CK8T, then each
     divider's rising edges after its clock's latest rising edge, within half a CK8T period so that
     a divider on the wrong edge fails."""

@@ -321,7 +321,7 @@ class FreeChainParams(unittest.TestCase):
 
     def test_known_answer(self):
         t, v = self.vectors()
-        p = measure.free_chain_extract(t, v, VDD)
+        p = measure.rx_free_chain_extract(t, v, VDD)
         self.assertAlmostEqual(p["rx_fck4_after_cks_ps"], 9, places=6)
         self.assertAlmostEqual(p["rx_fck2_after_fck4_ps"], 25, places=6)
         self.assertAlmostEqual(p["rx_gate_retime_ckq_ps"], 10, places=6)
@@ -330,7 +330,7 @@ class FreeChainParams(unittest.TestCase):
         t, v = self.vectors()
         v[:, 6] = VDD
         with self.assertRaises(measure.MeasureError):
-            measure.free_chain_extract(t, v, VDD)
+            measure.rx_free_chain_extract(t, v, VDD)
 
 
 if __name__ == "__main__":

@@ -146,19 +146,19 @@ def free_chain(d4, d2, root_edge=0.0, n=12):
 class FreeChain(unittest.TestCase):
     def test_known(self):
         t, v, _, _ = free_chain(26 * PS, 27 * PS)
-        free, after = measure.free_chain_extract(t, v[0], v[1], v[2], v[3], VDD, T0 + 2 * TCK)
+        free, after = measure.tx_free_chain_extract(t, v[0], v[1], v[2], v[3], VDD, T0 + 2 * TCK)
         self.assertAlmostEqual(free, 19 * PS, places=15)
         self.assertAlmostEqual(after, 53 * PS, places=15)
 
     def test_divider_on_the_falling_edge_fails(self):
         t, v, _, _ = free_chain(26 * PS, 27 * PS, root_edge=TCK / 2)
         with self.assertRaises(measure.MeasureError), contextlib.redirect_stderr(io.StringIO()):
-            measure.free_chain_extract(t, v[0], v[1], v[2], v[3], VDD, T0 + 2 * TCK)
+            measure.tx_free_chain_extract(t, v[0], v[1], v[2], v[3], VDD, T0 + 2 * TCK)
 
     def test_divider_slower_than_half_a_period_fails(self):
         t, v, _, _ = free_chain(26 * PS, 70 * PS)
         with self.assertRaises(measure.MeasureError), contextlib.redirect_stderr(io.StringIO()):
-            measure.free_chain_extract(t, v[0], v[1], v[2], v[3], VDD, T0 + 2 * TCK)
+            measure.tx_free_chain_extract(t, v[0], v[1], v[2], v[3], VDD, T0 + 2 * TCK)
 
     def test_first_after_each_edge(self):
         t, v, _, _ = ck8_and([([T0 + 14 * PS], [T0 + 600 * PS]), ([T0 + TCK / 2 + 33 * PS], [T0 + 900 * PS])])
