@@ -553,10 +553,10 @@ module logic_tb;
       if (tx_state_last == 1) tx_armed_at = longint'(u_logic.u_tx.u_tx_ctrl.count);
       if (tx_state_last == 3) tx_woken_at = longint'(u_logic.u_tx.u_tx_ctrl.count);
     end
-    if (u_logic.u_rx.idle_run && !rx_run_last) rx_armed_at = longint'(u_logic.u_rx.word_count);
-    if (u_logic.u_rx.woken && !rx_woken_last) rx_woken_at = longint'(u_logic.u_rx.word_count);
-    rx_run_last = u_logic.u_rx.idle_run;
-    rx_woken_last = u_logic.u_rx.woken;
+    if (u_logic.u_rx.u_idle.idle_run && !rx_run_last) rx_armed_at = longint'(u_logic.u_rx.word_count);
+    if (u_logic.u_rx.u_idle.woken && !rx_woken_last) rx_woken_at = longint'(u_logic.u_rx.word_count);
+    rx_run_last = u_logic.u_rx.u_idle.idle_run;
+    rx_woken_last = u_logic.u_rx.u_idle.woken;
     if (u_logic.gate_req != gate_req_last) begin
       gate_req_last = u_logic.gate_req;
       req_changed = !req_changed;
@@ -578,10 +578,10 @@ module logic_tb;
       word_next[l] = u_logic.g_rx[l].u_slice.u_chk.word;
       pred_next[l] = u_logic.g_rx[l].u_slice.u_chk.pred;
       // the lane's request changed on the rx_wck rising edge before
-      if (u_logic.g_rx[l].u_slice.gate_lane != req_last[l]) begin
+      if (u_logic.g_rx[l].u_slice.u_gate.gate_lane != req_last[l]) begin
         if (req_last[l]) t_req_fall[l] = t_wck_rise;
         else t_req_rise[l] = t_wck_rise;
-        req_last[l] = u_logic.g_rx[l].u_slice.gate_lane;
+        req_last[l] = u_logic.g_rx[l].u_slice.u_gate.gate_lane;
       end
     end
     always @(posedge rx_wck) begin
@@ -598,8 +598,8 @@ module logic_tb;
       word_ps = tb("tb_half") != 0 ? 2000.0 : 1000.0;
       wait_ps = real'(8 - int'(u_logic.g_rx[l].u_slice.delay)) * word_ps + 750.0 - 0.5 * word_ps;
       #(wait_ps);
-      if (rising) sync_at_rise[l] = u_logic.g_rx[l].u_slice.req_sync;
-      else sync_at_fall[l] = u_logic.g_rx[l].u_slice.req_sync;
+      if (rising) sync_at_rise[l] = u_logic.g_rx[l].u_slice.u_gate.req_sync;
+      else sync_at_fall[l] = u_logic.g_rx[l].u_slice.u_gate.req_sync;
     end
     // the FIFO as the gate froze it
     always @(take_fifo) begin
@@ -752,8 +752,8 @@ module logic_tb;
     ui_bit = model_params::p("ui_ps") * (tb("tb_half") != 0 ? 2.0 : 1.0);
     word_ps = 16.0 * ui_bit;
     flight = model_params::s("tb_flight_ps");
-    stop_rx = longint'(u_logic.u_rx.stop_at);
-    restart_rx = longint'(u_logic.u_rx.restart_at);
+    stop_rx = longint'(u_logic.u_rx.u_idle.stop_at);
+    restart_rx = longint'(u_logic.u_rx.u_idle.restart_at);
     stop_tx = longint'(u_logic.u_tx.u_tx_ctrl.stop_at);
     restart_tx = longint'(u_logic.u_tx.u_tx_ctrl.restart_at);
     pause = restart_rx - stop_rx;
@@ -830,7 +830,7 @@ module logic_tb;
     idle_stop(name, remap_lane, ok);
     if (!ok) return;
     // stay a block inside the idle, then clear the request
-    stop = longint'(u_logic.u_rx.stop_at);
+    stop = longint'(u_logic.u_rx.u_idle.stop_at);
     while (rx_words_now() < stop + BLOCK) @(posedge rx_wck);
     reg_write(REG_CTRL, ctrl);
     cleared_at = rx_words_now();
@@ -849,10 +849,10 @@ module logic_tb;
     idle_stop("held_1", remap_lane, ok);
     if (!ok) return;
     idle_wake("held_1", remap_lane, 1, 1);
-    restart_first = longint'(u_logic.u_rx.restart_at);
+    restart_first = longint'(u_logic.u_rx.u_idle.restart_at);
     idle_stop("held_2", remap_lane, ok);
     if (!ok) return;
-    stop_second = longint'(u_logic.u_rx.stop_at);
+    stop_second = longint'(u_logic.u_rx.u_idle.stop_at);
     $display("active_words_between_idles = %0d", stop_second - restart_first);
     check(stop_second - restart_first >= BLOCK,
           $sformatf("held: %0d words in ACTIVE between the two idles (at least a block)", stop_second - restart_first));

@@ -61,15 +61,7 @@ module rx_common #(
   input  logic [LANES-1:0][31:0]  read_data
 );
   localparam int CFG_BITS = 80;
-  localparam logic [2:0] RX_MARK = 3'd4, RX_VERIFY = 3'd5, RX_IDLE = 3'd7;
-  localparam int BLOCK_BITS = $clog2(BLOCK);
-  // Each slice delays gate_req by 8 words less its deskew delay, so these counts place every
-  // lane's request GATE_FROM words after the stop and GATE_UNTIL before the restart, less its
-  // delay. Their sum is 2 modulo 8 words, which keeps the request's fall 4 rx_fck2 cycles from
-  // the slice's gate boundary at full rate and 8 at half speed.
-  localparam logic [31:0] GATE_LEAD = 32'd8;
-  localparam logic [31:0] GATE_FROM = 32'd2;
-  localparam logic [31:0] GATE_UNTIL = 32'd16;
+  localparam logic [2:0] RX_MARK = 3'd4, RX_VERIFY = 3'd5;
 
   // ref_ck
   logic        ref_rst_n;
@@ -95,8 +87,7 @@ module rx_common #(
   logic [4:0]  remap_lane, fail_lane;
   logic [31:0] train_time, word_gray, word_gray_sync, word_ref;
   // rx_wck
-  logic [31:0] word_count, stop_at, restart_at;
-  logic        idle_run, woken, before_stop;
+  logic [31:0] word_count;
   logic [CFG_BITS-1:0] cfg, cfg_now;
 
   function automatic logic [31:0] gray_to_bin(input logic [31:0] g);
@@ -186,48 +177,8 @@ module rx_common #(
     .mark_first(mark_first), .word_count(word_count), .word_gray(word_gray));
 
   // Idle: the block ends where both dies stop and restart, the checkers' hold over the words
-  // between them, and the lanes' gate request. A second idle step is the wake; any other step
-  // ends the idle at once.
-  function automatic logic [31:0] block_end(input logic [31-BLOCK_BITS:0] index);
-    return {index + 1'b1, BLOCK_BITS'(0)};
-  endfunction
-
-  assign before_stop = (word_count - stop_at) >= 32'h8000_0000;
-
-  // the lanes' answer: the idle step at once, the wake once the checkers run again
-  assign idle_ack = !idle_run || !woken;
-
-  always_ff @(posedge rx_wck or negedge wck_rst_n)
-    if (!wck_rst_n) begin
-      stop_at    <= '0;
-      restart_at <= '0;
-      idle_run   <= 1'b0;
-      woken      <= 1'b0;
-      chk_hold   <= 1'b0;
-      gate_req   <= 1'b0;
-    end else if (go && cmd == RX_IDLE && !idle_run) begin
-      stop_at  <= block_end(word_count[31:BLOCK_BITS]);
-      idle_run <= 1'b1;
-      woken    <= 1'b0;
-    end else if (go && cmd == RX_IDLE && !woken) begin
-      // a wake taken before the stop restarts a block after it
-      restart_at <= block_end(before_stop ? stop_at[31:BLOCK_BITS] : word_count[31:BLOCK_BITS]);
-      woken      <= 1'b1;
-    end else if (go) begin
-      idle_run <= 1'b0;
-      woken    <= 1'b0;
-      chk_hold <= 1'b0;
-      gate_req <= 1'b0;
-    end else if (idle_run) begin
-      if (word_count + 32'd1 == stop_at)
-        chk_hold <= 1'b1;
-      if (word_count + 32'd1 == stop_at + GATE_FROM - GATE_LEAD)
-        gate_req <= 1'b1;
-      if (woken && word_count + 32'd1 == restart_at - GATE_UNTIL - GATE_LEAD)
-        gate_req <= 1'b0;
-      if (woken && word_count + 32'd1 == restart_at)
-        chk_hold <= 1'b0;
-      if (woken && word_count == restart_at + 32'd2)
-        idle_run <= 1'b0;
-    end
+  // between them, and the lanes' gate request.
+  rx_idle #(.BLOCK(BLOCK)) u_idle (
+    .clk(rx_wck), .rst_n(wck_rst_n), .go(go), .cmd(cmd), .word_count(word_count),
+    .idle_ack(idle_ack), .chk_hold(chk_hold), .gate_req(gate_req));
 endmodule

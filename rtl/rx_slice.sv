@@ -73,9 +73,6 @@ module rx_slice (
   logic        cal_busy_e, cal_busy_o, cal_done_e, cal_done_o;
   logic        pi_busy, reseed, locked, word_err, check_done, eye_done;
   logic        slip_toggle, hop_req, hop_done, align_done;
-  logic [6:0]  req_line;
-  logic        gate_lane, fck2_rst_n, req_sync, gate_open;
-  logic [3:0]  gate_count;
   logic [255:0] pass_map;
   logic [7:0]  eye_start;
   logic [8:0]  eye_width;
@@ -84,39 +81,11 @@ module rx_slice (
   logic [2:0]  delay;
   logic [31:0] snap_bits, snap_errors;
 
-  // gate request: rx_common's, 8 words later less the deskew delay, so that it keeps its place
-  // among the lane's own words
-  always_ff @(posedge rx_wck or negedge wck_rst_n)
-    if (!wck_rst_n) begin
-      req_line  <= '0;
-      gate_lane <= 1'b0;
-    end else begin
-      req_line  <= {req_line[5:0], gate_req};
-      gate_lane <= (delay == 3'd7) ? gate_req : req_line[3'd6 - delay];
-    end
-
-  // Lane gate on the free-running rx_fck2. The request's rise closes the gate and starts the
-  // counter; the gate opens only where the counter wraps, so it stays closed for a multiple of 16
-  // cycles. The PI retimes cks_gate on its free fck4 and then on CKS itself.
-  rst_sync u_fck2_rst (.clk(rx_fck2), .rst_n(rst_n), .rst_n_out(fck2_rst_n));
-  sync2 u_gate_sync (.clk(rx_fck2), .rst_n(fck2_rst_n), .d(gate_lane), .q(req_sync));
-
-  always_ff @(posedge rx_fck2 or negedge fck2_rst_n)
-    if (!fck2_rst_n) begin
-      gate_open  <= 1'b1;
-      gate_count <= '0;
-    end else if (gate_open) begin
-      if (req_sync) begin
-        gate_open  <= 1'b0;
-        gate_count <= 4'd1;
-      end
-    end else begin
-      gate_count <= gate_count + 4'd1;
-      if (gate_count == 4'd0 && !req_sync)
-        gate_open <= 1'b1;
-    end
-
-  assign cks_gate = gate_open;
+  // Lane gate on the free-running rx_fck2. The PI retimes cks_gate on its free fck4 and then on
+  // CKS itself.
+  lane_gate u_gate (
+    .rx_wck(rx_wck), .wck_rst_n(wck_rst_n), .gate_req(gate_req), .delay(delay), .rx_fck2(rx_fck2),
+    .rst_n(rst_n), .cks_gate(cks_gate));
 
   assign start_cal    = go && cmd == RX_CAL;
   assign start_train  = go && cmd == RX_TRAIN;
