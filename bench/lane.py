@@ -273,8 +273,8 @@ class Lane:
     def tx_clock_lines(self):
         """tx_clk with the die's reset released from the start: its synchroniser, the free chain and
         the retime start from .ic states (ic_lines) in step with the serialiser's dividers."""
-        return (["Xtxc ck8 ck8b vdd_ctl txen half_tx rck rckb fck2 rsn den drs vdd_tx 0 tx_clk"]
-                + self.top_wire(["txen", "half_tx", "rck", "rckb", "fck2", "rsn", "den", "drs"]))
+        return (["Xtxc ck8 ck8b vdd_ctl txen half_tx rck rckb tfck2 rsn den drs vdd_tx 0 tx_clk"]
+                + self.top_wire(["txen", "half_tx", "rck", "rckb", "tfck2", "rsn", "den", "drs"]))
 
     def fclk_lines(self):
         """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy at the data's strength, the
@@ -320,9 +320,9 @@ class Lane:
         wake = (mode or {"kind": "full"})["kind"] == "wake"
         out = "rxen_free" if wake else "rxen"
         return ([f"Brxgate rxgate 0 V={self.vdd:.6g}",
-                 f"Xfk ckt ckbt rxgate fck2 {out} vdd_pi 0 rx_fck",
-                 "Cl_fck2 fck2 0 {2f*cscale}"]
-                + self.top_wire(["rxgate", "fck2"] + (["rxen_free"] if wake else [])))
+                 f"Xfk ckt ckbt rxgate rfck2 {out} vdd_pi 0 rx_fck",
+                 "Cl_rfck2 rfck2 0 {2f*cscale}"]
+                + self.top_wire(["rxgate", "rfck2"] + (["rxen_free"] if wake else [])))
 
     def rx_gate_lines(self, mode):
         """CKS's gate enable in the wake deck: the retime flop on the ungated tap is an XSPICE flop
