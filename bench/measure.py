@@ -657,10 +657,10 @@ def deck_tx_clock(run):
     lines = []
     for k, half in ((0, 0), (1, 1)):
         x = f"xtc{k}"
-        lines += [f"Xtc{k} ck8 ck8b vdd vdd {'vdd' if half else 0} rck{k} rckb{k} fck2{k} rsn{k} den{k} drs{k} vdd 0 tx_clk",
+        lines += [f"Xtc{k} ck8 ck8b vdd vdd {'vdd' if half else 0} rck{k} rckb{k} fck2{k} rsn{k} den{k} drs{k} vdd vdd 0 tx_clk",
                   f"Xser{k} 0 0 0 0 0 0 0 0 rck{k} rckb{k} den{k} drs{k} q{k} c2{k} c2b{k} vdd 0 ser8",
                   f"Cq{k} q{k} 0 {{2f*cscale}}", f"Cf{k} fck2{k} 0 {{2f*cscale}}", f"Cr{k} rsn{k} 0 {{2f*cscale}}",
-                  *[sim.div2_ic(f"{x}.{n}", 0) for n in ("xh", "xhf", "xf4", "xf2")],
+                  *[sim.div2_ic(f"{x}.{n}", 0) for n in ("xroot.xh", "xhf", "xf4", "xf2")],
                   sim.div2_ic(f"xser{k}.xdiv4", 0), sim.div2_ic(f"xser{k}.xdiv2", 0),
                   # CK8T starts low: the flops on its falling edge hold in their masters
                   sim.ck_dff_ic(f"{x}.xs1", 1, 1, clock_high=True), sim.ck_dff_ic(f"{x}.xs2", 1, 1, clock_high=True),
@@ -671,7 +671,8 @@ def deck_tx_clock(run):
                   sim.ck_dff_ic(f"{x}.xb", 1, 0)]
     deck = "\n".join([
         "* TX root clock: gate and half-speed mux into ser8, the free chain, reset and retime (bench/measure.py)",
-        run.pre, f".include {sim.ROOT / 'spice' / 'ser8.sp'}", f".include {sim.ROOT / 'spice' / 'tx_clk.sp'}",
+        run.pre, f".include {sim.ROOT / 'spice' / 'ser8.sp'}", f".include {sim.ROOT / 'spice' / 'tx_root.sp'}",
+        f".include {sim.ROOT / 'spice' / 'tx_clk.sp'}",
         "Vdd vdd 0 {vdd}", ck8_sources(vdd, rises, falls), *lines,
         wires(["ck8", "ck8b"] + [f"{n}{k}" for k in (0, 1) for n in ("rck", "rckb", "q", "c2", "c2b", "fck2", "rsn",
                                                                       "den", "drs")]),

@@ -104,12 +104,13 @@ def deck(d, speed, corner_pre, vdd):
     req = [t for pair in plan["stop"] for t in pair]
     gated, free = STARTS[speed]
     L = [f"* tx_clk bench: {speed}, the chains from unequal start states, two stops", corner_pre,
-         f".include {sim.ROOT / 'spice' / 'ser8.sp'}", f".include {sim.ROOT / 'spice' / 'tx_clk.sp'}",
+         f".include {sim.ROOT / 'spice' / 'ser8.sp'}", f".include {sim.ROOT / 'spice' / 'tx_root.sp'}",
+         f".include {sim.ROOT / 'spice' / 'tx_clk.sp'}",
          "Vdd vdd 0 {vdd}", *ck8_lines(vdd, tstop),
          level_source("rst", "rst_n", vdd, reset), level_source("req", "req", vdd, req),
          level_source("half", "half", vdd, [plan["half_on"]]) if plan["half_on"] else "Vhalf half 0 0",
          "Vd7 d7 0 {vdd}", *[f"Vd{k} d{k} 0 0" for k in range(6)],
-         "Xtc ck ckb rst_n en half rck rckb fck2 rst_sync_n div_en div_rst vdd 0 tx_clk",
+         "Xtc ck ckb rst_n en half rck rckb fck2 rst_sync_n div_en div_rst vdd vdd 0 tx_clk",
          "Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb div_en div_rst q ck2t ck2tb vdd 0 ser8",
          # the logic's clock and reset pins and tx_drv's input, as stated loads
          "Cq q 0 {2f*cscale}", "Cfck2 fck2 0 {2f*cscale}", "Cck2t ck2t 0 {2f*cscale}", "Crsn rst_sync_n 0 {2f*cscale}",
@@ -117,7 +118,7 @@ def deck(d, speed, corner_pre, vdd):
          *[f"Cw_top_{n} {n} 0 {{0.15f*wire*cscale}}" for n in
            ("ck", "ckb", "rst_n", "en", "half", "req", "rck", "rckb", "fck2", "rst_sync_n", "rst_sync", "q", "ck2t",
             "ck2tb", "d6", "d7")],
-         sim.div2_ic("xtc.xh", gated[0]), sim.div2_ic("xser.xdiv4", gated[1]), sim.div2_ic("xser.xdiv2", gated[2]),
+         sim.div2_ic("xtc.xroot.xh", gated[0]), sim.div2_ic("xser.xdiv4", gated[1]), sim.div2_ic("xser.xdiv2", gated[2]),
          sim.div2_ic("xtc.xhf", free[0]), sim.div2_ic("xtc.xf4", free[1]), sim.div2_ic("xtc.xf2", free[2]),
          ".option rshunt=1e10",
          ".control",
@@ -130,7 +131,7 @@ def deck(d, speed, corner_pre, vdd):
 
 SAVES = ["v(ck)", "v(rck)", "v(ck2t)", "v(fck2)", "v(xtc.froot)", "v(xtc.fck4)", "v(xser.ck4)", "v(en)",
          "v(xtc.stop_in)", "v(xtc.p1)", "v(xtc.r1)", "v(xtc.r2)", "v(xtc.b0)", "v(xtc.bm)", "v(xtc.enr)", "v(q)",
-         "v(rst_sync_n)", "v(div_en)", "v(div_rst)", "v(xtc.half_r)", "v(xtc.g8)", "v(rst_n)"]
+         "v(rst_sync_n)", "v(div_en)", "v(div_rst)", "v(xtc.half_r)", "v(xtc.xroot.g8)", "v(rst_n)"]
 
 
 # ---- what the flops and latches need --------------------------------------------------------------

@@ -141,7 +141,15 @@ chains are built of the same cells, so they have the same delays, and one preset
 | `fck2` | out | the free 2 GHz clock, the logic's `tx_fck2` |
 | `rst_sync_n` | out | the synchronised reset, the logic's `tx_rst_n` |
 | `div_en`, `div_rst` | out | enable and preset of ser8's two dividers |
-| `vdd`, `vss` | supply | |
+| `vdd` | supply | the gated chain (`tx_root`) |
+| `vddf` | supply | everything else: the free chain, the reset synchroniser, the speed select and the retime |
+| `vss` | supply | |
+
+The gated chain is a hierarchy file of its own, `spice/tx_root.sp` (`tx_root ck ckb en half rst rck
+rckb vdd vss`), and it is the first instance in `tx_clk`. The lane's full-rate and half-speed decks
+hold `tx_root` alone at the end of the deck, and the wake deck holds the whole `tx_clk` at the same
+place, so the gated chain's devices draw the same mismatch in every deck. The two supplies let the
+wake deck show the free chain's current apart from the serialiser's.
 
 **Gated chain.** A `ck_gate` on CK8T's complement stops the root, a `div2` behind it (XH, enabled by
 the speed select) gives CK8T/2 for the half-speed mode, and two `ck_mux2` pick the full-rate or the
