@@ -56,11 +56,21 @@ HALF_UI = 2 * UI               # 8 Gb/s
 HALF_TSTOP = 12e-9
 HALF_N_ALIGN = 4
 WAKE_SHIFT_WORDS = 18          # the wake deck's PRBS leaves this many ser8 words (PRE) ahead of the full-rate deck's
-WAKE_PRE_BITS = 32             # bits sent before idle: two 1 GHz words
-IDLE_CYCLES = 64               # CK8T cycles of idle: 8 word clocks
-WAKE_TSTOP = 20e-9
-RETIME_CLK_Q = 20e-12          # the retime flop's launch after the ungated tap rises
+WAKE_PRE_BITS = 96             # bits sent before idle: six 1 GHz words, of which at least four are checked
+IDLE_CYCLES = 80               # CK8T cycles of the TX pause: 10 word clocks
+GATE_CYCLES = 64               # CKS cycles of the lane's gate: 8 word clocks, a word of margin each side in the pause
+WAKE_POST_BITS = 127           # bits checked after the wake
+WAKE_TAIL = 1.5e-9             # RX latency from ser8 to the last checked capture, and the guard at the deck's end
+GATE_LEAD = 3 * TCK            # the gate request changes this long after the first idle bit's sampling instant
+RETIME_CLK_Q = 20e-12          # the XSPICE gate flop's launch after rx_fck2 rises
 TX_RETIME_PERIODS = 3          # CK8T periods from the fck4 edge that takes tx_ck_en to the last root edge
+LANE_JOBS = 4                  # decks at once (LANE_JOBS lowers it): the full-rate deck and the three mode decks
+WORD_BITS = 16                 # a TX word at full rate: the checker counts lost and repeated words in these
+WAKE_WORDS = (WAKE_PRE_BITS + WAKE_POST_BITS + 2 * WORD_BITS) // 8 + 1   # ser8 words the wake deck sends
+
+# Switched capacitance of rx_fck on each of pi_c2c's taps (bench rx_gate, tap_load_ff and tapb_load_ff),
+# put on the taps of the decks that leave rx_fck out
+TAP_LOAD_FF = {"typ": (0.48, 0.48), "slow": (0.42, 0.43), "fast": (0.56, 0.56)}
 POLL_S = 5.0
 
 # Largest time step. The lane's decks post no breakpoints (bench sources as B-sources, phase
@@ -119,7 +129,13 @@ RX_HANDOFFS = [
     ("odd_level2b", "v(xrx.o1)", "v(ck2)", "both"),
 ] + [(f"gear_q{j}", f"v(q{j})", "v(ck2)", "fall") for j in range(8)]
 PHASES = ["p0", "p45", "p90", "p135", "n0", "n45", "n90", "n135"]
-SUPPLIES = ["tx", "drv", "agg", "fck", "ckr", "pi", "rx", "ctl"]
+SUPPLIES = ["tx", "drv", "agg", "fck", "ckr", "pi", "rx", "ctl", "txf", "rfck"]
+# the wake deck's supplies by block: the TX free chain, reset synchroniser and retime (txf) and the
+# lane's free clocks (rfck) are on their own; tx is ser8 and the gated chain
+LANE_SUPPLIES = ["tx", "txf", "drv", "pi", "rfck", "rx"]
+# shared devices whose mismatch draws every lane deck prints, as (full-rate deck's name, wake deck's)
+DRAW_PROBES = [("n.xser.xdiv4.nen_tn", "n.xser.xdiv4.nen_tn"), ("n.xrx.xse.ncali", "n.xrx.xse.ncali"),
+               ("n.xtxc.xmb.nb2_p", "n.xtxc.xroot.xmb.nb2_p")]
 
 
 def pwl(points):
@@ -182,6 +198,7 @@ class Lane:
         # ngspice keeps the first .option seed it reads: the lane deck's goes before the corner header
         self.pre_mismatch = f".option seed={SEED_MISMATCH}\n" + sim.preamble(d, CELLS, mismatch_mv=MISMATCH_MV)
         self.vdd = sim.corner_value("vdd")
+        self.ck8_load = None
         rng = random.Random(SEED_CLOCK_JITTER)
         n_edges = 2 * (WORDS + 8) * 4 + 8 + 2 * round(PRE / TCK)
         self.jit = [rng.gauss(0.0, RJ_RMS) for _ in range(n_edges)]
@@ -192,6 +209,13 @@ class Lane:
         self.victim = prbs.prbs(7, self.nbits, prbs.SEED_VICTIM_PRBS7)
         self.agg1 = prbs.prbs(15, self.nbits + 64, prbs.SEED_NEIGHBOUR1_PRBS15)
         self.agg2 = prbs.prbs(23, self.nbits + 64, prbs.SEED_NEIGHBOUR2_PRBS23)
+        # the wake deck's longer streams, which begin as the full-rate deck's
+        self.wake_bits = 8 * WAKE_WORDS
+        self.victim_wake = prbs.prbs(7, self.wake_bits, prbs.SEED_VICTIM_PRBS7)
+        self.agg_wake = (prbs.prbs(15, self.wake_bits + 64, prbs.SEED_NEIGHBOUR1_PRBS15),
+                         prbs.prbs(23, self.wake_bits + 64, prbs.SEED_NEIGHBOUR2_PRBS23))
+        if self.victim_wake[:self.nbits] != self.victim:
+            sim.fail("the wake deck's stream does not begin as the full-rate deck's")
 
     # ---- sources -------------------------------------------------------------------------
     def ck8_edges(self):
@@ -230,24 +254,23 @@ class Lane:
         """Victim TX (tx_clk, ser8 and tx_drv) and both aggressors' tx_drv copies."""
         mode = mode or {"kind": "full"}
         ui = HALF_UI if mode["kind"] == "half" else UI
+        wake = mode["kind"] == "wake"
+        victim = self.victim_wake if wake else self.victim
+        nbits = self.wake_bits if wake else self.nbits
         L = []
         for j in range(8):
-            bj = [self.victim[8 * w + j] for w in range(WORDS)]
+            bj = [victim[8 * w + j] for w in range(len(data_times))]
             # zero words until the first one: the pad is held low, as parked, through calibration
             pts = [(0.0, 0.0), (data_times[0] - 10e-12, 0.0), (data_times[0] + 10e-12, self.vdd if bj[0] else 0.0)]
-            for w in range(1, WORDS):
+            for w in range(1, len(data_times)):
                 tc = data_times[w]
                 pts += [(tc - 10e-12, self.vdd if bj[w - 1] else 0.0),
                         (tc + 10e-12, self.vdd if bj[w] else 0.0)]
             L.append(f"Bd{j} d{j} 0 {pwl(pts)}")
-        # the serialiser's root clock: gate, and CK8T/2 at half speed
-        if mode["kind"] == "wake":
-            t_off, t_on = mode["tx_gate"]
-            L.append(f"Btxen txen 0 {pwl([(0.0, self.vdd), (t_off, self.vdd), (t_off + EDGE, 0.0), (t_on, 0.0), (t_on + EDGE, self.vdd)])}")
-        else:
+        # the serialiser's root clock (clock_tail): gate, and CK8T/2 at half speed
+        if mode["kind"] != "wake":
             L.append(f"Btxen txen 0 V={self.vdd:.6g}")
         L.append(f"Bhalf_tx half_tx 0 V={self.vdd if mode['kind'] == 'half' else 0.0:.6g}")
-        L += self.tx_clock_lines()
         L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb den drs ser_q ck2t ck2tb vdd_tx 0 ser8")
         L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
         gap = mode.get("park")
@@ -259,22 +282,67 @@ class Lane:
         L.append(f"Xdrv ser_q {sim.driver_enables('vdd_ctl')} park tv vdd_drv 0 tx_drv")
         L += self.top_wire(["ser_q", "park"])
         # aggressors: tx_drv copies on the neighbours, bit streams on the victim's TX clock
-        for k, bits in ((1, self.agg1), (2, self.agg2)):
+        for k, bits in zip((1, 2), self.agg_wake if wake else (self.agg1, self.agg2)):
             t_agg = t_first - 16 * ui
             if gap:
-                src = gapped_bits_pwl(bits[:self.nbits + 32], t_agg, ui, self.vdd, gap[0], gap[1] - gap[0])
+                src = gapped_bits_pwl(bits[:nbits + 32], t_agg, ui, self.vdd, gap[0], gap[1] - gap[0])
             else:
-                src = bits_pwl(bits[:self.nbits + 32], t_agg, ui, self.vdd)
+                src = bits_pwl(bits[:nbits + 32], t_agg, ui, self.vdd)
             L.append(f"Ba{k} a{k}in 0 {src}")
             L.append(f"Xagg{k} a{k}in {sim.driver_enables('vdd_ctl')} 0 ta{k} vdd_agg 0 tx_drv")
             L += self.top_wire([f"a{k}in"])
         return L
 
-    def tx_clock_lines(self):
-        """tx_clk with the die's reset released from the start: its synchroniser, the free chain and
-        the retime start from .ic states (ic_lines) in step with the serialiser's dividers."""
-        return (["Xtxc ck8 ck8b vdd_ctl txen half_tx rck rckb tfck2 rsn den drs vdd_tx 0 tx_clk"]
-                + self.top_wire(["txen", "half_tx", "rck", "rckb", "tfck2", "rsn", "den", "drs"]))
+    def tx_clock_lines(self, wake=False):
+        """The wake deck's tx_clk, with the die's reset released from the start: its synchroniser, the
+        free chain and the retime start from .ic states (ic_lines) in step with the serialiser's
+        dividers. The other decks hold the gated chain (tx_root) alone, with the serialiser's divider
+        enable and preset as levels and the rest of tx_clk as its measured load on CK8T."""
+        if wake:
+            return (["Xtxc ck8 ck8b vdd_ctl txen half_tx rck rckb tfck2 rsn den drs vdd_tx vdd_txf 0 tx_clk"]
+                    + self.top_wire(["txen", "half_tx", "rck", "rckb", "tfck2", "rsn", "den", "drs"]))
+        load = self.ck8_load or (0.0, 0.0)
+        return (["Xtxc ck8 ck8b txen half_tx drs rck rckb vdd_tx 0 tx_root",
+                 f"Bden den 0 V={self.vdd:.6g}", "Bdrs drs 0 V=0",
+                 f"Cl_ck8 ck8 0 {load[0]:.4g}f", f"Cl_ck8b ck8b 0 {load[1]:.4g}f"]
+                + self.top_wire(["txen", "half_tx", "rck", "rckb", "den", "drs"]))
+
+    def clock_tail(self, mode=None):
+        """The lane's clock control after every device the decks share, so that the shared devices
+        draw the same mismatch in each deck: tx_root alone and the gate held open, or in the wake
+        deck tx_clk, rx_fck and the controls of the pause (wake_controls)."""
+        kind = (mode or {"kind": "full"})["kind"]
+        L = self.tx_clock_lines(wake=kind == "wake")
+        if kind == "wake":
+            L += ["Xfk ckt ckbt rxgate rfck2 rxen vdd_rfck 0 rx_fck", "Cl_rfck2 rfck2 0 {2f*cscale}"]
+            L += self.top_wire(["rxgate", "rfck2"])
+            L += self.wake_controls(mode)
+        else:
+            if sim.corner() not in TAP_LOAD_FF:
+                sim.fail(f"no measured load of rx_fck on pi_c2c's taps at corner {sim.corner()}")
+            tap, tapb = TAP_LOAD_FF[sim.corner()]
+            L += [f"Brxen rxen 0 V={self.vdd:.6g}", f"Cl_ckt ckt 0 {tap:g}f", f"Cl_ckbt ckbt 0 {tapb:g}f"]
+        return L
+
+    def wake_controls(self, mode):
+        """The pause's two controls in the wake deck: tx_clk's enable `txen` and the lane's gate level
+        `rxgate` into rx_fck. Their inputs are the deck's nets tfck2 (the TX free word clock),
+        rsn (the TX logic's reset), rfck2 (the lane's free clock) and the forwarded clock. Here the
+        TX enable is a bench level and the gate level an XSPICE flop on rfck2 taking a bench request;
+        a co-simulated logic replaces exactly these lines."""
+        vdd = self.vdd
+        t_off, t_on = mode["tx_gate"]
+        r_off, r_on = mode["rx_request"]
+        level = lambda a, b: pwl([(0.0, vdd), (a, vdd), (a + EDGE, 0.0), (b, 0.0), (b + EDGE, vdd)])  # noqa: E731
+        return [f"Btxen txen 0 {level(t_off, t_on)}",
+                f"Brq rq 0 {level(r_off, r_on)}",
+                f".model rt_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
+                f".model rt_dac dac_bridge out_low=0 out_high={vdd:.6g} t_rise=5e-12 t_fall=5e-12",
+                f".model rt_dff d_dff clk_delay={RETIME_CLK_Q - 3e-12:.4g} set_delay=1e-12 reset_delay=1e-12 "
+                f"rise_delay=1e-12 fall_delay=1e-12 ic=1",
+                "Art_in [rq rfck2] [d_rq d_rfck2] rt_adc",
+                "Art d_rq d_rfck2 null null d_rxgate d_rxgateb rt_dff",
+                "Art_out [d_rxgate] [rxgate] rt_dac"]
 
     def fclk_lines(self):
         """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy at the data's strength, the
@@ -304,39 +372,12 @@ class Lane:
         nets = [f"pc_{k}" for k in keys]     # the code lines; "pc_" keeps them apart from the lines' nets
         for k, n in zip(keys, nets):
             L.append(f"Vc_{k} {n} 0 {'{vdd}' if lines[k] else '0'}")
-        if mode["kind"] == "wake":
-            L += self.rx_gate_lines(mode)
         L.append(f"Bhen hen 0 V={self.vdd if half else 0.0:.6g}")
         L.append(f"Bhalf_rx half_rx 0 V={self.vdd if half else 0.0:.6g}")
         L.append("Xpi p0 p45 p90 p135 n0 n45 n90 n135 " + " ".join(nets) + " iref rxen hen half_rx cks cksb ckt ckbt vdd_pi 0 pi")
         L += self.bias_lines()
         L += self.top_wire(nets + ["iref", "cks", "cksb", "ckt", "ckbt", "rxen", "hen", "half_rx"])
         return L
-
-    def fck_lines(self, mode=None):
-        """The lane's free dividers and retime flop on pi_c2c's taps, the logic's gate level held
-        open and its rx_fck2 clock pin a stated capacitance. They drive CKS's gate enable, except in
-        the wake deck, whose XSPICE flop (rx_gate_lines) drives it and leaves their output idle."""
-        wake = (mode or {"kind": "full"})["kind"] == "wake"
-        out = "rxen_free" if wake else "rxen"
-        return ([f"Brxgate rxgate 0 V={self.vdd:.6g}",
-                 f"Xfk ckt ckbt rxgate rfck2 {out} vdd_pi 0 rx_fck",
-                 "Cl_rfck2 rfck2 0 {2f*cscale}"]
-                + self.top_wire(["rxgate", "rfck2"] + (["rxen_free"] if wake else [])))
-
-    def rx_gate_lines(self, mode):
-        """CKS's gate enable in the wake deck: the retime flop on the ungated tap is an XSPICE flop
-        (launch RETIME_CLK_Q after the tap rises) on a bench request."""
-        t_off, t_on = mode["rx_request"]
-        vdd = self.vdd
-        return [f"Brq rq 0 {pwl([(0.0, vdd), (t_off, vdd), (t_off + EDGE, 0.0), (t_on, 0.0), (t_on + EDGE, vdd)])}",
-                f".model rt_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
-                f".model rt_dac dac_bridge out_low=0 out_high={vdd:.6g} t_rise=5e-12 t_fall=5e-12",
-                f".model rt_dff d_dff clk_delay={RETIME_CLK_Q - 3e-12:.4g} set_delay=1e-12 reset_delay=1e-12 "
-                f"rise_delay=1e-12 fall_delay=1e-12 ic=1",
-                "Art_in [rq ckt] [d_rq d_ckt] rt_adc",
-                "Art d_rq d_ckt null null d_rxen d_rxenb rt_dff",
-                "Art_out [d_rxen] [rxen] rt_dac"]
 
     def bias_lines(self):
         # bench bias current: 20 uA with 50 kohm output resistance (bench/phase_src.sp's bias_src)
@@ -349,27 +390,31 @@ class Lane:
         L += self.top_wire([f"q{j}" for j in range(8)] + ["ck2", "ck2b"])
         return L
 
-    def ic_lines(self, rx=True, half_state=0, tx_half=False):
+    def ic_lines(self, rx=True, half_state=0, tx_half=False, wake=False):
         """Divider start states by .ic from the seed (nets named by the divider's file), and the
         reference at its divider's value: from 0 V its 1 pF would take 2.5 ns per time constant."""
         L = [f".ic v(vref)={self.vdd / 2:.4f}"]
         # the first divider's clock (CK8T) starts low; the second's is the first's output
         # tx_clk's half-speed divider starts at q = 0, so the serialiser's root clock starts low
         tx4, tx2 = self.div_start["tx4"], self.div_start["tx2"]
-        L.append(sim.div2_ic("xtxc.xh", 0))
+        root = "xtxc.xroot" if wake else "xtxc"
+        L.append(sim.div2_ic(f"{root}.xh", 0))
         L.append(sim.div2_ic(TX_DIVIDERS[0], tx4))
         L.append(sim.div2_ic(TX_DIVIDERS[1], tx2, tx4 == 1))
-        # the free chain in step, the reset released, the speed select taken and the gate open
-        L += [sim.div2_ic("xtxc.xhf", 0), sim.div2_ic("xtxc.xf4", tx4), sim.div2_ic("xtxc.xf2", tx2, tx4 == 1)]
-        L += [sim.ck_dff_ic(f"xtxc.{n}", 1, 1, clock_high=True) for n in ("xs1", "xs2", "xs3")]
-        L += [sim.ck_dff_ic(f"xtxc.{n}", int(tx_half), int(tx_half), clock_high=True) for n in ("xh1", "xh2")]
-        L.append(sim.ck_dff_ic("xtxc.xp", 0, 0, clock_high=tx4 == 1))
-        L += [sim.ck_dff_ic(f"xtxc.{n}", 0, 0) for n in ("xr1", "xr2", "xb0", "xb")]
-        L += [sim.ck_gate_ic("xtxc.xg", 1), sim.ck_gate_ic("xtxc.xgf", 1)]
+        L.append(sim.ck_gate_ic(f"{root}.xg", 1))
+        if wake:
+            # the free chain in step, the reset released, the speed select taken and the gate open
+            L += [sim.div2_ic("xtxc.xhf", 0), sim.div2_ic("xtxc.xf4", tx4), sim.div2_ic("xtxc.xf2", tx2, tx4 == 1)]
+            L += [sim.ck_dff_ic(f"xtxc.{n}", 1, 1, clock_high=True) for n in ("xs1", "xs2", "xs3")]
+            L += [sim.ck_dff_ic(f"xtxc.{n}", int(tx_half), int(tx_half), clock_high=True) for n in ("xh1", "xh2")]
+            L.append(sim.ck_dff_ic("xtxc.xp", 0, 0, clock_high=tx4 == 1))
+            L += [sim.ck_dff_ic(f"xtxc.{n}", 0, 0) for n in ("xr1", "xr2", "xb0", "xb")]
+            L.append(sim.ck_gate_ic("xtxc.xgf", 1))
         if rx:
             L.append(sim.div2_ic("xpi.xh", half_state))
             L.append(sim.div2_ic(RX_DIVIDERS[0], self.div_start["rx4"]))
             L.append(sim.div2_ic(RX_DIVIDERS[1], self.div_start["rx2"], self.div_start["rx4"] == 1))
+        if rx and wake:
             L.append(sim.div2_ic("xfk.xf4", self.div_start["fck4"]))
             L.append(sim.div2_ic("xfk.xf2", self.div_start["fck2"], self.div_start["fck4"] == 1))
             L.append(sim.ck_dff_ic("xfk.xr", 1, 1))
@@ -402,13 +447,13 @@ class Lane:
         ics = [f"v({n})={v:.6g}" for n, v in op.items()]
         return [".ic " + " ".join(ics[i:i + 8]) for i in range(0, len(ics), 8)]
 
-    def deck(self, title, body, tstop, saves, out, mismatch=False, pause=None):
+    def deck(self, title, body, tstop, saves, out, mismatch=False, pause=None, wake=False):
         return "\n".join([
             f"* Ondrel lane bench: {title}", self.pre_mismatch if mismatch else self.pre,
             ".include " + str(sim.ROOT / "bench" / "channel.sp"),
             ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),
-            *[".include " + str(sim.ROOT / "spice" / f) for f in ("tx_clk.sp", "ser8.sp", "pi.sp", "rx_lane.sp",
-                                                                   "rx_fck.sp")],
+            *[".include " + str(sim.ROOT / "spice" / f) for f in ("tx_root.sp", "tx_clk.sp", "ser8.sp", "pi.sp",
+                                                                   "rx_lane.sp", "rx_fck.sp")],
             *self.supplies(), *self.clock_lines(), *body,
             "* 10 Gohm from every node to ground: the OSDI devices add no gmin, and the nodes",
             "* between two off switches (slicer trim stacks) would float",
@@ -418,6 +463,7 @@ class Lane:
             ".option klu",
             ".control", "set num_threads=1",
             f"save {' '.join(saves)}",
+            *([f"print @{probe[1] if wake else probe[0]}[delvtrand]" for probe in DRAW_PROBES] if mismatch else []),
             *([f"stop when time > {pause[0]:.6e}"] if pause else []),
             # uic: the operating point of the whole lane does not converge (doc/failures.md);
             # every divider starts from its seeded .ic and the PI from its operating point
@@ -443,6 +489,38 @@ class Lane:
         t, v = sim.wrdata(self.d / f"ck2{tag}.dat")
         return sim.crossings(t, v[:, 0], self.vdd / 2, +1)
 
+    def ck8_load_prerun(self):
+        """tx_clk's load on CK8T and its complement beyond tx_root's, in fF: the charge per rising
+        edge that each draws from the ideal clock over eight cycles, tx_clk on ck8 and tx_root alone
+        on a copy of the clock."""
+        twin = [line.replace("ck8", "ckr8") for line in self.clock_lines()]
+        body = twin + [f"Btxen txen 0 V={self.vdd:.6g}", "Bhalf_tx half_tx 0 V=0",
+                       *self.tx_clock_lines(wake=True),
+                       "Xser 0 0 0 0 0 0 0 0 rck rckb den drs ser_q ck2t ck2tb vdd_tx 0 ser8",
+                       "Xroot ckr8 ckr8b txen half_tx 0 rrck rrckb vdd_tx 0 tx_root",
+                       "Xser2 0 0 0 0 0 0 0 0 rrck rrckb vdd_ctl 0 sq2 c22 c22b vdd_tx 0 ser8",
+                       "Cld ser_q 0 {2f*cscale}", "Cld2 sq2 0 {2f*cscale}",
+                       sim.div2_ic("xroot.xh", 0), sim.ck_gate_ic("xroot.xg", 1),
+                       sim.div2_ic("xser2.xdiv4", 0), sim.div2_ic("xser2.xdiv2", 0)]
+        body += [x for x in self.ic_lines(rx=False, wake=True)]
+        saves = ["v(ck8)", "v(ck8b)", "v(ckr8)", "v(ckr8b)", "i(Vck8)", "i(Vck8b)", "i(Vckr8)", "i(Vckr8b)"]
+        sim.run(self.d, "ck8_load", self.deck("tx_clk's load on CK8T", body, T0 + 12 * TCK, saves, "ck8_load.dat"))
+        t, V = sim.wrdata(self.d / "ck8_load.dat")
+        col = dict(zip(saves, V.T))
+        t1, t2 = T0 + 3 * TCK, T0 + 11 * TCK
+        out = []
+        for a, b in (("ck8", "ckr8"), ("ck8b", "ckr8b")):
+            rises = sim.crossings(t, col[f"v({a})"], self.vdd / 2, +1)
+            edges = int(np.sum((rises >= t1) & (rises < t2)))
+            e = [driver_energy(t, -col[f"i(V{n})"], col[f"v({n})"], self.vdd, t1, t2) for n in (a, b)]
+            out.append((e[0] - e[1]) / self.vdd ** 2 / edges * 1e15)
+        if min(out) <= 0:
+            sim.fail(f"tx_clk loads CK8T less than tx_root alone ({out[0]:.3f} and {out[1]:.3f} fF)")
+        self.ck8_load = tuple(out)
+        print(f"# tx_clk beyond tx_root loads CK8T with {out[0]:.3f} fF and its complement with {out[1]:.3f} fF",
+              file=sys.stderr)
+        return self.ck8_load
+
     def tx_timing(self, first_bit, half=False, pre=PRE):
         """Times at which the bench changes ser8's words, and the first bit's time at ser8's q
         (`first_bit` after the capturing edge, measured in this run)."""
@@ -459,8 +537,8 @@ class Lane:
 
     def body(self, code, data_times, t_first, phases, vvp):
         return (self.tx_lines(data_times, t_first) + self.fclk_lines() + self.channel_lines()
-                + self.phase_lines() + self.pi_lines(code) + self.rx_lines() + self.fck_lines()
-                + self.cal_lines(phases, vvp) + self.search_lines(phases)
+                + self.phase_lines() + self.pi_lines(code) + self.rx_lines()
+                + self.cal_lines(phases, vvp) + self.search_lines(phases) + self.clock_tail()
                 + self.ic_lines() + self.pi_start_lines(code))
 
     def mode_body(self, code, data_times, t_first, mode, trims, pi_start):
@@ -470,8 +548,9 @@ class Lane:
                                      for side in "eo" for k in range(7)]
         forced += self.top_wire(["cal"] + [f"t{side}{k}" for side in "eo" for k in range(7)])
         return (self.tx_lines(data_times, t_first, mode) + self.fclk_lines() + self.channel_lines()
-                + self.phase_lines() + self.pi_lines(code, mode) + self.rx_lines() + self.fck_lines(mode) + forced
-                + self.ic_lines(half_state=mode.get("state", 0), tx_half=mode["kind"] == "half") + pi_start)
+                + self.phase_lines() + self.pi_lines(code, mode) + self.rx_lines() + forced + self.clock_tail(mode)
+                + self.ic_lines(half_state=mode.get("state", 0), tx_half=mode["kind"] == "half",
+                                wake=mode["kind"] == "wake") + pi_start)
 
     def tstop(self):
         return T0 + PRE + (WORDS + 3) * 8 * UI
@@ -1002,6 +1081,40 @@ def lane_saves():
             + [f"v(xph.x_{p})" for p in PHASES])
 
 
+def lane_jobs():
+    text = os.environ.get("LANE_JOBS", str(LANE_JOBS))
+    if not text.isdigit() or not 2 <= int(text) <= LANE_JOBS:
+        sim.fail(f"LANE_JOBS must be a whole number from 2 to {LANE_JOBS}, not {text!r}")
+    return int(text)
+
+
+def draws(log):
+    """The mismatch draws a lane deck printed, by device."""
+    found = dict(re.findall(r"^@([\w.]+)\[delvtrand\] = (\S+)$", log, re.M))
+    if len(found) != len(DRAW_PROBES):
+        sim.fail(f"a lane deck printed {len(found)} of the {len(DRAW_PROBES)} mismatch draws it should")
+    return found
+
+
+def check_draws(d, names):
+    """Every mode deck's shared devices draw the mismatch of the full-rate deck, whose trims they take."""
+    def log(name):
+        path = Path(d) / f"{name}.log"
+        if not path.exists():
+            sim.fail(f"{path} is missing: no mismatch draws to compare")
+        return draws(path.read_text())
+    ref = log("lane")
+    for name in names:
+        got = log(name)
+        for full, wake in DRAW_PROBES:
+            mine = got.get(wake if name == "lane_wake" else full)
+            if mine != ref.get(full):
+                sim.fail(f"{name}: device {full} draws {mine} where the full-rate deck drew {ref.get(full)}: "
+                         "the trims found there do not fit this deck")
+    print(f"# mismatch draws of {len(DRAW_PROBES)} shared devices equal in the full-rate deck and "
+          f"{', '.join(names)}", file=sys.stderr)
+
+
 def cal_logic(d, rtl):
     """Both slicers' offset_cal, compiled for d_cosim (Icarus) into the run folder."""
     sources = [sim.ROOT / "bench" / "offset_cal_cosim_pair.sv", sim.ROOT / "bench" / "offset_cal_cosim.sv",
@@ -1051,10 +1164,11 @@ def half_code(params, skew, gate_ps):
 def wake_plan(lane, params, data_times, t_first):
     """The wake deck's timing: its PRBS PRE ahead of the full-rate deck's; the TX root clock
     stopped after bit WAKE_PRE_BITS - 1 (odd, launched by a CK8T rising edge) for IDLE_CYCLES,
-    the gate enable changed ahead of the fck4 rising edge on which tx_clk's retime takes it;
-    the RX gate request 1.5 periods ahead of the tap edge before the CKS edge that would sample
-    the next bit at the eye's centre, so the retime flop takes the edge half a period from it;
-    park over the idle; the words the serialiser has not captured at the stop sent later."""
+    the gate enable changed ahead of the fck4 rising edge on which tx_clk's retime takes it; the
+    lane's gate request GATE_LEAD after the first idle bit's sampling instant, for GATE_CYCLES, so
+    that after the gate flop on rx_fck2 and the retime on fck4 the gate lies inside the pause with
+    about a word to spare at each end; park over the pause; the words the serialiser has not
+    captured at the stop sent later; the deck's end WAKE_POST_BITS after the restart."""
     import logic
     shift = WAKE_SHIFT_WORDS * 4 * TCK
     if abs(shift - PRE) > 1e-15:
@@ -1065,6 +1179,8 @@ def wake_plan(lane, params, data_times, t_first):
     n = WAKE_PRE_BITS
     if n % 16:
         sim.fail("the TX stops after whole 1 GHz words")
+    if GATE_CYCLES % 64 or GATE_CYCLES + 16 > IDLE_CYCLES:
+        sim.fail("the lane's gate must be whole 64-cycle blocks inside the pause with a word to spare at each end")
     launch = 0.5 * (params["ser_ckrise_rise_ps"] + params["ser_ckrise_fall_ps"]) * 1e-12
     k_last = int(round((t_first_w + (n - 1) * UI - T0 - launch) / TCK))
     # tx_clk's retime: fck4 rising, two free root edges, one CK8T rising edge, then the gate's latch
@@ -1075,19 +1191,20 @@ def wake_plan(lane, params, data_times, t_first):
     t_stop = T0 + (k_last + 1) * TCK
     t50 = 0.5 * (logic.step_t50(params, "step_victim_rise") + logic.step_t50(params, "step_victim_fall")) * 1e-12
     sample = t_first_w + gate + (n + 0.5) * UI + t50
-    tap = sample - params["slicer_delay_ps"] * 1e-12 - params["cks_after_ckp_ps"] * 1e-12
-    rx_off = tap - 1.5 * TCK
+    rx_off = sample + GATE_LEAD
+    word = 8 * UI
     times = []
-    for w, dt in enumerate(data_times):
-        tw = dt - shift
+    for w in range(WAKE_WORDS):
+        tw = data_times[0] - shift + w * word
         cap = tw + 2 * TCK
         if abs(cap - t_stop) < 100e-12:
             sim.fail(f"the serialiser captures word {w} within 100 ps of the stop")
         times.append(tw + (idle if cap > t_stop else 0.0))
+    tstop = t_first_w + gate + (n + WAKE_POST_BITS + 1) * UI + idle + WAKE_TAIL
     return {"kind": "wake", "t_first": t_first_w, "data_times": times,
-            "tx_gate": (tx_off, tx_off + idle), "rx_request": (rx_off, rx_off + idle),
+            "tx_gate": (tx_off, tx_off + idle), "rx_request": (rx_off, rx_off + GATE_CYCLES * TCK),
             "park": (t_first_w + gate + (n + 0.5) * UI, t_first_w + gate + (n - 1.5) * UI + idle),
-            "t_stop": t_stop}
+            "t_stop": t_stop, "tstop": tstop}
 
 
 def read_trims(path, vdd):
@@ -1114,7 +1231,8 @@ def mode_saves(kind):
     if kind == "half":
         sav += ["v(xpi.ckh)"]
     else:
-        sav += ["v(txen)", "v(rxen)", "v(park)"]
+        sav += ["v(txen)", "v(rxen)", "v(park)", "v(rxgate)", "v(rfck2)", "v(tfck2)", "v(rsn)"]
+        sav += [f"v({p})" for p in PHASES] + [f"v(xph.x_{p})" for p in PHASES] + [f"i(Vs_{n})" for n in SUPPLIES]
     return sav
 
 
@@ -1122,6 +1240,7 @@ def run_deck(lane, rtl, params_file, code, fig):
     """The transistor lane at the trained code, the model's replay of its bits, and the mode decks
     beside it: they start, with the trims forced, as soon as the full-rate deck's calibration ends."""
     params = model.read_values(params_file)
+    lane.ck8_load_prerun()
     data_times, t_first = lane.tx_timing(params["ser_first_bit_ps"] * 1e-12)
     phases = lane.phases(t_first)
     vvp = cal_logic(lane.d, rtl)
@@ -1140,15 +1259,17 @@ def run_deck(lane, rtl, params_file, code, fig):
     first_half = 2 * params["ser_first_bit_ps"] * 1e-12
     times_h, t_first_h = lane.tx_timing(first_half, half=True, pre=0.0)
     plan = wake_plan(lane, params, data_times, t_first)
-    modes = {"lane_wake": (code, plan, lane.pi_start_lines(code), WAKE_TSTOP)}
+    modes = {"lane_wake": (code, plan, lane.pi_start_lines(code), plan["tstop"])}
     for state in (0, 1):
         m = {"kind": "half", "state": state, "t_first": t_first_h, "data_times": times_h}
         modes[f"lane_half{state}"] = (code_half[state], m, lane.pi_start_lines(code_half[state], half=True), HALF_TSTOP)
 
     import time
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=1 + len(modes)) as ex:
-        full = ex.submit(sim.run, lane.d, "lane", lane.deck(f"lane at code {code}, calibrated in this deck", body,
+    # the full-rate deck on a thread of its own, the mode decks LANE_JOBS - 1 at a time beside it (and
+    # beside the model's replay once it ends)
+    with ThreadPoolExecutor(max_workers=1) as full_ex, ThreadPoolExecutor(max_workers=lane_jobs() - 1) as ex:
+        full = full_ex.submit(sim.run, lane.d, "lane", lane.deck(f"lane at code {code}, calibrated in this deck", body,
                                                             lane.tstop(), sav, "lane.dat", mismatch=True, pause=pause))
         while not ready.exists():
             if full.done():
@@ -1162,9 +1283,11 @@ def run_deck(lane, rtl, params_file, code, fig):
             b = lane.mode_body(c, m["data_times"], m["t_first"], m, trims, start)
             title = f"{name[5:]} deck at code {c}, trims of the full-rate deck"
             jobs[name] = ex.submit(sim.run, lane.d, name, lane.deck(title, b, tstop, mode_saves(m["kind"]),
-                                                                    f"{name}.dat", mismatch=True))
+                                                                    f"{name}.dat", mismatch=True,
+                                                                    wake=m["kind"] == "wake"))
         full.result()
         run = {"code": code, "t_first": t_first, "data_times": list(data_times), "saves": sav, "phases": phases,
+               "ck8_load_ff": list(lane.ck8_load),
                "params": str(params_file), "model": {k: fig[k] for k in ("errors", "lanes_trained", "window_lane0")},
                "gate_ps_in_training": gate_ps, "trims": trims, "modes": {}}
         t, V = sim.wrdata(lane.d / "lane.dat")
@@ -1199,8 +1322,10 @@ def measure_saved(lane):
     R = np.loadtxt(rp)
     if R.ndim != 2 or R.shape[1] != 2 or len(R) < 100:
         sim.fail(f"{rp} is not a list of time and voltage")
-    align = measure(lane, t, col, run, params, R[:, 0] * 1e-12, R[:, 1])
-    measure_modes(lane, run, align)
+    check_draws(lane.d, MODE_DECKS)
+    free_clocks = measure_wake(lane, run)
+    measure(lane, t, col, run, params, R[:, 0] * 1e-12, R[:, 1], free_clocks)
+    measure_half(lane, run)
 
 
 def load_mode(lane, run, name):
@@ -1223,30 +1348,121 @@ def clock_gap(rises, period):
     return float(rises[i]), float(rises[i + 1]), int(round(gaps[i] / period)) - 1
 
 
-# wake check: demultiplexer words before the stop and after the wake against the bits the full-rate alignment (offs at the
-# capture grid from ck0, every 8 UI) puts there, the wake stream `shift_bits` ahead and the captures after the wake shifted
-# back by the idle: (errors, bits) before and after
-def wake_check(S, captures, sent, offs, ck0, gap, idle, shift_bits, word=8 * UI):
+# wake check: the demultiplexer's captures before the lane's gate and after it, each part aligned on its own words,
+# read as TX words of `word` bits counted from the stream's first bit. A word whose bits all read 0 is idle (no
+# PRBS7 word of 16 bits is), so the last data word before the gate and the first after it give the words lost
+# (positive) or repeated (negative) across the idle. A stream of period `period` bits aligns as well a period
+# later: after the gate the alignment nearest the continuation is taken, so a slip is read modulo the period.
+# Every bit from the first checked one to the last data word before, and from the first data word after to the
+# deck's end, is compared.
+def wake_words(S, captures, sent, gap, n_align=N_ALIGN, word=WORD_BITS, period=127):
     sent = np.asarray(sent)
     captures = np.asarray(captures, float)
-    if S.shape != (8, len(captures)):
+    if S.ndim != 2 or S.shape != (8, len(captures)):
         sim.fail("wake check: the samples do not match the captures")
-    out = {"pre": [0, 0], "post": [0, 0]}
-    for i, c in enumerate(captures):
-        if gap[0] <= c <= gap[1]:
-            sim.fail(f"wake check: a capture at {c * 1e9:.3f} ns lies inside the idle")
-        part = "pre" if c < gap[0] else "post"
-        k = int(round(((c - idle if part == "post" else c) - ck0) / word))
-        for j in range(8):
-            n = offs[j] + 8 * k + shift_bits
-            if 0 <= n < len(sent):
-                out[part][0] += int(sent[n] != S[j, i])
-                out[part][1] += 1
-    return tuple(out["pre"]), tuple(out["post"])
+    if np.any((captures >= gap[0]) & (captures <= gap[1])):
+        sim.fail("wake check: a capture lies inside the lane's gate")
+
+    def read(Sp, offs):
+        rx = {}
+        for j, o in enumerate(offs):
+            for k in range(Sp.shape[1]):
+                if 0 <= o + 8 * k < len(sent):
+                    rx[o + 8 * k] = int(Sp[j, k])
+        whole = [w for w in range(len(sent) // word) if all(word * w + b in rx for b in range(word))]
+        return rx, [w for w in whole if any(rx[word * w + b] for b in range(word))]
+
+    parts = {}
+    for part, sel in (("pre", captures < gap[0]), ("post", captures > gap[1])):
+        Sp = S[:, sel]
+        name = "before" if part == "pre" else "after"
+        if Sp.shape[1] < n_align:
+            sim.fail(f"wake check: {Sp.shape[1]} captures {name} the gate, fewer than the {n_align} the alignment needs")
+        # before the gate the first words are data, after it the last ones
+        if part == "pre":
+            parts[part] = read(Sp, check_words(Sp, sent, n_align)[2])
+        else:
+            offs = check_words_tail(Sp, sent, n_align)[2]
+            last = max(parts["pre"][1])
+            periodic = len(sent) > period and np.array_equal(sent[period:], sent[:-period])
+            shifts = range(-3, 4) if periodic else (0,)
+            options = [read(Sp, [o + m * period for o in offs]) for m in shifts]
+            options = [o for o in options if o[1]]
+            if not options:
+                sim.fail("wake check: no data word after the gate")
+            parts[part] = min(options, key=lambda o: abs(min(o[1]) - last - 1))
+        if not parts[part][1]:
+            sim.fail(f"wake check: no data word {name} the gate")
+    rx_pre, data_pre = parts["pre"]
+    rx_post, data_post = parts["post"]
+    last, first = max(data_pre), min(data_post)
+    pre = [i for i in rx_pre if i < word * (last + 1)]
+    post = [i for i in rx_post if i >= word * first]
+    return {"pre_errors": sum(int(rx_pre[i] != sent[i]) for i in pre), "pre_bits": len(pre),
+            "post_errors": sum(int(rx_post[i] != sent[i]) for i in post), "post_bits": len(post),
+            "last_word": last, "first_word": first, "lost_words": first - last - 1}
 
 
-def measure_modes(lane, run, align):
-    """The half-speed decks' and the wake deck's figures."""
+# mean current drawn from each supply over [t1, t2] (A); the probes read it negative
+def mean_currents(t, supply, t1, t2):
+    if not t2 > t1:
+        sim.fail("a current window that is empty or reversed")
+    return {k: -integral(t, i, t1, t2) / (t2 - t1) for k, i in supply.items()}
+
+
+def measure_wake(lane, run):
+    """The wake deck's figures: the pause from its clocks, the checker on its own words, and each
+    block's supply current while active and in idle. Returns the free clocks' energy per bit while
+    active, which the full-rate deck no longer holds."""
+    f = sim.figure
+    vdd = lane.vdd
+    info, t, col = load_mode(lane, run, "lane_wake")
+    m = info["mode"]
+    tx_gap = clock_gap(sim.crossings(t, col["v(rck)"], vdd / 2, +1), TCK)
+    rx_gap = clock_gap(sim.crossings(t, col["v(cks)"], vdd / 2, +1), TCK)
+    t_settle = max(T0 + 12 * TCK, m["t_first"] + 24 * UI)
+    f2 = sim.crossings(t, col["v(ck2)"], vdd / 2, -1)
+    ck = f2[(f2 > t_settle) & (f2 < t[-1] - 4 * TCK) & ((f2 < rx_gap[0]) | (f2 > rx_gap[1]))]
+    S = demux_samples(t, [col[f"v(q{j})"] for j in range(8)], ck, vdd / 2)
+    r = wake_words(S, ck, lane.victim_wake, rx_gap[:2])
+    print(f"# wake: TX root clock stopped {tx_gap[2]} cycles from {tx_gap[0] * 1e9:.3f} ns, CKS {rx_gap[2]} "
+          f"cycles from {rx_gap[0] * 1e9:.3f} ns; checker on the deck's own words: last data word before the gate "
+          f"{r['last_word']}, first after it {r['first_word']} ({WORD_BITS}-bit TX words)", file=sys.stderr)
+    f("wake_errors", r["post_errors"])
+    f("wake_bits", r["post_bits"])
+    f("wake_pre_errors", r["pre_errors"])
+    f("wake_pre_bits", r["pre_bits"])
+    f("wake_lost_words", abs(r["lost_words"]))
+    f("wake_tx_idle_cycles", tx_gap[2])
+    f("wake_rx_idle_cycles", rx_gap[2])
+    f("wake_idle_words", min(tx_gap[2], rx_gap[2]) / 8)
+    f("wake_code", info["code"])
+    # the gate inside the pause: CKS's stop after the root's, and its restart before it, in words
+    f("wake_gate_lead_words", (rx_gap[0] - tx_gap[0]) / (8 * TCK))
+    f("wake_gate_lag_words", (tx_gap[1] - rx_gap[1]) / (8 * TCK))
+
+    # supply current by block: active over the words before the stop, idle inside the lane's gate
+    supply = {n: col[f"i(Vs_{n})"] for n in SUPPLIES}
+    windows = {"active": (t_settle, tx_gap[0]), "idle": (rx_gap[0] + 4 * TCK, rx_gap[1] - 4 * TCK)}
+    r_src = 100.0 * sim.corner_value("rscale")
+    power = {}
+    for tag, (t1, t2) in windows.items():
+        cur = mean_currents(t, supply, t1, t2)
+        for n in SUPPLIES:
+            f(f"wake_{tag}_ua_{n}", cur[n] * 1e6)
+        phases = sum(driver_energy(t, (col[f"v(xph.x_{p})"] - col[f"v({p})"]) / r_src, col[f"v(xph.x_{p})"], vdd,
+                                   t1, t2) for p in PHASES) / (t2 - t1)
+        f(f"wake_{tag}_uw_bench_phases", phases * 1e6)
+        lane_w = vdd * sum(cur[n] for n in LANE_SUPPLIES) + vdd * (cur["fck"] + cur["ckr"]) * CLOCK_LANE_SHARE
+        f(f"wake_{tag}_uw_lane", lane_w * 1e6)
+        power[tag] = (cur, lane_w)
+    f("wake_idle_to_active_pct", 100 * power["idle"][1] / power["active"][1])
+    cur = power["active"][0]
+    return vdd * (cur["txf"] + cur["rfck"]) * UI
+
+
+def measure_half(lane, run):
+    """The half-speed decks' figures."""
     f = sim.figure
     vdd = lane.vdd
     half_errors = half_bits = 0
@@ -1290,29 +1506,8 @@ def measure_modes(lane, run, align):
     # the decks' post-PI dividers run a CKS period apart when their start states took
     f("half_start_states", 1 + int(abs(wrap(phases[1] - phases[0], 2 * TCK)) > TCK / 2))
 
-    info, t, col = load_mode(lane, run, "lane_wake")
-    m = info["mode"]
-    tx_gap = clock_gap(sim.crossings(t, col["v(rck)"], vdd / 2, +1), TCK)
-    rx_gap = clock_gap(sim.crossings(t, col["v(cks)"], vdd / 2, +1), TCK)
-    t_settle = max(T0 + 12 * TCK, m["t_first"] + 24 * UI)
-    f2 = sim.crossings(t, col["v(ck2)"], vdd / 2, -1)
-    ck = f2[(f2 > t_settle) & (f2 < t[-1] - 4 * TCK) & ((f2 < rx_gap[0]) | (f2 > rx_gap[1]))]
-    S = demux_samples(t, [col[f"v(q{j})"] for j in range(8)], ck, vdd / 2)
-    pre, post = wake_check(S, ck, lane.victim, align["offs"], align["ck0"], rx_gap[:2], rx_gap[2] * TCK,
-                           8 * WAKE_SHIFT_WORDS)
-    print(f"# wake: TX root clock stopped {tx_gap[2]} cycles from {tx_gap[0] * 1e9:.3f} ns, CKS {rx_gap[2]} "
-          f"cycles from {rx_gap[0] * 1e9:.3f} ns; checker aligned by the full-rate deck's word grid", file=sys.stderr)
-    f("wake_errors", post[0])
-    f("wake_bits", post[1])
-    f("wake_pre_errors", pre[0])
-    f("wake_pre_bits", pre[1])
-    f("wake_tx_idle_cycles", tx_gap[2])
-    f("wake_rx_idle_cycles", rx_gap[2])
-    f("wake_idle_words", min(tx_gap[2], rx_gap[2]) / 8)
-    f("wake_code", info["code"])
 
-
-def measure(lane, t, col, run, params, t_model, v_model):
+def measure(lane, t, col, run, params, t_model, v_model, free_clocks):
     vdd = lane.vdd
     f = sim.figure
     code = run["code"]
@@ -1413,6 +1608,8 @@ def measure(lane, t, col, run, params, t_model, v_model):
     clock_out = {"ck8": (col["v(ck8)"], -col["i(Vck8)"]), "ck8b": (col["v(ck8b)"], -col["i(Vck8b)"])}
     clock_out.update({p: (col[f"v(xph.x_{p})"], (col[f"v(xph.x_{p})"] - col[f"v({p})"]) / r_src) for p in PHASES})
     e = energy_breakdown(t, supply, clock_out, vdd, t_settle, t2, (t2 - t_settle) / UI)
+    # the TX free chain with its reset synchroniser and retime, and the lane's free clocks, from the wake deck
+    e["free_clocks"] = free_clocks
 
     f("errors", errors)
     f("bits", bits)
@@ -1464,7 +1661,6 @@ def measure(lane, t, col, run, params, t_model, v_model):
         f(f"divider_start_{k}", v)
     if eye_plot_wanted():
         plot_eye(tg, vt, vm, vr, t_ref)
-    return {"offs": offs, "ck0": float(ck[0])}
 
 
 def plot_eye(tg, vt, vm, vr, t_ref):

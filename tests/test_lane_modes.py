@@ -1,4 +1,4 @@
-"""The lane bench's mode decks: the parked gap, the clock stops, the wake check and the trims."""
+"""The lane bench's mode decks: the parked gap, the clock stops, the wake check, the currents and the trims."""
 import numpy as np
 
 import lane
@@ -45,50 +45,89 @@ class ClockGap(Case):
         self.assertFails(lane.clock_gap, [1e-9, 2e-9], TCK)
 
 
-class WakeCheck(Case):
-    """Demultiplexer words of a full-rate deck whose output j carries bit offs[j] + 8 k at capture
-    k (ck0 + k WORD); the wake deck's stream leads it by `shift` bits and its clocks stop `idle`."""
+class WakeWords(Case):
+    """Captures before and after the lane's gate: output j reads stream position OFFS[j] - 3 + 8 k at
+    capture k. Before the gate the stream is the sent bits from bit 27 up to the stop after bit 95
+    (six 16-bit words), then idle zeros; after it, 21 idle zeros and then the sent bits from `resume`."""
     OFFS = [3, 5, 7, 9, 4, 6, 8, 10]
+    STOP, START, IDLE_AFTER = 96, 27, 21
 
     def setUp(self):
         self.sent = prbs.prbs(7, 300, prbs.SEED_VICTIM_PRBS7)
-        self.ck0, self.idle, self.shift = 2e-9, 64 * TCK, 16
-        self.gap = (4.1e-9, 4.1e-9 + self.idle + TCK)
+        self.gap = (5e-9, 13e-9)
 
-    def words(self, slip=0):
-        pre = self.ck0 + WORD * np.arange(0, 5)
-        post = self.ck0 + WORD * np.arange(5, 18) + self.idle
-        caps = np.concatenate([pre, post])
-        S = np.zeros((8, len(caps)), int)
-        for i, c in enumerate(caps):
-            k = i
+    def words(self, resume=96, n_pre=12, n_post=24):
+        pre = list(self.sent[self.START:self.STOP]) + [0] * 64
+        post = [0] * self.IDLE_AFTER + list(self.sent[resume:])
+        caps = np.concatenate([self.gap[0] - WORD * np.arange(n_pre, 0, -1), self.gap[1] + WORD * np.arange(1, n_post + 1)])
+        S = np.zeros((8, n_pre + n_post), int)
+        for k in range(n_pre + n_post):
+            stream, kk = (pre, k) if k < n_pre else (post, k - n_pre)
             for j in range(8):
-                n = self.OFFS[j] + 8 * k + self.shift + (slip if c > self.gap[1] else 0)
-                S[j, i] = self.sent[n]
+                S[j, k] = stream[self.OFFS[j] - 3 + 8 * kk]
         return S, caps
 
     def test_clean_wake(self):
         S, caps = self.words()
-        pre, post = lane.wake_check(S, caps, self.sent, self.OFFS, self.ck0, self.gap, self.idle, self.shift)
-        self.assertEqual(pre, (0, 40))
-        self.assertEqual(post, (0, 104))
+        r = lane.wake_words(S, caps, self.sent, self.gap)
+        # before: bits 27..95; after: bits 96 on, 24 captures less the 21 idle bits
+        self.assertEqual((r["pre_errors"], r["pre_bits"]), (0, 69))
+        self.assertEqual((r["post_errors"], r["post_bits"]), (0, 192 - 21))
+        self.assertEqual((r["last_word"], r["first_word"], r["lost_words"]), (5, 6, 0))
 
-    def test_a_slip_at_the_wake_is_counted(self):
-        S, caps = self.words(slip=2)
-        pre, post = lane.wake_check(S, caps, self.sent, self.OFFS, self.ck0, self.gap, self.idle, self.shift)
-        self.assertEqual(pre[0], 0)
-        self.assertGreater(post[0], 20)
-
-    def test_idle_a_word_off_is_counted(self):
+    def test_the_borrowed_grid_would_read_half_the_bits_wrong(self):
+        # one bit off the stream's own alignment, as a grid taken from another deck can be
         S, caps = self.words()
-        pre, post = lane.wake_check(S, caps, self.sent, self.OFFS, self.ck0, self.gap, self.idle - WORD, self.shift)
-        self.assertGreater(post[0], 20)
+        borrowed = sum(int(S[j, k] != self.sent[self.START + self.OFFS[j] - 3 + 8 * k + 1])
+                       for k in range(8) for j in range(8))
+        self.assertGreater(borrowed, 20)
+        r = lane.wake_words(S, caps, self.sent, self.gap)
+        self.assertEqual(r["pre_errors"] + r["post_errors"], 0)
 
-    def test_capture_inside_the_idle_fails(self):
+    def test_a_lost_word(self):
+        r = lane.wake_words(*self.words(resume=112), self.sent, self.gap)
+        self.assertEqual((r["first_word"], r["lost_words"], r["post_errors"]), (7, 1, 0))
+
+    def test_a_repeated_word(self):
+        r = lane.wake_words(*self.words(resume=80), self.sent, self.gap)
+        self.assertEqual((r["first_word"], r["lost_words"], r["post_errors"]), (5, -1, 0))
+
+    def test_a_bit_error_after_the_wake_is_counted(self):
+        S, caps = self.words()
+        S[2, 20] = 1 - S[2, 20]
+        r = lane.wake_words(S, caps, self.sent, self.gap)
+        self.assertEqual((r["pre_errors"], r["post_errors"], r["lost_words"]), (0, 1, 0))
+
+    def test_capture_inside_the_gate_fails(self):
         S, caps = self.words()
         caps = caps.copy()
-        caps[5] = self.gap[0] + 1e-9
-        self.assertFails(lane.wake_check, S, caps, self.sent, self.OFFS, self.ck0, self.gap, self.idle, self.shift)
+        caps[12] = self.gap[0] + 1e-9
+        self.assertFails(lane.wake_words, S, caps, self.sent, self.gap)
+
+    def test_no_captures_after_the_gate_fail(self):
+        S, caps = self.words()
+        self.assertFails(lane.wake_words, S[:, :12], caps[:12], self.sent, self.gap)
+
+    def test_samples_not_matching_the_captures_fail(self):
+        S, caps = self.words()
+        self.assertFails(lane.wake_words, S[:, :-1], caps, self.sent, self.gap)
+
+    def test_no_data_after_the_gate_fails(self):
+        S, caps = self.words()
+        S[:, 12:] = 0
+        self.assertFails(lane.wake_words, S, caps, self.sent, self.gap)
+
+
+class MeanCurrents(Case):
+    def test_known(self):
+        t = np.linspace(0, 1e-9, 101)
+        cur = lane.mean_currents(t, {"a": -2e-3 * np.ones(101), "b": -np.where(t < 0.5e-9, 1e-3, 3e-3)}, 0.2e-9, 0.8e-9)
+        self.assertAlmostEqual(cur["a"], 2e-3, places=12)
+        self.assertAlmostEqual(cur["b"], 2e-3, delta=2e-5)
+
+    def test_reversed_window_fails(self):
+        t = np.linspace(0, 1e-9, 11)
+        self.assertFails(lane.mean_currents, t, {"a": np.zeros(11)}, 0.8e-9, 0.2e-9)
 
 
 class ReadTrims(Case):
@@ -198,7 +237,7 @@ class WakePlan(Case):
         idle = lane.IDLE_CYCLES * TCK
         self.assertAlmostEqual(m["t_first"], self.t_first - lane.PRE, places=15)
         self.assertAlmostEqual(m["tx_gate"][1] - m["tx_gate"][0], idle, places=15)
-        self.assertAlmostEqual(m["rx_request"][1] - m["rx_request"][0], idle, places=15)
+        self.assertAlmostEqual(m["rx_request"][1] - m["rx_request"][0], lane.GATE_CYCLES * TCK, places=15)
         # the TX gate enable falls a quarter period after the CK8T rising edge ahead of that fck4
         # edge, four periods before the one launching the last bit
         k = (m["tx_gate"][0] - lane.T0) / TCK
@@ -211,6 +250,11 @@ class WakePlan(Case):
         shifted = [b - a + lane.PRE for a, b in zip(self.times, m["data_times"])]
         self.assertTrue(all(abs(x) < 1e-15 or abs(x - idle) < 1e-15 for x in shifted))
         self.assertIn(idle, [round(x, 15) for x in shifted])
+        # the gate request after the stop and its end a word or more before the restart; the deck
+        # runs WAKE_POST_BITS past the restart
+        self.assertGreater(m["rx_request"][0], m["t_stop"])
+        self.assertLess(m["rx_request"][1], m["t_stop"] + idle - 8 * UI)
+        self.assertGreater(m["tstop"], m["t_stop"] + idle + lane.WAKE_POST_BITS * UI)
 
     @staticmethod
     def tx4(state):
@@ -224,3 +268,37 @@ class WakePlan(Case):
         from unittest import mock
         with mock.patch.object(lane, "WAKE_SHIFT_WORDS", 17):
             self.assertFails(lane.wake_plan, self.tx4(1), self.p, self.times, self.t_first)
+
+
+class Draws(Case):
+    def log(self, values, wake=False):
+        names = [w if wake else f for f, w in lane.DRAW_PROBES]
+        return "\n".join(["Circuit: lane"] + [f"@{n}[delvtrand] = {v}" for n, v in zip(names, values)] + ["done"])
+
+    def folder(self, decks):
+        d = run_folder(self)
+        for name, text in decks.items():
+            (d / f"{name}.log").write_text(text)
+        return d
+
+    def test_known(self):
+        self.assertEqual(lane.draws(self.log(["1e-3", "-2e-3", "3e-3"]))[lane.DRAW_PROBES[2][0]], "3e-3")
+
+    def test_equal_draws_pass(self):
+        d = self.folder({"lane": self.log(["1e-3", "-2e-3", "3e-3"]),
+                         "lane_wake": self.log(["1e-3", "-2e-3", "3e-3"], wake=True),
+                         "lane_half0": self.log(["1e-3", "-2e-3", "3e-3"])})
+        lane.check_draws(d, ("lane_wake", "lane_half0"))
+
+    def test_a_moved_draw_fails(self):
+        d = self.folder({"lane": self.log(["1e-3", "-2e-3", "3e-3"]),
+                         "lane_wake": self.log(["1e-3", "-2e-3", "4e-3"], wake=True)})
+        self.assertFails(lane.check_draws, d, ("lane_wake",))
+
+    def test_the_wake_deck_read_by_the_full_rate_names_fails(self):
+        d = self.folder({"lane": self.log(["1e-3", "-2e-3", "3e-3"]),
+                         "lane_wake": self.log(["1e-3", "-2e-3", "3e-3"])})
+        self.assertFails(lane.check_draws, d, ("lane_wake",))
+
+    def test_a_missing_draw_fails(self):
+        self.assertFails(lane.draws, self.log(["1e-3", "-2e-3"]))

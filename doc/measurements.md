@@ -370,47 +370,76 @@ and at the code found) and `offset_bracket_max_mv` (the widest bracket).
 
 Three more transistor decks run beside the full-rate deck (DR-28). They hold the same devices in the
 same order under the same mismatch seed, with mode and idle as control inputs (`half` and `hen`,
-the two gate enables, park), so the full-rate deck's calibration fits their slicers. The full-rate
+the two gate enables, park), so the full-rate deck's calibration fits their slicers. The wake deck
+adds the clocks' control devices after all of them. The full-rate
 deck pauses (`stop when`) the moment its calibration ends, writes the logic's trim and status lines
 to `cal_trims.dat`, and goes on; the bench then reads the two trim codes, fails unless both
 calibrations ended ok, and starts the three decks with those trims forced and no trip searches.
-Four ngspice processes then run together. Their PI start states come from their own operating-point
+Up to four ngspice processes then run together: the full-rate deck, and the mode decks
+`LANE_JOBS` - 1 at a time beside it (`LANE_JOBS` 2 to 4, default 4). Their PI start states come from their own operating-point
 decks, run before the full-rate deck.
 
-Every lane deck also holds the lane's free dividers and retime flop (`rx_fck`) on pi_c2c's taps,
-after `rx_lane`, so that they move no other device's mismatch draw.
-In the full-rate and half-speed decks the flop's output is pi's `en`, with the logic's gate level
-held high. In the wake deck the XSPICE flop on the tap still drives `en` from the bench's request,
-and `rx_fck`'s output only loads its own wire. The free dividers start from seeded `.ic` states
-(`divider_start_fck4`, `divider_start_fck2`) and the flop from q = 1. `rx_fck2` carries a stated
-2 fF for the logic's clock pin, and the chain draws from the PI's supply, so it counts in
-`energy_pi_pj_per_bit`.
+The clocks' control sits at the end of every lane deck, after every device the decks share, so
+that the shared devices draw the same mismatch in each. The full-rate and half-speed decks hold
+only the gated chain of the TX clocks (`tx_root`), with ser8's divider enable and preset as
+levels, the gate enable and speed select as levels straight into it, and pi's `en` held high. The
+devices they leave out are replaced by their measured switched capacitance: `rx_fck` on each of
+pi_c2c's taps (0.48 and 0.48 fF at typ, 0.42 and 0.43 at slow, 0.56 and 0.56 at fast, bench
+`rx_gate`'s `tap_load_ff` and `tapb_load_ff`), and the rest of `tx_clk` on CK8T and its complement,
+which a short deck of the run (`ck8_load`) measures at the run's corner as the charge per rising
+edge that `tx_clk` draws from the ideal clock beyond what `tx_root` alone draws (2.18 and 2.03 fF
+at typ). The wake deck holds the whole `tx_clk` at the place of `tx_root`, whose devices come first
+in it, and `rx_fck` after it. Every deck prints the draws of three shared devices (the first of
+ser8, the even slicer's first and the gated chain's last), and the bench fails unless each mode
+deck's equal the full-rate deck's, whose trims they take.
 
-The wake deck (20 ns) runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18
+The free clocks have supplies of their own in the wake deck: `vdd_txf` for the TX free chain, reset
+synchroniser, speed select and retime, and `vdd_rfck` for `rx_fck`. Since the other decks no longer
+hold them, the full-rate deck's energy takes their share from the wake deck's active words
+(`energy_free_clocks_pj_per_bit`).
+
+The wake deck runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18 ser8
 words) ahead of the full-rate deck's, so its clocks, which start alike, stand where the full-rate
-deck's do at every time. After 32 bits (two 1 GHz words) the TX root clock's gate enable falls a
-quarter period after the CK8T rising edge that launches bit 31, so the next rising edge and 63 more
-are cut (64 cycles, 8 word clocks), and it rises 64 periods later. The RX request falls 1.5 periods
-ahead of the tap edge before the CKS edge that would sample bit 32, estimated from the model's
-parameters (the launch, the step response's 50 % delay, the gate, the mux and the slicer's delay),
-so the retime flop takes the tap edge half a period from the request at any code. It rises 64
-periods later, so both clocks stop for the same number of cycles. The driver parks half a UI into
-bit 32 and releases 1.5 UI before bit 32's slot after the wake, the neighbours' streams park over
-the same time, and the words the serialiser had not captured at the stop come 64 periods later, so
-the stream continues where it stopped.
+deck's do at every time. After 96 bits (six 1 GHz words) the TX root clock's gate enable falls a
+quarter period after the CK8T rising edge that takes it through `tx_clk`'s retime, so the root
+stops right after the edge that launches bit 95. The enable rises 80 periods later (10 word
+clocks). The driver parks half a UI into bit 96 and releases 1.5 UI before bit 96's slot after the
+pause, the neighbours' streams park over the same time, and the words the serialiser had not
+captured at the stop come 80 periods later.
 
-The wake checker takes its word alignment from the full-rate deck: output j carries bit
-offs[j] + 8k + 144 at the k-th 2 GHz capture of the full-rate deck's grid (offs from its own
-check), and a capture after the wake is moved back by the measured stop of CKS. It reads neither
-the wake deck's data nor its divider states. The stops are measured on the waveforms: the longest
-gap between rising edges of the root clock and of CKS, in whole periods.
+The lane's gate level comes from an XSPICE flop on `rx_fck2`, standing in for the logic's gate
+flop, into `rx_fck`'s retime on fck4 and pi_c2c's latch. Its request falls three CK8T periods after
+the sampling instant of bit 96 (estimated from the model's parameters) and rises 64 periods later,
+so CKS stops for 64 cycles (8 words) within about a word of the pause's start at the lane, and
+restarts a word or more before the data come back. The deck ends 127 bits and 1.5 ns after bit
+96's slot after the pause (26.8 ns at typ). `wake_controls` in bench/lane.py writes both controls
+(`txen` into `tx_clk`, `rxgate` into `rx_fck`) from the deck's nets `tfck2`, `rsn`, `rfck2` and the
+forwarded clock, so a co-simulated logic can replace exactly those lines.
+
+The wake checker reads the pause from the deck's own waveforms and aligns on the deck's own words.
+The stops are the longest gaps between rising edges of the root clock and of CKS, in whole periods.
+The captures before CKS's stop are aligned on their first ten words, and those after its restart
+on their last ten, each as the full-rate checker does, and each received bit is placed at its index
+in the sent stream. The stream is read in TX words of 16 bits from its first bit. A word whose bits
+all read 0 is idle, which no 16-bit word of PRBS7 is, so the last data word before the gate and
+the first after it show whether a word was lost (`wake_lost_words` counts the difference from the
+next word). PRBS7 repeats every 127 bits, so the alignment after the gate is taken among those a
+period apart as the one nearest the continuation, and a slip is read modulo 127 bits (up to three
+words either way). Every bit from the first checked capture to the last data word before the gate,
+and from the first data word after it to the deck's end, is compared.
 
 | figure | meaning |
 |---|---|
-| `wake_errors`, `wake_bits` | errors and bits checked from the first capture after the wake |
-| `wake_pre_errors`, `wake_pre_bits` | the same before the stop, from the full-rate deck's settling rule on |
+| `wake_errors`, `wake_bits` | errors and bits checked from the first data word after the wake to the deck's end |
+| `wake_pre_errors`, `wake_pre_bits` | the same before the stop, from the settling rule of the full-rate deck to the last data word |
+| `wake_lost_words` | TX words lost or repeated across the idle |
 | `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
 | `wake_idle_words` | the smaller of the two over 8 (word clocks of CKRX / 8) |
+| `wake_gate_lead_words`, `wake_gate_lag_words` | CKS's stop after the root clock's, and its restart before the root's, in words |
+| `wake_active_ua_S`, `wake_idle_ua_S` | mean current of supply S over the words before the stop and inside the lane's gate (a word clock in from each end) |
+| `wake_active_uw_lane`, `wake_idle_uw_lane` | the lane's power: its own supplies, and a seventeenth of the forwarded clock's driver and receiver |
+| `wake_active_uw_bench_phases`, `wake_idle_uw_bench_phases` | what the bench's ideal phase sources deliver to the PI |
+| `wake_idle_to_active_pct` | the lane's idle power against its active power |
 
 The two half-speed decks (12 ns each) run at 8 Gb/s with `half` and `hen` high in the TX and the
 RX and the post-PI divider started at 0 and at 1 by `.ic`. Until the model's `train_half` case
