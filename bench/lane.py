@@ -66,12 +66,14 @@ RETIME_CLK_Q = 20e-12          # the XSPICE gate flop's launch after rx_fck2 ris
 TX_RETIME_PERIODS = 3          # CK8T periods from the fck4 edge that takes tx_ck_en to the last root edge
 LANE_JOBS = 4                  # decks at once (LANE_JOBS lowers it): the full-rate deck and the three mode decks
 WORD_BITS = 16                 # a TX word at full rate: the checker counts lost and repeated words in these
+WAKE_N_ALIGN = 6               # captures the wake checker aligns each side of the idle on
 WAKE_WORDS = (WAKE_PRE_BITS + WAKE_POST_BITS + 2 * WORD_BITS) // 8 + 1   # ser8 words the wake deck sends
 
 # Switched capacitance of rx_fck on each of pi_c2c's taps (bench rx_gate, tap_load_ff and tapb_load_ff),
 # put on the taps of the decks that leave rx_fck out
 TAP_LOAD_FF = {"typ": (0.48, 0.48), "slow": (0.42, 0.43), "fast": (0.56, 0.56)}
 POLL_S = 5.0
+CLOCK_SPAN = 32e-9             # CK8T's jittered edges reach this far; every deck must end before
 
 # Largest time step. The lane's decks post no breakpoints (bench sources as B-sources, phase
 # source without them), so this is their step almost everywhere. Against a 0.5 ps step the
@@ -200,7 +202,7 @@ class Lane:
         self.vdd = sim.corner_value("vdd")
         self.ck8_load = None
         rng = random.Random(SEED_CLOCK_JITTER)
-        n_edges = 2 * (WORDS + 8) * 4 + 8 + 2 * round(PRE / TCK)
+        n_edges = 2 * math.ceil(CLOCK_SPAN / TCK)
         self.jit = [rng.gauss(0.0, RJ_RMS) for _ in range(n_edges)]
         self.skew = random.Random(SEED_PHASE_SKEW).uniform(0.0, 125e-12)
         rs = random.Random(SEED_DIVIDER_START)
@@ -218,15 +220,18 @@ class Lane:
             sim.fail("the wake deck's stream does not begin as the full-rate deck's")
 
     # ---- sources -------------------------------------------------------------------------
-    def ck8_edges(self):
-        """CK8T rising and falling edge times (50 % points), jittered."""
+    def ck8_edges(self, tstop):
+        """CK8T rising and falling edge times (50 % points), jittered, up to two periods past tstop."""
         n = len(self.jit) // 2
+        if T0 + (n - 1) * TCK < tstop + 2 * TCK:
+            sim.fail(f"a deck of {tstop * 1e9:.2f} ns runs past CK8T's last edge")
+        n = min(n, int((tstop + 2 * TCK - T0) / TCK) + 1)
         rise = [T0 + k * TCK + self.jit[2 * k] for k in range(n)]
         fall = [T0 + k * TCK + TCK / 2 + self.jit[2 * k + 1] for k in range(n)]
         return rise, fall
 
-    def clock_lines(self):
-        rise, fall = self.ck8_edges()
+    def clock_lines(self, tstop):
+        rise, fall = self.ck8_edges(tstop)
         hi, tr = self.vdd, EDGE / 0.8
         p, pb = [(0.0, 0.0)], [(0.0, hi)]
         for r, f in zip(rise, fall):
@@ -454,7 +459,7 @@ class Lane:
             ".include " + str(sim.ROOT / "bench" / "phase_src.sp"),
             *[".include " + str(sim.ROOT / "spice" / f) for f in ("tx_root.sp", "tx_clk.sp", "ser8.sp", "pi.sp",
                                                                    "rx_lane.sp", "rx_fck.sp")],
-            *self.supplies(), *self.clock_lines(), *body,
+            *self.supplies(), *self.clock_lines(tstop), *body,
             "* 10 Gohm from every node to ground: the OSDI devices add no gmin, and the nodes",
             "* between two off switches (slicer trim stacks) would float",
             ".option rshunt=1e10",
@@ -493,7 +498,7 @@ class Lane:
         """tx_clk's load on CK8T and its complement beyond tx_root's, in fF: the charge per rising
         edge that each draws from the ideal clock over eight cycles, tx_clk on ck8 and tx_root alone
         on a copy of the clock."""
-        twin = [line.replace("ck8", "ckr8") for line in self.clock_lines()]
+        twin = [line.replace("ck8", "ckr8") for line in self.clock_lines(T0 + 12 * TCK)]
         body = twin + [f"Btxen txen 0 V={self.vdd:.6g}", "Bhalf_tx half_tx 0 V=0",
                        *self.tx_clock_lines(wake=True),
                        "Xser 0 0 0 0 0 0 0 0 rck rckb den drs ser_q ck2t ck2tb vdd_tx 0 ser8",
@@ -691,7 +696,7 @@ def train_model(lane, params_file, rtl):
 def replay(lane, params_file, run, captures):
     """The model's receive pad for this run's bits, aggressor streams and CK8T edges; the root
     clock's gate delay is the model ser8's own, or added here where the model lacks it."""
-    rise, fall = lane.ck8_edges()
+    rise, fall = lane.ck8_edges(lane.tstop())
     if not model_reads_gate_delay():
         gate = model.read_values(params_file)["gate_delay_ps"] * 1e-12
         rise, fall = [r + gate for r in rise], [f + gate for f in fall]
@@ -1040,6 +1045,8 @@ def phase_after(events, refs, period):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--measure-only", action="store_true", help="measure the lane run already in the run folder")
+    ap.add_argument("--wake-only", action="store_true",
+                    help="run the wake deck again in the run folder, with the saved run's code and trims, and measure")
     ap.add_argument("--rtl", default=str(sim.ROOT / "rtl"), help="folder of the lane logic (default rtl/)")
     ap.add_argument("--run-dir", help="run folder by hand (default /tmp/ondrel_run/lane/CORNER)")
     args = ap.parse_args()
@@ -1050,6 +1057,10 @@ def main():
     if args.measure_only:
         for name in ("lane",) + MODE_DECKS:
             sim.account_saved(d, name)
+    elif args.wake_only:
+        for name in ("lane", "lane_half0", "lane_half1"):
+            sim.account_saved(d, name)
+        rerun_wake(lane)
     else:
         run_lane(lane, args.rtl)
     measure_saved(lane)
@@ -1302,6 +1313,24 @@ def run_deck(lane, rtl, params_file, code, fig):
     (lane.d / "lane_run.json").write_text(json.dumps(run))
 
 
+def rerun_wake(lane):
+    """The wake deck alone, again, at the code and trims of the run saved in the folder."""
+    path = lane.d / "lane_run.json"
+    if not path.exists():
+        sim.fail(f"{path} is missing: no saved run whose wake deck to run again")
+    run = json.loads(path.read_text())
+    params = model.read_values(run["params"])
+    lane.ck8_load = tuple(run["ck8_load_ff"])
+    code, trims = run["code"], run["trims"]
+    plan = wake_plan(lane, params, run["data_times"], run["t_first"])
+    body = lane.mode_body(code, plan["data_times"], plan["t_first"], plan, trims, lane.pi_start_lines(code))
+    sim.run(lane.d, "lane_wake", lane.deck(f"wake deck at code {code}, trims of the full-rate deck", body,
+                                           plan["tstop"], mode_saves("wake"), "lane_wake.dat", mismatch=True,
+                                           wake=True))
+    run["modes"]["lane_wake"] = {"code": code, "mode": plan, "saves": mode_saves("wake")}
+    path.write_text(json.dumps(run))
+
+
 def measure_saved(lane):
     """Measure the lane run and the model's replay saved in the run folder."""
     path = lane.d / "lane_run.json"
@@ -1348,20 +1377,27 @@ def clock_gap(rises, period):
     return float(rises[i]), float(rises[i + 1]), int(round(gaps[i] / period)) - 1
 
 
-# wake check: the demultiplexer's captures before the lane's gate and after it, each part aligned on its own words,
-# read as TX words of `word` bits counted from the stream's first bit. A word whose bits all read 0 is idle (no
-# PRBS7 word of 16 bits is), so the last data word before the gate and the first after it give the words lost
-# (positive) or repeated (negative) across the idle. A stream of period `period` bits aligns as well a period
-# later: after the gate the alignment nearest the continuation is taken, so a slip is read modulo the period.
-# Every bit from the first checked one to the last data word before, and from the first data word after to the
-# deck's end, is compared.
-def wake_words(S, captures, sent, gap, n_align=N_ALIGN, word=WORD_BITS, period=127):
+# wake check: the demultiplexer's captures in order, which run on across the lane's gate (ck2 stops with CKS), read
+# as TX words of `word` bits counted from the stream's first bit. The pad is parked for the TX pause less the gate,
+# so the captures hold a run of all-zero words (no 8 bits of PRBS7 are all 0). The captures before the run are
+# aligned on their first words, those after it on their last ones, each as the full-rate checker does. A word with
+# at most one 1 is idle (every 16 bits of PRBS7 hold at least three: the pad shows the held bit 15 just before the
+# first word after the pause), so the last data word before the run and the first after it give the words lost
+# (positive) or repeated (negative). A stream of period `period` bits aligns as well a period later: after the run
+# the alignment nearest the continuation is taken, so a slip is read modulo the period. Every bit from the first
+# capture to the last data word before, and from the first data word after to the last capture, is compared.
+def wake_words(S, sent, n_align=WAKE_N_ALIGN, word=WORD_BITS, period=127):
     sent = np.asarray(sent)
-    captures = np.asarray(captures, float)
-    if S.ndim != 2 or S.shape != (8, len(captures)):
-        sim.fail("wake check: the samples do not match the captures")
-    if np.any((captures >= gap[0]) & (captures <= gap[1])):
-        sim.fail("wake check: a capture lies inside the lane's gate")
+    S = np.asarray(S)
+    if S.ndim != 2 or S.shape[0] != 8:
+        sim.fail("wake check: the samples are not eight demultiplexer outputs")
+    idle = np.nonzero(~S.any(axis=0))[0]
+    if not len(idle):
+        sim.fail("wake check: no all-zero capture, so no idle between the words")
+    # the longest run of all-zero captures
+    runs = np.split(idle, np.nonzero(np.diff(idle) > 1)[0] + 1)
+    run = max(runs, key=len)
+    pieces = {"pre": S[:, :run[0]], "post": S[:, run[-1] + 1:]}
 
     def read(Sp, offs):
         rx = {}
@@ -1370,15 +1406,13 @@ def wake_words(S, captures, sent, gap, n_align=N_ALIGN, word=WORD_BITS, period=1
                 if 0 <= o + 8 * k < len(sent):
                     rx[o + 8 * k] = int(Sp[j, k])
         whole = [w for w in range(len(sent) // word) if all(word * w + b in rx for b in range(word))]
-        return rx, [w for w in whole if any(rx[word * w + b] for b in range(word))]
+        return rx, [w for w in whole if sum(rx[word * w + b] for b in range(word)) > 1]
 
     parts = {}
-    for part, sel in (("pre", captures < gap[0]), ("post", captures > gap[1])):
-        Sp = S[:, sel]
+    for part, Sp in pieces.items():
         name = "before" if part == "pre" else "after"
         if Sp.shape[1] < n_align:
-            sim.fail(f"wake check: {Sp.shape[1]} captures {name} the gate, fewer than the {n_align} the alignment needs")
-        # before the gate the first words are data, after it the last ones
+            sim.fail(f"wake check: {Sp.shape[1]} captures {name} the idle, fewer than the {n_align} the alignment needs")
         if part == "pre":
             parts[part] = read(Sp, check_words(Sp, sent, n_align)[2])
         else:
@@ -1386,13 +1420,12 @@ def wake_words(S, captures, sent, gap, n_align=N_ALIGN, word=WORD_BITS, period=1
             last = max(parts["pre"][1])
             periodic = len(sent) > period and np.array_equal(sent[period:], sent[:-period])
             shifts = range(-3, 4) if periodic else (0,)
-            options = [read(Sp, [o + m * period for o in offs]) for m in shifts]
-            options = [o for o in options if o[1]]
+            options = [o for o in (read(Sp, [x + m * period for x in offs]) for m in shifts) if o[1]]
             if not options:
-                sim.fail("wake check: no data word after the gate")
+                sim.fail("wake check: no data word after the idle")
             parts[part] = min(options, key=lambda o: abs(min(o[1]) - last - 1))
         if not parts[part][1]:
-            sim.fail(f"wake check: no data word {name} the gate")
+            sim.fail(f"wake check: no data word {name} the idle")
     rx_pre, data_pre = parts["pre"]
     rx_post, data_post = parts["post"]
     last, first = max(data_pre), min(data_post)
@@ -1400,7 +1433,8 @@ def wake_words(S, captures, sent, gap, n_align=N_ALIGN, word=WORD_BITS, period=1
     post = [i for i in rx_post if i >= word * first]
     return {"pre_errors": sum(int(rx_pre[i] != sent[i]) for i in pre), "pre_bits": len(pre),
             "post_errors": sum(int(rx_post[i] != sent[i]) for i in post), "post_bits": len(post),
-            "last_word": last, "first_word": first, "lost_words": first - last - 1}
+            "last_word": last, "first_word": first, "lost_words": first - last - 1,
+            "idle_captures": len(run)}
 
 
 # mean current drawn from each supply over [t1, t2] (A); the probes read it negative
@@ -1422,12 +1456,13 @@ def measure_wake(lane, run):
     rx_gap = clock_gap(sim.crossings(t, col["v(cks)"], vdd / 2, +1), TCK)
     t_settle = max(T0 + 12 * TCK, m["t_first"] + 24 * UI)
     f2 = sim.crossings(t, col["v(ck2)"], vdd / 2, -1)
-    ck = f2[(f2 > t_settle) & (f2 < t[-1] - 4 * TCK) & ((f2 < rx_gap[0]) | (f2 > rx_gap[1]))]
+    ck = f2[(f2 > t_settle) & (f2 < t[-1] - 4 * TCK)]
     S = demux_samples(t, [col[f"v(q{j})"] for j in range(8)], ck, vdd / 2)
-    r = wake_words(S, ck, lane.victim_wake, rx_gap[:2])
+    r = wake_words(S, lane.victim_wake)
     print(f"# wake: TX root clock stopped {tx_gap[2]} cycles from {tx_gap[0] * 1e9:.3f} ns, CKS {rx_gap[2]} "
-          f"cycles from {rx_gap[0] * 1e9:.3f} ns; checker on the deck's own words: last data word before the gate "
-          f"{r['last_word']}, first after it {r['first_word']} ({WORD_BITS}-bit TX words)", file=sys.stderr)
+          f"cycles from {rx_gap[0] * 1e9:.3f} ns; checker on the deck's own words: {r['idle_captures']} idle "
+          f"captures, last data word before them {r['last_word']}, first after them {r['first_word']} "
+          f"({WORD_BITS}-bit TX words)", file=sys.stderr)
     f("wake_errors", r["post_errors"])
     f("wake_bits", r["post_bits"])
     f("wake_pre_errors", r["pre_errors"])

@@ -46,76 +46,62 @@ class ClockGap(Case):
 
 
 class WakeWords(Case):
-    """Captures before and after the lane's gate: output j reads stream position OFFS[j] - 3 + 8 k at
-    capture k. Before the gate the stream is the sent bits from bit 27 up to the stop after bit 95
-    (six 16-bit words), then idle zeros; after it, 21 idle zeros and then the sent bits from `resume`."""
+    """Captures in order: output j reads stream position OFFS[j] - 3 + 8 k at capture k. The stream is
+    the sent bits from bit 27 up to the stop after bit 95 (six 16-bit words), 39 idle zeros, then the
+    held bit before `resume` and the sent bits from `resume` on."""
     OFFS = [3, 5, 7, 9, 4, 6, 8, 10]
-    STOP, START, IDLE_AFTER = 96, 27, 21
+    STOP, START, IDLE = 96, 27, 39
 
     def setUp(self):
         self.sent = prbs.prbs(7, 300, prbs.SEED_VICTIM_PRBS7)
-        self.gap = (5e-9, 13e-9)
 
-    def words(self, resume=96, n_pre=12, n_post=24):
-        pre = list(self.sent[self.START:self.STOP]) + [0] * 64
-        post = [0] * self.IDLE_AFTER + list(self.sent[resume:])
-        caps = np.concatenate([self.gap[0] - WORD * np.arange(n_pre, 0, -1), self.gap[1] + WORD * np.arange(1, n_post + 1)])
-        S = np.zeros((8, n_pre + n_post), int)
-        for k in range(n_pre + n_post):
-            stream, kk = (pre, k) if k < n_pre else (post, k - n_pre)
+    def words(self, resume=96, captures=30, idle=None):
+        stream = (list(self.sent[self.START:self.STOP]) + [0] * (self.IDLE if idle is None else idle)
+                  + list(self.sent[resume - 1:]))
+        S = np.zeros((8, captures), int)
+        for k in range(captures):
             for j in range(8):
-                S[j, k] = stream[self.OFFS[j] - 3 + 8 * kk]
-        return S, caps
+                S[j, k] = stream[self.OFFS[j] - 3 + 8 * k]
+        return S
 
     def test_clean_wake(self):
-        S, caps = self.words()
-        r = lane.wake_words(S, caps, self.sent, self.gap)
-        # before: bits 27..95; after: bits 96 on, 24 captures less the 21 idle bits
+        r = lane.wake_words(self.words(), self.sent)
+        # before: bits 27..95; after: bits 96 on, 240 stream bits less 69, the idle and the held bit
         self.assertEqual((r["pre_errors"], r["pre_bits"]), (0, 69))
-        self.assertEqual((r["post_errors"], r["post_bits"]), (0, 192 - 21))
+        self.assertEqual((r["post_errors"], r["post_bits"]), (0, 240 - 69 - 40))
         self.assertEqual((r["last_word"], r["first_word"], r["lost_words"]), (5, 6, 0))
 
     def test_the_borrowed_grid_would_read_half_the_bits_wrong(self):
         # one bit off the stream's own alignment, as a grid taken from another deck can be
-        S, caps = self.words()
+        S = self.words()
         borrowed = sum(int(S[j, k] != self.sent[self.START + self.OFFS[j] - 3 + 8 * k + 1])
                        for k in range(8) for j in range(8))
         self.assertGreater(borrowed, 20)
-        r = lane.wake_words(S, caps, self.sent, self.gap)
+        r = lane.wake_words(S, self.sent)
         self.assertEqual(r["pre_errors"] + r["post_errors"], 0)
 
     def test_a_lost_word(self):
-        r = lane.wake_words(*self.words(resume=112), self.sent, self.gap)
+        r = lane.wake_words(self.words(resume=112), self.sent)
         self.assertEqual((r["first_word"], r["lost_words"], r["post_errors"]), (7, 1, 0))
 
     def test_a_repeated_word(self):
-        r = lane.wake_words(*self.words(resume=80), self.sent, self.gap)
+        r = lane.wake_words(self.words(resume=80), self.sent)
         self.assertEqual((r["first_word"], r["lost_words"], r["post_errors"]), (5, -1, 0))
 
     def test_a_bit_error_after_the_wake_is_counted(self):
-        S, caps = self.words()
+        S = self.words()
         S[2, 20] = 1 - S[2, 20]
-        r = lane.wake_words(S, caps, self.sent, self.gap)
+        r = lane.wake_words(S, self.sent)
         self.assertEqual((r["pre_errors"], r["post_errors"], r["lost_words"]), (0, 1, 0))
 
-    def test_capture_inside_the_gate_fails(self):
-        S, caps = self.words()
-        caps = caps.copy()
-        caps[12] = self.gap[0] + 1e-9
-        self.assertFails(lane.wake_words, S, caps, self.sent, self.gap)
+    def test_no_idle_fails(self):
+        self.assertFails(lane.wake_words, self.words(idle=0), self.sent)
 
-    def test_no_captures_after_the_gate_fail(self):
-        S, caps = self.words()
-        self.assertFails(lane.wake_words, S[:, :12], caps[:12], self.sent, self.gap)
+    def test_no_captures_after_the_idle_fail(self):
+        self.assertFails(lane.wake_words, self.words()[:, :16], self.sent)
 
-    def test_samples_not_matching_the_captures_fail(self):
-        S, caps = self.words()
-        self.assertFails(lane.wake_words, S[:, :-1], caps, self.sent, self.gap)
-
-    def test_no_data_after_the_gate_fails(self):
-        S, caps = self.words()
-        S[:, 12:] = 0
-        self.assertFails(lane.wake_words, S, caps, self.sent, self.gap)
+    def test_samples_of_seven_outputs_fail(self):
+        self.assertFails(lane.wake_words, self.words()[:7], self.sent)
 
 
 class MeanCurrents(Case):
