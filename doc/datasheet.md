@@ -294,9 +294,11 @@ checked from the first word after the wake.
 The logic's side is in doc/logic.md (Idle and wake, Half speed); the cells are in doc/blocks.md.
 Each lane retimes its gate enable in a circuit on its own free-running clocks (`rx_fck`, doc/blocks.md),
 whose windows and 64-cycle stops bench `rx_gate` measures at each corner.
-The transistor wake deck stops the TX root clock and CKS for the same 64 CK8T cycles (8 words) on
-its own gate, which is the architecture's scheme rather than the logic's 256-word block
-(signoff/pending, `wake_scheme_transistor_deck`).
+The transistor wake deck pauses the TX root clock for 80 CK8T cycles (10 words) from a bench-placed
+enable through `tx_clk`'s retime, and gates CKS for 64 cycles (8 words) inside that pause through
+`rx_fck`, from a bench request on a flop standing in for the logic's gate flop. The logic's own
+scheme pauses for whole 256-word blocks and is not run in transistors yet (signoff/pending,
+`wake_scheme_transistor_deck`).
 
 Figures from the sign-off of d3ef775 (`bash .ci/run` in a fresh clone, SIGNOFF PASS; the logic
 with the half-speed edge search of R2-4):
@@ -328,6 +330,45 @@ both signs of each over the five. Slow and fast were not run.
 | checker errors over the five idles | 0 | model, 123,104 bits a lane on 16 product lanes |
 | CKS cycles gated (idles of 1, 2 and 40 blocks) | 1,920 / 3,968 / 81,792 | model, every lane a multiple of 64 inside the pause |
 | slip or FIFO latency changes over an idle | 0 | model, 16 lanes and 5 idles |
+
+### Idle power
+
+An idle lane keeps its forwarded clock, `clk_rx`, phases, PI and free clocks running, so that it
+can wake with its codes and no search. The wake deck measures each block's supply current over the
+words before the pause (active) and inside the lane's gate less a word clock at each end (idle),
+with the free chains on supplies of their own. Run: `LANE_JOBS=2 python3 bench/lane.py --run-dir
+DIR --wake-only` at 688f8d6 at typ on the saved run of 0020dca (schematic, code 83, 8 mV mismatch
+with the full-rate deck's trims, 4.4 ns active and 7.1 ns idle). The lane's power counts its own
+blocks and a seventeenth of the forwarded clock's driver and receiver. The aggressors' drivers,
+the bench's ideal phase sources (44.8 uW into the PI's inputs, in either state) and the PI's bias
+reference (27.4 uA from the bench) are not in it.
+
+| block (supply) | active | idle |
+|---|---|---|
+| serialiser and gated root clock (`tx`) | 139.5 uA | 0.1 uA |
+| TX free chain, reset synchroniser, retime (`txf`) | 69.6 uA | 68.3 uA |
+| driver (`drv`) | 2391.8 uA | 0.2 uA |
+| PI with its CML bias and c2c (`pi`) | 936.0 uA | 857.6 uA |
+| lane's free clocks and gate retime (`rfck`) | 33.4 uA | 34.0 uA |
+| slicers, demultiplexers, dividers, reference (`rx`) | 595.3 uA | 355.9 uA |
+| forwarded clock's ser2, driver and `clk_rx`, a seventeenth | 271.1 uA | 268.7 uA |
+| lane power at 0.7 V | 3106 uW | 1109 uW (35.7 %) |
+
+In idle the PI's CML keeps 54 % of the lane's power (600 uW), the receiver 22 % (249 uW, the
+reference divider and the slicers' static current with CKS stopped), the forwarded clock's share
+17 % (188 uW), and the two free chains 6 % (72 uW). The TX serialiser and the driver stop.
+
+A deeper idle would turn the PI's CML bias off once the gate has closed. The PI's current would
+then fall to leakage and save about 600 uW a lane (the idle lane near 510 uW, 16 % of active), a
+stated estimate from these currents. Its cost is the bias's settling: from 0 V the PI's bias node
+takes about 4 ns before CKS is within 0.5 ps of its final phase (the lane deck's first start,
+Design failures, The lane), so the bias would have to come back at least 5 word clocks before the
+gate opens. Each lane's gate request falls about 16 words before the wake's block end reaches the
+lane (`GATE_UNTIL`, doc/logic.md), so turning the bias on with the request's fall would fit
+without a longer wake. That is not built.
+
+The wake time, from the TX restart to the first checked word, is 10 word clocks in the model's wake
+runs (above). In the wake deck the checker counts from the first word after the restart.
 
 ## Ports and registers
 

@@ -636,6 +636,18 @@ The block benches ran once at four crossings inside the specification's ranges (
   as long in time at half speed, and a 12 ns deck cannot give up 3 ns. Fix: the half-speed checker
   aligns on its last four captures and counts every bit the alignment places at or after the
   stream's first, from the RX dividers' last irregular cycle on (0 errors in 131 bits, same decks).
+- **The wake deck's checker on its own words read errors across a clean wake** (the lane bench at
+  typ at 0020dca, the wake deck with a 10-word pause and an 8-word gate: 4 errors in 101 bits after
+  the wake and 5 words lost, and 14 errors in 148 bits with none lost once the alignment after the
+  gate allowed for PRBS7's 127-bit period). Cause: the checker split the captures at CKS's stop and
+  aligned the part after it on its last words, but the receiver's pipeline, about 24 bits deep,
+  stops with CKS and carries the last data words before the gate past it, so they came out after
+  the restart and were read against the later alignment. Fix: the captures are read in order and
+  split at the run of all-zero words that the parked pad leaves between the two streams.
+- **The wake deck's last captures read a stopped clock**: the 26.84 ns wake deck's CK8T ended at
+  25.1 ns, because the bench drew the clock's jittered edges for the 22.1 ns full-rate deck, and the
+  last capture read 4 errors. Fix: the edges reach 32 ns, every deck takes those up to two
+  periods past its end, and a deck that would run past them fails.
 
 ## Logic flow
 

@@ -418,20 +418,26 @@ forwarded clock, so a co-simulated logic can replace exactly those lines.
 
 The wake checker reads the pause from the deck's own waveforms and aligns on the deck's own words.
 The stops are the longest gaps between rising edges of the root clock and of CKS, in whole periods.
-The captures before CKS's stop are aligned on their first ten words, and those after its restart
-on their last ten, each as the full-rate checker does, and each received bit is placed at its index
-in the sent stream. The stream is read in TX words of 16 bits from its first bit. A word whose bits
-all read 0 is idle, which no 16-bit word of PRBS7 is, so the last data word before the gate and
-the first after it show whether a word was lost (`wake_lost_words` counts the difference from the
-next word). PRBS7 repeats every 127 bits, so the alignment after the gate is taken among those a
-period apart as the one nearest the continuation, and a slip is read modulo 127 bits (up to three
-words either way). Every bit from the first checked capture to the last data word before the gate,
-and from the first data word after it to the deck's end, is compared.
+The demultiplexer's captures are taken in order from the full-rate deck's settling rule to the
+deck's end, and they run on across the lane's gate, because ck2 stops with CKS. That matters: the
+receiver's pipeline is about 24 bits deep, so the last data words before the gate come out of it
+only after the restart. Between the last word before the pause and the first after it the pad is
+parked for the pause less the gate (16 CK8T cycles here), so the captures hold a run of all-zero
+words, which no 8 bits of PRBS7 are. The captures before that run are aligned on their first six
+words and those after it on their last six, each as the full-rate checker does, and each received
+bit is placed at its index in the sent stream. The stream is read in TX words of 16 bits from its
+first bit. A word with at most one 1 is idle (every 16 bits of PRBS7 hold at least three, and the
+pad shows the held bit 15 for 1.5 UI before the first word after the pause), so the last data word
+before the run and the first after it show whether a word was lost (`wake_lost_words` counts the
+difference from the next word). PRBS7 repeats every 127 bits, so the alignment after the run is
+taken among those a period apart as the one nearest the continuation, and a slip is read modulo 127
+bits (up to three words either way). Every bit from the first capture to the last data word before
+the run, and from the first data word after it to the last capture, is compared.
 
 | figure | meaning |
 |---|---|
 | `wake_errors`, `wake_bits` | errors and bits checked from the first data word after the wake to the deck's end |
-| `wake_pre_errors`, `wake_pre_bits` | the same before the stop, from the settling rule of the full-rate deck to the last data word |
+| `wake_pre_errors`, `wake_pre_bits` | the same before the pause, from the settling rule of the full-rate deck to the last data word |
 | `wake_lost_words` | TX words lost or repeated across the idle |
 | `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
 | `wake_idle_words` | the smaller of the two over 8 (word clocks of CKRX / 8) |
@@ -785,6 +791,38 @@ The half-speed decks cannot be shorter. They checked 66 and 67 bits, 133 against
 and the serialiser's latency: the first bit leaves `ser8` 2.49 ns in, and the first demultiplexer
 word that holds a transmitted bit comes at 3.7 ns. The 6 spare bits allow less than 0.4 ns a deck,
 worth about 24 CPU-s for the two.
+
+### The clocks' control devices in the wake deck alone
+
+tx_clk's free chain, reset synchroniser and retime (403 devices) and rx_fck (101) sat in every lane
+deck. They now sit only in the wake deck, after every shared device, and the other decks hold the
+gated chain with the rest as measured loads (The mode decks: wake and half speed). The base is a
+run of main at 1b5fbb7 at typ on the same shared machine an hour earlier (`python3 bench/lane.py
+--run-dir DIR`, four decks at once). Ours is `LANE_JOBS=2 MEASURE_JOBS=2 python3 bench/lane.py
+--run-dir DIR` at 0020dca, schematic, 8 mV mismatch, two simulations at a time:
+
+| | 1b5fbb7 | 0020dca |
+|---|---|---|
+| block measurements (CPU-s) | 626 | 721 |
+| full-rate deck, 22.1 ns (CPU-s; time points, iterations) | 1029 (19235, 74083) | 832 (19321, 73634) |
+| wake deck (CPU-s for ns) | 929 for 20 | 1290 for 26.84 |
+| half-speed decks, 12 ns each (CPU-s) | 401, 399 | 342, 325 |
+| `core_minutes` | 60.5 | 62.8 |
+
+The full-rate deck took the same time points and iterations for 19 % less CPU, and the half-speed
+decks 16 % less. The block measurements, which did not change, took 15 % more, which is the
+machine's load. The wake deck grew from 20 to 26.84 ns, because it now checks at least four words
+before the pause (96 bits sent ahead of it, against 32), pauses 10 words so that the lane's 8-word
+gate lies inside with a word to spare at each end, and runs 127 bits past the restart. At 48 CPU-s
+a nanosecond that ate the other decks' saving, so the bench stayed above 60 core-minutes at typ.
+
+The largest time step of the mode decks was tried at 2.5 ps against 1.6 ps on their first 5 ns
+(scratch decks of this bench at 0020dca, typ, the run's trims, one at a time). The half-speed deck
+took 101 CPU-s against 152 (2051 time points against 3144), but CKS's crossings came 0.98 ps later
+on average (1.17 ps at most) and the pad's 0.63 ps, against the 0.17 ps we accepted for 1.6 ps. The
+wake deck, at full rate, barely used the larger step (4430 time points against 4634, 234 CPU-s
+against 255) and still moved CKS by 0.36 ps. At 2 ps the half-speed deck took 117 CPU-s (2529 time
+points), with CKS 0.38 ps and the pad 0.30 ps later. Every mode deck stays at 1.6 ps.
 
 ## The PI table against the full sweep
 
