@@ -335,7 +335,7 @@ both signs of each over the five. Slow and fast were not run.
 
 An idle lane keeps its forwarded clock, `clk_rx`, phases, PI and free clocks running, so that it
 can wake with its codes and no search. The wake deck measures each block's supply current over the
-words before the pause (active) and inside the lane's gate less a word clock at each end (idle),
+words before the pause (active) and inside the lane's gate less half a word clock at each end (idle),
 with the free chains on supplies of their own. Run: `LANE_JOBS=2 python3 bench/lane.py --run-dir
 DIR --wake-only` at 688f8d6 at typ on the saved run of 0020dca (schematic, code 83, 8 mV mismatch
 with the full-rate deck's trims, 4.4 ns active and 7.1 ns idle). The lane's power counts its own

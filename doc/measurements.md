@@ -442,10 +442,27 @@ the run, and from the first data word after it to the last capture, is compared.
 | `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
 | `wake_idle_words` | the smaller of the two over 8 (word clocks of CKRX / 8) |
 | `wake_gate_lead_words`, `wake_gate_lag_words` | CKS's stop after the root clock's, and its restart before the root's, in words |
-| `wake_active_ua_S`, `wake_idle_ua_S` | mean current of supply S over the words before the stop and inside the lane's gate (a word clock in from each end) |
+| `wake_active_ua_S`, `wake_idle_ua_S` | mean current of supply S over the words before the stop and inside the lane's gate (half a word clock in from each end) |
 | `wake_active_uw_lane`, `wake_idle_uw_lane` | the lane's power: its own supplies, and a seventeenth of the forwarded clock's driver and receiver |
 | `wake_active_uw_bench_phases`, `wake_idle_uw_bench_phases` | what the bench's ideal phase sources deliver to the PI |
 | `wake_idle_to_active_pct` | the lane's idle power against its active power |
+
+At typ (schematic; `LANE_JOBS=2 MEASURE_JOBS=2 python3 bench/lane.py --run-dir DIR` at 0020dca,
+then `python3 bench/lane.py --run-dir DIR --wake-only` at 688f8d6 for the wake deck with the checker
+and the clock of the failures document; code 83, trims 0001111 and 0001001), the three shared
+devices drew alike in all four decks, and:
+
+| figure | typ |
+|---|---|
+| `wake_errors`, `wake_bits` | 0, 132 |
+| `wake_pre_errors`, `wake_pre_bits` | 0, 84 |
+| `wake_lost_words` | 0 (last data word before the idle 5, first after it 6) |
+| `wake_tx_idle_cycles`, `wake_rx_idle_cycles`, `wake_idle_words` | 80, 64, 8 |
+| `wake_gate_lead_words`, `wake_gate_lag_words` | 0.79, 1.21 |
+| `half_errors`, `half_bits` | 0, 133 (66 and 67) |
+
+The TX root clock stopped from 7.245 ns and CKS from 8.032 ns. Three captures read all zeros
+between the two streams. The wake deck took 1238 CPU-s for 26.84 ns (875 time points per ns).
 
 The two half-speed decks (12 ns each) run at 8 Gb/s with `half` and `hen` high in the TX and the
 RX and the post-PI divider started at 0 and at 1 by `.ic`. Until the model's `train_half` case
