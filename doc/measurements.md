@@ -370,47 +370,99 @@ and at the code found) and `offset_bracket_max_mv` (the widest bracket).
 
 Three more transistor decks run beside the full-rate deck (DR-28). They hold the same devices in the
 same order under the same mismatch seed, with mode and idle as control inputs (`half` and `hen`,
-the two gate enables, park), so the full-rate deck's calibration fits their slicers. The full-rate
+the two gate enables, park), so the full-rate deck's calibration fits their slicers. The wake deck
+adds the clocks' control devices after all of them. The full-rate
 deck pauses (`stop when`) the moment its calibration ends, writes the logic's trim and status lines
 to `cal_trims.dat`, and goes on; the bench then reads the two trim codes, fails unless both
 calibrations ended ok, and starts the three decks with those trims forced and no trip searches.
-Four ngspice processes then run together. Their PI start states come from their own operating-point
+Up to four ngspice processes then run together: the full-rate deck, and the mode decks
+`LANE_JOBS` - 1 at a time beside it (`LANE_JOBS` 2 to 4, default 4). Their PI start states come from their own operating-point
 decks, run before the full-rate deck.
 
-Every lane deck also holds the lane's free dividers and retime flop (`rx_fck`) on pi_c2c's taps,
-after `rx_lane`, so that they move no other device's mismatch draw.
-In the full-rate and half-speed decks the flop's output is pi's `en`, with the logic's gate level
-held high. In the wake deck the XSPICE flop on the tap still drives `en` from the bench's request,
-and `rx_fck`'s output only loads its own wire. The free dividers start from seeded `.ic` states
-(`divider_start_fck4`, `divider_start_fck2`) and the flop from q = 1. `rx_fck2` carries a stated
-2 fF for the logic's clock pin, and the chain draws from the PI's supply, so it counts in
-`energy_pi_pj_per_bit`.
+The clocks' control sits at the end of every lane deck, after every device the decks share, so
+that the shared devices draw the same mismatch in each. The full-rate and half-speed decks hold
+only the gated chain of the TX clocks (`tx_root`), with ser8's divider enable and preset as
+levels, the gate enable and speed select as levels straight into it, and pi's `en` held high. The
+devices they leave out are replaced by their measured switched capacitance: `rx_fck` on each of
+pi_c2c's taps (0.48 and 0.48 fF at typ, 0.42 and 0.43 at slow, 0.56 and 0.56 at fast, bench
+`rx_gate`'s `tap_load_ff` and `tapb_load_ff`), and the rest of `tx_clk` on CK8T and its complement,
+which a short deck of the run (`ck8_load`) measures at the run's corner as the charge per rising
+edge that `tx_clk` draws from the ideal clock beyond what `tx_root` alone draws (2.18 and 2.03 fF
+at typ). The wake deck holds the whole `tx_clk` at the place of `tx_root`, whose devices come first
+in it, and `rx_fck` after it. Every deck prints the draws of three shared devices (the first of
+ser8, the even slicer's first and the gated chain's last), and the bench fails unless each mode
+deck's equal the full-rate deck's, whose trims they take.
 
-The wake deck (20 ns) runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18
+The free clocks have supplies of their own in the wake deck: `vdd_txf` for the TX free chain, reset
+synchroniser, speed select and retime, and `vdd_rfck` for `rx_fck`. Since the other decks no longer
+hold them, the full-rate deck's energy takes their share from the wake deck's active words
+(`energy_free_clocks_pj_per_bit`).
+
+The wake deck runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18 ser8
 words) ahead of the full-rate deck's, so its clocks, which start alike, stand where the full-rate
-deck's do at every time. After 32 bits (two 1 GHz words) the TX root clock's gate enable falls a
-quarter period after the CK8T rising edge that launches bit 31, so the next rising edge and 63 more
-are cut (64 cycles, 8 word clocks), and it rises 64 periods later. The RX request falls 1.5 periods
-ahead of the tap edge before the CKS edge that would sample bit 32, estimated from the model's
-parameters (the launch, the step response's 50 % delay, the gate, the mux and the slicer's delay),
-so the retime flop takes the tap edge half a period from the request at any code. It rises 64
-periods later, so both clocks stop for the same number of cycles. The driver parks half a UI into
-bit 32 and releases 1.5 UI before bit 32's slot after the wake, the neighbours' streams park over
-the same time, and the words the serialiser had not captured at the stop come 64 periods later, so
-the stream continues where it stopped.
+deck's do at every time. After 96 bits (six 1 GHz words) the TX root clock's gate enable falls a
+quarter period after the CK8T rising edge that takes it through `tx_clk`'s retime, so the root
+stops right after the edge that launches bit 95. The enable rises 80 periods later (10 word
+clocks). The driver parks half a UI into bit 96 and releases 1.5 UI before bit 96's slot after the
+pause, the neighbours' streams park over the same time, and the words the serialiser had not
+captured at the stop come 80 periods later.
 
-The wake checker takes its word alignment from the full-rate deck: output j carries bit
-offs[j] + 8k + 144 at the k-th 2 GHz capture of the full-rate deck's grid (offs from its own
-check), and a capture after the wake is moved back by the measured stop of CKS. It reads neither
-the wake deck's data nor its divider states. The stops are measured on the waveforms: the longest
-gap between rising edges of the root clock and of CKS, in whole periods.
+The lane's gate level comes from an XSPICE flop on `rx_fck2`, standing in for the logic's gate
+flop, into `rx_fck`'s retime on fck4 and pi_c2c's latch. Its request falls three CK8T periods after
+the sampling instant of bit 96 (estimated from the model's parameters) and rises 64 periods later,
+so CKS stops for 64 cycles (8 words) within about a word of the pause's start at the lane, and
+restarts a word or more before the data come back. The deck ends 127 bits and 1.5 ns after bit
+96's slot after the pause (26.8 ns at typ). `wake_controls` in bench/lane.py writes both controls
+(`txen` into `tx_clk`, `rxgate` into `rx_fck`) from the deck's nets `tfck2`, `rsn`, `rfck2` and the
+forwarded clock, so a co-simulated logic can replace exactly those lines.
+
+The wake checker reads the pause from the deck's own waveforms and aligns on the deck's own words.
+The stops are the longest gaps between rising edges of the root clock and of CKS, in whole periods.
+The demultiplexer's captures are taken in order from the full-rate deck's settling rule to the
+deck's end, and they run on across the lane's gate, because ck2 stops with CKS. That matters: the
+receiver's pipeline is about 24 bits deep, so the last data words before the gate come out of it
+only after the restart. Between the last word before the pause and the first after it the pad is
+parked for the pause less the gate (16 CK8T cycles here), so the captures hold a run of all-zero
+words, which no 8 bits of PRBS7 are. The captures before that run are aligned on their first six
+words and those after it on their last six, each as the full-rate checker does, and each received
+bit is placed at its index in the sent stream. The stream is read in TX words of 16 bits from its
+first bit. A word with at most one 1 is idle (every 16 bits of PRBS7 hold at least three, and the
+pad shows the held bit 15 for 1.5 UI before the first word after the pause), so the last data word
+before the run and the first after it show whether a word was lost (`wake_lost_words` counts the
+difference from the next word). PRBS7 repeats every 127 bits, so the alignment after the run is
+taken among those a period apart as the one nearest the continuation, and a slip is read modulo 127
+bits (up to three words either way). Every bit from the first capture to the last data word before
+the run, and from the first data word after it to the last capture, is compared.
 
 | figure | meaning |
 |---|---|
-| `wake_errors`, `wake_bits` | errors and bits checked from the first capture after the wake |
-| `wake_pre_errors`, `wake_pre_bits` | the same before the stop, from the full-rate deck's settling rule on |
+| `wake_errors`, `wake_bits` | errors and bits checked from the first data word after the wake to the deck's end |
+| `wake_pre_errors`, `wake_pre_bits` | the same before the pause, from the settling rule of the full-rate deck to the last data word |
+| `wake_lost_words` | TX words lost or repeated across the idle |
 | `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
 | `wake_idle_words` | the smaller of the two over 8 (word clocks of CKRX / 8) |
+| `wake_gate_lead_words`, `wake_gate_lag_words` | CKS's stop after the root clock's, and its restart before the root's, in words |
+| `wake_active_ua_S`, `wake_idle_ua_S` | mean current of supply S over the words before the stop and inside the lane's gate (half a word clock in from each end) |
+| `wake_active_uw_lane`, `wake_idle_uw_lane` | the lane's power: its own supplies, and a seventeenth of the forwarded clock's driver and receiver |
+| `wake_active_uw_bench_phases`, `wake_idle_uw_bench_phases` | what the bench's ideal phase sources deliver to the PI |
+| `wake_idle_to_active_pct` | the lane's idle power against its active power |
+
+At typ (schematic; `LANE_JOBS=2 MEASURE_JOBS=2 python3 bench/lane.py --run-dir DIR` at 0020dca,
+then `python3 bench/lane.py --run-dir DIR --wake-only` at 688f8d6 for the wake deck with the checker
+and the clock of the failures document; code 83, trims 0001111 and 0001001), the three shared
+devices drew alike in all four decks, and:
+
+| figure | typ |
+|---|---|
+| `wake_errors`, `wake_bits` | 0, 132 |
+| `wake_pre_errors`, `wake_pre_bits` | 0, 84 |
+| `wake_lost_words` | 0 (last data word before the idle 5, first after it 6) |
+| `wake_tx_idle_cycles`, `wake_rx_idle_cycles`, `wake_idle_words` | 80, 64, 8 |
+| `wake_gate_lead_words`, `wake_gate_lag_words` | 0.79, 1.21 |
+| `half_errors`, `half_bits` | 0, 133 (66 and 67) |
+
+The TX root clock stopped from 7.245 ns and CKS from 8.032 ns. Three captures read all zeros
+between the two streams. The wake deck took 1238 CPU-s for 26.84 ns (875 time points per ns).
 
 The two half-speed decks (12 ns each) run at 8 Gb/s with `half` and `hen` high in the TX and the
 RX and the post-PI divider started at 0 and at 1 by `.ic`. Until the model's `train_half` case
@@ -756,6 +808,38 @@ The half-speed decks cannot be shorter. They checked 66 and 67 bits, 133 against
 and the serialiser's latency: the first bit leaves `ser8` 2.49 ns in, and the first demultiplexer
 word that holds a transmitted bit comes at 3.7 ns. The 6 spare bits allow less than 0.4 ns a deck,
 worth about 24 CPU-s for the two.
+
+### The clocks' control devices in the wake deck alone
+
+tx_clk's free chain, reset synchroniser and retime (403 devices) and rx_fck (101) sat in every lane
+deck. They now sit only in the wake deck, after every shared device, and the other decks hold the
+gated chain with the rest as measured loads (The mode decks: wake and half speed). The base is a
+run of main at 1b5fbb7 at typ on the same shared machine an hour earlier (`python3 bench/lane.py
+--run-dir DIR`, four decks at once). Ours is `LANE_JOBS=2 MEASURE_JOBS=2 python3 bench/lane.py
+--run-dir DIR` at 0020dca, schematic, 8 mV mismatch, two simulations at a time:
+
+| | 1b5fbb7 | 0020dca |
+|---|---|---|
+| block measurements (CPU-s) | 626 | 721 |
+| full-rate deck, 22.1 ns (CPU-s; time points, iterations) | 1029 (19235, 74083) | 832 (19321, 73634) |
+| wake deck (CPU-s for ns) | 929 for 20 | 1290 for 26.84 |
+| half-speed decks, 12 ns each (CPU-s) | 401, 399 | 342, 325 |
+| `core_minutes` | 60.5 | 62.8 |
+
+The full-rate deck took the same time points and iterations for 19 % less CPU, and the half-speed
+decks 16 % less. The block measurements, which did not change, took 15 % more, which is the
+machine's load. The wake deck grew from 20 to 26.84 ns, because it now checks at least four words
+before the pause (96 bits sent ahead of it, against 32), pauses 10 words so that the lane's 8-word
+gate lies inside with a word to spare at each end, and runs 127 bits past the restart. At 48 CPU-s
+a nanosecond that ate the other decks' saving, so the bench stayed above 60 core-minutes at typ.
+
+The largest time step of the mode decks was tried at 2.5 ps against 1.6 ps on their first 5 ns
+(scratch decks of this bench at 0020dca, typ, the run's trims, one at a time). The half-speed deck
+took 101 CPU-s against 152 (2051 time points against 3144), but CKS's crossings came 0.98 ps later
+on average (1.17 ps at most) and the pad's 0.63 ps, against the 0.17 ps we accepted for 1.6 ps. The
+wake deck, at full rate, barely used the larger step (4430 time points against 4634, 234 CPU-s
+against 255) and still moved CKS by 0.36 ps. At 2 ps the half-speed deck took 117 CPU-s (2529 time
+points), with CKS 0.38 ps and the pad 0.30 ps later. Every mode deck stays at 1.6 ps.
 
 ## The PI table against the full sweep
 
