@@ -55,18 +55,8 @@ CLOCK_LANE_SHARE = 1 / 17
 HALF_UI = 2 * UI               # 8 Gb/s
 HALF_TSTOP = 12e-9
 HALF_N_ALIGN = 4
-WAKE_SHIFT_WORDS = 18          # the wake deck's PRBS leaves this many ser8 words (PRE) ahead of the full-rate deck's
-WAKE_PRE_BITS = 96             # bits sent before idle: six 1 GHz words, of which at least four are checked
-IDLE_CYCLES = 80               # CK8T cycles of the TX pause: 10 word clocks
-GATE_CYCLES = 64               # CKS cycles of the lane's gate: 8 word clocks, a word of margin each side in the pause
-WAKE_POST_BITS = 127           # bits checked after the wake
-WAKE_TAIL = 1.5e-9             # RX latency from ser8 to the last checked capture, and the guard at the deck's end
-GATE_LEAD = 3 * TCK            # the gate request changes this long after the first idle bit's sampling instant
-RETIME_CLK_Q = 20e-12          # the XSPICE gate flop's launch after rx_fck2 rises
-TX_RETIME_PERIODS = 3          # CK8T periods from the fck4 edge that takes tx_ck_en to the last root edge
 LANE_JOBS = 4                  # decks at once (LANE_JOBS lowers it): the full-rate deck and the three mode decks
 WORD_BITS = 16                 # a TX word at full rate: the checker counts lost and repeated words in these
-WAKE_WORDS = (WAKE_PRE_BITS + WAKE_POST_BITS + 2 * WORD_BITS) // 8 + 1   # ser8 words the wake deck sends
 
 # Switched capacitance of rx_fck on each of pi_c2c's taps (bench rx_gate, tap_load_ff and tapb_load_ff),
 # put on the taps of the decks that leave rx_fck out
@@ -166,31 +156,6 @@ def bits_pwl(bits, t_first, ui, hi, edge=20e-12, lo="0"):
     return pwl(pts)
 
 
-def gapped_bits_pwl(bits, t_first, ui, hi, gap_start, gap_len, edge=20e-12):
-    """bits_pwl with a parked gap: low over [gap_start, gap_start + gap_len), and every bit that
-    would start in or after the gap sent gap_len later, so the stream continues where it stopped."""
-    lvl = lambda b: hi if b else "0"  # noqa: E731
-    k0 = first_kept_bit(t_first, ui, edge)
-    segs = []
-    for k in range(k0, len(bits)):
-        tb = t_first + k * ui
-        if tb >= gap_start:
-            tb += gap_len
-        segs.append((tb, bits[k]))
-    segs.append((gap_start, 0))
-    segs.sort()
-    pts = [(0.0, lvl(bits[max(k0 - 1, 0)]))]
-    level = bits[max(k0 - 1, 0)]
-    for tb, b in segs:
-        if tb < edge / 2 or b == level:
-            level = b if tb < edge / 2 else level
-            continue
-        pts.append((tb - edge / 2, lvl(level)))
-        pts.append((tb + edge / 2, lvl(b)))
-        level = b
-    return pwl(pts)
-
-
 class Lane:
     def __init__(self, d):
         self.d = d
@@ -210,12 +175,6 @@ class Lane:
         self.agg1 = prbs.prbs(15, self.nbits + 64, prbs.SEED_NEIGHBOUR1_PRBS15)
         self.agg2 = prbs.prbs(23, self.nbits + 64, prbs.SEED_NEIGHBOUR2_PRBS23)
         # the wake deck's longer streams, which begin as the full-rate deck's
-        self.wake_bits = 8 * WAKE_WORDS
-        self.victim_wake = prbs.prbs(7, self.wake_bits, prbs.SEED_VICTIM_PRBS7)
-        self.agg_wake = (prbs.prbs(15, self.wake_bits + 64, prbs.SEED_NEIGHBOUR1_PRBS15),
-                         prbs.prbs(23, self.wake_bits + 64, prbs.SEED_NEIGHBOUR2_PRBS23))
-        if self.victim_wake[:self.nbits] != self.victim:
-            sim.fail("the wake deck's stream does not begin as the full-rate deck's")
 
     # ---- sources -------------------------------------------------------------------------
     def ck8_edges(self):
@@ -255,11 +214,9 @@ class Lane:
         mode = mode or {"kind": "full"}
         ui = HALF_UI if mode["kind"] == "half" else UI
         wake = mode["kind"] == "wake"
-        victim = self.victim_wake if wake else self.victim
-        nbits = self.wake_bits if wake else self.nbits
         L = []
-        for j in range(8):
-            bj = [victim[8 * w + j] for w in range(len(data_times))]
+        for j in range(0 if wake else 8):
+            bj = [self.victim[8 * w + j] for w in range(len(data_times))]
             # zero words until the first one: the pad is held low, as parked, through calibration
             pts = [(0.0, 0.0), (data_times[0] - 10e-12, 0.0), (data_times[0] + 10e-12, self.vdd if bj[0] else 0.0)]
             for w in range(1, len(data_times)):
@@ -273,22 +230,14 @@ class Lane:
         L.append(f"Bhalf_tx half_tx 0 V={self.vdd if mode['kind'] == 'half' else 0.0:.6g}")
         L.append("Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb den drs ser_q ck2t ck2tb vdd_tx 0 ser8")
         L += self.top_wire([f"d{j}" for j in range(8)] + ["ck2t", "ck2tb"])
-        gap = mode.get("park")
-        if gap:
-            t_on, t_off = gap
-            L.append(f"Bpark park 0 {pwl([(0.0, 0.0), (t_on, 0.0), (t_on + 20e-12, self.vdd), (t_off, self.vdd), (t_off + 20e-12, 0.0)])}")
-        else:
+        if not wake:
             L.append("Bpark park 0 V=0")
         L.append(f"Xdrv ser_q {sim.driver_enables('vdd_ctl')} park tv vdd_drv 0 tx_drv")
         L += self.top_wire(["ser_q", "park"])
         # aggressors: tx_drv copies on the neighbours, bit streams on the victim's TX clock
-        for k, bits in zip((1, 2), self.agg_wake if wake else (self.agg1, self.agg2)):
-            t_agg = t_first - 16 * ui
-            if gap:
-                src = gapped_bits_pwl(bits[:nbits + 32], t_agg, ui, self.vdd, gap[0], gap[1] - gap[0])
-            else:
-                src = bits_pwl(bits[:nbits + 32], t_agg, ui, self.vdd)
-            L.append(f"Ba{k} a{k}in 0 {src}")
+        for k, bits in ((1, self.agg1), (2, self.agg2)):
+            if not wake:
+                L.append(f"Ba{k} a{k}in 0 {bits_pwl(bits[:self.nbits + 32], t_first - 16 * ui, ui, self.vdd)}")
             L.append(f"Xagg{k} a{k}in {sim.driver_enables('vdd_ctl')} 0 ta{k} vdd_agg 0 tx_drv")
             L += self.top_wire([f"a{k}in"])
         return L
@@ -325,24 +274,10 @@ class Lane:
         return L
 
     def wake_controls(self, mode):
-        """The pause's two controls in the wake deck: tx_clk's enable `txen` and the lane's gate level
-        `rxgate` into rx_fck. Their inputs are the deck's nets tfck2 (the TX free word clock),
-        rsn (the TX logic's reset), rfck2 (the lane's free clock) and the forwarded clock. Here the
-        TX enable is a bench level and the gate level an XSPICE flop on rfck2 taking a bench request;
-        a co-simulated logic replaces exactly these lines."""
-        vdd = self.vdd
-        t_off, t_on = mode["tx_gate"]
-        r_off, r_on = mode["rx_request"]
-        level = lambda a, b: pwl([(0.0, vdd), (a, vdd), (a + EDGE, 0.0), (b, 0.0), (b + EDGE, vdd)])  # noqa: E731
-        return [f"Btxen txen 0 {level(t_off, t_on)}",
-                f"Brq rq 0 {level(r_off, r_on)}",
-                f".model rt_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
-                f".model rt_dac dac_bridge out_low=0 out_high={vdd:.6g} t_rise=5e-12 t_fall=5e-12",
-                f".model rt_dff d_dff clk_delay={RETIME_CLK_Q - 3e-12:.4g} set_delay=1e-12 reset_delay=1e-12 "
-                f"rise_delay=1e-12 fall_delay=1e-12 ic=1",
-                "Art_in [rq rfck2] [d_rq d_rfck2] rt_adc",
-                "Art d_rq d_rfck2 null null d_rxgate d_rxgateb rt_dff",
-                "Art_out [d_rxgate] [rxgate] rt_dac"]
+        """The wake deck's control: the logic's idle scheme co-simulated on the deck's clocks drives
+        tx_clk's enable, park, ser8's words, the aggressors and rx_fck's gate level (bench/wake_scheme.py)."""
+        import wake_scheme
+        return wake_scheme.deck_lines(self, mode)
 
     def fclk_lines(self):
         """Forwarded clock: ser2 as a clock (d0 = 1, d1 = 0), a tx_drv copy at the data's strength, the
@@ -1161,50 +1096,12 @@ def half_code(params, skew, gate_ps):
     return min(range(256), key=miss)
 
 
-def wake_plan(lane, params, data_times, t_first):
-    """The wake deck's timing: its PRBS PRE ahead of the full-rate deck's; the TX root clock
-    stopped after bit WAKE_PRE_BITS - 1 (odd, launched by a CK8T rising edge) for IDLE_CYCLES,
-    the gate enable changed ahead of the fck4 rising edge on which tx_clk's retime takes it; the
-    lane's gate request GATE_LEAD after the first idle bit's sampling instant, for GATE_CYCLES, so
-    that after the gate flop on rx_fck2 and the retime on fck4 the gate lies inside the pause with
-    about a word to spare at each end; park over the pause; the words the serialiser has not
-    captured at the stop sent later; the deck's end WAKE_POST_BITS after the restart."""
-    import logic
-    shift = WAKE_SHIFT_WORDS * 4 * TCK
-    if abs(shift - PRE) > 1e-15:
-        sim.fail("the wake deck's PRBS must start exactly PRE ahead of the full-rate deck's")
-    t_first_w = t_first - shift
-    gate = params["gate_delay_ps"] * 1e-12
-    idle = IDLE_CYCLES * TCK
-    n = WAKE_PRE_BITS
-    if n % 16:
-        sim.fail("the TX stops after whole 1 GHz words")
-    if GATE_CYCLES % 64 or GATE_CYCLES + 16 > IDLE_CYCLES:
-        sim.fail("the lane's gate must be whole 64-cycle blocks inside the pause with a word to spare at each end")
-    launch = 0.5 * (params["ser_ckrise_rise_ps"] + params["ser_ckrise_fall_ps"]) * 1e-12
-    k_last = int(round((t_first_w + (n - 1) * UI - T0 - launch) / TCK))
-    # tx_clk's retime: fck4 rising, two free root edges, one CK8T rising edge, then the gate's latch
-    # on CK8T falling, so the enable changes in the middle of the fck4 window 3 periods ahead
-    if (k_last - TX_RETIME_PERIODS) % 2 != (0 if lane.div_start["tx4"] == 0 else 1):
-        sim.fail("the wake deck's stop edge does not follow an fck4 rising edge by the retime's periods")
-    tx_off = T0 + (k_last - TX_RETIME_PERIODS - 1) * TCK + TCK / 4
-    t_stop = T0 + (k_last + 1) * TCK
-    t50 = 0.5 * (logic.step_t50(params, "step_victim_rise") + logic.step_t50(params, "step_victim_fall")) * 1e-12
-    sample = t_first_w + gate + (n + 0.5) * UI + t50
-    rx_off = sample + GATE_LEAD
-    word = 8 * UI
-    times = []
-    for w in range(WAKE_WORDS):
-        tw = data_times[0] - shift + w * word
-        cap = tw + 2 * TCK
-        if abs(cap - t_stop) < 100e-12:
-            sim.fail(f"the serialiser captures word {w} within 100 ps of the stop")
-        times.append(tw + (idle if cap > t_stop else 0.0))
-    tstop = t_first_w + gate + (n + WAKE_POST_BITS + 1) * UI + idle + WAKE_TAIL
-    return {"kind": "wake", "t_first": t_first_w, "data_times": times,
-            "tx_gate": (tx_off, tx_off + idle), "rx_request": (rx_off, rx_off + GATE_CYCLES * TCK),
-            "park": (t_first_w + gate + (n + 0.5) * UI, t_first_w + gate + (n - 1.5) * UI + idle),
-            "t_stop": t_stop, "tstop": tstop}
+def wake_plan(lane, params, data_times, t_first, rtl=None):
+    """The wake deck's stream starts with ser8's first capture, as the full-rate deck's does PRE
+    later; the co-simulated logic then stops, parks and restarts the TX and gates CKS."""
+    import wake_scheme
+    t_cap0 = data_times[0] - PRE + 4 * UI
+    return wake_scheme.plan(lane, params, t_cap0, rtl or str(sim.ROOT / "rtl"), T0)
 
 
 def read_trims(path, vdd):
@@ -1258,7 +1155,7 @@ def run_deck(lane, rtl, params_file, code, fig):
           f"(the bench's own rule gives {rule}); full-rate code {code}", file=sys.stderr)
     first_half = 2 * params["ser_first_bit_ps"] * 1e-12
     times_h, t_first_h = lane.tx_timing(first_half, half=True, pre=0.0)
-    plan = wake_plan(lane, params, data_times, t_first)
+    plan = wake_plan(lane, params, data_times, t_first, rtl)
     modes = {"lane_wake": (code, plan, lane.pi_start_lines(code), plan["tstop"])}
     for state in (0, 1):
         m = {"kind": "half", "state": state, "t_first": t_first_h, "data_times": times_h}
@@ -1424,7 +1321,7 @@ def measure_wake(lane, run):
     f2 = sim.crossings(t, col["v(ck2)"], vdd / 2, -1)
     ck = f2[(f2 > t_settle) & (f2 < t[-1] - 4 * TCK) & ((f2 < rx_gap[0]) | (f2 > rx_gap[1]))]
     S = demux_samples(t, [col[f"v(q{j})"] for j in range(8)], ck, vdd / 2)
-    r = wake_words(S, ck, lane.victim_wake, rx_gap[:2])
+    r = wake_words(S, ck, m["sent"], rx_gap[:2])
     print(f"# wake: TX root clock stopped {tx_gap[2]} cycles from {tx_gap[0] * 1e9:.3f} ns, CKS {rx_gap[2]} "
           f"cycles from {rx_gap[0] * 1e9:.3f} ns; checker on the deck's own words: last data word before the gate "
           f"{r['last_word']}, first after it {r['first_word']} ({WORD_BITS}-bit TX words)", file=sys.stderr)

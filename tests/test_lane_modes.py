@@ -1,36 +1,13 @@
-"""The lane bench's mode decks: the parked gap, the clock stops, the wake check, the currents and the trims."""
+"""The lane bench's mode decks: the clock stops, the wake check, the currents and the trims."""
 import numpy as np
 
 import lane
 import prbs
 from test_edges import PS, TCK, VDD, run_folder
-from test_lane import Case, pwl_points
+from test_lane import Case
 
 UI = TCK / 2
 WORD = 8 * UI
-
-
-class GappedBits(Case):
-    BITS = [1, 0, 1, 1, 0, 1, 1, 1, 0, 1]
-
-    def level(self, text, times):
-        t, v = pwl_points(text)
-        return np.interp(times, t, v)
-
-    def test_stream_continues_after_the_gap(self):
-        # bits 0..3 before the gap at 300 ps, low for 500 ps, bit 4 on at 800 ps
-        text = lane.gapped_bits_pwl(self.BITS, 50 * PS, UI, VDD, 300 * PS, 500 * PS)
-        before = 50 * PS + (np.arange(4) + 0.5) * UI
-        after = 50 * PS + 500 * PS + (np.arange(4, 10) + 0.5) * UI
-        np.testing.assert_allclose(self.level(text, before), [VDD * b for b in self.BITS[:4]])
-        np.testing.assert_allclose(self.level(text, after), [VDD * b for b in self.BITS[4:]])
-        np.testing.assert_allclose(self.level(text, np.linspace(320, 780, 10) * PS), 0.0)
-
-    def test_without_a_gap_it_is_bits_pwl(self):
-        text = lane.gapped_bits_pwl(self.BITS, 50 * PS, UI, VDD, 1.0, 0.0)
-        centres = 50 * PS + (np.arange(10) + 0.5) * UI
-        np.testing.assert_allclose(self.level(text, centres), self.level(lane.bits_pwl(self.BITS, 50 * PS, UI, VDD),
-                                                                          centres))
 
 
 class ClockGap(Case):
@@ -218,56 +195,6 @@ class CheckWordsTail(Case):
 
     def test_too_few_words_fail(self):
         self.assertFails(lane.check_words_tail, self.S[:, :3], self.sent, 4)
-
-
-class WakePlan(Case):
-    def setUp(self):
-        import model
-        from pathlib import Path
-        self.p = model.read_values(Path(__file__).resolve().parent / "cases" / "model_params_nominal.txt")
-        self.p.update({"gate_delay_ps": 20.0, "cks_after_ckp_ps": 20.0})
-        # bit 0 (even) launched by a CK8T falling edge
-        self.launch = 0.5 * (self.p["ser_ckrise_rise_ps"] + self.p["ser_ckrise_fall_ps"]) * PS
-        self.t_first = lane.T0 + 80 * TCK + TCK / 2 + self.launch
-        self.times = [0.35e-9 + lane.PRE + (w - 0.5) * 4 * TCK for w in range(lane.WORDS)]
-
-    def test_both_clocks_stop_for_the_idle(self):
-        # the last bit leaves on CK8T rising edge 24, so the retime's fck4 edge is number 21
-        m = lane.wake_plan(self.tx4(1), self.p, self.times, self.t_first)
-        idle = lane.IDLE_CYCLES * TCK
-        self.assertAlmostEqual(m["t_first"], self.t_first - lane.PRE, places=15)
-        self.assertAlmostEqual(m["tx_gate"][1] - m["tx_gate"][0], idle, places=15)
-        self.assertAlmostEqual(m["rx_request"][1] - m["rx_request"][0], lane.GATE_CYCLES * TCK, places=15)
-        # the TX gate enable falls a quarter period after the CK8T rising edge ahead of that fck4
-        # edge, four periods before the one launching the last bit
-        k = (m["tx_gate"][0] - lane.T0) / TCK
-        self.assertAlmostEqual(k - round(k), 0.25, places=6)
-        last = m["t_first"] + (lane.WAKE_PRE_BITS - 1) * UI
-        self.assertAlmostEqual(lane.T0 + (round(k) + lane.TX_RETIME_PERIODS + 1) * TCK + self.launch, last, places=15)
-        # the park covers the stop, and the words after it come an idle later
-        self.assertLess(m["park"][0], m["t_stop"] + 2 * UI)
-        self.assertGreater(m["park"][1], m["t_stop"] + idle - 4 * UI)
-        shifted = [b - a + lane.PRE for a, b in zip(self.times, m["data_times"])]
-        self.assertTrue(all(abs(x) < 1e-15 or abs(x - idle) < 1e-15 for x in shifted))
-        self.assertIn(idle, [round(x, 15) for x in shifted])
-        # the gate request after the stop and its end a word or more before the restart; the deck
-        # runs WAKE_POST_BITS past the restart
-        self.assertGreater(m["rx_request"][0], m["t_stop"])
-        self.assertLess(m["rx_request"][1], m["t_stop"] + idle - 8 * UI)
-        self.assertGreater(m["tstop"], m["t_stop"] + idle + lane.WAKE_POST_BITS * UI)
-
-    @staticmethod
-    def tx4(state):
-        from types import SimpleNamespace
-        return SimpleNamespace(div_start={"tx4": state})
-
-    def test_fck4_on_the_other_edges_fails(self):
-        self.assertFails(lane.wake_plan, self.tx4(0), self.p, self.times, self.t_first)
-
-    def test_a_shift_other_than_pre_fails(self):
-        from unittest import mock
-        with mock.patch.object(lane, "WAKE_SHIFT_WORDS", 17):
-            self.assertFails(lane.wake_plan, self.tx4(1), self.p, self.times, self.t_first)
 
 
 class Draws(Case):
