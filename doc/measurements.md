@@ -398,23 +398,46 @@ synchroniser, speed select and retime, and `vdd_rfck` for `rx_fck`. Since the ot
 hold them, the full-rate deck's energy takes their share from the wake deck's active words
 (`energy_free_clocks_pj_per_bit`).
 
-The wake deck runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18 ser8
-words) ahead of the full-rate deck's, so its clocks, which start alike, stand where the full-rate
-deck's do at every time. After 96 bits (six 1 GHz words) the TX root clock's gate enable falls a
-quarter period after the CK8T rising edge that takes it through `tx_clk`'s retime, so the root
-stops right after the edge that launches bit 95. The enable rises 80 periods later (10 word
-clocks). The driver parks half a UI into bit 96 and releases 1.5 UI before bit 96's slot after the
-pause, the neighbours' streams park over the same time, and the words the serialiser had not
-captured at the stop come 80 periods later.
+The wake deck runs at the full-rate code, and the logic's own idle scheme controls it. One
+d_cosim instance (Icarus, `bench/wake_cosim.sv`, compiled into the run folder by
+`bench/wake_scheme.py`) holds the product's `tx_logic`, `rx_idle` and `lane_gate`, built with a
+block of 32 words instead of the product's 256. It runs on the deck's transistor clocks through
+adc bridges and drives the deck through dac bridges, in place of every bench source of the pause
+(`wake_controls` in bench/lane.py):
 
-The lane's gate level comes from an XSPICE flop on `rx_fck2`, standing in for the logic's gate
-flop, into `rx_fck`'s retime on fck4 and pi_c2c's latch. Its request falls three CK8T periods after
-the sampling instant of bit 96 (estimated from the model's parameters) and rises 64 periods later,
-so CKS stops for 64 cycles (8 words) within about a word of the pause's start at the lane, and
-restarts a word or more before the data come back. The deck ends 127 bits and 1.5 ns after bit
-96's slot after the pause (26.8 ns at typ). `wake_controls` in bench/lane.py writes both controls
-(`txen` into `tx_clk`, `rxgate` into `rx_fck`) from the deck's nets `tfck2`, `rsn`, `rfck2` and the
-forwarded clock, so a co-simulated logic can replace exactly those lines.
+| logic | clock in the deck | drives |
+|---|---|---|
+| `tx_logic` (two lanes, lane 1 the parked spare) | `tfck2` (tx_clk's free fck2), `ck2t` (ser8's ck2) | `txen` (tx_clk's `en`) from `tx_ck_en`, `park` from lane 0's `tx_park` |
+| the bench's word ROM | `ck2t` falling, gated | ser8's `d0`..`d7` |
+| the aggressors' bit ROMs | both edges of the gated root `rck` | `a1in`, `a2in`, held low while parked |
+| `rx_idle` and `lane_gate` | CKRX / 8 inside the co-simulation, and the lane's free `rfck2` | `rxgate` (rx_fck's gate input) from `cks_gate` |
+
+So the TX pause and the lane's gate are made by the logic and the transistor retime chains, and
+the bench places nothing against a clock edge. The words only advance on the gated clocks, so the
+stream stops and resumes with the serialiser. The RX logic's word clock is divided inside the
+co-simulation rather than by transistor dividers, because the deck then holds no devices beyond
+the shared ones and the control chains, and the word clock's phase against the data only moves the
+request within a word, which the gate's synchroniser absorbs anyway.
+
+A few parts of the product cannot run in a deck of about 60 ns, and stand-ins take their place:
+
+- The sequencer runs on the 100 MHz reference and sends its commands over the sideband. The top
+  instead issues the idle step and the wake step to both dies in the first half of a block, as
+  `seq` does: the idle step at RX word 47 (the last word of the first half of block 1), so S = 64,
+  and the wake step at RX word 65, so W = 96 and the pause is one block.
+- The logic leaves reset 30 ps into the deck, ahead of every clock edge. At that moment the TX's
+  sideband filter is forced once to the ACTIVE command it would hold on a running link, and its word
+  count to its start value, so the link starts as one that has run for a while.
+- The dies' word counts start aligned as the marker alignment would align them. The TX count leads
+  the RX count by the lane's latency, which is tx_gear's held word, half a 2 GHz cycle to ser8's
+  capture, ser8's first bit, the channel's step and the sampler from the block measurements,
+  rounded to whole words, plus 3 words for `rx_gear` and `rx_fifo`, which the deck does not hold.
+  `lane_gate`'s deskew delay is 0.
+
+With the product's gate constants (`GATE_FROM` 2, `GATE_UNTIL` 16, `GATE_LEAD` 8) a pause of 32
+words gives a request of 14 words and a gate of 16 words (128 CKS cycles). The TX root stops for
+256 CK8T cycles. The deck ends 11 ns after the TX restart, which leaves room for the wake's latency
+and at least 127 checked bits. CK8T's jitter draws go on from the same seed to the deck's end.
 
 The wake checker reads the pause from the deck's own waveforms and aligns on the deck's own words.
 The stops are the longest gaps between rising edges of the root clock and of CKS, in whole periods.
