@@ -56,11 +56,6 @@ HALF_UI = 2 * UI               # 8 Gb/s
 HALF_TSTOP = 12e-9
 HALF_N_ALIGN = 4
 WAKE_SHIFT_WORDS = 18          # the wake deck's PRBS leaves this many ser8 words (PRE) ahead of the full-rate deck's
-WAKE_PRE_BITS = 32             # bits sent before idle: two 1 GHz words
-IDLE_CYCLES = 64               # CK8T cycles of idle: 8 word clocks
-WAKE_TSTOP = 20e-9
-RETIME_CLK_Q = 20e-12          # the retime flop's launch after the ungated tap rises
-TX_RETIME_PERIODS = 3          # CK8T periods from the fck4 edge that takes tx_ck_en to the last root edge
 POLL_S = 5.0
 
 # Largest time step. The lane's decks post no breakpoints (bench sources as B-sources, phase
@@ -230,8 +225,9 @@ class Lane:
         """Victim TX (tx_clk, ser8 and tx_drv) and both aggressors' tx_drv copies."""
         mode = mode or {"kind": "full"}
         ui = HALF_UI if mode["kind"] == "half" else UI
+        wake = mode["kind"] == "wake"
         L = []
-        for j in range(8):
+        for j in range(0 if wake else 8):
             bj = [self.victim[8 * w + j] for w in range(WORDS)]
             # zero words until the first one: the pad is held low, as parked, through calibration
             pts = [(0.0, 0.0), (data_times[0] - 10e-12, 0.0), (data_times[0] + 10e-12, self.vdd if bj[0] else 0.0)]
@@ -241,10 +237,7 @@ class Lane:
                         (tc + 10e-12, self.vdd if bj[w] else 0.0)]
             L.append(f"Bd{j} d{j} 0 {pwl(pts)}")
         # the serialiser's root clock: gate, and CK8T/2 at half speed
-        if mode["kind"] == "wake":
-            t_off, t_on = mode["tx_gate"]
-            L.append(f"Btxen txen 0 {pwl([(0.0, self.vdd), (t_off, self.vdd), (t_off + EDGE, 0.0), (t_on, 0.0), (t_on + EDGE, self.vdd)])}")
-        else:
+        if not wake:
             L.append(f"Btxen txen 0 V={self.vdd:.6g}")
         L.append(f"Bhalf_tx half_tx 0 V={self.vdd if mode['kind'] == 'half' else 0.0:.6g}")
         L += self.tx_clock_lines()
@@ -254,7 +247,7 @@ class Lane:
         if gap:
             t_on, t_off = gap
             L.append(f"Bpark park 0 {pwl([(0.0, 0.0), (t_on, 0.0), (t_on + 20e-12, self.vdd), (t_off, self.vdd), (t_off + 20e-12, 0.0)])}")
-        else:
+        elif not wake:
             L.append("Bpark park 0 V=0")
         L.append(f"Xdrv ser_q {sim.driver_enables('vdd_ctl')} park tv vdd_drv 0 tx_drv")
         L += self.top_wire(["ser_q", "park"])
@@ -265,7 +258,8 @@ class Lane:
                 src = gapped_bits_pwl(bits[:self.nbits + 32], t_agg, ui, self.vdd, gap[0], gap[1] - gap[0])
             else:
                 src = bits_pwl(bits[:self.nbits + 32], t_agg, ui, self.vdd)
-            L.append(f"Ba{k} a{k}in 0 {src}")
+            if not wake:
+                L.append(f"Ba{k} a{k}in 0 {src}")
             L.append(f"Xagg{k} a{k}in {sim.driver_enables('vdd_ctl')} 0 ta{k} vdd_agg 0 tx_drv")
             L += self.top_wire([f"a{k}in"])
         return L
@@ -314,29 +308,19 @@ class Lane:
         return L
 
     def fck_lines(self, mode=None):
-        """The lane's free dividers and retime flop on pi_c2c's taps, the logic's gate level held
-        open and its rx_fck2 clock pin a stated capacitance. They drive CKS's gate enable, except in
-        the wake deck, whose XSPICE flop (rx_gate_lines) drives it and leaves their output idle."""
+        """The lane's free dividers and retime flop on pi_c2c's taps, driving CKS's gate enable, and
+        the rx_fck2 clock pin a stated capacitance. The logic's gate level is held open, except in
+        the wake deck, whose co-simulated lane_gate (rx_gate_lines) drives it."""
         wake = (mode or {"kind": "full"})["kind"] == "wake"
-        out = "rxen_free" if wake else "rxen"
-        return ([f"Brxgate rxgate 0 V={self.vdd:.6g}",
-                 f"Xfk ckt ckbt rxgate rfck2 {out} vdd_pi 0 rx_fck",
-                 "Cl_rfck2 rfck2 0 {2f*cscale}"]
-                + self.top_wire(["rxgate", "rfck2"] + (["rxen_free"] if wake else [])))
+        return ([] if wake else [f"Brxgate rxgate 0 V={self.vdd:.6g}"]) + [
+            "Xfk ckt ckbt rxgate rfck2 rxen vdd_pi 0 rx_fck", "Cl_rfck2 rfck2 0 {2f*cscale}"] + self.top_wire(
+                ["rxgate", "rfck2"])
 
     def rx_gate_lines(self, mode):
-        """CKS's gate enable in the wake deck: the retime flop on the ungated tap is an XSPICE flop
-        (launch RETIME_CLK_Q after the tap rises) on a bench request."""
-        t_off, t_on = mode["rx_request"]
-        vdd = self.vdd
-        return [f"Brq rq 0 {pwl([(0.0, vdd), (t_off, vdd), (t_off + EDGE, 0.0), (t_on, 0.0), (t_on + EDGE, vdd)])}",
-                f".model rt_adc adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12",
-                f".model rt_dac dac_bridge out_low=0 out_high={vdd:.6g} t_rise=5e-12 t_fall=5e-12",
-                f".model rt_dff d_dff clk_delay={RETIME_CLK_Q - 3e-12:.4g} set_delay=1e-12 reset_delay=1e-12 "
-                f"rise_delay=1e-12 fall_delay=1e-12 ic=1",
-                "Art_in [rq ckt] [d_rq d_ckt] rt_adc",
-                "Art d_rq d_ckt null null d_rxen d_rxenb rt_dff",
-                "Art_out [d_rxen] [rxen] rt_dac"]
+        """The wake deck's control: the logic's idle scheme co-simulated on the deck's clocks drives
+        the TX gate enable, park, ser8's words, the aggressors and the lane gate (bench/wake_scheme.py)."""
+        import wake_scheme
+        return wake_scheme.deck_lines(self, mode)
 
     def bias_lines(self):
         # bench bias current: 20 uA with 50 kohm output resistance (bench/phase_src.sp's bias_src)
@@ -1048,46 +1032,12 @@ def half_code(params, skew, gate_ps):
     return min(range(256), key=miss)
 
 
-def wake_plan(lane, params, data_times, t_first):
-    """The wake deck's timing: its PRBS PRE ahead of the full-rate deck's; the TX root clock
-    stopped after bit WAKE_PRE_BITS - 1 (odd, launched by a CK8T rising edge) for IDLE_CYCLES,
-    the gate enable changed ahead of the fck4 rising edge on which tx_clk's retime takes it;
-    the RX gate request 1.5 periods ahead of the tap edge before the CKS edge that would sample
-    the next bit at the eye's centre, so the retime flop takes the edge half a period from it;
-    park over the idle; the words the serialiser has not captured at the stop sent later."""
-    import logic
-    shift = WAKE_SHIFT_WORDS * 4 * TCK
-    if abs(shift - PRE) > 1e-15:
-        sim.fail("the wake deck's PRBS must start exactly PRE ahead of the full-rate deck's")
-    t_first_w = t_first - shift
-    gate = params["gate_delay_ps"] * 1e-12
-    idle = IDLE_CYCLES * TCK
-    n = WAKE_PRE_BITS
-    if n % 16:
-        sim.fail("the TX stops after whole 1 GHz words")
-    launch = 0.5 * (params["ser_ckrise_rise_ps"] + params["ser_ckrise_fall_ps"]) * 1e-12
-    k_last = int(round((t_first_w + (n - 1) * UI - T0 - launch) / TCK))
-    # tx_clk's retime: fck4 rising, two free root edges, one CK8T rising edge, then the gate's latch
-    # on CK8T falling, so the enable changes in the middle of the fck4 window 3 periods ahead
-    if (k_last - TX_RETIME_PERIODS) % 2 != (0 if lane.div_start["tx4"] == 0 else 1):
-        sim.fail("the wake deck's stop edge does not follow an fck4 rising edge by the retime's periods")
-    tx_off = T0 + (k_last - TX_RETIME_PERIODS - 1) * TCK + TCK / 4
-    t_stop = T0 + (k_last + 1) * TCK
-    t50 = 0.5 * (logic.step_t50(params, "step_victim_rise") + logic.step_t50(params, "step_victim_fall")) * 1e-12
-    sample = t_first_w + gate + (n + 0.5) * UI + t50
-    tap = sample - params["slicer_delay_ps"] * 1e-12 - params["cks_after_ckp_ps"] * 1e-12
-    rx_off = tap - 1.5 * TCK
-    times = []
-    for w, dt in enumerate(data_times):
-        tw = dt - shift
-        cap = tw + 2 * TCK
-        if abs(cap - t_stop) < 100e-12:
-            sim.fail(f"the serialiser captures word {w} within 100 ps of the stop")
-        times.append(tw + (idle if cap > t_stop else 0.0))
-    return {"kind": "wake", "t_first": t_first_w, "data_times": times,
-            "tx_gate": (tx_off, tx_off + idle), "rx_request": (rx_off, rx_off + idle),
-            "park": (t_first_w + gate + (n + 0.5) * UI, t_first_w + gate + (n - 1.5) * UI + idle),
-            "t_stop": t_stop}
+def wake_plan(lane, params, data_times, t_first, rtl=None):
+    """The wake deck's stream starts with ser8's first capture, as the full-rate deck's does PRE
+    later; the co-simulated logic then stops, parks and restarts the TX and gates CKS."""
+    import wake_scheme
+    t_cap0 = data_times[0] - PRE + 4 * UI
+    return wake_scheme.plan(lane, params, t_cap0, rtl or str(sim.ROOT / "rtl"), T0)
 
 
 def read_trims(path, vdd):
@@ -1139,8 +1089,8 @@ def run_deck(lane, rtl, params_file, code, fig):
           f"(the bench's own rule gives {rule}); full-rate code {code}", file=sys.stderr)
     first_half = 2 * params["ser_first_bit_ps"] * 1e-12
     times_h, t_first_h = lane.tx_timing(first_half, half=True, pre=0.0)
-    plan = wake_plan(lane, params, data_times, t_first)
-    modes = {"lane_wake": (code, plan, lane.pi_start_lines(code), WAKE_TSTOP)}
+    plan = wake_plan(lane, params, data_times, t_first, rtl)
+    modes = {"lane_wake": (code, plan, lane.pi_start_lines(code), plan["tstop"])}
     for state in (0, 1):
         m = {"kind": "half", "state": state, "t_first": t_first_h, "data_times": times_h}
         modes[f"lane_half{state}"] = (code_half[state], m, lane.pi_start_lines(code_half[state], half=True), HALF_TSTOP)
