@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The lane bench's wake deck on the logic's own idle scheme: tx_logic, rx_idle and lane_gate in
 d_cosim (Icarus) on the deck's transistor clocks."""
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ GATE_DELAY = 0             # lane_gate's deskew delay input
 RESET_AT = 30e-12          # the logic's reset is released here, ahead of every clock edge
 AFTER_RESTART = 11e-9      # deck time after the TX restart: the wake's latency and 127 checked bits
 WORD = 1e-9                # 16-bit word at 16 Gb/s
+START_SETTLE = 100e-12     # the dac bridges start from 0 V and take their levels within it
 UI = 62.5e-12
 TCK = 2 * UI
 
@@ -155,6 +157,12 @@ def sim_pwl(points):
 SHORT_SAVES = ["v(rck)", "v(ck2t)", "v(ser_q)", "v(txen)", "v(park)", "v(rxgate)", "v(rxen)", "v(ckt)", "v(sch_req)"]
 
 
+def level_changes(t, v, vdd, after=START_SETTLE):
+    """Falling and rising crossings of a logic level after the bridges' start from 0 V."""
+    keep = lambda x: x[x > after]  # noqa: E731
+    return keep(sim.crossings(t, v, vdd / 2, -1)), keep(sim.crossings(t, v, vdd / 2, +1))
+
+
 def gate_figures(t, col, vdd, tck=TCK):
     """Stopped cycles of the TX root and of the tap-gated clock (rxen low, counted on the taps),
     and the logic's pause in words from tx_ck_en's low time."""
@@ -163,10 +171,8 @@ def gate_figures(t, col, vdd, tck=TCK):
     if len(rck) < 3:
         sim.fail("the TX root clock toggles too few times")
     a, b = gaps[0]
-    en_f = sim.crossings(t, col["v(txen)"], vdd / 2, -1)
-    en_r = sim.crossings(t, col["v(txen)"], vdd / 2, +1)
-    rx_f = sim.crossings(t, col["v(rxen)"], vdd / 2, -1)
-    rx_r = sim.crossings(t, col["v(rxen)"], vdd / 2, +1)
+    en_f, en_r = level_changes(t, col["v(txen)"], vdd)
+    rx_f, rx_r = level_changes(t, col["v(rxen)"], vdd)
     if len(en_f) != 1 or len(en_r) != 1 or len(rx_f) != 1 or len(rx_r) != 1:
         sim.fail("the logic's TX enable or the lane's gate did not fall and rise exactly once")
     ckt = sim.crossings(t, col["v(ckt)"], vdd / 2, +1)
@@ -224,7 +230,18 @@ def short_deck(d, params_file, rtl):
                sim.div2_ic("xfk.xf2", ln.div_start["fck2"], ln.div_start["fck4"] == 1), sim.ck_dff_ic("xfk.xr", 1, 1)])
     sim.run(d, "wake_short", ln.deck("wake scheme on tx_clk, ser8 and rx_fck", body, mode["tstop"], SHORT_SAVES,
                                      "wake_short.dat"))
+    (Path(d) / "wake_short.json").write_text(json.dumps(mode))
+    measure_short(d, ln.vdd)
+
+
+def measure_short(d, vdd):
+    path = Path(d) / "wake_short.json"
+    if not path.exists():
+        sim.fail(f"{path} is missing: no short deck to measure in {d}")
+    mode = json.loads(path.read_text())
     t, V = sim.wrdata(Path(d) / "wake_short.dat")
+    if V.shape[1] != len(SHORT_SAVES):
+        sim.fail(f"wake_short.dat holds {V.shape[1]} vectors, not {len(SHORT_SAVES)}")
     col = {n: V[:, i] for i, n in enumerate(SHORT_SAVES)}
     g = gate_figures(t, col, vdd)
     bits, ts = ser_bits(t, col, vdd, mode["launch"])
@@ -285,7 +302,6 @@ def wake_stream_check(S, sent, n_align, least_park=16):
 
 def measure_wake(d, n_align=10):
     """The lane run's wake deck in folder d: the stops, the logic's pause and the stream across it."""
-    import json
     import lane
     run = json.loads((Path(d) / "lane_run.json").read_text()) if (Path(d) / "lane_run.json").exists() else None
     if not run or "lane_wake" not in run.get("modes", {}):
@@ -298,8 +314,7 @@ def measure_wake(d, n_align=10):
         sim.fail("the saved wake deck does not run the logic's idle scheme")
     tx_gap = lane.clock_gap(sim.crossings(t, col["v(rck)"], vdd / 2, +1), TCK)
     rx_gap = lane.clock_gap(sim.crossings(t, col["v(cks)"], vdd / 2, +1), TCK)
-    en_f = sim.crossings(t, col["v(txen)"], vdd / 2, -1)
-    en_r = sim.crossings(t, col["v(txen)"], vdd / 2, +1)
+    en_f, en_r = level_changes(t, col["v(txen)"], vdd)
     if len(en_f) != 1 or len(en_r) != 1:
         sim.fail("the logic's TX enable did not fall and rise exactly once")
     t_settle = max(lane.T0 + 12 * TCK, m["t_first"] + 24 * UI)
@@ -327,14 +342,21 @@ def main():
     ap.add_argument("--params", help="block parameters (model_params.txt of a lane run) for the short deck")
     ap.add_argument("--rtl", default=str(sim.ROOT / "rtl"), help="folder of the lane logic")
     ap.add_argument("--measure-lane", action="store_true", help="measure the wake deck of the lane run in the run folder")
+    ap.add_argument("--measure-only", action="store_true", help="measure the short deck already in the run folder")
     args = ap.parse_args()
     d = sim.run_dir(Path(args.run_dir))
     if args.measure_lane:
         measure_wake(d)
         return
-    if not args.params:
+    if args.measure_only:
+        import lane
+        sim.account_saved(d, "wake_short")
+        measure_short(d, lane.Lane(d).vdd)
+    elif not args.params:
         sim.fail("the short deck needs --params")
-    short_deck(d, args.params, args.rtl)
+    else:
+        short_deck(d, args.params, args.rtl)
+    sim.figure("short_cpu_s", sim.CPU.get("wake_short", 0.0))
     sim.cost_figures()
 
 

@@ -100,7 +100,9 @@ def square(t, period, stops=(), high_first=False):
 
 
 def level(t, falls, rises):
+    # from 0 V at the start, as a dac bridge's output
     v = np.full_like(t, VDD)
+    v[t < 20e-12] = 0.0
     for a, b in zip(falls, rises):
         v[(t >= a) & (t < b)] = 0.0
     return v

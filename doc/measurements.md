@@ -379,25 +379,85 @@ decks, run before the full-rate deck.
 
 Every lane deck also holds the lane's free dividers and retime flop (`rx_fck`) on pi_c2c's taps,
 after `rx_lane`, so that they move no other device's mismatch draw.
-In the full-rate and half-speed decks the flop's output is pi's `en`, with the logic's gate level
-held high. In the wake deck the XSPICE flop on the tap still drives `en` from the bench's request,
-and `rx_fck`'s output only loads its own wire. The free dividers start from seeded `.ic` states
+The flop's output is pi's `en` in every deck. The full-rate and half-speed decks hold the logic's
+gate level high, and in the wake deck the logic's own `lane_gate` drives it. The free dividers
+start from seeded `.ic` states
 (`divider_start_fck4`, `divider_start_fck2`) and the flop from q = 1. `rx_fck2` carries a stated
 2 fF for the logic's clock pin, and the chain draws from the PI's supply, so it counts in
 `energy_pi_pj_per_bit`.
 
-The wake deck (20 ns) runs at the full-rate code. Its PRBS leaves the serialiser exactly 9 ns (18
-words) ahead of the full-rate deck's, so its clocks, which start alike, stand where the full-rate
-deck's do at every time. After 32 bits (two 1 GHz words) the TX root clock's gate enable falls a
-quarter period after the CK8T rising edge that launches bit 31, so the next rising edge and 63 more
-are cut (64 cycles, 8 word clocks), and it rises 64 periods later. The RX request falls 1.5 periods
-ahead of the tap edge before the CKS edge that would sample bit 32, estimated from the model's
-parameters (the launch, the step response's 50 % delay, the gate, the mux and the slicer's delay),
-so the retime flop takes the tap edge half a period from the request at any code. It rises 64
-periods later, so both clocks stop for the same number of cycles. The driver parks half a UI into
-bit 32 and releases 1.5 UI before bit 32's slot after the wake, the neighbours' streams park over
-the same time, and the words the serialiser had not captured at the stop come 64 periods later, so
-the stream continues where it stopped.
+### The wake deck
+
+The wake deck runs at the full-rate code, and the logic's own idle scheme controls it. One
+d_cosim instance (Icarus, `bench/wake_cosim.sv`, compiled into the run folder by
+`bench/wake_scheme.py`) holds the product's `tx_logic`, `rx_idle` and `lane_gate`, built with a
+block of 32 words instead of the product's 256. It runs on the deck's transistor clocks through
+adc bridges and drives the deck through dac bridges:
+
+| logic | clock in the deck | drives |
+|---|---|---|
+| `tx_logic` (two lanes, lane 1 the parked spare) | `tfck2` (tx_clk's free fck2), `ck2t` (ser8's ck2) | `txen` (tx_clk's `en`) from `tx_ck_en`, `park` from lane 0's `tx_park` |
+| the bench's word ROM | `ck2t` falling, gated | ser8's `d0`..`d7` |
+| the aggressors' bit ROMs | both edges of the gated root `rck` | `a1in`, `a2in`, held low while parked |
+| `rx_idle` and `lane_gate` | CKRX / 8 inside the co-simulation, and the lane's free `rfck2` | `rxgate` (rx_fck's gate input) from `cks_gate` |
+
+So the TX pause and the lane's gate are made by the logic and the transistor retime chains, and
+the bench places nothing against a clock edge. The words only advance on the gated clocks, so the
+stream stops and resumes with the serialiser. The word clock of the RX logic is divided inside the
+co-simulation rather than by transistor dividers, because the deck holds the same devices as the
+full-rate deck and the word clock's phase against the data only moves the request within a word,
+which the gate's synchroniser absorbs anyway.
+
+A few parts of the product cannot run in a deck of about 60 ns, and stand-ins take their place:
+
+- The sequencer runs on the 100 MHz reference and sends its commands over the sideband. The top
+  instead issues the idle step and the wake step to both dies in the first half of a block, as
+  `seq` does: the idle step at RX word 47 (the last word of the first half of block 1), so S = 64,
+  and the wake step at RX word 65, so W = 96 and the pause is one block.
+- The logic leaves reset 30 ps into the deck, ahead of every clock edge. At that moment the TX's
+  sideband filter is forced once to the ACTIVE command it would hold on a running link, and its word
+  count to its start value, so the link starts as one that has run for a while.
+- The dies' word counts start aligned as the marker alignment would align them. The TX count leads
+  the RX count by the lane's latency, which is tx_gear's held word, half a 2 GHz cycle to ser8's
+  capture, ser8's first bit, the channel's step and the sampler from the block measurements,
+  rounded to whole words, plus 3 words for `rx_gear` and `rx_fifo`, which the deck does not hold.
+  `lane_gate`'s deskew delay is 0.
+
+With the product's gate constants (`GATE_FROM` 2, `GATE_UNTIL` 16, `GATE_LEAD` 8) a pause of 32
+words gives a request of 14 words and a gate of 16 words (128 CKS cycles). The TX root stops for
+256 CK8T cycles. The deck ends 11 ns after the TX restart, which leaves room for the wake's latency
+and at least 127 checked bits.
+
+We first ran the scheme on a short deck of its own (`python3 bench/wake_scheme.py --run-dir DIR
+--params FILE`): `tx_clk` and `ser8` on the bench's CK8T, and `rx_fck` on an ideal tap pair (CK8T
+itself, which is also CKRX there), with the same co-simulation and the same 57.7 ns. It reads
+ser8's output half a UI after each root edge and checks it against the stream. On the schematic at
+typ (40d5e10, block parameters of a lane run at typ) the TX root stopped for 256 CK8T cycles,
+`tx_ck_en` stayed low for 32.0 words, `rx_fck`'s retimed enable stayed low for 128 tap cycles, and
+ser8 sent 390 bits with no error across the pause, 181 of them after the restart. It took
+625 CPU-s.
+
+The scheme's own check (`python3 bench/wake_scheme.py --measure-lane --run-dir DIR` on a lane run)
+reads the wake deck alone. It aligns the demultiplexer's outputs on the deck's first ten 2 GHz words
+after settling, joins every word into one bit run, and cuts out the longest stretch of zeros (the
+park and the gate, at least 16 bits). Only zeros are cut, so a word lost or repeated at the wake
+leaves the rest of the run misaligned and counts as errors. The cut's length is the one with the
+fewest errors, at most 12 bits short of the stretch, because the PRBS's own runs of up to six zeros
+may sit at either end.
+
+| figure | meaning |
+|---|---|
+| `scheme_wake_errors`, `scheme_wake_bits` | errors and bits after the cut |
+| `scheme_wake_pre_errors`, `scheme_wake_pre_bits` | the same before it, alignment words included |
+| `scheme_wake_parked_bits` | the bits cut |
+| `scheme_wake_tx_idle_cycles`, `scheme_wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
+| `scheme_wake_idle_words` | the smaller of the two over 8 |
+| `scheme_wake_pause_words` | the time `tx_ck_en` stays low, in words |
+
+The lane bench's own wake checker below still takes its word alignment from the full-rate deck
+and moves the captures after the wake back by CKS's stop. In the scheme the TX pauses for a whole
+block while CKS stops for a multiple of 64 cycles inside it, and the stream no longer leaves 144
+bits ahead of the full-rate deck's, so its figures do not describe this deck.
 
 The wake checker takes its word alignment from the full-rate deck: output j carries bit
 offs[j] + 8k + 144 at the k-th 2 GHz capture of the full-rate deck's grid (offs from its own
