@@ -636,6 +636,15 @@ The block benches ran once at four crossings inside the specification's ranges (
   as long in time at half speed, and a 12 ns deck cannot give up 3 ns. Fix: the half-speed checker
   aligns on its last four captures and counts every bit the alignment places at or after the
   stream's first, from the RX dividers' last irregular cycle on (0 errors in 131 bits, same decks).
+- **The first short deck of the wake scheme never restarted the TX**: `tx_ck_en` fell at 13.7 ns
+  and stayed low, and the lane's gate request never fell. Cause: the bench's CK8T source holds its
+  last level after the jitter draws run out, and they were sized for the 22 ns full-rate deck, so
+  CK8T, and with it CKRX and every word clock, stopped at 25 ns, before the wake step. Fix: the wake
+  plan draws the jitter on from the same seed to the deck's end, which leaves every deck's clock as
+  it was over its own length (short deck: `tx_ck_en` low for 32.0 words, 0 errors in 390 bits).
+- **The wake deck's logic first stayed at X** in an Icarus run of its top on ideal clocks: a reset
+  held low from time 0 gives no falling edge, so no asynchronous reset ran. Fix: the reset starts
+  high and falls at 2 to 7 ps before it is released at 30 ps.
 
 ## Logic flow
 
