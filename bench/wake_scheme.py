@@ -257,12 +257,15 @@ def measure_short(d, vdd):
 
 
 # ---- the lane's wake deck, measured on its own words ------------------------------------------
-def wake_stream_check(S, sent, n_align, least_park=16):
+def wake_stream_check(S, sent, n_align, least_park=16, longest_run=7):
     """The demultiplexer words of the wake deck as one bit run, aligned on its first n_align words,
-    with the parked stretch of the idle cut out: the stream must then run on exactly, no word lost
-    or repeated. Only zeros are cut, inside the longest stretch of at least least_park zeros; the
-    cut takes the length with the fewest errors, at most 12 short of the stretch (the PRBS's own
-    zeros at either end). Returns errors and bits before and after the cut, and the cut's length."""
+    with the pause cut out: the stream must then run on exactly, no word lost or repeated. The
+    pause is the longest stretch of at least least_park zeros (the park) with the runs of one level
+    longer than the PRBS's longest run (longest_run) that join it: before the park and after it
+    the pad holds ser8's last bit. The data may end and resume up to longest_run bits inside that
+    stretch, and the cut takes the ends with the fewest errors, so a word lost or repeated at the
+    wake leaves the rest of the run misaligned and counts. Returns errors and bits before and after
+    the cut, and the cut's length."""
     import lane
     sent = np.asarray(sent, int)
     S = np.asarray(S, int)
@@ -275,27 +278,33 @@ def wake_stream_check(S, sent, n_align, least_park=16):
     run = np.zeros(8 * n, int)
     for j, o in enumerate(offs):
         run[o - base + 8 * np.arange(n)] = S[j]
-    zero = np.concatenate([[0], (run == 0).astype(int), [0]])
-    starts = np.nonzero(np.diff(zero) == 1)[0]
-    ends = np.nonzero(np.diff(zero) == -1)[0]
-    lengths = ends - starts
-    if not len(lengths) or lengths.max() < least_park:
+
+    # runs of one level: (start, length, level)
+    edges = np.concatenate([[0], np.nonzero(np.diff(run))[0] + 1, [len(run)]])
+    runs = [(int(a), int(b - a), int(run[a])) for a, b in zip(edges[:-1], edges[1:])]
+    parks = [k for k, r in enumerate(runs) if r[2] == 0 and r[1] >= least_park]
+    if not parks:
         sim.fail(f"wake check: no stretch of {least_park} parked zeros in the received run")
-    k = int(np.argmax(lengths))
-    m, zeros = int(starts[k]), int(lengths[k])
-    if m < 8 * n_align:
-        sim.fail("wake check: the park begins inside the alignment words")
+    k0 = k1 = max(parks, key=lambda k: runs[k][1])
+    while k0 > 0 and runs[k0 - 1][1] > longest_run:
+        k0 -= 1
+    while k1 < len(runs) - 1 and runs[k1 + 1][1] > longest_run:
+        k1 += 1
+    r0, r1 = runs[k0][0], runs[k1][0] + runs[k1][1]
+    if r0 < 8 * n_align:
+        sim.fail("wake check: the pause begins inside the alignment words")
     best = None
-    for cut in range(max(0, zeros - 12), zeros + 1):
-        got = np.concatenate([run[:m], run[m + cut:]])
-        idx = base + np.arange(len(got))
-        ok = idx < len(sent)
-        wrong = got[ok] != sent[idx[ok]]
-        pre, post = wrong[:m], wrong[m:]
-        if best is None or int(wrong.sum()) < best[0]:
-            best = (int(wrong.sum()), int(pre.sum()), len(pre), int(post.sum()), len(post), cut)
+    for a in range(r0, min(r0 + longest_run, r1) + 1):
+        for b in range(max(r1 - longest_run, a), r1 + 1):
+            got = np.concatenate([run[:a], run[b:]])
+            idx = base + np.arange(len(got))
+            ok = idx < len(sent)
+            wrong = got[ok] != sent[idx[ok]]
+            pre, post = wrong[:a], wrong[a:]
+            if best is None or int(wrong.sum()) < best[0]:
+                best = (int(wrong.sum()), int(pre.sum()), len(pre), int(post.sum()), len(post), b - a)
     if best[4] == 0:
-        sim.fail("wake check: no transmitted bit after the idle")
+        sim.fail("wake check: no transmitted bit after the pause")
     return {"pre_errors": best[1], "pre_bits": best[2], "post_errors": best[3], "post_bits": best[4],
             "parked_bits": best[5], "align_mismatches": mism}
 
@@ -332,6 +341,9 @@ def measure_wake(d, n_align=10):
     f("scheme_wake_rx_idle_cycles", rx_gap[2])
     f("scheme_wake_idle_words", min(tx_gap[2], rx_gap[2]) / 8)
     f("scheme_wake_pause_words", (en_r[0] - en_f[0]) / WORD)
+    # the gate inside the pause: CKS's stop after the root's, its restart before the root's
+    f("scheme_wake_gate_lead_words", (rx_gap[0] - tx_gap[0]) / WORD)
+    f("scheme_wake_gate_lag_words", (tx_gap[1] - rx_gap[1]) / WORD)
     f("scheme_wake_sim_ns", t[-1] * 1e9)
 
 

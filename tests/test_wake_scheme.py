@@ -208,6 +208,17 @@ class WakeStream(Case):
         r = wake_scheme.wake_stream_check(self.words(run), self.SENT, 10)
         self.assertEqual((r["pre_errors"], r["post_errors"]), (1, 0))
 
+    def test_held_levels_around_the_park_are_cut(self):
+        # ser8 holds its last bit for about a word before the park and after it
+        run = self.SENT[40:240] + [1] * 15 + [0] * 300 + [1] * 17 + self.SENT[240:476]
+        r = wake_scheme.wake_stream_check(self.words(run), self.SENT, 10)
+        self.assertEqual((r["pre_errors"], r["post_errors"]), (0, 0))
+        self.assertLessEqual(abs(r["parked_bits"] - 332), 14)
+
+    def test_a_lost_word_beside_held_levels_is_counted(self):
+        run = self.SENT[40:240] + [1] * 15 + [0] * 300 + [1] * 17 + self.SENT[256:492]
+        self.assertGreater(wake_scheme.wake_stream_check(self.words(run), self.SENT, 10)["post_errors"], 20)
+
     def test_no_park_fails(self):
         self.assertFails(wake_scheme.wake_stream_check, self.words(self.SENT[40:700]), self.SENT, 10)
 
