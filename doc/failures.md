@@ -642,6 +642,12 @@ The block benches ran once at four crossings inside the specification's ranges (
   CK8T, and with it CKRX and every word clock, stopped at 25 ns, before the wake step. Fix: the wake
   plan draws the jitter on from the same seed to the deck's end, which leaves every deck's clock as
   it was over its own length (short deck: `tx_ck_en` low for 32.0 words, 0 errors in 390 bits).
+- **The scheme's first check of the lane's wake deck read 89 errors in 190 bits after the wake**,
+  though the words after the gate aligned on their own with no error. Cause: the check cut only
+  the zeros of the park, but `tx_ctrl` parks the driver a word after the stop and releases it a
+  word before the restart, and over those words the pad holds ser8's last bit (16 ones before the
+  park in that run). Fix: the cut also takes every run of one level longer than PRBS7's longest
+  that joins the park (0 errors in 166 bits, same deck).
 - **The wake deck's logic first stayed at X** in an Icarus run of its top on ideal clocks: a reset
   held low from time 0 gives no falling edge, so no asynchronous reset ran. Fix: the reset starts
   high and falls at 2 to 7 ps before it is released at 30 ps.

@@ -454,10 +454,39 @@ may sit at either end.
 | `scheme_wake_idle_words` | the smaller of the two over 8 |
 | `scheme_wake_pause_words` | the time `tx_ck_en` stays low, in words |
 
-The lane bench's own wake checker below still takes its word alignment from the full-rate deck
-and moves the captures after the wake back by CKS's stop. In the scheme the TX pauses for a whole
-block while CKS stops for a multiple of 64 cycles inside it, and the stream no longer leaves 144
-bits ahead of the full-rate deck's, so its figures do not describe this deck.
+The pause the check cuts is the park with the levels beside it. `tx_ctrl` parks the driver a word
+after the stop and releases it a word before the restart, and over those words the pad holds
+ser8's last bit. So the cut takes the longest stretch of zeros together with every run of one level
+longer than seven bits (PRBS7's longest) that joins it, and lets the data end and resume up to
+seven bits inside it.
+
+At typ the lane's wake deck (schematic at 40d5e10, code 83, trims 1000001 and 1001011 from the
+full-rate deck's calibration, block parameters and training of the same run, in a run folder
+where the lane bench's steps were run two decks at a time) gave:
+
+| figure | typ |
+|---|---|
+| `scheme_wake_errors`, `scheme_wake_bits` | 0, 166 |
+| `scheme_wake_pre_errors`, `scheme_wake_pre_bits` | 0, 194 |
+| `scheme_wake_parked_bits` | 256 |
+| `scheme_wake_tx_idle_cycles`, `scheme_wake_rx_idle_cycles`, `scheme_wake_idle_words` | 256, 128, 16 |
+| `scheme_wake_pause_words` | 32.0 |
+| `scheme_wake_gate_lead_words`, `scheme_wake_gate_lag_words` | 6.79, 9.21 |
+| `lane_wake_sim_ns`, `lane_wake_cpu_s` | 57.7, 2791 |
+
+The TX root stopped from 14.245 ns and CKS from 21.035 ns. The 256 bits cut and the 128 CKS
+cycles of the gate (another 256 bits never captured) make exactly the 32 words of the pause, so no
+word was lost or repeated. The deck cost 48.4 CPU-s per ns, about what the 20 ns deck before it
+cost per ns (1,043 CPU-s in a run at typ on fb669f6), so the scheme's whole-block pause makes the
+wake deck 2.9 times as long and about 1,750 CPU-s dearer. With it the lane bench came to 5,447 CPU-s of ngspice at typ
+(block measurements 617, full-rate deck 1131, wake deck 2791, half-speed decks 481 and 427), or
+91 core-minutes against the 60 budgeted.
+
+The lane bench's own wake checker below still takes its word alignment from the full-rate deck,
+counts only the 184 bits of the full-rate deck's stream, and moves the captures after the wake
+back by CKS's stop, which in the scheme is half the TX pause. On this deck it read 0 errors in 172
+bits before the stop and no bit after the wake (`wake_bits` 0), so its figures after the wake do
+not describe this deck.
 
 The wake checker takes its word alignment from the full-rate deck: output j carries bit
 offs[j] + 8k + 144 at the k-th 2 GHz capture of the full-rate deck's grid (offs from its own
