@@ -398,6 +398,102 @@ synchroniser, speed select and retime, and `vdd_rfck` for `rx_fck`. Since the ot
 hold them, the full-rate deck's energy takes their share from the wake deck's active words
 (`energy_free_clocks_pj_per_bit`).
 
+### The wake deck
+
+The wake deck runs at the full-rate code, and the logic's own idle scheme controls it. One
+d_cosim instance (Icarus, `bench/wake_cosim.sv`, compiled into the run folder by
+`bench/wake_scheme.py`) holds the product's `tx_logic`, `rx_idle` and `lane_gate`, built with a
+block of 32 words instead of the product's 256. It runs on the deck's transistor clocks through
+adc bridges and drives the deck through dac bridges:
+
+| logic | clock in the deck | drives |
+|---|---|---|
+| `tx_logic` (two lanes, lane 1 the parked spare) | `tfck2` (tx_clk's free fck2), `ck2t` (ser8's ck2) | `txen` (tx_clk's `en`) from `tx_ck_en`, `park` from lane 0's `tx_park` |
+| the bench's word ROM | `ck2t` falling, gated | ser8's `d0`..`d7` |
+| the aggressors' bit ROMs | both edges of the gated root `rck` | `a1in`, `a2in`, held low while parked |
+| `rx_idle` and `lane_gate` | CKRX / 8 inside the co-simulation, and the lane's free `rfck2` | `rxgate` (rx_fck's gate input) from `cks_gate` |
+
+So the TX pause and the lane's gate are made by the logic and the transistor retime chains, and
+the bench places nothing against a clock edge. The words only advance on the gated clocks, so the
+stream stops and resumes with the serialiser. The word clock of the RX logic is divided inside the
+co-simulation rather than by transistor dividers, so that the deck holds no devices beyond the
+full-rate deck's and the clocks' control chains, and the word clock's phase against the data only moves the request within a word,
+which the gate's synchroniser absorbs anyway.
+
+A few parts of the product cannot run in a deck of about 60 ns, and stand-ins take their place:
+
+- The sequencer runs on the 100 MHz reference and sends its commands over the sideband. The top
+  instead issues the idle step and the wake step to both dies in the first half of a block, as
+  `seq` does: the idle step at RX word 47 (the last word of the first half of block 1), so S = 64,
+  and the wake step at RX word 65, so W = 96 and the pause is one block.
+- The logic leaves reset 30 ps into the deck, ahead of every clock edge. At that moment the TX's
+  sideband filter is forced once to the ACTIVE command it would hold on a running link, and its word
+  count to its start value, so the link starts as one that has run for a while.
+- The dies' word counts start aligned as the marker alignment would align them. The TX count leads
+  the RX count by the lane's latency, which is tx_gear's held word, half a 2 GHz cycle to ser8's
+  capture, ser8's first bit, the channel's step and the sampler from the block measurements,
+  rounded to whole words, plus 3 words for `rx_gear` and `rx_fifo`, which the deck does not hold.
+  `lane_gate`'s deskew delay is 0.
+
+With the product's gate constants (`GATE_FROM` 2, `GATE_UNTIL` 16, `GATE_LEAD` 8) a pause of 32
+words gives a request of 14 words and a gate of 16 words (128 CKS cycles). The TX root stops for
+256 CK8T cycles. The deck ends 11 ns after the TX restart, which leaves room for the wake's latency
+and at least 127 checked bits.
+
+We first ran the scheme on a short deck of its own (`python3 bench/wake_scheme.py --run-dir DIR
+--params FILE`): `tx_clk` and `ser8` on the bench's CK8T, and `rx_fck` on an ideal tap pair (CK8T
+itself, which is also CKRX there), with the same co-simulation and the same 57.7 ns. It reads
+ser8's output half a UI after each root edge and checks it against the stream. On the schematic at
+typ (40d5e10, block parameters of a lane run at typ) the TX root stopped for 256 CK8T cycles,
+`tx_ck_en` stayed low for 32.0 words, `rx_fck`'s retimed enable stayed low for 128 tap cycles, and
+ser8 sent 390 bits with no error across the pause, 181 of them after the restart. It took
+625 CPU-s.
+
+The scheme's own check (`python3 bench/wake_scheme.py --measure-lane --run-dir DIR` on a lane run)
+reads the wake deck alone. It aligns the demultiplexer's outputs on the deck's first ten 2 GHz words
+after settling, joins every word into one bit run, and cuts out the longest stretch of zeros (the
+park and the gate, at least 16 bits). Only zeros are cut, so a word lost or repeated at the wake
+leaves the rest of the run misaligned and counts as errors. The cut's length is the one with the
+fewest errors, at most 12 bits short of the stretch, because the PRBS's own runs of up to six zeros
+may sit at either end.
+
+| figure | meaning |
+|---|---|
+| `scheme_wake_errors`, `scheme_wake_bits` | errors and bits after the cut |
+| `scheme_wake_pre_errors`, `scheme_wake_pre_bits` | the same before it, alignment words included |
+| `scheme_wake_parked_bits` | the bits cut |
+| `scheme_wake_tx_idle_cycles`, `scheme_wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
+| `scheme_wake_idle_words` | the smaller of the two over 8 |
+| `scheme_wake_pause_words` | the time `tx_ck_en` stays low, in words |
+
+The pause the check cuts is the park with the levels beside it. `tx_ctrl` parks the driver a word
+after the stop and releases it a word before the restart, and over those words the pad holds
+ser8's last bit. So the cut takes the longest stretch of zeros together with every run of one level
+longer than seven bits (PRBS7's longest) that joins it, and lets the data end and resume up to
+seven bits inside it.
+
+At typ the lane's wake deck (schematic at 40d5e10, code 83, trims 1000001 and 1001011 from the
+full-rate deck's calibration, block parameters and training of the same run, in a run folder
+where the lane bench's steps were run two decks at a time) gave:
+
+| figure | typ |
+|---|---|
+| `scheme_wake_errors`, `scheme_wake_bits` | 0, 166 |
+| `scheme_wake_pre_errors`, `scheme_wake_pre_bits` | 0, 194 |
+| `scheme_wake_parked_bits` | 256 |
+| `scheme_wake_tx_idle_cycles`, `scheme_wake_rx_idle_cycles`, `scheme_wake_idle_words` | 256, 128, 16 |
+| `scheme_wake_pause_words` | 32.0 |
+| `scheme_wake_gate_lead_words`, `scheme_wake_gate_lag_words` | 6.79, 9.21 |
+| `lane_wake_sim_ns`, `lane_wake_cpu_s` | 57.7, 2791 |
+
+The TX root stopped from 14.245 ns and CKS from 21.035 ns. The 256 bits cut and the 128 CKS
+cycles of the gate (another 256 bits never captured) make exactly the 32 words of the pause, so no
+word was lost or repeated. The deck cost 48.4 CPU-s per ns, about what the 20 ns deck before it
+cost per ns (1,043 CPU-s in a run at typ on fb669f6), so the scheme's whole-block pause makes the
+wake deck 2.9 times as long and about 1,750 CPU-s dearer. With it the lane bench came to 5,447 CPU-s of ngspice at typ
+(block measurements 617, full-rate deck 1131, wake deck 2791, half-speed decks 481 and 427), or
+91 core-minutes against the 60 budgeted.
+
 The wake deck runs at the full-rate code, and the logic's own idle scheme controls it. One
 d_cosim instance (Icarus, `bench/wake_cosim.sv`, compiled into the run folder by
 `bench/wake_scheme.py`) holds the product's `tx_logic`, `rx_idle` and `lane_gate`, built with a
