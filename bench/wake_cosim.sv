@@ -43,15 +43,16 @@ module wake_cosim #(
     .tx_ck2(tx_ck2), .tx_fck2(tx_fck2), .tx_rst_n(rst_n), .sb_from_rx(sideband), .tx_d(logic_d),
     .tx_drv_en(drv_en), .tx_park(park), .tx_ck_en(tx_ck_en), .tx_half(half));
 
-  // The link has run for a while: at the reset's release the sideband filter already holds
-  // ACTIVE and the word count stands at TX_START. Forced once, then left to the logic.
+  // The link has run for a while and seq has sent the idle step: at the reset's release the
+  // sideband filter holds IDLE after ACTIVE, so tx_ctrl takes the step on its first word, and the
+  // word count stands at TX_START. Forced once, then left to the logic.
   initial begin
     @(negedge rst_n);
     @(posedge rst_n);
-    force u_tx.u_tx_ctrl.u_sb_sync.meta = SB_ACTIVE;
-    force u_tx.u_tx_ctrl.u_sb_sync.q = SB_ACTIVE;
-    force u_tx.u_tx_ctrl.sb_last = SB_ACTIVE;
-    force u_tx.u_tx_ctrl.sb = SB_ACTIVE;
+    force u_tx.u_tx_ctrl.u_sb_sync.meta = SB_IDLE;
+    force u_tx.u_tx_ctrl.u_sb_sync.q = SB_IDLE;
+    force u_tx.u_tx_ctrl.sb_last = SB_IDLE;
+    force u_tx.u_tx_ctrl.sb = SB_IDLE;
     force u_tx.u_tx_ctrl.same_count = 2'd3;
     force u_tx.u_tx_ctrl.cmd_last = CMD_ACTIVE;
     force u_tx.u_tx_ctrl.count = 32'(TX_START);
@@ -94,11 +95,12 @@ module wake_cosim #(
     if (!rst_n) rx_count <= 32'(RX_START);
     else        rx_count <= rx_count + 32'd1;
 
-  // seq stand-in: idle step, then the wake step, each in the first half of a block
+  // seq stand-in: the idle step (sent before the deck) to rx_idle, then the wake step in the first
+  // half of a block
   always_ff @(posedge rx_wck or negedge rst_n)
     if (!rst_n) begin
       rx_go    <= 1'b0;
-      sideband <= SB_ACTIVE;
+      sideband <= SB_IDLE;
     end else begin
       rx_go <= (rx_count + 32'd1 == 32'(IDLE_AT)) || (rx_count + 32'd1 == 32'(WAKE_AT));
       if (rx_count + 32'd1 == 32'(IDLE_AT))

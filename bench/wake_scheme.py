@@ -14,10 +14,11 @@ import sim  # noqa: E402
 
 BLOCK = 32                 # the product builds 256; one idle block of 32 words covers an 8-word gate
 STOP_BLOCK_END = 64        # S, the first block end after the deck's start
+START_WORDS = 12           # RX words from the deck's start to S: at least four checked words before the stop
 PIPELINE_WORDS = 3         # rx_gear's word and rx_fifo's distance, which the deck has no logic for
 GATE_DELAY = 0             # lane_gate's deskew delay input
 RESET_AT = 30e-12          # the logic's reset is released here, ahead of every clock edge
-AFTER_RESTART = 11e-9      # deck time after the TX restart: the wake's latency and 127 checked bits
+AFTER_RESTART = 9.5e-9     # deck time after the TX restart: the wake's latency and 127 checked bits
 WORD = 1e-9                # 16-bit word at 16 Gb/s
 START_SETTLE = 100e-12     # the dac bridges start from 0 V and take their levels within it
 UI = 62.5e-12
@@ -31,13 +32,13 @@ OUTPUTS = (["txen", "park"] + [f"d{j}" for j in range(7, -1, -1)] + ["a1in", "a2
 
 
 def counts(latency_words):
-    """Start counts and the stand-in's command words. The RX count stands one word before the
-    last word of a block's first half, where the stand-in sends the idle step, so S is the next
-    block end, and the wake step goes out in the first word after S. The TX count leads the RX
-    count by the lane's latency, as the marker alignment leaves them."""
-    idle_at = STOP_BLOCK_END - BLOCK // 2 - 1
-    rx_start = idle_at - 1
-    return {"BLOCK": BLOCK, "RX_START": rx_start, "TX_START": rx_start + latency_words, "IDLE_AT": idle_at,
+    """Start counts and the stand-in's command words. seq sent the idle step in the first half of
+    the block before S, ahead of the deck: the deck starts START_WORDS RX words before S with the
+    TX's sideband filter holding it, and rx_idle takes it at the deck's first word clock (IDLE_AT),
+    which gives the same S. The wake step goes out in the first word after S. The TX count leads the
+    RX count by the lane's latency, as the marker alignment leaves them."""
+    rx_start = STOP_BLOCK_END - START_WORDS
+    return {"BLOCK": BLOCK, "RX_START": rx_start, "TX_START": rx_start + latency_words, "IDLE_AT": rx_start + 1,
             "WAKE_AT": STOP_BLOCK_END + 1, "STOP": STOP_BLOCK_END, "RESTART": STOP_BLOCK_END + BLOCK}
 
 
@@ -219,13 +220,13 @@ def short_deck(d, params_file, rtl):
     ck2r = ln.clock_prerun()
     ck2r = ck2r[ck2r > 300e-12]
     mode = plan(ln, params, float(ck2r[0]), rtl)
-    body = (["Bhalf_tx half_tx 0 V=0"] + ln.tx_clock_lines()
+    body = (["Bhalf_tx half_tx 0 V=0"] + ln.tx_clock_lines(wake=True)
             + ["Xser d0 d1 d2 d3 d4 d5 d6 d7 rck rckb den drs ser_q ck2t ck2tb vdd_tx 0 ser8",
                "Cld ser_q 0 {2f*cscale}", "Cpark park 0 {1f*cscale}", "Ca1 a1in 0 {1f*cscale}", "Ca2 a2in 0 {1f*cscale}",
                # an ideal tap pair and CKRX on CK8T itself
                "Vckt ckt ck8 0", "Vckbt ckbt ck8b 0", "Vckrx ckrx ck8 0",
-               "Xfk ckt ckbt rxgate rfck2 rxen vdd_pi 0 rx_fck", "Cl_rfck2 rfck2 0 {2f*cscale}", "Crxen rxen 0 {2f*cscale}"]
-            + deck_lines(ln, mode) + ln.ic_lines(rx=False)
+               "Xfk ckt ckbt rxgate rfck2 rxen vdd_rfck 0 rx_fck", "Cl_rfck2 rfck2 0 {2f*cscale}", "Crxen rxen 0 {2f*cscale}"]
+            + deck_lines(ln, mode) + ln.ic_lines(rx=False, wake=True)
             + [sim.div2_ic("xfk.xf4", ln.div_start["fck4"]),
                sim.div2_ic("xfk.xf2", ln.div_start["fck2"], ln.div_start["fck4"] == 1), sim.ck_dff_ic("xfk.xr", 1, 1)])
     sim.run(d, "wake_short", ln.deck("wake scheme on tx_clk, ser8 and rx_fck", body, mode["tstop"], SHORT_SAVES,
