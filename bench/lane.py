@@ -1366,6 +1366,7 @@ def measure_wake(lane, run):
     f("wake_pre_bits", r["pre_bits"])
     f("wake_lost_words", abs(r["lost_words"]))
     f("wake_tx_idle_cycles", tx_gap[2])
+    f("wake_pause_words", tx_gap[2] / 8)
     f("wake_rx_idle_cycles", rx_gap[2])
     f("wake_idle_words", min(tx_gap[2], rx_gap[2]) / 8)
     f("wake_code", info["code"])
