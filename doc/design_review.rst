@@ -5,7 +5,7 @@ Each row is one way the design could fail, as a design review found it, with the
 carries, the test or run that covers it and what has been shown so far. DR-1 to DR-13 come from the
 first review, DR-14 to DR-22 from the second, held on the first lane's measured figures, and DR-23
 to DR-32 from the third, held on the lane as built after the corners work against the modes still
-to come. R2-1 to R2-4 were found by reading the design before the parts they concern existed.
+to come, and DR-33 to DR-40 from the fourth, held on the idle state as the modes first built it. R2-1 to R2-4 were found by reading the design before the parts they concern existed.
 
 A state names the run that showed it. Lane figures are schematic (pre-layout transistor
 netlists), from the lane bench in the sign-off of 4ea9353 at each corner (184 bits of PRBS7 sent,
@@ -129,12 +129,11 @@ Severity is graded on three steps:
        ``model_wake_*``, ``wake_idle_words``).
      - Built: the forwarded clock, ``clk_rx``, phases and PI run in idle; ``tx_drv`` parks; the TX root
        clock stops through ``ck_gate`` and each CKS through ``pi_c2c``'s gate on agreed word counts.
-       The logic pauses the TX for one 256-word block and gates each CKS for the idle length inside
-       it (doc/logic.md, Idle and wake); the transistor wake deck stops both for the same 64 cycles
-       (pending key ``wake_scheme_transistor_deck``). Shown: the lane bench at typ by hand at
-       a976771 (schematic), 0 errors in 136 bits after the wake, checked from the first word; the
-       model bench by hand at 16a40bd at typ (model, nominal mode delays), idles of 100 to 103 words
-       with drift, wake within 10 words, 0 errors.
+       An idle lasts whole blocks from a block end to a block end on both dies (doc/logic.md, Idle
+       and wake), and each lane gates a multiple of 64 CKS cycles inside the pause (DR-34). The
+       transistor wake deck runs the logic's own scheme co-simulated on its clocks (@WAKE_RUN@).
+       The model bench by hand at typ on 9cc3980 (model): idles of 256 to 10,240 words with drift,
+       wake within 10 words, 0 errors.
 
    * - DR-7 The RX has no clock of its own for bring-up
      - Offset calibration, the time-outs and clock detect all run on clocks derived from the
@@ -235,15 +234,14 @@ Severity is graded on three steps:
      - In idle the clock path and the PI keep running at 8 GHz, about 35 CPU-s per ns, so 100 idle
        words cost about an hour of one CPU at each corner, in one process that cannot be split.
      - low
-     - The model carries the 100 idle words with 20 mV of reference drift, 5 ps of skew drift and
-       the 32-word wake. The transistor wake run idles at least 8 word clocks, enough to stop and
-       restart every gated divider.
+     - The model carries the long idles (up to 40 blocks of 256 words) with 20 mV of reference
+       drift, 5 ps of skew drift and the 32-word wake. The transistor wake deck runs one idle block
+       of the logic's scheme built with a 32-word block, the shortest that holds a lane gate of 8
+       words or more with the product's gate constants.
      - Rows ``model_wake_*``, ``wake_idle_words`` and ``wake_transistor_idle_words``.
-     - Built as planned: the model carries the 100-word idles with both drifts and the transistor deck
-       idles 8 words. Shown: the model bench by hand at 16a40bd at typ (model, nominal mode delays)
-       (``wake_idle_words`` 100, ``wake_words`` 10), the lane bench at typ by hand at a976771
-       (schematic) (``wake_idle_words`` 8, 64 cycles on both clocks). The wake deck costs 1349 CPU-s
-       for 20 ns at typ.
+     - Built: the model bench by hand at typ on 9cc3980 (model): ``wake_idle_words`` 256,
+       ``wake_long_idle_words`` 10,240, ``wake_words`` 10. The transistor wake deck (@WAKE_RUN@):
+       @WAKE_COST@ The lane bench's cost is open (pending key ``cost_lane_bench``).
 
    * - DR-15 Trims found in one deck do not fit another deck's slicers
      - Mismatch is drawn in the order the devices are read, so a trim found in a slicer-alone deck
@@ -346,8 +344,8 @@ Severity is graded on three steps:
        at f44f7f0; 1.13 ps at typ after DR-29), within 2 ps. The lane's smaller side with mismatch
        is 24.4 / 21.8 / 27.4 ps at typ / slow / fast, over the 9 ps aimed at. The model's wake run is
        not built yet.
-       The model's wake run carries both drifts (the model bench by hand at 16a40bd at typ: idles of
-       100 to 103 words, 20 mV of reference and 5 ps of skew drift, wake within 10 words, 0 errors),
+       The model's wake run carries both drifts (the model bench by hand at typ on 9cc3980: idles of
+       256 to 10,240 words, 20 mV of reference and 5 ps of skew drift, wake within 10 words, 0 errors),
        with the reference drift also moving ``clk_rx``'s edges by 0.0325 ps/mV, an estimate from
        this finding's 1.3 ps at 20 mV rather than a measurement of the self-biased receiver, which
        moves far less.
@@ -370,13 +368,14 @@ Severity is graded on three steps:
      - The write clock, from CKS, stops in idle while the read side (CKRX/8) keeps counting, so an
        idle length that is not a multiple of 4 words leaves the pointers colliding after wake.
      - medium
-     - ``rx_fifo`` holds its read pointer for exactly as many words as its write clock is stopped,
-       both gated on the agreed word counts.
-     - The model's idle and wake run over idle lengths of 100, 101, 102 and 103 words.
-     - Built: each ``rx_fifo`` holds its read pointer for the words its CKS is gated, two words later.
-       Shown in the model bench by hand at 16a40bd at typ (model, nominal mode delays): over idles
-       of 100, 101, 102 and 103 words the FIFO occupancy and the slip were the same before and after
-       (0 changes).
+     - Each lane gates a multiple of 64 CKS cycles (8 words at full rate, 4 at half speed), a
+       multiple of the FIFO's four entries, so the write pointer skips whole turns and the read side
+       needs no hold.
+     - The model's wake runs and the logic bench's idles: FIFO fill and slip before and after.
+     - Built: the read hold is gone. Shown: the model bench by hand at typ on 9cc3980 (model) over
+       idles of 1, 2 and 40 blocks, 0 changes of FIFO latency or slip on 16 lanes (row
+       ``model_wake_fifo_changes``); the logic bench at 080020b, every lane kept its fill
+       over every idle at both speeds.
 
    * - R2-2 A repeated framing word cannot find the lane latency
      - 16'h00FF fixes the bit position within a word but not which word, so the latency is
@@ -393,15 +392,14 @@ Severity is graded on three steps:
      - The enable comes from CKRX logic and can change near the closing edge of the CKS gate's
        latch, so stop and restart can differ by one 8 GHz cycle, two bits.
      - medium
-     - Each lane retimes the enable on its own ungated CKS, on the edge that training shows lies far
-       from the enable's change.
-     - Stop and restart checked over all codes and both eyes.
-     - Built in the logic and model: the PI model retimes ``cks_gate`` on the ungated CKS, on the edge
-       farther from the gate's change, chosen at the first stop; in the transistor deck an XSPICE
-       flop on ``pi_c2c``'s ungated tap stands in for it. Shown: the model bench by hand at 16a40bd
-       at typ (model, nominal mode delays) (0 gate misses over the idles and lanes, both eyes); the
-       lane bench at typ by hand at a976771 (schematic), CKS stopped for exactly the 64 cycles of
-       the TX root clock.
+     - Each lane counts its gate on its own free-running clock from ``pi_c2c``'s ungated tap
+       (``rx_fck``, ``lane_gate``), and a flop on that clock retimes the gate level into the gate's
+       latch, so the CKS edge of the stop and the restart is fixed by the circuit (DR-34).
+     - Stop and restart checked over codes in both eyes, and at ties of the free clock's edge with
+       the request's change.
+     - Built: see DR-34. Shown: bench ``rx_gate`` at a53bc6d (margins 26 ps or more at every corner);
+       the model bench by hand at typ on 9cc3980 (model), 0 gate misses; the logic bench's ties at
+       080020b; the transistor wake deck (@WAKE_RUN@).
 
    * - R2-4 In half speed every code may pass the eye search
      - At 8 Gb/s the failing zone can fall between coarse steps, and a reseeded checker passes past
@@ -454,10 +452,10 @@ Severity is graded on three steps:
      - The lane's wake in transistors and the model's wake, each checked from the first word.
      - Built: ``tx_ctrl`` (sideband, word count, park, gate enable) runs on ``tx_fck2`` from a free-running
        copy of the serialiser's dividers beside the gate; park acts at ``tx_drv`` only and leaves
-       the word pipeline. Shown: the model bench by hand at 16a40bd at typ (model, nominal mode
-       delays) and the logic bench at 87188b4 (0 failures in 2638 checks, reset test 0 unknown
-       outputs in 29241) check every word from the first after the wake; the lane bench at typ by
-       hand at a976771 (schematic), the unsent words resume after the idle with 0 errors.
+       the word pipeline. Shown: the model bench by hand at typ on 9cc3980 (model) and the logic
+       bench at 080020b check every word from the first after the wake; in the transistor wake
+       deck the co-simulated ``tx_logic`` pauses and restarts ser8 and its words run on with no word
+       lost (@WAKE_RUN@).
 
    * - DR-25 Half speed trips the clock-loss detector
      - ``clk_det`` counts the common ``rx_wck``, which becomes CKRX / 16 through ``ck_mux2`` at half
@@ -493,10 +491,10 @@ Severity is graded on three steps:
        that load.
      - The lane's wake at its trained code in transistors, and the model's wake over codes in both
        eyes.
-     - Built: ``pi_c2c`` has an ungated tap ``ckt`` (a minimum inverter with a matched dummy), and the PI
-       table of the block measurements is measured with its load. Shown: the lane bench at typ by
-       hand at a976771 (schematic), the wake deck's CKS stopped and restarted on the tap's edges, 0
-       errors after the wake.
+     - Built: ``pi_c2c`` has an ungated complementary tap pair ``ckt`` and ``ckbt`` (2 fins) that
+       clocks ``rx_fck``, and the PI table of the block measurements is measured with its load.
+       Shown: bench ``rx_gate`` at a53bc6d; the transistor wake deck, whose CKS stops and restarts
+       through ``rx_fck`` on the taps (@WAKE_RUN@).
 
    * - DR-28 In-deck calibration does not fit separate half-speed and wake decks
      - Each transistor deck calibrates its own slicers (DR-15), so the lane deck is 25.1 ns, 12 ns
@@ -508,11 +506,12 @@ Severity is graded on three steps:
        half-speed decks run beside it, with the same devices in the same order.
      - ``.ci/run``'s time and each bench's core-minutes.
      - Built: the lane bench runs the full-rate deck and, from the moment its calibration ends, the wake
-       deck and two half-speed decks beside it with its trims forced (same devices, order and
-       mismatch seed). The wake runs as its own 20 ns full-rate deck rather than on the end of the
-       full-rate one, so the path stays short. Cost in the lane bench at typ by hand at a976771
-       (schematic): 91.5 core-minutes (decks 1708, 1349, 691 and 699 CPU-s), over the 60 budgeted
-       (pending ``cost_lane_bench``); CI's time is printed by ``.ci/run``.
+       deck and two half-speed decks beside it with its trims forced (same mismatch seed; the
+       clocks' control devices that only the wake deck holds come after every shared device, and
+       the bench checks that three shared devices draw alike in every deck). The wake runs as its own
+       full-rate deck rather than on the end of the full-rate one, so the path stays short. Cost in
+       the lane bench at typ (@WAKE_RUN@): @LANE_COST@ (pending ``cost_lane_bench``); CI's time is
+       printed by ``.ci/run``.
 
    * - DR-29 The clock receiver's input copy no longer matches the slicer
      - ``clk_rx`` copies the slicer's input gate so that clock and data see the same input delay. Its
@@ -580,3 +579,126 @@ Severity is graded on three steps:
        core-minutes for ``tx_logic`` / ``rx_slice`` / ``rx_common``, 62.8 in all against the 30
        budgeted (pending key ``cost_flow_bench``), 13 minutes of wall time. Logic bench 0 failures
        in 2638 checks on the same RTL.
+
+   * - DR-33 The TX die's gated and free-running clock chains are not held in step
+     - At power-up the free-running divider copy beside the TX gate starts in another state than
+       ``ser8``'s dividers, or the TX resets release one 2 GHz cycle apart, or ``tx_rst_n`` falls
+       during a pause and clears the stop at once. ``tx_fck2`` then runs k CK8T cycles from
+       ``tx_ck2``, the stop falls on the wrong word start, and the first word after every wake
+       carries 2k wrong bits on every lane.
+     - high
+     - ``tx_clk`` holds both chains of the same cells (gate, half-speed divider and mode muxes, then
+       ``ser8``'s two dividers and their free twins). One reset synchroniser of ``ck_dff`` on CK8T's
+       falling edge presets all six dividers and releases them on one CK8T edge, and its output is
+       the TX logic's only reset. The stop flop in ``tx_logic`` changes only at a free-chain word
+       start, and its enable reaches the gate through a retime chain (fck4, two free-root edges,
+       CK8T) into the gate's latch, so the stop and the restart take effect on a fixed CK8T edge.
+     - Bench ``tx_clk`` (``make tx``) at each corner and both speeds, from unequal start states of the
+       chains; the model's free-chain start keys (``tx_fdivh_start``, ``tx_fdiv4_start``,
+       ``tx_fdiv2_start``), drawn apart from the gated chain's; the logic bench's coverage of every
+       offset between the chains (``tx_chain_offsets``); ``verilator --lint-only -Wall`` of ``rtl/``.
+     - Met. Bench ``tx_clk`` at fe451de (schematic, both speeds, each corner; before the gated chain
+       became the subcircuit ``tx_root``, with the same devices): every stop and restart on the
+       CK8T edge designed, smallest slack 18.1 ps (R2's hold at fast, half speed). The logic bench
+       at 080020b (models, nominal set) covered all four offsets between the chains
+       (``tx_chain_offsets``) with 0 failures in 3,238 checks (reset test 0 unknown outputs in 29,241); ``verilator --lint-only -Wall`` of ``rtl/`` is clean.
+       The wake deck holds both chains, the synchroniser and the retime in transistors (@WAKE_RUN@).
+
+   * - DR-34 The RX gate's retime edge is chosen by the model, not by a circuit
+     - A lane whose trained code puts the ungated CKS edge within a flop's aperture of the moment its
+       gate enable changes. The PI model picked the edge farther from the change by reading the
+       simulation's time, and the transistor wake deck placed its request half a period from the
+       edge by bench arithmetic. In silicon stop and restart would resolve one CKS cycle apart and
+       slip two bits on every word after the wake.
+     - high
+     - Each lane counts its gated cycles on a free-running clock of its own. ``rx_fck`` divides
+       ``pi_c2c``'s ungated tap by two and four (fck4, ``rx_fck2``), and ``lane_gate`` takes the
+       request into ``rx_fck2`` through a synchroniser, closes the gate on its rise and opens it
+       only at a boundary of a 16-cycle counter, so the gate lasts a multiple of 64 CKS cycles. The
+       gate level is retimed by a ``ck_dff`` on fck4 into the gate's latch, so its CKS edge is fixed
+       by design, and a one-cycle doubt of the synchroniser moves the whole gate, never its length.
+       The model's edge choice by simulation time is gone: the PI model gives ``rx_fck2`` from its
+       own seeded divider state and retimes the gate as the circuit does.
+     - Bench ``rx_gate`` (``make rx_gate``) at each corner; the logic bench's ties (``second_eye``,
+       ``half_1``: ``rx_fck2`` edges placed 2 ps either side of and on the request's change, at
+       both speeds); the model's wake runs (row ``model_wake_gate_misses``); the transistor wake
+       deck.
+     - Met. Bench ``rx_gate`` at a53bc6d: smallest window margin 26 ps (the retime flop's setup at slow,
+       with a 150 ps launch), 64 cycles stopped and no runt pulse in every gate deck at each corner.
+       The logic bench at 080020b: the ties of ``second_eye`` and ``half_1`` took the rise and
+       the fall on the edges expected at both speeds. The wake deck runs ``lane_gate`` co-simulated
+       on the lane's transistor ``rfck2`` into ``rx_fck`` (@WAKE_RUN@).
+
+   * - DR-35 The idle length register has no safe range, and no idle outlasts 256 words
+     - ``IDLE`` = 0 made the gate's end equal its start and left every CKS stopped while the status
+       read ACTIVE; ``IDLE`` above about 240 ungated after the TX had restarted. The TX pause was one
+       fixed 256-word block, far shorter than the drift the idle is specified against.
+     - high
+     - An idle lasts whole blocks of 256 words, from the block end S after the idle command to the
+       block end W after the wake command, counted on the forwarded clock on both dies. ``CTRL[9]``
+       is a level, and ``IDLE`` is a wake timer in blocks (0 for none); every value of it is legal.
+     - Logic-bench idles ``cleared`` (``IDLE`` = 0), ``timer_65535`` and the held pair at both speeds;
+       the model's wake runs, among them an idle of 40 blocks with the drift (rows
+       ``model_wake_long_idle``, ``model_wake_errors``).
+     - Met. Logic bench at 080020b: ``cleared`` and ``timer_65535`` end ACTIVE with status 0,
+       the TX and RX on the same block ends, every lane gated a multiple of 64 CKS pulses. Model
+       bench by hand at typ on 9cc3980 (model): idles of 256 to 10,240 words with 20 mV and 5 ps of
+       drift, 0 checker errors, error-free data 10 word clocks after the restart. Slow and fast of
+       the long idle were not run by hand; the sign-off's model bench runs it at every corner.
+
+   * - DR-36 A held idle request leaves ACTIVE for one reference cycle
+     - With ``CTRL[9]`` held, ``seq`` went to ACTIVE at the end of an idle and left again on the next
+       reference cycle, which at half speed a late synchroniser in ``tx_ctrl`` could miss, leaving
+       every lane a block out of step with status 0.
+     - medium
+     - A new idle waits a whole block in ACTIVE, so the TX has taken the last wake before the next
+       idle command, and both dies take every command in the first half of a block.
+     - Logic-bench idles ``held_1`` and ``held_2`` in ``train`` and ``half_0``.
+     - Met. Logic bench at 080020b: with ``CTRL[9]`` held, 512 words of data lay between the two
+       idles at both speeds, both dies took both idles, and no third idle followed the clear.
+
+   * - DR-37 A restart during the half-speed switch jams every FIFO
+     - ``CTRL[0]`` written during the 40 reference cycles of HALF: the restart does not clear
+       ``half_switch``, the next bring-up skips HALF, and ``fifo_clear`` holds every FIFO.
+     - medium
+     - The restart clears the switch, and the switch stops the lane clocks around ``ck_mux2``.
+       Carried by the speed-change work that follows the idle state, not built yet.
+     - The logic bench with a restart inside HALF (not built yet).
+     - Open, on ``signoff/pending`` (``rtl_seq_half_speed_idle``).
+
+   * - DR-38 The lane is told its corner
+     - The driver's strength code comes from a table keyed on the corner's name in the benches; at ff,
+       0.665 V, 125 C its choice launches at 40.5 ohm against the 25 to 32 ohm aimed at.
+     - medium
+     - A driver calibration against a reference resistor that sets the code through the logic at
+       bring-up. Carried by the driver calibration work that follows the idle state, not built yet.
+     - The calibration at the three corners and the four crossings, and the lane at the crossings on
+       its own code (not built yet).
+     - Open, on ``signoff/pending`` (``crossed_driver_code_fast_hot``, ``crossed_lane_not_run``).
+
+   * - DR-39 The idle state's power is not known
+     - Idle keeps the forwarded clock, ``clk_rx``, the phases and the CML interpolator running at
+       8 GHz, and no figure said what an idle lane draws against an active one.
+     - low
+     - The wake deck measures each block's supply current in idle beside active, and the datasheet
+       gives an idle lane's power, where it goes, and the wake time.
+     - The lane bench's wake figures (``wake_active_ua_*``, ``wake_idle_ua_*``,
+       ``wake_idle_to_active_pct``) and the datasheet's Idle power.
+     - Shown at typ (@POWER_RUN@): @POWER_TEXT@ A deeper idle with the PI's CML bias off is an estimate
+       in the datasheet, not built.
+
+   * - DR-40 The wake deck's checker borrows the full-rate deck's word grid
+     - The wake deck's words were compared on the full-rate deck's alignment, one word before the
+       idle. A change that moves one grid against the other reads about half the bits wrong on a
+       wake that carried every bit, and a word lost or repeated at the wake would be hidden.
+     - medium
+     - The wake deck's checker reads the deck's own captures in order, aligns the words before the
+       parked stretch on their first captures and those after it on their last, and counts the TX
+       words lost or repeated across the idle from the stream the deck's logic sent. Every bit
+       from the first capture to the last data word before, and from the first data word after to
+       the deck's end, is compared.
+     - Rows ``lane_wake_pre_bits`` (at least 64) and ``lane_wake_lost_words`` (0) beside the locked
+       wake rows at every corner; the checker's tests in ``tests/test_lane_modes.py`` (a stream the
+       borrowed grid would read a third wrong, a lost word, a repeated word, a word held at one
+       level beside the park, a missing input).
+     - @DR40@

@@ -42,9 +42,11 @@ measurements that feed them in `doc/measurements.md`; each circuit block in `doc
 
 "schematic": the transistor netlists of `spice/` (pre-layout, every local net with its 0.15 fF
 wire load). "model": the real-number model, its parameters measured at the same corner in the
-same run. The lane, model, slicer, PI and logic figures come from the sign-off run of 4ea9353 inside
-`bash .ci/run` in a fresh clone; block figures from the runs the datasheet names. The datasheet
-(`doc/datasheet.md`) holds every figure with its run.
+same run. The lane, model, slicer, PI and logic figures of the specification's rows come from the
+sign-off run of 4ea9353 inside `bash .ci/run` in a fresh clone, the half-speed figures from the
+sign-off of d3ef775, and the idle and wake figures from the runs by hand named in the last column,
+as in the datasheet (`doc/datasheet.md`), which holds every figure with its run. The sign-off of
+the commit at hand prints its own figures in CI.
 
 | figure | corner | value | bits, codes or seeds | kind | run |
 |---|---|---|---|---|---|
@@ -65,6 +67,11 @@ same run. The lane, model, slicer, PI and logic figures come from the sign-off r
 | slicer sampling delay / aperture | typ / slow / fast | 3.9 / 5.5, 4.9 / 7.0, 2.9 / 4.5 ps | | schematic | same |
 | tx_drv launch resistance at its strength code | typ / slow / fast | 26.5 / 24.8 (3 segments), 31.7 / 26.6 (4), 27.3 / 28.5 (2) ohm | | schematic | `bench/tx.py` at e8bf34e |
 | clk_rx duty error with mismatch, worst of 12 seeds | typ | 1.13 ps | 12 seeds | schematic | `bench/clk_rx.py --mismatch 12` at ac09fe5 |
+| half speed: errors / bits (two 12 ns decks, post-PI divider from 0 and from 1) | typ / slow / fast | 0 / 133, 0 / 133, 0 / 129 | PRBS7 at 8 Gb/s | schematic | sign-off of d3ef775 |
+| wake deck on the logic's idle scheme: errors / bits after the wake; before it; words lost; TX pause | typ | @README_WAKE@ | PRBS7 | schematic, logic co-simulated | @README_RUN@ |
+| idle lane's power against an active one's | typ | @README_POWER@ | | schematic | same |
+| model: longest idle, errors over five idles, word clocks to error-free data | typ | 10,240 words, 0, 10 | 123,104 bits a lane, 16 lanes | model | model bench by hand at 9cc3980 |
+| logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 3238; 0 / 29241 | 17 cases, idles in four of them at both speeds | model + RTL | `LOGIC_JOBS=2 bench/logic.py` at 080020b |
 
 Open rows stand on `signoff/pending` with their reasons: costs over their budgets (the flow bench
 among them), and the parts of the modes not built yet. The block benches also ran once at four crossed corners outside CI

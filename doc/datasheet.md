@@ -294,11 +294,18 @@ checked from the first word after the wake.
 The logic's side is in doc/logic.md (Idle and wake, Half speed); the cells are in doc/blocks.md.
 Each lane retimes its gate enable in a circuit on its own free-running clocks (`rx_fck`, doc/blocks.md),
 whose windows and 64-cycle stops bench `rx_gate` measures at each corner.
-The transistor wake deck pauses the TX root clock for 80 CK8T cycles (10 words) from a bench-placed
-enable through `tx_clk`'s retime, and gates CKS for 64 cycles (8 words) inside that pause through
-`rx_fck`, from a bench request on a flop standing in for the logic's gate flop. The logic's own
-scheme pauses for whole 256-word blocks and is not run in transistors yet (signoff/pending,
-`wake_scheme_transistor_deck`).
+The transistor wake deck runs the logic's own scheme: `tx_logic`, `rx_idle` and `lane_gate` are
+co-simulated on the deck's transistor clocks, built with a 32-word block in place of the product's
+256, and they pause the TX root clock through `tx_clk`'s retime and gate CKS through `rx_fck`
+(doc/measurements.md, The wake deck, with the stand-ins for the sequencer and the marker alignment).
+At typ (@DS_RUN@):
+
+| wake deck figure | typ | kind, bits |
+|---|---|---|
+@DS_WAKE_TABLE@
+
+The table below is from the sign-off of d3ef775, whose wake deck stopped both clocks for 64 cycles
+from bench-placed enables.
 
 Figures from the sign-off of d3ef775 (`bash .ci/run` in a fresh clone, SIGNOFF PASS; the logic
 with the half-speed edge search of R2-4):

@@ -33,6 +33,8 @@ aligned with the others, the move needs no second pass.
 | `align.sv` | one lane's slip search, marker latency and deskew delay line |
 | `align_common.sv` | marker word count, largest latency, first arrival and the RX word counter |
 | `rx_cmd.sv` | `rx_wck` end of the step handshake and of the counter snapshot |
+| `rx_idle.sv` | RX end of an idle: block ends S and W, checker hold, the lanes' gate request (in `rx_common`) |
+| `lane_gate.sv` | one lane's idle gate: request delay, synchroniser into `rx_fck2`, 16-cycle counter (in `rx_slice`) |
 | `clk_det.sv` | clock detect: Gray counter on `rx_wck`, windows on `ref_ck` |
 | `seq.sv` | bring-up sequencer |
 | `regs.sv` | register port, lane result read-back, sideband to the TX |

@@ -320,10 +320,12 @@ trained centres.
 
 ### Idle, wake and half speed
 
-Run by hand: `SIGNOFF_DIR=/work/runs/logic/final LOGIC_JOBS=2 python3 bench/logic.py` at acea223,
-on the nominal parameter set (models, not transistors). It made 3,237 checks with no failure, the
-reset test found 0 unknown bits in 29,241, and every TX (4), RX lane (4), free divider (4) and
-word-clock (8) start state was covered. Every other case ended as stated, with no bench, word or
+Run by hand: `SIGNOFF_DIR=DIR LOGIC_JOBS=2 python3 bench/logic.py` at acea223, on the nominal
+parameter set (models, not transistors). It made 3,237 checks with no failure, the reset test found
+0 unknown bits in 29,241, and every TX (4), RX lane (4), free divider (4) and word-clock (8) start
+state was covered. The same command at 080020b, where the RX idle block and the lane gate are
+modules of their own (`rx_idle`, `lane_gate`) so that the transistor wake deck can run them, made
+3,238 checks with no failure and the same reset test and coverage, in 18.45 core-minutes. Every other case ended as stated, with no bench, word or
 checker error. The cases with idles:
 
 | case | state, status | bench errors / bits | word errors / words | checker errors / bits | lanes hopped | train us | sim us | wall s |

@@ -404,7 +404,8 @@ The wake deck runs at the full-rate code, and the logic's own idle scheme contro
 d_cosim instance (Icarus, `bench/wake_cosim.sv`, compiled into the run folder by
 `bench/wake_scheme.py`) holds the product's `tx_logic`, `rx_idle` and `lane_gate`, built with a
 block of 32 words instead of the product's 256. It runs on the deck's transistor clocks through
-adc bridges and drives the deck through dac bridges:
+adc bridges and drives the deck through dac bridges, in place of every bench source of the pause
+(`wake_controls` in bench/lane.py):
 
 | logic | clock in the deck | drives |
 |---|---|---|
@@ -415,20 +416,22 @@ adc bridges and drives the deck through dac bridges:
 
 So the TX pause and the lane's gate are made by the logic and the transistor retime chains, and
 the bench places nothing against a clock edge. The words only advance on the gated clocks, so the
-stream stops and resumes with the serialiser. The word clock of the RX logic is divided inside the
-co-simulation rather than by transistor dividers, so that the deck holds no devices beyond the
-full-rate deck's and the clocks' control chains, and the word clock's phase against the data only moves the request within a word,
-which the gate's synchroniser absorbs anyway.
+stream stops and resumes with the serialiser. The RX logic's word clock is divided inside the
+co-simulation rather than by transistor dividers, because the deck then holds no devices beyond
+the shared ones and the control chains, and the word clock's phase against the data only moves the
+request within a word, which the gate's synchroniser absorbs anyway.
 
 A few parts of the product cannot run in a deck of about 60 ns, and stand-ins take their place:
 
 - The sequencer runs on the 100 MHz reference and sends its commands over the sideband. The top
-  instead issues the idle step and the wake step to both dies in the first half of a block, as
-  `seq` does: the idle step at RX word 47 (the last word of the first half of block 1), so S = 64,
-  and the wake step at RX word 65, so W = 96 and the pause is one block.
+  stands in for it: the idle step went out in the first half of block 1, before the deck starts,
+  so S = 64, and the wake step goes out at RX word 65, so W = 96 and the pause is one block. The
+  deck starts 12 RX words before S (RX word 52), enough for four checked words before the stop.
 - The logic leaves reset 30 ps into the deck, ahead of every clock edge. At that moment the TX's
-  sideband filter is forced once to the ACTIVE command it would hold on a running link, and its word
-  count to its start value, so the link starts as one that has run for a while.
+  sideband filter is forced once to hold the idle step after ACTIVE, as on a running link that has
+  just been sent it, and the TX word count to its start value. `tx_ctrl` takes the step on its
+  first word clock and `rx_idle` on the deck's first RX word clock; both compute the same S from
+  their counts, as they would from the first half of the block.
 - The dies' word counts start aligned as the marker alignment would align them. The TX count leads
   the RX count by the lane's latency, which is tx_gear's held word, half a 2 GHz cycle to ser8's
   capture, ser8's first bit, the channel's step and the sampler from the block measurements,
@@ -437,12 +440,64 @@ A few parts of the product cannot run in a deck of about 60 ns, and stand-ins ta
 
 With the product's gate constants (`GATE_FROM` 2, `GATE_UNTIL` 16, `GATE_LEAD` 8) a pause of 32
 words gives a request of 14 words and a gate of 16 words (128 CKS cycles). The TX root stops for
-256 CK8T cycles. The deck ends 11 ns after the TX restart, which leaves room for the wake's latency
-and at least 127 checked bits.
+256 CK8T cycles. The deck ends 9.5 ns after the TX restart, which leaves room for the wake's latency
+and at least 127 checked bits. CK8T's jitter draws go on from the same seed to the deck's end.
+
+The wake checker reads the pause from the deck's own waveforms and aligns on the deck's own words.
+The stops are the longest gaps between rising edges of the root clock and of CKS, in whole periods.
+The demultiplexer's captures are taken in order from the full-rate deck's settling rule to the
+deck's end, and they run on across the lane's gate, because ck2 stops with CKS. That matters: the
+receiver's pipeline is about 24 bits deep, so the last data words before the gate come out of it
+only after the restart. Between the last word before the pause and the first after it the pad is
+parked (from two words after the stop to a word before the restart, as `tx_ctrl` parks it), so
+the captures hold a run of all-zero words, which no 8 bits of PRBS7 are. The captures before that run are aligned on their first six
+words and those after it on their last six, each as the full-rate checker does, and each received
+bit is placed at its index in the sent stream. The stream is read in TX words of 16 bits from its
+first bit. A word with at most one 1 or at most one 0 is idle (every 16 bits of PRBS7 hold at least
+three of each, and beside the park the pad holds ser8's last bit for a word), so the last data word
+before the run and the first after it show whether a word was lost (`wake_lost_words` counts the
+difference from the next word). PRBS7 repeats every 127 bits, so the alignment after the run is
+taken among those a period apart as the one nearest the continuation, and a slip is read modulo 127
+bits (up to three words either way). Every bit from the first capture to the last data word before
+the run, and from the first data word after it to the last capture, is compared.
+
+| figure | meaning |
+|---|---|
+| `wake_errors`, `wake_bits` | errors and bits checked from the first data word after the wake to the deck's end |
+| `wake_pre_errors`, `wake_pre_bits` | the same before the pause, from the settling rule of the full-rate deck to the last data word |
+| `wake_lost_words` | TX words lost or repeated across the idle |
+| `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
+| `wake_idle_words` | the smaller of the two over 8 (word clocks of CKRX / 8) |
+| `wake_gate_lead_words`, `wake_gate_lag_words` | CKS's stop after the root clock's, and its restart before the root's, in words |
+| `wake_active_ua_S`, `wake_idle_ua_S` | mean current of supply S over the words before the stop and inside the lane's gate (half a word clock in from each end) |
+| `wake_active_uw_lane`, `wake_idle_uw_lane` | the lane's power: its own supplies, and a seventeenth of the forwarded clock's driver and receiver |
+| `wake_active_uw_bench_phases`, `wake_idle_uw_bench_phases` | what the bench's ideal phase sources deliver to the PI |
+| `wake_idle_to_active_pct` | the lane's idle power against its active power |
+
+@MEAS_FINAL@
+
+Before the logic's scheme drove it, the wake deck paused the TX for 80 CK8T cycles from a
+bench-placed enable and gated CKS for 64 cycles from a bench request on an XSPICE flop. At typ
+(schematic; `LANE_JOBS=2 MEASURE_JOBS=2 python3 bench/lane.py --run-dir DIR` at 0020dca, then
+`python3 bench/lane.py --run-dir DIR --wake-only` at 688f8d6 for the wake deck with the checker
+and the clock of the failures document; code 83, trims 0001111 and 0001001), the three shared
+devices drew alike in all four decks, and:
+
+| figure | typ |
+|---|---|
+| `wake_errors`, `wake_bits` | 0, 132 |
+| `wake_pre_errors`, `wake_pre_bits` | 0, 84 |
+| `wake_lost_words` | 0 (last data word before the idle 5, first after it 6) |
+| `wake_tx_idle_cycles`, `wake_rx_idle_cycles`, `wake_idle_words` | 80, 64, 8 |
+| `wake_gate_lead_words`, `wake_gate_lag_words` | 0.79, 1.21 |
+| `half_errors`, `half_bits` | 0, 133 (66 and 67) |
+
+The TX root clock stopped from 7.245 ns and CKS from 8.032 ns. Three captures read all zeros
+between the two streams. The wake deck took 1238 CPU-s for 26.84 ns (875 time points per ns).
 
 We first ran the scheme on a short deck of its own (`python3 bench/wake_scheme.py --run-dir DIR
 --params FILE`): `tx_clk` and `ser8` on the bench's CK8T, and `rx_fck` on an ideal tap pair (CK8T
-itself, which is also CKRX there), with the same co-simulation and the same 57.7 ns. It reads
+itself, which is also CKRX there), with the same co-simulation and the same length. It reads
 ser8's output half a UI after each root edge and checks it against the stream. On the schematic at
 typ (40d5e10, block parameters of a lane run at typ) the TX root stopped for 256 CK8T cycles,
 `tx_ck_en` stayed low for 32.0 words, `rx_fck`'s retimed enable stayed low for 128 tap cycles, and
@@ -493,95 +548,6 @@ cost per ns (1,043 CPU-s in a run at typ on fb669f6), so the scheme's whole-bloc
 wake deck 2.9 times as long and about 1,750 CPU-s dearer. With it the lane bench came to 5,447 CPU-s of ngspice at typ
 (block measurements 617, full-rate deck 1131, wake deck 2791, half-speed decks 481 and 427), or
 91 core-minutes against the 60 budgeted.
-
-The wake deck runs at the full-rate code, and the logic's own idle scheme controls it. One
-d_cosim instance (Icarus, `bench/wake_cosim.sv`, compiled into the run folder by
-`bench/wake_scheme.py`) holds the product's `tx_logic`, `rx_idle` and `lane_gate`, built with a
-block of 32 words instead of the product's 256. It runs on the deck's transistor clocks through
-adc bridges and drives the deck through dac bridges, in place of every bench source of the pause
-(`wake_controls` in bench/lane.py):
-
-| logic | clock in the deck | drives |
-|---|---|---|
-| `tx_logic` (two lanes, lane 1 the parked spare) | `tfck2` (tx_clk's free fck2), `ck2t` (ser8's ck2) | `txen` (tx_clk's `en`) from `tx_ck_en`, `park` from lane 0's `tx_park` |
-| the bench's word ROM | `ck2t` falling, gated | ser8's `d0`..`d7` |
-| the aggressors' bit ROMs | both edges of the gated root `rck` | `a1in`, `a2in`, held low while parked |
-| `rx_idle` and `lane_gate` | CKRX / 8 inside the co-simulation, and the lane's free `rfck2` | `rxgate` (rx_fck's gate input) from `cks_gate` |
-
-So the TX pause and the lane's gate are made by the logic and the transistor retime chains, and
-the bench places nothing against a clock edge. The words only advance on the gated clocks, so the
-stream stops and resumes with the serialiser. The RX logic's word clock is divided inside the
-co-simulation rather than by transistor dividers, because the deck then holds no devices beyond
-the shared ones and the control chains, and the word clock's phase against the data only moves the
-request within a word, which the gate's synchroniser absorbs anyway.
-
-A few parts of the product cannot run in a deck of about 60 ns, and stand-ins take their place:
-
-- The sequencer runs on the 100 MHz reference and sends its commands over the sideband. The top
-  instead issues the idle step and the wake step to both dies in the first half of a block, as
-  `seq` does: the idle step at RX word 47 (the last word of the first half of block 1), so S = 64,
-  and the wake step at RX word 65, so W = 96 and the pause is one block.
-- The logic leaves reset 30 ps into the deck, ahead of every clock edge. At that moment the TX's
-  sideband filter is forced once to the ACTIVE command it would hold on a running link, and its word
-  count to its start value, so the link starts as one that has run for a while.
-- The dies' word counts start aligned as the marker alignment would align them. The TX count leads
-  the RX count by the lane's latency, which is tx_gear's held word, half a 2 GHz cycle to ser8's
-  capture, ser8's first bit, the channel's step and the sampler from the block measurements,
-  rounded to whole words, plus 3 words for `rx_gear` and `rx_fifo`, which the deck does not hold.
-  `lane_gate`'s deskew delay is 0.
-
-With the product's gate constants (`GATE_FROM` 2, `GATE_UNTIL` 16, `GATE_LEAD` 8) a pause of 32
-words gives a request of 14 words and a gate of 16 words (128 CKS cycles). The TX root stops for
-256 CK8T cycles. The deck ends 11 ns after the TX restart, which leaves room for the wake's latency
-and at least 127 checked bits. CK8T's jitter draws go on from the same seed to the deck's end.
-
-The wake checker reads the pause from the deck's own waveforms and aligns on the deck's own words.
-The stops are the longest gaps between rising edges of the root clock and of CKS, in whole periods.
-The demultiplexer's captures are taken in order from the full-rate deck's settling rule to the
-deck's end, and they run on across the lane's gate, because ck2 stops with CKS. That matters: the
-receiver's pipeline is about 24 bits deep, so the last data words before the gate come out of it
-only after the restart. Between the last word before the pause and the first after it the pad is
-parked for the pause less the gate (16 CK8T cycles here), so the captures hold a run of all-zero
-words, which no 8 bits of PRBS7 are. The captures before that run are aligned on their first six
-words and those after it on their last six, each as the full-rate checker does, and each received
-bit is placed at its index in the sent stream. The stream is read in TX words of 16 bits from its
-first bit. A word with at most one 1 is idle (every 16 bits of PRBS7 hold at least three, and the
-pad shows the held bit 15 for 1.5 UI before the first word after the pause), so the last data word
-before the run and the first after it show whether a word was lost (`wake_lost_words` counts the
-difference from the next word). PRBS7 repeats every 127 bits, so the alignment after the run is
-taken among those a period apart as the one nearest the continuation, and a slip is read modulo 127
-bits (up to three words either way). Every bit from the first capture to the last data word before
-the run, and from the first data word after it to the last capture, is compared.
-
-| figure | meaning |
-|---|---|
-| `wake_errors`, `wake_bits` | errors and bits checked from the first data word after the wake to the deck's end |
-| `wake_pre_errors`, `wake_pre_bits` | the same before the pause, from the settling rule of the full-rate deck to the last data word |
-| `wake_lost_words` | TX words lost or repeated across the idle |
-| `wake_tx_idle_cycles`, `wake_rx_idle_cycles` | CK8T cycles cut at the root clock and at CKS |
-| `wake_idle_words` | the smaller of the two over 8 (word clocks of CKRX / 8) |
-| `wake_gate_lead_words`, `wake_gate_lag_words` | CKS's stop after the root clock's, and its restart before the root's, in words |
-| `wake_active_ua_S`, `wake_idle_ua_S` | mean current of supply S over the words before the stop and inside the lane's gate (half a word clock in from each end) |
-| `wake_active_uw_lane`, `wake_idle_uw_lane` | the lane's power: its own supplies, and a seventeenth of the forwarded clock's driver and receiver |
-| `wake_active_uw_bench_phases`, `wake_idle_uw_bench_phases` | what the bench's ideal phase sources deliver to the PI |
-| `wake_idle_to_active_pct` | the lane's idle power against its active power |
-
-At typ (schematic; `LANE_JOBS=2 MEASURE_JOBS=2 python3 bench/lane.py --run-dir DIR` at 0020dca,
-then `python3 bench/lane.py --run-dir DIR --wake-only` at 688f8d6 for the wake deck with the checker
-and the clock of the failures document; code 83, trims 0001111 and 0001001), the three shared
-devices drew alike in all four decks, and:
-
-| figure | typ |
-|---|---|
-| `wake_errors`, `wake_bits` | 0, 132 |
-| `wake_pre_errors`, `wake_pre_bits` | 0, 84 |
-| `wake_lost_words` | 0 (last data word before the idle 5, first after it 6) |
-| `wake_tx_idle_cycles`, `wake_rx_idle_cycles`, `wake_idle_words` | 80, 64, 8 |
-| `wake_gate_lead_words`, `wake_gate_lag_words` | 0.79, 1.21 |
-| `half_errors`, `half_bits` | 0, 133 (66 and 67) |
-
-The TX root clock stopped from 7.245 ns and CKS from 8.032 ns. Three captures read all zeros
-between the two streams. The wake deck took 1238 CPU-s for 26.84 ns (875 time points per ns).
 
 The two half-speed decks (12 ns each) run at 8 Gb/s with `half` and `hen` high in the TX and the
 RX and the post-PI divider started at 0 and at 1 by `.ic`. Until the model's `train_half` case
