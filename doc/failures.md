@@ -663,6 +663,12 @@ The block benches ran once at four crossings inside the specification's ranges (
 - **The wake deck's logic first stayed at X** in an Icarus run of its top on ideal clocks: a reset
   held low from time 0 gives no falling edge, so no asynchronous reset ran. Fix: the reset starts
   high and falls at 2 to 7 ps before it is released at 30 ps.
+- **The scheme's short deck never paused the TX once the lane decks held `tx_root` alone** (run by
+  hand at b9a0f3b's parent, typ): `tx_ck_en` stayed high while the lane's gate closed and opened on
+  time. Cause: the short deck asked the lane bench for its TX clock lines without saying it was a
+  wake deck, so it got the gated chain alone and no free `tfck2`, and the TX logic never ran. Fix:
+  the short deck takes the wake deck's `tx_clk` and its `.ic` states (0 errors in 270 bits, 256
+  root cycles stopped, 128 gated, 50.2 ns).
 
 ## Logic flow
 
