@@ -858,3 +858,8 @@ The block benches ran once at four crossings inside the specification's ranges (
   whole limit, and only the default of 10 is tripled. In 5210aa2's tree (`.ci/run` in a fresh clone
   beside two flow runs) the PI bench stopped at 20 minutes at every corner and the model bench at 40
   minutes at typ and one other corner. Fix: both at 60 minutes.
+- **The sign-off stopped every row that names the lane bench's cells** (`.ci/run` in a fresh clone
+  at fd80201's parent, and the run before it: "two [[cell]] entries of ck_dff set reason", 9 of 52
+  rows judged, after about 17 minutes). Cause: the TX clock work and the RX gate work each gave
+  `ck_dff` its own `[[cell]]` entry in `signoff/ondrel.toml`, and the merge kept both;
+  `signoff validate` reads the keys and passes them. Fix: one entry that names both uses.
