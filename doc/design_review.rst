@@ -590,8 +590,8 @@ Severity is graded on three steps:
      - ``tx_clk`` holds both chains of the same cells (gate, half-speed divider and mode muxes, then
        ``ser8``'s two dividers and their free twins). One reset synchroniser of ``ck_dff`` on CK8T's
        falling edge presets all six dividers and releases them on one CK8T edge, and its output is
-       the TX logic's only reset. The stop flop in ``tx_logic`` changes only at a free-chain word
-       start, and its enable reaches the gate through a retime chain (fck4, two free-root edges,
+       the TX logic's only reset. The stop flop in ``tx_logic`` changes only halfway through a
+       free-chain word, and its enable reaches the gate through a retime chain (fck4, two free-root edges,
        CK8T) into the gate's latch, so the stop and the restart take effect on a fixed CK8T edge.
      - Bench ``tx_clk`` (``make tx``) at each corner and both speeds, from unequal start states of the
        chains; the model's free-chain start keys (``tx_fdivh_start``, ``tx_fdiv4_start``,
