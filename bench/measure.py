@@ -639,7 +639,10 @@ def deck_cks_half(run, c_cks, c_cksb, full):
     vdd = run.vdd
     ev = [(0.0, decode(0), "t"), (0.0, decode(0), "s")]
     tstop = pibench.T_START + HALF_PERIODS * TCK
-    body = pibench.deck_lines(0.0, vdd, lane_clock_load(c_cks, c_cksb), ev, tstop, "cks_half",
+    # the post-PI divider from a set state: from the operating point's mid-rail state the fast
+    # corner's first clock edges stop the transient on a step too small
+    load = lane_clock_load(c_cks, c_cksb) + "\n" + sim.div2_ic("xpi.xh", 0)
+    body = pibench.deck_lines(0.0, vdd, load, ev, tstop, "cks_half",
                               ["v(xpi.ckp)", "v(cks)", "v(cksb)"], tmax=PI_MAX_STEP, hen=1, half=1, free_chain=False)
     run.run("cks_half", f"* slicers' clocks at half speed, code 0 (bench/measure.py)\n{run.pre}" + body)
     t, v = run.data("cks_half.dat")
