@@ -131,7 +131,7 @@ Severity is graded on three steps:
        clock stops through ``ck_gate`` and each CKS through ``pi_c2c``'s gate on agreed word counts.
        An idle lasts whole blocks from a block end to a block end on both dies (doc/logic.md, Idle
        and wake), and each lane gates a multiple of 64 CKS cycles inside the pause (DR-34). The
-       transistor wake deck runs the logic's own scheme co-simulated on its clocks (@WAKE_RUN@).
+       transistor wake deck runs the logic's own scheme co-simulated on its clocks (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix).
        The model bench by hand at typ on 9cc3980 (model): idles of 256 to 10,240 words with drift,
        wake within 10 words, 0 errors.
 
@@ -240,8 +240,8 @@ Severity is graded on three steps:
        words or more with the product's gate constants.
      - Rows ``model_wake_*``, ``wake_idle_words`` and ``wake_transistor_idle_words``.
      - Built: the model bench by hand at typ on 9cc3980 (model): ``wake_idle_words`` 256,
-       ``wake_long_idle_words`` 10,240, ``wake_words`` 10. The transistor wake deck (@WAKE_RUN@):
-       @WAKE_COST@ The lane bench's cost is open (pending key ``cost_lane_bench``).
+       ``wake_long_idle_words`` 10,240, ``wake_words`` 10. The transistor wake deck (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix):
+       one 32-word pause in a 50.2 ns deck, 2279 and 1848 CPU-s at typ and slow in ``.ci/run`` at fd80201. The lane bench's cost is open (pending key ``cost_lane_bench``).
 
    * - DR-15 Trims found in one deck do not fit another deck's slicers
      - Mismatch is drawn in the order the devices are read, so a trim found in a slicer-alone deck
@@ -399,7 +399,7 @@ Severity is graded on three steps:
        the request's change.
      - Built: see DR-34. Shown: bench ``rx_gate`` at a53bc6d (margins 26 ps or more at every corner);
        the model bench by hand at typ on 9cc3980 (model), 0 gate misses; the logic bench's ties at
-       080020b; the transistor wake deck (@WAKE_RUN@).
+       080020b; the transistor wake deck (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix).
 
    * - R2-4 In half speed every code may pass the eye search
      - At 8 Gb/s the failing zone can fall between coarse steps, and a reseeded checker passes past
@@ -455,7 +455,7 @@ Severity is graded on three steps:
        the word pipeline. Shown: the model bench by hand at typ on 9cc3980 (model) and the logic
        bench at 080020b check every word from the first after the wake; in the transistor wake
        deck the co-simulated ``tx_logic`` pauses and restarts ser8 and its words run on with no word
-       lost (@WAKE_RUN@).
+       lost (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix).
 
    * - DR-25 Half speed trips the clock-loss detector
      - ``clk_det`` counts the common ``rx_wck``, which becomes CKRX / 16 through ``ck_mux2`` at half
@@ -494,7 +494,7 @@ Severity is graded on three steps:
      - Built: ``pi_c2c`` has an ungated complementary tap pair ``ckt`` and ``ckbt`` (2 fins) that
        clocks ``rx_fck``, and the PI table of the block measurements is measured with its load.
        Shown: bench ``rx_gate`` at a53bc6d; the transistor wake deck, whose CKS stops and restarts
-       through ``rx_fck`` on the taps (@WAKE_RUN@).
+       through ``rx_fck`` on the taps (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix).
 
    * - DR-28 In-deck calibration does not fit separate half-speed and wake decks
      - Each transistor deck calibrates its own slicers (DR-15), so the lane deck is 25.1 ns, 12 ns
@@ -510,7 +510,7 @@ Severity is graded on three steps:
        clocks' control devices that only the wake deck holds come after every shared device, and
        the bench checks that three shared devices draw alike in every deck). The wake runs as its own
        full-rate deck rather than on the end of the full-rate one, so the path stays short. Cost in
-       the lane bench at typ (@WAKE_RUN@): @LANE_COST@ (pending ``cost_lane_bench``); CI's time is
+       the lane bench at typ (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix): 74.7 and 64.4 core-minutes at typ and slow in ``.ci/run`` at fd80201 (decks 878, 2279, 409 and 399 CPU-s at typ) (pending ``cost_lane_bench``); CI's time is
        printed by ``.ci/run``.
 
    * - DR-29 The clock receiver's input copy no longer matches the slicer
@@ -602,7 +602,7 @@ Severity is graded on three steps:
        CK8T edge designed, smallest slack 18.1 ps (R2's hold at fast, half speed). The logic bench
        at 080020b (models, nominal set) covered all four offsets between the chains
        (``tx_chain_offsets``) with 0 failures in 3,238 checks (reset test 0 unknown outputs in 29,241); ``verilator --lint-only -Wall`` of ``rtl/`` is clean.
-       The wake deck holds both chains, the synchroniser and the retime in transistors (@WAKE_RUN@).
+       The wake deck holds both chains, the synchroniser and the retime in transistors (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix).
 
    * - DR-34 The RX gate's retime edge is chosen by the model, not by a circuit
      - A lane whose trained code puts the ungated CKS edge within a flop's aperture of the moment its
@@ -627,7 +627,7 @@ Severity is graded on three steps:
        with a 150 ps launch), 64 cycles stopped and no runt pulse in every gate deck at each corner.
        The logic bench at 080020b: the ties of ``second_eye`` and ``half_1`` took the rise and
        the fall on the edges expected at both speeds. The wake deck runs ``lane_gate`` co-simulated
-       on the lane's transistor ``rfck2`` into ``rx_fck`` (@WAKE_RUN@).
+       on the lane's transistor ``rfck2`` into ``rx_fck`` (the lane bench in ``.ci/run`` at fd80201, schematic, typ and slow: 0 errors in 140 and 134 bits after the wake and in 100 and 98 before it, no word lost, the TX root stopped 256 CK8T cycles (32 words) and CKS 128; the fast corner's lane bench stopped in its block measurements there and was not rerun on the fix).
 
    * - DR-35 The idle length register has no safe range, and no idle outlasts 256 words
      - ``IDLE`` = 0 made the gate's end equal its start and left every CKS stopped while the status
@@ -684,7 +684,7 @@ Severity is graded on three steps:
        gives an idle lane's power, where it goes, and the wake time.
      - The lane bench's wake figures (``wake_active_ua_*``, ``wake_idle_ua_*``,
        ``wake_idle_to_active_pct``) and the datasheet's Idle power.
-     - Shown at typ (@POWER_RUN@): @POWER_TEXT@ A deeper idle with the PI's CML bias off is an estimate
+     - Shown at typ (the wake deck in ``.ci/run`` at fd80201, schematic): an idle lane draws 1109 uW against 3149 uW active at typ (35.2 %) and 940 against 2891 uW at slow (32.5 %). In idle at typ the PI's CML keeps 600 uW, the receiver 249 uW, a seventeenth of the forwarded clock 188 uW and the two free chains 72 uW, and the serialiser and driver stop. A deeper idle with the PI's CML bias off is an estimate
        in the datasheet, not built.
 
    * - DR-40 The wake deck's checker borrows the full-rate deck's word grid
@@ -701,4 +701,4 @@ Severity is graded on three steps:
        wake rows at every corner; the checker's tests in ``tests/test_lane_modes.py`` (a stream the
        borrowed grid would read a third wrong, a lost word, a repeated word, a word held at one
        level beside the park, a missing input).
-     - @DR40@
+     - Met at typ and slow in ``.ci/run`` at fd80201 (schematic): 100 and 98 bits checked before the idle and 140 and 134 after it with 0 errors, no word lost or repeated; the checker's tests pass (``python3 tests/run.py``). Fast was not run on the final code.

@@ -68,8 +68,8 @@ the commit at hand prints its own figures in CI.
 | tx_drv launch resistance at its strength code | typ / slow / fast | 26.5 / 24.8 (3 segments), 31.7 / 26.6 (4), 27.3 / 28.5 (2) ohm | | schematic | `bench/tx.py` at e8bf34e |
 | clk_rx duty error with mismatch, worst of 12 seeds | typ | 1.13 ps | 12 seeds | schematic | `bench/clk_rx.py --mismatch 12` at ac09fe5 |
 | half speed: errors / bits (two 12 ns decks, post-PI divider from 0 and from 1) | typ / slow / fast | 0 / 133, 0 / 133, 0 / 129 | PRBS7 at 8 Gb/s | schematic | sign-off of d3ef775 |
-| wake deck on the logic's idle scheme: errors / bits after the wake; before it; words lost; TX pause | typ | @README_WAKE@ | PRBS7 | schematic, logic co-simulated | @README_RUN@ |
-| idle lane's power against an active one's | typ | @README_POWER@ | | schematic | same |
+| wake deck on the logic's idle scheme: errors / bits after the wake; before it; words lost; TX pause | typ | 0 / 140; 0 / 100; 0; 32 words (CKS gated 128 cycles) | PRBS7 | schematic, logic co-simulated | lane bench in `.ci/run` at fd80201 |
+| idle lane's power against an active one's | typ | 1109 / 3149 uW (35.2 %) | | schematic | same |
 | model: longest idle, errors over five idles, word clocks to error-free data | typ | 10,240 words, 0, 10 | 123,104 bits a lane, 16 lanes | model | model bench by hand at 9cc3980 |
 | logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 3238; 0 / 29241 | 17 cases, idles in four of them at both speeds | model + RTL | `LOGIC_JOBS=2 bench/logic.py` at 080020b |
 

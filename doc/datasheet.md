@@ -298,11 +298,18 @@ The transistor wake deck runs the logic's own scheme: `tx_logic`, `rx_idle` and 
 co-simulated on the deck's transistor clocks, built with a 32-word block in place of the product's
 256, and they pause the TX root clock through `tx_clk`'s retime and gate CKS through `rx_fck`
 (doc/measurements.md, The wake deck, with the stand-ins for the sequencer and the marker alignment).
-At typ (@DS_RUN@):
+From the lane bench in `.ci/run` at fd80201 (schematic, 8 mV mismatch, trims of the full-rate
+deck). The fast corner's lane bench stopped in its block measurements in that run (a half-speed
+clock deck, fixed in d3855af) and was not run again.
 
-| wake deck figure | typ | kind, bits |
-|---|---|---|
-@DS_WAKE_TABLE@
+| wake deck figure | typ | slow | kind |
+|---|---|---|---|
+| errors / bits after the wake, from the first data word | 0 / 140 | 0 / 134 | schematic, PRBS7 |
+| errors / bits before the idle, on the deck's own alignment | 0 / 100 | 0 / 98 | schematic |
+| TX words lost or repeated across the idle | 0 | 0 | schematic |
+| TX root clock stopped / CKS gated (CK8T cycles) | 256 / 128 | 256 / 128 | schematic, logic co-simulated |
+| lane gate inside the pause: after the stop / before the restart | 6.79 / 9.21 words | 6.81 / 9.19 words | schematic |
+| wake deck length / CPU | 50.2 ns / 2279 s | 50.2 ns / 1848 s | |
 
 The table below is from the sign-off of d3ef775, whose wake deck stopped both clocks for 64 cycles
 from bench-placed enables.
@@ -343,23 +350,23 @@ both signs of each over the five. Slow and fast were not run.
 An idle lane keeps its forwarded clock, `clk_rx`, phases, PI and free clocks running, so that it
 can wake with its codes and no search. The wake deck measures each block's supply current over the
 words before the pause (active) and inside the lane's gate less half a word clock at each end (idle),
-with the free chains on supplies of their own. Run: `LANE_JOBS=2 python3 bench/lane.py --run-dir
-DIR --wake-only` at 688f8d6 at typ on the saved run of 0020dca (schematic, code 83, 8 mV mismatch
-with the full-rate deck's trims, 4.4 ns active and 7.1 ns idle). The lane's power counts its own
+with the free chains on supplies of their own. Run: the lane bench in `.ci/run` at fd80201 at typ
+(schematic, code 83, 8 mV mismatch with the full-rate deck's trims; slow in the same run gave
+2891 uW active and 940 uW idle, 32.5 %). The lane's power counts its own
 blocks and a seventeenth of the forwarded clock's driver and receiver. The aggressors' drivers,
 the bench's ideal phase sources (44.8 uW into the PI's inputs, in either state) and the PI's bias
 reference (27.4 uA from the bench) are not in it.
 
 | block (supply) | active | idle |
 |---|---|---|
-| serialiser and gated root clock (`tx`) | 139.5 uA | 0.1 uA |
-| TX free chain, reset synchroniser, retime (`txf`) | 69.6 uA | 68.3 uA |
-| driver (`drv`) | 2391.8 uA | 0.2 uA |
-| PI with its CML bias and c2c (`pi`) | 936.0 uA | 857.6 uA |
-| lane's free clocks and gate retime (`rfck`) | 33.4 uA | 34.0 uA |
-| slicers, demultiplexers, dividers, reference (`rx`) | 595.3 uA | 355.9 uA |
-| forwarded clock's ser2, driver and `clk_rx`, a seventeenth | 271.1 uA | 268.7 uA |
-| lane power at 0.7 V | 3106 uW | 1109 uW (35.7 %) |
+| serialiser and gated root clock (`tx`) | 139.1 uA | 0.1 uA |
+| TX free chain, reset synchroniser, retime (`txf`) | 69.3 uA | 68.3 uA |
+| driver (`drv`) | 2454.6 uA | 0.1 uA |
+| PI with its CML bias and c2c (`pi`) | 935.9 uA | 857.6 uA |
+| lane's free clocks and gate retime (`rfck`) | 33.5 uA | 34.0 uA |
+| slicers, demultiplexers, dividers, reference (`rx`) | 595.6 uA | 355.5 uA |
+| forwarded clock's ser2, driver and `clk_rx`, a seventeenth | 270.7 uA | 268.8 uA |
+| lane power at 0.7 V | 3149 uW | 1109 uW (35.2 %) |
 
 In idle the PI's CML keeps 54 % of the lane's power (600 uW), the receiver 22 % (249 uW, the
 reference divider and the slicers' static current with CKS stopped), the forwarded clock's share
@@ -374,8 +381,8 @@ gate opens. Each lane's gate request falls about 16 words before the wake's bloc
 lane (`GATE_UNTIL`, doc/logic.md), so turning the bias on with the request's fall would fit
 without a longer wake. That is not built.
 
-The wake time, from the TX restart to the first checked word, is 10 word clocks in the model's wake
-runs (above). In the wake deck the checker counts from the first word after the restart.
+The wake time, from the TX restart to error-free data, is 10 word clocks in the model's wake runs
+(above). In the wake deck every word after the restart is checked, with no error.
 
 ## Ports and registers
 

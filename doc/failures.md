@@ -863,3 +863,10 @@ The block benches ran once at four crossings inside the specification's ranges (
   rows judged, after about 17 minutes). Cause: the TX clock work and the RX gate work each gave
   `ck_dff` its own `[[cell]]` entry in `signoff/ondrel.toml`, and the merge kept both;
   `signoff validate` reads the keys and passes them. Fix: one entry that names both uses.
+- **The lane and model benches stopped at fast in their block measurements** (`.ci/run` at fd80201:
+  "ngspice run .../cks_half.sp did not finish", timestep too small 57 ps in, on the PI's select
+  source). Cause: the half-speed clock deck left the post-PI divider to the operating point, which
+  puts it mid-rail, and at fast the first clock edges then stopped the transient; the lane's decks
+  set it by `.ic` and never met it. Fix: the deck starts the divider at q = 0 (the deck then ends at
+  fast; the delay it measures does not depend on the start state, since it is taken from the
+  rising edge the divider follows).

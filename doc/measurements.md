@@ -474,7 +474,22 @@ the run, and from the first data word after it to the last capture, is compared.
 | `wake_active_uw_bench_phases`, `wake_idle_uw_bench_phases` | what the bench's ideal phase sources deliver to the PI |
 | `wake_idle_to_active_pct` | the lane's idle power against its active power |
 
-@MEAS_FINAL@
+In the sign-off's run inside `.ci/run` at fd80201 (schematic, the scheme's deck of 50.2 ns; code 83
+at typ and 25 at slow, trims of each corner's full-rate deck) the wake deck gave:
+
+| figure | typ | slow |
+|---|---|---|
+| `wake_errors`, `wake_bits` | 0, 140 | 0, 134 |
+| `wake_pre_errors`, `wake_pre_bits` | 0, 100 | 0, 98 |
+| `wake_lost_words` | 0 (last data word before the idle 6, first after it 7) | 0 |
+| `wake_tx_idle_cycles`, `wake_rx_idle_cycles`, `wake_idle_words`, `wake_pause_words` | 256, 128, 16, 32 | 256, 128, 16, 32 |
+| `wake_gate_lead_words`, `wake_gate_lag_words` | 6.79, 9.21 | 6.81, 9.19 |
+| `wake_idle_to_active_pct` | 35.2 | 32.5 |
+| `lane_wake_sim_ns`, `lane_wake_cpu_s` | 50.2, 2279 | 50.2, 1848 |
+
+At typ the TX root clock stopped from 8.245 ns and CKS from 15.032 ns, and 31 captures read all
+zeros between the two streams. The fast corner's lane bench stopped in its block measurements in
+that run (the half-speed clock deck, Design failures) and was not run again on the fix.
 
 Before the logic's scheme drove it, the wake deck paused the TX for 80 CK8T cycles from a
 bench-placed enable and gated CKS for 64 cycles from a bench request on an XSPICE flop. At typ
