@@ -1210,13 +1210,18 @@ def run_deck(lane, rtl, params_file, code, fig):
     (lane.d / "lane_run.json").write_text(json.dumps(run))
 
 
-def rerun_wake(lane):
-    """The wake deck alone, again, at the code and trims of the run saved in the folder."""
+def saved_run(lane, missing):
+    """The lane run saved in the folder and its block parameters; fails with `missing` without it."""
     path = lane.d / "lane_run.json"
     if not path.exists():
-        sim.fail(f"{path} is missing: no saved run whose wake deck to run again")
+        sim.fail(f"{path} is missing: {missing}")
     run = json.loads(path.read_text())
-    params = model.read_values(run["params"])
+    return path, run, model.read_values(run["params"])
+
+
+def rerun_wake(lane):
+    """The wake deck alone, again, at the code and trims of the run saved in the folder."""
+    path, run, params = saved_run(lane, "no saved run whose wake deck to run again")
     lane.ck8_load = tuple(run["ck8_load_ff"])
     code, trims = run["code"], run["trims"]
     plan = wake_plan(lane, params, run["data_times"], run["t_first"])
@@ -1230,11 +1235,7 @@ def rerun_wake(lane):
 
 def measure_saved(lane):
     """Measure the lane run and the model's replay saved in the run folder."""
-    path = lane.d / "lane_run.json"
-    if not path.exists():
-        sim.fail(f"{path} is missing: no lane run to measure in {lane.d}")
-    run = json.loads(path.read_text())
-    params = model.read_values(run["params"])
+    _, run, params = saved_run(lane, f"no lane run to measure in {lane.d}")
     t, V = sim.wrdata(lane.d / "lane.dat")
     if V.shape[1] != len(run["saves"]):
         sim.fail(f"lane.dat holds {V.shape[1]} vectors where the run saved {len(run['saves'])}")
