@@ -27,6 +27,9 @@ module pi (
 );
   // aperture of the retime flop and of the latch, on each side of its clock edge
   localparam real APERTURE_PS = 10.0;
+  // pi_c2c's latch holds from its closing edge: its hold need is negative at every corner (-10 to
+  // -18 ps, bench rx_gate), so a change at or after CKS rising leaves the closed latch alone
+  localparam real LATCH_HOLD_PS = 0.0;
 
   real period, rise, high, code, t_last_rise, t_next;
   real p0_times[4];   // the latest p0 rising edges, oldest first
@@ -150,7 +153,7 @@ module pi (
     fdiv2 = model_params::sk("rx_fdiv2_start", lane) != 0;
     fck2 = fdiv2;
     // the latch's window, and free_edge() needs fck2 within the CKS period that clocked fck4
-    if (fck4_after_cks + retime_ckq < APERTURE_PS || fck4_after_cks + retime_ckq > period - APERTURE_PS)
+    if (fck4_after_cks + retime_ckq < LATCH_HOLD_PS || fck4_after_cks + retime_ckq > period - APERTURE_PS)
       model_params::fail($sformatf("pi lane %0d: the retime flop changes %0.2f ps after CKS rising, outside its latch's window",
                                    lane, fck4_after_cks + retime_ckq));
     if (fck4_after_cks + fck2_after_fck4 > period - APERTURE_PS)

@@ -870,3 +870,10 @@ The block benches ran once at four crossings inside the specification's ranges (
   set it by `.ic` and never met it. Fix: the deck starts the divider at q = 0 (the deck then ends at
   fast; the delay it measures does not depend on the start state, since it is taken from the
   rising edge the divider follows).
+- **The model stopped at fast on its own window check of the gate's retime** (by hand after
+  d3855af, fast: "the retime flop changes 9.26 ps after CKS rising, outside its latch's window").
+  Cause: the PI model asked the retime flop's output to change at least 10 ps after the CKS rising
+  edge that closes `pi_c2c`'s latch, but the latch's hold need is negative at every corner (bench
+  `rx_gate`: -9.95 ps at fast, hold margin 33.9 ps), and at fast fck4 follows CKS by 2.2 ps and the
+  flop's clock-to-output is 7.05 ps. Fix: the model asks only that the change come after that edge
+  (and 10 ps before the next).

@@ -235,7 +235,9 @@ state `rx_fdiv4_start.L` and `rx_fdiv2_start.L`. The logic's gate (`cks_gate`, i
 
 The model makes no choice of its own. It asserts that the gate holds still from 10 ps before the
 fck4 edge that takes it until the fck2 edge that this fck4 edge causes, and that the flop's output
-changes at least 10 ps after one CKS rising edge and 10 ps before the next. The logic changes the
+changes after one CKS rising edge and at least 10 ps before the next. The latch's hold need is
+negative at every corner (-10 to -18 ps against the tap edge, bench `rx_gate`), so a change right
+after the edge that closed it is safe; at fast the flop's output comes 9.3 ps after CKS rising. The logic changes the
 gate only on `rx_fck2` rising edges, which come `rx_fck2_after_fck4_ps` after an fck4 edge and
 250 ps less that before the next, so on the nominal set the flop's windows are 34 and 216 ps and
 the latch's 54 and 71 ps. For the benches the model counts the pulses it skipped in each gate
