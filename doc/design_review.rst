@@ -643,8 +643,10 @@ Severity is graded on three steps:
      - Met. Logic bench at 080020b: ``cleared`` and ``timer_65535`` end ACTIVE with status 0,
        the TX and RX on the same block ends, every lane gated a multiple of 64 CKS pulses. Model
        bench by hand at typ on 9cc3980 (model): idles of 256 to 10,240 words with 20 mV and 5 ps of
-       drift, 0 checker errors, error-free data 10 word clocks after the restart. Slow and fast of
-       the long idle were not run by hand; the sign-off's model bench runs it at every corner.
+       drift, 0 checker errors, error-free data 10 word clocks after the restart; 0 errors at typ
+       and slow in ``.ci/run`` at fd80201. Open at fast: the model bench by hand at ebd8a60 read 4
+       to 12 checker errors a lane in every idle (622 in all) with no slip or FIFO change, cause not
+       traced yet (``signoff/pending``, ``model_wake_errors``).
 
    * - DR-36 A held idle request leaves ACTIVE for one reference cycle
      - With ``CTRL[9]`` held, ``seq`` went to ACTIVE at the end of an idle and left again on the next

@@ -877,3 +877,7 @@ The block benches ran once at four crossings inside the specification's ranges (
   `rx_gate`: -9.95 ps at fast, hold margin 33.9 ps), and at fast fck4 follows CKS by 2.2 ps and the
   flop's clock-to-output is 7.05 ps. Fix: the model asks only that the change come after that edge
   (and 10 ps before the next).
+- **The model's wakes read a few errors at fast** (model bench by hand at ebd8a60, fast, on the
+  block parameters of d3855af: 4 to 12 checker errors a lane in each of the five idles, 622 in all,
+  with every lane's slip, FIFO latency and gated cycles as at the other corners). Not traced yet;
+  typ and slow read 0. The row stays open on `signoff/pending`.
