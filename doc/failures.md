@@ -879,5 +879,7 @@ The block benches ran once at four crossings inside the specification's ranges (
   (and 10 ps before the next).
 - **The model's wakes read a few errors at fast** (model bench by hand at ebd8a60, fast, on the
   block parameters of d3855af: 4 to 12 checker errors a lane in each of the five idles, 622 in all,
-  with every lane's slip, FIFO latency and gated cycles as at the other corners). Not traced yet;
-  typ and slow read 0. The row stays open on `signoff/pending`.
+  with every lane's slip, FIFO latency and gated cycles as at the other corners). Every error lies
+  in the first word each checker takes after its hold, about half its bits, as a parked word read
+  against the PRBS would give, so at fast the hold seems to end a word before the data reaches the
+  checker. Not traced further yet; typ and slow read 0. The row stays open on `signoff/pending`.
