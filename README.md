@@ -44,7 +44,7 @@ measurements that feed them in `doc/measurements.md`; each circuit block in `doc
 wire load). "model": the real-number model, its parameters measured at the same corner in the
 same run. The lane, model, slicer, PI and logic figures of the specification's rows come from the
 sign-off run of 4ea9353 inside `bash .ci/run` in a fresh clone, the half-speed figures from the
-sign-off of d3ef775, and the idle and wake figures from the runs by hand named in the last column,
+sign-off of d3ef775, and the idle and wake figures from the runs named in the last column,
 as in the datasheet (`doc/datasheet.md`), which holds every figure with its run. The sign-off of
 the commit at hand prints its own figures in CI.
 
