@@ -882,4 +882,7 @@ The block benches ran once at four crossings inside the specification's ranges (
   with every lane's slip, FIFO latency and gated cycles as at the other corners). Every error lies
   in the first word each checker takes after its hold, about half its bits, as a parked word read
   against the PRBS would give, so at fast the hold seems to end a word before the data reaches the
-  checker. Not traced further yet; typ and slow read 0. The row stays open on `signoff/pending`.
+  checker. Two causes are ruled out by runs of the model bench at fast on edited parameter files:
+  the RX gate retime's three parameters at their typ values (622 errors again) and every TX clock
+  parameter at its typ value (605). Not traced further yet; typ and slow read 0. The row stays open
+  on `signoff/pending`.
