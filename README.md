@@ -74,8 +74,10 @@ the commit at hand prints its own figures in CI.
 | logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 3238; 0 / 29241 | 17 cases, idles in four of them at both speeds | model + RTL | `LOGIC_JOBS=2 bench/logic.py` at 080020b |
 
 Open rows stand on `signoff/pending` with their reasons: costs over their budgets (the flow bench
-among them), and the parts of the modes not built yet. The block benches also ran once at four crossed corners outside CI
-(`make crossed`; doc/failures.md, Crossed corners).
+among them), the model's wake row (`model_wake_errors`), which fails at fast with 622 checker errors
+over five idles (model bench by hand at ebd8a60), and the parts of the modes not built yet. The
+block benches also ran once at four crossed corners outside CI (`make crossed`; doc/failures.md,
+Crossed corners).
 
 CI's cost: `make test` prints a table of every bench run's core-minutes (the CPU of its simulators
 and builds) and wall time after the sign-off. The sign-off runs up to eight bench runs at once, so

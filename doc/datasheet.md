@@ -334,7 +334,10 @@ The model's wake on the idle in whole blocks comes from one run of the model ben
 on 9cc3980, with its own block measurements (the command and its cost are in Results of
 doc/model.md). It ran five idles at full rate, woken by clearing `CTRL[9]` (1 and 2 blocks) and by
 the IDLE timer (1, 2 and 40 blocks), each with 20 mV of reference drift and 5 ps of skew drift,
-both signs of each over the five. Slow and fast were not run.
+both signs of each over the five. At slow the wake read 0 checker errors (the model bench in
+`.ci/run` at fd80201). At fast it fails: the five wake runs read 622 checker errors, 4 to 12 a lane
+in every idle, each in the first word a checker takes after its hold (model bench by hand at
+ebd8a60); the cause is not traced.
 
 | model wake figure | typ | kind, bits |
 |---|---|---|
