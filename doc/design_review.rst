@@ -640,13 +640,13 @@ Severity is graded on three steps:
      - Logic-bench idles ``cleared`` (``IDLE`` = 0), ``timer_65535`` and the held pair at both speeds;
        the model's wake runs, among them an idle of 40 blocks with the drift (rows
        ``model_wake_long_idle``, ``model_wake_errors``).
-     - Met. Logic bench at 080020b: ``cleared`` and ``timer_65535`` end ACTIVE with status 0,
-       the TX and RX on the same block ends, every lane gated a multiple of 64 CKS pulses. Model
+     - Met in the logic bench at 080020b: ``cleared`` and ``timer_65535`` end ACTIVE with status
+       0, the TX and RX on the same block ends, every lane gated a multiple of 64 CKS pulses. Model
        bench by hand at typ on 9cc3980 (model): idles of 256 to 10,240 words with 20 mV and 5 ps of
-       drift, 0 checker errors, error-free data 10 word clocks after the restart; 0 errors at typ
-       and slow in ``.ci/run`` at fd80201. Open at fast: the model bench by hand at ebd8a60 read 4
-       to 12 checker errors a lane in every idle (622 in all) with no slip or FIFO change, cause not
-       traced yet (``signoff/pending``, ``model_wake_errors``).
+       drift, error-free data 10 word clocks after the restart. Open on the model at every corner:
+       the sign-off in ``.ci/run`` at 97c6e84 read 622 / 595 / 622 checker errors at typ / slow /
+       fast, each in the first word a checker takes after its hold, cause not traced yet
+       (``signoff/pending``, ``model_wake_errors``).
 
    * - DR-36 A held idle request leaves ACTIVE for one reference cycle
      - With ``CTRL[9]`` held, ``seq`` went to ACTIVE at the end of an idle and left again on the next

@@ -70,14 +70,14 @@ the commit at hand prints its own figures in CI.
 | half speed: errors / bits (two 12 ns decks, post-PI divider from 0 and from 1) | typ / slow / fast | 0 / 133, 0 / 133, 0 / 129 | PRBS7 at 8 Gb/s | schematic | sign-off of d3ef775 |
 | wake deck on the logic's idle scheme: errors / bits after the wake; before it; words lost; TX pause | typ | 0 / 140; 0 / 100; 0; 32 words (CKS gated 128 cycles) | PRBS7 | schematic, logic co-simulated | lane bench in `.ci/run` at fd80201 |
 | idle lane's power against an active one's | typ | 1109 / 3149 uW (35.2 %) | | schematic | same |
-| model: longest idle, errors over five idles, word clocks to error-free data | typ | 10,240 words, 0, 10 | 123,104 bits a lane, 16 lanes | model | model bench by hand at 9cc3980 |
+| model: longest idle, errors over five idles, word clocks to error-free data | typ | 10,240 words, 622 (failing), 10 | 123,104 bits a lane, 16 lanes | model | model bench by hand at 9cc3980; the errors `.ci/run` at 97c6e84 |
 | logic bench: failed checks / checks; reset outputs X or Z / checked | nominal | 0 / 3238; 0 / 29241 | 17 cases, idles in four of them at both speeds | model + RTL | `LOGIC_JOBS=2 bench/logic.py` at 080020b |
 
 Open rows stand on `signoff/pending` with their reasons: costs over their budgets (the flow bench
-among them), the model's wake row (`model_wake_errors`), which fails at fast with 622 checker errors
-over five idles (model bench by hand at ebd8a60), and the parts of the modes not built yet. The
-block benches also ran once at four crossed corners outside CI (`make crossed`; doc/failures.md,
-Crossed corners).
+among them), the model's wake row (`model_wake_errors`), which fails at every corner, 622 / 595 /
+622 checker errors over five idles at typ / slow / fast (`.ci/run` at 97c6e84), and the parts of
+the modes not built yet. The block benches also ran once at four crossed corners outside CI
+(`make crossed`; doc/failures.md, Crossed corners).
 
 CI's cost: `make test` prints a table of every bench run's core-minutes (the CPU of its simulators
 and builds) and wall time after the sign-off. The sign-off runs up to eight bench runs at once, so

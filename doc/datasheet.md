@@ -334,17 +334,16 @@ The model's wake on the idle in whole blocks comes from one run of the model ben
 on 9cc3980, with its own block measurements (the command and its cost are in Results of
 doc/model.md). It ran five idles at full rate, woken by clearing `CTRL[9]` (1 and 2 blocks) and by
 the IDLE timer (1, 2 and 40 blocks), each with 20 mV of reference drift and 5 ps of skew drift,
-both signs of each over the five. At slow the wake read 0 checker errors (the model bench in
-`.ci/run` at fd80201). At fast it fails: the five wake runs read 622 checker errors, 4 to 12 a lane
-in every idle, each in the first word a checker takes after its hold (model bench by hand at
-ebd8a60); the cause is not traced.
+both signs of each over the five. The design now fails at every corner: the sign-off in `.ci/run`
+at 97c6e84 read 622 / 595 / 622 checker errors at typ / slow / fast, each in the first word a
+checker takes after its hold; the cause is not traced.
 
 | model wake figure | typ | kind, bits |
 |---|---|---|
 | shortest / longest idle | 256 / 10,240 words | model, from the TX root clock's pause |
 | word clocks from the TX restart to error-free data | 10 | model, worst of 16 lanes and 5 idles |
 | bits checked after the wake in the first 64 word clocks | 880 | model, fewest of any lane and idle |
-| checker errors over the five idles | 0 | model, 123,104 bits a lane on 16 product lanes |
+| checker errors over the five idles | 0 at 9cc3980; the design now reads 622 (failing, `.ci/run` at 97c6e84) | model, 123,104 bits a lane on 16 product lanes |
 | CKS cycles gated (idles of 1, 2 and 40 blocks) | 1,920 / 3,968 / 81,792 | model, every lane a multiple of 64 inside the pause |
 | slip or FIFO latency changes over an idle | 0 | model, 16 lanes and 5 idles |
 

@@ -884,5 +884,5 @@ The block benches ran once at four crossings inside the specification's ranges (
   against the PRBS would give, so at fast the hold seems to end a word before the data reaches the
   checker. Two causes are ruled out by runs of the model bench at fast on edited parameter files:
   the RX gate retime's three parameters at their typ values (622 errors again) and every TX clock
-  parameter at its typ value (605). Not traced further yet; typ and slow read 0. The row stays open
-  on `signoff/pending`.
+  parameter at its typ value (605). Not traced further yet; typ and slow fail the same way (622 and
+  595 in `.ci/run` at 97c6e84). The row stays open on `signoff/pending`.
